@@ -2,14 +2,14 @@
 .. doc/design_review.rst : findings of the plan reviews and what covers them
 .. ---------------------------------------------------------------------------
 
-=======================
+========================
 ROLV design review table
-=======================
+========================
 
-The plan was reviewed once before design work, and a second review of the plan
-added four cases. Each finding is listed below with its failing case, its
-severity, the fix that the design carries and the test, run or pending row that
-covers it. Where the covering part is not built yet, the build-order step that
+The plan was reviewed once before design work. A second review of the plan
+added four cases, and a review of the plan as changed by them added five more.
+Each finding is listed below with its failing case, its severity, the fix that
+the design carries and the test, run or pending row that covers it. Where the covering part is not built yet, the build-order step that
 builds it is named, and the finding's figure stands in ``signoff/pending``.
 
 1. First review
@@ -182,17 +182,18 @@ is recorded here as a rule for that part and stands in ``signoff/pending``.
        registered on the rising edge, the sum and the carry of one addition are
        never valid together. A testbench that holds each operand pair for two
        clocks hides it.
-     - adder8 holds its sums in DLX_DICE_1 latches open while CLK = 0, so sums
-       and carry-out are valid together while CLK = 1. The testbench changes
-       operands every cycle.
+     - adder8 holds its sums in DLXN_DICE_1 latches, open while CLK = 0, so
+       sums and carry-out are valid together while CLK = 1. The testbench
+       changes operands every cycle.
      - step 6 (``review:sum-carry-alignment``)
    * - S3
      - One particle can upset two same-value DICE nodes whose drains sit side by
        side, and the one-node strike bench cannot show it.
-     - The drains of X1 and X3, and of X2 and X4, are kept apart by a minimum
-       distance, set in ``rolv/tech.py`` before the DICE PCell is drawn, with
-       other transistors placed between. A layout test checks the distance and
-       the datasheet states it.
+     - The storage devices are placed in the order X1, X2, X3, X4 along both
+       diffusion rows, so a drain of the other pair lies between the drains of
+       one pair, and same-type drains of one pair are at least 1.5 um apart
+       edge to edge. A layout test measures the distances on every DICE cell
+       and the datasheet states them.
      - step 5 (``review:dice-node-separation``)
    * - S4
      - An arc characterised only in its slowest side state overstates the
@@ -202,3 +203,63 @@ is recorded here as a rule for that part and stands in ``signoff/pending``.
        its own ``when`` arc, so STA takes the slowest for setup and the fastest
        for hold.
      - step 2 (``review:hold-side-states``)
+
+3. Review of the changed plan
+=============================
+
+The fixes of the second review changed the block's clocking and the strike
+bench, so the changed plan was reviewed once more. The reviewer struck small
+ngspice models of its own sizing on the kit's models with gmin 1e-15. Their
+figures describe those models, not the drawn cells, and none was run again
+here. All five findings were accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - what goes wrong
+     - rule for the part
+     - state
+   * - T1
+     - One strike of 20 fC (ss, tt) or 40 fC (ff) on the single INV_1 that
+       drove the inverted clock of every sum latch and carry master let each
+       of them take the next addition, the voted carry-out included.
+     - No inverted clock net is shared. Sums are held in DLXN_DICE_1, and each
+       carry register and DLX_1 has its own clock branch from its own BUF_2.
+       The clock-strike study measures the branch that operands and sums still
+       share.
+     - step 6 for the branches (``review:sum-carry-alignment``), step 7 for
+       the study (``adder8:clock-strike``)
+   * - T2
+     - With one internal enable for all four write devices, 2 fC (ss) to
+       5 fC (tt, ff) on that enable flipped a holding DICE latch whose D
+       differed from Q, so the latch was softer than a plain one.
+     - Each DICE cell buffers its clock into two enable pairs, G1 and GB1 for
+       X1 and X2 and G2 and GB2 for X3 and X4, each from its own inverters.
+       ``dice_strike`` strikes every enable node and counts the flips in
+       ``dice_flips``.
+     - step 5 (``review:dice-split-enables``)
+   * - T3
+     - The cin to s0 path moved 17.5 to 18.7 ns after CLK while the loaded
+       inverted clock crossed mid-rail at 21.1 ns, so the sum latch lost its
+       hold race at ff_100C_0v50. The typical corner had 53 ns to spare and
+       showed nothing.
+     - Local enables inside each latch remove the loaded inverter. The race is
+       judged at ff_100C_0v50 with the fastest ``when`` arcs, and the generator
+       adds INV_1 pairs on a failing path.
+     - steps 6 and 7 (``review:operand-sum-hold``)
+   * - T4
+     - With 100 fC on X1, 1 fC on X3 flipped the model latch at every corner,
+       so the drain spacing is safe only if a drain 1.5 um away collects less
+       than 1% of the charge.
+     - A paired strike reports ``pair_qcrit_fc``, and the datasheet compares it
+       with a cited collection figure for the drawn spacing. A shortfall is a
+       listed miss.
+     - step 5 (``review:dice-pair-strike``)
+   * - T5
+     - Sums change after the falling edge and the carry-out after the rising
+       edge, so a reader at the rising edge sees two different additions.
+     - The plan states that both are valid together only while CLK = 1, and the
+       SDC constrains every output against the falling edge.
+     - step 7 (``review:output-timing``)

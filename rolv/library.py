@@ -56,5 +56,5 @@ CELLS = {cell.name: cell for cell in (
 PLANNED = (
     "INV_1", "BUF_2", "TIEHI", "TIELO", "TAP", "FILL_1", "FILL_2", "FILL_4",
     "MAJ3_1", "MAJ3N1_1", "AOI21_1", "OAI21_1", "FA_1", "XOR2_1",
-    "DLX_DICE_1", "DLX_1", "DFF_DICE_1", "AOI21_2", "OAI21_2", "CLKBUF_4",
+    "DLX_DICE_1", "DLXN_DICE_1", "DLX_1", "DFF_DICE_1", "AOI21_2", "OAI21_2", "CLKBUF_4",
 )
