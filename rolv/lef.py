@@ -227,18 +227,23 @@ def cell_lef(gds, name):
     return "\n".join(lines)
 
 
+def write(gds, out, names):
+    """The site LEF and one abstract per cell, each layer checked against the kit."""
+    known = kit_layers()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{tech.SITE}_site.lef").write_text(site_lef())
+    for name in names:
+        text = check_layers(cell_lef(gds / f"{name}.gds", name), known)
+        (out / f"{name}.lef").write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description="write LEF abstracts from GDS")
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
-    known = kit_layers()
-    args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / f"{tech.SITE}_site.lef").write_text(site_lef())
-    for name in args.cells or CELLS:
-        text = check_layers(cell_lef(args.gds / f"{name}.gds", name), known)
-        (args.out / f"{name}.lef").write_text(text)
+    write(args.gds, args.out, args.cells or list(CELLS))
 
 
 if __name__ == "__main__":

@@ -46,11 +46,7 @@ def test_schematic_refuses_a_table_that_disagrees():
 @pytest.fixture(scope="session")
 def lef_dir(tmp_path_factory, gds_dir):
     folder = tmp_path_factory.mktemp("lef")
-    known = lef.kit_layers()
-    (folder / f"{tech.SITE}_site.lef").write_text(lef.site_lef())
-    for name in CELLS:
-        text = lef.check_layers(lef.cell_lef(gds_dir / f"{name}.gds", name), known)
-        (folder / f"{name}.lef").write_text(text)
+    lef.write(gds_dir, folder, list(CELLS))
     return folder
 
 
