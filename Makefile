@@ -11,9 +11,11 @@ BUILD   := build
 # drawn cells; the rest of the plan's cells are listed in [library] and pending
 DRAWN   := INV_1 BUF_2 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
 
-.PHONY: all views extract signoff test update clean
+TYPICAL := lib/rolv_tt_025C_0v50.lib
 
-all: views extract
+.PHONY: all views extract lib signoff test update clean
+
+all: views extract lib
 
 # views ------------------------------------------------------------------------
 
@@ -23,13 +25,25 @@ views:
 	$(PYTHON) -m rolv.schematic $(BUILD)/cells $(DRAWN)
 	$(PYTHON) -m rolv.lef $(BUILD)/gds $(BUILD)/lef $(DRAWN)
 
-# committed copies of the generated views, which [[rebuilt]] holds equal
-update: views
-	cp $(BUILD)/cells/*.spice cells/
-	cp $(BUILD)/lef/*.lef lef/
-
 extract: views
 	signoff extract $(CONFIG) $(DRAWN)
+
+# timing and power views -------------------------------------------------------
+
+# Specify delays come from the committed typical Liberty, so the Verilog
+# rebuilds byte for byte; [[rebuilt]] holds that Liberty within 1% of this run.
+lib: extract
+	$(PYTHON) -m rolv.characterise $(BUILD)/char/results $(DRAWN)
+	$(PYTHON) -m rolv.liberty $(BUILD)/char/results $(BUILD)/lib $(DRAWN)
+	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
+
+# committed copies of the generated views, which [[rebuilt]] holds equal
+update: lib
+	cp $(BUILD)/cells/*.spice cells/
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
+	cp $(BUILD)/verilog/*.v verilog/
 
 # sign-off ---------------------------------------------------------------------
 

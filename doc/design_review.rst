@@ -32,20 +32,22 @@ The eleven serious findings are listed in the order of the review.
    * - R1
      - CI skipped characterisation and never built adder8, so a stale Liberty
        table or a missing routed database would still pass.
-     - ``make test`` rebuilds every view and runs ``signoff run`` whole.
-       ``[[rebuilt]]`` holds the committed schematics and LEF equal to the
-       rebuilt ones, and will hold the Liberty within 1%.
-     - ``.ci/run``; the ``rebuilt`` check for ``cells/*.spice`` and
-       ``lef/*.lef``
-     - views done; Liberty with step 2 (``rolv:liberty``), routed block with
-       step 6 (``rolv:routed``)
+     - ``make test`` rebuilds every view, characterises every drawn cell and
+       runs ``signoff run`` whole. ``[[rebuilt]]`` holds the committed
+       schematics, LEF, Verilog and Liberty equal to the rebuilt ones, the
+       Liberty within 1% or 0.5 ps.
+     - ``.ci/run``; the ``rebuilt`` check for ``cells/*.spice``,
+       ``lef/*.lef``, ``lib/*.lib`` and ``verilog/*.v``
+     - views and Liberty done; routed block with step 6 (``rolv:routed``)
    * - R2
      - One ngspice process per run spends about 9 s loading the models, some
        21 CPU-hours for the library.
      - One long-lived ngspice session per cell and corner, with about 500 time
        points per edge.
-     - the characteriser
-     - step 2 (``study:characteriser-cpu``)
+     - ``rolv.spice.Session`` (ngspice in pipe mode), used by
+       ``rolv.characterise``; ``make lib`` prints each session's runs and CPU
+       seconds
+     - done: step 1 takes nine sessions and under one CPU-minute
    * - R3
      - The default gmin of 1e-12 S sets slow-corner leakage, the supply sweep's
        floor and the hd verdict.
@@ -160,7 +162,8 @@ The six lesser findings were accepted with the serious ones.
 
 The second review read the plan and found four cases, none simulated. Each held
 for the plan as written, and none of the parts it concerns is built yet, so each
-is recorded here as a rule for that part and stands in ``signoff/pending``.
+is recorded here as a rule for that part and stands in ``signoff/pending``
+until the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +205,9 @@ is recorded here as a rule for that part and stands in ``signoff/pending``.
      - Every side state that sensitises an arc is characterised and written as
        its own ``when`` arc, so STA takes the slowest for setup and the fastest
        for hold.
-     - step 2 (``review:hold-side-states``)
+     - done in ``rolv.characterise.arcs``, tested by
+       ``test_every_sensitising_side_state_is_its_own_when_arc``; AOI21_1's
+       own ``when`` tables come with step 4
 
 3. Review of the changed plan
 =============================

@@ -1,0 +1,169 @@
+# -----------------------------------------------------------------------------
+# tests/test_liberty.py : Liberty writer, reader and specify blocks
+# -----------------------------------------------------------------------------
+
+import copy
+import pathlib
+
+import pytest
+
+from rolv import liberty, verilog
+from rolv.liberty import LibertyError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
+SLEWS = [1e-9, 2e-9, 4e-9]
+LOADS = [1e-15, 2e-15]
+
+
+def grid(base):
+    return [[base * (1 + row + 0.1 * column) for column in range(2)] for row in range(3)]
+
+
+def inverter():
+    arc = {"pin": "Y", "related": "A", "sense": "negative_unate", "when": None,
+           "slews": list(SLEWS), "loads": list(LOADS),
+           "cell_rise": grid(50e-9), "cell_fall": grid(40e-9),
+           "rise_transition": grid(30e-9), "fall_transition": grid(20e-9),
+           "rise_power": grid(6e-16), "fall_power": grid(-5e-17)}
+    return {"cell": "INV_1", "corner": CORNER,
+            "leakage": [{"when": "!A", "power": 1.7e-13}, {"when": "A", "power": 4.4e-12}],
+            "capacitance": {"A": {"rise_capacitance": 2.58e-15, "fall_capacitance": 2.59e-15}},
+            "arcs": [arc]}
+
+
+def tie():
+    return {"cell": "TIEHI", "corner": CORNER, "leakage": [{"when": "", "power": 3e-18}]}
+
+
+def write(*results):
+    return liberty.library(CORNER, list(results), {"INV_1": 5.6304, "TIEHI": 5.6304})
+
+
+# writer ----------------------------------------------------------------------
+
+def test_library_has_the_kits_conventions():
+    text = write(inverter(), tie())
+    for line in ('time_unit : "1ns";', 'leakage_power_unit : "1nW";',
+                 'capacitive_load_unit (1, "pf");', 'voltage_map ("VPWR", 0.5);',
+                 'voltage_map ("VNB", 0);', 'operating_conditions ("tt_025C_0v50")',
+                 "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
+                 'pg_pin ("VPB")', 'function : "(!A)";', 'function : "1";'):
+        assert line in text, line
+
+
+def test_units_are_ns_pf_pj_nw():
+    tables = liberty.read_tables(write(inverter()))
+    rise = tables[("INV_1", "Y", "A", None, "cell_rise")]
+    power = tables[("INV_1", "Y", "A", None, "rise_power")]
+    assert rise[0][0] == pytest.approx(50.0)
+    assert power[0][0] == pytest.approx(6e-4)
+    text = write(inverter())
+    assert "rise_capacitance : 0.00258;" in text
+    assert "value : 0.0044;" in text
+
+
+@pytest.mark.parametrize("table", liberty.TABLES + liberty.POWERS)
+def test_missing_table_fails(table):
+    result = inverter()
+    del result["arcs"][0][table]
+    with pytest.raises(LibertyError):
+        write(result)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda arc: arc["cell_rise"].pop(),                       # a row short
+    lambda arc: arc["cell_fall"][1].pop(),                    # a column short
+    lambda arc: arc["rise_transition"][0].__setitem__(0, float("nan")),
+    lambda arc: arc["fall_power"][2].__setitem__(1, "0.1"),
+    lambda arc: arc["slews"].reverse(),
+    lambda arc: arc["loads"].__setitem__(0, 0.0),
+    lambda arc: arc.__setitem__("sense", "non_unate"),
+])
+def test_garbled_table_fails(garble):
+    result = inverter()
+    garble(result["arcs"][0])
+    with pytest.raises(LibertyError):
+        write(result)
+
+
+def test_missing_leakage_or_capacitance_fails():
+    result = inverter()
+    result["leakage"] = []
+    with pytest.raises(LibertyError):
+        write(result)
+    result = inverter()
+    del result["capacitance"]["A"]["fall_capacitance"]
+    with pytest.raises(LibertyError):
+        write(result)
+
+
+def test_arc_missing_for_an_output_fails():
+    result = inverter()
+    result["arcs"] = []
+    with pytest.raises(LibertyError):
+        write(result)
+
+
+def test_result_of_another_corner_fails():
+    result = copy.deepcopy(inverter())
+    result["corner"] = dict(CORNER, name="ss_n40C_0v50")
+    with pytest.raises(LibertyError):
+        write(result)
+
+
+def test_area_comes_from_the_lef(tmp_path):
+    (tmp_path / "INV_1.lef").write_text("MACRO INV_1\n  SIZE 1.38 BY 4.08 ;\nEND INV_1\n")
+    (tmp_path / "BUF_2.lef").write_text("MACRO BUF_2\nEND BUF_2\n")
+    assert liberty.area("INV_1", tmp_path) == pytest.approx(5.6304)
+    with pytest.raises(LibertyError):
+        liberty.area("BUF_2", tmp_path)
+    with pytest.raises(LibertyError):
+        liberty.area("TIELO", tmp_path)
+
+
+# reader ----------------------------------------------------------------------
+
+def test_reader_returns_what_the_writer_wrote():
+    tables = liberty.read_tables(write(inverter()))
+    assert set(kind for *_, kind in tables) == set(liberty.TABLES + liberty.POWERS)
+    assert tables[("INV_1", "Y", "A", None, "cell_fall")][2][1] == pytest.approx(40 * 3.1)
+
+
+@pytest.mark.parametrize("case", ["liberty_garbled_table.lib", "liberty_unread_line.lib"])
+def test_reader_refuses_a_garbled_table(case):
+    with pytest.raises(LibertyError):
+        liberty.read_tables((CASES / case).read_text())
+
+
+# specify ---------------------------------------------------------------------
+
+def test_specify_takes_the_mid_grid_delays():
+    tables = liberty.read_tables(write(inverter()))
+    delays = verilog.paths(tables, "INV_1")
+    assert delays == {("A", "Y", None): (pytest.approx(50 * 2.1), pytest.approx(40 * 2.1))}
+    lines = verilog.block(delays, "lib/rolv_tt_025C_0v50.lib")
+    assert "        (A => Y) = (105.000, 84.000);" in lines
+
+
+def test_specify_needs_both_edges():
+    tables = liberty.read_tables(write(inverter()))
+    del tables[("INV_1", "Y", "A", None, "cell_fall")]
+    with pytest.raises(LibertyError):
+        verilog.paths(tables, "INV_1")
+
+
+def test_specify_conditions():
+    assert verilog.condition("A1&!B1") == "A1 & ~B1"
+    with pytest.raises(LibertyError):
+        verilog.condition("A1|B1")
+
+
+def test_specify_block_is_replaced_not_added():
+    model = "module INV_1 (input A, output Y);\n    assign Y = ~A;\nendmodule\n"
+    first = verilog.with_specify(model, ["    specify", "        (A => Y) = (1.000, 2.000);",
+                                         "    endspecify"])
+    second = verilog.with_specify(first, ["    specify", "        (A => Y) = (3.000, 4.000);",
+                                          "    endspecify"])
+    assert second.count("    specify\n") == 1 and "(3.000, 4.000)" in second
+    assert verilog.with_specify(second, []) == model

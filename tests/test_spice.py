@@ -1,0 +1,86 @@
+# -----------------------------------------------------------------------------
+# tests/test_spice.py : specification, numbers and waveform files
+# -----------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from rolv import spice
+from rolv.spice import SpiceError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_gmin_is_read_from_the_locked_specification():
+    assert spice.gmin() == 1e-15
+
+
+@pytest.mark.parametrize("case", ["spec_two_gmin.toml", "spec_no_gmin.toml"])
+def test_gmin_missing_or_twice_fails(case):
+    with pytest.raises(SpiceError):
+        spice.gmin(spice.specification(CASES / case))
+
+
+def test_corners_of_the_specification():
+    names = [corner["name"] for corner in spice.corners()]
+    assert names == ["tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50"]
+    assert spice.corner("ss_n40C_0v50") == {"name": "ss_n40C_0v50", "process": "ss",
+                                            "vdd": 0.5, "temp": -40}
+
+
+def test_corner_without_temperature_or_unknown_fails():
+    with pytest.raises(SpiceError):
+        spice.corners(spice.specification(CASES / "spec_no_gmin.toml"))
+    with pytest.raises(SpiceError):
+        spice.corner("nokit_tt")
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.specification(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1e-15", 1e-15), ("2.5f", 2.5e-15), ("3meg", 3e6), ("-4.2e-03", -4.2e-3),
+    ("10pF", 10e-12), (".5u", 0.5e-6),
+])
+def test_numbers(text, value):
+    assert spice.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2.3", "nan", "-", "e5"])
+def test_unparsed_number_fails(text):
+    with pytest.raises(SpiceError):
+        spice.number(text)
+
+
+def test_waves_are_read_by_column(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 0.5\n1e-9 0.1 1e-9 0.4\n")
+    waves = spice.read_waves(path, 2)
+    assert waves.shape == (2, 3)
+    assert waves[1].tolist() == [1e-9, 0.1, 0.4]
+
+
+@pytest.mark.parametrize("case", ["spice_waves_short_row.txt", "spice_waves_nan.txt"])
+def test_garbled_waves_fail(case):
+    with pytest.raises(SpiceError):
+        spice.read_waves(CASES / case, 2)
+
+
+def test_missing_waves_or_wrong_count_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.read_waves(tmp_path / "none.txt", 1)
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 0.5\n1e-9 0.1 1e-9 0.4\n")
+    with pytest.raises(SpiceError):
+        spice.read_waves(path, 3)
+
+
+def test_workers_follow_the_cap(monkeypatch):
+    monkeypatch.setenv("ROLV_JOBS", "1")
+    assert spice.workers() == 1
+    monkeypatch.delenv("ROLV_JOBS")
+    assert spice.workers(limit=1) == 1
+    assert spice.workers() >= 1

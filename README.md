@@ -10,11 +10,13 @@ The machine needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngs
 
 | command | does |
 |---|---|
-| `make` | the main job: GDS, schematics and LEF of every drawn cell in `build/`, and their extracted netlists |
+| `make` | the main job: GDS, schematics and LEF of every drawn cell in `build/`, their extracted netlists, and the Liberty of each corner with the Verilog specify delays |
 | `make test` | the tests: pytest, then `make`, then `make signoff` |
 
 `make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited.
 
-After a change to a cell or to the sizing table, `make update` copies the rebuilt schematics and LEF into `cells/` and `lef/`, and sign-off holds the committed copies equal to the rebuilt ones.
+`make lib` characterises every drawn cell with ngspice on the netlist that `signoff extract` writes, at the three 0.5 V corners of the specification, and writes `build/lib/rolv_CORNER.lib`. It keeps one ngspice session per cell and corner, runs as many sessions as the process may use cores (`ROLV_JOBS` lowers that), and prints each session's runs and CPU seconds. The method is described in `doc/characterisation.md`.
+
+After a change to a cell or to the sizing table, `make update` copies the rebuilt schematics, LEF and Liberty into `cells/`, `lef/` and `lib/`, and rewrites the specify blocks of `verilog/` from the committed typical Liberty. Sign-off holds the committed copies equal to the rebuilt ones, the Liberty within 1%.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, and prints each stage's wall and CPU minutes, the pending list and the verdict.
