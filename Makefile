@@ -13,7 +13,7 @@ DRAWN   := INV_1 BUF_2 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
 
 TYPICAL := lib/rolv_tt_025C_0v50.lib
 
-.PHONY: all views extract lib signoff test update clean
+.PHONY: all views extract lib signoff test update clean device-study output-capacitance
 
 all: views extract lib
 
@@ -32,18 +32,27 @@ extract: views
 
 # Specify delays come from the committed typical Liberty, so the Verilog
 # rebuilds byte for byte; [[rebuilt]] holds that Liberty within 1% of this run.
-lib: extract
+lib:
 	$(PYTHON) -m rolv.characterise $(BUILD)/char/results $(DRAWN)
 	$(PYTHON) -m rolv.liberty $(BUILD)/char/results $(BUILD)/lib $(DRAWN)
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 
 # committed copies of the generated views, which [[rebuilt]] holds equal
-update: lib
+update: views extract lib
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 	cp $(BUILD)/verilog/*.v verilog/
+
+# studies ----------------------------------------------------------------------
+
+device-study:
+	$(PYTHON) -m rolv.study.device doc/device-study.md
+
+# a second simulation for the internal energy tables, run once by hand
+output-capacitance: extract
+	$(PYTHON) -m rolv.study.output_capacitance
 
 # sign-off ---------------------------------------------------------------------
 
@@ -53,7 +62,8 @@ signoff:
 
 test:
 	$(STAGE) pytest $(PYTHON) -m pytest -q
-	$(STAGE) all $(MAKE) all
+	$(STAGE) views $(MAKE) views extract
+	$(STAGE) lib $(MAKE) lib
 	$(STAGE) signoff $(MAKE) signoff
 
 clean:

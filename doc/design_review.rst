@@ -54,8 +54,12 @@ The eleven serious findings are listed in the order of the review.
      - gmin = 1e-15 in the locked ``[spice]`` options, read by every bench and
        the characteriser. The device study compares off currents at 1e-15 and
        1e-18.
-     - the ``lock`` check; the device study
-     - lock done; study with step 2 (``study:device``)
+     - the ``lock`` check; ``doc/device-study.md``
+     - lock done. The device study (``make device-study``) finds the channel
+       off current unchanged between the two gmin values, but the drain off
+       current at ss_n40C_0v50 changes by far more than 1%, because gmin adds
+       0.5 fA per reverse-biased junction. That miss stands in
+       ``signoff/pending`` as ``study:device-gmin-ss``.
    * - R4
      - A 10/200 ps strike pulse under a 100 ns maximum step injects no charge,
        so ``dice_flips`` reads 0.

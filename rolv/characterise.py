@@ -227,6 +227,20 @@ def worst(checks):
     return max(checks, key=lambda check: check["error"] / max(abs(check["simulated"]), 1e-30))
 
 
+def fastest(times):
+    times = list(times)
+    if not times:
+        raise CharacterisationError("no time to pick the fastest from")
+    return min(times)
+
+
+def largest(values):
+    values = list(values)
+    if not values:
+        raise CharacterisationError("no value to pick the largest from")
+    return max(values)
+
+
 def slew_range(slews):
     """Input slew grid ends from the cell's own output slews."""
     if not slews:
@@ -347,7 +361,7 @@ class Bench:
     def leakage(self, state):
         """Power drawn from VPWR and VPB with the inputs held at state."""
         self.set_inputs(state)
-        self.session.send("op")
+        self.session.analyse("op")
         self.runs += 1
         supplies = [f"i(vs_{port.lower()})" for port in ("VPWR", "VPB") if port in self.ports]
         currents = self.session.values(*supplies)
@@ -362,7 +376,7 @@ class Bench:
     def drive_current(self, arc, output_rises, input_value):
         """Current the output gives at VDD/2 with the arc's final inputs, for CV/I."""
         self.set_inputs(arc.inputs(input_value), probe=True)
-        self.session.send("op")
+        self.session.analyse("op")
         self.runs += 1
         (current,) = self.session.values(f"i(vo_{arc.pin.lower()})")
         # a rising output pushes current into the probe's source
@@ -388,8 +402,8 @@ class Bench:
         pin = arc.related.lower()
         self.session.send(
             f"alter @vi_{pin}[pwl] = [ 0 {start_value:g} {ramp:.6e} {end_value:g} ]",
-            f"alter cl_{arc.pin.lower()} = {load:.6e}",
-            f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
+            f"alter cl_{arc.pin.lower()} = {load:.6e}")
+        self.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
         self.runs += 1
         waves = self.session.waves(f"v({pin})", f"v({arc.pin.lower()})",
                                    *self.supply_vectors(), f"i(vi_{pin})")
@@ -404,7 +418,6 @@ class Bench:
                 f"{self.corner['name']}: {error}") from None
         if result["points"] < STEPS:
             raise CharacterisationError(f"{result['points']} time points, fewer than {STEPS}")
-        self.session.destroy()
         return result
 
 
@@ -448,7 +461,7 @@ def static_group(cells, entry, folder):
     results = []
     with spice.Session(folder) as session:
         session.load("\n".join(lines) + "\n")
-        session.send("op")
+        session.analyse("op")
         for cell in cells:
             prefix = cell.name.lower()
             supplies = [f"i(vs_{prefix}_{port.lower()})" for port in ("VPWR", "VPB")
@@ -509,8 +522,8 @@ def tables(bench, cell_arcs, leakages):
                 arc, arc.output_rises(input_rises), int(input_rises))
 
     # slew range from the cell's own outputs at the smallest and largest load
-    probe_slew = min((LOAD_MIN + bench.own_c) * bench.vdd / current
-                     for current in currents.values())
+    probe_slew = fastest((LOAD_MIN + bench.own_c) * bench.vdd / current
+                         for current in currents.values())
     slews_out = []
     for arc in cell_arcs:
         for input_rises in (True, False):
@@ -550,7 +563,7 @@ def tables(bench, cell_arcs, leakages):
 
     capacitance = {}
     for (pin, edge), values in charges.items():
-        capacitance.setdefault(pin, {})[f"{edge}_capacitance"] = max(values)
+        capacitance.setdefault(pin, {})[f"{edge}_capacitance"] = largest(values)
     return {"arcs": found, "capacitance": capacitance, "checks": checks}
 
 

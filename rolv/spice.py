@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -101,15 +102,25 @@ def header(entry, spec=None):
     models = tech.kit_path(*MODELS)
     return "\n".join((
         f".lib {models} {entry['process']}",
-        f".option seed=1 gmin={gmin(spec):g}",
+        f".option seed=1 gmin={gmin(spec)!r}",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
     ))
 
 
-def workers(limit=None):
-    """Worker count: the cores this process may use, or ROLV_JOBS if lower."""
-    count = len(os.sched_getaffinity(0))
+def running(path="/proc/loadavg"):
+    """Tasks running on the machine now, this one included."""
+    try:
+        fields = pathlib.Path(path).read_text().split()
+        return int(fields[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        raise SpiceError(f"cannot read the running task count from {path}") from None
+
+
+def workers(limit=None, busy=None):
+    """Worker count: the cores this process may use less those busy, or ROLV_JOBS if lower."""
+    busy = max(0, running() - 1) if busy is None else busy
+    count = len(os.sched_getaffinity(0)) - busy
     cap = os.environ.get("ROLV_JOBS")
     if cap:
         count = min(count, int(cap))
@@ -137,9 +148,7 @@ class Session:
 
     def __init__(self, folder, program="ngspice"):
         self.folder = pathlib.Path(folder)
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
+        self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         if shutil.which(program) is None:
             raise SpiceError(f"{program} is not installed")
@@ -195,6 +204,10 @@ class Session:
                              f"during {commands[0]}\n{output[-2000:]}")
         return output
 
+    def analyse(self, *commands):
+        """Runs an analysis with no earlier plot left, so a silent failure can't be read."""
+        return self.send("destroy all", *commands)
+
     def load(self, deck, name="deck.cir"):
         path = self.folder / name
         path.write_text(deck)
@@ -203,18 +216,7 @@ class Session:
     def values(self, *expressions):
         """Scalar values of the current plot, by expression."""
         output = self.send(*(f"print {expression}" for expression in expressions))
-        found = {}
-        for line in output.splitlines():
-            match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-            if match:
-                found[match.group(1).lower()] = match.group(2)
-        result = []
-        for expression in expressions:
-            key = expression.lower().replace(" ", "")
-            if key not in found:
-                raise SpiceError(f"ngspice printed no value for {expression}:\n{output}")
-            result.append(number(found[key]))
-        return result
+        return parse_values(output, expressions)
 
     def waves(self, *vectors, name="wave.txt"):
         """The current plot's vectors against time, as columns of one array."""
@@ -224,8 +226,27 @@ class Session:
         self.send(f"wrdata {name} " + " ".join(vectors))
         return read_waves(path, len(vectors))
 
-    def destroy(self):
-        self.send("destroy all")
+
+def parse_values(output, expressions):
+    """Values that `print` wrote as "name = number"; a missing or unread one raises."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    result = []
+    for expression in expressions:
+        key = expression.lower().replace(" ", "")
+        if key not in found:
+            raise SpiceError(f"ngspice printed no value for {expression}:\n{output}")
+        try:
+            value = float(found[key])
+        except ValueError:
+            raise SpiceError(f"ngspice printed {found[key]!r} for {expression}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"ngspice printed {found[key]!r} for {expression}")
+        result.append(value)
+    return result
 
 
 def read_waves(path, count):

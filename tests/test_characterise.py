@@ -243,3 +243,16 @@ def test_missing_netlist_or_subcircuit_fails(tmp_path):
     path.write_text(".subckt BUF_2 A X\n.ends\n")
     with pytest.raises(CharacterisationError):
         ch.subcircuit(path, "INV_1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fastest_and_largest_in_both_orders(order):
+    assert ch.fastest([3e-9, 1e-9][::order]) == 1e-9
+    assert ch.largest([2.4e-15, 2.6e-15][::order]) == 2.6e-15
+
+
+def test_fastest_or_largest_of_nothing_fails():
+    with pytest.raises(CharacterisationError):
+        ch.fastest([])
+    with pytest.raises(CharacterisationError):
+        ch.largest([])

@@ -167,3 +167,38 @@ def test_specify_block_is_replaced_not_added():
                                           "    endspecify"])
     assert second.count("    specify\n") == 1 and "(3.000, 4.000)" in second
     assert verilog.with_specify(second, []) == model
+
+
+# limits taken over arcs ------------------------------------------------------
+
+def two_arcs(order):
+    from rolv.library import Cell
+    cell = Cell("NAND_TEST", "logic", ("A", "B"), ("Y",), {"Y": "!(A&B)"})
+    first = inverter()["arcs"][0]
+    second = copy.deepcopy(first)
+    first.update(related="A", pin="Y")
+    second.update(related="B", pin="Y", slews=[s * 2 for s in SLEWS],
+                  loads=[c * 4 for c in LOADS])
+    result = {"cell": cell.name, "corner": CORNER,
+              "leakage": [{"when": "", "power": 1e-12}],
+              "capacitance": {pin: {"rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
+                              for pin in "AB"},
+              "arcs": [first, second][::order]}
+    writer = liberty.Writer()
+    liberty.write_cell(writer, cell, result, 1.0)
+    return writer.text()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_limit_is_the_largest_load_in_both_orders(order):
+    text = two_arcs(order)
+    assert "max_capacitance : 0.008;" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_limit_is_its_own_arcs_slowest_slew_in_both_orders(order):
+    text = two_arcs(order)
+    pin_a = text[text.index('pin ("A")'):text.index('pin ("B")')]
+    pin_b = text[text.index('pin ("B")'):text.index('pin ("Y")')]
+    assert "max_transition : 4;" in pin_a
+    assert "max_transition : 8;" in pin_b

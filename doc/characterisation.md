@@ -1,0 +1,68 @@
+# ROLV characterisation
+
+The timing and power views of every cell are simulated with ngspice on the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), with the kit's models from `libs.tech/combined`, at the three corners of the locked specification. `make lib` runs `rolv.characterise`, writes one Liberty file per corner with `rolv.liberty`, and then writes the Verilog specify delays with `rolv.verilog`.
+
+## 1. Sessions
+
+Loading the kit's models takes about 3 s of CPU, so each cell and corner gets one ngspice session in pipe mode that lives for the whole characterisation of that cell (`rolv.spice.Session`). Between points only the input source's waveform and the load capacitor are altered. Each session runs in its own folder under `build/char/CELL/CORNER/`, on one thread, with the `.spiceinit` settings that signoff's own runs use. The gmin and the corners are read from `signoff/rolv.limits.toml` and are never typed again. Sessions run in a process pool sized to the cores that the process may use, so `taskset` and the environment variable `ROLV_JOBS` both limit it. Cells without arcs (ties, tap and fills) share one session per corner, because they need one operating point each.
+
+## 2. Measurements
+
+The deck holds two copies of the cell. The first is driven by a straight ramp and loaded by a capacitor. The second has its output held at VDD/2 by a voltage source, and its current at the arc's final input state is the I of the arc's CV/I.
+
+The following definitions are used for every table and pin figure.
+
+| figure | definition |
+|---|---|
+| input slew (index) | 20% to 80% of the straight ramp, so the ramp lasts slew / 0.6 |
+| delay | input at 50% to output at 50% |
+| output slew | output between 20% and 80% of VDD, in the sense of the edge |
+| window | ramp time plus 12 times (C_load + C_cell) VDD / I |
+| time step | at most window / 500, so every edge has at least 500 time points |
+| internal energy | VDD times the charge from VPWR and VPB over the window, less the leakage of the state before and after the output's 50% point, less C_load VDD² when the output rises |
+| pin capacitance | charge from the input source over the window, divided by VDD, at the middle point of the grid, the larger over the pin's arcs |
+| leakage | power from VPWR and VPB at the operating point of every input state, with every output checked within 2% of its rail |
+
+C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Each edge must start within 2% of its rail and end within 2% of the other, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple and the step count are fixed.
+
+## 3. Grids
+
+Each table has 7 loads and 7 input slews, spaced geometrically. The loads run from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest.
+
+Every sensitising side state of an arc is characterised as its own arc. Where an arc has more than one such state, each is written with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. INV_1 and BUF_2 have one state per arc and no `when`.
+
+Interpolation between grid points is checked on every edge by three further simulations, at the geometric centres of the first, a middle and the last grid square. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails. Setup, hold and pulse width, which the step-1 cells do not have, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
+
+## 4. Results for step 1
+
+The figures below come from `.ci/run` on a clean clone of commit 0bdd037 under `taskset -c 0,1`.
+
+| cell | corner | runs | CPU s | worst error between grid points |
+|---|---|---|---|---|
+| INV_1 | tt_025C_0v50 | 112 | 6.4 | 1.2% |
+| INV_1 | ss_n40C_0v50 | 112 | 5.6 | 2.4% |
+| INV_1 | ff_100C_0v50 | 112 | 5.5 | 4.4% |
+| BUF_2 | tt_025C_0v50 | 112 | 8.0 | 0.4% |
+| BUF_2 | ss_n40C_0v50 | 112 | 7.0 | 0.3% |
+| BUF_2 | ff_100C_0v50 | 112 | 5.3 | 1.0% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 2.5 to 2.7 | no arcs |
+
+The nine sessions took 0.76 CPU-minutes. INV_1 at ff_100C_0v50 comes closest to the 5% bound, in its rise slew near the smallest load, and is the first table to get more points if a later change moves it past the bound.
+
+## 5. What sign-off simulates again
+
+Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-19 21:59 UTC, ngspice-45, on commit 0bdd037 gave the following.
+
+| corner | C_Y, Y high | C_Y, Y low | C_Y VDD² | Liberty rise energy | Liberty fall energy |
+|---|---|---|---|---|---|
+| tt_025C_0v50 | 2.80 fF | 2.18 fF | 0.622 fJ | 0.635 fJ | -0.030 fJ |
+| ss_n40C_0v50 | 2.11 fF | 2.17 fF | 0.535 fJ | 0.615 fJ | -0.013 fJ |
+| ff_100C_0v50 | 3.15 fF | 2.12 fF | 0.658 fJ | 0.707 fJ | -0.072 fJ |
+
+The Liberty figures are those at the smallest slew and load. The rise energy agrees within 14%, and the fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on. A factor of 2 or a swap of the rise and fall tables would show at once.
+
+TAP and the fill cells have no logic, so the `nologic` bench stands in for their `logic` and `arcs` items. It requires every one of them to draw at most 1 fA from VPWR and VPB at each corner.
+
+## 6. Cost of ring 1
+
+Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and a transient of a step-1 cell costs 30 to 40 ms of CPU under two cores. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
