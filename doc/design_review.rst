@@ -165,9 +165,8 @@ The six lesser findings were accepted with the serious ones.
 ================
 
 The second review read the plan and found four cases, none simulated. Each held
-for the plan as written, and none of the parts it concerns is built yet, so each
-is recorded here as a rule for that part and stands in ``signoff/pending``
-until the part is built.
+for the plan as written and is recorded here as a rule for the part it
+concerns. A rule whose part is not built yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ The nine sessions took 0.76 CPU-minutes. INV_1 at ff_100C_0v50 comes closest to 
 
 ## 5. What sign-off simulates again
 
-Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-19 21:59 UTC, ngspice-45, on commit 0bdd037 gave the following.
+Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-19 22:04 UTC, ngspice-45, on commit dfa585a gave the following.
 
 | corner | C_Y, Y high | C_Y, Y low | C_Y VDD² | Liberty rise energy | Liberty fall energy |
 |---|---|---|---|---|---|
