@@ -137,19 +137,16 @@ def header(writer, corner, sizes):
     writer.attribute("default_output_pin_cap", "0")
     writer.attribute("default_inout_pin_cap", "0")
     writer.attribute("default_fanout_load", "1")
+    templates = (("lu_table_template", "delay", "input_net_transition"),
+                 ("power_lut_template", "energy", "input_transition_time"))
     for rows, columns in sorted(sizes):
-        writer.open(f'lu_table_template ("delay_{rows}x{columns}")')
-        writer.attribute("variable_1", "input_net_transition")
-        writer.attribute("variable_2", "total_output_net_capacitance")
-        writer.line(f"index_1({quoted(range(1, rows + 1))});")
-        writer.line(f"index_2({quoted(range(1, columns + 1))});")
-        writer.close()
-        writer.open(f'power_lut_template ("energy_{rows}x{columns}")')
-        writer.attribute("variable_1", "input_transition_time")
-        writer.attribute("variable_2", "total_output_net_capacitance")
-        writer.line(f"index_1({quoted(range(1, rows + 1))});")
-        writer.line(f"index_2({quoted(range(1, columns + 1))});")
-        writer.close()
+        for group, name, variable in templates:
+            writer.open(f'{group} ("{name}_{rows}x{columns}")')
+            writer.attribute("variable_1", variable)
+            writer.attribute("variable_2", "total_output_net_capacitance")
+            writer.line(f"index_1({quoted(range(1, rows + 1))});")
+            writer.line(f"index_2({quoted(range(1, columns + 1))});")
+            writer.close()
 
 
 def pg_pins(writer, cell):

@@ -108,19 +108,9 @@ def header(entry, spec=None):
     ))
 
 
-def running(path="/proc/loadavg"):
-    """Tasks running on the machine now, this one included."""
-    try:
-        fields = pathlib.Path(path).read_text().split()
-        return int(fields[3].split("/")[0])
-    except (OSError, IndexError, ValueError):
-        raise SpiceError(f"cannot read the running task count from {path}") from None
-
-
-def workers(limit=None, busy=None):
-    """Worker count: the cores this process may use less those busy, or ROLV_JOBS if lower."""
-    busy = max(0, running() - 1) if busy is None else busy
-    count = len(os.sched_getaffinity(0)) - busy
+def workers(limit=None):
+    """Worker count: the cores this process may use (taskset), or ROLV_JOBS if lower."""
+    count = len(os.sched_getaffinity(0))
     cap = os.environ.get("ROLV_JOBS")
     if cap:
         count = min(count, int(cap))

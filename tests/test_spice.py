@@ -80,29 +80,10 @@ def test_missing_waves_or_wrong_count_fail(tmp_path):
 
 def test_workers_follow_the_cap(monkeypatch):
     monkeypatch.setenv("ROLV_JOBS", "1")
-    assert spice.workers(busy=0) == 1
+    assert spice.workers() == 1
     monkeypatch.delenv("ROLV_JOBS")
-    assert spice.workers(limit=1, busy=0) == 1
-    assert spice.workers() >= 1
-
-
-def test_busy_cores_are_left_alone(monkeypatch):
-    monkeypatch.delenv("ROLV_JOBS", raising=False)
-    allowed = len(spice.os.sched_getaffinity(0))
-    assert spice.workers(busy=0) == allowed
-    assert spice.workers(busy=allowed - 1) == 1
-    assert spice.workers(busy=allowed + 3) == 1
-
-
-def test_running_tasks_are_read(tmp_path):
-    path = tmp_path / "loadavg"
-    path.write_text("0.52 0.58 0.59 3/412 12345\n")
-    assert spice.running(path) == 3
-    path.write_text("0.52 0.58\n")
-    with pytest.raises(SpiceError):
-        spice.running(path)
-    with pytest.raises(SpiceError):
-        spice.running(tmp_path / "none")
+    assert spice.workers(limit=1) == 1
+    assert spice.workers() == len(spice.os.sched_getaffinity(0))
 
 
 # print output ----------------------------------------------------------------
