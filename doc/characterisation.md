@@ -35,19 +35,19 @@ Interpolation between grid points is checked on every edge by three further simu
 
 ## 4. Results for step 1
 
-The figures below come from `.ci/run` on a clean clone of commit 0bdd037 under `taskset -c 0,1`.
+The figures below come from `.ci/run` on a clean clone of commit 74e6e05 under `taskset -c 0,1`, where two sessions share the two cores.
 
 | cell | corner | runs | CPU s | worst error between grid points |
 |---|---|---|---|---|
-| INV_1 | tt_025C_0v50 | 112 | 6.4 | 1.2% |
-| INV_1 | ss_n40C_0v50 | 112 | 5.6 | 2.4% |
-| INV_1 | ff_100C_0v50 | 112 | 5.5 | 4.4% |
-| BUF_2 | tt_025C_0v50 | 112 | 8.0 | 0.4% |
-| BUF_2 | ss_n40C_0v50 | 112 | 7.0 | 0.3% |
-| BUF_2 | ff_100C_0v50 | 112 | 5.3 | 1.0% |
-| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 2.5 to 2.7 | no arcs |
+| INV_1 | tt_025C_0v50 | 112 | 7.1 | 1.2% |
+| INV_1 | ss_n40C_0v50 | 112 | 7.7 | 2.4% |
+| INV_1 | ff_100C_0v50 | 112 | 7.3 | 4.4% |
+| BUF_2 | tt_025C_0v50 | 112 | 7.5 | 0.4% |
+| BUF_2 | ss_n40C_0v50 | 112 | 7.4 | 0.3% |
+| BUF_2 | ff_100C_0v50 | 112 | 8.1 | 1.0% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 4.2 to 5.4 | no arcs |
 
-The nine sessions took 0.76 CPU-minutes. INV_1 at ff_100C_0v50 comes closest to the 5% bound, in its rise slew near the smallest load, and is the first table to get more points if a later change moves it past the bound.
+The nine sessions took 0.99 CPU-minutes and 0.54 minutes of wall time, and the whole CI run 1.64 CPU-minutes. A session alone on its core uses about a third less CPU. In the CI run of commit 29f6684 under the same `taskset`, whose pool ran one session at a time, INV_1 and BUF_2 took 4.4 to 5.9 CPU s per session. INV_1 at ff_100C_0v50 comes closest to the 5% bound, in its rise slew near the smallest load, and is the first table to get more points if a later change moves it past the bound.
 
 ## 5. What sign-off simulates again
 
@@ -65,4 +65,4 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 6. Cost of ring 1
 
-Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and a transient of a step-1 cell costs 30 to 40 ms of CPU under two cores. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and a transient of a step-1 cell costs 25 to 35 ms of CPU with two sessions on two cores, after about 4.5 s of model loading. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
