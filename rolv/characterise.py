@@ -8,7 +8,6 @@ import json
 import math
 import pathlib
 import re
-import resource
 import time
 from dataclasses import dataclass
 
@@ -302,6 +301,25 @@ def subcircuit(path, name):
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
+def supply_lines(ports, vdd, node, source):
+    """A source on each supply port; node and source are name prefixes."""
+    return [f"{source}{port.lower()} {node}{port.lower()} 0 {vdd if level == 'vdd' else 0}"
+            for port, level in SUPPLIES.items() if port in ports]
+
+
+def read_leakage(session, cell, state, vdd, source, node=""):
+    """Power from VPWR and VPB at the operating point, each output checked at its rail."""
+    present = [port for port in ("VPWR", "VPB") if port in cell.supplies]
+    power = -vdd * sum(session.values(*(f"i({source}{port.lower()})" for port in present)))
+    if cell.outputs:
+        levels = session.values(*(f"v({node}{pin.lower()})" for pin in cell.outputs))
+        for pin, level in zip(cell.outputs, levels):
+            if abs(level / vdd - evaluate(cell.function[pin], state)) > RAIL:
+                raise CharacterisationError(
+                    f"{cell.name} {pin} sits at {level:.4f} V with {when(state) or 'no input'}")
+    return power
+
+
 class Bench:
     """One cell at one corner in one ngspice session."""
 
@@ -325,11 +343,8 @@ class Bench:
         probe = {port: f"p_{port.lower()}" for port in self.ports}
         lines.append(f"xdut {' '.join(dut[port] for port in self.ports)} {self.cell.name}")
         lines.append(f"xprobe {' '.join(probe[port] for port in self.ports)} {self.cell.name}")
-        for port, level in SUPPLIES.items():
-            if port in self.ports:
-                value = self.vdd if level == "vdd" else 0
-                lines.append(f"vs_{port.lower()} {dut[port]} 0 {value}")
-                lines.append(f"vp_{port.lower()} {probe[port]} 0 {value}")
+        lines += supply_lines(self.ports, self.vdd, "", "vs_")
+        lines += supply_lines(self.ports, self.vdd, "p_", "vp_")
         for pin in self.cell.inputs:
             lines.append(f"vi_{pin.lower()} {dut[pin]} 0 pwl(0 0 1 0)")
             lines.append(f"vq_{pin.lower()} {probe[pin]} 0 0")
@@ -363,15 +378,7 @@ class Bench:
         self.set_inputs(state)
         self.session.analyse("op")
         self.runs += 1
-        supplies = [f"i(vs_{port.lower()})" for port in ("VPWR", "VPB") if port in self.ports]
-        currents = self.session.values(*supplies)
-        outputs = self.session.values(*(f"v({pin.lower()})" for pin in self.cell.outputs))
-        for pin, level in zip(self.cell.outputs, outputs):
-            expected = evaluate(self.cell.function[pin], state)
-            if abs(level / self.vdd - expected) > RAIL:
-                raise CharacterisationError(
-                    f"{self.cell.name} {pin} sits at {level:.4f} V with {when(state) or 'no input'}")
-        return -self.vdd * sum(currents)
+        return read_leakage(self.session, self.cell, state, self.vdd, "vs_")
 
     def drive_current(self, arc, output_rises, input_value):
         """Current the output gives at VDD/2 with the arc's final inputs, for CV/I."""
@@ -425,18 +432,9 @@ class Bench:
 # One cell at one corner
 # -----------------------------------------------------------------------------
 
-def cpu_seconds():
-    """CPU time of this process and of its finished ngspice sessions."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def static_group(cells, entry, folder):
     """Leakage of cells without arcs, all in one session."""
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     wall = time.time()
     vdd = float(entry["vdd"])
     lines = [f"* cells without arcs at {entry['name']}", spice.header(entry)]
@@ -449,13 +447,11 @@ def static_group(cells, entry, folder):
         prefix = cell.name.lower()
         nodes = [f"{prefix}_{port.lower()}" for port in ports[cell.name]]
         lines.append(f"x{prefix} {' '.join(nodes)} {cell.name}")
+        lines += supply_lines(ports[cell.name], vdd, f"{prefix}_", f"vs_{prefix}_")
         for port in ports[cell.name]:
-            if port in SUPPLIES:
-                level = vdd if SUPPLIES[port] == "vdd" else 0
-                lines.append(f"vs_{prefix}_{port.lower()} {prefix}_{port.lower()} 0 {level}")
-            elif port in cell.outputs:
+            if port in cell.outputs:
                 lines.append(f"cl_{prefix}_{port.lower()} {prefix}_{port.lower()} 0 {LOAD_MIN:g}")
-            else:
+            elif port not in SUPPLIES:
                 raise CharacterisationError(f"{cell.name} port {port} is neither supply nor output")
     lines.append(".end")
     results = []
@@ -464,36 +460,24 @@ def static_group(cells, entry, folder):
         session.analyse("op")
         for cell in cells:
             prefix = cell.name.lower()
-            supplies = [f"i(vs_{prefix}_{port.lower()})" for port in ("VPWR", "VPB")
-                        if port in ports[cell.name]]
-            power = -vdd * sum(session.values(*supplies))
-            for pin in cell.outputs:
-                (level,) = session.values(f"v({prefix}_{pin.lower()})")
-                expected = evaluate(cell.function[pin], {})
-                if abs(level / vdd - expected) > RAIL:
-                    raise CharacterisationError(f"{cell.name} {pin} sits at {level:.4f} V")
+            power = read_leakage(session, cell, {}, vdd, f"vs_{prefix}_", f"{prefix}_")
             results.append({"cell": cell.name, "corner": entry,
                             "leakage": [{"when": "", "power": power}], "runs": 0})
     results[0]["runs"] = 1
-    used = cpu_seconds() - started
+    used = spice.cpu_seconds() - started
     for result in results:
         result["cpu_s"] = used / len(results)
         result["wall_s"] = (time.time() - wall) / len(results)
     return results
 
 
-def static(bench):
-    cell = bench.cell
-    return {key(state): bench.leakage(state) for state in states(cell.inputs)}
-
-
 def characterise(cell, entry, folder, netlist=None):
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     wall = time.time()
     bench = Bench(cell, entry, folder, netlist)
     try:
         result = {"cell": cell.name, "corner": entry, "own_capacitance": bench.own_c}
-        leakages = static(bench)
+        leakages = {key(state): bench.leakage(state) for state in states(cell.inputs)}
         result["leakage"] = [{"when": when(dict(state)), "power": value}
                              for state, value in leakages.items()]
         cell_arcs = arcs(cell)
@@ -508,7 +492,7 @@ def characterise(cell, entry, folder, netlist=None):
         result["runs"] = bench.runs
     finally:
         bench.close()
-    result["cpu_s"] = cpu_seconds() - started
+    result["cpu_s"] = spice.cpu_seconds() - started
     result["wall_s"] = time.time() - wall
     return result
 

@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -117,6 +118,15 @@ def workers(limit=None):
     if limit:
         count = min(count, limit)
     return max(1, count)
+
+
+def cpu_seconds():
+    """CPU time of this process and of its finished children (sessions, pool workers)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def run_all(function, tasks, jobs=None):

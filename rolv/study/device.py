@@ -7,12 +7,11 @@ import argparse
 import json
 import math
 import pathlib
-import resource
 from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import sizing, spice
+from rolv import characterise, sizing, spice
 from rolv.sizing import ROOT
 
 RUN = ROOT / "build" / "study" / "device"
@@ -276,12 +275,11 @@ def crossing(time, volts, level):
         raise StudyError("waveform holds a value that is not finite")
     if volts[0] <= level:
         raise StudyError(f"waveform starts at {volts[0]:g} V, not above {level:g} V")
-    below = np.nonzero(volts <= level)[0]
-    if not len(below):
-        raise StudyError(f"waveform never reaches {level:g} V (lowest {volts.min():g} V)")
-    index = below[0]
-    t0, t1, v0, v1 = time[index - 1], time[index], volts[index - 1], volts[index]
-    return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+    try:
+        return characterise.crossing(time, volts, level, rising=False)
+    except characterise.CharacterisationError:
+        raise StudyError(f"waveform never reaches {level:g} V (lowest {volts.min():g} V)") \
+            from None
 
 
 # -----------------------------------------------------------------------------
@@ -294,7 +292,7 @@ def discharge(session, entry, on_current):
     # current down to a quarter of it still crosses and is compared.
     window = STEP_WINDOW * STEP_CAPACITANCE * STEP_DROP / on_current
     step = window / STEP_POINTS
-    session.send(f"tran {step:.6g} {window:.6g} 0 {step:.6g}")
+    session.analyse(f"tran {step:.6g} {window:.6g} 0 {step:.6g}")
     wave = session.waves("v(d_step)", name="step.txt")
     start = wave[0, 1]
     if abs(start - entry["vdd"]) > 1e-6:
@@ -305,30 +303,25 @@ def discharge(session, entry, on_current):
             "drop": STEP_DROP, "time": time, "points": int(len(wave))}
 
 
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure(entry):
     """One corner in one ngspice session: both gmin values, then the discharge."""
     gmins = (spice.gmin(), LOW_GMIN)
     items = list(instances())
     off = [item for item in items if item.bench == "off"]
-    start = cpu_children()
+    start = spice.cpu_seconds()
     with spice.Session(RUN / entry["name"]) as session:
         session.load(deck(entry))
         session.analyse("op")
         locked = read_currents(session, items)
-        session.send(f"option gmin={gmins[1]:.6g}", "op")
+        session.analyse(f"option gmin={gmins[1]!r}", "op")
         low = read_currents(session, items)
-        session.send(f"option gmin={gmins[0]:.6g}", "op")
+        session.analyse(f"option gmin={gmins[0]!r}", "op")
         same(locked, read_currents(session, items), f"{entry['name']} with gmin restored")
         shunt = check_shunt(shunt_error({item: locked[item] for item in off}, low,
                                         entry["vdd"], gmins), entry["name"])
         step = discharge(session, entry,
                          locked[Instance("on", "none", STEP_DEVICE, STEP_LENGTH)]["drain"])
-    cpu = cpu_children() - start
+    cpu = spice.cpu_seconds() - start
 
     def pick(bench, junction, device):
         return [item for item in items
@@ -368,11 +361,9 @@ def cell_lengths(sizes):
 def run(jobs=None):
     name = spice.run_name("device-study")
     corners = spice.corners()
-    start = resource.getrusage(resource.RUSAGE_SELF)
-    start = start.ru_utime + start.ru_stime + cpu_children()
+    start = spice.cpu_seconds()
     results = spice.run_all(measure, corners, jobs)
-    end = resource.getrusage(resource.RUSAGE_SELF)
-    end = end.ru_utime + end.ru_stime + cpu_children()
+    end = spice.cpu_seconds()
     return {
         "run": name,
         "gmin": {"locked": spice.gmin(), "low": LOW_GMIN},
@@ -671,7 +662,7 @@ def document(figures, derived=None):
                f"{figure(corner, 'cpu_s', positive=False):.1f}"]
             for corner in corners.values()]
     say(table(["Corner"] + [f"Floor, {column}" for column in columns]
-              + ["gmin shunt error", "ngspice CPU (s)"], rows))
+              + ["gmin shunt error", "CPU (s)"], rows))
 
     # 2 -----------------------------------------------------------------------
     say("## 2. On current")
