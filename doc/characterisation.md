@@ -65,4 +65,4 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 6. Cost of ring 1
 
-Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and a transient of a step-1 cell costs 25 to 35 ms of CPU with two sessions on two cores, after about 4.5 s of model loading. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and in the run of section 4 a transient of a step-1 cell cost 25 to 35 ms of CPU with two sessions on two cores, after about 4.5 s of model loading. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
