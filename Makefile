@@ -42,6 +42,7 @@ update: views extract lib
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/char/results/run.txt lib/run.txt
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 	cp $(BUILD)/verilog/*.v verilog/
 

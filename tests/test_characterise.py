@@ -256,3 +256,16 @@ def test_fastest_or_largest_of_nothing_fails():
         ch.fastest([])
     with pytest.raises(CharacterisationError):
         ch.largest([])
+
+
+# run note ---------------------------------------------------------------------
+
+def test_committed_run_note_names_one_run():
+    assert ch.run_of(ch.ROOT / "lib" / "run.txt").startswith("`make lib`, ")
+
+
+@pytest.mark.parametrize("name", ["run_note_two_runs.txt", "run_note_garbled.txt",
+                                  "run_note_missing.txt"])
+def test_run_note_without_one_run_fails(name):
+    with pytest.raises(CharacterisationError):
+        ch.run_of(ch.ROOT / "tests" / "cases" / name)

@@ -16,6 +16,7 @@ from rolv.sizing import ROOT
 
 RUN = ROOT / "build" / "study" / "device"
 FIGURES = RUN / "figures.json"
+CURRENTS = ROOT / "doc" / "device-currents.json"
 SOURCE = "rolv/study/device.py"
 
 WIDTH = 1.0
@@ -893,10 +894,30 @@ def unmet_text(figures, derived, run, locked, low):
     return paragraphs
 
 
+def currents(figures):
+    """On and off currents per um at the locked gmin, the part that datasheets cite."""
+    found = {}
+    for name, entry in figures["corners"].items():
+        off = entry["off"]["none"]
+        found[name] = {device: {
+            length: {"on": entry["on"][device][length],
+                     "off_drain": off[device][length]["drain"]["locked"],
+                     "off_source": off[device][length]["source"]["locked"]}
+            for length in entry["on"][device]} for device in DEVICES}
+    return {
+        "generated": f"by `make device-study` from {SOURCE}; do not edit",
+        "run": figures["run"],
+        "width_um": figures["width_um"],
+        "gmin": figures["gmin"]["locked"],
+        "corners": found,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("doc", type=pathlib.Path)
     parser.add_argument("--json", type=pathlib.Path, default=FIGURES)
+    parser.add_argument("--currents", type=pathlib.Path, default=CURRENTS)
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args()
     figures = run(args.jobs)
@@ -906,7 +927,8 @@ def main():
     args.json.write_text(json.dumps({**figures, "derived": derived}, indent=1) + "\n")
     args.doc.parent.mkdir(parents=True, exist_ok=True)
     args.doc.write_text(text)
-    print(f"device study: {figures['cpu_s']:.1f} CPU s, {args.doc}, {args.json}")
+    args.currents.write_text(json.dumps(currents(figures), indent=1) + "\n")
+    print(f"device study: {figures['cpu_s']:.1f} CPU s, {args.doc}, {args.json}, {args.currents}")
 
 
 if __name__ == "__main__":
