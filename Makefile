@@ -13,7 +13,12 @@ DRAWN   := INV_1 BUF_2 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
 
 TYPICAL := lib/rolv_tt_025C_0v50.lib
 
-.PHONY: all views extract lib signoff test update clean device-study output-capacitance
+# the kit's hd cells of the side-by-side study
+HD      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
+HD_DOC  ?= doc/hd-comparison.md
+
+.PHONY: all views extract lib signoff test update clean device-study output-capacitance \
+        datasheets hd-comparison hd-study
 
 all: views extract lib
 
@@ -45,11 +50,23 @@ update: views extract lib
 	cp $(BUILD)/char/results/run.txt lib/run.txt
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 	cp $(BUILD)/verilog/*.v verilog/
+	$(PYTHON) -m rolv.datasheet doc/cells $(DRAWN)
 
 # studies ----------------------------------------------------------------------
 
 device-study:
 	$(PYTHON) -m rolv.study.device doc/device-study.md
+
+# prose written once, tables from the committed Liberty and device currents
+datasheets:
+	$(PYTHON) -m rolv.datasheet doc/cells $(DRAWN)
+
+hd-comparison: extract
+	$(MAKE) hd-study
+
+hd-study:
+	signoff extract $(CONFIG) $(HD)
+	$(PYTHON) -m rolv.study.hd $(HD_DOC)
 
 # a second simulation for the internal energy tables, run once by hand
 output-capacitance: extract
@@ -65,6 +82,7 @@ test:
 	$(STAGE) pytest $(PYTHON) -m pytest -q
 	$(STAGE) views $(MAKE) views extract
 	$(STAGE) lib $(MAKE) lib
+	$(STAGE) studies $(MAKE) hd-study HD_DOC=$(BUILD)/doc/hd-comparison.md
 	$(STAGE) signoff $(MAKE) signoff
 
 clean:

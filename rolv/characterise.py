@@ -150,21 +150,30 @@ def integral(time, values):
     return float(np.trapezoid(values, time))
 
 
-def measure_edge(waves, vdd, ramp_start, ramp_time, rises, load, leak_before, leak_after):
+def rail_errors(output, vdd, rises):
+    """How far an edge's output starts and ends from its rails, as shares of VDD."""
+    start = abs(output[0] / vdd - (0.0 if rises else 1.0))
+    end = abs(output[-1] / vdd - (1.0 if rises else 0.0))
+    return float(start), float(end)
+
+
+def measure_edge(waves, vdd, ramp_start, ramp_time, rises, load, leak_before, leak_after,
+                 rail=RAIL):
     """Delay, slew, internal energy and input charge of one edge.
 
     waves columns: time, input, output, supply currents (VPWR, VPB), input source current.
+    With rail None the rails are reported, not judged.
     """
     time, input_wave, output = waves[:, 0], waves[:, 1], waves[:, 2]
     supply = -(waves[:, 3] + waves[:, 4])
     source = -waves[:, 5]
-    start = output[0] / vdd
-    end = output[-1] / vdd
-    if abs(start - (0.0 if rises else 1.0)) > RAIL:
-        raise CharacterisationError(f"output starts at {start:.3f} VDD, not at its rail")
-    if abs(end - (1.0 if rises else 0.0)) > RAIL:
+    start_error, end_error = rail_errors(output, vdd, rises)
+    if rail is not None and start_error > rail:
+        raise CharacterisationError(f"output starts {start_error:.3f} VDD off its rail")
+    if rail is not None and end_error > rail:
         raise CharacterisationError(
-            f"output ends at {end:.3f} VDD, not within {RAIL:.0%} of its rail: window too short")
+            f"output ends {end_error:.3f} VDD off its rail, more than {rail:.0%}: "
+            f"window too short")
 
     input_middle = ramp_start + MIDDLE * ramp_time
     output_middle = crossing(time, output, MIDDLE * vdd, rises)
@@ -183,6 +192,8 @@ def measure_edge(waves, vdd, ramp_start, ramp_time, rises, load, leak_before, le
         "charge": charge,
         "window": window,
         "points": len(time),
+        "start_error": start_error,
+        "end_error": end_error,
     }
 
 
@@ -395,7 +406,7 @@ class Bench:
 
     # one edge ------------------------------------------------------------------
 
-    def edge(self, arc, input_rises, slew, load, leakages, currents):
+    def edge(self, arc, input_rises, slew, load, leakages, currents, rail=RAIL):
         output_rises = arc.output_rises(input_rises)
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start_value, end_value = (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
@@ -417,7 +428,8 @@ class Bench:
         before = leakages[key(arc.inputs(int(not input_rises)))]
         after = leakages[key(arc.inputs(int(input_rises)))]
         try:
-            result = measure_edge(waves, self.vdd, 0.0, ramp, output_rises, load, before, after)
+            result = measure_edge(waves, self.vdd, 0.0, ramp, output_rises, load, before, after,
+                                  rail)
         except CharacterisationError as error:
             raise CharacterisationError(
                 f"{self.cell.name} {arc.related}->{arc.pin} "

@@ -7,6 +7,7 @@ import json
 import math
 import pathlib
 import re
+from dataclasses import dataclass, field
 
 from rolv import spice
 from rolv.library import CELLS
@@ -348,6 +349,246 @@ def read_tables(text):
         if stripped == "}" and stack:
             stack.pop()
     return found
+
+
+# -----------------------------------------------------------------------------
+# Cell reader
+# -----------------------------------------------------------------------------
+
+UNITS = {"time_unit": '"1ns"', "leakage_power_unit": '"1nW"',
+         "capacitive_load_unit": '1, "pf"'}
+
+# attributes read in each group; any other raises, so nothing is skipped unseen
+KNOWN = {
+    "cell": {"area", "cell_leakage_power", "dont_use", "dont_touch"},
+    "leakage_power": {"value", "when"},
+    "pg_pin": {"pg_type", "related_bias_pin", "voltage_name", "physical_connection"},
+    "pin": {"direction", "function", "capacitance", "rise_capacitance", "fall_capacitance",
+            "max_transition", "max_capacitance", "related_ground_pin", "related_power_pin"},
+    "timing": {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
+    "internal_power": {"related_pin", "when"},
+}
+TABLE_KEYS = ("index_1", "index_2", "values")
+
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    line: int
+    attributes: list = field(default_factory=list)     # (name, value, line)
+    groups: list = field(default_factory=list)
+
+    def where(self):
+        return f"{self.kind} ({self.name}) at line {self.line}"
+
+    def values(self, name):
+        return [value for key, value, _ in self.attributes if key == name]
+
+    def one(self, name, required=True):
+        found = self.values(name)
+        if len(found) > 1:
+            raise LibertyError(f"{self.where()} has {len(found)} {name} attributes")
+        if not found:
+            if required:
+                raise LibertyError(f"{self.where()} has no {name}")
+            return None
+        return found[0]
+
+    def inner(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple            # input slew, ns
+    index_2: tuple            # load, pF
+    values: tuple             # rows along index_1
+
+
+def unquoted(text):
+    text = text.strip()
+    if len(text) >= 2 and text[0] == text[-1] == '"':
+        return text[1:-1]
+    return text
+
+
+def parse(text):
+    """Liberty text as a tree of groups; a line of any other shape raises."""
+    root = Group("file", "", 0)
+    stack = [root]
+    lines = text.splitlines()
+    number = 0
+    while number < len(lines):
+        line = lines[number].strip()
+        number += 1
+        start = number
+        if not line:
+            continue
+
+        # comments
+        if line.startswith("/*"):
+            while "*/" not in line:
+                if number >= len(lines):
+                    raise LibertyError(f"comment from line {start} never ends")
+                line = lines[number]
+                number += 1
+            if not line.rstrip().endswith("*/"):
+                raise LibertyError(f"line {number}: text after a comment")
+            continue
+
+        # continued lines
+        while line.endswith("\\"):
+            if number >= len(lines):
+                raise LibertyError(f"line {start} continues past the end")
+            line = line[:-1].rstrip() + " " + lines[number].strip()
+            number += 1
+
+        opened = re.fullmatch(r"(\w+)\s*\(([^()]*)\)\s*\{", line)
+        simple = re.fullmatch(r"(\w+)\s*:\s*([^;]+?)\s*;", line)
+        complex_ = re.fullmatch(r"(\w+)\s*\((.*)\)\s*;", line)
+        if opened:
+            group = Group(opened.group(1), unquoted(opened.group(2)), start)
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif line == "}":
+            if len(stack) == 1:
+                raise LibertyError(f"line {start}: a brace closes no group")
+            stack.pop()
+        elif simple:
+            stack[-1].attributes.append((simple.group(1), simple.group(2), start))
+        elif complex_:
+            stack[-1].attributes.append((complex_.group(1), complex_.group(2).strip(), start))
+        else:
+            raise LibertyError(f"line {start}: cannot read {line!r}")
+    if len(stack) > 1:
+        raise LibertyError(f"{stack[-1].where()} is never closed")
+    return root
+
+
+def read_number(text, what):
+    try:
+        value = float(unquoted(text))
+    except (TypeError, ValueError):
+        raise LibertyError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{what} is not a number: {text!r}")
+    return value
+
+
+def read_list(text, what):
+    return [read_number(value, what) for value in unquoted(text).split(",")]
+
+
+def read_table(group, what):
+    what = f"{what} {group.kind}"
+    unknown = {key for key, _, _ in group.attributes} - set(TABLE_KEYS)
+    if unknown or group.groups:
+        raise LibertyError(f"unread {', '.join(sorted(unknown)) or 'group'} in {what}")
+    index_1 = read_list(group.one("index_1"), f"{what} index_1")
+    index_2 = read_list(group.one("index_2"), f"{what} index_2")
+    rows = re.findall(r'"([^"]*)"', group.one("values"))
+    values = [read_list(row, f"{what} values") for row in rows]
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyError(f"{what} is not {len(index_1)} x {len(index_2)}")
+    for axis, name in ((index_1, "index_1"), (index_2, "index_2")):
+        if len(axis) < 2 or axis[0] <= 0 or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise LibertyError(f"{what} {name} is not positive and rising: {axis}")
+    return Table(tuple(index_1), tuple(index_2), tuple(tuple(row) for row in values))
+
+
+def check_known(group, what):
+    unknown = {key for key, _, _ in group.attributes} - KNOWN[group.kind]
+    if unknown:
+        raise LibertyError(f"unread {', '.join(sorted(unknown))} in {what}")
+
+
+def read_arcs(pin, what):
+    """Timing and energy tables of one output pin, by (related pin, when)."""
+    arcs = {}
+    for group in pin.groups:
+        if group.kind not in ("timing", "internal_power"):
+            raise LibertyError(f"unread group {group.where()} in {what}")
+        check_known(group, what)
+        related = unquoted(group.one("related_pin"))
+        condition = group.one("when", required=False)
+        condition = unquoted(condition) if condition is not None else None
+        kinds = TABLES if group.kind == "timing" else POWERS
+        tables = arcs.setdefault((related, condition), {})
+        for inner in group.groups:
+            if inner.kind not in kinds:
+                raise LibertyError(f"unread group {inner.where()} in {what}")
+            if inner.kind in tables:
+                raise LibertyError(f"{what} has two {inner.kind} tables for {related}")
+            tables[inner.kind] = read_table(inner, f"{what} {related}")
+        missing = set(kinds) - set(tables)
+        if missing:
+            raise LibertyError(f"{what} {group.kind} for {related} lacks "
+                               f"{', '.join(sorted(missing))}")
+    return arcs
+
+
+def read_cell(group):
+    name = group.name
+    check_known(group, f"cell {name}")
+    cell = {"area": read_number(group.one("area"), f"{name} area"),
+            "leakage": read_number(group.one("cell_leakage_power"), f"{name} leakage"),
+            "states": {}, "supplies": {}, "pins": {}}
+    for inner in group.groups:
+        what = f"{name} {inner.kind} {inner.name}".rstrip()
+        if inner.kind == "leakage_power":
+            check_known(inner, what)
+            condition = unquoted(inner.one("when"))
+            if condition in cell["states"]:
+                raise LibertyError(f"{name} has two leakage figures when {condition}")
+            cell["states"][condition] = read_number(inner.one("value"), f"{what} {condition}")
+        elif inner.kind == "pg_pin":
+            check_known(inner, what)
+            cell["supplies"][inner.name] = unquoted(inner.one("pg_type"))
+        elif inner.kind == "pin":
+            check_known(inner, what)
+            pin = {"direction": inner.one("direction"), "function": None,
+                   "capacitance": None, "arcs": {}}
+            if pin["direction"] not in ("input", "output"):
+                raise LibertyError(f"{what} has direction {pin['direction']!r}")
+            if pin["direction"] == "input":
+                if inner.groups:
+                    raise LibertyError(f"unread group in input {what}")
+                pin["capacitance"] = {
+                    edge: read_number(inner.one(f"{edge}_capacitance"),
+                                      f"{what} {edge} capacitance")
+                    for edge in ("rise", "fall")}
+            else:
+                pin["function"] = unquoted(inner.one("function"))
+                pin["arcs"] = read_arcs(inner, what)
+            cell["pins"][inner.name] = pin
+        else:
+            raise LibertyError(f"unread group {inner.where()} in cell {name}")
+    return cell
+
+
+def read_cells(text):
+    """Every cell of a Liberty text, in the file's units (ns, pF, pJ, nW).
+
+    A pin's arcs map (related pin, when) to its tables by kind.
+    """
+    root = parse(text)
+    libraries = root.inner("library")
+    if len(libraries) != 1 or root.attributes or len(root.groups) != 1:
+        raise LibertyError("a Liberty text must hold exactly one library")
+    library_ = libraries[0]
+    for unit, expected in UNITS.items():
+        found = library_.one(unit)
+        if found != expected:
+            raise LibertyError(f"{unit} is {found}, not {expected}")
+    cells = {}
+    for group in library_.inner("cell"):
+        if group.name in cells:
+            raise LibertyError(f"cell {group.name} appears twice")
+        cells[group.name] = read_cell(group)
+    if not cells:
+        raise LibertyError(f"library {library_.name} holds no cell")
+    return {"name": library_.name, "cells": cells}
 
 
 # -----------------------------------------------------------------------------

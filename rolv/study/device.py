@@ -904,7 +904,9 @@ def currents(figures):
                      "off_drain": off[device][length]["drain"]["locked"],
                      "off_source": off[device][length]["source"]["locked"]}
             for length in entry["on"][device]} for device in DEVICES}
+        found[name]["floor"] = {device: entry["floor"][device] for device in DEVICES}
     return {
+        "shown": SHOWN,
         "generated": f"by `make device-study` from {SOURCE}; do not edit",
         "run": figures["run"],
         "width_um": figures["width_um"],

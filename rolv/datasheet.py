@@ -1,0 +1,643 @@
+# -----------------------------------------------------------------------------
+# rolv/datasheet.py : generated tables of the cell datasheets
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import pathlib
+import re
+import sys
+from dataclasses import dataclass
+
+from rolv import characterise, liberty, sizing, spice
+from rolv.library import CELLS
+from rolv.sizing import MODELS, ROOT
+from rolv.study.device import table
+
+LENGTHS = (0.15, 0.18, 0.25, 0.35)
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+PG_TYPES = {"primary_power": "power", "primary_ground": "ground",
+            "nwell": "n-well bias", "pwell": "p-well bias"}
+
+MARKER = re.compile(r"<!-- (begin|end) ([a-z]+) -->")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Number formats
+# -----------------------------------------------------------------------------
+
+PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
+            (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a"))
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def significant(value):
+    """Three significant figures, without a prefix."""
+    value = float(f"{value:.2e}")
+    if value == 0:
+        return "0"
+    places = max(0, 2 - math.floor(math.log10(abs(value)) + 1e-9))
+    return f"{value:.{places}f}"
+
+
+def si(value, unit):
+    """Three significant figures with an engineering prefix, atto at the least."""
+    value = float(f"{finite(value, unit):.2e}")
+    if value == 0:
+        return f"0 {unit}"
+    for scale, prefix in PREFIXES:
+        if abs(value) >= scale:
+            break
+    return f"{significant(value / scale)} {prefix}{unit}"
+
+
+def fixed(value, scale):
+    return significant(finite(value, "figure") / scale)
+
+
+# Liberty units are ns, pF, pJ and nW.
+def time_text(nanoseconds):
+    return si(nanoseconds * liberty.TIME, "s")
+
+
+def load_text(picofarads):
+    return f"{femtofarads(picofarads)} fF"
+
+
+def femtofarads(picofarads):
+    return fixed(picofarads * liberty.CAPACITANCE, 1e-15)
+
+
+def femtojoules(picojoules):
+    return fixed(picojoules * liberty.ENERGY, 1e-15)
+
+
+def power_text(nanowatts):
+    return si(nanowatts * liberty.POWER, "W")
+
+
+def length_text(value):
+    return f"{round(value, 4):g}"
+
+
+def corner_label(corner):
+    return f"{corner['process']}, {corner['temp']:g} C"
+
+
+# -----------------------------------------------------------------------------
+# Sources
+# -----------------------------------------------------------------------------
+
+def lef_size(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"no LEF {path}") from None
+    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} has {len(found)} SIZE statements, not one")
+    try:
+        width, height = (float(value) for value in found[0])
+    except ValueError:
+        raise DatasheetError(f"{path} has an unreadable SIZE {found[0]}") from None
+    return width, height
+
+
+def read_currents(path, corners):
+    """Device currents per um, checked for every corner, device and length used."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"no device currents {path}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("run"), str) or not data["run"]:
+        raise DatasheetError(f"{path} names no run")
+    for corner in corners:
+        for model in MODELS.values():
+            floor(data, corner["name"], model)
+            for length in LENGTHS:
+                for kind in ("on", "off_source"):
+                    current(data, corner["name"], model, length, kind)
+    return data
+
+
+def floor(data, corner, model):
+    """The least current the device study resolves for a device at a corner."""
+    shown = finite(data.get("shown"), "device currents, shown floors")
+    entry = data.get("corners", {}).get(corner, {})
+    if not isinstance(entry, dict) or model not in entry.get("floor", {}):
+        raise DatasheetError(f"device currents lack the floor of {model} at {corner}")
+    value = finite(entry["floor"][model], f"{corner} {model} floor")
+    if value <= 0 or shown <= 0:
+        raise DatasheetError(f"{corner} {model} floor is not above zero")
+    return shown * value
+
+
+def off_text(value, bound):
+    return si(value, "A") if value >= bound else f"< {si(bound, 'A')}"
+
+
+def current(data, corner, model, length, kind="on"):
+    """One current per um of width; a missing or garbled entry raises."""
+    entry = data.get("corners", {})
+    for step in (corner, model, length_text(length), kind):
+        if not isinstance(entry, dict) or step not in entry:
+            raise DatasheetError(f"device currents lack {corner} {model} L {length:g} {kind}")
+        entry = entry[step]
+    value = finite(entry, f"{corner} {model} L {length:g} {kind}")
+    if value <= 0:
+        raise DatasheetError(f"{corner} {model} L {length:g} {kind} is not above zero")
+    return value
+
+
+@dataclass
+class Sources:
+    corners: list
+    libraries: dict           # corner name -> cell name -> read_cells entry
+    run: str
+    currents: dict
+    sizes: dict
+    site: tuple
+    frames: dict              # cell name -> (width, height)
+
+
+def load(root=ROOT, names=None):
+    corners = spice.corners()
+    libraries = {}
+    for corner in corners:
+        path = root / "lib" / f"rolv_{corner['name']}.lib"
+        try:
+            found = liberty.read_cells(path.read_text())
+        except FileNotFoundError:
+            raise DatasheetError(f"no Liberty {path}") from None
+        if found["name"] != f"rolv_{corner['name']}":
+            raise DatasheetError(f"{path} holds library {found['name']}")
+        libraries[corner["name"]] = found["cells"]
+    names = names or list(CELLS)
+    return Sources(
+        corners=corners,
+        libraries=libraries,
+        run=characterise.run_of(root / "lib" / "run.txt"),
+        currents=read_currents(root / "doc" / "device-currents.json", corners),
+        sizes=sizing.load(root / "cells" / "sizing.toml"),
+        site=lef_size(root / "lef" / "rolv12t_site.lef"),
+        frames={name: lef_size(root / "lef" / f"{name}.lef") for name in names})
+
+
+# -----------------------------------------------------------------------------
+# Liberty checks
+# -----------------------------------------------------------------------------
+
+def liberty_cell(cells, name, corner):
+    """One cell of one corner's Liberty, held against the library's pins and arcs."""
+    cell = CELLS[name]
+    if name not in cells:
+        raise DatasheetError(f"{corner} Liberty has no cell {name}")
+    found = cells[name]
+    where = f"{name} at {corner}"
+
+    expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
+    directions = {pin: entry["direction"] for pin, entry in found["pins"].items()}
+    if directions != expected:
+        raise DatasheetError(f"{where} has pins {directions}, not {expected}")
+    for pin in cell.outputs:
+        if f'"{found["pins"][pin]["function"]}"' != liberty.function(cell.function[pin]):
+            raise DatasheetError(f"{where} {pin} has function {found['pins'][pin]['function']}")
+
+    states = {characterise.when(state) for state in characterise.states(cell.inputs)}
+    states = states if cell.inputs else set()
+    if set(found["states"]) != states:
+        raise DatasheetError(f"{where} has leakage for {sorted(found['states'])}, "
+                             f"not for every input state {sorted(states)}")
+
+    arcs = {(arc.pin, arc.related, arc.when) for arc in characterise.arcs(cell)}
+    written = {(pin, related, when) for pin, entry in found["pins"].items()
+               for related, when in entry["arcs"]}
+    if written != arcs:
+        raise DatasheetError(f"{where} has arcs {sorted(written, key=str)}, "
+                             f"not {sorted(arcs, key=str)}")
+    for pin, related, when in sorted(arcs, key=str):
+        tables = found["pins"][pin]["arcs"][(related, when)]
+        missing = set(liberty.TABLES + liberty.POWERS) - set(tables)
+        if missing:
+            raise DatasheetError(f"{where} {related}->{pin} lacks {', '.join(sorted(missing))}")
+    return found
+
+
+def middle(axis):
+    if len(axis) % 2 == 0:
+        raise DatasheetError(f"an index of {len(axis)} points has no middle")
+    return len(axis) // 2
+
+
+# -----------------------------------------------------------------------------
+# Transistors
+# -----------------------------------------------------------------------------
+
+def transistors(name, sizes):
+    netlist = CELLS[name].netlist
+    own = sizes.get(name, {})
+    names = [device for device, _ in netlist]
+    if set(names) != set(own):
+        raise DatasheetError(f"{name} netlist has {sorted(names)}, sizing table {sorted(own)}")
+    return [(own[device], terminals.split()) for device, terminals in netlist]
+
+
+def drivers(netlist):
+    """Devices whose drain or source is on each net other than a supply."""
+    nets = {}
+    for device, terminals in netlist:
+        drain, _, source, _ = terminals.split()
+        for net in dict.fromkeys((drain, source)):
+            if net not in SUPPLIES:
+                nets.setdefault(net, []).append(device)
+    return nets
+
+
+def strength(devices, sizes, currents, corner):
+    """Sum of W x nf x on current per um over the devices."""
+    return sum(sizes[device].w * sizes[device].nf
+               * current(currents, corner, MODELS[sizes[device].device], sizes[device].l)
+               for device in devices)
+
+
+def stages(netlist, sizes, currents, corners):
+    """(net, corner, pull-ups, pull-downs, I_p, I_n) for every net with both types."""
+    rows = []
+    for net, devices in drivers(netlist).items():
+        ups = [device for device in devices if sizes[device].device == "pfet"]
+        downs = [device for device in devices if sizes[device].device == "nfet"]
+        if not ups or not downs:
+            continue
+        for corner in corners:
+            rows.append((net, corner, ups, downs, strength(ups, sizes, currents, corner),
+                         strength(downs, sizes, currents, corner)))
+    return rows
+
+
+def single(netlist, sizes, currents, corners):
+    """(net, corner, devices, current) for every net driven by one device type."""
+    rows = []
+    for net, devices in drivers(netlist).items():
+        if len({sizes[device].device for device in devices}) == 1:
+            for corner in corners:
+                rows.append((net, corner, devices, strength(devices, sizes, currents, corner)))
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Generated blocks
+# -----------------------------------------------------------------------------
+
+def in_run(run):
+    return f"in the run {run}"
+
+
+def pins_block(name, sources):
+    cell = CELLS[name]
+    first = sources.libraries[sources.corners[0]["name"]][name]
+    rows = []
+    for pin in cell.inputs + cell.outputs:
+        rows.append([pin, first["pins"][pin]["direction"], cell.function.get(pin, "n/a")])
+    for pin, kind in first["supplies"].items():
+        if kind not in PG_TYPES:
+            raise DatasheetError(f"{name} supply {pin} has type {kind}")
+        rows.append([pin, PG_TYPES[kind], "n/a"])
+    out = [f"The pins of {name} in the Liberty of the run {sources.run} are as follows.", "",
+           table(["Pin", "Direction", "Function"], rows, ["l", "l", "l"]), ""]
+
+    if not cell.inputs:
+        out.append(f"{name} has no input pin, so the Liberty gives no pin capacitance.")
+        return "\n".join(out)
+    rows = []
+    for corner in sources.corners:
+        cells = sources.libraries[corner["name"]]
+        for pin in cell.inputs:
+            capacitance = cells[name]["pins"][pin]["capacitance"]
+            rows.append([corner_label(corner), pin, femtofarads(capacitance["rise"]),
+                         femtofarads(capacitance["fall"])])
+    out += [f"The input capacitance {in_run(sources.run)} is as follows.", "",
+            table(["Corner", "Pin", "Rise (fF)", "Fall (fF)"], rows, ["l", "l", "r", "r"])]
+    return "\n".join(out)
+
+
+def size_block(name, sources):
+    width, height = sources.frames[name]
+    site_width, site_height = sources.site
+    sites = width / site_width
+    if abs(sites - round(sites)) > 1e-6 or abs(height - site_height) > 1e-6:
+        raise DatasheetError(f"{name} is {width} x {height} um, not whole rolv12t sites")
+    area = width * height
+    for corner, cells in sources.libraries.items():
+        if abs(cells[name]["area"] - area) > 1e-4:
+            raise DatasheetError(f"{name} area is {cells[name]['area']} um2 in the {corner} "
+                                 f"Liberty and {area:.4f} um2 in its LEF")
+    return "\n".join([
+        f"The size of {name} is taken from its LEF abstract, on the {site_width:.2f} x "
+        f"{site_height:.2f} um rolv12t site.", "",
+        table(["Width (um)", "Height (um)", "Sites", "Area (um2)"],
+              [[f"{width:.2f}", f"{height:.2f}", str(round(sites)), f"{area:.4f}"]],
+              ["r", "r", "r", "r"])])
+
+
+def transistors_block(name, sources):
+    rows = []
+    for size, terminals in transistors(name, sources.sizes):
+        rows.append([size.name, f"`{size.model}`", " ".join(terminals), length_text(size.w),
+                     str(size.nf), length_text(size.w * size.nf), length_text(size.l), size.why])
+    return "\n".join([
+        f"The transistors of {name} are listed below from the sizing table, with their "
+        "drain, gate, source and bulk nets.", "",
+        table(["Device", "Model", "Nets (d g s b)", "W per finger (um)", "Fingers",
+               "Total W (um)", "L (um)", "Reason"],
+              rows, ["l", "l", "l", "r", "r", "r", "r", "l"])])
+
+
+def ratio_block(name, sources):
+    netlist, sizes = CELLS[name].netlist, sources.sizes[name]
+    labels = {corner["name"]: corner_label(corner) for corner in sources.corners}
+    names = [corner["name"] for corner in sources.corners]
+    run = sources.currents["run"]
+    out = []
+    balanced = stages(netlist, sizes, sources.currents, names)
+    if balanced:
+        rows = [[net, labels[corner], ", ".join(ups), ", ".join(downs), si(up, "A"),
+                 si(down, "A"), significant(up / down)]
+                for net, corner, ups, downs, up, down in balanced]
+        out += [f"Each stage output balances the on current of its pull-up against that of "
+                f"its pull-down. The currents below are W x nf times the on current per um "
+                f"at the device's L {in_run(run)}.", "",
+                table(["Net", "Corner", "Pull-up", "Pull-down", "I_p", "I_n", "I_p / I_n"],
+                      rows, ["l", "l", "l", "l", "r", "r", "r"])]
+    alone = single(netlist, sizes, sources.currents, names)
+    if alone:
+        rows = [[net, labels[corner], ", ".join(devices), si(value, "A")]
+                for net, corner, devices, value in alone]
+        if out:
+            out.append("")
+        out += [f"The nets driven by one device type are held by the on current below, "
+                f"W x nf times the on current per um at the device's L {in_run(run)}.", "",
+                table(["Net", "Corner", "Device", "On current"], rows, ["l", "l", "l", "r"])]
+    return "\n".join(out)
+
+
+def length_block(name, sources):
+    drawn = {}
+    for size, _ in transistors(name, sources.sizes):
+        drawn.setdefault(size.device, set()).add(size.l)
+    rows = []
+    for device in ("nfet", "pfet"):
+        if device not in drawn:
+            continue
+        if len(drawn[device]) > 1:
+            raise DatasheetError(f"{name} draws its {device}s at several lengths")
+        (length,) = drawn[device]
+        model = MODELS[device]
+        for corner in sources.corners:
+            reference = current(sources.currents, corner["name"], model, length)
+            bound = floor(sources.currents, corner["name"], model)
+            for candidate in LENGTHS:
+                on = current(sources.currents, corner["name"], model, candidate)
+                off = current(sources.currents, corner["name"], model, candidate, "off_source")
+                rows.append([f"`{model}`", corner_label(corner), length_text(candidate),
+                             si(on, "A"), off_text(off, bound), significant(on / reference)])
+    lengths = {device: length_text(min(values)) for device, values in sorted(drawn.items())}
+    if len(set(lengths.values())) == 1:
+        drawing = f"every device at L = {next(iter(lengths.values()))} um"
+    else:
+        drawing = " and ".join(f"`{MODELS[device]}` at L = {length} um"
+                               for device, length in lengths.items())
+    return "\n".join([
+        f"The on and off currents per um of width against L {in_run(sources.currents['run'])} "
+        f"are as follows. {name} draws {drawing}, and the last column gives the on current "
+        "relative to the drawn length. An off current within "
+        f"{finite(sources.currents['shown'], 'shown floors'):g} numerical floors of zero is "
+        "given only as a bound, as in the device study.", "",
+        table(["Device", "Corner", "L (um)", "On", "Off, source", "On, relative"],
+              rows, ["l", "l", "r", "r", "r", "r"])])
+
+
+def arc_label(pin, related, when):
+    return f"{related} to {pin}" + (f" when {when}" if when else "")
+
+
+def points(name, sources, corner):
+    """Middle slew, and first, middle and last load, of every arc at one corner."""
+    found = sources.libraries[corner["name"]][name]
+    for pin, entry in found["pins"].items():
+        for (related, when), tables in sorted(entry["arcs"].items(), key=str):
+            grid = tables["cell_rise"]
+            slew = middle(grid.index_1)
+            loads = (0, middle(grid.index_2), len(grid.index_2) - 1)
+            for kind, table_ in tables.items():
+                if (table_.index_1, table_.index_2) != (grid.index_1, grid.index_2):
+                    raise DatasheetError(f"{name} {kind} at {corner['name']} has its own grid")
+            yield arc_label(pin, related, when), tables, slew, loads
+
+
+def timing_block(name, sources):
+    rows = []
+    for corner in sources.corners:
+        for arc, tables, slew, loads in points(name, sources, corner):
+            grid = tables["cell_rise"]
+            for load in loads:
+                rows.append([corner_label(corner), arc, time_text(grid.index_1[slew]),
+                             load_text(grid.index_2[load])]
+                            + [time_text(tables[kind].values[slew][load])
+                               for kind in ("cell_rise", "cell_fall", "rise_transition",
+                                            "fall_transition")])
+    return "\n".join([
+        f"The delays and output transitions at the middle input slew of each corner's grid "
+        f"and at its first, middle and last load {in_run(sources.run)} are as follows. Rise "
+        "and fall name the edge of the output.", "",
+        table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
+               "Rise transition", "Fall transition"],
+              rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
+
+
+def energy_block(name, sources):
+    rows = []
+    for corner in sources.corners:
+        for arc, tables, slew, loads in points(name, sources, corner):
+            grid = tables["rise_power"]
+            for load in loads:
+                rows.append([corner_label(corner), arc, time_text(grid.index_1[slew]),
+                             load_text(grid.index_2[load]),
+                             femtojoules(tables["rise_power"].values[slew][load]),
+                             femtojoules(tables["fall_power"].values[slew][load])])
+    return "\n".join([
+        f"The internal energy per output edge at the same points {in_run(sources.run)} is as "
+        "follows.", "",
+        table(["Corner", "Arc", "Input slew", "Load", "Rise energy (fJ)", "Fall energy (fJ)"],
+              rows, ["l", "l", "r", "r", "r", "r"])])
+
+
+def leakage_block(name, sources):
+    cell = CELLS[name]
+    rows = []
+    for corner in sources.corners:
+        found = sources.libraries[corner["name"]][name]
+        label = corner_label(corner)
+        if cell.inputs:
+            for state in characterise.states(cell.inputs):
+                condition = characterise.when(state)
+                rows.append([label, condition, power_text(found["states"][condition])])
+            rows.append([label, "mean", power_text(found["leakage"])])
+        else:
+            rows.append([label, power_text(found["leakage"])])
+    if cell.inputs:
+        return "\n".join([
+            f"The leakage power for every input state, and its mean (the cell_leakage_power "
+            f"of the Liberty), {in_run(sources.run)} is as follows.", "",
+            table(["Corner", "Input state", "Leakage"], rows, ["l", "l", "r"])])
+    return "\n".join([
+        f"The leakage power of {name} {in_run(sources.run)} is as follows.", "",
+        table(["Corner", "Leakage"], rows, ["l", "r"])])
+
+
+def summary_block(name, sources):
+    rows = []
+    for corner in sources.corners:
+        leakage = sources.libraries[corner["name"]][name]["leakage"]
+        for arc, tables, slew, (_, load, _) in points(name, sources, corner):
+            rows.append([corner_label(corner), arc, time_text(tables["cell_rise"].index_1[slew]),
+                         load_text(tables["cell_rise"].index_2[load]),
+                         time_text(tables["cell_rise"].values[slew][load]),
+                         time_text(tables["cell_fall"].values[slew][load]),
+                         femtojoules(tables["rise_power"].values[slew][load]
+                                     + tables["fall_power"].values[slew][load]),
+                         power_text(leakage)])
+    return "\n".join([
+        f"Delay, energy and leakage are set side by side below for the middle of each grid "
+        f"{in_run(sources.run)}. The energy is that of one rise and one fall of the output, "
+        "and the leakage is the mean over the input states.", "",
+        table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
+               "Energy, rise + fall (fJ)", "Leakage"],
+              rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
+
+
+def blocks(name, sources):
+    """Every generated block of one datasheet, by marker name."""
+    cell = CELLS[name]
+    for corner in sources.corners:
+        liberty_cell(sources.libraries[corner["name"]], name, corner["name"])
+    found = {"pins": pins_block(name, sources), "size": size_block(name, sources)}
+    if cell.netlist:
+        found["transistors"] = transistors_block(name, sources)
+        found["ratio"] = ratio_block(name, sources)
+        found["length"] = length_block(name, sources)
+    if characterise.arcs(cell):
+        found["timing"] = timing_block(name, sources)
+        found["energy"] = energy_block(name, sources)
+    found["leakage"] = leakage_block(name, sources)
+    if characterise.arcs(cell):
+        found["summary"] = summary_block(name, sources)
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Datasheet text
+# -----------------------------------------------------------------------------
+
+def banner(name):
+    return "\n".join([
+        "<!-- " + "-" * 75,
+        f"     doc/cells/{name}.md : {name} datasheet",
+        "-" * 76 + " -->",
+        "<!-- Tables between begin and end markers are generated by rolv.datasheet "
+        "(make datasheets). The text around them is written by hand. -->",
+    ]) + "\n"
+
+
+def refresh(text, found, where):
+    """The text with every marked block replaced; the prose is left as it is."""
+    if not text.startswith(banner(where.stem)):
+        raise DatasheetError(f"{where} does not begin with its banner")
+    lines = text.splitlines()
+    out, seen, open_ = [], set(), None
+    for number, line in enumerate(lines, start=1):
+        marker = MARKER.fullmatch(line.strip())
+        if not marker and re.search(r"<!--\s*(begin|end)\b", line):
+            raise DatasheetError(f"{where}:{number}: cannot read marker {line.strip()!r}")
+        if marker:
+            kind, block = marker.groups()
+            if kind == "begin":
+                if open_:
+                    raise DatasheetError(f"{where}:{number}: {block} begins inside {open_}")
+                if block not in found:
+                    raise DatasheetError(f"{where}:{number}: no table is generated for {block}")
+                if block in seen:
+                    raise DatasheetError(f"{where}:{number}: {block} appears twice")
+                out += [line, *found[block].splitlines()]
+                open_ = block
+                seen.add(block)
+            else:
+                if block != open_:
+                    raise DatasheetError(f"{where}:{number}: end of {block} matches no begin")
+                out.append(line)
+                open_ = None
+            continue
+        if open_ is None:
+            out.append(line)
+    if open_:
+        raise DatasheetError(f"{where}: {open_} never ends")
+    missing = [block for block in found if block not in seen]
+    if missing:
+        raise DatasheetError(f"{where} lacks the markers of {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def datasheet(path, sources):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"no datasheet {path}: its prose is written by hand") from None
+    return text, refresh(text, blocks(path.stem, sources), path)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Refreshes the tables of cell datasheets.")
+    parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--check", action="store_true",
+                        help="rewrite nothing; fail naming every datasheet that differs")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells {', '.join(unknown)}")
+
+    sources = load(names=args.cells)
+    stale = []
+    for name in args.cells:
+        path = args.folder / f"{name}.md"
+        old, new = datasheet(path, sources)
+        if old == new:
+            continue
+        if args.check:
+            stale.append(str(path))
+        else:
+            path.write_text(new)
+            print(f"wrote {path}")
+    for path in stale:
+        print(f"{path} differs from its generated tables", file=sys.stderr)
+    return 1 if stale else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,669 @@
+# -----------------------------------------------------------------------------
+# rolv/study/hd.py : ROLV cells beside the kit's hd cells at 0.5 V
+# -----------------------------------------------------------------------------
+"""Runs the hd side-by-side study and writes its report."""
+
+import argparse
+import json
+import pathlib
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from rolv import characterise, liberty, spice, tech
+from rolv.characterise import MIDDLE, SETTLE, SLEW_HIGH, SLEW_LOW, STEPS
+from rolv.library import CELLS, Cell
+from rolv.sizing import ROOT
+from rolv.study.device import StudyError, checked, corner_label, figure, ratio, si, table
+
+RUN = ROOT / "build" / "study" / "hd"
+FIGURES = RUN / "figures.json"
+SOURCE = "rolv/study/hd.py"
+CURRENTS = ROOT / "doc" / "device-currents.json"
+EXTRACTED = characterise.EXTRACTED
+KIT_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+LOAD = 10e-15          # F on every output, the load of design review R11
+SLEW_PASSES = 3        # INV_1's output slew fed back to its input, this many times
+SETTLED = 0.10         # the report's settle verdict, as a share of VDD
+CLAMP = 2e3            # S, holds a tie output at its wrong rail until released
+
+# Supply currents read through 0.5 V sources carry about 1e-17 A of rounding, so
+# leakage under this is shown as a bound and never divided.
+LEAKAGE_FLOOR = 1e-17  # W
+
+# A hand estimate that is off by a factor of 2, or taken on the wrong edge,
+# falls outside these bounds on simulated / hand.
+HAND_BOUNDS = (0.67, 1.5)
+
+KIT = {cell.name: cell for cell in (
+    Cell("sky130_fd_sc_hd__inv_1", "logic", ("A",), ("Y",), {"Y": "!A"}),
+    Cell("sky130_fd_sc_hd__buf_2", "logic", ("A",), ("X",), {"X": "A"}),
+    Cell("sky130_fd_sc_hd__conb_1", "tie", (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
+)}
+
+
+@dataclass(frozen=True)
+class Pair:
+    ours: str
+    kit: str
+    pin: str
+
+    @property
+    def tie(self):
+        return CELLS[self.ours].role == "tie"
+
+
+PAIRS = (
+    Pair("INV_1", "sky130_fd_sc_hd__inv_1", "Y"),
+    Pair("BUF_2", "sky130_fd_sc_hd__buf_2", "X"),
+    Pair("TIEHI", "sky130_fd_sc_hd__conb_1", "HI"),
+    Pair("TIELO", "sky130_fd_sc_hd__conb_1", "LO"),
+)
+
+# hd inv_1 rising at ss: its pull-up's on current into the load and its own drains
+HAND = {"corner": "ss_n40C_0v50", "cell": "sky130_fd_sc_hd__inv_1", "pin": "Y", "edge": "rise",
+        "device": "pfet_01v8_hvt", "length": "0.15", "width_um": 1.0, "drain_um": 1.65}
+
+
+def cell(name):
+    return CELLS[name] if name in CELLS else KIT[name]
+
+
+def kit_names():
+    return sorted(KIT)
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def edge_name(output_rises):
+    return "rise" if output_rises else "fall"
+
+
+def logic_edges(bench, slew):
+    """Leakage, drive and both edges of a one-input cell at one slew, into LOAD."""
+    arcs = characterise.arcs(bench.cell)
+    if len(arcs) != 1:
+        raise StudyError(f"{bench.cell.name} has {len(arcs)} arcs; the study takes one")
+    (arc,) = arcs
+    leakages = {characterise.key(state): bench.leakage(state)
+                for state in characterise.states(bench.cell.inputs)}
+    currents = {(arc, rises): bench.drive_current(arc, arc.output_rises(rises), int(rises))
+                for rises in (True, False)}
+    # A two-stage cell's output edge waits for its first stage, which can be the slow one
+    # (hd buf_2 at ss), so both edges take the window of the weaker output current.
+    weakest = min(currents.values())
+    windows = {edge: weakest for edge in currents}
+    edges = {}
+    for input_rises in (True, False):
+        result = bench.edge(arc, input_rises, slew, LOAD, leakages, windows, rail=None)
+        edges[edge_name(arc.output_rises(input_rises))] = {
+            key: float(value) for key, value in result.items()}
+    return {
+        "leakage": {characterise.when(dict(state)): power for state, power in leakages.items()},
+        "current": {edge_name(arc.output_rises(rises)): current
+                    for (_, rises), current in currents.items()},
+        "own_capacitance": bench.own_c,
+        "edges": edges,
+    }
+
+
+def next_slew(edges):
+    """The input slew of the next pass: the mean of the cell's own rise and fall slews."""
+    return (figure(edges, "rise", "slew") + figure(edges, "fall", "slew")) / 2
+
+
+def slew_task(name, entry, folder):
+    """INV_1 hands its own slew back to its input, then is measured at the last one."""
+    bench = characterise.Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    try:
+        arc = characterise.arcs(bench.cell)[0]
+        drive = min(bench.drive_current(arc, arc.output_rises(rises), int(rises))
+                    for rises in (True, False))
+        slews = [(LOAD + bench.own_c) * bench.vdd / drive]
+        for _ in range(SLEW_PASSES):
+            slews.append(next_slew(logic_edges(bench, slews[-1])["edges"]))
+        result = logic_edges(bench, slews[-1])
+    finally:
+        bench.close()
+    return {"slews": slews, "result": result}
+
+
+def logic_task(name, entry, folder, slew):
+    bench = characterise.Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    try:
+        return logic_edges(bench, slew)
+    finally:
+        bench.close()
+
+
+def tie_deck(tie, ports, entry, netlist, pins):
+    vdd = float(entry["vdd"])
+    lines = [f"* {tie.name} recovery at {entry['name']}", spice.header(entry),
+             f".include {netlist}",
+             f"xdut {' '.join(port.lower() for port in ports)} {tie.name}"]
+    lines += characterise.supply_lines(ports, vdd, "", "vs_")
+    for pin in tie.outputs:
+        lines.append(f"cl_{pin.lower()} {pin.lower()} 0 {LOAD:g}")
+    for pin in pins:
+        node = pin.lower()
+        wrong = 0.0 if tie.function[pin] == "1" else vdd
+        lines += [f"vg_{node} g_{node} 0 pwl(0 0 1 0)",
+                  f"vm_{node} {node} c_{node} 0",
+                  f"bc_{node} c_{node} 0 i = (v(c_{node}) - {wrong:g}) * v(g_{node}) * {CLAMP:g}"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def recovery(waves, vdd, rises, release, load, leakage):
+    """Delay, slew and energy of a tie output coming back to its rail after release.
+
+    waves columns: time, output, supply currents (VPWR, VPB).
+    """
+    time, output = waves[:, 0], waves[:, 1]
+    supply = -(waves[:, 2] + waves[:, 3])
+    start_error, end_error = characterise.rail_errors(output, vdd, rises)
+    middle = characterise.crossing(time, output, MIDDLE * vdd, rises)
+    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+    t_first = characterise.crossing(time, output, first * vdd, rises)
+    t_second = characterise.crossing(time, output, second * vdd, rises, after=t_first)
+    window = float(time[-1] - time[0])
+    energy = (vdd * characterise.integral(time, supply) - leakage * window
+              - (load * vdd ** 2 if rises else 0.0))
+    return {"delay": middle - release, "slew": t_second - t_first, "energy": float(energy),
+            "window": window, "points": len(time),
+            "start_error": start_error, "end_error": end_error}
+
+
+def tie_task(name, entry, folder, pins):
+    """Leakage of a tie cell, then each pin held at its wrong rail and released."""
+    tie = cell(name)
+    netlist = EXTRACTED / f"{name}.spice"
+    ports, own_c = characterise.subcircuit(netlist, name)
+    vdd = float(entry["vdd"])
+    results = {}
+    with spice.Session(folder) as session:
+        session.load(tie_deck(tie, ports, entry, netlist, pins))
+        session.analyse("op")
+        leakage = characterise.read_leakage(session, tie, {}, vdd, "vs_")
+        for pin in pins:
+            node = pin.lower()
+            rises = tie.function[pin] == "1"
+            session.send(f"alter @vg_{node}[pwl] = [ 0 1 1 1 ]")
+            session.analyse("op")
+            (held,) = session.values(f"i(vm_{node})")
+            current = abs(held)
+            if current <= 0:
+                raise StudyError(f"{name} {pin} gives no current against its clamp")
+            tau = (LOAD + own_c) * vdd / current
+            window = SETTLE * tau
+            step = window / (2 * STEPS)
+            session.send(f"alter @vg_{node}[pwl] = [ 0 1 {step:.6e} 0 ]")
+            session.analyse(f"tran {step:.6e} {window + step:.6e} 0 {2 * step:.6e}")
+            waves = session.waves(f"v({node})", "i(vs_vpwr)", "i(vs_vpb)")
+            session.send(f"alter @vg_{node}[pwl] = [ 0 0 1 0 ]")
+            result = recovery(waves, vdd, rises, step / 2, LOAD, leakage)
+            if result["points"] < STEPS:
+                raise StudyError(f"{name} {pin}: {result['points']} time points, "
+                                 f"fewer than {STEPS}")
+            results[pin] = {"leakage": {"": leakage}, "current": {edge_name(rises): current},
+                            "own_capacitance": own_c, "edges": {edge_name(rises): result}}
+    return results
+
+
+def task(job):
+    kind, name, entry, slew, pins = job
+    folder = RUN / name / entry["name"]
+    started = spice.cpu_seconds()
+    if kind == "slew":
+        result = slew_task(name, entry, folder)
+    elif kind == "logic":
+        result = logic_task(name, entry, folder, slew)
+    else:
+        result = tie_task(name, entry, folder, pins)
+    return {"kind": kind, "cell": name, "corner": entry["name"], "result": result,
+            "cpu_s": spice.cpu_seconds() - started}
+
+
+# -----------------------------------------------------------------------------
+# Areas
+# -----------------------------------------------------------------------------
+
+def kit_area(name, text):
+    """Area of one macro from the kit's LEF text."""
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise StudyError(f"the kit's LEF has no macro {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
+    if not size:
+        raise StudyError(f"macro {name} has no SIZE")
+    try:
+        return round(float(size.group(1)) * float(size.group(2)), 6)
+    except ValueError:
+        raise StudyError(f"macro {name} has an unreadable SIZE") from None
+
+
+def areas():
+    text = tech.kit_path(*KIT_LEF).read_text()
+    found = {name: kit_area(name, text) for name in KIT}
+    found.update({pair.ours: liberty.area(pair.ours) for pair in PAIRS})
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def run(jobs=None):
+    name = spice.run_name("hd-comparison")
+    corners = spice.corners()
+    start = spice.cpu_seconds()
+    first = spice.run_all(task, [("slew", "INV_1", entry, None, None) for entry in corners],
+                          jobs)
+    slews = {item["corner"]: item["result"]["slews"] for item in first}
+    rest = []
+    for entry in corners:
+        slew = slews[entry["name"]][-1]
+        rest += [("logic", name_, entry, slew, None)
+                 for name_ in ("BUF_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2")]
+        rest += [("tie", "TIEHI", entry, None, ("HI",)), ("tie", "TIELO", entry, None, ("LO",)),
+                 ("tie", "sky130_fd_sc_hd__conb_1", entry, None, ("HI", "LO"))]
+    second = spice.run_all(task, rest, jobs)
+    end = spice.cpu_seconds()
+
+    cells = {entry["name"]: {} for entry in corners}
+    cpu = {entry["name"]: 0.0 for entry in corners}
+    for item in first + second:
+        cpu[item["corner"]] += item["cpu_s"]
+        if item["kind"] == "slew":
+            cells[item["corner"]]["INV_1"] = {"Y": item["result"]["result"]}
+        elif item["kind"] == "logic":
+            pin = cell(item["cell"]).outputs[0]
+            cells[item["corner"]][item["cell"]] = {pin: item["result"]}
+        else:
+            cells[item["corner"]][item["cell"]] = item["result"]
+    return {
+        "run": name,
+        "load": LOAD,
+        "corners": {entry["name"]: {**entry, "slews": slews[entry["name"]],
+                                    "cells": cells[entry["name"]], "cpu_s": cpu[entry["name"]]}
+                    for entry in corners},
+        "areas": areas(),
+        "hand_wiring": wiring_on(EXTRACTED / f"{HAND['cell']}.spice", HAND["pin"]),
+        "cpu_s": end - start,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Comparison
+# -----------------------------------------------------------------------------
+
+def compare(ours, kit, what):
+    """ROLV over hd; both must be measured and above zero."""
+    return checked(ours, f"ROLV {what}") / checked(kit, f"hd {what}")
+
+
+def slower(edges):
+    """The later of a cell's edges, as (edge, delay)."""
+    found = [(name, figure(edges, name, "delay")) for name in ("rise", "fall") if name in edges]
+    if not found:
+        raise StudyError("no edge to pick the slower from")
+    return max(found, key=lambda item: item[1])
+
+
+def cycle_energy(edges, load, vdd):
+    """Supply energy of one rise and one fall, the load's charge included."""
+    internal = sum(figure(edges, name, "energy", positive=False) for name in ("rise", "fall"))
+    return checked(internal + load * vdd ** 2, "energy of a cycle")
+
+
+def recovery_energy(edges, load, vdd):
+    (name,) = edges
+    energy = figure(edges, name, "energy", positive=False)
+    return checked(energy + (load * vdd ** 2 if name == "rise" else 0.0), "recovery energy")
+
+
+def mean_leakage(measured):
+    """Mean supply power over the input states; None where it lies under the floor."""
+    leakage = measured.get("leakage")
+    if not leakage:
+        raise StudyError("no leakage measured")
+    mean = sum(checked(value, "leakage", positive=False)
+               for value in leakage.values()) / len(leakage)
+    return mean if mean >= LEAKAGE_FLOOR else None
+
+
+def leakage_text(value):
+    return si(value, "W") if value is not None else f"< {si(LEAKAGE_FLOOR, 'W')}"
+
+
+def leakage_ratio(ours, kit):
+    if ours is None or kit is None:
+        return None
+    return compare(ours, kit, "leakage")
+
+
+def measured(figures, corner, name, pin):
+    return figure_node(figures, "corners", corner, "cells", name, pin)
+
+
+def figure_node(tree, *path):
+    node = tree
+    for step in path:
+        if not isinstance(node, dict) or step not in node:
+            raise StudyError(f"no figures at {'/'.join(map(str, path))}")
+        node = node[step]
+    return node
+
+
+def pair_ratios(figures, corner, pair):
+    vdd = float(figures["corners"][corner]["vdd"])
+    load = checked(figures.get("load"), "load")
+    ours = measured(figures, corner, pair.ours, pair.pin)
+    kit = measured(figures, corner, pair.kit, pair.pin)
+    energy = recovery_energy if pair.tie else cycle_energy
+    ours_edge, ours_delay = slower(ours["edges"])
+    kit_edge, kit_delay = slower(kit["edges"])
+    return {
+        "delay": compare(ours_delay, kit_delay, f"{pair.ours} delay"),
+        "edges": (ours_edge, kit_edge),
+        "energy": compare(energy(ours["edges"], load, vdd), energy(kit["edges"], load, vdd),
+                          f"{pair.ours} energy"),
+        "leakage": leakage_ratio(mean_leakage(ours), mean_leakage(kit)),
+        "area": compare(figure(figures, "areas", pair.ours),
+                        figure(figures, "areas", pair.kit), f"{pair.ours} area"),
+    }
+
+
+def settles(result, limit=SETTLED):
+    return checked(result.get("end_error"), "end of edge", positive=False) <= limit
+
+
+def hand_check(figures, currents):
+    """The hd inv_1 rise at ss by C dV / I, beside the simulated delay."""
+    corner = HAND["corner"]
+    entry = figure_node(figures, "corners", corner)
+    vdd = float(entry["vdd"])
+    on = figure(currents, "corners", corner, HAND["device"], HAND["length"], "on")
+    current = on * HAND["width_um"]
+    wiring = figure(figures, "hand_wiring")
+    capacitance = checked(figures.get("load"), "load") + wiring \
+        + characterise.DEVICE_C * HAND["drain_um"]
+    hand = capacitance * (MIDDLE * vdd) / current
+    simulated = figure(measured(figures, corner, HAND["cell"], HAND["pin"]), "edges",
+                       HAND["edge"], "delay")
+    share = simulated / hand
+    other = figure(measured(figures, corner, HAND["cell"], HAND["pin"]), "edges",
+                   "fall" if HAND["edge"] == "rise" else "rise", "delay")
+    return {"other": other,"current": current, "on_per_um": on, "wiring": wiring, "capacitance": capacitance,
+            "hand": hand, "simulated": simulated, "ratio": share,
+            "agrees": HAND_BOUNDS[0] <= share <= HAND_BOUNDS[1], "run": currents.get("run")}
+
+
+def wiring_on(netlist, pin):
+    """Extracted wiring capacitance on one net of a cell."""
+    text = pathlib.Path(netlist).read_text()
+    total, found = 0.0, False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and pin in fields[1:3]:
+            total += spice.number(fields[3])
+            found = True
+    if not found:
+        raise StudyError(f"{netlist} has no wiring on {pin}")
+    return total
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def listing(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def signed(value, unit):
+    value = checked(value, unit, positive=False)
+    if value == 0.0:
+        return f"0 {unit}"
+    return ("-" if value < 0 else "") + si(abs(value), unit)
+
+
+def verdict(result):
+    return f"yes ({result['end_error']:.2%})" if settles(result) \
+        else f"no ({result['end_error']:.2%})"
+
+
+def label(name):
+    return f"hd {name.split('__')[1]}" if name in KIT else name
+
+
+def document(figures, currents):
+    run = figures.get("run")
+    if not run:
+        raise StudyError("the figures name no run")
+    corners = figures.get("corners")
+    if not corners:
+        raise StudyError("the figures hold no corner")
+    load = checked(figures.get("load"), "load")
+    hand = hand_check(figures, currents)
+    if not hand["agrees"]:
+        raise StudyError(f"hand check: simulated / hand = {hand['ratio']:.2f}, outside "
+                         f"{HAND_BOUNDS[0]} to {HAND_BOUNDS[1]}")
+    out = []
+
+    def say(*paragraphs):
+        for paragraph in paragraphs:
+            out.extend([paragraph, ""])
+
+    out += ["<!-- ---------------------------------------------------------------------------",
+            "     doc/hd-comparison.md : ROLV cells beside the kit's hd cells at 0.5 V",
+            "---------------------------------------------------------------------------- -->",
+            f"<!-- Generated by `make hd-comparison` from {SOURCE}; do not edit. -->", "",
+            "# ROLV beside sky130_fd_sc_hd at 0.5 V", ""]
+    say("ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where "
+        "the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets each step-1 "
+        "cell beside its nearest hd cell at 0.5 V and the three corners of the locked "
+        "specification, so the effect of that choice can be read in delay, energy, leakage "
+        "and area. Both sides are simulated on the netlists that `signoff extract` writes, "
+        f"the hd ones from the kit's own layouts. Every figure comes from the run {run}, "
+        f"which took {figure(figures, 'cpu_s') / 60:.1f} CPU minutes.")
+
+    # bench
+    say("## 1. Bench")
+    say(f"Every output carries {si(load, 'F')}, the load of design review finding R11. The "
+        "input of a logic cell is a linear ramp whose 20-80% slew, at each corner, is the "
+        f"output slew that ROLV INV_1 itself gives into that load. It is found by "
+        f"{SLEW_PASSES} passes that start from INV_1's CV/I and feed the mean of its rise and "
+        "fall slews back to its input, and both cells of a pair see the same ramp.")
+    say("Each edge has its own window, a fixed multiple of that cell's own CV/I at that "
+        f"corner ({SETTLE} times (C_load + C_cell) x VDD / I, with I the current its output "
+        f"gives at VDD/2) and at least {STEPS} time points, so an hd rise of milliseconds is "
+        "measured rather than cut off. Delay runs from input to output at 50% of VDD, slew "
+        "is 20-80%, and energy is the supply charge times VDD less leakage. A cell settles "
+        f"when its output ends within {SETTLED:.0%} of its rail. Leakage is the supply power "
+        "at the operating point, averaged over the input states. The locked gmin of "
+        "1e-15 S adds 0.5 fA per reverse-biased junction at 0.5 V, which is most of the "
+        "leakage of both libraries at ss (device study, section 3.3).")
+    rows = []
+    for name, entry in corners.items():
+        if len(entry["slews"]) != SLEW_PASSES + 1:
+            raise StudyError(f"{name}: {len(entry['slews'])} slews, not {SLEW_PASSES + 1}")
+        rows.append([corner_label(entry)] + [si(value, "s") for value in entry["slews"]])
+    say(f"The slews of the run {run} are as follows. The last pass is the input slew of "
+        "every logic cell at that corner.",
+        table(["Corner", "CV/I"] + [f"Pass {count + 1}" for count in range(SLEW_PASSES)],
+              rows))
+
+    say("A tie cell has no input. Its output is held at the wrong rail through a clamp of "
+        f"{CLAMP:g} S and released, and its delay is the time it takes to come back through "
+        "50% of VDD, as after a disturbance. Its energy is the supply energy of that "
+        "recovery, the load's charge included.")
+
+    # summary
+    say("## 2. Summary")
+    rows = []
+    for name, entry in corners.items():
+        for pair in PAIRS:
+            ratios = pair_ratios(figures, name, pair)
+            rows.append([corner_label(entry), pair.ours, label(pair.kit),
+                         ratio(ratios["delay"]), ratio(ratios["energy"]),
+                         "n/a" if ratios["leakage"] is None else ratio(ratios["leakage"]),
+                         ratio(ratios["area"])])
+    say("Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours "
+        "ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and "
+        "one fall (one recovery for a tie cell), and leakage is the mean over the input "
+        f"states. A leakage under {si(LEAKAGE_FLOOR, 'W')} is within the rounding of the "
+        f"supply current and gives no ratio (n/a). The ratios of the run {run} are as follows.",
+        table(["Corner", "ROLV", "hd", "Delay", "Energy", "Leakage", "Area"], rows,
+              ["l", "l", "l", "r", "r", "r", "r"]))
+    say(*findings(figures))
+
+    # logic cells
+    say("## 3. Inverters and buffers")
+    for pair in PAIRS:
+        if pair.tie:
+            continue
+        rows = []
+        for name, entry in corners.items():
+            for cell_name in (pair.ours, pair.kit):
+                result = measured(figures, name, cell_name, pair.pin)
+                edges = result["edges"]
+                rows.append([corner_label(entry), label(cell_name),
+                             si(edges["rise"]["delay"], "s"), si(edges["fall"]["delay"], "s"),
+                             si(edges["rise"]["slew"], "s"), si(edges["fall"]["slew"], "s"),
+                             signed(edges["rise"]["energy"], "J"),
+                             signed(edges["fall"]["energy"], "J"),
+                             leakage_text(mean_leakage(result)),
+                             verdict(max(edges.values(), key=lambda edge: edge["end_error"]))])
+        say(f"{pair.ours} and {label(pair.kit)} measured {pair.pin} in the run {run} as follows. "
+            "Energy is internal, the load's C x VDD^2 taken off the rise, so it can be "
+            "slightly negative where the input's charge through the Miller capacitance "
+            "returns to the supply.",
+            table(["Corner", "Cell", "Rise", "Fall", "Rise slew", "Fall slew", "Rise energy",
+                   "Fall energy", "Leakage", "Settles"], rows,
+                  ["l", "l", "r", "r", "r", "r", "r", "r", "r", "l"]))
+
+    # tie cells
+    say("## 4. Tie cells")
+    rows = []
+    for name, entry in corners.items():
+        for pair in PAIRS:
+            if not pair.tie:
+                continue
+            for cell_name in (pair.ours, pair.kit):
+                result = measured(figures, name, cell_name, pair.pin)
+                ((edge, recovered),) = result["edges"].items()
+                rows.append([corner_label(entry), label(cell_name), pair.pin,
+                             si(result["current"][edge], "A"), si(recovered["delay"], "s"),
+                             si(recovered["slew"], "s"), signed(recovered["energy"], "J"),
+                             leakage_text(mean_leakage(result)), verdict(recovered)])
+    resistance = max(float(entry["vdd"]) / measured(figures, name, "sky130_fd_sc_hd__conb_1",
+                                                    pin)["current"][edge]
+                     for name, entry in corners.items() for pin, edge in (("HI", "rise"),
+                                                                            ("LO", "fall")))
+    say("The current is what the output gives into the clamp at the wrong rail. hd conb_1 "
+        f"ties HI and LO to the rails through poly resistors of at most {resistance:.1f} ohms "
+        "(VDD over that current), where ROLV drives each through a transistor. Energy is "
+        "internal, without the load's C x VDD^2. The recoveries of the run "
+        f"{run} are as follows.",
+        table(["Corner", "Cell", "Pin", "Current", "Recovery", "Slew", "Internal energy",
+               "Leakage", "Settles"], rows, ["l", "l", "l", "r", "r", "r", "r", "r", "l"]))
+
+    # areas
+    say("## 5. Area")
+    rows = [[pair.ours, f"{figures['areas'][pair.ours]:.4f}", label(pair.kit),
+             f"{figures['areas'][pair.kit]:.4f}",
+             ratio(compare(figures["areas"][pair.ours], figures["areas"][pair.kit], "area"))]
+            for pair in PAIRS]
+    say("ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a ROLV "
+        "cell of the same width is 1.5 times larger. One conb_1 gives both a HI and a LO. "
+        "The areas from the committed LEF and from the kit's LEF are as follows (um2).",
+        table(["ROLV", "Area", "hd", "Area", "Ratio"], rows, ["l", "r", "l", "r", "r"]))
+
+    # hand check
+    say("## 6. Hand check")
+    say(f"The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is "
+        f"one `pfet_01v8_hvt` of W {HAND['width_um']:g} um at L {HAND['length']}, which "
+        f"carries {si(hand['on_per_um'])} per um at |Vgs| = |Vds| = 0.5 V (device study, "
+        f"section 2, run {hand['run']}). The charged node holds the "
+        f"{si(load, 'F')} load, {si(hand['wiring'], 'F')} of extracted wiring on Y and about "
+        f"1 fF per um of its {HAND['drain_um']:g} um of drain width, {si(hand['capacitance'], 'F')} "
+        f"in all. The hand figure is {si(hand['capacitance'], 'F')} x 0.25 V / "
+        f"{si(hand['current'])} = {si(hand['hand'], 's')}.")
+    say(f"The run {run} simulated {si(hand['simulated'], 's')}, "
+        f"{hand['ratio']:.2f} times the hand figure, inside the bounds of {HAND_BOUNDS[0]} to "
+        f"{HAND_BOUNDS[1]} that a factor of 2 would leave. The fall edge would leave them too, "
+        f"being {hand['simulated'] / hand['other']:.0f} times faster." + (" The simulation is slower than the hand figure because the "
+                          "pull-up carries less once |Vds| falls below 0.5 V."
+                          if hand["ratio"] > 1 else ""))
+    return "\n".join(out).rstrip() + "\n"
+
+
+def findings(figures):
+    """The inverter pair in plain sentences."""
+    inverter = PAIRS[0]
+    corners = figures["corners"]
+    labels = listing(entry["process"] for entry in corners.values())
+    ratios = {name: pair_ratios(figures, name, inverter) for name in corners}
+    speed = listing(f"{1 / ratios[name]['delay']:.3g}" for name in corners)
+    energy = listing(f"{ratios[name]['energy']:.3g}" for name in corners)
+    leakage = listing("n/a" if ratios[name]["leakage"] is None
+                      else f"{ratios[name]['leakage']:.3g}" for name in corners)
+    slowest = max(corners, key=lambda name: 1 / ratios[name]["delay"])
+    kit = measured(figures, slowest, inverter.kit, inverter.pin)["edges"]
+    ours = measured(figures, slowest, inverter.ours, inverter.pin)["edges"]
+    kit_edge, kit_delay = slower(kit)
+    ours_edge, ours_delay = slower(ours)
+    return [f"ROLV INV_1's slower edge is {speed} times faster than hd inv_1's at {labels} "
+            f"respectively, for {energy} times the energy of a cycle into the same load and "
+            f"{leakage} times the leakage. The gap is widest at "
+            f"{corner_label(corners[slowest])}, where hd inv_1's {kit_edge} takes "
+            f"{si(kit_delay, 's')} and ROLV INV_1's {ours_edge} {si(ours_delay, 's')}."]
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def read_currents(path=CURRENTS):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"no device currents at {path}: run make device-study") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("doc", type=pathlib.Path)
+    parser.add_argument("--json", type=pathlib.Path, default=FIGURES)
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--figures", type=pathlib.Path,
+                        help="write the report from earlier figures instead of running")
+    args = parser.parse_args()
+    currents = read_currents()
+    if args.figures:
+        figures = json.loads(args.figures.read_text())
+    else:
+        figures = run(args.jobs)
+        args.json.parent.mkdir(parents=True, exist_ok=True)
+        args.json.write_text(json.dumps(figures, indent=1) + "\n")
+    text = document(figures, currents)
+    args.doc.parent.mkdir(parents=True, exist_ok=True)
+    args.doc.write_text(text)
+    print(f"hd comparison: {figures['cpu_s']:.1f} CPU s, {args.doc}")
+
+
+if __name__ == "__main__":
+    main()

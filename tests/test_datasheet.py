@@ -1,0 +1,144 @@
+# -----------------------------------------------------------------------------
+# tests/test_datasheet.py : cell datasheets and their sources
+# -----------------------------------------------------------------------------
+
+import pathlib
+import shutil
+
+import pytest
+
+from rolv import datasheet, liberty
+from rolv.datasheet import DatasheetError
+from rolv.liberty import LibertyError
+from rolv.sizing import ROOT, Transistor
+
+CASES = pathlib.Path(__file__).parent / "cases"
+SHEETS = ROOT / "doc" / "cells"
+STEP_1 = ("INV_1", "BUF_2", "TIEHI", "TIELO", "TAP", "FILL_1", "FILL_2", "FILL_4")
+TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
+SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
+
+
+@pytest.fixture(scope="module")
+def sources():
+    return datasheet.load(names=STEP_1)
+
+
+# committed datasheets --------------------------------------------------------
+
+@pytest.mark.parametrize("name", STEP_1)
+def test_committed_datasheet_is_up_to_date(sources, name):
+    old, new = datasheet.datasheet(SHEETS / f"{name}.md", sources)
+    assert old == new
+
+
+def test_check_names_a_stale_datasheet_and_rewrites_nothing(tmp_path, capsys):
+    stale = SHEETS.joinpath("INV_1.md").read_text().replace("| tt, 25 C  |", "| tt, 25 C |", 1)
+    (tmp_path / "INV_1.md").write_text(stale)
+    shutil.copy(SHEETS / "TAP.md", tmp_path / "TAP.md")
+    assert datasheet.main([str(tmp_path), "INV_1", "TAP", "--check"]) == 1
+    assert "INV_1.md" in capsys.readouterr().err
+    assert (tmp_path / "INV_1.md").read_text() == stale
+
+
+# markers ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_missing_marker.md", "lacks the markers of size"),
+    ("datasheet_unmatched_marker.md", "matches no begin"),
+])
+def test_missing_or_unmatched_marker_fails(case, message):
+    text = (CASES / case).read_text()
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.refresh(text, {"pins": "pins", "size": "size"}, pathlib.Path("INV_1.md"))
+
+
+# Liberty ---------------------------------------------------------------------
+
+def inverter(case):
+    cells = liberty.read_cells((CASES / case).read_text())["cells"]
+    return datasheet.liberty_cell(cells, "INV_1", "tt_025C_0v50")
+
+
+def test_made_up_liberty_is_read():
+    cell = inverter("datasheet_inv.lib")
+    assert cell["pins"]["A"]["capacitance"]["fall"] == pytest.approx(0.00259)
+    assert cell["states"] == {"!A": pytest.approx(0.00017), "A": pytest.approx(0.0044)}
+
+
+@pytest.mark.parametrize("case, error, message", [
+    ("datasheet_garbled_value.lib", LibertyError, "not a number"),
+    ("datasheet_no_capacitance.lib", LibertyError, "fall_capacitance"),
+    ("datasheet_no_leakage.lib", DatasheetError, "every input state"),
+])
+def test_garbled_or_missing_liberty_figure_fails(case, error, message):
+    with pytest.raises(error, match=message):
+        inverter(case)
+
+
+# device currents -------------------------------------------------------------
+
+def test_currents_missing_a_device_fail():
+    with pytest.raises(DatasheetError, match="lack tt_025C_0v50 pfet_01v8 "):
+        datasheet.read_currents(CASES / "datasheet_currents_no_device.json", [TT])
+
+
+def test_currents_missing_a_corner_fail():
+    path = CASES / "datasheet_currents_no_corner.json"
+    datasheet.read_currents(path, [TT])
+    with pytest.raises(DatasheetError, match="ss_n40C_0v50"):
+        datasheet.read_currents(path, [TT, SS])
+
+
+# p/n ratio -------------------------------------------------------------------
+
+BUFFER = (("MN1", "XB A VGND VNB"), ("MP1", "XB A VPWR VPB"),
+          ("MN2", "X XB VGND VNB"), ("MP2", "X XB VPWR VPB"))
+SIZES = {"MN1": Transistor("T", "MN1", "nfet", 0.5, 0.15, 1, "test"),
+         "MP1": Transistor("T", "MP1", "pfet", 1.0, 0.15, 1, "test"),
+         "MN2": Transistor("T", "MN2", "nfet", 0.5, 0.15, 2, "test"),
+         "MP2": Transistor("T", "MP2", "pfet", 1.5, 0.15, 2, "test")}
+
+
+def currents(pfet, nfet):
+    return {"corners": {"tt": {"pfet_01v8": {"0.15": {"on": pfet}},
+                               "nfet_01v8_lvt": {"0.15": {"on": nfet}}}}}
+
+
+@pytest.mark.parametrize("pfet, nfet, first, second", [
+    (2e-9, 8e-9, 0.5, 0.75),         # (1 x 2) / (0.5 x 8), (3 x 2) / (1 x 8)
+    (8e-9, 2e-9, 8.0, 12.0),
+])
+def test_stage_ratio_is_p_over_n(pfet, nfet, first, second):
+    rows = datasheet.stages(BUFFER, SIZES, currents(pfet, nfet), ["tt"])
+    ratios = {net: up / down for net, _, _, _, up, down in rows}
+    assert ratios == {"XB": pytest.approx(first), "X": pytest.approx(second)}
+
+
+def test_net_driven_by_one_type_gives_its_current():
+    tie = (("MN", "XLO XLO VGND VNB"), ("MP", "HI XLO VPWR VPB"))
+    sizes = {"MN": SIZES["MN1"], "MP": SIZES["MP1"]}
+    rows = datasheet.single(tie, sizes, currents(2e-9, 8e-9), ["tt"])
+    assert datasheet.stages(tie, sizes, currents(2e-9, 8e-9), ["tt"]) == []
+    assert {net: value for net, _, _, value in rows} == {
+        "XLO": pytest.approx(4e-9), "HI": pytest.approx(2e-9)}
+
+
+# units -----------------------------------------------------------------------
+
+def test_liberty_units_are_printed_right():
+    assert datasheet.time_text(57.9392) == "57.9 ns"
+    assert datasheet.time_text(6789.4) == "6.79 us"
+    assert datasheet.femtojoules(0.000628488) == "0.628"
+    assert datasheet.load_text(0.0005) == "0.500 fF"
+    assert datasheet.power_text(3.31332e-07) == "331 aW"
+
+
+def test_currents_missing_a_floor_fail():
+    with pytest.raises(DatasheetError, match="floor of pfet_01v8 at tt_025C_0v50"):
+        datasheet.read_currents(CASES / "datasheet_currents_no_floor.json", [TT])
+
+
+def test_off_current_within_the_floor_is_a_bound():
+    assert datasheet.off_text(3e-18, 2.93e-18) == "3.00 aA"
+    assert datasheet.off_text(2.9e-18, 2.93e-18) == "< 2.93 aA"

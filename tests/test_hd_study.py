@@ -1,0 +1,265 @@
+# -----------------------------------------------------------------------------
+# tests/test_hd_study.py : hd side-by-side measurements and report
+# -----------------------------------------------------------------------------
+
+import copy
+import pathlib
+
+import numpy as np
+import pytest
+
+from rolv import characterise as ch
+from rolv.study import hd
+from rolv.study.device import StudyError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 0.5
+TT, SS, FF = "tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50"
+CORNERS = {TT: ("tt", 25), SS: ("ss", -40), FF: ("ff", 100)}
+
+
+def edges(rise, fall, energy=1e-16, end=0.0):
+    return {"rise": {"delay": rise, "slew": rise, "energy": energy, "end_error": end},
+            "fall": {"delay": fall, "slew": fall, "energy": energy, "end_error": end}}
+
+
+def logic(rise, fall, leakage=1e-15):
+    return {"leakage": {"!A": leakage, "A": leakage}, "current": {"rise": 1e-9, "fall": 1e-9},
+            "own_capacitance": 1e-15, "edges": edges(rise, fall)}
+
+
+def tie(edge, delay, leakage=0.0):
+    return {"leakage": {"": leakage}, "current": {edge: 1e-9}, "own_capacitance": 1e-15,
+            "edges": {edge: {"delay": delay, "slew": delay, "energy": 1e-17,
+                             "end_error": 0.0}}}
+
+
+def figures():
+    """A whole run, made up: ROLV twice as fast as hd everywhere, hd inv_1 at ss by hand."""
+    corners = {}
+    for name, (process, temp) in CORNERS.items():
+        hd_rise = 5.37e-3 if name == SS else 2e-6
+        corners[name] = {
+            "name": name, "process": process, "vdd": VDD, "temp": temp,
+            "slews": [1e-6, 2e-7, 1.5e-7, 1.4e-7], "cpu_s": 1.0,
+            "cells": {
+                "INV_1": {"Y": logic(hd_rise / 2, 1e-7)},
+                "sky130_fd_sc_hd__inv_1": {"Y": logic(hd_rise, 2e-7)},
+                "BUF_2": {"X": logic(1e-7, 1e-7)},
+                "sky130_fd_sc_hd__buf_2": {"X": logic(2e-7, 2e-7)},
+                "TIEHI": {"HI": tie("rise", 1e-7)},
+                "TIELO": {"LO": tie("fall", 1e-7)},
+                "sky130_fd_sc_hd__conb_1": {"HI": tie("rise", 4e-14), "LO": tie("fall", 4e-14)},
+            }}
+    return {"run": "`make hd-comparison`, made up", "load": 10e-15, "corners": corners,
+            "areas": {"INV_1": 5.6304, "BUF_2": 11.2608, "TIEHI": 5.6304, "TIELO": 5.6304,
+                      "sky130_fd_sc_hd__inv_1": 3.7536, "sky130_fd_sc_hd__buf_2": 5.0048,
+                      "sky130_fd_sc_hd__conb_1": 3.7536},
+            "hand_wiring": 0.389e-15, "cpu_s": 60.0}
+
+
+CURRENTS = {"run": "`make device-study`, made up",
+            "corners": {SS: {"pfet_01v8_hvt": {"0.15": {"on": 561e-15}}}}}
+
+
+# comparison --------------------------------------------------------------------
+
+def test_ratio_is_rolv_over_hd_in_both_orders():
+    assert hd.compare(2.0, 1.0, "delay") == 2.0
+    assert hd.compare(1.0, 2.0, "delay") == 0.5
+
+
+@pytest.mark.parametrize("ours, kit", [(None, 1.0), (1.0, None), ("1 ns", 1.0), (1.0, 0.0)])
+def test_ratio_of_a_missing_or_garbled_figure_fails(ours, kit):
+    with pytest.raises(StudyError):
+        hd.compare(ours, kit, "delay")
+
+
+def test_slower_edge_is_picked_in_both_orders():
+    assert hd.slower(edges(2.0, 1.0)) == ("rise", 2.0)
+    assert hd.slower(edges(1.0, 2.0)) == ("fall", 2.0)
+
+
+def test_slower_edge_of_nothing_or_a_garbled_delay_fails():
+    with pytest.raises(StudyError):
+        hd.slower({})
+    broken = edges(1.0, 2.0)
+    broken["fall"]["delay"] = "2 s"
+    with pytest.raises(StudyError):
+        hd.slower(broken)
+
+
+def test_cycle_energy_takes_the_load_charge_once():
+    assert hd.cycle_energy(edges(1, 1, energy=1e-16), 10e-15, VDD) == \
+        pytest.approx(2e-16 + 10e-15 * VDD ** 2)
+
+
+def test_recovery_energy_takes_the_load_charge_on_a_rise_only():
+    rise = {"rise": {"energy": 1e-17}}
+    fall = {"fall": {"energy": 1e-17}}
+    assert hd.recovery_energy(rise, 10e-15, VDD) == pytest.approx(1e-17 + 2.5e-15)
+    assert hd.recovery_energy(fall, 10e-15, VDD) == pytest.approx(1e-17)
+
+
+def test_leakage_under_the_floor_gives_no_ratio():
+    just_above = {"leakage": {"": hd.LEAKAGE_FLOOR * 1.01}}
+    just_below = {"leakage": {"": hd.LEAKAGE_FLOOR * 0.99}}
+    assert hd.mean_leakage(just_above) == pytest.approx(hd.LEAKAGE_FLOOR * 1.01)
+    assert hd.mean_leakage(just_below) is None
+    assert hd.leakage_ratio(None, 1e-15) is None
+    assert hd.leakage_ratio(2e-15, 1e-15) == pytest.approx(2.0)
+    assert hd.leakage_ratio(1e-15, 2e-15) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("measured", [{}, {"leakage": {}}, {"leakage": {"A": "low"}}])
+def test_missing_or_garbled_leakage_fails(measured):
+    with pytest.raises(StudyError):
+        hd.mean_leakage(measured)
+
+
+def test_settle_verdict_at_its_limit():
+    assert hd.settles({"end_error": hd.SETTLED - 0.001})
+    assert not hd.settles({"end_error": hd.SETTLED + 0.001})
+    with pytest.raises(StudyError):
+        hd.settles({})
+
+
+def test_next_slew_is_the_mean_of_both_edges():
+    assert hd.next_slew({"rise": {"slew": 3.0}, "fall": {"slew": 1.0}}) == 2.0
+    with pytest.raises(StudyError):
+        hd.next_slew({"rise": {"slew": 3.0}})
+
+
+# edges -----------------------------------------------------------------------------
+
+def recovering(end=1.0, count=1001):
+    """A tie output ramping from 0 at 2 s to `end` x VDD at 6 s, drawing 1 nA."""
+    time = np.linspace(0.0, 10.0, count)
+    output = VDD * np.clip(end * (time - 2.0) / 4.0, 0.0, end)
+    return np.column_stack([time, output, np.full(count, -1e-9), np.zeros(count)])
+
+
+def test_recovery_measures_delay_slew_and_energy():
+    result = hd.recovery(recovering(), VDD, True, 1.0, 1e-15, 1e-12)
+    assert result["delay"] == pytest.approx(4.0 - 1.0)
+    assert result["slew"] == pytest.approx(0.6 * 4.0)
+    assert result["energy"] == pytest.approx(VDD * 1e-9 * 10 - 1e-12 * 10 - 1e-15 * VDD ** 2)
+    assert result["end_error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_recovery_that_never_crosses_fails():
+    with pytest.raises(ch.CharacterisationError):
+        hd.recovery(recovering(end=0.4), VDD, True, 1.0, 1e-15, 0.0)
+
+
+def test_edge_off_its_rail_is_reported_when_not_judged():
+    time = np.linspace(0.0, 10.0, 1001)
+    output = VDD * np.clip((time - 2.0) / 4.0, 0.0, 0.85)
+    waves = np.column_stack([time, np.zeros_like(time), output, np.zeros_like(time),
+                             np.zeros_like(time), np.zeros_like(time)])
+    result = ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=None)
+    assert result["end_error"] == pytest.approx(0.15)
+    with pytest.raises(ch.CharacterisationError, match="window too short"):
+        ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.149)
+    ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.151)
+
+
+# netlists and LEF ------------------------------------------------------------------
+
+def test_kit_area_from_a_macro():
+    text = (CASES / "hd_kit.lef").read_text()
+    assert hd.kit_area("kit_inv", text) == pytest.approx(1.38 * 2.72)
+
+
+@pytest.mark.parametrize("name", ["kit_missing", "kit_nosize", "kit_garbled"])
+def test_kit_area_missing_or_garbled_fails(name):
+    with pytest.raises(StudyError):
+        hd.kit_area(name, (CASES / "hd_kit.lef").read_text())
+
+
+def test_wiring_on_a_net_and_on_no_net(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y\nCw0 A Y 1e-16\nCw1 Y VGND 2e-16\nCw2 A VGND 4e-16\n"
+                       ".ends cell\n")
+    assert hd.wiring_on(netlist, "Y") == pytest.approx(3e-16)
+    with pytest.raises(StudyError):
+        hd.wiring_on(netlist, "Z")
+
+
+# hand check and report ---------------------------------------------------------------
+
+def test_hand_check_of_the_made_up_run():
+    check = hd.hand_check(figures(), CURRENTS)
+    capacitance = 10e-15 + 0.389e-15 + 1e-15 * 1.65
+    assert check["hand"] == pytest.approx(capacitance * 0.25 / 561e-15)
+    assert check["agrees"]
+
+
+@pytest.mark.parametrize("share, agrees", [(hd.HAND_BOUNDS[0] * 0.99, False),
+                                          (hd.HAND_BOUNDS[0] * 1.01, True),
+                                          (hd.HAND_BOUNDS[1] * 0.99, True),
+                                          (hd.HAND_BOUNDS[1] * 1.01, False)])
+def test_hand_check_bounds(share, agrees):
+    run = figures()
+    hand = hd.hand_check(run, CURRENTS)["hand"]
+    run["corners"][SS]["cells"]["sky130_fd_sc_hd__inv_1"]["Y"]["edges"]["rise"]["delay"] = \
+        share * hand
+    assert hd.hand_check(run, CURRENTS)["agrees"] is agrees
+    if not agrees:
+        with pytest.raises(StudyError, match="hand check"):
+            hd.document(run, CURRENTS)
+
+
+def test_hand_check_on_the_wrong_edge_fails():
+    run = figures()
+    cell = run["corners"][SS]["cells"]["sky130_fd_sc_hd__inv_1"]["Y"]["edges"]
+    cell["rise"], cell["fall"] = cell["fall"], cell["rise"]
+    assert not hd.hand_check(run, CURRENTS)["agrees"]
+
+
+def test_report_of_the_made_up_run():
+    run = figures()
+    text = hd.document(run, CURRENTS)
+    assert "`make hd-comparison`, made up" in text
+    assert hd.pair_ratios(run, TT, hd.PAIRS[0])["delay"] == pytest.approx(0.5)
+    assert "2, 2 and 2 times faster than hd inv_1's at tt, ss and ff" in text
+
+
+@pytest.mark.parametrize("path", [
+    ("run",),
+    ("corners", SS, "cells", "BUF_2"),
+    ("corners", TT, "cells", "sky130_fd_sc_hd__conb_1", "LO"),
+    ("corners", FF, "cells", "INV_1", "Y", "edges", "fall", "delay"),
+    ("corners", FF, "cells", "INV_1", "Y", "leakage"),
+    ("areas", "TIELO"),
+    ("hand_wiring",),
+])
+def test_report_with_a_figure_missing_fails(path):
+    run = figures()
+    node = run
+    for step in path[:-1]:
+        node = node[step]
+    del node[path[-1]]
+    with pytest.raises(StudyError):
+        hd.document(run, CURRENTS)
+
+
+def test_report_with_a_garbled_figure_fails():
+    run = figures()
+    run["corners"][TT]["cells"]["BUF_2"]["X"]["edges"]["rise"]["delay"] = "fast"
+    with pytest.raises(StudyError):
+        hd.document(run, CURRENTS)
+
+
+def test_report_with_currents_missing_fails():
+    with pytest.raises(StudyError):
+        hd.document(figures(), {"run": "x", "corners": {}})
+
+
+def test_unreadable_currents_file_fails(tmp_path):
+    garbled = tmp_path / "currents.json"
+    garbled.write_text("{ on: 1 ")
+    with pytest.raises(StudyError):
+        hd.read_currents(garbled)
+    with pytest.raises(StudyError):
+        hd.read_currents(tmp_path / "missing.json")
