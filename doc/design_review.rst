@@ -112,8 +112,11 @@ The eleven serious findings are listed in the order of the review.
      - An hd inv_1 at ss and -40 C rises in milliseconds, so a window of
        microseconds reports no hd delay.
      - Windows are a multiple of each cell's own CV/I at each corner.
-     - the hd side-by-side study
-     - step 2 (``study:hd-comparison``)
+     - ``rolv.study.hd`` (``make hd-comparison``), whose windows are 12
+       times each edge's own CV/I; CI runs it into ``build/doc`` and fails
+       when its hand check misses; ``tests/test_hd_study.py``
+     - done: hd inv_1 rises in 6.45 ms at ss_n40C_0v50 into 10 fF and
+       settles to its rail (``doc/hd-comparison.md``, run of commit 6b42dc1)
 
 1.2 Lesser findings
 -------------------
