@@ -24,6 +24,7 @@ from rolv.sizing import ROOT
 GRID = 7                      # points on each table axis
 STEPS = 500                   # least time points in an edge's window
 SETTLE = 12                   # edge window, in CV/I of the arc at its load
+EXTENSIONS = 6                # doublings of a window that ends before its output settles
 LOAD_MIN = 0.5e-15            # F
 LOAD_MAX = 32e-15             # F, for drive 1
 DEVICE_C = 1e-15              # F per um of device width, for the cell's own CV/I
@@ -410,10 +411,7 @@ class Bench:
         output_rises = arc.output_rises(input_rises)
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start_value, end_value = (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
-        current = currents[(arc, input_rises)]
-        tau = (load + self.own_c) * self.vdd / current
-        window = ramp + SETTLE * tau
-        step = window / (2 * STEPS)
+        window = ramp + SETTLE * (load + self.own_c) * self.vdd / currents[(arc, input_rises)]
 
         side = dict(arc.side)
         self.set_inputs(side)
@@ -421,10 +419,20 @@ class Bench:
         self.session.send(
             f"alter @vi_{pin}[pwl] = [ 0 {start_value:g} {ramp:.6e} {end_value:g} ]",
             f"alter cl_{arc.pin.lower()} = {load:.6e}")
-        self.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
-        self.runs += 1
-        waves = self.session.waves(f"v({pin})", f"v({arc.pin.lower()})",
-                                   *self.supply_vectors(), f"i(vi_{pin})")
+
+        # The output's own CV/I misses a slow first stage (hd buf_2 at ss), so a window
+        # that ends before the output settles is doubled, step and all, a fixed number
+        # of times.
+        for extension in range(EXTENSIONS + 1):
+            step = window / (2 * STEPS)
+            self.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
+            self.runs += 1
+            waves = self.session.waves(f"v({pin})", f"v({arc.pin.lower()})",
+                                       *self.supply_vectors(), f"i(vi_{pin})")
+            if rail_errors(waves[:, 2], self.vdd, output_rises)[1] <= RAIL:
+                break
+            if extension < EXTENSIONS:
+                window *= 2
         before = leakages[key(arc.inputs(int(not input_rises)))]
         after = leakages[key(arc.inputs(int(input_rises)))]
         try:
@@ -437,6 +445,7 @@ class Bench:
                 f"{self.corner['name']}: {error}") from None
         if result["points"] < STEPS:
             raise CharacterisationError(f"{result['points']} time points, fewer than {STEPS}")
+        result["extensions"] = extension
         return result
 
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from rolv import characterise, liberty, sizing, spice
 from rolv.library import CELLS
 from rolv.sizing import MODELS, ROOT
-from rolv.study.device import table
+from rolv.report import corner_label, si, significant, table
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35)
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -31,34 +31,10 @@ class DatasheetError(ValueError):
 # Number formats
 # -----------------------------------------------------------------------------
 
-PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
-            (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a"))
-
-
 def finite(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise DatasheetError(f"{what} is not a number: {value!r}")
     return float(value)
-
-
-def significant(value):
-    """Three significant figures, without a prefix."""
-    value = float(f"{value:.2e}")
-    if value == 0:
-        return "0"
-    places = max(0, 2 - math.floor(math.log10(abs(value)) + 1e-9))
-    return f"{value:.{places}f}"
-
-
-def si(value, unit):
-    """Three significant figures with an engineering prefix, atto at the least."""
-    value = float(f"{finite(value, unit):.2e}")
-    if value == 0:
-        return f"0 {unit}"
-    for scale, prefix in PREFIXES:
-        if abs(value) >= scale:
-            break
-    return f"{significant(value / scale)} {prefix}{unit}"
 
 
 def fixed(value, scale):
@@ -90,10 +66,6 @@ def length_text(value):
     return f"{round(value, 4):g}"
 
 
-def corner_label(corner):
-    return f"{corner['process']}, {corner['temp']:g} C"
-
-
 # -----------------------------------------------------------------------------
 # Sources
 # -----------------------------------------------------------------------------
@@ -103,14 +75,7 @@ def lef_size(path):
         text = pathlib.Path(path).read_text()
     except FileNotFoundError:
         raise DatasheetError(f"no LEF {path}") from None
-    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DatasheetError(f"{path} has {len(found)} SIZE statements, not one")
-    try:
-        width, height = (float(value) for value in found[0])
-    except ValueError:
-        raise DatasheetError(f"{path} has an unreadable SIZE {found[0]}") from None
-    return width, height
+    return liberty.lef_size(text, path)
 
 
 def read_currents(path, corners):

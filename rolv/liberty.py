@@ -259,6 +259,18 @@ def write_arc(writer, cell, arc):
     writer.close()
 
 
+def lef_size(text, where):
+    """Width and height of the one SIZE statement of a LEF macro."""
+    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise LibertyError(f"{where} has {len(found)} SIZE statements, not one")
+    try:
+        width, height = (float(value) for value in found[0])
+    except ValueError:
+        raise LibertyError(f"{where} has an unreadable SIZE {found[0]}") from None
+    return width, height
+
+
 def area(name, lef_dir=ROOT / "lef"):
     """Cell area from the committed LEF's SIZE."""
     path = lef_dir / f"{name}.lef"
@@ -266,10 +278,8 @@ def area(name, lef_dir=ROOT / "lef"):
         text = path.read_text()
     except FileNotFoundError:
         raise LibertyError(f"no LEF {path}") from None
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if not match:
-        raise LibertyError(f"{path} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    width, height = lef_size(text, path)
+    return round(width * height, 6)
 
 
 def library(corner, results, areas, generator="rolv.liberty"):
@@ -296,60 +306,6 @@ def library(corner, results, areas, generator="rolv.liberty"):
 # -----------------------------------------------------------------------------
 # Reader
 # -----------------------------------------------------------------------------
-
-def read_tables(text):
-    """Every timing table of a Liberty text: (cell, pin, related, when, table) -> rows."""
-    found = {}
-    cell = pin = related = condition = None
-    stack = []
-    lines = iter(text.splitlines())
-    for line in lines:
-        stripped = line.strip()
-        group = re.match(r'(\w+)\s*\(\s*"?([^")]*)"?\s*\)\s*\{', stripped)
-        if group:
-            kind, name = group.groups()
-            stack.append(kind)
-            if kind == "cell":
-                cell = name
-            elif kind == "pin":
-                pin = name
-            elif kind in ("timing", "internal_power"):
-                related = condition = None
-            elif kind in TABLES + POWERS:
-                rows = []
-                for inner in lines:
-                    inner = inner.strip()
-                    if inner.startswith("values("):
-                        body = inner
-                        while not body.rstrip().endswith(");"):
-                            body += next(lines).strip()
-                        try:
-                            rows = [[float(value) for value in row.split(",")]
-                                    for row in re.findall(r'"([^"]*)"', body)]
-                        except ValueError:
-                            raise LibertyError(f"unreadable values in {kind} of {cell} {pin}") \
-                                from None
-                    elif inner.startswith("index_"):
-                        continue
-                    elif inner == "}":
-                        break
-                    else:
-                        raise LibertyError(f"unread line in {kind} of {cell} {pin}: {inner}")
-                stack.pop()
-                if related is None or not rows:
-                    raise LibertyError(f"{kind} of {cell} {pin} lacks its related pin or values")
-                found[(cell, pin, related, condition, kind)] = rows
-            continue
-        attribute = re.match(r'(\w+)\s*:\s*"?([^";]*)"?\s*;', stripped)
-        if attribute and stack and stack[-1] in ("timing", "internal_power"):
-            if attribute.group(1) == "related_pin":
-                related = attribute.group(2)
-            elif attribute.group(1) == "when":
-                condition = attribute.group(2)
-        if stripped == "}" and stack:
-            stack.pop()
-    return found
-
 
 # -----------------------------------------------------------------------------
 # Cell reader
@@ -589,6 +545,18 @@ def read_cells(text):
     if not cells:
         raise LibertyError(f"library {library_.name} holds no cell")
     return {"name": library_.name, "cells": cells}
+
+
+def read_tables(text):
+    """Every timing and energy table of a Liberty text: (cell, pin, related, when, kind) -> rows."""
+    found = {}
+    for cell, entry in read_cells(text)["cells"].items():
+        for pin, found_pin in entry["pins"].items():
+            for (related, condition), tables in found_pin["arcs"].items():
+                for kind, table_ in tables.items():
+                    found[(cell, pin, related, condition, kind)] = [list(row)
+                                                                    for row in table_.values]
+    return found
 
 
 # -----------------------------------------------------------------------------

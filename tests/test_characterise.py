@@ -269,3 +269,61 @@ def test_committed_run_note_names_one_run():
 def test_run_note_without_one_run_fails(name):
     with pytest.raises(CharacterisationError):
         ch.run_of(ch.ROOT / "tests" / "cases" / name)
+
+
+# window extension -----------------------------------------------------------------
+
+class Settling:
+    """Stands in for a session whose output settles only in windows of `needed` or more."""
+
+    def __init__(self, needed):
+        self.needed, self.windows = needed, []
+
+    def send(self, *commands):
+        return ""
+
+    def analyse(self, command):
+        self.windows.append(float(command.split()[2]))
+
+    def waves(self, *vectors):
+        window = self.windows[-1]
+        time = np.linspace(0.0, window, 1001)
+        share = min(1.0, window / self.needed)
+        output = VDD * np.clip(share * time / window * 1.25, 0.0, share)
+        return np.column_stack([time, np.zeros_like(time), output, np.zeros_like(time),
+                                np.zeros_like(time), np.zeros_like(time)])
+
+
+def settling_bench(needed):
+    bench = object.__new__(ch.Bench)
+    bench.cell, bench.corner, bench.vdd = CELLS["INV_1"], {"name": "tt"}, VDD
+    bench.own_c, bench.runs, bench.session = 0.0, 0, Settling(needed)
+    bench.ports = CELLS["INV_1"].ports
+    return bench
+
+
+def window_edge(bench, rail=ch.RAIL):
+    arc = ch.arcs(bench.cell)[0]
+    currents = {(arc, True): 1e-9, (arc, False): 1e-9}
+    leakages = {ch.key(state): 0.0 for state in ch.states(bench.cell.inputs)}
+    return bench.edge(arc, False, 1e-9, 1e-15, leakages, currents, rail=rail)
+
+
+def test_a_window_that_ends_before_the_output_settles_is_doubled():
+    first = 1e-9 / 0.6 + ch.SETTLE * 1e-15 * VDD / 1e-9
+    bench = settling_bench(3.5 * first)
+    result = window_edge(bench)
+    assert result["extensions"] == 2
+    assert bench.session.windows == pytest.approx([first, 2 * first, 4 * first])
+
+
+def test_window_doubling_stops_at_its_count():
+    first = 1e-9 / 0.6 + ch.SETTLE * 1e-15 * VDD / 1e-9
+    last = first * 2 ** ch.EXTENSIONS
+    assert window_edge(settling_bench(last * 0.99))["extensions"] == ch.EXTENSIONS
+    bench = settling_bench(last * 1.05)
+    with pytest.raises(CharacterisationError, match="window too short"):
+        window_edge(bench)
+    assert len(bench.session.windows) == ch.EXTENSIONS + 1
+    reported = window_edge(settling_bench(last * 1.05), rail=None)
+    assert reported["extensions"] == ch.EXTENSIONS and reported["end_error"] > ch.RAIL

@@ -10,6 +10,7 @@ import pytest
 
 from rolv import sizing, spice
 from rolv.study import device
+from rolv.report import ReportError
 from rolv.study.device import Instance, StudyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -231,7 +232,7 @@ def test_crossing_refuses(volts, message):
 # formatting ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("value, text", [
-    (1.39e-7, "139 nA"), (1.85e-6, "1.85 uA"), (4.5e-16, "0.450 fA"), (1.0e-14, "10.0 fA"),
+    (1.39e-7, "139 nA"), (1.85e-6, "1.85 uA"), (4.5e-16, "450 aA"), (1.0e-14, "10.0 fA"),
     (9.996e-10, "1.00 nA"), (2.2e-10, "220 pA"), (1e-9, "1.00 nF")])
 def test_si(value, text):
     unit = "F" if text.endswith("F") else "A"
@@ -251,9 +252,9 @@ def test_ratio(value, text):
 
 
 def test_readings_near_the_floor_are_bounds():
-    assert device.reading(1e-16, 1e-18) == "0.100 fA"
-    assert device.reading(9e-18, 1e-18) == "< 0.0100 fA"
-    assert device.reading(-2e-19, 1e-18) == "< 0.0100 fA"
+    assert device.reading(1e-16, 1e-18) == "100 aA"
+    assert device.reading(9e-18, 1e-18) == "< 10.0 aA"
+    assert device.reading(-2e-19, 1e-18) == "< 10.0 aA"
 
 
 def test_table_columns():
@@ -262,7 +263,7 @@ def test_table_columns():
     assert lines[1] == "| ------ | ------: |"
     assert lines[3] == "| ss     |    2 pA |"
     assert len({len(line) for line in lines}) == 1
-    with pytest.raises(StudyError):
+    with pytest.raises(ReportError):
         device.table(["Corner", "Value"], [["tt"]])
 
 

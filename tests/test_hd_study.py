@@ -10,6 +10,7 @@ import pytest
 
 from rolv import characterise as ch
 from rolv.study import hd
+from rolv.liberty import LibertyError
 from rolv.study.device import StudyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -171,9 +172,11 @@ def test_kit_area_from_a_macro():
     assert hd.kit_area("kit_inv", text) == pytest.approx(1.38 * 2.72)
 
 
-@pytest.mark.parametrize("name", ["kit_missing", "kit_nosize", "kit_garbled"])
-def test_kit_area_missing_or_garbled_fails(name):
-    with pytest.raises(StudyError):
+@pytest.mark.parametrize("name, error", [("kit_missing", StudyError),
+                                         ("kit_nosize", LibertyError),
+                                         ("kit_garbled", LibertyError)])
+def test_kit_area_missing_or_garbled_fails(name, error):
+    with pytest.raises(error):
         hd.kit_area(name, (CASES / "hd_kit.lef").read_text())
 
 

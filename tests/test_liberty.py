@@ -130,9 +130,10 @@ def test_reader_returns_what_the_writer_wrote():
     assert tables[("INV_1", "Y", "A", None, "cell_fall")][2][1] == pytest.approx(40 * 3.1)
 
 
-@pytest.mark.parametrize("case", ["liberty_garbled_table.lib", "liberty_unread_line.lib"])
-def test_reader_refuses_a_garbled_table(case):
-    with pytest.raises(LibertyError):
+@pytest.mark.parametrize("case, reason", [("liberty_garbled_table.lib", "not a number: ' four'"),
+                                          ("liberty_unread_line.lib", "unread scale")])
+def test_reader_refuses_a_garbled_table(case, reason):
+    with pytest.raises(LibertyError, match=reason):
         liberty.read_tables((CASES / case).read_text())
 
 

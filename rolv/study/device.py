@@ -11,7 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, sizing, spice
+from rolv import characterise, report, sizing, spice
+from rolv.report import corner_label, table
 from rolv.sizing import ROOT
 
 RUN = ROOT / "build" / "study" / "device"
@@ -199,13 +200,17 @@ def checked(value, what, positive=True):
     return value
 
 
-def figure(tree, *path, positive=True):
-    node = tree
+def lookup(tree, *path):
+    """What nested tables hold at a path; a missing step raises."""
     for step in path:
-        if not isinstance(node, dict) or step not in node:
+        if not isinstance(tree, dict) or step not in tree:
             raise StudyError(f"no figure {'/'.join(map(str, path))}")
-        node = node[step]
-    return checked(node, "/".join(map(str, path)), positive)
+        tree = tree[step]
+    return tree
+
+
+def figure(tree, *path, positive=True):
+    return checked(lookup(tree, *path), "/".join(map(str, path)), positive)
 
 
 def read_currents(session, items):
@@ -540,18 +545,9 @@ def unmet(figures, derived):
 # Formatting
 # -----------------------------------------------------------------------------
 
-PREFIXES = ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
-
-
 def si(value, unit="A"):
-    """Three significant digits with an SI prefix, never below femto."""
-    value = float(f"{checked(value, 'value to format'):.2e}")
-    for scale, prefix in PREFIXES:
-        if value >= scale:
-            break
-    mantissa = value / scale
-    places = max(0, 2 - math.floor(math.log10(mantissa) + 1e-9))
-    return f"{mantissa:.{places}f} {prefix}{unit}"
+    """A figure above zero, three significant digits with an SI prefix."""
+    return report.si(checked(value, "value to format"), unit)
 
 
 def ratio(value):
@@ -569,30 +565,6 @@ def percent(value):
 
 def reading(value, noise):
     return si(value) if shown(value, noise) else f"< {si(SHOWN * noise)}"
-
-
-def table(header, rows, align=None):
-    """A Markdown table with padded columns; align is 'l' or 'r' per column."""
-    align = align or ["l"] + ["r"] * (len(header) - 1)
-    if len(align) != len(header):
-        raise StudyError("alignment and header differ in length")
-    rows = [[str(cell) for cell in row] for row in rows]
-    for row in rows:
-        if len(row) != len(header):
-            raise StudyError(f"row {row} has {len(row)} cells, not {len(header)}")
-    widths = [max(3, *(len(cell) for cell in column)) for column in zip(header, *rows)]
-
-    def line(cells):
-        return "| " + " | ".join(cell.rjust(width) if side == "r" else cell.ljust(width)
-                                 for cell, width, side in zip(cells, widths, align)) + " |"
-
-    rule = "| " + " | ".join("-" * (width - 1) + ":" if side == "r" else "-" * width
-                             for width, side in zip(widths, align)) + " |"
-    return "\n".join([line(header), rule] + [line(row) for row in rows])
-
-
-def corner_label(corner):
-    return f"{corner['process']}, {corner['temp']:g} C"
 
 
 JUNCTION_NAMES = {"none": "default", "drawn": "drawn"}

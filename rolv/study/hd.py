@@ -11,11 +11,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, liberty, spice, tech
-from rolv.characterise import MIDDLE, SETTLE, SLEW_HIGH, SLEW_LOW, STEPS
+from rolv import characterise, liberty, report, spice, tech
+from rolv.characterise import MIDDLE, SETTLE, STEPS
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
-from rolv.study.device import StudyError, checked, corner_label, figure, ratio, si, table
+from rolv.report import corner_label, table
+from rolv.study.device import StudyError, checked, figure, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "hd"
 FIGURES = RUN / "figures.json"
@@ -97,13 +98,9 @@ def logic_edges(bench, slew):
                 for state in characterise.states(bench.cell.inputs)}
     currents = {(arc, rises): bench.drive_current(arc, arc.output_rises(rises), int(rises))
                 for rises in (True, False)}
-    # A two-stage cell's output edge waits for its first stage, which can be the slow one
-    # (hd buf_2 at ss), so both edges take the window of the weaker output current.
-    weakest = min(currents.values())
-    windows = {edge: weakest for edge in currents}
     edges = {}
     for input_rises in (True, False):
-        result = bench.edge(arc, input_rises, slew, LOAD, leakages, windows, rail=None)
+        result = bench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None)
         edges[edge_name(arc.output_rises(input_rises))] = {
             key: float(value) for key, value in result.items()}
     return {
@@ -167,19 +164,14 @@ def recovery(waves, vdd, rises, release, load, leakage):
 
     waves columns: time, output, supply currents (VPWR, VPB).
     """
-    time, output = waves[:, 0], waves[:, 1]
-    supply = -(waves[:, 2] + waves[:, 3])
-    start_error, end_error = characterise.rail_errors(output, vdd, rises)
-    middle = characterise.crossing(time, output, MIDDLE * vdd, rises)
-    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-    t_first = characterise.crossing(time, output, first * vdd, rises)
-    t_second = characterise.crossing(time, output, second * vdd, rises, after=t_first)
-    window = float(time[-1] - time[0])
-    energy = (vdd * characterise.integral(time, supply) - leakage * window
-              - (load * vdd ** 2 if rises else 0.0))
-    return {"delay": middle - release, "slew": t_second - t_first, "energy": float(energy),
-            "window": window, "points": len(time),
-            "start_error": start_error, "end_error": end_error}
+    time = waves[:, 0]
+    idle = np.zeros_like(time)
+    # the release stands where a logic cell's input ramp would
+    edge = np.column_stack([time, idle, waves[:, 1], waves[:, 2], waves[:, 3], idle])
+    result = characterise.measure_edge(edge, vdd, release, 0.0, rises, load, leakage, leakage,
+                                       rail=None)
+    del result["charge"]
+    return result
 
 
 def tie_task(name, entry, folder, pins):
@@ -242,13 +234,8 @@ def kit_area(name, text):
                       text, re.MULTILINE | re.DOTALL)
     if not macro:
         raise StudyError(f"the kit's LEF has no macro {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
-    if not size:
-        raise StudyError(f"macro {name} has no SIZE")
-    try:
-        return round(float(size.group(1)) * float(size.group(2)), 6)
-    except ValueError:
-        raise StudyError(f"macro {name} has an unreadable SIZE") from None
+    width, height = liberty.lef_size(macro.group(1), f"macro {name}")
+    return round(width * height, 6)
 
 
 def areas():
@@ -352,16 +339,7 @@ def leakage_ratio(ours, kit):
 
 
 def measured(figures, corner, name, pin):
-    return figure_node(figures, "corners", corner, "cells", name, pin)
-
-
-def figure_node(tree, *path):
-    node = tree
-    for step in path:
-        if not isinstance(node, dict) or step not in node:
-            raise StudyError(f"no figures at {'/'.join(map(str, path))}")
-        node = node[step]
-    return node
+    return lookup(figures, "corners", corner, "cells", name, pin)
 
 
 def pair_ratios(figures, corner, pair):
@@ -390,7 +368,7 @@ def settles(result, limit=SETTLED):
 def hand_check(figures, currents):
     """The hd inv_1 rise at ss by C dV / I, beside the simulated delay."""
     corner = HAND["corner"]
-    entry = figure_node(figures, "corners", corner)
+    entry = lookup(figures, "corners", corner)
     vdd = float(entry["vdd"])
     on = figure(currents, "corners", corner, HAND["device"], HAND["length"], "on")
     current = on * HAND["width_um"]
@@ -432,10 +410,7 @@ def listing(items):
 
 
 def signed(value, unit):
-    value = checked(value, unit, positive=False)
-    if value == 0.0:
-        return f"0 {unit}"
-    return ("-" if value < 0 else "") + si(abs(value), unit)
+    return report.si(checked(value, unit, positive=False), unit)
 
 
 def verdict(result):
@@ -494,6 +469,7 @@ def document(figures, currents):
         "at the operating point, averaged over the input states. The locked gmin of "
         "1e-15 S adds 0.5 fA per reverse-biased junction at 0.5 V, which is most of the "
         "leakage of both libraries at ss (device study, section 3.3).")
+    say(doubled(figures))
     rows = []
     for name, entry in corners.items():
         if len(entry["slews"]) != SLEW_PASSES + 1:
@@ -607,6 +583,24 @@ def document(figures, currents):
                           "pull-up carries less once |Vds| falls below 0.5 V."
                           if hand["ratio"] > 1 else ""))
     return "\n".join(out).rstrip() + "\n"
+
+
+def doubled(figures):
+    """The edges whose window the characteriser's bench doubled, in a sentence."""
+    found = []
+    for name, entry in figures["corners"].items():
+        for cell_name, pins in entry["cells"].items():
+            for result in pins.values():
+                for edge, measured_edge in result["edges"].items():
+                    count = int(measured_edge.get("extensions", 0))
+                    if count:
+                        found.append(f"the {edge} of {label(cell_name)} at "
+                                     f"{corner_label(entry)} ({count} times)")
+    rule = (f"An output that still ends more than {characterise.RAIL:.0%} off its rail has "
+            f"its window and step doubled, at most {characterise.EXTENSIONS} times. ")
+    if not found:
+        return rule + "No edge of this run needed it."
+    return rule + f"In this run that was {listing(found)}."
 
 
 def findings(figures):

@@ -23,7 +23,7 @@ The following definitions are used for every table and pin figure.
 | pin capacitance | charge from the input source over the window, divided by VDD, at the middle point of the grid, the larger over the pin's arcs |
 | leakage | power from VPWR and VPB at the operating point of every input state, with every output checked within 2% of its rail |
 
-C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Each edge must start within 2% of its rail and end within 2% of the other, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple and the step count are fixed.
+C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Where the output still ends more than 2% off its rail, because a slow first stage holds it back (hd buf_2 at ss, -40 C), the window and its step are doubled and the edge is run again, at most 6 times. Each edge must start within 2% of its rail and end within 2% of the other after that, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple, the doublings and the step count are fixed. No ROLV cell needs a doubling, so the step-1 tables are those of the single window.
 
 ## 3. Grids
 
