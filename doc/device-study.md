@@ -5,7 +5,7 @@
 
 # ROLV device study
 
-ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`). Every figure is a DC operating point on the kit's `sky130.lib.spice` with gmin = 1e-15 as locked, unless the comparison value of 1e-18 is named. Every figure below comes from the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes, which took 15.3 CPU seconds in all.
+ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`). Every figure is a DC operating point on the kit's `sky130.lib.spice` with gmin = 1e-15 as locked, unless the comparison value of 1e-18 is named. Every figure below comes from the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188, which took 17.3 CPU seconds in all.
 
 ## 1. Bench
 
@@ -20,17 +20,17 @@ The devices are listed below.
 
 Each corner is one ngspice session holding every device at once. The source and bulk of every device are at 0 V, and a pfet's drain and gate are taken below them, because rounding near 0.5 V leaves about 1e-17 A of error in a pfet's bulk current. An on device has |Vgs| = |Vds| = 0.5 V, and an off device has Vgs = 0 and |Vds| = 0.5 V. Every terminal has its own 0 V source, so the drain-terminal and source-terminal currents are measured apart. The kit's subcircuits default to zero junction area, and every device is simulated that way except in section 3.3 (ad = as = 0.265 W, as Magic extracts the template's drains).
 
-Within each session gmin was changed with `option gmin`. To confirm that the change took effect, the bulk current of every off device must move by (1e-15 - 1e-18) x 0.5 V to within 10%. Each device also has a numerical floor, the largest KCL residual (drain + gate - source - bulk) of its off readings at that corner. A reading below 10 floors is given only as a bound, and a gmin comparison is judged only where the floor cannot change the verdict. The run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes gave the following floors and checks.
+Within each session gmin was changed with `option gmin`. To confirm that the change took effect, the bulk current of every off device must move by (1e-15 - 1e-18) x 0.5 V to within 10%. Each device also has a numerical floor, the largest KCL residual (drain + gate - source - bulk) of its off readings at that corner. A reading below 10 floors is given only as a bound, and a gmin comparison is judged only where the floor cannot change the verdict. The run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 gave the following floors and checks.
 
 | Corner    | Floor, `nfet_01v8_lvt` | Floor, `pfet_01v8` | Floor, `nfet_01v8` | Floor, `pfet_01v8_hvt` | gmin shunt error | CPU (s) |
 | --------- | ---------------------: | -----------------: | -----------------: | ---------------------: | ---------------: | ------: |
-| tt, 25 C  |             1.44e-18 A |         3.89e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |     4.5 |
-| ss, -40 C |             1.07e-18 A |         2.93e-19 A |         1.64e-18 A |             2.01e-19 A |            0.00% |     4.4 |
-| ff, 100 C |             2.10e-18 A |         5.15e-19 A |         1.69e-18 A |             3.27e-19 A |            0.00% |     6.3 |
+| tt, 25 C  |             1.44e-18 A |         3.89e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |     5.6 |
+| ss, -40 C |             1.07e-18 A |         2.93e-19 A |         1.64e-18 A |             2.01e-19 A |            0.00% |     6.5 |
+| ff, 100 C |             2.10e-18 A |         5.15e-19 A |         1.69e-18 A |             3.27e-19 A |            0.00% |     5.1 |
 
 ## 2. On current
 
-The drain currents per um at |Vgs| = |Vds| = 0.5 V in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The drain currents per um at |Vgs| = |Vds| = 0.5 V in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | L (um) | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | -----: | --------------: | ----------: | ----------: | --------------: |
@@ -53,7 +53,7 @@ The drain currents per um at |Vgs| = |Vds| = 0.5 V in the run `make device-study
 | ff, 100 C |    0.5 |         1.41 uA |     4.22 nA |      178 nA |          625 pA |
 | ff, 100 C |      1 |         1.09 uA |      909 pA |      201 nA |          102 pA |
 
-The length that carries the most current in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes is given below.
+The length that carries the most current in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 is given below.
 
 | Corner    | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | --------------: | ----------: | ----------: | --------------: |
@@ -63,7 +63,7 @@ The length that carries the most current in the run `make device-study`, 2026-12
 
 ### 2.1 Cross-check
 
-The `nfet_01v8_lvt` on current at L = 0.15 was simulated a second way. The same device, its gate at 0.5 V, discharges a 1.00 nF capacitor precharged to 0.5 V, and its current is taken as C dV/dt over the first 2 mV. The two must agree within 5%, which a factor of 2 cannot. In the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes they compare as follows.
+The `nfet_01v8_lvt` on current at L = 0.15 was simulated a second way. The same device, its gate at 0.5 V, discharges a 1.00 nF capacitor precharged to 0.5 V, and its current is taken as C dV/dt over the first 2 mV. The two must agree within 5%, which a factor of 2 cannot. In the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 they compare as follows.
 
 | Corner    | Operating point | C dV/dt |  Ratio | Verdict |
 | --------- | --------------: | ------: | -----: | ------: |
@@ -77,7 +77,7 @@ ngspice places gmin across every junction. In an off device only the drain junct
 
 ### 3.1 Readings
 
-The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | L (um) | Drain, 1e-15 | Drain, 1e-18 | Change | Source, 1e-15 | Source, 1e-18 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -87,12 +87,12 @@ The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run 
 | tt, 25 C  |   0.35 |       404 fA |       404 fA |  0.12% |        394 fA |        394 fA |  0.00% |
 | tt, 25 C  |    0.5 |       453 fA |       453 fA |  0.11% |        443 fA |        443 fA |  0.00% |
 | tt, 25 C  |      1 |       316 fA |       316 fA |  0.16% |        306 fA |        306 fA |  0.00% |
-| ss, -40 C |   0.15 |      10.7 fA |      10.2 fA |  4.87% |      0.233 fA |      0.233 fA |  0.00% |
-| ss, -40 C |   0.18 |      10.7 fA |      10.2 fA |  4.87% |      0.233 fA |      0.233 fA |  0.00% |
-| ss, -40 C |   0.25 |      10.7 fA |      10.2 fA |  4.89% |      0.212 fA |      0.212 fA |  0.00% |
-| ss, -40 C |   0.35 |      10.9 fA |      10.5 fA |  4.77% |      0.450 fA |      0.450 fA |  0.00% |
-| ss, -40 C |    0.5 |      11.1 fA |      10.6 fA |  4.70% |      0.617 fA |      0.617 fA |  0.00% |
-| ss, -40 C |      1 |      11.0 fA |      10.5 fA |  4.76% |      0.497 fA |      0.497 fA |  0.00% |
+| ss, -40 C |   0.15 |      10.7 fA |      10.2 fA |  4.87% |        233 aA |        233 aA |  0.00% |
+| ss, -40 C |   0.18 |      10.7 fA |      10.2 fA |  4.87% |        233 aA |        233 aA |  0.00% |
+| ss, -40 C |   0.25 |      10.7 fA |      10.2 fA |  4.89% |        212 aA |        212 aA |  0.00% |
+| ss, -40 C |   0.35 |      10.9 fA |      10.5 fA |  4.77% |        450 aA |        450 aA |  0.00% |
+| ss, -40 C |    0.5 |      11.1 fA |      10.6 fA |  4.70% |        617 aA |        617 aA |  0.00% |
+| ss, -40 C |      1 |      11.0 fA |      10.5 fA |  4.76% |        497 aA |        497 aA |  0.00% |
 | ff, 100 C |   0.15 |       133 pA |       133 pA |  0.00% |        133 pA |        133 pA |  0.00% |
 | ff, 100 C |   0.18 |      64.6 pA |      64.6 pA |  0.00% |       64.6 pA |       64.6 pA |  0.00% |
 | ff, 100 C |   0.25 |      35.2 pA |      35.2 pA |  0.00% |       35.2 pA |       35.2 pA |  0.00% |
@@ -100,22 +100,22 @@ The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run 
 | ff, 100 C |    0.5 |      45.6 pA |      45.6 pA |  0.00% |       45.6 pA |       45.6 pA |  0.00% |
 | ff, 100 C |      1 |      28.9 pA |      28.9 pA |  0.00% |       28.9 pA |       28.9 pA |  0.00% |
 
-The off currents of `pfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off currents of `pfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | L (um) | Drain, 1e-15 | Drain, 1e-18 | Change | Source, 1e-15 | Source, 1e-18 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
 | tt, 25 C  |   0.15 |      8.43 pA |      8.42 pA |  0.01% |       8.41 pA |       8.41 pA |  0.00% |
 | tt, 25 C  |   0.18 |       399 fA |       399 fA |  0.13% |        389 fA |        389 fA |  0.00% |
 | tt, 25 C  |   0.25 |      12.1 fA |      11.6 fA |  4.30% |       1.61 fA |       1.61 fA |  0.00% |
-| tt, 25 C  |   0.35 |      10.6 fA |      10.1 fA |  4.94% |      0.103 fA |      0.103 fA |  0.00% |
-| tt, 25 C  |    0.5 |      10.5 fA |      10.0 fA |  4.99% |     0.0195 fA |     0.0195 fA |  0.00% |
-| tt, 25 C  |      1 |      10.5 fA |      10.0 fA |  4.99% |  < 0.00389 fA |  < 0.00389 fA |    n/a |
-| ss, -40 C |   0.15 |      10.9 fA |      10.4 fA |  4.83% |      0.356 fA |      0.356 fA |  0.00% |
-| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  4.99% |    0.00989 fA |    0.00989 fA |  0.00% |
-| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00293 fA |  < 0.00293 fA |    n/a |
-| ss, -40 C |   0.35 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00293 fA |  < 0.00293 fA |    n/a |
-| ss, -40 C |    0.5 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00293 fA |  < 0.00293 fA |    n/a |
-| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00293 fA |  < 0.00293 fA |    n/a |
+| tt, 25 C  |   0.35 |      10.6 fA |      10.1 fA |  4.94% |        103 aA |        103 aA |  0.00% |
+| tt, 25 C  |    0.5 |      10.5 fA |      10.0 fA |  4.99% |       19.5 aA |       19.5 aA |  0.00% |
+| tt, 25 C  |      1 |      10.5 fA |      10.0 fA |  4.99% |     < 3.89 aA |     < 3.89 aA |    n/a |
+| ss, -40 C |   0.15 |      10.9 fA |      10.4 fA |  4.83% |        356 aA |        356 aA |  0.00% |
+| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  4.99% |       9.89 aA |       9.89 aA |  0.00% |
+| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  5.00% |     < 2.93 aA |     < 2.93 aA |    n/a |
+| ss, -40 C |   0.35 |      10.5 fA |      10.0 fA |  5.00% |     < 2.93 aA |     < 2.93 aA |    n/a |
+| ss, -40 C |    0.5 |      10.5 fA |      10.0 fA |  5.00% |     < 2.93 aA |     < 2.93 aA |    n/a |
+| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  5.00% |     < 2.93 aA |     < 2.93 aA |    n/a |
 | ff, 100 C |   0.15 |      4.97 nA |      4.97 nA |  0.00% |       4.97 nA |       4.97 nA |  0.00% |
 | ff, 100 C |   0.18 |       583 pA |       583 pA |  0.00% |        583 pA |        583 pA |  0.00% |
 | ff, 100 C |   0.25 |      3.12 pA |      3.12 pA |  0.02% |       3.11 pA |       3.11 pA |  0.00% |
@@ -123,7 +123,7 @@ The off currents of `pfet_01v8` with the kit's default junctions in the run `mak
 | ff, 100 C |    0.5 |      57.8 fA |      57.3 fA |  0.87% |       47.3 fA |       47.3 fA |  0.00% |
 | ff, 100 C |      1 |      18.0 fA |      17.5 fA |  2.85% |       7.54 fA |       7.54 fA |  0.00% |
 
-The off currents of `nfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off currents of `nfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | L (um) | Drain, 1e-15 | Drain, 1e-18 | Change | Source, 1e-15 | Source, 1e-18 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -133,12 +133,12 @@ The off currents of `nfet_01v8` with the kit's default junctions in the run `mak
 | tt, 25 C  |   0.35 |      67.0 fA |      66.5 fA |  0.75% |       56.5 fA |       56.5 fA |  0.00% |
 | tt, 25 C  |    0.5 |      91.9 fA |      91.4 fA |  0.55% |       81.4 fA |       81.4 fA |  0.00% |
 | tt, 25 C  |      1 |      32.5 fA |      32.0 fA |  1.56% |       22.0 fA |       22.0 fA |  0.00% |
-| ss, -40 C |   0.15 |      10.5 fA |      10.0 fA |  4.98% |   < 0.0164 fA |   < 0.0164 fA |    n/a |
-| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  4.99% |   < 0.0164 fA |   < 0.0164 fA |    n/a |
-| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  4.97% |   < 0.0164 fA |   < 0.0164 fA |    n/a |
-| ss, -40 C |   0.35 |      10.6 fA |      10.1 fA |  4.95% |     0.0680 fA |     0.0680 fA |  0.00% |
-| ss, -40 C |    0.5 |      10.6 fA |      10.1 fA |  4.92% |      0.121 fA |      0.121 fA |  0.00% |
-| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  4.97% |     0.0208 fA |     0.0208 fA |  0.00% |
+| ss, -40 C |   0.15 |      10.5 fA |      10.0 fA |  4.98% |     < 16.4 aA |     < 16.4 aA |    n/a |
+| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  4.99% |     < 16.4 aA |     < 16.4 aA |    n/a |
+| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  4.97% |     < 16.4 aA |     < 16.4 aA |    n/a |
+| ss, -40 C |   0.35 |      10.6 fA |      10.1 fA |  4.95% |       68.0 aA |       68.0 aA |  0.00% |
+| ss, -40 C |    0.5 |      10.6 fA |      10.1 fA |  4.92% |        121 aA |        121 aA |  0.00% |
+| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  4.97% |       20.8 aA |       20.8 aA |  0.00% |
 | ff, 100 C |   0.15 |      17.7 pA |      17.7 pA |  0.00% |       17.7 pA |       17.7 pA |  0.00% |
 | ff, 100 C |   0.18 |      1.05 pA |      1.05 pA |  0.05% |       1.04 pA |       1.04 pA |  0.00% |
 | ff, 100 C |   0.25 |      2.78 pA |      2.78 pA |  0.02% |       2.77 pA |       2.77 pA |  0.00% |
@@ -146,34 +146,34 @@ The off currents of `nfet_01v8` with the kit's default junctions in the run `mak
 | ff, 100 C |    0.5 |      8.47 pA |      8.47 pA |  0.01% |       8.46 pA |       8.46 pA |  0.00% |
 | ff, 100 C |      1 |      3.12 pA |      3.12 pA |  0.02% |       3.11 pA |       3.11 pA |  0.00% |
 
-The off currents of `pfet_01v8_hvt` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off currents of `pfet_01v8_hvt` with the kit's default junctions in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | L (um) | Drain, 1e-15 | Drain, 1e-18 | Change | Source, 1e-15 | Source, 1e-18 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
 | tt, 25 C  |   0.15 |      11.6 fA |      11.1 fA |  4.49% |       1.14 fA |       1.14 fA |  0.00% |
-| tt, 25 C  |   0.18 |      10.9 fA |      10.4 fA |  4.82% |      0.369 fA |      0.369 fA |  0.00% |
-| tt, 25 C  |   0.25 |      10.5 fA |      10.0 fA |  4.98% |     0.0390 fA |     0.0390 fA |  0.00% |
-| tt, 25 C  |   0.35 |      10.5 fA |      10.0 fA |  4.99% |  < 0.00417 fA |  < 0.00417 fA |    n/a |
-| tt, 25 C  |    0.5 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00417 fA |  < 0.00417 fA |    n/a |
-| tt, 25 C  |      1 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00417 fA |  < 0.00417 fA |    n/a |
-| ss, -40 C |   0.15 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
-| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
-| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
-| ss, -40 C |   0.35 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
-| ss, -40 C |    0.5 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
-| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  5.00% |  < 0.00201 fA |  < 0.00201 fA |    n/a |
+| tt, 25 C  |   0.18 |      10.9 fA |      10.4 fA |  4.82% |        369 aA |        369 aA |  0.00% |
+| tt, 25 C  |   0.25 |      10.5 fA |      10.0 fA |  4.98% |       39.0 aA |       39.0 aA |  0.00% |
+| tt, 25 C  |   0.35 |      10.5 fA |      10.0 fA |  4.99% |     < 4.17 aA |     < 4.17 aA |    n/a |
+| tt, 25 C  |    0.5 |      10.5 fA |      10.0 fA |  5.00% |     < 4.17 aA |     < 4.17 aA |    n/a |
+| tt, 25 C  |      1 |      10.5 fA |      10.0 fA |  5.00% |     < 4.17 aA |     < 4.17 aA |    n/a |
+| ss, -40 C |   0.15 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
+| ss, -40 C |   0.18 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
+| ss, -40 C |   0.25 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
+| ss, -40 C |   0.35 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
+| ss, -40 C |    0.5 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
+| ss, -40 C |      1 |      10.5 fA |      10.0 fA |  5.00% |     < 2.01 aA |     < 2.01 aA |    n/a |
 | ff, 100 C |   0.15 |      18.5 pA |      18.5 pA |  0.00% |       18.4 pA |       18.4 pA |  0.00% |
 | ff, 100 C |   0.18 |      2.31 pA |      2.31 pA |  0.02% |       2.30 pA |       2.30 pA |  0.00% |
 | ff, 100 C |   0.25 |       187 fA |       186 fA |  0.27% |        176 fA |        176 fA |  0.00% |
 | ff, 100 C |   0.35 |      31.7 fA |      31.2 fA |  1.60% |       21.2 fA |       21.2 fA |  0.00% |
 | ff, 100 C |    0.5 |      16.8 fA |      16.3 fA |  3.06% |       6.31 fA |       6.31 fA |  0.00% |
-| ff, 100 C |      1 |      11.2 fA |      10.7 fA |  4.65% |      0.742 fA |      0.742 fA |  0.00% |
+| ff, 100 C |      1 |      11.2 fA |      10.7 fA |  4.65% |        742 aA |        742 aA |  0.00% |
 
 With zero junction area, BSIM4 gives each junction a fixed saturation current. It draws about 10 fA at 0.5 V at every temperature and sets the drain off current wherever the channel leaks less.
 
 ### 3.2 Agreement between the two gmin values
 
-The worst change over the six lengths with the kit's default junctions, and the verdict for all six, in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The worst change over the six lengths with the kit's default junctions, and the verdict for all six, in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | Device          | Drain change | at L | Drain verdict | Source change | at L | Source verdict |
 | --------- | --------------- | -----------: | ---: | ------------- | ------------: | ---: | -------------- |
@@ -192,11 +192,11 @@ The worst change over the six lengths with the kit's default junctions, and the 
 
 The drain off current meets 1% at every length for 3 of the 12 devices and corners, and fails it at some length for 9. The source off current meets 1% at every length for 6 of the 12 devices and corners, and fails it at some length for 0. For 6 more, no length fails but some reading lies too close to the floor to be judged.
 
-The source-terminal off current meets 1% wherever it can be judged, because gmin adds nothing to it. The drain-terminal off current does not. It carries gmin x 0.5 V = 0.500 fA, so it can meet 1% only where the device leaks more than 50.0 fA, and it fails in 16 cases.
+The source-terminal off current meets 1% wherever it can be judged, because gmin adds nothing to it. The drain-terminal off current does not. It carries gmin x 0.5 V = 500 aA, so it can meet 1% only where the device leaks more than 50.0 fA, and it fails in 16 cases.
 
 ### 3.3 Drawn junctions
 
-The off bench was repeated with the junctions that Magic extracts from the template. The worst change and the verdicts in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off bench was repeated with the junctions that Magic extracts from the template. The worst change and the verdicts in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | Device          | Drain change | at L | Drain verdict | Source change | at L | Source verdict |
 | --------- | --------------- | -----------: | ---: | ------------- | ------------: | ---: | -------------- |
@@ -215,7 +215,7 @@ The off bench was repeated with the junctions that Magic extracts from the templ
 
 The drain off current meets 1% at every length for 5 of the 12 devices and corners, and fails it at some length for 7. The source off current meets 1% at every length for 6 of the 12 devices and corners, and fails it at some length for 0. For 6 more, no length fails but some reading lies too close to the floor to be judged.
 
-The off currents at L = 0.15 with drawn junctions in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows.
+The off currents at L = 0.15 with drawn junctions in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows.
 
 | Corner    | Device          | Drain, 1e-15 | Drain, 1e-18 | Source, 1e-15 | Source, 1e-18 |
 | --------- | --------------- | -----------: | -----------: | ------------: | ------------: |
@@ -223,10 +223,10 @@ The off currents at L = 0.15 with drawn junctions in the run `make device-study`
 | tt, 25 C  | `pfet_01v8`     |      8.42 pA |      8.42 pA |       8.41 pA |       8.41 pA |
 | tt, 25 C  | `nfet_01v8`     |      46.6 fA |      46.1 fA |       45.3 fA |       45.3 fA |
 | tt, 25 C  | `pfet_01v8_hvt` |      2.30 fA |      1.80 fA |       1.14 fA |       1.14 fA |
-| ss, -40 C | `nfet_01v8_lvt` |     0.733 fA |     0.234 fA |      0.233 fA |      0.233 fA |
-| ss, -40 C | `pfet_01v8`     |     0.856 fA |     0.356 fA |      0.356 fA |      0.356 fA |
-| ss, -40 C | `nfet_01v8`     |     0.505 fA |  < 0.0164 fA |   < 0.0164 fA |   < 0.0164 fA |
-| ss, -40 C | `pfet_01v8_hvt` |     0.500 fA | < 0.00201 fA |  < 0.00201 fA |  < 0.00201 fA |
+| ss, -40 C | `nfet_01v8_lvt` |       733 aA |       234 aA |        233 aA |        233 aA |
+| ss, -40 C | `pfet_01v8`     |       856 aA |       356 aA |        356 aA |        356 aA |
+| ss, -40 C | `nfet_01v8`     |       505 aA |    < 16.4 aA |     < 16.4 aA |     < 16.4 aA |
+| ss, -40 C | `pfet_01v8_hvt` |       500 aA |    < 2.01 aA |     < 2.01 aA |     < 2.01 aA |
 | ff, 100 C | `nfet_01v8_lvt` |       135 pA |       135 pA |        133 pA |        133 pA |
 | ff, 100 C | `pfet_01v8`     |      4.98 nA |      4.98 nA |       4.97 nA |       4.97 nA |
 | ff, 100 C | `nfet_01v8`     |      19.5 pA |      19.5 pA |       17.7 pA |       17.7 pA |
@@ -234,7 +234,7 @@ The off currents at L = 0.15 with drawn junctions in the run `make device-study`
 
 ## 4. On/off ratio
 
-The on/off ratio is taken against the source-terminal off current, which holds neither gmin nor junction leakage. It is not given where that current is within 10 floors of zero. The run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes gave the following ratios.
+The on/off ratio is taken against the source-terminal off current, which holds neither gmin nor junction leakage. It is not given where that current is within 10 floors of zero. The run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 gave the following ratios.
 
 | Corner    | L (um) | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | -----: | --------------: | ----------: | ----------: | --------------: |
@@ -257,11 +257,11 @@ The on/off ratio is taken against the source-terminal off current, which holds n
 | ff, 100 C |    0.5 |          3.09e4 |      8.91e4 |      2.10e4 |          9.90e4 |
 | ff, 100 C |      1 |          3.78e4 |      1.21e5 |      6.46e4 |          1.37e5 |
 
-The plan (ROLV architecture, section 10.1) expects the `pfet_01v8` on/off ratio at tt, 25 C to grow about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. The run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes gives a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the plan's figures. Against the drain off current with default junctions the growth is only 26.8 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
+The plan (ROLV architecture, section 10.1) expects the `pfet_01v8` on/off ratio at tt, 25 C to grow about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. The run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 gives a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the plan's figures. Against the drain off current with default junctions the growth is only 26.8 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
 
 ## 5. Comparison with the plan
 
-The plan's process table (ROLV architecture, section 1) is set against the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes below. Its off figure is compared with the drain current with default junctions at gmin = 1e-15, and its hvt pfet is taken at L = 0.15.
+The plan's process table (ROLV architecture, section 1) is set against the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 below. Its off figure is compared with the drain current with default junctions at gmin = 1e-15, and its hvt pfet is taken at L = 0.15.
 
 | Corner    | Figure               |    Plan |     Run | Run/plan |
 | --------- | -------------------- | ------: | ------: | -------: |
@@ -286,7 +286,7 @@ The plan's process table (ROLV architecture, section 1) is set against the run `
 
 ## 6. Unmet figures
 
-The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those lengths the locked gmin of 1e-15 does not meet the 1% agreement that the design review (finding R3) requires in the cases below, so the cells' off currents at these corners rest partly on gmin. Each is an unmet figure of the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes.
+The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those lengths the locked gmin of 1e-15 does not meet the 1% agreement that the design review (finding R3) requires in the cases below, so the cells' off currents at these corners rest partly on gmin. Each is an unmet figure of the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
 
 | Device          | L (um) | Corner    | Junctions | Current |  Change | Verdict |
 | --------------- | -----: | --------- | --------- | ------- | ------: | ------- |
@@ -295,7 +295,7 @@ The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those
 | `nfet_01v8_lvt` |   0.15 | ss, -40 C | drawn     | drain   | 212.96% | fails   |
 | `pfet_01v8`     |   0.15 | ss, -40 C | drawn     | drain   | 140.44% | fails   |
 
-The other comparisons that are not met in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes, at lengths or with devices the cells do not use, are listed below.
+The other comparisons that are not met in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188, at lengths or with devices the cells do not use, are listed below.
 
 | Device          | Corner    | Junctions | Current | Verdict    | L (um)                         |
 | --------------- | --------- | --------- | ------- | ---------- | ------------------------------ |

@@ -64,7 +64,7 @@ The transistors of BUF_2 are listed below from the sizing table, with their drai
 Each stage pairs a pull-up about three times as wide as its pull-down, because at 0.5 V and tt the pfet carries about a third of the lvt nfet's current per um. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
@@ -81,7 +81,7 @@ Both stages are balanced at tt. At ss, -40 C the pull-ups are the weaker devices
 Every L is justified by the trade between speed and leakage at the three corners. The off current is taken at the source terminal, because ngspice places gmin across the drain junction of an off device and nothing across its source (ROLV device study, section 3).
 
 <!-- begin length -->
-The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows. BUF_2 draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
+The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows. BUF_2 draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
 
 | Device          | Corner    | L (um) |      On | Off, source | On, relative |
 | --------------- | --------- | -----: | ------: | ----------: | -----------: |

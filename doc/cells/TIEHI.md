@@ -53,7 +53,7 @@ The transistors of TIEHI are listed below from the sizing table, with their drai
 No net of TIEHI is driven by both device types, so the cell has no p/n ratio to balance. Each net is held by one device, and the table below gives that device's on current (its current at full gate drive) as a measure of its strength. Once the cell has settled, MP has no drain-source voltage and holds HI only against the leakage of the gates it ties. MN holds XLO, which drives only the gate of MP, against leakage alone. The currents scale those of a W = 1 um device by the drawn width.
 
 <!-- begin ratio -->
-The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes.
+The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
 
 | Net | Corner    | Device | On current |
 | --- | --------- | ------ | ---------: |
@@ -68,7 +68,7 @@ The nets driven by one device type are held by the on current below, W x nf time
 Every L is justified by the trade between speed and leakage at the three corners. The off current is taken at the source terminal, because ngspice places gmin across the drain junction of an off device and nothing across its source (ROLV device study, section 3).
 
 <!-- begin length -->
-The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:20 UTC, ngspice-45, commit 92fbf92 with local changes are as follows. TIEHI draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
+The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows. TIEHI draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
 
 | Device          | Corner    | L (um) |      On | Off, source | On, relative |
 | --------------- | --------- | -----: | ------: | ----------: | -----------: |
