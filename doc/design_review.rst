@@ -8,6 +8,8 @@ ROLV design review table
 
 The plan was reviewed once before design work. A second review of the plan
 added four cases, and a review of the plan as changed by them added five more.
+Three studies of the first cells and one more review of the plan added the
+eight findings of section 4.
 Each finding is listed below with its failing case, its severity, the fix that
 the design carries and the test, run or pending row that covers it. Where the covering part is not built yet, the build-order step that
 builds it is named, and the finding's figure stands in ``signoff/pending``.
@@ -51,14 +53,14 @@ The eleven serious findings are listed in the order of the review.
    * - R3
      - The default gmin of 1e-12 S sets slow-corner leakage, the supply sweep's
        floor and the hd verdict.
-     - gmin = 1e-15 in the locked ``[spice]`` options, read by every bench and
-       the characteriser. The device study compares off currents at 1e-15 and
-       1e-18.
+     - gmin in the locked ``[spice]`` options, read by every bench and the
+       characteriser, first 1e-15 and now 1e-18 (finding V1). The device study
+       compares off currents at the locked gmin and at a thousandth of it.
      - the ``lock`` check; ``doc/device-study.md``
-     - lock done. The device study (``make device-study``) finds the channel
-       off current unchanged between the two gmin values, but the drain off
-       current at ss_n40C_0v50 changes by far more than 1%, because gmin adds
-       0.5 fA per reverse-biased junction. That miss stands in
+     - lock done. At 1e-18 against 1e-21 every off current of the cells'
+       devices at L 0.15 meets 1% where it can be judged, but at ss_n40C_0v50
+       the lvt nfet's readings (about 233 aA) lie too close to the study's
+       numerical floor (about 1.6 aA) for 1% to be shown. That miss stands in
        ``signoff/pending`` as ``study:device-gmin-ss``.
    * - R4
      - A 10/200 ps strike pulse under a 100 ns maximum step injects no charge,
@@ -274,3 +276,84 @@ here. All five findings were accepted.
      - The plan states that both are valid together only while CLK = 1, and the
        SDC constrains every output against the falling edge.
      - step 7 (``review:output-timing``)
+
+4. Sizing, gmin and the views
+=============================
+
+Three studies of the first cells changed the plan: most of the slow-corner
+leakage in the first Liberty was gmin, a fan-out-3 chain showed that width
+does not speed a stage at 0.5 V and that an L 0.15 pull-up's leakage is most
+of a stage's energy when hot, and a new user found the views short of what
+flows read. One reviewer then reviewed the changed plan with small ngspice
+models of its own on the kit's models with gmin 1e-18. The U findings are
+those models' figures, not run again here; the V findings are the studies'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - what goes wrong
+     - rule for the part
+     - state
+   * - U1
+     - With one enable pair writing X1 and X2, 10 to 100 fC on one enable
+       flipped a holding DICE latch whose D differed from Q at ff and tt, since
+       two neighbouring nodes written together complete the flip.
+     - Each DICE cell buffers its clock into one enable pair for each written
+       node, Gn and GBn for Xn, each pair from its own inverters, so no enable
+       drives the write devices of more than one node. ``dice_strike`` strikes
+       every enable node.
+     - step 5 (``review:dice-split-enables``)
+   * - U2
+     - The ring-1 path from a0 to s7 at minimum widths took 105 to 112 us at
+       ss_n40C_0v50, too much of 8.192 kHz's 122 us period for two latches.
+     - The planning clock is 4.096 kHz until routed STA sets the period, and
+       the carry path may be widened to reach 8.192 kHz. The fan-out-3 chain
+       of the device study (section 6) takes a twelfth of the 4.096 kHz period
+       as its stage budget at ss.
+     - chain budget done (ROLV device study, section 6); the period with
+       step 7 (``adder8:timing``)
+   * - U3
+     - DLX_1 and DLX_DICE_1 share function and pins, so with a shared footprint
+       the resizer may swap a hardened latch for the plain one, and no check
+       would see it.
+     - Hardened and plain cells never share a ``cell_footprint``, the flow sets
+       ``dont_touch`` on latches, voters and clock-branch drivers, and a test
+       holds the routed masters equal to the generated netlist.
+     - Liberty footprints and step 6 (``review:footprints``)
+   * - U4
+     - A minimum-width D buffer could not write a 1 into a model DICE latch at
+       ss_n40C_0v50, where the lvt keepers outpull the pfet about seven to one.
+     - Devices that overpower a keeper are sized from the ss current ratio
+       with a stated margin, or the write is made non-ratioed. The supply
+       sweep's 500 mV step covers it too.
+     - step 5 (``review:dice-write-margin``)
+   * - V1
+     - gmin 1e-15 added 0.5 fA per reverse-biased junction against 0.23 to
+       0.36 fA of device leakage, most of INV_1's ss leakage.
+     - gmin = 1e-18 in the locked specification.
+     - done: the ``lock`` check. A ``make lib`` of INV_1's first widths at
+       commit 12e1171 with the copied lock gave an ss leakage of 82 aW, where
+       the committed Liberty of 1e-15 gave 331 aW. The gmin comparison stands
+       in ``study:device-gmin-ss``
+   * - V2
+     - Widening a fan-out-3 stage's pull-up does not speed it at 0.5 V, because
+       its load grows with it.
+     - Minimum widths unless a load outside the cell needs more.
+     - done: ROLV device study, section 6.2, where INV_1's first widths were
+       slower at ss than minimum widths; INV_1 and BUF_2's first stage redrawn
+       at minimum widths (``cells/sizing.toml``)
+   * - V3
+     - An L 0.15 pull-up's leakage is nearly all of a stage's energy per
+       operation at ff_100C_0v50.
+     - L 0.18 fits the pitch and is allowed off the carry path and the clock
+       branches, and every datasheet gives the energy per operation at
+       4.096 kHz beside the ss delay.
+     - done: ROLV device study, section 6.3; section 7 of every datasheet, held
+       equal to its generator by ``tests/test_datasheet.py``
+   * - V4
+     - The views lacked antenna areas in LEF, output limits and footprints in
+       Liberty, and carried a LEF statement that OpenROAD warns on.
+     - The views carry what flows read, as the kit's do.
+     - open (``review:flow-views``)

@@ -14,8 +14,19 @@ from rolv import characterise, liberty, sizing, spice
 from rolv.library import CELLS
 from rolv.sizing import MODELS, ROOT
 from rolv.report import corner_label, si, significant, table
+from rolv.study import chain
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35)
+
+# the two lengths that fit the site's contacted poly pitch
+PITCH_LENGTHS = (0.15, 0.18)
+
+# Supply currents at an operating point carry about 1e-17 A of rounding, so a
+# leakage under this is written as a bound.
+LEAKAGE_FLOOR = 1e-17         # W
+FANOUT = chain.FANOUT
+UNIT_LOAD = ("INV_1", "A")
+SLEW_PASSES = 3               # INV_1's output slew fed back to its input
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 PG_TYPES = {"primary_power": "power", "primary_ground": "ground",
             "nwell": "n-well bias", "pwell": "p-well bias"}
@@ -38,7 +49,10 @@ def finite(value, what):
 
 
 def fixed(value, scale):
-    return significant(finite(value, "figure") / scale)
+    value = finite(value, "figure") / scale
+    if value != 0 and abs(value) < 1e-3:
+        return f"{value:.2e}"
+    return significant(value)
 
 
 # Liberty units are ns, pF, pJ and nW.
@@ -59,7 +73,17 @@ def femtojoules(picojoules):
 
 
 def power_text(nanowatts):
-    return si(nanowatts * liberty.POWER, "W")
+    watts = finite(nanowatts, "leakage") * liberty.POWER
+    if watts == 0:
+        return "0 W"
+    if abs(watts) < LEAKAGE_FLOOR:
+        return f"< {si(LEAKAGE_FLOOR, 'W')}"
+    return si(watts, "W")
+
+
+def energy_text(joules, bound=False):
+    value = fixed(joules, 1e-15)
+    return f"< {value}" if bound else value
 
 
 def length_text(value):
@@ -357,40 +381,42 @@ def ratio_block(name, sources):
     return "\n".join(out)
 
 
+def other_length(length):
+    """The other length that fits the contacted pitch."""
+    if length not in PITCH_LENGTHS:
+        raise DatasheetError(f"L = {length:g} um does not fit the site's contacted pitch")
+    return PITCH_LENGTHS[1 - PITCH_LENGTHS.index(length)]
+
+
 def length_block(name, sources):
-    drawn = {}
-    for size, _ in transistors(name, sources.sizes):
-        drawn.setdefault(size.device, set()).add(size.l)
+    """Each transistor's on and off current at its L, and at the other pitch length."""
     rows = []
-    for device in ("nfet", "pfet"):
-        if device not in drawn:
-            continue
-        if len(drawn[device]) > 1:
-            raise DatasheetError(f"{name} draws its {device}s at several lengths")
-        (length,) = drawn[device]
-        model = MODELS[device]
+    for size, _ in transistors(name, sources.sizes):
+        model = MODELS[size.device]
+        other = other_length(size.l)
+        width = size.w * size.nf
         for corner in sources.corners:
-            reference = current(sources.currents, corner["name"], model, length)
             bound = floor(sources.currents, corner["name"], model)
-            for candidate in LENGTHS:
-                on = current(sources.currents, corner["name"], model, candidate)
-                off = current(sources.currents, corner["name"], model, candidate, "off_source")
-                rows.append([f"`{model}`", corner_label(corner), length_text(candidate),
-                             si(on, "A"), off_text(off, bound), significant(on / reference)])
-    lengths = {device: length_text(min(values)) for device, values in sorted(drawn.items())}
-    if len(set(lengths.values())) == 1:
-        drawing = f"every device at L = {next(iter(lengths.values()))} um"
-    else:
-        drawing = " and ".join(f"`{MODELS[device]}` at L = {length} um"
-                               for device, length in lengths.items())
+            found = {}
+            for length in (size.l, other):
+                found[length] = (current(sources.currents, corner["name"], model, length),
+                                 current(sources.currents, corner["name"], model, length,
+                                         "off_source"))
+            (on, off), (on_other, off_other) = found[size.l], found[other]
+            shown = off >= bound and off_other >= bound
+            rows.append([size.name, corner_label(corner), length_text(size.l),
+                         si(on * width, "A"), off_text(off * width, bound * width),
+                         length_text(other), significant(on_other / on),
+                         significant(off_other / off) if shown else "n/a"])
     return "\n".join([
-        f"The on and off currents per um of width against L {in_run(sources.currents['run'])} "
-        f"are as follows. {name} draws {drawing}, and the last column gives the on current "
-        "relative to the drawn length. An off current within "
+        f"Each transistor's on and off current at its drawn L, W x nf times the current per um "
+        f"{in_run(sources.currents['run'])}, is set below against the other length that fits "
+        f"the contacted pitch. The last two columns divide the other length's current by the "
+        f"drawn one's. An off current within "
         f"{finite(sources.currents['shown'], 'shown floors'):g} numerical floors of zero is "
-        "given only as a bound, as in the device study.", "",
-        table(["Device", "Corner", "L (um)", "On", "Off, source", "On, relative"],
-              rows, ["l", "l", "r", "r", "r", "r"])])
+        "given only as a bound, as in the device study, and its ratio is not given.", "",
+        table(["Device", "Corner", "L (um)", "On", "Off, source", "Other L (um)",
+               "On there", "Off there"], rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 
 
 def arc_label(pin, related, when):
@@ -471,6 +497,87 @@ def leakage_block(name, sources):
         table(["Corner", "Leakage"], rows, ["l", "r"])])
 
 
+def unit_load(sources, corner):
+    """The load of FANOUT unit inputs at one corner, in pF."""
+    cell, pin = UNIT_LOAD
+    found = sources.libraries[corner].get(cell)
+    if found is None or pin not in found["pins"]:
+        raise DatasheetError(f"the {corner} Liberty has no {cell} {pin} for the fan-out load")
+    capacitance = found["pins"][pin]["capacitance"]
+    return FANOUT * max(capacitance["rise"], capacitance["fall"])
+
+
+def unit_slew(sources, corner):
+    """The slew INV_1 gives into FANOUT of its own inputs when driven by itself, in ns."""
+    cell, pin = UNIT_LOAD
+    load = unit_load(sources, corner)
+    tables = sources.libraries[corner][cell]["pins"]
+    arcs = [entry for entry in tables.values() if entry["arcs"]]
+    if len(arcs) != 1 or len(arcs[0]["arcs"]) != 1:
+        raise DatasheetError(f"{cell} at {corner} must have exactly one arc")
+    (found,) = arcs[0]["arcs"].values()
+    grid = found["rise_transition"]
+    slew = grid.index_1[middle(grid.index_1)]
+    try:
+        for _ in range(SLEW_PASSES):
+            slew = sum(characterise.interpolate(grid.index_1, grid.index_2, found[kind].values,
+                                                slew, load)
+                       for kind in ("rise_transition", "fall_transition")) / 2
+    except characterise.CharacterisationError as error:
+        raise DatasheetError(f"{cell}'s own slew at {corner} leaves its table: {error}") from None
+    return slew
+
+
+def operation_block(name, sources):
+    """Energy of one operation at the planning clock, beside the delay."""
+    cell = CELLS[name]
+    period = si(chain.PERIOD, "s")
+    rows = []
+    if not characterise.arcs(cell):
+        for corner in sources.corners:
+            watts = sources.libraries[corner["name"]][name]["leakage"] * liberty.POWER
+            bound = watts != 0 and abs(watts) < LEAKAGE_FLOOR
+            energy = (LEAKAGE_FLOOR if bound else watts) * chain.PERIOD
+            rows.append([corner_label(corner), power_text(watts / liberty.POWER),
+                         energy_text(energy, bound)])
+        return "\n".join([
+            f"{name} never switches, so its energy per operation at the planning clock of "
+            f"{chain.CLOCK / 1e3:g} kHz is its leakage over one period of {period}, "
+            f"{in_run(sources.run)}.", "",
+            table(["Corner", "Leakage", "Energy per op (fJ)"], rows, ["l", "r", "r"])])
+
+    for corner in sources.corners:
+        found = sources.libraries[corner["name"]][name]
+        watts = found["leakage"] * liberty.POWER
+        load = unit_load(sources, corner["name"])
+        slew = unit_slew(sources, corner["name"])
+        for arc, tables, _, _ in points(name, sources, corner):
+            grid = tables["cell_rise"]
+            at = {kind: characterise.interpolate(grid.index_1, grid.index_2,
+                                                 tables[kind].values, slew, load)
+                  for kind in ("cell_rise", "cell_fall", "rise_power", "fall_power")}
+            rise, fall = at["cell_rise"] * liberty.TIME, at["cell_fall"] * liberty.TIME
+            edge, delay = ("rise", rise) if rise >= fall else ("fall", fall)
+            cycle = ((at["rise_power"] + at["fall_power"]) * liberty.ENERGY
+                     + load * liberty.CAPACITANCE * corner["vdd"] ** 2)
+            energy = chain.operation_energy(cycle, max(watts, 0.0))
+            rows.append([corner_label(corner), arc, time_text(slew), load_text(load),
+                         f"{edge} {si(delay, 's')}", energy_text(cycle),
+                         power_text(found["leakage"]), energy_text(energy),
+                         f"{max(watts, 0.0) * chain.PERIOD / energy:.0%}"])
+    unit, pin = UNIT_LOAD
+    return "\n".join([
+        f"The energy of one operation at the planning clock of {chain.CLOCK / 1e3:g} kHz is "
+        f"{chain.ACTIVITY:g} times the energy of one rise and one fall of the output, its load "
+        f"charged, plus the leakage over one period of {period}. Each corner's load is "
+        f"{FANOUT} {unit} {pin} inputs, and its input slew is the one {unit} gives into that "
+        f"load when driven by its own output slew, found in {SLEW_PASSES} passes. The slower "
+        f"delay is taken at the same point, {in_run(sources.run)}.", "",
+        table(["Corner", "Arc", "Input slew", "Load", "Slower delay", "Energy per cycle (fJ)",
+               "Leakage", "Energy per op (fJ)", "Leakage share"],
+              rows, ["l", "l", "r", "r", "r", "r", "r", "r", "r"])])
+
+
 def summary_block(name, sources):
     rows = []
     for corner in sources.corners:
@@ -508,6 +615,7 @@ def blocks(name, sources):
     found["leakage"] = leakage_block(name, sources)
     if characterise.arcs(cell):
         found["summary"] = summary_block(name, sources)
+    found["operation"] = operation_block(name, sources)
     return found
 
 

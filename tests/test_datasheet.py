@@ -142,3 +142,74 @@ def test_currents_missing_a_floor_fail():
 def test_off_current_within_the_floor_is_a_bound():
     assert datasheet.off_text(3e-18, 2.93e-18) == "3.00 aA"
     assert datasheet.off_text(2.9e-18, 2.93e-18) == "< 2.93 aA"
+
+
+# energy per operation ----------------------------------------------------------
+
+def made_up(cells):
+    return datasheet.Sources(corners=[TT], libraries={TT["name"]: cells}, run="`make lib`, test",
+                             currents=None, sizes=None, site=None, frames=None)
+
+
+def test_leakage_under_the_floor_is_a_bound():
+    assert datasheet.power_text(0.0) == "0 W"
+    assert datasheet.power_text(5e-9) == "< 10.0 aW"
+    assert datasheet.power_text(-1.7e-9) == "< 10.0 aW"
+    assert datasheet.power_text(1.01e-8) == "10.1 aW"
+
+
+def test_tiny_energies_keep_three_figures():
+    assert datasheet.energy_text(4.56e-16) == "0.456"
+    assert datasheet.energy_text(9.21e-22) == "9.21e-07"
+    assert datasheet.energy_text(2.44e-21, bound=True) == "< 2.44e-06"
+
+
+@pytest.mark.parametrize("drawn, other", [(0.15, 0.18), (0.18, 0.15)])
+def test_other_pitch_length(drawn, other):
+    assert datasheet.other_length(drawn) == other
+
+
+def test_length_off_the_pitch_is_refused():
+    with pytest.raises(DatasheetError, match="contacted pitch"):
+        datasheet.other_length(0.35)
+
+
+def test_operation_energy_of_the_made_up_inverter():
+    cells = liberty.read_cells((CASES / "datasheet_inv_settling.lib").read_text())["cells"]
+    sources = made_up(cells)
+    found = cells["INV_1"]
+    load = 3 * max(found["pins"]["A"]["capacitance"].values())
+    slew = datasheet.unit_slew(sources, TT["name"])
+    (tables,) = found["pins"]["Y"]["arcs"].values()
+    grid = tables["cell_rise"]
+
+    def at(kind):
+        return datasheet.characterise.interpolate(grid.index_1, grid.index_2,
+                                                  tables[kind].values, slew, load)
+
+    cycle = (at("rise_power") + at("fall_power")) * 1e-12 + load * 1e-12 * 0.25
+    energy = 0.25 * cycle + found["leakage"] * 1e-9 / 4096
+    text = datasheet.operation_block("INV_1", sources)
+    row = [line for line in text.splitlines() if line.startswith("| tt")][0]
+    cells = [cell.strip() for cell in row.split("|")]
+    assert cells[6] == datasheet.energy_text(cycle)
+    assert cells[8] == datasheet.energy_text(energy)
+
+
+def test_unit_slew_leaving_its_table_fails():
+    cells = liberty.read_cells((CASES / "datasheet_inv.lib").read_text())["cells"]
+    with pytest.raises(DatasheetError, match="leaves its table"):
+        datasheet.unit_slew(made_up(cells), TT["name"])
+
+
+def test_operation_needs_the_unit_load():
+    cells = liberty.read_cells((CASES / "datasheet_inv.lib").read_text())["cells"]
+    cells["BUF_X"] = cells.pop("INV_1")
+    with pytest.raises(DatasheetError, match="fan-out load"):
+        datasheet.unit_load(made_up(cells), TT["name"])
+
+
+def test_operation_of_a_cell_without_devices_is_its_leakage():
+    cells = {"TAP": {"leakage": 0.0, "pins": {}, "states": {}}}
+    text = datasheet.operation_block("TAP", made_up(cells))
+    assert "| tt, 25 C |     0 W |                  0 |" in text

@@ -13,7 +13,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_gmin_is_read_from_the_locked_specification():
-    assert spice.gmin() == 1e-15
+    assert spice.gmin() == 1e-18
 
 
 @pytest.mark.parametrize("case", ["spec_two_gmin.toml", "spec_no_gmin.toml"])

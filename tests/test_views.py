@@ -23,8 +23,8 @@ def test_inverter_schematic():
     text = schematic.subcircuit(CELLS["INV_1"], sizing.load())
     assert ".subckt INV_1 A VGND VNB VPB VPWR Y" in text
     assert devices(text) == [
-        ["XMN", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8_lvt", "w=0.64", "l=0.15"],
-        ["XMP", "Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8", "w=1.94", "l=0.15"],
+        ["XMN", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8_lvt", "w=0.42", "l=0.15"],
+        ["XMP", "Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8", "w=0.42", "l=0.15"],
     ]
 
 

@@ -24,7 +24,7 @@ WIDTH = 1.0
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
 
 # the comparison gmin, a thousand times below the locked one
-LOW_GMIN = 1e-18
+LOW_FACTOR = 1e-3
 AGREEMENT = 0.01
 
 # Off currents come close to the solver's rounding, so each device gets a
@@ -35,7 +35,7 @@ SHOWN = 10.0
 # ngspice prints ten significant digits
 PRINTED_DIGITS = 1e-10
 
-# The bulk current of every off device must move by (gmin - LOW_GMIN) x VDD
+# The bulk current of every off device must move by the change in gmin x VDD
 # when gmin is changed. This is how the study knows the option took effect.
 SHUNT_TOLERANCE = 0.1
 
@@ -309,9 +309,13 @@ def discharge(session, entry, on_current):
             "drop": STEP_DROP, "time": time, "points": int(len(wave))}
 
 
+def low_gmin():
+    return spice.gmin() * LOW_FACTOR
+
+
 def measure(entry):
     """One corner in one ngspice session: both gmin values, then the discharge."""
-    gmins = (spice.gmin(), LOW_GMIN)
+    gmins = (spice.gmin(), low_gmin())
     items = list(instances())
     off = [item for item in items if item.bench == "off"]
     start = spice.cpu_seconds()
@@ -365,19 +369,26 @@ def cell_lengths(sizes):
 
 
 def run(jobs=None):
+    from rolv.study import chain
+
     name = spice.run_name("device-study")
     corners = spice.corners()
     start = spice.cpu_seconds()
-    results = spice.run_all(measure, corners, jobs)
+    results = {entry["name"]: entry for entry in spice.run_all(measure, corners, jobs)}
+    middle = spice.cpu_seconds()
+    chains = chain.run(results, jobs)
     end = spice.cpu_seconds()
     return {
         "run": name,
-        "gmin": {"locked": spice.gmin(), "low": LOW_GMIN},
+        "gmin": {"locked": spice.gmin(), "low": low_gmin()},
         "width_um": WIDTH,
         "lengths_um": list(LENGTHS),
         "cell_lengths": cell_lengths(sizing.load()),
         "cpu_s": end - start,
-        "corners": {entry["name"]: entry for entry in results},
+        "device_cpu_s": middle - start,
+        "chain_cpu_s": end - middle,
+        "corners": results,
+        "chain": chains,
     }
 
 
@@ -500,7 +511,16 @@ def summary(figures):
             result["plan"][name][label] = {"plan": planned, "run": found, "ratio": found / planned}
     result["trade"] = trade(corners, result["on_off"])
     result["unmet"] = unmet(figures, result)
+    result["chain"] = chain_summary(figures)
     return result
+
+
+def chain_summary(figures):
+    from rolv.study import chain
+
+    if "chain" not in figures:
+        raise StudyError("the figures hold no fan-out-3 chain")
+    return chain.summary(figures["chain"], figures["corners"])
 
 
 def trade(corners, on_off):
@@ -603,10 +623,11 @@ def document(figures, derived=None):
     say(f"ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd "
         f"cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at {vdd:g} V, "
         f"one W = {WIDTH:g} um device for each channel length, at the three corners of the "
-        f"locked specification ({names}). Every figure is a DC operating point on the "
-        f"kit's `sky130.lib.spice` with gmin = {locked:g} as locked, unless the comparison "
-        f"value of {low:g} is named. Every figure below comes from the run {run}, which "
-        f"took {cpu:.1f} CPU seconds in all.")
+        f"locked specification ({names}), and section 6 sets inverters of those devices in "
+        f"a fan-out-3 chain. Every figure is taken on the kit's `sky130.lib.spice` with "
+        f"gmin = {locked:g} as locked, unless the comparison value of {low:g} is named. "
+        f"Every figure below comes from the run {run}, which took {cpu:.1f} CPU seconds in "
+        f"all, {figure(figures, 'chain_cpu_s'):.1f} of them in the chain.")
 
     # 1 -----------------------------------------------------------------------
     say("## 1. Bench")
@@ -748,7 +769,11 @@ def document(figures, derived=None):
     say(table(["Corner", "Figure", "Plan", "Run", "Run/plan"], rows, ["l", "l", "r", "r", "r"]))
 
     # 6 -----------------------------------------------------------------------
-    say("## 6. Unmet figures")
+    from rolv.study import chain
+    out.extend(chain.section(lookup(figures, "chain"), derived["chain"], run, 6))
+
+    # 7 -----------------------------------------------------------------------
+    say("## 7. Unmet figures")
     say(*unmet_text(figures, derived, run, locked, low))
     return "\n".join(out).rstrip("\n") + "\n"
 
@@ -803,16 +828,18 @@ def plainly(corners, derived, locked, vdd):
               for terminal in ("drain", "source")}
     text = []
     if failed["source"]:
+        cases = "case" if failed["source"] == 1 else "cases"
         text.append(f"The source-terminal off current fails {AGREEMENT:.0%} in "
-                    f"{failed['source']} cases, listed in section 6.")
+                    f"{failed['source']} {cases}, listed in section 7.")
     else:
         text.append(f"The source-terminal off current meets {AGREEMENT:.0%} wherever it can be "
                     f"judged, because gmin adds nothing to it.")
     if failed["drain"]:
-        text.append(f"The drain-terminal off current does not. It carries gmin x {vdd:g} V = "
+        cases = "case" if failed["drain"] == 1 else "cases"
+        text.append(f"The drain-terminal off current carries gmin x {vdd:g} V = "
                     f"{si(locked * vdd)}, so it can meet {AGREEMENT:.0%} only where the device "
                     f"leaks more than {si(locked * vdd / AGREEMENT)}, and it fails in "
-                    f"{failed['drain']} cases.")
+                    f"{failed['drain']} {cases}.")
     else:
         text.append(f"The drain-terminal off current meets {AGREEMENT:.0%} too.")
     return " ".join(text)
@@ -826,12 +853,20 @@ def unmet_text(figures, derived, run, locked, low):
     cell_rows = [row for row in rows if row["cells"]]
     where = " and ".join(f"`{device}` at L = {', '.join(values)}"
                          for device, values in drawn.items())
-    if cell_rows:
+    failing = [row for row in cell_rows if row["verdict"] == "fails"]
+    if failing:
         paragraphs.append(
             f"The cells draw {where}. At those lengths the locked gmin of {locked:g} does not "
             f"meet the {AGREEMENT:.0%} agreement that the design review (finding R3) requires "
             f"in the cases below, so the cells' off currents at these corners rest partly on "
             f"gmin. Each is an unmet figure of the run {run}.")
+    elif cell_rows:
+        paragraphs.append(
+            f"The cells draw {where}. At those lengths no comparison fails the "
+            f"{AGREEMENT:.0%} agreement that the design review (finding R3) requires, but in "
+            f"the cases below a reading lies too close to the device's numerical floor for the "
+            f"agreement to be shown, so each stays an unmet figure of the run {run}.")
+    if cell_rows:
         paragraphs.append(table(
             ["Device", "L (um)", "Corner", "Junctions", "Current", "Change", "Verdict"],
             [[f"`{row['device']}`", row["length"], corner_label(corners[row["corner"]]),
@@ -894,9 +929,12 @@ def main():
     parser.add_argument("--currents", type=pathlib.Path, default=CURRENTS)
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args()
+    from rolv.study import chain
+
     figures = run(args.jobs)
     derived = summary(figures)
     text = document(figures, derived)
+    chain.require_hand(derived["chain"])
     args.json.parent.mkdir(parents=True, exist_ok=True)
     args.json.write_text(json.dumps({**figures, "derived": derived}, indent=1) + "\n")
     args.doc.parent.mkdir(parents=True, exist_ok=True)

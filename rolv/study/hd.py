@@ -430,6 +430,7 @@ def document(figures, currents):
     if not corners:
         raise StudyError("the figures hold no corner")
     load = checked(figures.get("load"), "load")
+    vdd = figure(next(iter(corners.values())), "vdd")
     hand = hand_check(figures, currents)
     if not hand["agrees"]:
         raise StudyError(f"hand check: simulated / hand = {hand['ratio']:.2f}, outside "
@@ -466,9 +467,9 @@ def document(figures, currents):
         "measured rather than cut off. Delay runs from input to output at 50% of VDD, slew "
         "is 20-80%, and energy is the supply charge times VDD less leakage. A cell settles "
         f"when its output ends within {SETTLED:.0%} of its rail. Leakage is the supply power "
-        "at the operating point, averaged over the input states. The locked gmin of "
-        "1e-15 S adds 0.5 fA per reverse-biased junction at 0.5 V, which is most of the "
-        "leakage of both libraries at ss (device study, section 3.3).")
+        "at the operating point, averaged over the input states. Every run uses the locked "
+        f"gmin of {spice.gmin():g} S, which adds {si(spice.gmin() * vdd, 'A')} per "
+        "reverse-biased junction (device study, section 3).")
     say(doubled(figures))
     rows = []
     for name, entry in corners.items():

@@ -4,7 +4,7 @@ The timing and power views of every cell are simulated with ngspice on the netli
 
 ## 1. Sessions
 
-Loading the kit's models takes about 3 s of CPU, so each cell and corner gets one ngspice session in pipe mode that lives for the whole characterisation of that cell (`rolv.spice.Session`). Between points only the input source's waveform and the load capacitor are altered. Each session runs in its own folder under `build/char/CELL/CORNER/`, on one thread, with the `.spiceinit` settings that signoff's own runs use. The gmin and the corners are read from `signoff/rolv.limits.toml` and are never typed again. Sessions run in a process pool sized to the cores that the process may use, so `taskset` and the environment variable `ROLV_JOBS` both limit it. Cells without arcs (ties, tap and fills) share one session per corner, because they need one operating point each.
+Loading the kit's models takes about 8 s of CPU, so each cell and corner gets one ngspice session in pipe mode that lives for the whole characterisation of that cell (`rolv.spice.Session`). Between points only the input source's waveform and the load capacitor are altered. Each session runs in its own folder under `build/char/CELL/CORNER/`, on one thread, with the `.spiceinit` settings that signoff's own runs use. The gmin and the corners are read from `signoff/rolv.limits.toml` and are never typed again. Sessions run in a process pool sized to the cores that the process may use, so `taskset` and the environment variable `ROLV_JOBS` both limit it. Cells without arcs (ties, tap and fills) share one session per corner, because they need one operating point each.
 
 ## 2. Measurements
 

@@ -7,14 +7,14 @@
 
 ## 1. Function
 
-BUF_2 drives X = A with twice the drive of INV_1. It is two static CMOS inverters in series. A small first stage (MN1, MP1) drives the internal node XB, and the second stage (MN2, MP2) drives X with two fingers per device, each finger the size of the INV_1 device of its type. In the adder8 block every output port is driven by a BUF_2. Its nearest hd cell is buf_2.
+BUF_2 drives X = A. It is two static CMOS inverters in series. A first stage of minimum widths (MN1, MP1) drives the internal node XB, and the second stage (MN2, MP2) drives X with two fingers per device. In the adder8 block a BUF_2 drives every output port and every clock branch. Its nearest hd cell is buf_2.
 
 Like every logic cell of the library, BUF_2 is tapless. Its n-well and substrate are tied by TAP cells in the same row.
 
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of BUF_2 in the Liberty of the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes are as follows.
+The pins of BUF_2 in the Liberty of the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -25,16 +25,16 @@ The pins of BUF_2 in the Liberty of the run `make lib`, 2026-12-19 22:13 UTC, ng
 | VPB  | n-well bias | n/a      |
 | VPWR | power       | n/a      |
 
-The input capacitance in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The input capacitance in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
-| tt, 25 C  | A   |      1.83 |      1.83 |
-| ss, -40 C | A   |      1.72 |      1.72 |
-| ff, 100 C | A   |      2.10 |      2.10 |
+| tt, 25 C  | A   |      1.12 |      1.12 |
+| ss, -40 C | A   |      1.04 |      1.04 |
+| ff, 100 C | A   |      1.26 |      1.26 |
 <!-- end pins -->
 
-The first stage loads A with about two thirds of the gate width of INV_1, and the input capacitance is about 70% of that of INV_1 at every corner.
+The first stage has the widths of INV_1, so A loads its driver about as one INV_1 input does.
 
 ## 3. Size
 
@@ -53,132 +53,138 @@ Every W, L and finger count comes from the sizing table, which also gives the wr
 <!-- begin transistors -->
 The transistors of BUF_2 are listed below from the sizing table, with their drain, gate, source and bulk nets.
 
-| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                           |
-| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | -------------------------------------------------------------------------------- |
-| MN1    | `sky130_fd_pr__nfet_01v8_lvt` | XB A VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width, since the first stage drives only the second stage's gates |
-| MP1    | `sky130_fd_pr__pfet_01v8`     | XB A VPWR VPB  |              1.28 |       1 |         1.28 |   0.15 | balances MN1 at tt, and loads the input with two thirds of INV_1                 |
-| MN2    | `sky130_fd_pr__nfet_01v8_lvt` | X XB VGND VNB  |              0.64 |       2 |         1.28 |   0.15 | two fingers of the INV_1 pull-down, for twice its drive                          |
-| MP2    | `sky130_fd_pr__pfet_01v8`     | X XB VPWR VPB  |              1.94 |       2 |         3.88 |   0.15 | two fingers of the INV_1 pull-up, for twice its drive                            |
+| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                               |
+| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ------------------------------------------------------------------------------------------------------------------------------------ |
+| MN1    | `sky130_fd_pr__nfet_01v8_lvt` | XB A VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width, since the first stage drives only the second stage's gates                                                     |
+| MP1    | `sky130_fd_pr__pfet_01v8`     | XB A VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width: the first stage drives about four INV_1 inputs, and 1.28 um cost a fifth of the ff energy for a faster ss fall |
+| MN2    | `sky130_fd_pr__nfet_01v8_lvt` | X XB VGND VNB  |              0.64 |       2 |         1.28 |   0.15 | two fingers, for the clock branches and output ports that BUF_2 drives; the fall is not the slow edge, so no wider                   |
+| MP2    | `sky130_fd_pr__pfet_01v8`     | X XB VPWR VPB  |              1.94 |       2 |         3.88 |   0.15 | two fingers of the widest p finger, for the rise into a clock branch of up to 25 latch enables at ss; L 0.15 on a clock branch       |
 <!-- end transistors -->
 
-Each stage pairs a pull-up about three times as wide as its pull-down, because at 0.5 V and tt the pfet carries about a third of the lvt nfet's current per um. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
+The second stage is sized for the loads outside the cell. A clock branch of adder8 holds up to 25 latch enables (17 operands and 8 sums), so MP2 takes two fingers of the widest pfet that the p band holds, for the rise into that load at ss, -40 C, where the pfet is weakest. MN2 takes two fingers of 0.64 um, because the lvt nfet is the stronger device at tt and ss and the fall is not the slow edge of X there.
+
+The first stage drives only the second stage's gates, 5.16 um of gate width, about four INV_1 inputs. It takes the models' minimum widths, as the fan-out-3 chain of the ROLV device study (section 6.2) finds for any stage that drives no wiring. Its first sizing, MP1 at 1.28 um, made the fall of X about 30% faster at ss, -40 C, and cost about a fifth of the cell's energy per operation at ff, 100 C, where the off pfet's leakage is nearly all of it. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
-| XB  | tt, 25 C  | MP1     | MN1       | 60.0 nA | 58.4 nA |      1.03 |
-| XB  | ss, -40 C | MP1     | MN1       |  518 pA | 1.20 nA |     0.433 |
-| XB  | ff, 100 C | MP1     | MN1       | 2.42 uA |  775 nA |      3.12 |
+| XB  | tt, 25 C  | MP1     | MN1       | 19.7 nA | 58.4 nA |     0.337 |
+| XB  | ss, -40 C | MP1     | MN1       |  170 pA | 1.20 nA |     0.142 |
+| XB  | ff, 100 C | MP1     | MN1       |  794 nA |  775 nA |      1.02 |
 | X   | tt, 25 C  | MP2     | MN2       |  182 nA |  178 nA |      1.02 |
 | X   | ss, -40 C | MP2     | MN2       | 1.57 nA | 3.65 nA |     0.431 |
 | X   | ff, 100 C | MP2     | MN2       | 7.33 uA | 2.36 uA |      3.10 |
 <!-- end ratio -->
 
-Both stages are balanced at tt. At ss, -40 C the pull-ups are the weaker devices and at ff, 100 C the pull-downs are, in both stages alike.
+With equal widths in the first stage, XB rises about seven times more slowly than it falls at ss, -40 C, so the fall of X, which follows the rise of XB, is the slow edge of BUF_2 at tt and ss. In the second stage the pull-down is the stronger device at tt and ss, and the pull-up at ff.
 
-Every L is justified by the trade between speed and leakage at the three corners. The off current is taken at the source terminal, because ngspice places gmin across the drain junction of an off device and nothing across its source (ROLV device study, section 3).
+Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows. BUF_2 draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
-| Device          | Corner    | L (um) |      On | Off, source | On, relative |
-| --------------- | --------- | -----: | ------: | ----------: | -----------: |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.15 |  139 nA |      525 fA |         1.00 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.18 |  122 nA |      382 fA |        0.875 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.25 |  170 nA |      246 fA |         1.22 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.35 |  282 nA |      394 fA |         2.03 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.15 | 2.85 nA |      233 aA |         1.00 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.18 | 4.01 nA |      233 aA |         1.41 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.25 | 9.08 nA |      212 aA |         3.19 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.35 | 22.4 nA |      450 aA |         7.86 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.15 | 1.85 uA |      133 pA |         1.00 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.18 | 1.01 uA |     64.6 pA |        0.545 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.25 | 1.14 uA |     35.2 pA |        0.616 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.35 | 1.49 uA |     46.8 pA |        0.807 |
-| `pfet_01v8`     | tt, 25 C  |   0.15 | 46.8 nA |     8.41 pA |         1.00 |
-| `pfet_01v8`     | tt, 25 C  |   0.18 | 11.7 nA |      389 fA |        0.250 |
-| `pfet_01v8`     | tt, 25 C  |   0.25 | 1.81 nA |     1.61 fA |       0.0385 |
-| `pfet_01v8`     | tt, 25 C  |   0.35 |  222 pA |      103 aA |      0.00474 |
-| `pfet_01v8`     | ss, -40 C |   0.15 |  405 pA |      356 aA |         1.00 |
-| `pfet_01v8`     | ss, -40 C |   0.18 |  103 pA |     9.89 aA |        0.254 |
-| `pfet_01v8`     | ss, -40 C |   0.25 | 7.12 pA |   < 2.93 aA |       0.0176 |
-| `pfet_01v8`     | ss, -40 C |   0.35 |  463 fA |   < 2.93 aA |      0.00114 |
-| `pfet_01v8`     | ff, 100 C |   0.15 | 1.89 uA |     4.97 nA |         1.00 |
-| `pfet_01v8`     | ff, 100 C |   0.18 |  469 nA |      583 pA |        0.248 |
-| `pfet_01v8`     | ff, 100 C |   0.25 | 67.3 nA |     3.11 pA |       0.0356 |
-| `pfet_01v8`     | ff, 100 C |   0.35 | 13.2 nA |      224 fA |      0.00700 |
+| Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MN1    | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MN1    | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MN1    | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MP1    | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MP1    | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MP1    | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
+| MN2    | tt, 25 C  |   0.15 |  178 nA |      673 fA |         0.18 |    0.875 |     0.728 |
+| MN2    | ss, -40 C |   0.15 | 3.65 nA |      299 aA |         0.18 |     1.41 |     0.996 |
+| MN2    | ff, 100 C |   0.15 | 2.36 uA |      170 pA |         0.18 |    0.545 |     0.487 |
+| MP2    | tt, 25 C  |   0.15 |  182 nA |     32.6 pA |         0.18 |    0.250 |    0.0462 |
+| MP2    | ss, -40 C |   0.15 | 1.57 nA |     1.38 fA |         0.18 |    0.254 |    0.0278 |
+| MP2    | ff, 100 C |   0.15 | 7.33 uA |     19.3 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
-All four devices are drawn at L = 0.15 um. The pfet carries the most current at L = 0.15 at every corner and keeps only about a quarter of it at L = 0.18. Its off current falls faster than its on current as L grows, so longer pull-ups would leak less, but every rise of XB and of X would be about four times slower, and the pull-ups already set the slow corner. L = 0.15 was therefore chosen for the pull-ups.
+MP1 and MP2 are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less, and in the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C while cutting its energy per operation about 4 times at ff, 100 C (ROLV device study, section 6.3). BUF_2 drives the clock branches, whose edges must stay fast at ss, and the library keeps L = 0.15 on them (ROLV architecture, section 3).
 
-The lvt nfet does not follow the pfet. It carries more current at L = 0.35 than at L = 0.15 at tt and ss (about twice at tt and about eight times at ss), less at ff, and at L = 0.18 it is weaker than at L = 0.15 except at ss. The sizing table draws it at L = 0.15 all the same, so that the n and p rows share the site's contacted poly pitch of 0.46 um. Little speed is lost, because at ss each pull-down already carries more than twice the current of its pull-up.
+MN1 and MN2 are drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger at ss and weaker at tt and ff, and its off current is a small share of the leakage at tt and ff, where the off pfets set it, so a longer pull-down would save little and slow the fall of X at ff.
 
 ## 5. Timing
 
 BUF_2 has one arc, from A to X, with a single sensitising state and no `when`. The load grid runs to 64 fF, twice that of INV_1, and the slew grid is set per corner from the cell's own outputs (ROLV characterisation, section 3).
 
 <!-- begin timing -->
-The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes are as follows. Rise and fall name the edge of the output.
+The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows. Rise and fall name the edge of the output.
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
-| tt, 25 C  | A to X |    52.4 ns | 0.500 fF |     121 ns |     126 ns |         24.8 ns |         21.0 ns |
-| tt, 25 C  | A to X |    52.4 ns |  5.66 fF |     137 ns |     139 ns |         40.2 ns |         32.3 ns |
-| tt, 25 C  | A to X |    52.4 ns |  64.0 fF |     285 ns |     246 ns |          261 ns |          180 ns |
-| ss, -40 C | A to X |    5.98 us | 0.500 fF |    13.2 us |    14.7 us |         2.54 us |         2.12 us |
-| ss, -40 C | A to X |    5.98 us |  5.66 fF |    15.0 us |    15.8 us |         4.83 us |         2.85 us |
-| ss, -40 C | A to X |    5.98 us |  64.0 fF |    33.9 us |    22.8 us |         33.8 us |         12.4 us |
-| ff, 100 C | A to X |    2.37 ns | 0.500 fF |    6.17 ns |    4.30 ns |         1.59 ns |          921 ps |
-| ff, 100 C | A to X |    2.37 ns |  5.66 fF |    7.11 ns |    5.14 ns |         1.98 ns |         1.81 ns |
-| ff, 100 C | A to X |    2.37 ns |  64.0 fF |    11.1 ns |    12.7 ns |         6.43 ns |         12.2 ns |
+| tt, 25 C  | A to X |    55.3 ns | 0.500 fF |     115 ns |     194 ns |         23.4 ns |         31.7 ns |
+| tt, 25 C  | A to X |    55.3 ns |  5.66 fF |     131 ns |     211 ns |         39.3 ns |         42.1 ns |
+| tt, 25 C  | A to X |    55.3 ns |  64.0 fF |     278 ns |     322 ns |          261 ns |          185 ns |
+| ss, -40 C | A to X |    6.45 us | 0.500 fF |    12.8 us |    22.7 us |         2.46 us |         3.23 us |
+| ss, -40 C | A to X |    6.45 us |  5.66 fF |    14.5 us |    24.2 us |         4.79 us |         3.93 us |
+| ss, -40 C | A to X |    6.45 us |  64.0 fF |    33.3 us |    31.6 us |         33.8 us |         13.1 us |
+| ff, 100 C | A to X |    2.89 ns | 0.500 fF |    6.09 ns |    7.11 ns |         1.47 ns |         1.34 ns |
+| ff, 100 C | A to X |    2.89 ns |  5.66 fF |    6.96 ns |    8.13 ns |         1.85 ns |         2.23 ns |
+| ff, 100 C | A to X |    2.89 ns |  64.0 fF |    10.8 ns |    15.9 ns |         6.36 ns |         12.5 ns |
 <!-- end timing -->
 
-Each edge of X passes through one rise and one fall, one in each stage, so the rise and fall delays at the middle load are close at tt and ss.
+Each edge of X passes through one rise and one fall, one in each stage. The fall of X follows the slow rise of XB through the minimum first-stage pfet, so at tt and ss the fall is the slower edge at small loads, and the rise of X takes over as the load grows.
 
 ## 6. Energy and leakage
 
 <!-- begin energy -->
-The internal energy per output edge at the same points in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The internal energy per output edge at the same points in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
-| tt, 25 C  | A to X |    52.4 ns | 0.500 fF |             1.08 |             1.37 |
-| tt, 25 C  | A to X |    52.4 ns |  5.66 fF |             1.10 |             1.40 |
-| tt, 25 C  | A to X |    52.4 ns |  64.0 fF |             1.12 |             1.45 |
-| ss, -40 C | A to X |    5.98 us | 0.500 fF |             1.05 |             1.35 |
-| ss, -40 C | A to X |    5.98 us |  5.66 fF |             1.07 |             1.36 |
-| ss, -40 C | A to X |    5.98 us |  64.0 fF |             1.08 |             1.38 |
-| ff, 100 C | A to X |    2.37 ns | 0.500 fF |             1.17 |             1.47 |
-| ff, 100 C | A to X |    2.37 ns |  5.66 fF |             1.18 |             1.52 |
-| ff, 100 C | A to X |    2.37 ns |  64.0 fF |             1.18 |             1.60 |
+| tt, 25 C  | A to X |    55.3 ns | 0.500 fF |             1.09 |             1.18 |
+| tt, 25 C  | A to X |    55.3 ns |  5.66 fF |             1.11 |             1.21 |
+| tt, 25 C  | A to X |    55.3 ns |  64.0 fF |             1.13 |             1.26 |
+| ss, -40 C | A to X |    6.45 us | 0.500 fF |             1.06 |             1.17 |
+| ss, -40 C | A to X |    6.45 us |  5.66 fF |             1.07 |             1.18 |
+| ss, -40 C | A to X |    6.45 us |  64.0 fF |             1.09 |             1.21 |
+| ff, 100 C | A to X |    2.89 ns | 0.500 fF |             1.21 |             1.26 |
+| ff, 100 C | A to X |    2.89 ns |  5.66 fF |             1.22 |             1.29 |
+| ff, 100 C | A to X |    2.89 ns |  64.0 fF |             1.21 |             1.40 |
 <!-- end energy -->
 
 <!-- begin leakage -->
-The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Input state | Leakage |
 | --------- | ----------- | ------: |
 | tt, 25 C  | !A          | 8.91 pW |
-| tt, 25 C  | A           | 4.49 pW |
-| tt, 25 C  | mean        | 6.70 pW |
-| ss, -40 C | !A          |  989 aW |
-| ss, -40 C | A           | 1.00 fW |
-| ss, -40 C | mean        |  996 aW |
+| tt, 25 C  | A           | 1.78 pW |
+| tt, 25 C  | mean        | 5.34 pW |
+| ss, -40 C | !A          |  245 aW |
+| ss, -40 C | A           |  174 aW |
+| ss, -40 C | mean        |  210 aW |
 | ff, 100 C | !A          | 7.62 nW |
-| ff, 100 C | A           | 2.98 nW |
-| ff, 100 C | mean        | 5.30 nW |
+| ff, 100 C | A           |  919 pW |
+| ff, 100 C | mean        | 4.27 nW |
 <!-- end leakage -->
 
-With A low, XB is high and X is low, so the two-finger pull-up of the second stage is off, and that state leaks most at tt and ff. At ss, -40 C each state has an off device in each stage, and the locked gmin of 1e-15 S across the reverse-biased drain junction of each draws 250 aW (gmin x VDD²). At least half of the figure at that corner therefore rests on gmin rather than on the devices, as the ROLV device study reports for both devices at L = 0.15 (section 6).
+With A low, XB is high and X is low, so the two-finger pull-up of the second stage is off, and that state leaks most at tt and ff. At ss, -40 C each state has an off device in each stage and leaks a few hundred attowatts. The locked gmin of 1e-18 S adds 0.25 aW across the reverse-biased drain junction of each off device (gmin x VDD²), about 1% of the figure at that corner.
 
 <!-- begin summary -->
-Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
+Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
-| tt, 25 C  | A to X |    52.4 ns | 5.66 fF |     137 ns |     139 ns |                     2.50 | 6.70 pW |
-| ss, -40 C | A to X |    5.98 us | 5.66 fF |    15.0 us |    15.8 us |                     2.43 |  996 aW |
-| ff, 100 C | A to X |    2.37 ns | 5.66 fF |    7.11 ns |    5.14 ns |                     2.70 | 5.30 nW |
+| tt, 25 C  | A to X |    55.3 ns | 5.66 fF |     131 ns |     211 ns |                     2.32 | 5.34 pW |
+| ss, -40 C | A to X |    6.45 us | 5.66 fF |    14.5 us |    24.2 us |                     2.26 |  210 aW |
+| ff, 100 C | A to X |    2.89 ns | 5.66 fF |    6.96 ns |    8.13 ns |                     2.51 | 4.27 nW |
 <!-- end summary -->
+
+## 7. Energy per operation
+
+The energy of one operation at the planning clock is the figure by which every width and length of the library is chosen, within the timing of the slow corner.
+
+<!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point, in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes.
+
+| Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | A to X |    57.1 ns | 3.31 fF |  fall 205 ns |                  3.13 | 5.34 pW |               2.09 |           63% |
+| ss, -40 C | A to X |    6.12 us | 3.08 fF | fall 23.3 us |                  3.02 |  210 aW |              0.754 |            0% |
+| ff, 100 C | A to X |    2.50 ns | 3.72 fF | fall 7.57 ns |                  3.43 | 4.27 nW |               1040 |          100% |
+<!-- end operation -->
+
+At ff, 100 C the leakage of the second stage's 3.88 um of off pfet is nearly all of the energy of an operation, and that width is kept for the clock branches. BUF_2 stays six sites wide, 2.25 times the area of hd buf_2, whose row is shorter. A five-site BUF_2 would need either a single finger per device in the second stage, which halves the pull-up that a clock branch needs at ss, or one diffusion shared by both stages, where the poly contact of A and the connection of XB cannot both be reached in li1 at the 0.43 um contacted pitch. Against its first sizing, at the fan-out of three INV_1 inputs, the minimum first stage cuts the energy per operation about a fifth at ff and a quarter at tt, and slows the fall of X at ss, -40 C from 16.2 to 23.3 us (the first from the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes, at that run's INV_1 loads). Two fan-out-3 stages may take 40.6 us at ss within the budget of the ROLV device study (section 6).

@@ -7,14 +7,14 @@
 
 ## 1. Function
 
-INV_1 drives Y = !A. It is a static CMOS inverter of one `nfet_01v8_lvt` pull-down and one `pfet_01v8` pull-up, each a single finger, and it sets the unit drive of the library. In the adder8 block it restores the polarity of a signal that skips a level of the Sklansky tree, gates the clock of the unhardened latch, and is used in pairs to lengthen short operand-to-sum paths where hold requires it. Its nearest hd cell is inv_1.
+INV_1 drives Y = !A. It is a static CMOS inverter of one `nfet_01v8_lvt` pull-down and one `pfet_01v8` pull-up, each a single finger at the models' minimum width, and it sets the unit drive and the unit input load of the library. In the adder8 block it restores the polarity of a signal that skips a level of the Sklansky tree, gates the clock of the unhardened latch, and is used in pairs to lengthen short operand-to-sum paths where hold requires it. Its nearest hd cell is inv_1.
 
 Like every logic cell of the library, INV_1 is tapless. Its n-well and substrate are tied by TAP cells in the same row.
 
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of INV_1 in the Liberty of the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes are as follows.
+The pins of INV_1 in the Liberty of the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -25,13 +25,13 @@ The pins of INV_1 in the Liberty of the run `make lib`, 2026-12-19 22:13 UTC, ng
 | VPB  | n-well bias | n/a      |
 | VPWR | power       | n/a      |
 
-The input capacitance in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The input capacitance in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
-| tt, 25 C  | A   |      2.58 |      2.58 |
-| ss, -40 C | A   |      2.43 |      2.44 |
-| ff, 100 C | A   |      2.95 |      2.95 |
+| tt, 25 C  | A   |      1.10 |      1.10 |
+| ss, -40 C | A   |      1.02 |      1.03 |
+| ff, 100 C | A   |      1.24 |      1.24 |
 <!-- end pins -->
 
 ## 3. Size
@@ -51,127 +51,125 @@ Every W, L and finger count comes from the sizing table, which also gives the wr
 <!-- begin transistors -->
 The transistors of INV_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
 
-| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                              |
-| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ----------------------------------------------------------------------------------- |
-| MN     | `sky130_fd_pr__nfet_01v8_lvt` | Y A VGND VNB   |              0.64 |       1 |         0.64 |   0.15 | sized so that the pull-down carries about what MP carries at tt                     |
-| MP     | `sky130_fd_pr__pfet_01v8`     | Y A VPWR VPB   |              1.94 |       1 |         1.94 |   0.15 | widest single finger of the p band, because the pull-up sets every slow-corner rise |
+| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                              |
+| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ------------------------------------------------------------------------------------------------------------------- |
+| MN     | `sky130_fd_pr__nfet_01v8_lvt` | Y A VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width: a fan-out-3 stage is no faster wider, and its energy grows with width; L 0.15 keeps the pitch |
+| MP     | `sky130_fd_pr__pfet_01v8`     | Y A VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, for the least leakage; L 0.15 because INV_1 sits on the carry path and the clock branches     |
 <!-- end transistors -->
 
-The pull-up is about three times as wide as the pull-down, because at 0.5 V and tt the pfet carries about a third of the lvt nfet's current per um. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
+Both devices take the models' minimum width of 0.42 um. INV_1 mostly drives one to three gates, and in a fan-out-3 chain a wider stage is no faster, because its load grows with it, while its switching energy and leakage grow with its width. The chain of the ROLV device study (section 6.2) set INV_1's first widths of 0.64 and 1.94 um against minimum widths: the wider stage was slower at ss, -40 C and took about three times the energy per operation at tt and four and a half times at ff. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
-| Y   | tt, 25 C  | MP      | MN        | 90.9 nA | 89.0 nA |      1.02 |
-| Y   | ss, -40 C | MP      | MN        |  785 pA | 1.82 nA |     0.431 |
-| Y   | ff, 100 C | MP      | MN        | 3.67 uA | 1.18 uA |      3.10 |
+| Y   | tt, 25 C  | MP      | MN        | 19.7 nA | 58.4 nA |     0.337 |
+| Y   | ss, -40 C | MP      | MN        |  170 pA | 1.20 nA |     0.142 |
+| Y   | ff, 100 C | MP      | MN        |  794 nA |  775 nA |      1.02 |
 <!-- end ratio -->
 
-The output is balanced at tt. At ss, -40 C the pfet weakens more than the lvt nfet, so the rise is the slow edge there, and at ff, 100 C the pfet is the stronger device and the fall is the slow edge. The timing tables of section 5 show the same order.
+With equal widths the pull-down is the stronger device at tt and ss, -40 C, and the two are about equal at ff, 100 C. Near threshold a stage's output hardly moves until its input has nearly finished its ramp, so in a chain each edge also waits for the other edge of the stage before, and the stage's rise and fall delays differ far less than its currents (ROLV device study, section 6.4). Into a fixed load the rise is the slow edge at tt and ss and the fall at ff, as section 5 shows.
 
-Every L is justified by the trade between speed and leakage at the three corners. The off current is taken at the source terminal, because ngspice places gmin across the drain junction of an off device and nothing across its source (ROLV device study, section 3).
+Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows. INV_1 draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
-| Device          | Corner    | L (um) |      On | Off, source | On, relative |
-| --------------- | --------- | -----: | ------: | ----------: | -----------: |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.15 |  139 nA |      525 fA |         1.00 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.18 |  122 nA |      382 fA |        0.875 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.25 |  170 nA |      246 fA |         1.22 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.35 |  282 nA |      394 fA |         2.03 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.15 | 2.85 nA |      233 aA |         1.00 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.18 | 4.01 nA |      233 aA |         1.41 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.25 | 9.08 nA |      212 aA |         3.19 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.35 | 22.4 nA |      450 aA |         7.86 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.15 | 1.85 uA |      133 pA |         1.00 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.18 | 1.01 uA |     64.6 pA |        0.545 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.25 | 1.14 uA |     35.2 pA |        0.616 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.35 | 1.49 uA |     46.8 pA |        0.807 |
-| `pfet_01v8`     | tt, 25 C  |   0.15 | 46.8 nA |     8.41 pA |         1.00 |
-| `pfet_01v8`     | tt, 25 C  |   0.18 | 11.7 nA |      389 fA |        0.250 |
-| `pfet_01v8`     | tt, 25 C  |   0.25 | 1.81 nA |     1.61 fA |       0.0385 |
-| `pfet_01v8`     | tt, 25 C  |   0.35 |  222 pA |      103 aA |      0.00474 |
-| `pfet_01v8`     | ss, -40 C |   0.15 |  405 pA |      356 aA |         1.00 |
-| `pfet_01v8`     | ss, -40 C |   0.18 |  103 pA |     9.89 aA |        0.254 |
-| `pfet_01v8`     | ss, -40 C |   0.25 | 7.12 pA |   < 2.93 aA |       0.0176 |
-| `pfet_01v8`     | ss, -40 C |   0.35 |  463 fA |   < 2.93 aA |      0.00114 |
-| `pfet_01v8`     | ff, 100 C |   0.15 | 1.89 uA |     4.97 nA |         1.00 |
-| `pfet_01v8`     | ff, 100 C |   0.18 |  469 nA |      583 pA |        0.248 |
-| `pfet_01v8`     | ff, 100 C |   0.25 | 67.3 nA |     3.11 pA |       0.0356 |
-| `pfet_01v8`     | ff, 100 C |   0.35 | 13.2 nA |      224 fA |      0.00700 |
+| Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MN     | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MN     | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MN     | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MP     | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MP     | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MP     | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
-Both devices are drawn at L = 0.15 um. The pfet carries the most current at L = 0.15 at every corner and keeps only about a quarter of it at L = 0.18. Its off current falls faster than its on current as L grows, so a longer pull-up would leak less, but it would slow every rise about four times, and the rise already sets the slow corner. L = 0.15 was therefore chosen for the pull-up.
+MP is drawn at L = 0.15 um. At L = 0.18 it would keep a quarter of its on current at every corner and leak 9 to 36 times less. In the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C and cut its energy per operation about 1.7 times at tt and 4 times at ff, 100 C (ROLV device study, section 6.3). The chain's stage would still meet its ss budget, but INV_1 restores polarity on the adder's carry path and drives the clock of the unhardened latch, where the library keeps L = 0.15 so that the carry path's stacked gates keep their speed at ss (ROLV architecture, section 3).
 
-The lvt nfet does not follow the pfet. It carries more current at L = 0.35 than at L = 0.15 at tt and ss (about twice at tt and about eight times at ss), less at ff, and at L = 0.18 it is weaker than at L = 0.15 except at ss. The sizing table draws it at L = 0.15 all the same, so that the n and p rows share the site's contacted poly pitch of 0.46 um. Little speed is lost, because at ss the nfet already carries more than twice the pfet's current and the slow edge there is the rise.
+MN is drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger than at L = 0.15 at ss and weaker at tt and ff, and its off current is a small share of the cell's leakage at tt and ff, where the off pfet sets it. A longer pull-down would therefore save little energy and slow the fall at ff, where the fall is the slow edge. L = 0.35, where the lvt nfet is strongest at tt and ss, does not fit the contacted pitch.
 
 ## 5. Timing
 
 INV_1 has one arc, from A to Y, with a single sensitising state and no `when`. The slew and load grids are set per corner from the cell's own outputs (ROLV characterisation, section 3), so the middle input slew differs from corner to corner.
 
 <!-- begin timing -->
-The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes are as follows. Rise and fall name the edge of the output.
+The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows. Rise and fall name the edge of the output.
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
-| tt, 25 C  | A to Y |    41.2 ns | 0.500 fF |    40.1 ns |    39.5 ns |         19.7 ns |         12.9 ns |
-| tt, 25 C  | A to Y |    41.2 ns |  4.00 fF |    57.9 ns |    52.4 ns |         46.1 ns |         31.0 ns |
-| tt, 25 C  | A to Y |    41.2 ns |  32.0 fF |     198 ns |     152 ns |          263 ns |          176 ns |
-| ss, -40 C | A to Y |    3.85 us | 0.500 fF |    4.50 us |    3.51 us |         2.54 us |          881 ns |
-| ss, -40 C | A to Y |    3.85 us |  4.00 fF |    6.79 us |    4.32 us |         6.03 us |         2.07 us |
-| ss, -40 C | A to Y |    3.85 us |  32.0 fF |    24.8 us |    10.7 us |         34.0 us |         11.7 us |
-| ff, 100 C | A to Y |    1.86 ns | 0.500 fF |    1.36 ns |    2.01 ns |          710 ps |          867 ps |
-| ff, 100 C | A to Y |    1.86 ns |  4.00 fF |    1.80 ns |    2.95 ns |         1.13 ns |         2.12 ns |
-| ff, 100 C | A to Y |    1.86 ns |  32.0 fF |    4.96 ns |    10.1 ns |         6.10 ns |         12.2 ns |
+| tt, 25 C  | A to Y |    60.5 ns | 0.500 fF |    58.6 ns |    51.3 ns |         25.3 ns |         13.0 ns |
+| tt, 25 C  | A to Y |    60.5 ns |  4.00 fF |     109 ns |    73.0 ns |         91.8 ns |         41.7 ns |
+| tt, 25 C  | A to Y |    60.5 ns |  32.0 fF |     503 ns |     244 ns |          630 ns |          286 ns |
+| ss, -40 C | A to Y |    6.48 us | 0.500 fF |    6.98 us |    5.62 us |         3.02 us |         1.19 us |
+| ss, -40 C | A to Y |    6.48 us |  4.00 fF |    13.0 us |    7.61 us |         11.1 us |         4.06 us |
+| ss, -40 C | A to Y |    6.48 us |  32.0 fF |    60.2 us |    23.3 us |         75.7 us |         27.7 us |
+| ff, 100 C | A to Y |    2.74 ns | 0.500 fF |    2.14 ns |    2.42 ns |          942 ps |          794 ps |
+| ff, 100 C | A to Y |    2.74 ns |  4.00 fF |    3.56 ns |    3.95 ns |         2.57 ns |         2.75 ns |
+| ff, 100 C | A to Y |    2.74 ns |  32.0 fF |    14.6 ns |    15.8 ns |         17.7 ns |         18.9 ns |
 <!-- end timing -->
 
 ## 6. Energy and leakage
 
 <!-- begin energy -->
-The internal energy per output edge at the same points in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The internal energy per output edge at the same points in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
-| tt, 25 C  | A to Y |    41.2 ns | 0.500 fF |            0.620 |          -0.0513 |
-| tt, 25 C  | A to Y |    41.2 ns |  4.00 fF |            0.628 |          -0.0380 |
-| tt, 25 C  | A to Y |    41.2 ns |  32.0 fF |            0.637 |          -0.0246 |
-| ss, -40 C | A to Y |    3.85 us | 0.500 fF |            0.602 |          -0.0202 |
-| ss, -40 C | A to Y |    3.85 us |  4.00 fF |            0.608 |          -0.0142 |
-| ss, -40 C | A to Y |    3.85 us |  32.0 fF |            0.615 |         -0.00975 |
-| ff, 100 C | A to Y |    1.86 ns | 0.500 fF |            0.684 |           -0.122 |
-| ff, 100 C | A to Y |    1.86 ns |  4.00 fF |            0.692 |          -0.0946 |
-| ff, 100 C | A to Y |    1.86 ns |  32.0 fF |            0.682 |          -0.0557 |
+| tt, 25 C  | A to Y |    60.5 ns | 0.500 fF |            0.246 |          -0.0197 |
+| tt, 25 C  | A to Y |    60.5 ns |  4.00 fF |            0.252 |          -0.0109 |
+| tt, 25 C  | A to Y |    60.5 ns |  32.0 fF |            0.257 |         -0.00498 |
+| ss, -40 C | A to Y |    6.48 us | 0.500 fF |            0.241 |         -0.00722 |
+| ss, -40 C | A to Y |    6.48 us |  4.00 fF |            0.245 |         -0.00259 |
+| ss, -40 C | A to Y |    6.48 us |  32.0 fF |            0.248 |        -9.21e-07 |
+| ff, 100 C | A to Y |    2.74 ns | 0.500 fF |            0.264 |          -0.0393 |
+| ff, 100 C | A to Y |    2.74 ns |  4.00 fF |            0.271 |          -0.0246 |
+| ff, 100 C | A to Y |    2.74 ns |  32.0 fF |            0.265 |         -0.00904 |
 <!-- end energy -->
 
 The fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on (ROLV characterisation, section 5).
 
 <!-- begin leakage -->
-The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
 | Corner    | Input state | Leakage |
 | --------- | ----------- | ------: |
-| tt, 25 C  | !A          |  171 fW |
-| tt, 25 C  | A           | 4.40 pW |
-| tt, 25 C  | mean        | 2.28 pW |
-| ss, -40 C | !A          |  305 aW |
-| ss, -40 C | A           |  357 aW |
-| ss, -40 C | mean        |  331 aW |
-| ff, 100 C | !A          | 46.6 pW |
-| ff, 100 C | A           | 3.80 nW |
-| ff, 100 C | mean        | 1.92 nW |
+| tt, 25 C  | !A          |  114 fW |
+| tt, 25 C  | A           | 1.44 pW |
+| tt, 25 C  | mean        |  775 fW |
+| ss, -40 C | !A          | 21.1 aW |
+| ss, -40 C | A           | 56.5 aW |
+| ss, -40 C | mean        | 38.8 aW |
+| ff, 100 C | !A          | 35.9 pW |
+| ff, 100 C | A           |  826 pW |
+| ff, 100 C | mean        |  431 pW |
 <!-- end leakage -->
 
-With A high the pfet is off, and it sets the leakage at tt and ff. At ss, -40 C both states draw only a little more than 250 aW, which is what the locked gmin of 1e-15 S draws across the reverse-biased drain junction of the off device (gmin x VDD²). The figures at that corner therefore rest mostly on gmin rather than on the devices, as the ROLV device study reports for both devices at L = 0.15 (section 6).
+With A high the pfet is off, and it sets the leakage at tt and ff. At ss, -40 C both states leak some tens of attowatts. The locked gmin of 1e-18 S adds 0.25 aW across the reverse-biased drain junction of the off device (gmin x VDD²), under 1% of either state.
 
 <!-- begin summary -->
-Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
+Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
-| tt, 25 C  | A to Y |    41.2 ns | 4.00 fF |    57.9 ns |    52.4 ns |                    0.591 | 2.28 pW |
-| ss, -40 C | A to Y |    3.85 us | 4.00 fF |    6.79 us |    4.32 us |                    0.594 |  331 aW |
-| ff, 100 C | A to Y |    1.86 ns | 4.00 fF |    1.80 ns |    2.95 ns |                    0.597 | 1.92 nW |
+| tt, 25 C  | A to Y |    60.5 ns | 4.00 fF |     109 ns |    73.0 ns |                    0.241 |  775 fW |
+| ss, -40 C | A to Y |    6.48 us | 4.00 fF |    13.0 us |    7.61 us |                    0.243 | 38.8 aW |
+| ff, 100 C | A to Y |    2.74 ns | 4.00 fF |    3.56 ns |    3.95 ns |                    0.246 |  431 pW |
 <!-- end summary -->
+
+## 7. Energy per operation
+
+The energy of one operation at the planning clock is the figure by which every width and length of the library is chosen, within the timing of the slow corner.
+
+<!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point, in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes.
+
+| Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | A to Y |    57.1 ns | 3.31 fF | rise 96.7 ns |                  1.07 |  775 fW |              0.456 |           42% |
+| ss, -40 C | A to Y |    6.12 us | 3.08 fF | rise 11.2 us |                  1.01 | 38.8 aW |              0.253 |            0% |
+| ff, 100 C | A to Y |    2.50 ns | 3.72 fF | fall 3.68 ns |                  1.18 |  431 pW |                106 |          100% |
+<!-- end operation -->
+
+At ff, 100 C the leakage of the off pfet over one period is nearly all of the energy of an operation, and at tt it is about two fifths. At ss, -40 C the cell hardly leaks, and its slower delay sets the timing. The chain of the ROLV device study found the same balance without wiring. On the extracted cell, with the cell's own wiring and contacts in its load, the minimum widths are about 6% slower at ss than INV_1's first widths at their own fan-out of three (11.2 against 10.6 us, the first from the run above and the second from the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes), and they cut the energy per operation 2.6 times at tt and 4.4 times at ff.

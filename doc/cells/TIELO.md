@@ -14,7 +14,7 @@ Like every logic cell of the library, TIELO is tapless. Its n-well and substrate
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of TIELO in the Liberty of the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes are as follows.
+The pins of TIELO in the Liberty of the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -53,7 +53,7 @@ The transistors of TIELO are listed below from the sizing table, with their drai
 No net of TIELO is driven by both device types, so the cell has no p/n ratio to balance. Each net is held by one device, and the table below gives that device's on current (its current at full gate drive) as a measure of its strength. Once the cell has settled, MN has no drain-source voltage and holds LO only against the leakage of the gates it ties. MP holds XHI, which drives only the gate of MN, against leakage alone. The currents scale those of a W = 1 um device by the drawn width.
 
 <!-- begin ratio -->
-The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188.
+The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes.
 
 | Net | Corner    | Device | On current |
 | --- | --------- | ------ | ---------: |
@@ -65,40 +65,22 @@ The nets driven by one device type are held by the on current below, W x nf time
 | LO  | ff, 100 C | MN     |     775 nA |
 <!-- end ratio -->
 
-Every L is justified by the trade between speed and leakage at the three corners. The off current is taken at the source terminal, because ngspice places gmin across the drain junction of an off device and nothing across its source (ROLV device study, section 3).
+Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-The on and off currents per um of width against L in the run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188 are as follows. TIELO draws every device at L = 0.15 um, and the last column gives the on current relative to the drawn length. An off current within 10 numerical floors of zero is given only as a bound, as in the device study.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:08 UTC, ngspice-45, commit 12e1171 with local changes, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
-| Device          | Corner    | L (um) |      On | Off, source | On, relative |
-| --------------- | --------- | -----: | ------: | ----------: | -----------: |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.15 |  139 nA |      525 fA |         1.00 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.18 |  122 nA |      382 fA |        0.875 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.25 |  170 nA |      246 fA |         1.22 |
-| `nfet_01v8_lvt` | tt, 25 C  |   0.35 |  282 nA |      394 fA |         2.03 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.15 | 2.85 nA |      233 aA |         1.00 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.18 | 4.01 nA |      233 aA |         1.41 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.25 | 9.08 nA |      212 aA |         3.19 |
-| `nfet_01v8_lvt` | ss, -40 C |   0.35 | 22.4 nA |      450 aA |         7.86 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.15 | 1.85 uA |      133 pA |         1.00 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.18 | 1.01 uA |     64.6 pA |        0.545 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.25 | 1.14 uA |     35.2 pA |        0.616 |
-| `nfet_01v8_lvt` | ff, 100 C |   0.35 | 1.49 uA |     46.8 pA |        0.807 |
-| `pfet_01v8`     | tt, 25 C  |   0.15 | 46.8 nA |     8.41 pA |         1.00 |
-| `pfet_01v8`     | tt, 25 C  |   0.18 | 11.7 nA |      389 fA |        0.250 |
-| `pfet_01v8`     | tt, 25 C  |   0.25 | 1.81 nA |     1.61 fA |       0.0385 |
-| `pfet_01v8`     | tt, 25 C  |   0.35 |  222 pA |      103 aA |      0.00474 |
-| `pfet_01v8`     | ss, -40 C |   0.15 |  405 pA |      356 aA |         1.00 |
-| `pfet_01v8`     | ss, -40 C |   0.18 |  103 pA |     9.89 aA |        0.254 |
-| `pfet_01v8`     | ss, -40 C |   0.25 | 7.12 pA |   < 2.93 aA |       0.0176 |
-| `pfet_01v8`     | ss, -40 C |   0.35 |  463 fA |   < 2.93 aA |      0.00114 |
-| `pfet_01v8`     | ff, 100 C |   0.15 | 1.89 uA |     4.97 nA |         1.00 |
-| `pfet_01v8`     | ff, 100 C |   0.18 |  469 nA |      583 pA |        0.248 |
-| `pfet_01v8`     | ff, 100 C |   0.25 | 67.3 nA |     3.11 pA |       0.0356 |
-| `pfet_01v8`     | ff, 100 C |   0.35 | 13.2 nA |      224 fA |      0.00700 |
+| Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MP     | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MP     | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MP     | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
+| MN     | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MN     | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MN     | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
 <!-- end length -->
 
-Both devices are drawn at L = 0.15 um and at the smallest width of their models. Neither is ever off with a voltage across it, so their length does not set the leakage of the cell, and the pfet is strongest at L = 0.15 at every corner. The lvt nfet carries more current at L = 0.35 than at L = 0.15 at tt and ss, but LO is held, not switched, and L = 0.15 lets both rows share the site's contacted poly pitch of 0.46 um.
+Both devices are drawn at L = 0.15 um and at the smallest width of their models. Neither is ever off with a voltage across it, so L = 0.18 would cut no leakage, and the pfet is strongest at L = 0.15 at every corner. The lvt nfet carries more current at L = 0.35 than at L = 0.15 at tt and ss, but LO is held, not switched, and L = 0.15 lets both rows share the site's contacted poly pitch of 0.46 um.
 
 ## 5. Timing
 
@@ -109,13 +91,27 @@ TIELO has no input and therefore no timing arc.
 TIELO never switches, so it has no internal energy table.
 
 <!-- begin leakage -->
-The leakage power of TIELO in the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes is as follows.
+The leakage power of TIELO in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
 
-| Corner    | Leakage |
-| --------- | ------: |
-| tt, 25 C  | 1.73 aW |
-| ss, -40 C | 2.66 aW |
-| ff, 100 C | 1.68 aW |
+| Corner    |   Leakage |
+| --------- | --------: |
+| tt, 25 C  | < 10.0 aW |
+| ss, -40 C | < 10.0 aW |
+| ff, 100 C | < 10.0 aW |
 <!-- end leakage -->
 
-LO sits at VGND and XHI at VPWR, so neither device has a drain-source voltage and neither drain junction is reverse-biased. The figures are therefore a few attowatts at every corner and show no trend with temperature, and the cell's leakage can be taken as zero in a power budget.
+LO sits at VGND and XHI at VPWR, so neither device has a drain-source voltage and neither drain junction is reverse-biased. The figures therefore lie under the 10 aW to which the supply currents of an operating point are resolved, at every corner, and the cell's leakage can be taken as zero in a power budget.
+
+## 7. Energy per operation
+
+<!-- begin operation -->
+TIELO never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes.
+
+| Corner    |   Leakage | Energy per op (fJ) |
+| --------- | --------: | -----------------: |
+| tt, 25 C  | < 10.0 aW |         < 2.44e-06 |
+| ss, -40 C | < 10.0 aW |         < 2.44e-06 |
+| ff, 100 C | < 10.0 aW |         < 2.44e-06 |
+<!-- end operation -->
+
+A tie cell never switches and hardly leaks, so its energy per operation is negligible beside that of any logic cell.
