@@ -14,7 +14,7 @@ FILL_2 fills a gap of two sites in a row. It has no logic function and carries t
 FILL_2 has the four supply pins of a logic cell and no signal pin.
 
 <!-- begin pins -->
-The pins of FILL_2 in the Liberty of the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes are as follows.
+The pins of FILL_2 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -49,7 +49,7 @@ FILL_2 has no input and therefore no timing arc.
 FILL_2 never switches, so it has no internal energy table.
 
 <!-- begin leakage -->
-The leakage power of FILL_2 in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes is as follows.
+The leakage power of FILL_2 in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
 
 | Corner    | Leakage |
 | --------- | ------: |
@@ -63,7 +63,7 @@ The extracted netlist of FILL_2 holds no transistor, only the wiring capacitance
 ## 7. Energy per operation
 
 <!-- begin operation -->
-FILL_2 never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:06 UTC, ngspice-45, commit 12e1171 with local changes.
+FILL_2 never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
 
 | Corner    | Leakage | Energy per op (fJ) |
 | --------- | ------: | -----------------: |
