@@ -5,74 +5,74 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets each step-1 cell beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2, which took 1.7 CPU minutes.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets each step-1 cell beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975, which took 4.1 CPU minutes.
 
 ## 1. Bench
 
 Every output carries 10.0 fF, the load of design review finding R11. The input of a logic cell is a linear ramp whose 20-80% slew, at each corner, is the output slew that ROLV INV_1 itself gives into that load. It is found by 3 passes that start from INV_1's CV/I and feed the mean of its rise and fall slews back to its input, and both cells of a pair see the same ramp.
 
-Each edge has its own window, a fixed multiple of that cell's own CV/I at that corner (12 times (C_load + C_cell) x VDD / I, with I the current its output gives at VDD/2) and at least 500 time points, so an hd rise of milliseconds is measured rather than cut off. Delay runs from input to output at 50% of VDD, slew is 20-80%, and energy is the supply charge times VDD less leakage. A cell settles when its output ends within 10% of its rail. Leakage is the supply power at the operating point, averaged over the input states. The locked gmin of 1e-15 S adds 0.5 fA per reverse-biased junction at 0.5 V, which is most of the leakage of both libraries at ss (device study, section 3.3).
+Each edge has its own window, a fixed multiple of that cell's own CV/I at that corner (12 times (C_load + C_cell) x VDD / I, with I the current its output gives at VDD/2) and at least 500 time points, so an hd rise of milliseconds is measured rather than cut off. Delay runs from input to output at 50% of VDD, slew is 20-80%, and energy is the supply charge times VDD less leakage. A cell settles when its output ends within 10% of its rail. Leakage is the supply power at the operating point, averaged over the input states. Every run uses the locked gmin of 1e-18 S, which adds 0.500 aA per reverse-biased junction (device study, section 3).
 
 An output that still ends more than 2% off its rail has its window and step doubled, at most 6 times. In this run that was the fall of hd buf_2 at ss, -40 C (5 times).
 
-The slews of the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 are as follows. The last pass is the input slew of every logic cell at that corner.
+The slews of the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 are as follows. The last pass is the input slew of every logic cell at that corner.
 
 | Corner    |    CV/I |  Pass 1 |  Pass 2 |  Pass 3 |
 | --------- | ------: | ------: | ------: | ------: |
-| tt, 25 C  |  183 ns | 81.5 ns | 77.3 ns | 77.3 ns |
-| ss, -40 C | 23.6 us | 8.46 us | 8.08 us | 8.08 us |
-| ff, 100 C | 8.47 ns | 4.10 ns | 3.35 ns | 3.28 ns |
+| tt, 25 C  |  400 ns |  162 ns |  151 ns |  151 ns |
+| ss, -40 C | 48.0 us | 17.6 us | 17.0 us | 17.0 us |
+| ff, 100 C | 11.9 ns | 6.34 ns | 6.01 ns | 6.01 ns |
 
 A tie cell has no input. Its output is held at the wrong rail through a clamp of 2000 S and released, and its delay is the time it takes to come back through 50% of VDD, as after a disturbance. Its energy is the supply energy of that recovery, the load's charge included.
 
 ## 2. Summary
 
-Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and one fall (one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios of the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 are as follows.
+Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and one fall (one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios of the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 are as follows.
 
 | Corner    | ROLV  | hd        |   Delay | Energy | Leakage | Area |
 | --------- | ----- | --------- | ------: | -----: | ------: | ---: |
-| tt, 25 C  | INV_1 | hd inv_1  |  0.0540 |   1.04 |     328 | 1.50 |
-| tt, 25 C  | BUF_2 | hd buf_2  |   0.101 |   1.13 |     420 | 2.25 |
+| tt, 25 C  | INV_1 | hd inv_1  |   0.119 |  0.924 |     115 | 1.50 |
+| tt, 25 C  | BUF_2 | hd buf_2  |   0.164 |   1.09 |     351 | 2.25 |
 | tt, 25 C  | TIEHI | hd conb_1 |  4.25e6 |  0.959 |     n/a | 1.50 |
 | tt, 25 C  | TIELO | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
-| ss, -40 C | INV_1 | hd inv_1  | 2.09e-3 |   1.04 |    1.30 | 1.50 |
-| ss, -40 C | BUF_2 | hd buf_2  | 4.43e-3 |   1.12 |    1.30 | 2.25 |
+| ss, -40 C | INV_1 | hd inv_1  | 4.67e-3 |  0.923 |     n/a | 1.50 |
+| ss, -40 C | BUF_2 | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
 | ss, -40 C | TIEHI | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
 | ss, -40 C | TIELO | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ff, 100 C | INV_1 | hd inv_1  |   0.245 |   1.04 |     260 | 1.50 |
-| ff, 100 C | BUF_2 | hd buf_2  |   0.271 |   1.14 |     251 | 2.25 |
+| ff, 100 C | INV_1 | hd inv_1  |   0.360 |  0.923 |    58.4 | 1.50 |
+| ff, 100 C | BUF_2 | hd buf_2  |   0.330 |   1.11 |     202 | 2.25 |
 | ff, 100 C | TIEHI | hd conb_1 |  1.14e5 |  0.960 |     n/a | 1.50 |
 | ff, 100 C | TIELO | hd conb_1 |  1.40e5 |  0.329 |     n/a | 1.50 |
 
-ROLV INV_1's slower edge is 18.5, 478 and 4.08 times faster than hd inv_1's at tt, ss and ff respectively, for 1.04, 1.04 and 1.04 times the energy of a cycle into the same load and 328, 1.3 and 260 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.45 ms and ROLV INV_1's rise 13.5 us.
+ROLV INV_1's slower edge is 8.4, 214 and 2.78 times faster than hd inv_1's at tt, ss and ff respectively, for 0.924, 0.923 and 0.923 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.45 ms and ROLV INV_1's rise 30.2 us.
 
 ## 3. Inverters and buffers
 
-INV_1 and hd inv_1 measured Y in the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
+INV_1 and hd inv_1 measured Y in the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
+
+| Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy |   Leakage | Settles     |
+| --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | --------: | ----------- |
+| tt, 25 C  | INV_1    |  247 ns |  172 ns |    207 ns |   94.0 ns |      252 aJ |    -11.1 aJ |    775 fW | yes (0.00%) |
+| tt, 25 C  | hd inv_1 | 2.08 us |  355 ns |   2.84 us |    365 ns |      445 aJ |     21.5 aJ |   6.72 fW | yes (0.00%) |
+| ss, -40 C | INV_1    | 30.2 us | 18.7 us |   24.9 us |   9.13 us |      245 aJ |    -3.00 aJ |   38.8 aW | yes (0.00%) |
+| ss, -40 C | hd inv_1 | 6.45 ms | 23.2 us |   8.95 ms |   16.1 us |      452 aJ |     19.0 aJ | < 10.0 aW | yes (0.00%) |
+| ff, 100 C | INV_1    | 7.71 ns | 8.58 ns |   5.81 ns |   6.20 ns |      267 aJ |    -22.0 aJ |    431 pW | yes (0.04%) |
+| ff, 100 C | hd inv_1 | 17.3 ns | 23.9 ns |   19.8 ns |   29.5 ns |      464 aJ |     10.6 aJ |   7.39 pW | yes (0.00%) |
+
+BUF_2 and hd buf_2 measured X in the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
 
 | Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy | Leakage | Settles     |
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | ------: | ----------- |
-| tt, 25 C  | INV_1    |  110 ns | 98.9 ns |   92.5 ns |   62.1 ns |      629 aJ |    -36.3 aJ | 2.28 pW | yes (0.00%) |
-| tt, 25 C  | hd inv_1 | 2.04 us |  303 ns |   2.84 us |    365 ns |      446 aJ |     21.2 aJ | 6.97 fW | yes (0.00%) |
-| ss, -40 C | INV_1    | 13.5 us | 8.78 us |   12.0 us |   4.13 us |      608 aJ |    -13.8 aJ |  331 aW | yes (0.00%) |
-| ss, -40 C | hd inv_1 | 6.45 ms | 16.6 us |   8.96 ms |   16.1 us |      451 aJ |     19.2 aJ |  255 aW | yes (0.01%) |
-| ff, 100 C | INV_1    | 3.25 ns | 5.39 ns |   2.26 ns |   4.28 ns |      685 aJ |    -88.4 aJ | 1.92 nW | yes (0.11%) |
-| ff, 100 C | hd inv_1 | 15.6 ns | 22.0 ns |   19.8 ns |   29.5 ns |      466 aJ |     12.2 aJ | 7.39 pW | yes (0.00%) |
-
-BUF_2 and hd buf_2 measured X in the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
-
-| Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy | Leakage | Settles     |
-| --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | ------: | ----------- |
-| tt, 25 C  | BUF_2    |  166 ns |  163 ns |   55.2 ns |   42.4 ns |     1.10 fJ |     1.41 fJ | 6.70 pW | yes (0.00%) |
-| tt, 25 C  | hd buf_2 | 1.64 us | 1.56 us |   1.54 us |    385 ns |      771 aJ |     1.16 fJ | 16.0 fW | yes (0.00%) |
-| ss, -40 C | BUF_2    | 18.0 us | 17.8 us |   6.92 us |   3.48 us |     1.07 fJ |     1.37 fJ |  996 aW | yes (0.00%) |
-| ss, -40 C | hd buf_2 | 3.67 ms | 4.05 ms |   4.73 ms |    892 us |      760 aJ |     1.14 fJ |  764 aW | yes (0.01%) |
-| ff, 100 C | BUF_2    | 8.15 ns | 6.23 ns |   2.25 ns |   2.56 ns |     1.18 fJ |     1.53 fJ | 5.30 nW | yes (0.11%) |
-| ff, 100 C | hd buf_2 | 30.1 ns | 26.4 ns |   13.1 ns |   16.8 ns |      818 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
+| tt, 25 C  | BUF_2    |  208 ns |  278 ns |   54.6 ns |   51.4 ns |     1.10 fJ |     1.21 fJ | 5.34 pW | yes (0.00%) |
+| tt, 25 C  | hd buf_2 | 1.69 us | 1.61 us |   1.54 us |    385 ns |      772 aJ |     1.15 fJ | 15.2 fW | yes (0.00%) |
+| ss, -40 C | BUF_2    | 23.7 us | 31.9 us |   6.90 us |   4.51 us |     1.07 fJ |     1.19 fJ |  210 aW | yes (0.00%) |
+| ss, -40 C | hd buf_2 | 3.68 ms | 4.06 ms |   4.73 ms |    891 us |      761 aJ |     1.14 fJ | 18.8 aW | yes (0.00%) |
+| ff, 100 C | BUF_2    | 9.38 ns | 10.5 ns |   2.13 ns |   2.96 ns |     1.21 fJ |     1.30 fJ | 4.27 nW | yes (0.11%) |
+| ff, 100 C | hd buf_2 | 31.8 ns | 28.0 ns |   13.1 ns |   16.8 ns |      812 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
 
 ## 4. Tie cells
 
-The current is what the output gives into the clamp at the wrong rail. hd conb_1 ties HI and LO to the rails through poly resistors of at most 5.2 ohms (VDD over that current), where ROLV drives each through a transistor. Energy is internal, without the load's C x VDD^2. The recoveries of the run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 are as follows.
+The current is what the output gives into the clamp at the wrong rail. hd conb_1 ties HI and LO to the rails through poly resistors of at most 5.2 ohms (VDD over that current), where ROLV drives each through a transistor. Energy is internal, without the load's C x VDD^2. The recoveries of the run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 are as follows.
 
 | Corner    | Cell      | Pin | Current | Recovery |    Slew | Internal energy |   Leakage | Settles     |
 | --------- | --------- | --- | ------: | -------: | ------: | --------------: | --------: | ----------- |
@@ -82,7 +82,7 @@ The current is what the output gives into the clamp at the wrong rail. hd conb_1
 | tt, 25 C  | hd conb_1 | LO  | 97.9 mA |  37.9 fs | 75.3 fs |          111 aJ | < 10.0 aW | yes (0.00%) |
 | ss, -40 C | TIEHI     | HI  |  164 pA |  19.9 us | 30.0 us |         46.6 aJ | < 10.0 aW | yes (0.00%) |
 | ss, -40 C | hd conb_1 | HI  | 98.2 mA |  37.6 fs | 74.7 fs |          157 aJ | < 10.0 aW | yes (0.00%) |
-| ss, -40 C | TIELO     | LO  |  541 pA |  9.14 us | 20.7 us |         16.3 aJ | < 10.0 aW | yes (0.00%) |
+| ss, -40 C | TIELO     | LO  |  540 pA |  9.15 us | 20.7 us |         16.3 aJ | < 10.0 aW | yes (0.00%) |
 | ss, -40 C | hd conb_1 | LO  | 98.2 mA |  37.8 fs | 75.2 fs |          111 aJ | < 10.0 aW | yes (0.00%) |
 | ff, 100 C | TIEHI     | HI  |  699 nA |  4.38 ns | 6.27 ns |         49.9 aJ | < 10.0 aW | yes (0.00%) |
 | ff, 100 C | hd conb_1 | HI  | 96.1 mA |  38.4 fs | 76.3 fs |          157 aJ | < 10.0 aW | yes (0.00%) |
@@ -102,6 +102,6 @@ ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a R
 
 ## 6. Hand check
 
-The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 561 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2, run `make device-study`, 2026-12-19 22:25 UTC, ngspice-45, commit af4f188). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 561 fA = 5.37 ms.
+The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2, run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
 
-The run `make hd-comparison`, 2026-12-19 22:26 UTC, ngspice-45, commit 92ff6f2 simulated 6.45 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 388 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
+The run `make hd-comparison`, 2026-12-20 00:18 UTC, ngspice-45, commit 40d2975 simulated 6.45 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 278 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
