@@ -118,7 +118,8 @@ The eleven serious findings are listed in the order of the review.
        times each edge's own CV/I; CI runs it into ``build/doc`` and fails
        when its hand check misses; ``tests/test_hd_study.py``
      - done: hd inv_1 rises in 6.45 ms at ss_n40C_0v50 into 10 fF and
-       settles to its rail (ROLV beside sky130_fd_sc_hd, section 3, run of commit 40d2975)
+       settles to its rail (ROLV beside sky130_fd_sc_hd, section 3, run of
+       commit 40d2975)
 
 1.2 Lesser findings
 -------------------
