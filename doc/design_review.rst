@@ -49,7 +49,8 @@ The eleven serious findings are listed in the order of the review.
      - ``rolv.spice.Session`` (ngspice in pipe mode), used by
        ``rolv.characterise``; ``make lib`` prints each session's runs and CPU
        seconds
-     - done: step 1 takes nine sessions and under one CPU-minute
+     - done: the step-1 cells take nine sessions and 2.5 CPU-minutes (CI run
+       of commit 40d2975), about 8 s of each session being the models' load
    * - R3
      - The default gmin of 1e-12 S sets slow-corner leakage, the supply sweep's
        floor and the hd verdict.
