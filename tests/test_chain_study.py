@@ -123,6 +123,25 @@ def test_coarse_edge_asks_for_a_finer_step():
     assert found is None and reason.startswith("coarse")
 
 
+def test_retry_widens_an_unsettled_window_up_to_the_limit():
+    assert chain.retry("unsettled: stage 5", 1.0, 0.1, 0, 0) == (2.0, 0.1, 1, 0)
+    assert chain.retry("unsettled: stage 5", 1.0, 0.1, chain.EXTENSIONS - 1, 0)[2] == \
+        chain.EXTENSIONS
+    with pytest.raises(StudyError, match="unsettled"):
+        chain.retry("unsettled: stage 5", 1.0, 0.1, chain.EXTENSIONS, 0)
+
+
+def test_retry_refines_a_coarse_step_up_to_the_limit():
+    assert chain.retry("coarse: rise has 3 points", 1.0, 0.1, 0, 0) == (1.0, 0.025, 0, 1)
+    with pytest.raises(StudyError, match="coarse"):
+        chain.retry("coarse: rise has 3 points", 1.0, 0.1, 0, chain.EXTENSIONS)
+
+
+def test_retry_refuses_an_unknown_reason():
+    with pytest.raises(StudyError, match="no rule"):
+        chain.retry("garbled", 1.0, 0.1, 0, 0)
+
+
 def test_settled_limit():
     assert chain.settled(0.0099, VDD, False)
     assert not chain.settled(0.0101, VDD, False)

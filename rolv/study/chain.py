@@ -278,6 +278,19 @@ def estimates(items, corner):
     return found
 
 
+def retry(reason, half, step, widened, refined):
+    """The next window and step after a run that measured nothing."""
+    if reason.startswith("unsettled"):
+        if widened == EXTENSIONS:
+            raise StudyError(reason)
+        return 2 * half, step, widened + 1, refined
+    if reason.startswith("coarse"):
+        if refined == EXTENSIONS:
+            raise StudyError(reason)
+        return half, step / 4, widened, refined + 1
+    raise StudyError(f"no rule to run again for: {reason}")
+
+
 def measure(job):
     """One variant at one corner in its own session: leakage in both states, one pulse."""
     entry, devices, item = job
@@ -298,8 +311,8 @@ def measure(job):
 
         # A chain that has not settled doubles both halves; an edge with too
         # few points quarters the step. Each happens at most EXTENSIONS times.
-        runs = 0
-        for _ in range(2 * EXTENSIONS + 1):
+        runs, widened, refined = 0, 0, 0
+        while True:
             runs += 1
             session.send(f"alter @vin[pwl] = [ 0 0 {ramp:.6e} 0 {2 * ramp:.6e} {vdd:g} "
                          f"{half:.6e} {vdd:g} {half + ramp:.6e} 0 ]")
@@ -309,12 +322,11 @@ def measure(job):
             found, reason = measure_variant(waves, vdd, half, leakage)
             if found is not None:
                 break
-            if reason.startswith("unsettled"):
-                half *= 2
-            else:
-                step /= 4
-        else:
-            raise StudyError(f"{item.name} at {entry['name']}: {reason} after {runs} runs")
+            try:
+                half, step, widened, refined = retry(reason, half, step, widened, refined)
+            except StudyError as error:
+                raise StudyError(f"{item.name} at {entry['name']}: {error} after {runs} runs") \
+                    from None
     found.update(leakage=leakage, hand=hand, half_window=half, step=step, runs=runs,
                  cpu_s=spice.cpu_seconds() - start)
     return entry, item.name, found
