@@ -32,6 +32,11 @@ SLEW_LOW = 0.2                # thresholds, as shares of VDD
 SLEW_HIGH = 0.8
 MIDDLE = 0.5
 RAIL = 0.02                   # an output settles within 2% of its rail
+SLEW_PASSES = 3               # INV_1's output slew fed back to its input, for a reference slew
+
+# Supply currents read through 0.5 V sources at an operating point carry about
+# 1e-17 A of rounding, so a leakage under this is a bound, never a figure.
+LEAKAGE_FLOOR = 1e-17         # W
 INTERPOLATION = (0.05, 2e-12) # interpolation error allowed: share, or seconds
 CHECK_CELLS = (0, GRID // 2 - 1, GRID - 2)
 

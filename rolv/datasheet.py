@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from rolv import characterise, liberty, sizing, spice
 from rolv.library import CELLS
 from rolv.sizing import MODELS, ROOT
+from rolv.characterise import LEAKAGE_FLOOR, SLEW_PASSES
 from rolv.report import corner_label, si, significant, table
 from rolv.study import chain
 
@@ -21,12 +22,8 @@ LENGTHS = (0.15, 0.18, 0.25, 0.35)
 # the two lengths that fit the site's contacted poly pitch
 PITCH_LENGTHS = (0.15, 0.18)
 
-# Supply currents at an operating point carry about 1e-17 A of rounding, so a
-# leakage under this is written as a bound.
-LEAKAGE_FLOOR = 1e-17         # W
 FANOUT = chain.FANOUT
 UNIT_LOAD = ("INV_1", "A")
-SLEW_PASSES = 3               # INV_1's output slew fed back to its input
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 PG_TYPES = {"primary_power": "power", "primary_ground": "ground",
             "nwell": "n-well bias", "pwell": "p-well bias"}

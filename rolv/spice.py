@@ -109,6 +109,13 @@ def header(entry, spec=None):
     ))
 
 
+def junctions(width):
+    """Drain and source junctions of a device, as Magic extracts the template's."""
+    length = tech.DRAIN_LENGTH
+    return (f"ad={length * width:.6g} as={length * width:.6g} "
+            f"pd={2 * (width + length):.6g} ps={2 * (width + length):.6g}")
+
+
 def workers(limit=None):
     """Worker count: the cores this process may use (taskset), or ROLV_JOBS if lower."""
     count = len(os.sched_getaffinity(0))

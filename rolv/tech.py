@@ -138,6 +138,9 @@ EDGE_DIFF = RULES["difftap.3"] / 2
 EDGE_POLY = RULES["poly.2"] / 2
 EDGE_LI = RULES["li.3"] / 2
 
+# Magic extracts each source and drain 0.265 um long (INV_1: ad = 0.265 W)
+DRAIN_LENGTH = 0.265
+
 # diffusion licons stay clear of li1 in the poly contact row
 N_LICON_TOP = 1.115
 P_LICON_BOT = 1.945

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from rolv import characterise, sizing, spice, tech
-from rolv.report import corner_label, table
-from rolv.study.device import DRAIN_LENGTH, StudyError, checked, figure, lookup, ratio, si
+from rolv.report import corner_label, significant, table
+from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
 
 RUN = sizing.ROOT / "build" / "study" / "chain"
 
@@ -145,19 +145,14 @@ def within_hand(simulated, hand, bounds=HAND_BOUNDS):
 # Deck
 # -----------------------------------------------------------------------------
 
-def junctions(width):
-    return (f"ad={DRAIN_LENGTH * width:.6g} as={DRAIN_LENGTH * width:.6g} "
-            f"pd={2 * (width + DRAIN_LENGTH):.6g} ps={2 * (width + DRAIN_LENGTH):.6g}")
-
-
 def chain_lines(item):
     """Five stages, each node loaded by the next stage and two copies."""
     name = item.name
     lines = [f".subckt inv_{name} a y vpwr vgnd",
              f"xn y a vgnd vgnd {tech.DEVICES['nfet']} w={item.wn:g} l={item.ln:g} "
-             f"{junctions(item.wn)}",
+             f"{spice.junctions(item.wn)}",
              f"xp y a vpwr vpwr {tech.DEVICES['pfet']} w={item.wp:g} l={item.lp:g} "
-             f"{junctions(item.wp)}",
+             f"{spice.junctions(item.wp)}",
              ".ends",
              f"vs_{name} s_{name} 0 {{vdd}}"]
     node = "in"
@@ -489,7 +484,7 @@ def require_hand(derived):
 # -----------------------------------------------------------------------------
 
 def fj(value):
-    return f"{checked(value, 'energy', False) * 1e15:.3g}"
+    return significant(checked(value, "energy", False) / 1e-15)
 
 
 def section(chain, derived, run, number):
@@ -512,7 +507,8 @@ def section(chain, derived, run, number):
         f"{MEASURED} has its own supply source, and its delay, slew, supply energy and leakage "
         f"are those of the variant. The chains are schematics of `nfet_01v8_lvt` and "
         f"`pfet_01v8` with the drain junctions that Magic extracts from the template "
-        f"(ad = {DRAIN_LENGTH:g} W) and no wiring. The widths (nfet and pfet, per finger) are "
+        f"(ad = {tech.DRAIN_LENGTH:g} W) and no wiring. The widths (nfet and pfet, per "
+        f"finger) are "
         f"{widths}, each with pull-down L {' and '.join(f'{l:g}' for l in PULL_DOWN_LENGTHS)} "
         f"and pull-up L {' and '.join(f'{l:g}' for l in PULL_UP_LENGTHS)}. L = 0.35 does not "
         f"fit the site's contacted poly pitch of 0.46 um and is shown for the trade only.")

@@ -5,15 +5,16 @@
 
 import argparse
 import json
-import math
 import pathlib
 from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, report, sizing, spice
+from rolv import characterise, sizing, spice, tech
 from rolv.report import corner_label, table
 from rolv.sizing import ROOT
+from rolv.study import chain
+from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "device"
 FIGURES = RUN / "figures.json"
@@ -48,19 +49,10 @@ STEP_TOLERANCE = 0.05
 STEP_DEVICE = "nfet_01v8_lvt"
 STEP_LENGTH = 0.15
 
-# Magic extracts the template's drains 0.265 um long (INV_1: ad = 0.265 W).
-# With the kit's default of zero area, BSIM4 falls back on a fixed junction
-# saturation current instead.
-DRAIN_LENGTH = 0.265
-JUNCTIONS = {
-    "none":  "",
-    "drawn": (f"ad={DRAIN_LENGTH * WIDTH:.6g} as={DRAIN_LENGTH * WIDTH:.6g} "
-              f"pd={2 * (WIDTH + DRAIN_LENGTH):.6g} ps={2 * (WIDTH + DRAIN_LENGTH):.6g}"),
-}
-
-
-class StudyError(RuntimeError):
-    pass
+# With the kit's default of zero junction area, BSIM4 falls back on a fixed
+# junction saturation current instead of the drawn one.
+DRAIN_LENGTH = tech.DRAIN_LENGTH
+JUNCTIONS = {"none": "", "drawn": spice.junctions(WIDTH)}
 
 
 @dataclass(frozen=True)
@@ -187,31 +179,6 @@ def deck(entry, header=None):
 # -----------------------------------------------------------------------------
 # Reading figures
 # -----------------------------------------------------------------------------
-
-def checked(value, what, positive=True):
-    """A figure as a float. Missing, garbled, infinite or (if asked) not above zero raises."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise StudyError(f"{what}: not a number: {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise StudyError(f"{what}: not finite: {value!r}")
-    if positive and value <= 0.0:
-        raise StudyError(f"{what}: {value!r} is not above zero")
-    return value
-
-
-def lookup(tree, *path):
-    """What nested tables hold at a path; a missing step raises."""
-    for step in path:
-        if not isinstance(tree, dict) or step not in tree:
-            raise StudyError(f"no figure {'/'.join(map(str, path))}")
-        tree = tree[step]
-    return tree
-
-
-def figure(tree, *path, positive=True):
-    return checked(lookup(tree, *path), "/".join(map(str, path)), positive)
-
 
 def read_currents(session, items):
     expressions = [f"i({item.ammeter(terminal)})" for item in items for terminal in TERMINALS]
@@ -369,8 +336,6 @@ def cell_lengths(sizes):
 
 
 def run(jobs=None):
-    from rolv.study import chain
-
     name = spice.run_name("device-study")
     corners = spice.corners()
     start = spice.cpu_seconds()
@@ -516,8 +481,6 @@ def summary(figures):
 
 
 def chain_summary(figures):
-    from rolv.study import chain
-
     if "chain" not in figures:
         raise StudyError("the figures hold no fan-out-3 chain")
     return chain.summary(figures["chain"], figures["corners"])
@@ -564,20 +527,6 @@ def unmet(figures, derived):
 # -----------------------------------------------------------------------------
 # Formatting
 # -----------------------------------------------------------------------------
-
-def si(value, unit="A"):
-    """A figure above zero, three significant digits with an SI prefix."""
-    return report.si(checked(value, "value to format"), unit)
-
-
-def ratio(value):
-    value = float(f"{checked(value, 'ratio'):.2e}")
-    if 0.01 <= value < 1000:
-        places = max(0, 2 - math.floor(math.log10(value) + 1e-9))
-        return f"{value:.{places}f}"
-    mantissa, exponent = f"{value:.2e}".split("e")
-    return f"{mantissa}e{int(exponent)}"
-
 
 def percent(value):
     return f"{checked(value, 'percentage', False) * 100:.2f}%"
@@ -769,7 +718,6 @@ def document(figures, derived=None):
     say(table(["Corner", "Figure", "Plan", "Run", "Run/plan"], rows, ["l", "l", "r", "r", "r"]))
 
     # 6 -----------------------------------------------------------------------
-    from rolv.study import chain
     out.extend(chain.section(lookup(figures, "chain"), derived["chain"], run, 6))
 
     # 7 -----------------------------------------------------------------------
@@ -929,8 +877,6 @@ def main():
     parser.add_argument("--currents", type=pathlib.Path, default=CURRENTS)
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args()
-    from rolv.study import chain
-
     figures = run(args.jobs)
     derived = summary(figures)
     text = document(figures, derived)

@@ -12,11 +12,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from rolv import characterise, liberty, report, spice, tech
-from rolv.characterise import MIDDLE, SETTLE, STEPS
+from rolv.characterise import LEAKAGE_FLOOR, MIDDLE, SETTLE, SLEW_PASSES, STEPS
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
 from rolv.report import corner_label, table
-from rolv.study.device import StudyError, checked, figure, lookup, ratio, si
+from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "hd"
 FIGURES = RUN / "figures.json"
@@ -30,13 +30,8 @@ KIT_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 # -----------------------------------------------------------------------------
 
 LOAD = 10e-15          # F on every output, the load of design review R11
-SLEW_PASSES = 3        # INV_1's output slew fed back to its input, this many times
 SETTLED = 0.10         # the report's settle verdict, as a share of VDD
 CLAMP = 2e3            # S, holds a tie output at its wrong rail until released
-
-# Supply currents read through 0.5 V sources carry about 1e-17 A of rounding, so
-# leakage under this is shown as a bound and never divided.
-LEAKAGE_FLOOR = 1e-17  # W
 
 # A hand estimate that is off by a factor of 2, or taken on the wrong edge,
 # falls outside these bounds on simulated / hand.
