@@ -66,7 +66,7 @@ The second stage is sized for the loads outside the cell. A clock branch of adde
 The first stage drives only the second stage's gates, 5.16 um of gate width, about four INV_1 inputs. It takes the models' minimum widths, as the fan-out-3 chain of the ROLV device study (section 6.2) finds for any stage that drives no wiring. Its first sizing, MP1 at 1.28 um, made the fall of X about 30% faster at ss, -40 C, and cost about a fifth of the cell's energy per operation at ff, 100 C, where the off pfet's leakage is nearly all of it. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
@@ -83,7 +83,7 @@ With equal widths in the first stage, XB rises about seven times more slowly tha
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |

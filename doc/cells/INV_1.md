@@ -60,7 +60,7 @@ The transistors of INV_1 are listed below from the sizing table, with their drai
 Both devices take the models' minimum width of 0.42 um. INV_1 mostly drives one to three gates, and in a fan-out-3 chain a wider stage is no faster, because its load grows with it, while its switching energy and leakage grow with its width. The chain of the ROLV device study (section 6.2) set INV_1's first widths of 0.64 and 1.94 um against minimum widths: the wider stage was slower at ss, -40 C and took about three times the energy per operation at tt and four and a half times at ff. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
@@ -74,7 +74,7 @@ With equal widths the pull-down is the stronger device at tt and ss, -40 C, and 
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |

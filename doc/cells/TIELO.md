@@ -53,7 +53,7 @@ The transistors of TIELO are listed below from the sizing table, with their drai
 No net of TIELO is driven by both device types, so the cell has no p/n ratio to balance. Each net is held by one device, and the table below gives that device's on current (its current at full gate drive) as a measure of its strength. Once the cell has settled, MN has no drain-source voltage and holds LO only against the leakage of the gates it ties. MP holds XHI, which drives only the gate of MN, against leakage alone. The currents scale those of a W = 1 um device by the drawn width.
 
 <!-- begin ratio -->
-The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
 
 | Net | Corner    | Device | On current |
 | --- | --------- | ------ | ---------: |
@@ -68,7 +68,7 @@ The nets driven by one device type are held by the on current below, W x nf time
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
