@@ -120,7 +120,7 @@ The eleven serious findings are listed in the order of the review.
        when its hand check misses; ``tests/test_hd_study.py``
      - done: hd inv_1 rises in 6.45 ms at ss_n40C_0v50 into 10 fF and
        settles to its rail (ROLV beside sky130_fd_sc_hd, section 3, run of
-       commit 40d2975)
+       commit 86718a9)
 
 1.2 Lesser findings
 -------------------
