@@ -10,7 +10,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from rolv import characterise, liberty, sizing, spice
+from rolv import characterise, lef, liberty, sizing, spice
 from rolv.library import CELLS
 from rolv.sizing import MODELS, ROOT
 from rolv.characterise import LEAKAGE_FLOOR, SLEW_PASSES
@@ -91,14 +91,6 @@ def length_text(value):
 # Sources
 # -----------------------------------------------------------------------------
 
-def lef_size(path):
-    try:
-        text = pathlib.Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"no LEF {path}") from None
-    return liberty.lef_size(text, path)
-
-
 def read_currents(path, corners):
     """Device currents per um, checked for every corner, device and length used."""
     try:
@@ -177,8 +169,8 @@ def load(root=ROOT, names=None):
         run=characterise.run_of(root / "lib" / "run.txt"),
         currents=read_currents(root / "doc" / "device-currents.json", corners),
         sizes=sizing.load(root / "cells" / "sizing.toml"),
-        site=lef_size(root / "lef" / "rolv12t_site.lef"),
-        frames={name: lef_size(root / "lef" / f"{name}.lef") for name in names})
+        site=lef.file_size(root / "lef" / "rolv12t_site.lef"),
+        frames={name: lef.file_size(root / "lef" / f"{name}.lef") for name in names})
 
 
 # -----------------------------------------------------------------------------

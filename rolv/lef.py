@@ -4,16 +4,22 @@
 
 import argparse
 import pathlib
+import re
 
 import klayout.db as db
 
 from rolv import tech
 from rolv.library import CELLS
+from rolv.sizing import ROOT
 from rolv.template import region
 
 METALS = (("li1", "li1"), ("met1", "met1"))     # drawn layer, LEF layer
 CLASSES = {"logic": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 BODIES = {"VPB": ("nwell", "nwell_text"), "VNB": ("pwell", "pwell_text")}
+
+
+class LefError(ValueError):
+    pass
 
 
 def kit_layers(kit=tech.KIT):
@@ -235,6 +241,36 @@ def write(gds, out, names):
     for name in names:
         text = check_layers(cell_lef(gds / f"{name}.gds", name), known)
         (out / f"{name}.lef").write_text(text)
+
+
+# -----------------------------------------------------------------------------
+# Reader
+# -----------------------------------------------------------------------------
+
+def size(text, where):
+    """Width and height of the one SIZE statement of a LEF macro."""
+    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise LefError(f"{where} has {len(found)} SIZE statements, not one")
+    try:
+        width, height = (float(value) for value in found[0])
+    except ValueError:
+        raise LefError(f"{where} has an unreadable SIZE {found[0]}") from None
+    return width, height
+
+
+def file_size(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise LefError(f"no LEF {path}") from None
+    return size(text, path)
+
+
+def area(name, lef_dir=ROOT / "lef"):
+    """Cell area from the committed LEF's SIZE."""
+    width, height = file_size(lef_dir / f"{name}.lef")
+    return round(width * height, 6)
 
 
 def main():

@@ -9,9 +9,8 @@ import pathlib
 import re
 from dataclasses import dataclass, field
 
-from rolv import spice
+from rolv import lef, spice
 from rolv.library import CELLS
-from rolv.sizing import ROOT
 
 # units of the written library, as the kit's own
 TIME = 1e-9                   # ns
@@ -257,29 +256,6 @@ def write_arc(writer, cell, arc):
         rows = table(arc.get(name), len(slews), len(loads), f"{what} {name}")
         writer.values(name, f"energy_{size}", slews, loads, rows, ENERGY)
     writer.close()
-
-
-def lef_size(text, where):
-    """Width and height of the one SIZE statement of a LEF macro."""
-    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if len(found) != 1:
-        raise LibertyError(f"{where} has {len(found)} SIZE statements, not one")
-    try:
-        width, height = (float(value) for value in found[0])
-    except ValueError:
-        raise LibertyError(f"{where} has an unreadable SIZE {found[0]}") from None
-    return width, height
-
-
-def area(name, lef_dir=ROOT / "lef"):
-    """Cell area from the committed LEF's SIZE."""
-    path = lef_dir / f"{name}.lef"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"no LEF {path}") from None
-    width, height = lef_size(text, path)
-    return round(width * height, 6)
 
 
 def library(corner, results, areas, generator="rolv.liberty"):
@@ -570,7 +546,7 @@ def main():
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    areas = {name: area(name) for name in args.cells}
+    areas = {name: lef.area(name) for name in args.cells}
     for corner in spice.corners():
         results = []
         for name in args.cells:

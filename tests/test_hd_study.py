@@ -10,8 +10,8 @@ import pytest
 
 from rolv import characterise as ch
 from rolv.study import hd
-from rolv.liberty import LibertyError
-from rolv.study.device import StudyError
+from rolv.lef import LefError
+from rolv.study.figures import StudyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 0.5
@@ -173,8 +173,8 @@ def test_kit_area_from_a_macro():
 
 
 @pytest.mark.parametrize("name, error", [("kit_missing", StudyError),
-                                         ("kit_nosize", LibertyError),
-                                         ("kit_garbled", LibertyError)])
+                                         ("kit_nosize", LefError),
+                                         ("kit_garbled", LefError)])
 def test_kit_area_missing_or_garbled_fails(name, error):
     with pytest.raises(error):
         hd.kit_area(name, (CASES / "hd_kit.lef").read_text())

@@ -112,16 +112,6 @@ def test_result_of_another_corner_fails():
         write(result)
 
 
-def test_area_comes_from_the_lef(tmp_path):
-    (tmp_path / "INV_1.lef").write_text("MACRO INV_1\n  SIZE 1.38 BY 4.08 ;\nEND INV_1\n")
-    (tmp_path / "BUF_2.lef").write_text("MACRO BUF_2\nEND BUF_2\n")
-    assert liberty.area("INV_1", tmp_path) == pytest.approx(5.6304)
-    with pytest.raises(LibertyError):
-        liberty.area("BUF_2", tmp_path)
-    with pytest.raises(LibertyError):
-        liberty.area("TIELO", tmp_path)
-
-
 # reader ----------------------------------------------------------------------
 
 def test_reader_returns_what_the_writer_wrote():

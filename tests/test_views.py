@@ -156,3 +156,13 @@ def test_missing_boundary_fails():
     layout, top = cell_with([("A", 200, 1500)], boundary=False)
     with pytest.raises(ValueError, match="no boundary"):
         lef.macro(layout, top, CELLS["INV_1"])
+
+
+def test_area_comes_from_the_lef(tmp_path):
+    (tmp_path / "INV_1.lef").write_text("MACRO INV_1\n  SIZE 1.38 BY 4.08 ;\nEND INV_1\n")
+    (tmp_path / "BUF_2.lef").write_text("MACRO BUF_2\nEND BUF_2\n")
+    (tmp_path / "TIEHI.lef").write_text("MACRO TIEHI\n  SIZE 1.38 BY four ;\nEND TIEHI\n")
+    assert lef.area("INV_1", tmp_path) == pytest.approx(5.6304)
+    for name in ("BUF_2", "TIEHI", "TIELO"):
+        with pytest.raises(lef.LefError):
+            lef.area(name, tmp_path)

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, liberty, report, spice, tech
+from rolv import characterise, lef, report, spice, tech
 from rolv.characterise import LEAKAGE_FLOOR, MIDDLE, SETTLE, SLEW_PASSES, STEPS
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
@@ -229,14 +229,14 @@ def kit_area(name, text):
                       text, re.MULTILINE | re.DOTALL)
     if not macro:
         raise StudyError(f"the kit's LEF has no macro {name}")
-    width, height = liberty.lef_size(macro.group(1), f"macro {name}")
+    width, height = lef.size(macro.group(1), f"macro {name}")
     return round(width * height, 6)
 
 
 def areas():
     text = tech.kit_path(*KIT_LEF).read_text()
     found = {name: kit_area(name, text) for name in KIT}
-    found.update({pair.ours: liberty.area(pair.ours) for pair in PAIRS})
+    found.update({pair.ours: lef.area(pair.ours) for pair in PAIRS})
     return found
 
 
