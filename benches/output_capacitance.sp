@@ -3,6 +3,7 @@
 * A second simulation for the internal energy of INV_1: the charge that the
 * supply gives to the cell's own output node on a rising edge is about
 * C_Y VDD^2, with C_Y from the imaginary part of an AC current into Y.
+* rolv.study.output_capacitance adds the models and runs the AC point.
 
 xhigh a_low  0 0 vdd vdd y_high INV_1
 xlow  a_high 0 0 vdd vdd y_low  INV_1
@@ -11,12 +12,4 @@ va_low  a_low  0 0
 va_high a_high 0 {vdd}
 vy_high y_high 0 dc {vdd} ac 1
 vy_low  y_low  0 dc 0 ac 1
-
-.control
-ac lin 1 1e9 1e9
-let c_high_ff = 1e15 * imag(i(vy_high)) / (2 * pi * 1e9)
-let c_low_ff  = 1e15 * imag(i(vy_low)) / (2 * pi * 1e9)
-let energy_fj = 1e15 * 1e-15 * (c_high_ff + c_low_ff) / 2 * {vdd} * {vdd}
-print c_high_ff c_low_ff energy_fj
-.endc
 .end

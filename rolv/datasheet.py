@@ -4,16 +4,15 @@
 
 import argparse
 import json
-import math
 import pathlib
 import re
 import sys
 from dataclasses import dataclass
 
-from rolv import characterise, lef, liberty, sizing, spice
+from rolv import arcs, characterise, lef, liberty, report, sizing, spice
 from rolv.library import CELLS
-from rolv.sizing import MODELS, ROOT
-from rolv.characterise import LEAKAGE_FLOOR, SLEW_PASSES
+from rolv.sizing import DEVICE_MODELS, ROOT
+from rolv.bench import LEAKAGE_FLOOR, SLEW_PASSES
 from rolv.report import corner_label, si, significant, table
 from rolv.study import chain
 
@@ -40,9 +39,7 @@ class DatasheetError(ValueError):
 # -----------------------------------------------------------------------------
 
 def finite(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DatasheetError(f"{what} is not a number: {value!r}")
-    return float(value)
+    return report.finite(value, what, DatasheetError)
 
 
 def fixed(value, scale):
@@ -91,7 +88,7 @@ def length_text(value):
 # Sources
 # -----------------------------------------------------------------------------
 
-def read_currents(path, corners):
+def device_currents(path, corners):
     """Device currents per um, checked for every corner, device and length used."""
     try:
         data = json.loads(pathlib.Path(path).read_text())
@@ -102,15 +99,15 @@ def read_currents(path, corners):
     if not isinstance(data, dict) or not isinstance(data.get("run"), str) or not data["run"]:
         raise DatasheetError(f"{path} names no run")
     for corner in corners:
-        for model in MODELS.values():
-            floor(data, corner["name"], model)
+        for model in DEVICE_MODELS.values():
+            resolved_floor(data, corner["name"], model)
             for length in LENGTHS:
                 for kind in ("on", "off_source"):
                     current(data, corner["name"], model, length, kind)
     return data
 
 
-def floor(data, corner, model):
+def resolved_floor(data, corner, model):
     """The least current the device study resolves for a device at a corner."""
     shown = finite(data.get("shown"), "device currents, shown floors")
     entry = data.get("corners", {}).get(corner, {})
@@ -167,7 +164,7 @@ def load(root=ROOT, names=None):
         corners=corners,
         libraries=libraries,
         run=characterise.run_of(root / "lib" / "run.txt"),
-        currents=read_currents(root / "doc" / "device-currents.json", corners),
+        currents=device_currents(root / "doc" / "device-currents.json", corners),
         sizes=sizing.load(root / "cells" / "sizing.toml"),
         site=lef.file_size(root / "lef" / "rolv12t_site.lef"),
         frames={name: lef.file_size(root / "lef" / f"{name}.lef") for name in names})
@@ -193,19 +190,19 @@ def liberty_cell(cells, name, corner):
         if f'"{found["pins"][pin]["function"]}"' != liberty.function(cell.function[pin]):
             raise DatasheetError(f"{where} {pin} has function {found['pins'][pin]['function']}")
 
-    states = {characterise.when(state) for state in characterise.states(cell.inputs)}
+    states = {arcs.when(state) for state in arcs.states(cell.inputs)}
     states = states if cell.inputs else set()
     if set(found["states"]) != states:
         raise DatasheetError(f"{where} has leakage for {sorted(found['states'])}, "
                              f"not for every input state {sorted(states)}")
 
-    arcs = {(arc.pin, arc.related, arc.when) for arc in characterise.arcs(cell)}
+    expected_arcs = {(arc.pin, arc.related, arc.when) for arc in arcs.sensitised(cell)}
     written = {(pin, related, when) for pin, entry in found["pins"].items()
                for related, when in entry["arcs"]}
-    if written != arcs:
+    if written != expected_arcs:
         raise DatasheetError(f"{where} has arcs {sorted(written, key=str)}, "
-                             f"not {sorted(arcs, key=str)}")
-    for pin, related, when in sorted(arcs, key=str):
+                             f"not {sorted(expected_arcs, key=str)}")
+    for pin, related, when in sorted(expected_arcs, key=str):
         tables = found["pins"][pin]["arcs"][(related, when)]
         missing = set(liberty.TABLES + liberty.POWERS) - set(tables)
         if missing:
@@ -213,7 +210,7 @@ def liberty_cell(cells, name, corner):
     return found
 
 
-def middle(axis):
+def middle_index(axis):
     if len(axis) % 2 == 0:
         raise DatasheetError(f"an index of {len(axis)} points has no middle")
     return len(axis) // 2
@@ -246,7 +243,7 @@ def drivers(netlist):
 def strength(devices, sizes, currents, corner):
     """Sum of W x nf x on current per um over the devices."""
     return sum(sizes[device].w * sizes[device].nf
-               * current(currents, corner, MODELS[sizes[device].device], sizes[device].l)
+               * current(currents, corner, DEVICE_MODELS[sizes[device].device], sizes[device].l)
                for device in devices)
 
 
@@ -381,11 +378,11 @@ def length_block(name, sources):
     """Each transistor's on and off current at its L, and at the other pitch length."""
     rows = []
     for size, _ in transistors(name, sources.sizes):
-        model = MODELS[size.device]
+        model = DEVICE_MODELS[size.device]
         other = other_length(size.l)
         width = size.w * size.nf
         for corner in sources.corners:
-            bound = floor(sources.currents, corner["name"], model)
+            bound = resolved_floor(sources.currents, corner["name"], model)
             found = {}
             for length in (size.l, other):
                 found[length] = (current(sources.currents, corner["name"], model, length),
@@ -418,8 +415,8 @@ def points(name, sources, corner):
     for pin, entry in found["pins"].items():
         for (related, when), tables in sorted(entry["arcs"].items(), key=str):
             grid = tables["cell_rise"]
-            slew = middle(grid.index_1)
-            loads = (0, middle(grid.index_2), len(grid.index_2) - 1)
+            slew = middle_index(grid.index_1)
+            loads = (0, middle_index(grid.index_2), len(grid.index_2) - 1)
             for kind, table_ in tables.items():
                 if (table_.index_1, table_.index_2) != (grid.index_1, grid.index_2):
                     raise DatasheetError(f"{name} {kind} at {corner['name']} has its own grid")
@@ -470,8 +467,8 @@ def leakage_block(name, sources):
         found = sources.libraries[corner["name"]][name]
         label = corner_label(corner)
         if cell.inputs:
-            for state in characterise.states(cell.inputs):
-                condition = characterise.when(state)
+            for state in arcs.states(cell.inputs):
+                condition = arcs.when(state)
                 rows.append([label, condition, power_text(found["states"][condition])])
             rows.append([label, "mean", power_text(found["leakage"])])
         else:
@@ -501,12 +498,12 @@ def unit_slew(sources, corner):
     cell, pin = UNIT_LOAD
     load = unit_load(sources, corner)
     tables = sources.libraries[corner][cell]["pins"]
-    arcs = [entry for entry in tables.values() if entry["arcs"]]
-    if len(arcs) != 1 or len(arcs[0]["arcs"]) != 1:
+    timed = [entry for entry in tables.values() if entry["arcs"]]
+    if len(timed) != 1 or len(timed[0]["arcs"]) != 1:
         raise DatasheetError(f"{cell} at {corner} must have exactly one arc")
-    (found,) = arcs[0]["arcs"].values()
+    (found,) = timed[0]["arcs"].values()
     grid = found["rise_transition"]
-    slew = grid.index_1[middle(grid.index_1)]
+    slew = grid.index_1[middle_index(grid.index_1)]
     try:
         for _ in range(SLEW_PASSES):
             slew = sum(characterise.interpolate(grid.index_1, grid.index_2, found[kind].values,
@@ -522,7 +519,7 @@ def operation_block(name, sources):
     cell = CELLS[name]
     period = si(chain.PERIOD, "s")
     rows = []
-    if not characterise.arcs(cell):
+    if not arcs.sensitised(cell):
         for corner in sources.corners:
             watts = sources.libraries[corner["name"]][name]["leakage"] * liberty.POWER
             bound = watts != 0 and abs(watts) < LEAKAGE_FLOOR
@@ -598,11 +595,11 @@ def blocks(name, sources):
         found["transistors"] = transistors_block(name, sources)
         found["ratio"] = ratio_block(name, sources)
         found["length"] = length_block(name, sources)
-    if characterise.arcs(cell):
+    if arcs.sensitised(cell):
         found["timing"] = timing_block(name, sources)
         found["energy"] = energy_block(name, sources)
     found["leakage"] = leakage_block(name, sources)
-    if characterise.arcs(cell):
+    if arcs.sensitised(cell):
         found["summary"] = summary_block(name, sources)
     found["operation"] = operation_block(name, sources)
     return found

@@ -4,12 +4,12 @@
 
 import argparse
 import json
-import math
 import pathlib
 import re
 from dataclasses import dataclass, field
 
 from rolv import lef, spice
+from rolv.report import finite
 from rolv.library import CELLS
 
 # units of the written library, as the kit's own
@@ -30,37 +30,35 @@ class LibertyError(ValueError):
 # Checks on figures
 # -----------------------------------------------------------------------------
 
-def figure(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LibertyError(f"{what} is not a number: {value!r}")
-    return float(value)
+def checked_figure(value, what):
+    return finite(value, what, LibertyError)
 
 
 def index(values, what):
     if not isinstance(values, list) or len(values) < 2:
         raise LibertyError(f"{what} needs at least two points")
-    values = [figure(value, what) for value in values]
+    values = [checked_figure(value, what) for value in values]
     if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
         raise LibertyError(f"{what} is not positive and rising: {values}")
     return values
 
 
-def table(values, rows, columns, what):
+def checked_table(values, rows, columns, what):
     if not isinstance(values, list) or len(values) != rows:
         raise LibertyError(f"{what} has {len(values) if isinstance(values, list) else 'no'} "
                            f"rows, not {rows}")
     for row in values:
         if not isinstance(row, list) or len(row) != columns:
             raise LibertyError(f"{what} has a row that is not {columns} long")
-    return [[figure(value, what) for value in row] for row in values]
+    return [[checked_figure(value, what) for value in row] for row in values]
 
 
-def number(value):
+def numeral(value):
     return f"{value:.6g}"
 
 
 def quoted(values):
-    return '"' + ", ".join(number(value) for value in values) + '"'
+    return '"' + ", ".join(numeral(value) for value in values) + '"'
 
 
 # -----------------------------------------------------------------------------
@@ -92,8 +90,8 @@ class Writer:
         self.line(f"index_2({quoted(v / CAPACITANCE for v in index_2)});")
         body = [quoted(value / scale for value in row) for row in rows]
         self.line("values(" + body[0] + (", \\" if len(body) > 1 else ");"))
-        for number_, row in enumerate(body[1:], start=2):
-            self.line("       " + row + (", \\" if number_ < len(body) else ");"))
+        for position, row in enumerate(body[1:], start=2):
+            self.line("       " + row + (", \\" if position < len(body) else ");"))
         self.close()
 
     def text(self):
@@ -102,7 +100,7 @@ class Writer:
 
 def header(writer, corner, sizes):
     name = corner["name"]
-    vdd = figure(corner["vdd"], "vdd")
+    vdd = checked_figure(corner["vdd"], "vdd")
     writer.open(f'library ("rolv_{name}")')
     for attribute, value in (
             ("technology", None), ("delay_model", '"table_lookup"'),
@@ -115,17 +113,17 @@ def header(writer, corner, sizes):
             writer.attribute(attribute, value)
     writer.line('capacitive_load_unit (1, "pf");')
     writer.attribute("nom_process", "1")
-    writer.attribute("nom_temperature", number(corner["temp"]))
-    writer.attribute("nom_voltage", number(vdd))
+    writer.attribute("nom_temperature", numeral(corner["temp"]))
+    writer.attribute("nom_voltage", numeral(vdd))
     writer.attribute("default_operating_conditions", f'"{name}"')
     writer.open(f'operating_conditions ("{name}")')
     writer.attribute("process", "1")
-    writer.attribute("temperature", number(corner["temp"]))
-    writer.attribute("voltage", number(vdd))
+    writer.attribute("temperature", numeral(corner["temp"]))
+    writer.attribute("voltage", numeral(vdd))
     writer.attribute("tree_type", '"balanced_tree"')
     writer.close()
     for supply, level in (("VPWR", vdd), ("VGND", 0), ("VPB", vdd), ("VNB", 0)):
-        writer.line(f'voltage_map ("{supply}", {number(level)});')
+        writer.line(f'voltage_map ("{supply}", {numeral(level)});')
     for edge in ("rise", "fall"):
         writer.attribute(f"input_threshold_pct_{edge}", "50")
         writer.attribute(f"output_threshold_pct_{edge}", "50")
@@ -176,19 +174,19 @@ def write_cell(writer, cell, result, area):
         raise LibertyError(f"result for {result['cell']} given for {cell.name}")
     writer.line()
     writer.open(f'cell ("{cell.name}")')
-    writer.attribute("area", number(figure(area, f"{cell.name} area")))
+    writer.attribute("area", numeral(checked_figure(area, f"{cell.name} area")))
     if cell.role in ("tap", "fill"):
         writer.attribute("dont_use", "true")
         writer.attribute("dont_touch", "true")
     leakage = result.get("leakage")
     if not leakage:
         raise LibertyError(f"{cell.name} has no leakage figure")
-    powers = [figure(entry["power"], f"{cell.name} leakage") / POWER for entry in leakage]
-    writer.attribute("cell_leakage_power", number(sum(powers) / len(powers)))
+    powers = [checked_figure(entry["power"], f"{cell.name} leakage") / POWER for entry in leakage]
+    writer.attribute("cell_leakage_power", numeral(sum(powers) / len(powers)))
     if cell.inputs:
         for entry, power in zip(leakage, powers):
             writer.open("leakage_power ()")
-            writer.attribute("value", number(power))
+            writer.attribute("value", numeral(power))
             writer.attribute("when", f'"{entry["when"]}"')
             writer.close()
     pg_pins(writer, cell)
@@ -198,16 +196,16 @@ def write_cell(writer, cell, result, area):
     for pin in cell.inputs:
         if pin not in capacitance:
             raise LibertyError(f"{cell.name} has no capacitance for {pin}")
-        rise = figure(capacitance[pin].get("rise_capacitance"), f"{cell.name} {pin} rise capacitance")
-        fall = figure(capacitance[pin].get("fall_capacitance"), f"{cell.name} {pin} fall capacitance")
+        rise = checked_figure(capacitance[pin].get("rise_capacitance"), f"{cell.name} {pin} rise capacitance")
+        fall = checked_figure(capacitance[pin].get("fall_capacitance"), f"{cell.name} {pin} fall capacitance")
         slews = [max(arc["slews"]) for arc in arcs if arc["related"] == pin]
         writer.open(f'pin ("{pin}")')
         writer.attribute("direction", "input")
-        writer.attribute("capacitance", number((rise + fall) / 2 / CAPACITANCE))
-        writer.attribute("rise_capacitance", number(rise / CAPACITANCE))
-        writer.attribute("fall_capacitance", number(fall / CAPACITANCE))
+        writer.attribute("capacitance", numeral((rise + fall) / 2 / CAPACITANCE))
+        writer.attribute("rise_capacitance", numeral(rise / CAPACITANCE))
+        writer.attribute("fall_capacitance", numeral(fall / CAPACITANCE))
         if slews:
-            writer.attribute("max_transition", number(max(slews) / TIME))
+            writer.attribute("max_transition", numeral(max(slews) / TIME))
         writer.attribute("related_ground_pin", '"VGND"')
         writer.attribute("related_power_pin", '"VPWR"')
         writer.close()
@@ -223,7 +221,7 @@ def write_cell(writer, cell, result, area):
             raise LibertyError(f"{cell.name} has no arc to {pin}")
         if own:
             loads = max(arc["loads"][-1] for arc in own)
-            writer.attribute("max_capacitance", number(loads / CAPACITANCE))
+            writer.attribute("max_capacitance", numeral(loads / CAPACITANCE))
         for arc in own:
             write_arc(writer, cell, arc)
         writer.close()
@@ -245,7 +243,7 @@ def write_arc(writer, cell, arc):
         writer.attribute("when", f'"{arc["when"]}"')
         writer.attribute("sdf_cond", f'"{arc["when"]}"')
     for name in TABLES:
-        rows = table(arc.get(name), len(slews), len(loads), f"{what} {name}")
+        rows = checked_table(arc.get(name), len(slews), len(loads), f"{what} {name}")
         writer.values(name, f"delay_{size}", slews, loads, rows, TIME)
     writer.close()
     writer.open("internal_power ()")
@@ -253,7 +251,7 @@ def write_arc(writer, cell, arc):
     if arc.get("when"):
         writer.attribute("when", f'"{arc["when"]}"')
     for name in POWERS:
-        rows = table(arc.get(name), len(slews), len(loads), f"{what} {name}")
+        rows = checked_table(arc.get(name), len(slews), len(loads), f"{what} {name}")
         writer.values(name, f"energy_{size}", slews, loads, rows, ENERGY)
     writer.close()
 
@@ -266,7 +264,7 @@ def library(corner, results, areas, generator="rolv.liberty"):
             sizes.add((len(arc["slews"]), len(arc["loads"])))
     writer = Writer()
     writer.line(f"/* rolv_{corner['name']}.lib : ROLV cells at {corner['process']}, "
-                f"{number(corner['temp'])} C, {number(corner['vdd'])} V */")
+                f"{numeral(corner['temp'])} C, {numeral(corner['vdd'])} V */")
     writer.line(f"/* Generated by {generator} from ngspice runs on the extracted netlists; "
                 "do not edit. */")
     header(writer, corner, sizes)
@@ -350,31 +348,31 @@ def parse(text):
     root = Group("file", "", 0)
     stack = [root]
     lines = text.splitlines()
-    number = 0
-    while number < len(lines):
-        line = lines[number].strip()
-        number += 1
-        start = number
+    line_number = 0
+    while line_number < len(lines):
+        line = lines[line_number].strip()
+        line_number += 1
+        start = line_number
         if not line:
             continue
 
         # comments
         if line.startswith("/*"):
             while "*/" not in line:
-                if number >= len(lines):
+                if line_number >= len(lines):
                     raise LibertyError(f"comment from line {start} never ends")
-                line = lines[number]
-                number += 1
+                line = lines[line_number]
+                line_number += 1
             if not line.rstrip().endswith("*/"):
-                raise LibertyError(f"line {number}: text after a comment")
+                raise LibertyError(f"line {line_number}: text after a comment")
             continue
 
         # continued lines
         while line.endswith("\\"):
-            if number >= len(lines):
+            if line_number >= len(lines):
                 raise LibertyError(f"line {start} continues past the end")
-            line = line[:-1].rstrip() + " " + lines[number].strip()
-            number += 1
+            line = line[:-1].rstrip() + " " + lines[line_number].strip()
+            line_number += 1
 
         opened = re.fullmatch(r"(\w+)\s*\(([^()]*)\)\s*\{", line)
         simple = re.fullmatch(r"(\w+)\s*:\s*([^;]+?)\s*;", line)
@@ -403,9 +401,7 @@ def read_number(text, what):
         value = float(unquoted(text))
     except (TypeError, ValueError):
         raise LibertyError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise LibertyError(f"{what} is not a number: {text!r}")
-    return value
+    return finite(value, what, LibertyError)
 
 
 def read_list(text, what):

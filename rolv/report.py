@@ -12,9 +12,10 @@ class ReportError(ValueError):
     pass
 
 
-def finite(value, what):
+def finite(value, what, error=ReportError):
+    """A figure as a float; a missing, garbled or infinite one raises error."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ReportError(f"{what} is not a number: {value!r}")
+        raise error(f"{what} is not a number: {value!r}")
     return float(value)
 
 

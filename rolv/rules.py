@@ -119,14 +119,18 @@ def main():
         print(f"rules: {error}", file=sys.stderr)
         return 2
 
-    failed = False
+    failing = []
     for name, errors in results:
         for rule, what, count, place in errors:
-            failed = True
             print(f"{name}: {rule} {what}: {count}, the first at {place}")
+            if rule not in failing:
+                failing.append(rule)
+    if failing:
+        print(f"rules: {len(results)} layouts, FAIL in {', '.join(failing)}")
+        return 1
     checked = ", ".join(rule for rule, *_ in SPACINGS + AREAS)
-    print(f"rules: {len(results)} layouts, {'FAIL' if failed else 'clean'} in {checked}")
-    return 1 if failed else 0
+    print(f"rules: {len(results)} layouts, clean in {checked}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from rolv import tech
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "sizing.toml"
 
-MODELS = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8"}
+DEVICE_MODELS = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8"}
 
 # widest finger that each diffusion band of the template holds
 BAND = {
@@ -58,7 +58,7 @@ def check(cell, name, entry):
         raise SizingError(f"{where}: unknown key {', '.join(sorted(unknown))}")
 
     device = entry["device"]
-    if device not in MODELS:
+    if device not in DEVICE_MODELS:
         raise SizingError(f"{where}: device must be nfet or pfet, not {device!r}")
     w = _number(where, "w", entry["w"])
     l = _number(where, "l", entry["l"])
@@ -66,12 +66,12 @@ def check(cell, name, entry):
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise SizingError(f"{where}: nf must be a whole number of at least 1, not {nf!r}")
 
-    limits = tech.MODEL_LIMITS[MODELS[device]]
+    limits = tech.MODEL_LIMITS[DEVICE_MODELS[device]]
     for key, value in (("w", w), ("l", l)):
         low, high = limits[key]
         if not low <= value <= high:
             raise SizingError(
-                f"{where}: {key} = {value} um lies outside the {MODELS[device]} "
+                f"{where}: {key} = {value} um lies outside the {DEVICE_MODELS[device]} "
                 f"model's range {low} to {high} um")
         if abs(value - tech.snap(value)) > 1e-9:
             raise SizingError(f"{where}: {key} = {value} um is off the 5 nm grid")

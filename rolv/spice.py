@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -14,11 +13,11 @@ import tomllib
 
 import numpy as np
 
-from rolv import tech
+from rolv import report, tech
 from rolv.sizing import ROOT
 
 LIMITS = ROOT / "signoff" / "rolv.limits.toml"
-MODELS = ("libs.tech", "combined", "sky130.lib.spice")
+MODEL_LIBRARY = ("libs.tech", "combined", "sky130.lib.spice")
 
 # the settings that signoff's own ngspice runs use
 SPICEINIT = """\
@@ -58,7 +57,7 @@ def gmin(spec=None):
     found = re.findall(r"\bgmin\s*=\s*(\S+)", options)
     if len(found) != 1:
         raise SpiceError(f"[spice] options give {len(found)} gmin values: {options!r}")
-    return number(found[0])
+    return parse_number(found[0])
 
 
 def corners(spec=None):
@@ -85,7 +84,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-def number(text):
+def parse_number(text):
     """A SPICE number (1e-15, 2.5f, 3meg); anything else is an error."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
                          text.strip().lower())
@@ -100,7 +99,7 @@ def number(text):
 
 def header(entry, spec=None):
     """Models, temperature and options of one corner."""
-    models = tech.kit_path(*MODELS)
+    models = tech.kit_path(*MODEL_LIBRARY)
     return "\n".join((
         f".lib {models} {entry['process']}",
         f".option seed=1 gmin={gmin(spec)!r}",
@@ -250,9 +249,7 @@ def parse_values(output, expressions):
             value = float(found[key])
         except ValueError:
             raise SpiceError(f"ngspice printed {found[key]!r} for {expression}") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"ngspice printed {found[key]!r} for {expression}")
-        result.append(value)
+        result.append(report.finite(value, f"ngspice's {expression}", SpiceError))
     return result
 
 

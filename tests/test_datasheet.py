@@ -80,14 +80,14 @@ def test_garbled_or_missing_liberty_figure_fails(case, error, message):
 
 def test_currents_missing_a_device_fail():
     with pytest.raises(DatasheetError, match="lack tt_025C_0v50 pfet_01v8 "):
-        datasheet.read_currents(CASES / "datasheet_currents_no_device.json", [TT])
+        datasheet.device_currents(CASES / "datasheet_currents_no_device.json", [TT])
 
 
 def test_currents_missing_a_corner_fail():
     path = CASES / "datasheet_currents_no_corner.json"
-    datasheet.read_currents(path, [TT])
+    datasheet.device_currents(path, [TT])
     with pytest.raises(DatasheetError, match="ss_n40C_0v50"):
-        datasheet.read_currents(path, [TT, SS])
+        datasheet.device_currents(path, [TT, SS])
 
 
 # p/n ratio -------------------------------------------------------------------
@@ -136,7 +136,7 @@ def test_liberty_units_are_printed_right():
 
 def test_currents_missing_a_floor_fail():
     with pytest.raises(DatasheetError, match="floor of pfet_01v8 at tt_025C_0v50"):
-        datasheet.read_currents(CASES / "datasheet_currents_no_floor.json", [TT])
+        datasheet.device_currents(CASES / "datasheet_currents_no_floor.json", [TT])
 
 
 def test_off_current_within_the_floor_is_a_bound():

@@ -38,7 +38,7 @@ def reading(drain, source, bulk, gate=0.0):
 # ngspice print output ----------------------------------------------------------
 
 def test_print_output_is_read_with_signs():
-    found = device.read_currents(Canned("device_print_ok.txt"), [OFF])[OFF]
+    found = device.measure_currents(Canned("device_print_ok.txt"), [OFF])[OFF]
     assert found["drain"] == pytest.approx(5.3592087911e-13)
     assert found["source"] == pytest.approx(5.254208791e-13)
     assert found["bulk"] == pytest.approx(1.05e-14)
@@ -47,17 +47,17 @@ def test_print_output_is_read_with_signs():
 
 def test_missing_print_value_raises():
     with pytest.raises(spice.SpiceError, match="no value"):
-        device.read_currents(Canned("device_print_missing.txt"), [OFF])
+        device.measure_currents(Canned("device_print_missing.txt"), [OFF])
 
 
 def test_garbled_print_value_raises():
     with pytest.raises(spice.SpiceError, match="nan"):
-        device.read_currents(Canned("device_print_garbled.txt"), [OFF])
+        device.measure_currents(Canned("device_print_garbled.txt"), [OFF])
 
 
 def test_on_device_reading_zero_raises():
     with pytest.raises(StudyError, match="not above zero"):
-        device.read_currents(Canned("device_print_dead.txt"), [ON])
+        device.measure_currents(Canned("device_print_dead.txt"), [ON])
 
 
 def test_value_count_must_match():
@@ -67,7 +67,7 @@ def test_value_count_must_match():
 
 def test_off_device_may_read_zero_but_not_nan():
     assert device.sort_currents([OFF], [1e-14, 0.0, 0.0, -1e-14])[OFF]["source"] == 0.0
-    with pytest.raises(StudyError, match="not finite"):
+    with pytest.raises(StudyError, match="not a number"):
         device.sort_currents([OFF], [1e-14, 0.0, math.nan, -1e-14])
 
 
@@ -178,11 +178,11 @@ def test_greatest_refuses_empty_and_garbled():
 
 def test_numerical_floor():
     entries = [reading(1e-14, 9.9e-15, 1e-16), reading(2e-14, 1.99e-14, 1.03e-16)]
-    assert device.floor(entries) == pytest.approx(3e-18)
+    assert device.numerical_floor(entries) == pytest.approx(3e-18)
     exact = [reading(1e-14, 9.9e-15, 1e-16)]
-    assert device.floor(exact) == pytest.approx(1e-24, rel=1e-3)
+    assert device.numerical_floor(exact) == pytest.approx(1e-24, rel=1e-3)
     with pytest.raises(StudyError):
-        device.floor([])
+        device.numerical_floor([])
 
 
 def test_shunt_check():
@@ -294,7 +294,7 @@ class Stray:
 def test_cell_lengths():
     found = device.cell_lengths(sizing.load())
     assert set(found) == {"nfet_01v8_lvt", "pfet_01v8"}
-    assert all(length in map(device.key, device.LENGTHS)
+    assert all(length in map(device.length_key, device.LENGTHS)
                for lengths in found.values() for length in lengths)
     with pytest.raises(StudyError, match="not in the study"):
         device.cell_lengths({"X": {"M": Stray()}})
@@ -309,7 +309,7 @@ def synthetic():
         scale = 10.0 ** index
         on, off = {}, {}
         for name in device.DEVICES:
-            on[name] = {device.key(length): scale * 1e-7 / (1 + length)
+            on[name] = {device.length_key(length): scale * 1e-7 / (1 + length)
                         for length in device.LENGTHS}
         for junction in device.JUNCTIONS:
             off[junction] = {}
@@ -317,7 +317,7 @@ def synthetic():
                 off[junction][name] = {}
                 for position, length in enumerate(device.LENGTHS):
                     leak = scale * 1e-13 / (1 + position)
-                    off[junction][name][device.key(length)] = {
+                    off[junction][name][device.length_key(length)] = {
                         "drain": {"locked": leak + 5e-16, "low": leak + 5e-19},
                         "gate": {"locked": 0.0, "low": 0.0},
                         "source": {"locked": leak, "low": leak},
@@ -343,7 +343,7 @@ def synthetic_chain(corners):
         for item in items:
             up, down = chain.on_currents(item, corner)
             delay = chain.hand_delay(item, up, down, corner["vdd"])
-            off = corner["off"]["none"]["pfet_01v8"][device.key(item.lp)]["source"]["locked"]
+            off = corner["off"]["none"]["pfet_01v8"][device.length_key(item.lp)]["source"]["locked"]
             variants[item.name] = {
                 "rise": {"delay": delay, "slew": delay}, "fall": {"delay": delay / 2,
                                                                   "slew": delay},

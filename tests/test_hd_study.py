@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from rolv import characterise as ch
+from rolv import bench as bn
 from rolv.study import hd
 from rolv.lef import LefError
 from rolv.study.figures import StudyError
@@ -149,7 +149,7 @@ def test_recovery_measures_delay_slew_and_energy():
 
 
 def test_recovery_that_never_crosses_fails():
-    with pytest.raises(ch.CharacterisationError):
+    with pytest.raises(bn.BenchError):
         hd.recovery(recovering(end=0.4), VDD, True, 1.0, 1e-15, 0.0)
 
 
@@ -158,11 +158,11 @@ def test_edge_off_its_rail_is_reported_when_not_judged():
     output = VDD * np.clip((time - 2.0) / 4.0, 0.0, 0.85)
     waves = np.column_stack([time, np.zeros_like(time), output, np.zeros_like(time),
                              np.zeros_like(time), np.zeros_like(time)])
-    result = ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=None)
+    result = bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=None)
     assert result["end_error"] == pytest.approx(0.15)
-    with pytest.raises(ch.CharacterisationError, match="window too short"):
-        ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.149)
-    ch.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.151)
+    with pytest.raises(bn.BenchError, match="window too short"):
+        bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.149)
+    bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.151)
 
 
 # netlists and LEF ------------------------------------------------------------------
@@ -263,6 +263,6 @@ def test_unreadable_currents_file_fails(tmp_path):
     garbled = tmp_path / "currents.json"
     garbled.write_text("{ on: 1 ")
     with pytest.raises(StudyError):
-        hd.read_currents(garbled)
+        hd.load_currents(garbled)
     with pytest.raises(StudyError):
-        hd.read_currents(tmp_path / "missing.json")
+        hd.load_currents(tmp_path / "missing.json")

@@ -101,3 +101,18 @@ def test_command_fails_on_a_missing_cell(gds_dir, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["rules", str(gds_dir), "INV_1", "NOCELL"])
     assert rules.main() == 2
     assert "no such layout" in capsys.readouterr().err
+
+
+def test_command_names_only_the_failing_rules(gds_dir, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["rules", str(gds_dir), "INV_1"])
+    monkeypatch.setattr(rules, "check",
+                        lambda layout, cell, areas=True: [("npc.4", "spacing", 1, "(0, 0)")])
+    assert rules.main() == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "rules: 2 layouts, FAIL in npc.4"
+
+
+def test_command_lists_every_rule_when_clean(gds_dir, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["rules", str(gds_dir), "INV_1"])
+    assert rules.main() == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith("rules: 2 layouts, clean in ") and "npc.4" in last

@@ -46,13 +46,13 @@ def test_missing_specification_fails(tmp_path):
     ("10pF", 10e-12), (".5u", 0.5e-6),
 ])
 def test_numbers(text, value):
-    assert spice.number(text) == pytest.approx(value)
+    assert spice.parse_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "abc", "1.2.3", "nan", "-", "e5"])
 def test_unparsed_number_fails(text):
     with pytest.raises(SpiceError):
-        spice.number(text)
+        spice.parse_number(text)
 
 
 def test_waves_are_read_by_column(tmp_path):

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from rolv import lef, schematic, sizing, tech
+from rolv.layout import build
 from rolv.library import CELLS
 from rolv.template import region
 from tests.conftest import um
@@ -102,6 +103,104 @@ def test_output_pin_is_its_own_net(lef_dir):
     pin = text[text.index("PIN X"):text.index("END X")]
     assert "RECT 1.895" in pin and "RECT 0.945" not in pin
     assert "OBS" in text
+
+
+# antenna areas ---------------------------------------------------------------
+
+def antennas(text):
+    """Antenna statements of each PIN, as (keyword, value) pairs."""
+    found = {}
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        found[pin] = [(keyword, float(value)) for keyword, value
+                      in re.findall(r"^    (ANTENNA\w+) (\S+) ;$", body, re.M)]
+    return found
+
+
+def macro_text(built, top, name):
+    return "\n".join(lef.macro(built, top, CELLS[name])) + "\n"
+
+
+def test_inverter_areas_by_hand(cells):
+    table = sizing.load()["INV_1"]
+    found = antennas(macro_text(*cells["INV_1"], "INV_1"))
+
+    # both channels are W by L under the one gate
+    gate = (table["MN"].w + table["MP"].w) * table["MN"].l
+    assert found["A"] == [("ANTENNAGATEAREA", pytest.approx(gate, abs=1e-6))]
+    assert gate == pytest.approx(0.126)
+
+    # drain from the gate's right edge to the diffusion's right edge
+    x_source, x_drain, licon, licon_to_gate, gate_offset = 0.60, 1.03, 0.17, 0.055, 0.075
+    diff_enclosure = 0.04
+    x_gate = x_source + licon_to_gate + licon / 2 + gate_offset       # 0.815
+    gate_right = x_gate + table["MN"].l / 2                           # 0.890
+    diff_right = x_drain + diff_enclosure + licon / 2                 # 1.155
+    drain = (table["MN"].w + table["MP"].w) * (diff_right - gate_right)
+    assert found["Y"] == [("ANTENNADIFFAREA", pytest.approx(drain, abs=1e-6))]
+    assert drain == pytest.approx(0.84 * 0.265)
+
+
+def test_gate_area_reads_back_from_the_lef(lef_dir):
+    text = (lef_dir / "INV_1.lef").read_text()
+    pin = text[text.index("  PIN A\n"):text.index("  END A\n")]
+    found = re.findall(r"^    ANTENNAGATEAREA (\S+) ;$", pin, re.M)
+    assert found == ["0.126000"]
+    assert re.search(r"USE SIGNAL ;\n    ANTENNAGATEAREA 0\.126000 ;\n    PORT\n", pin)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_one_antenna_statement_per_signal_pin(lef_dir, name):
+    spec = CELLS[name]
+    found = antennas((lef_dir / f"{name}.lef").read_text())
+    assert set(found) == set(spec.ports)
+    for pin, statements in found.items():
+        if pin in spec.inputs:
+            assert [keyword for keyword, _ in statements] == ["ANTENNAGATEAREA"], pin
+        elif pin in spec.outputs:
+            assert [keyword for keyword, _ in statements] == ["ANTENNADIFFAREA"], pin
+        else:
+            assert statements == [], pin
+        assert all(value > 0 for _, value in statements), pin
+
+
+def test_no_wire_extension_statement(lef_dir):
+    for path in sorted(lef_dir.glob("*.lef")):
+        assert "NOWIREEXTENSIONATPIN" not in path.read_text(), path.name
+
+
+def inverter_without(layer, drop):
+    """A fresh INV_1 with the boxes of one layer that drop() selects erased."""
+    built, top = build("INV_1")
+    shapes = top.shapes(built.layer(*tech.LAYERS[layer]))
+    kept = [shape.box for shape in shapes.each() if not drop(shape.box)]
+    assert len(kept) < shapes.size()
+    shapes.clear()
+    for box in kept:
+        shapes.insert(box)
+    return built, top
+
+
+def at_dbu(value):
+    return int(round(value / tech.DBU))
+
+
+def test_input_reaching_no_gate_fails():
+    built, top = inverter_without("licon", lambda box: box.center().y == at_dbu(tech.PC_Y))
+    with pytest.raises(ValueError, match="INV_1: input A reaches no gate"):
+        lef.macro(built, top, CELLS["INV_1"])
+
+
+def test_output_reaching_no_diffusion_fails():
+    built, top = inverter_without("licon", lambda box: box.center().x == at_dbu(1.03))
+    with pytest.raises(ValueError, match="INV_1: output Y reaches no diffusion"):
+        lef.macro(built, top, CELLS["INV_1"])
+
+
+def test_one_device_left_still_counts():
+    built, top = inverter_without("diff", lambda box: box.top <= at_dbu(tech.N_TOP))
+    found = antennas(macro_text(built, top, "INV_1"))
+    assert found["A"] == [("ANTENNAGATEAREA", pytest.approx(0.42 * 0.15, abs=1e-6))]
+    assert found["Y"] == [("ANTENNADIFFAREA", pytest.approx(0.42 * 0.265, abs=1e-6))]
 
 
 # refused inputs --------------------------------------------------------------

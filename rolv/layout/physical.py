@@ -12,7 +12,7 @@ TAP_HEIGHT = 0.45
 TAP_MARGIN = tech.RULES["nsd.1"] + tech.RULES["nsd.7"]
 
 
-def tap(canvas, sizes=None):
+def tap(canvas):
     """Ties the substrate to VGND and the nwell to VPWR; the implants are swapped."""
     frame(canvas, 1, implants="tap")
     x = tech.track_x(0)
@@ -26,6 +26,6 @@ def tap(canvas, sizes=None):
         dev.strap(canvas, x, (centre - half, centre + half), rail)
 
 
-def fill(canvas, sizes=None, sites=1):
+def fill(canvas, sites=1):
     frame(canvas, sites)
     body_labels(canvas)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, sizing, spice, tech
+from rolv import bench, sizing, spice, tech
 from rolv.report import corner_label, significant, table
 from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
 
@@ -38,7 +38,7 @@ EXTENSIONS = 4                # doublings of the window, or quarterings of the s
 RAIL = 0.02                   # settled within 2% of the rail
 
 # the hand estimate: gates and drains at DEVICE_C per um of width
-DEVICE_C = characterise.DEVICE_C
+DEVICE_C = bench.DEVICE_C
 HAND_BOUNDS = (0.67, 1.5)
 HAND_DELAY = {"corner": "ss_n40C_0v50", "edge": "rise", "variant": "wn42_wp42_ln15_lp15"}
 HAND_LEAKAGE = {"corner": "tt_025C_0v50", "input": "high", "variant": "wn42_wp42_ln15_lp15"}
@@ -201,12 +201,12 @@ def edges(time, driver, output, vdd):
     """
     found, after = {}, float(time[0])
     for rises in (False, True):
-        t_in = characterise.crossing(time, driver, characterise.MIDDLE * vdd, not rises, after)
-        first, second = ((characterise.SLEW_LOW, characterise.SLEW_HIGH) if rises
-                         else (characterise.SLEW_HIGH, characterise.SLEW_LOW))
-        t_first = characterise.crossing(time, output, first * vdd, rises, after)
-        t_out = characterise.crossing(time, output, characterise.MIDDLE * vdd, rises, t_first)
-        t_second = characterise.crossing(time, output, second * vdd, rises, t_out)
+        t_in = bench.crossing(time, driver, bench.DELAY_LEVEL * vdd, not rises, after)
+        first, second = ((bench.SLEW_LOW, bench.SLEW_HIGH) if rises
+                         else (bench.SLEW_HIGH, bench.SLEW_LOW))
+        t_first = bench.crossing(time, output, first * vdd, rises, after)
+        t_out = bench.crossing(time, output, bench.DELAY_LEVEL * vdd, rises, t_first)
+        t_second = bench.crossing(time, output, second * vdd, rises, t_out)
         points = int(np.count_nonzero((time > t_first) & (time < t_second)))
         found["rise" if rises else "fall"] = {
             "delay": t_out - t_in, "slew": t_second - t_first, "input_time": t_in,

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, sizing, spice, tech
+from rolv import bench, sizing, spice, tech
 from rolv.report import corner_label, table
 from rolv.sizing import ROOT
 from rolv.study import chain
@@ -128,7 +128,7 @@ def instances():
                 yield Instance("off", junction, device, length)
 
 
-def key(length):
+def length_key(length):
     return f"{length:g}"
 
 
@@ -158,10 +158,10 @@ def deck(entry, header=None):
     header = spice.header(entry) if header is None else header
     lines = [f"* ROLV device study, {entry['name']}", header, "",
              "vsupply vdd 0 {vdd}", "vnegative vss 0 {-vdd}", ""]
-    for bench in ("on", "off"):
-        lines.append(f"* {bench} bench")
+    for kind in ("on", "off"):
+        lines.append(f"* {kind} bench")
         for item in instances():
-            if item.bench == bench:
+            if item.bench == kind:
                 lines += instance_lines(item)
         lines.append("")
     lines += [
@@ -180,7 +180,7 @@ def deck(entry, header=None):
 # Reading figures
 # -----------------------------------------------------------------------------
 
-def read_currents(session, items):
+def measure_currents(session, items):
     expressions = [f"i({item.ammeter(terminal)})" for item in items for terminal in TERMINALS]
     return sort_currents(items, session.values(*expressions))
 
@@ -205,7 +205,7 @@ def residual(entry):
     return entry["drain"] + entry["gate"] - entry["source"] - entry["bulk"]
 
 
-def floor(entries):
+def numerical_floor(entries):
     """Numerical floor of a set of readings: the worst KCL residual, or print precision."""
     entries = list(entries)
     if not entries:
@@ -249,8 +249,8 @@ def crossing(time, volts, level):
     if volts[0] <= level:
         raise StudyError(f"waveform starts at {volts[0]:g} V, not above {level:g} V")
     try:
-        return characterise.crossing(time, volts, level, rising=False)
-    except characterise.CharacterisationError:
+        return bench.crossing(time, volts, level, rising=False)
+    except bench.BenchError:
         raise StudyError(f"waveform never reaches {level:g} V (lowest {volts.min():g} V)") \
             from None
 
@@ -289,31 +289,31 @@ def measure(entry):
     with spice.Session(RUN / entry["name"]) as session:
         session.load(deck(entry))
         session.analyse("op")
-        locked = read_currents(session, items)
+        locked = measure_currents(session, items)
         session.analyse(f"option gmin={gmins[1]!r}", "op")
-        low = read_currents(session, items)
+        low = measure_currents(session, items)
         session.analyse(f"option gmin={gmins[0]!r}", "op")
-        same(locked, read_currents(session, items), f"{entry['name']} with gmin restored")
+        same(locked, measure_currents(session, items), f"{entry['name']} with gmin restored")
         shunt = check_shunt(shunt_error({item: locked[item] for item in off}, low,
                                         entry["vdd"], gmins), entry["name"])
         step = discharge(session, entry,
                          locked[Instance("on", "none", STEP_DEVICE, STEP_LENGTH)]["drain"])
     cpu = spice.cpu_seconds() - start
 
-    def pick(bench, junction, device):
+    def pick(kind, junction, device):
         return [item for item in items
-                if (item.bench, item.junction, item.device) == (bench, junction, device)]
+                if (item.bench, item.junction, item.device) == (kind, junction, device)]
 
     return {
         **entry,
-        "on": {device: {key(item.length): locked[item]["drain"]
+        "on": {device: {length_key(item.length): locked[item]["drain"]
                         for item in pick("on", "none", device)} for device in DEVICES},
-        "off": {junction: {device: {key(item.length): {
+        "off": {junction: {device: {length_key(item.length): {
                     terminal: {"locked": locked[item][terminal], "low": low[item][terminal]}
                     for terminal in TERMINALS}
                 for item in pick("off", junction, device)} for device in DEVICES}
             for junction in JUNCTIONS},
-        "floor": {device: floor([readings[item] for readings in (locked, low)
+        "floor": {device: numerical_floor([readings[item] for readings in (locked, low)
                                  for item in off if item.device == device])
                   for device in DEVICES},
         "shunt_error": shunt,
@@ -331,7 +331,7 @@ def cell_lengths(sizes):
             if transistor.model not in models:
                 raise StudyError(f"{transistor.cell}.{transistor.name}: {transistor.model} "
                                  f"is not in the study")
-            found.setdefault(models[transistor.model], set()).add(key(transistor.l))
+            found.setdefault(models[transistor.model], set()).add(length_key(transistor.l))
     return {device: sorted(values, key=float) for device, values in found.items()}
 
 
@@ -340,7 +340,7 @@ def run(jobs=None):
     corners = spice.corners()
     start = spice.cpu_seconds()
     results = {entry["name"]: entry for entry in spice.run_all(measure, corners, jobs)}
-    middle = spice.cpu_seconds()
+    split = spice.cpu_seconds()
     chains = chain.run(results, jobs)
     end = spice.cpu_seconds()
     return {
@@ -350,8 +350,8 @@ def run(jobs=None):
         "lengths_um": list(LENGTHS),
         "cell_lengths": cell_lengths(sizing.load()),
         "cpu_s": end - start,
-        "device_cpu_s": middle - start,
-        "chain_cpu_s": end - middle,
+        "device_cpu_s": split - start,
+        "chain_cpu_s": end - split,
         "corners": results,
         "chain": chains,
     }
@@ -448,7 +448,7 @@ def summary(figures):
             result["agreement"][name][junction] = {}
             for device in DEVICES:
                 off = corner.get("off", {}).get(junction, {}).get(device)
-                if not off or set(off) != {key(length) for length in LENGTHS}:
+                if not off or set(off) != {length_key(length) for length in LENGTHS}:
                     raise StudyError(f"off currents missing for {name} {junction} {device}")
                 noise = figure(corner, "floor", device)
                 result["agreement"][name][junction][device] = {
@@ -456,12 +456,12 @@ def summary(figures):
         result["on_off"][name] = {}
         for device in DEVICES:
             result["on_off"][name][device] = {}
-            for length in map(key, LENGTHS):
+            for length in map(length_key, LENGTHS):
                 leak = channel_off(corner, device, length)
                 on = figure(corner, "on", device, length)
                 result["on_off"][name][device][length] = None if leak is None else on / leak
         result["strongest"][name] = {
-            device: greatest({key(length): figure(corner, "on", device, key(length))
+            device: greatest({length_key(length): figure(corner, "on", device, length_key(length))
                               for length in LENGTHS})[0] for device in DEVICES}
         ratio = figure(corner, "step", "transient") / figure(corner, "step", "op")
         result["step"][name] = {"ratio": ratio, "agrees": step_agrees(ratio)}
@@ -470,9 +470,9 @@ def summary(figures):
         result["plan"][name] = {}
         for (label, kind, device, length), planned in zip(PLAN_FIGURES, PLAN[name]):
             if kind == "on":
-                found = figure(corner, "on", device, key(length))
+                found = figure(corner, "on", device, length_key(length))
             else:
-                found = figure(corner, "off", "none", device, key(length), "drain", "locked")
+                found = figure(corner, "off", "none", device, length_key(length), "drain", "locked")
             result["plan"][name][label] = {"plan": planned, "run": found, "ratio": found / planned}
     result["trade"] = trade(corners, result["on_off"])
     result["unmet"] = unmet(figures, result)
@@ -492,7 +492,7 @@ def trade(corners, on_off):
     corner = corners.get(plan["corner"])
     if corner is None:
         raise StudyError(f"no corner {plan['corner']} for the pull-up trade")
-    device, short, long = plan["device"], key(plan["short"]), key(plan["long"])
+    device, short, long = plan["device"], length_key(plan["short"]), length_key(plan["long"])
     ratios = on_off[plan["corner"]][device]
     if ratios[short] is None or ratios[long] is None:
         raise StudyError("the pull-up's off current is near the floor at the trade's lengths")
@@ -611,7 +611,7 @@ def document(figures, derived=None):
     say("## 2. On current")
     say(f"The drain currents per um at |Vgs| = |Vds| = {vdd:g} V in the run {run} are as follows.")
     rows = [[corner_label(corner), f"{length:g}"]
-            + [si(figure(corner, "on", device, key(length))) for device in DEVICES]
+            + [si(figure(corner, "on", device, length_key(length))) for device in DEVICES]
             for corner in corners.values() for length in LENGTHS]
     say(table(["Corner", "L (um)"] + columns, rows))
     say(f"The length that carries the most current in the run {run} is given below.")
@@ -648,7 +648,7 @@ def document(figures, derived=None):
         for corner in corners.values():
             noise = figure(corner, "floor", device)
             for length in LENGTHS:
-                entry = corner["off"]["none"][device][key(length)]
+                entry = corner["off"]["none"][device][length_key(length)]
                 cells = [corner_label(corner), f"{length:g}"]
                 for terminal in ("drain", "source"):
                     values = [figure(entry, terminal, gmin, positive=False)
@@ -692,7 +692,7 @@ def document(figures, derived=None):
         f"{SHOWN:g} floors of zero. The run {run} gave the following ratios.")
     rows = [[corner_label(corners[name]), f"{length:g}"]
             + [ratio(value) if value is not None else "n/a"
-               for value in (derived["on_off"][name][device][key(length)] for device in DEVICES)]
+               for value in (derived["on_off"][name][device][length_key(length)] for device in DEVICES)]
             for name in corners for length in LENGTHS]
     say(table(["Corner", "L (um)"] + columns, rows))
     plan, found = PLAN_TRADE, derived["trade"]

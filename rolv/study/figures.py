@@ -13,11 +13,7 @@ class StudyError(RuntimeError):
 
 def checked(value, what, positive=True):
     """A figure as a float. Missing, garbled, infinite or (if asked) not above zero raises."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise StudyError(f"{what}: not a number: {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise StudyError(f"{what}: not finite: {value!r}")
+    value = report.finite(value, what, StudyError)
     if positive and value <= 0.0:
         raise StudyError(f"{what}: {value!r} is not above zero")
     return value

@@ -11,8 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import characterise, lef, report, spice, tech
-from rolv.characterise import LEAKAGE_FLOOR, MIDDLE, SETTLE, SLEW_PASSES, STEPS
+from rolv import arcs, bench, lef, report, spice, tech
+from rolv.bench import DELAY_LEVEL, LEAKAGE_FLOOR, SETTLE, SLEW_PASSES, STEPS, Bench
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
 from rolv.report import corner_label, table
@@ -22,7 +22,7 @@ RUN = ROOT / "build" / "study" / "hd"
 FIGURES = RUN / "figures.json"
 SOURCE = "rolv/study/hd.py"
 CURRENTS = ROOT / "doc" / "device-currents.json"
-EXTRACTED = characterise.EXTRACTED
+EXTRACTED = bench.EXTRACTED
 KIT_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 
 # -----------------------------------------------------------------------------
@@ -71,10 +71,6 @@ def cell(name):
     return CELLS[name] if name in CELLS else KIT[name]
 
 
-def kit_names():
-    return sorted(KIT)
-
-
 # -----------------------------------------------------------------------------
 # Measurements
 # -----------------------------------------------------------------------------
@@ -83,26 +79,26 @@ def edge_name(output_rises):
     return "rise" if output_rises else "fall"
 
 
-def logic_edges(bench, slew):
+def logic_edges(testbench, slew):
     """Leakage, drive and both edges of a one-input cell at one slew, into LOAD."""
-    arcs = characterise.arcs(bench.cell)
-    if len(arcs) != 1:
-        raise StudyError(f"{bench.cell.name} has {len(arcs)} arcs; the study takes one")
-    (arc,) = arcs
-    leakages = {characterise.key(state): bench.leakage(state)
-                for state in characterise.states(bench.cell.inputs)}
-    currents = {(arc, rises): bench.drive_current(arc, arc.output_rises(rises), int(rises))
+    found = arcs.sensitised(testbench.cell)
+    if len(found) != 1:
+        raise StudyError(f"{testbench.cell.name} has {len(found)} arcs; the study takes one")
+    (arc,) = found
+    leakages = {arcs.state_key(state): testbench.leakage(state)
+                for state in arcs.states(testbench.cell.inputs)}
+    currents = {(arc, rises): testbench.drive_current(arc, arc.output_rises(rises), int(rises))
                 for rises in (True, False)}
     edges = {}
     for input_rises in (True, False):
-        result = bench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None)
+        result = testbench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None)
         edges[edge_name(arc.output_rises(input_rises))] = {
             key: float(value) for key, value in result.items()}
     return {
-        "leakage": {characterise.when(dict(state)): power for state, power in leakages.items()},
+        "leakage": {arcs.when(dict(state)): power for state, power in leakages.items()},
         "current": {edge_name(arc.output_rises(rises)): current
                     for (_, rises), current in currents.items()},
-        "own_capacitance": bench.own_c,
+        "own_capacitance": testbench.own_c,
         "edges": edges,
     }
 
@@ -114,26 +110,26 @@ def next_slew(edges):
 
 def slew_task(name, entry, folder):
     """INV_1 hands its own slew back to its input, then is measured at the last one."""
-    bench = characterise.Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
     try:
-        arc = characterise.arcs(bench.cell)[0]
-        drive = min(bench.drive_current(arc, arc.output_rises(rises), int(rises))
+        arc = arcs.sensitised(testbench.cell)[0]
+        drive = min(testbench.drive_current(arc, arc.output_rises(rises), int(rises))
                     for rises in (True, False))
-        slews = [(LOAD + bench.own_c) * bench.vdd / drive]
+        slews = [(LOAD + testbench.own_c) * testbench.vdd / drive]
         for _ in range(SLEW_PASSES):
-            slews.append(next_slew(logic_edges(bench, slews[-1])["edges"]))
-        result = logic_edges(bench, slews[-1])
+            slews.append(next_slew(logic_edges(testbench, slews[-1])["edges"]))
+        result = logic_edges(testbench, slews[-1])
     finally:
-        bench.close()
+        testbench.close()
     return {"slews": slews, "result": result}
 
 
 def logic_task(name, entry, folder, slew):
-    bench = characterise.Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
     try:
-        return logic_edges(bench, slew)
+        return logic_edges(testbench, slew)
     finally:
-        bench.close()
+        testbench.close()
 
 
 def tie_deck(tie, ports, entry, netlist, pins):
@@ -141,7 +137,7 @@ def tie_deck(tie, ports, entry, netlist, pins):
     lines = [f"* {tie.name} recovery at {entry['name']}", spice.header(entry),
              f".include {netlist}",
              f"xdut {' '.join(port.lower() for port in ports)} {tie.name}"]
-    lines += characterise.supply_lines(ports, vdd, "", "vs_")
+    lines += bench.supply_lines(ports, vdd, "", "vs_")
     for pin in tie.outputs:
         lines.append(f"cl_{pin.lower()} {pin.lower()} 0 {LOAD:g}")
     for pin in pins:
@@ -163,7 +159,7 @@ def recovery(waves, vdd, rises, release, load, leakage):
     idle = np.zeros_like(time)
     # the release stands where a logic cell's input ramp would
     edge = np.column_stack([time, idle, waves[:, 1], waves[:, 2], waves[:, 3], idle])
-    result = characterise.measure_edge(edge, vdd, release, 0.0, rises, load, leakage, leakage,
+    result = bench.measure_edge(edge, vdd, release, 0.0, rises, load, leakage, leakage,
                                        rail=None)
     del result["charge"]
     return result
@@ -173,13 +169,13 @@ def tie_task(name, entry, folder, pins):
     """Leakage of a tie cell, then each pin held at its wrong rail and released."""
     tie = cell(name)
     netlist = EXTRACTED / f"{name}.spice"
-    ports, own_c = characterise.subcircuit(netlist, name)
+    ports, own_c = bench.read_extracted(netlist, name)
     vdd = float(entry["vdd"])
     results = {}
     with spice.Session(folder) as session:
         session.load(tie_deck(tie, ports, entry, netlist, pins))
         session.analyse("op")
-        leakage = characterise.read_leakage(session, tie, {}, vdd, "vs_")
+        leakage = bench.read_leakage(session, tie, {}, vdd, "vs_")
         for pin in pins:
             node = pin.lower()
             rises = tie.function[pin] == "1"
@@ -369,8 +365,8 @@ def hand_check(figures, currents):
     current = on * HAND["width_um"]
     wiring = figure(figures, "hand_wiring")
     capacitance = checked(figures.get("load"), "load") + wiring \
-        + characterise.DEVICE_C * HAND["drain_um"]
-    hand = capacitance * (MIDDLE * vdd) / current
+        + bench.DEVICE_C * HAND["drain_um"]
+    hand = capacitance * (DELAY_LEVEL * vdd) / current
     simulated = figure(measured(figures, corner, HAND["cell"], HAND["pin"]), "edges",
                        HAND["edge"], "delay")
     share = simulated / hand
@@ -388,7 +384,7 @@ def wiring_on(netlist, pin):
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0][0] in "Cc" and pin in fields[1:3]:
-            total += spice.number(fields[3])
+            total += spice.parse_number(fields[3])
             found = True
     if not found:
         raise StudyError(f"{netlist} has no wiring on {pin}")
@@ -592,8 +588,8 @@ def doubled(figures):
                     if count:
                         found.append(f"the {edge} of {label(cell_name)} at "
                                      f"{corner_label(entry)} ({count} times)")
-    rule = (f"An output that still ends more than {characterise.RAIL:.0%} off its rail has "
-            f"its window and step doubled, at most {characterise.EXTENSIONS} times. ")
+    rule = (f"An output that still ends more than {bench.RAIL:.0%} off its rail has "
+            f"its window and step doubled, at most {bench.EXTENSIONS} times. ")
     if not found:
         return rule + "No edge of this run needed it."
     return rule + f"In this run that was {listing(found)}."
@@ -625,7 +621,7 @@ def findings(figures):
 # Command line
 # -----------------------------------------------------------------------------
 
-def read_currents(path=CURRENTS):
+def load_currents(path=CURRENTS):
     try:
         return json.loads(pathlib.Path(path).read_text())
     except FileNotFoundError:
@@ -642,7 +638,7 @@ def main():
     parser.add_argument("--figures", type=pathlib.Path,
                         help="write the report from earlier figures instead of running")
     args = parser.parse_args()
-    currents = read_currents()
+    currents = load_currents()
     if args.figures:
         figures = json.loads(args.figures.read_text())
     else:

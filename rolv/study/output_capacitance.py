@@ -15,10 +15,8 @@ FREQUENCY = 1e9
 
 def deck(corner):
     text = DECK.read_text().replace("{vdd}", f"{corner['vdd']:g}")
-    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     title, body = text.split("\n", 1)
-    return "\n".join((title, spice.header(corner), f".include {NETLIST}",
-                      body.replace(control, "")))
+    return "\n".join((title, spice.header(corner), f".include {NETLIST}", body))
 
 
 def main():
