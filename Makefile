@@ -18,7 +18,7 @@ HD      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
 HD_DOC  ?= doc/hd-comparison.md
 
 .PHONY: all views extract lib signoff test update clean device-study output-capacitance \
-        datasheets hd-comparison hd-study
+        datasheets hd-comparison hd-study readback
 
 all: views extract lib
 
@@ -33,17 +33,26 @@ views:
 extract: views
 	signoff extract $(CONFIG) $(DRAWN)
 
+# the netlists that lib simulates, extracted afresh when a source is newer
+EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
+SOURCES   := cells/sizing.toml $(wildcard rolv/*.py rolv/layout/*.py)
+
+$(EXTRACTED) &: $(SOURCES)
+	$(MAKE) extract
+
 # timing and power views -------------------------------------------------------
 
 # Specify delays come from the committed typical Liberty, so the Verilog
 # rebuilds byte for byte; [[rebuilt]] holds that Liberty within 1% of this run.
-lib:
-	$(PYTHON) -m rolv.characterise $(BUILD)/char/results $(DRAWN)
+# COMMITTED=1 labels a run whose tables will be committed, which needs a clean tree
+lib: $(EXTRACTED)
+	$(PYTHON) -m rolv.characterise $(if $(COMMITTED),--committed) $(BUILD)/char/results $(DRAWN)
 	$(PYTHON) -m rolv.liberty $(BUILD)/char/results $(BUILD)/lib $(DRAWN)
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 
 # committed copies of the generated views, which [[rebuilt]] holds equal
-update: views extract lib
+update: views extract
+	$(MAKE) lib COMMITTED=1
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
@@ -51,6 +60,12 @@ update: views extract lib
 	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
 	cp $(BUILD)/verilog/*.v verilog/
 	$(PYTHON) -m rolv.datasheet doc/cells $(DRAWN)
+
+# read-back --------------------------------------------------------------------
+
+# the committed LEF and Liberty, read in OpenROAD, OpenSTA and Yosys
+readback:
+	$(PYTHON) -m rolv.readback
 
 # studies ----------------------------------------------------------------------
 
@@ -80,6 +95,7 @@ signoff:
 
 test:
 	$(STAGE) pytest $(PYTHON) -m pytest -q
+	$(STAGE) readback $(MAKE) readback
 	$(STAGE) views $(MAKE) views extract
 	$(STAGE) lib $(MAKE) lib
 	$(STAGE) studies $(MAKE) hd-study HD_DOC=$(BUILD)/doc/hd-comparison.md

@@ -323,7 +323,10 @@ those models' figures, not run again here; the V findings are the studies'.
      - Hardened and plain cells never share a ``cell_footprint``, the flow sets
        ``dont_touch`` on latches, voters and clock-branch drivers, and a test
        holds the routed masters equal to the generated netlist.
-     - Liberty footprints and step 6 (``review:footprints``)
+     - footprints done: every family has its own ``cell_footprint``, and
+       ``tests/test_liberty.py`` holds the committed Liberty to it. The
+       ``dont_touch`` settings and the routed-master test with step 6
+       (``review:footprints``)
    * - U4
      - A minimum-width D buffer could not write a 1 into a model DICE latch at
        ss_n40C_0v50, where the lvt keepers outpull the pfet about seven to one.
@@ -358,4 +361,8 @@ those models' figures, not run again here; the V findings are the studies'.
      - The views lacked antenna areas in LEF, output limits and footprints in
        Liberty, and carried a LEF statement that OpenROAD warns on.
      - The views carry what flows read, as the kit's do.
-     - open (``review:flow-views``)
+     - done: antenna areas from the layout (``tests/test_views.py``), output
+       limits, ``default_max_transition``, footprints and ``related_pg_pin``
+       (``tests/test_liberty.py``), and ``make readback``, run by CI, reads
+       the committed LEF in OpenROAD and the Liberty in OpenROAD, OpenSTA and
+       Yosys and fails on any warning

@@ -256,6 +256,8 @@ def run_of(path):
     runs = [line for line in lines if line.strip() and not line.startswith("#")]
     if len(runs) != 1 or not runs[0].startswith("`make "):
         raise CharacterisationError(f"{path} names {len(runs)} runs, not one")
+    if "with local changes" in runs[0]:
+        raise CharacterisationError(f"{path} names a run with local changes, not a commit")
     return runs[0].strip()
 
 
@@ -282,9 +284,12 @@ def main():
     parser = argparse.ArgumentParser(description="Characterises cells at every corner.")
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--committed", action="store_true",
+                        help="the tables will be committed, so the tree must be clean")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "run.txt").write_text(RUN_NOTE.format(run=spice.run_name("lib")))
+    run = spice.run_name("lib", committed=args.committed)
+    (args.out / "run.txt").write_text(RUN_NOTE.format(run=run))
     # cells without arcs share one session per corner
     timed = [[name] for name in args.cells if arcs.sensitised(CELLS[name])]
     static_cells = [name for name in args.cells if not arcs.sensitised(CELLS[name])]

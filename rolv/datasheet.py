@@ -98,6 +98,8 @@ def device_currents(path, corners):
         raise DatasheetError(f"{path}: {error}") from None
     if not isinstance(data, dict) or not isinstance(data.get("run"), str) or not data["run"]:
         raise DatasheetError(f"{path} names no run")
+    if "with local changes" in data["run"]:
+        raise DatasheetError(f"{path} comes from a run with local changes, not a commit")
     for corner in corners:
         for model in DEVICE_MODELS.values():
             resolved_floor(data, corner["name"], model)
@@ -275,8 +277,12 @@ def single(netlist, sizes, currents, corners):
 # Generated blocks
 # -----------------------------------------------------------------------------
 
-def in_run(run):
-    return f"in the run {run}"
+def runs_block(name, sources):
+    if CELLS[name].netlist:
+        return (f"Every Liberty figure below comes from the run {sources.run}, and every "
+                f"device current from the run {sources.currents['run']} of the ROLV device "
+                "study.")
+    return f"Every Liberty figure below comes from the run {sources.run}."
 
 
 def pins_block(name, sources):
@@ -289,7 +295,8 @@ def pins_block(name, sources):
         if kind not in PG_TYPES:
             raise DatasheetError(f"{name} supply {pin} has type {kind}")
         rows.append([pin, PG_TYPES[kind], "n/a"])
-    out = [f"The pins of {name} in the Liberty of the run {sources.run} are as follows.", "",
+    out = [f"The pins of {name}, with their direction and function in the Liberty, are as "
+           "follows.", "",
            table(["Pin", "Direction", "Function"], rows, ["l", "l", "l"]), ""]
 
     if not cell.inputs:
@@ -302,7 +309,8 @@ def pins_block(name, sources):
             capacitance = cells[name]["pins"][pin]["capacitance"]
             rows.append([corner_label(corner), pin, femtofarads(capacitance["rise"]),
                          femtofarads(capacitance["fall"])])
-    out += [f"The input capacitance {in_run(sources.run)} is as follows.", "",
+    out += ["The input capacitance of each pin at each corner, for a rising and a falling "
+            "input, is as follows.", "",
             table(["Corner", "Pin", "Rise (fF)", "Fall (fF)"], rows, ["l", "l", "r", "r"])]
     return "\n".join(out)
 
@@ -343,16 +351,15 @@ def ratio_block(name, sources):
     netlist, sizes = CELLS[name].netlist, sources.sizes[name]
     labels = {corner["name"]: corner_label(corner) for corner in sources.corners}
     names = [corner["name"] for corner in sources.corners]
-    run = sources.currents["run"]
     out = []
     balanced = stages(netlist, sizes, sources.currents, names)
     if balanced:
         rows = [[net, labels[corner], ", ".join(ups), ", ".join(downs), si(up, "A"),
                  si(down, "A"), significant(up / down)]
                 for net, corner, ups, downs, up, down in balanced]
-        out += [f"Each stage output balances the on current of its pull-up against that of "
-                f"its pull-down. The currents below are W x nf times the on current per um "
-                f"at the device's L {in_run(run)}.", "",
+        out += ["Each stage output balances the on current of its pull-up against that of "
+                "its pull-down. The currents below are W x nf times the on current per um "
+                "at the device's L.", "",
                 table(["Net", "Corner", "Pull-up", "Pull-down", "I_p", "I_n", "I_p / I_n"],
                       rows, ["l", "l", "l", "l", "r", "r", "r"])]
     alone = single(netlist, sizes, sources.currents, names)
@@ -361,8 +368,8 @@ def ratio_block(name, sources):
                 for net, corner, devices, value in alone]
         if out:
             out.append("")
-        out += [f"The nets driven by one device type are held by the on current below, "
-                f"W x nf times the on current per um at the device's L {in_run(run)}.", "",
+        out += ["The nets driven by one device type are held by the on current below, "
+                "W x nf times the on current per um at the device's L.", "",
                 table(["Net", "Corner", "Device", "On current"], rows, ["l", "l", "l", "r"])]
     return "\n".join(out)
 
@@ -395,12 +402,12 @@ def length_block(name, sources):
                          length_text(other), significant(on_other / on),
                          significant(off_other / off) if shown else "n/a"])
     return "\n".join([
-        f"Each transistor's on and off current at its drawn L, W x nf times the current per um "
-        f"{in_run(sources.currents['run'])}, is set below against the other length that fits "
-        f"the contacted pitch. The last two columns divide the other length's current by the "
-        f"drawn one's. An off current within "
-        f"{finite(sources.currents['shown'], 'shown floors'):g} numerical floors of zero is "
-        "given only as a bound, as in the device study, and its ratio is not given.", "",
+        "Each transistor's on and off current at its drawn L, W x nf times the current per "
+        "um, is set below against the other length that fits the contacted pitch. The last "
+        "two columns divide the other length's current by the drawn one's. An off current "
+        f"within {finite(sources.currents['shown'], 'shown floors'):g} numerical floors of "
+        "zero is given only as a bound, as in the device study, and its ratio is not given.",
+        "",
         table(["Device", "Corner", "L (um)", "On", "Off, source", "Other L (um)",
                "On there", "Off there"], rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 
@@ -435,9 +442,9 @@ def timing_block(name, sources):
                                for kind in ("cell_rise", "cell_fall", "rise_transition",
                                             "fall_transition")])
     return "\n".join([
-        f"The delays and output transitions at the middle input slew of each corner's grid "
-        f"and at its first, middle and last load {in_run(sources.run)} are as follows. Rise "
-        "and fall name the edge of the output.", "",
+        "The delays and output transitions at the middle input slew of each corner's grid "
+        "and at its first, middle and last load are as follows. Rise and fall name the edge "
+        "of the output.", "",
         table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
                "Rise transition", "Fall transition"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
@@ -454,8 +461,7 @@ def energy_block(name, sources):
                              femtojoules(tables["rise_power"].values[slew][load]),
                              femtojoules(tables["fall_power"].values[slew][load])])
     return "\n".join([
-        f"The internal energy per output edge at the same points {in_run(sources.run)} is as "
-        "follows.", "",
+        "The internal energy per output edge at the same points is as follows.", "",
         table(["Corner", "Arc", "Input slew", "Load", "Rise energy (fJ)", "Fall energy (fJ)"],
               rows, ["l", "l", "r", "r", "r", "r"])])
 
@@ -475,11 +481,11 @@ def leakage_block(name, sources):
             rows.append([label, power_text(found["leakage"])])
     if cell.inputs:
         return "\n".join([
-            f"The leakage power for every input state, and its mean (the cell_leakage_power "
-            f"of the Liberty), {in_run(sources.run)} is as follows.", "",
+            "The leakage power for every input state at each corner, and its mean (the "
+            "cell_leakage_power of the Liberty), is as follows.", "",
             table(["Corner", "Input state", "Leakage"], rows, ["l", "l", "r"])])
     return "\n".join([
-        f"The leakage power of {name} {in_run(sources.run)} is as follows.", "",
+        f"The leakage power of {name} at each corner is as follows.", "",
         table(["Corner", "Leakage"], rows, ["l", "r"])])
 
 
@@ -528,8 +534,7 @@ def operation_block(name, sources):
                          energy_text(energy, bound)])
         return "\n".join([
             f"{name} never switches, so its energy per operation at the planning clock of "
-            f"{chain.CLOCK / 1e3:g} kHz is its leakage over one period of {period}, "
-            f"{in_run(sources.run)}.", "",
+            f"{chain.CLOCK / 1e3:g} kHz is its leakage over one period of {period}.", "",
             table(["Corner", "Leakage", "Energy per op (fJ)"], rows, ["l", "r", "r"])])
 
     for corner in sources.corners:
@@ -558,7 +563,7 @@ def operation_block(name, sources):
         f"charged, plus the leakage over one period of {period}. Each corner's load is "
         f"{FANOUT} {unit} {pin} inputs, and its input slew is the one {unit} gives into that "
         f"load when driven by its own output slew, found in {SLEW_PASSES} passes. The slower "
-        f"delay is taken at the same point, {in_run(sources.run)}.", "",
+        "delay is taken at the same point.", "",
         table(["Corner", "Arc", "Input slew", "Load", "Slower delay", "Energy per cycle (fJ)",
                "Leakage", "Energy per op (fJ)", "Leakage share"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r", "r"])])
@@ -577,9 +582,9 @@ def summary_block(name, sources):
                                      + tables["fall_power"].values[slew][load]),
                          power_text(leakage)])
     return "\n".join([
-        f"Delay, energy and leakage are set side by side below for the middle of each grid "
-        f"{in_run(sources.run)}. The energy is that of one rise and one fall of the output, "
-        "and the leakage is the mean over the input states.", "",
+        "Delay, energy and leakage are set side by side below for the middle of each grid. "
+        "The energy is that of one rise and one fall of the output, and the leakage is the "
+        "mean over the input states.", "",
         table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
                "Energy, rise + fall (fJ)", "Leakage"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
@@ -590,7 +595,8 @@ def blocks(name, sources):
     cell = CELLS[name]
     for corner in sources.corners:
         liberty_cell(sources.libraries[corner["name"]], name, corner["name"])
-    found = {"pins": pins_block(name, sources), "size": size_block(name, sources)}
+    found = {"runs": runs_block(name, sources), "pins": pins_block(name, sources),
+             "size": size_block(name, sources)}
     if cell.netlist:
         found["transistors"] = transistors_block(name, sources)
         found["ratio"] = ratio_block(name, sources)

@@ -98,7 +98,7 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
-def header(writer, corner, sizes):
+def header(writer, corner, sizes, limits):
     name = corner["name"]
     vdd = checked_figure(corner["vdd"], "vdd")
     writer.open(f'library ("rolv_{name}")')
@@ -135,6 +135,7 @@ def header(writer, corner, sizes):
     writer.attribute("default_output_pin_cap", "0")
     writer.attribute("default_inout_pin_cap", "0")
     writer.attribute("default_fanout_load", "1")
+    writer.attribute("default_max_transition", numeral(limits.transition / TIME))
     templates = (("lu_table_template", "delay", "input_net_transition"),
                  ("power_lut_template", "energy", "input_transition_time"))
     for rows, columns in sorted(sizes):
@@ -169,12 +170,13 @@ def function(text):
     return f'"({text})"'
 
 
-def write_cell(writer, cell, result, area):
+def write_cell(writer, cell, result, area, limits):
     if result["cell"] != cell.name:
         raise LibertyError(f"result for {result['cell']} given for {cell.name}")
     writer.line()
     writer.open(f'cell ("{cell.name}")')
     writer.attribute("area", numeral(checked_figure(area, f"{cell.name} area")))
+    writer.attribute("cell_footprint", f'"{cell.footprint}"')
     if cell.role in ("tap", "fill"):
         writer.attribute("dont_use", "true")
         writer.attribute("dont_touch", "true")
@@ -188,6 +190,7 @@ def write_cell(writer, cell, result, area):
             writer.open("leakage_power ()")
             writer.attribute("value", numeral(power))
             writer.attribute("when", f'"{entry["when"]}"')
+            writer.attribute("related_pg_pin", '"VPWR"')
             writer.close()
     pg_pins(writer, cell)
 
@@ -196,8 +199,9 @@ def write_cell(writer, cell, result, area):
     for pin in cell.inputs:
         if pin not in capacitance:
             raise LibertyError(f"{cell.name} has no capacitance for {pin}")
-        rise = checked_figure(capacitance[pin].get("rise_capacitance"), f"{cell.name} {pin} rise capacitance")
-        fall = checked_figure(capacitance[pin].get("fall_capacitance"), f"{cell.name} {pin} fall capacitance")
+        rise, fall = (checked_figure(capacitance[pin].get(f"{edge}_capacitance"),
+                                     f"{cell.name} {pin} {edge} capacitance")
+                      for edge in ("rise", "fall"))
         slews = [max(arc["slews"]) for arc in arcs if arc["related"] == pin]
         writer.open(f'pin ("{pin}")')
         writer.attribute("direction", "input")
@@ -220,8 +224,14 @@ def write_cell(writer, cell, result, area):
         if cell.inputs and not own:
             raise LibertyError(f"{cell.name} has no arc to {pin}")
         if own:
-            loads = max(arc["loads"][-1] for arc in own)
-            writer.attribute("max_capacitance", numeral(loads / CAPACITANCE))
+            load = max(arc["loads"][-1] for arc in own)
+            transition = max(checked_figure(value, f"{cell.name} {pin} transition")
+                             for arc in own for table in ("rise_transition", "fall_transition")
+                             for row in arc.get(table, []) for value in row)
+        else:
+            load, transition = limits.load, limits.transition
+        writer.attribute("max_capacitance", numeral(load / CAPACITANCE))
+        writer.attribute("max_transition", numeral(transition / TIME))
         for arc in own:
             write_arc(writer, cell, arc)
         writer.close()
@@ -248,6 +258,7 @@ def write_arc(writer, cell, arc):
     writer.close()
     writer.open("internal_power ()")
     writer.attribute("related_pin", f'"{arc["related"]}"')
+    writer.attribute("related_pg_pin", '"VPWR"')
     if arc.get("when"):
         writer.attribute("when", f'"{arc["when"]}"')
     for name in POWERS:
@@ -256,23 +267,44 @@ def write_arc(writer, cell, arc):
     writer.close()
 
 
+@dataclass(frozen=True)
+class Limits:
+    transition: float         # s
+    load: float               # F
+
+
+def limits(results):
+    """The library's default slew limit and the tie outputs' limits.
+
+    Both are the least top of the characterised grids, so a pin held to them
+    stays inside every table of the library.
+    """
+    timed = [arc for result in results for arc in result.get("arcs", [])]
+    if not timed:
+        raise LibertyError("no characterised arc to set the library's limits from")
+    what = "grid top"
+    return Limits(transition=min(checked_figure(max(arc["slews"]), what) for arc in timed),
+                  load=min(checked_figure(arc["loads"][-1], what) for arc in timed))
+
+
 def library(corner, results, areas, generator="rolv.liberty"):
     """One corner's Liberty text from the characterisation results, in cell order."""
     sizes = set()
     for result in results:
         for arc in result.get("arcs", []):
             sizes.add((len(arc["slews"]), len(arc["loads"])))
+    bounds = limits(results)
     writer = Writer()
     writer.line(f"/* rolv_{corner['name']}.lib : ROLV cells at {corner['process']}, "
                 f"{numeral(corner['temp'])} C, {numeral(corner['vdd'])} V */")
     writer.line(f"/* Generated by {generator} from ngspice runs on the extracted netlists; "
                 "do not edit. */")
-    header(writer, corner, sizes)
+    header(writer, corner, sizes, bounds)
     for result in results:
         if result.get("corner", {}).get("name") != corner["name"]:
             raise LibertyError(f"{result.get('cell')} result is not for {corner['name']}")
         cell = CELLS[result["cell"]]
-        write_cell(writer, cell, result, areas[cell.name])
+        write_cell(writer, cell, result, areas[cell.name], bounds)
     writer.close()
     return writer.text()
 
@@ -290,13 +322,13 @@ UNITS = {"time_unit": '"1ns"', "leakage_power_unit": '"1nW"',
 
 # attributes read in each group; any other raises, so nothing is skipped unseen
 KNOWN = {
-    "cell": {"area", "cell_leakage_power", "dont_use", "dont_touch"},
-    "leakage_power": {"value", "when"},
+    "cell": {"area", "cell_footprint", "cell_leakage_power", "dont_use", "dont_touch"},
+    "leakage_power": {"value", "when", "related_pg_pin"},
     "pg_pin": {"pg_type", "related_bias_pin", "voltage_name", "physical_connection"},
     "pin": {"direction", "function", "capacitance", "rise_capacitance", "fall_capacitance",
             "max_transition", "max_capacitance", "related_ground_pin", "related_power_pin"},
     "timing": {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
-    "internal_power": {"related_pin", "when"},
+    "internal_power": {"related_pin", "when", "related_pg_pin"},
 }
 TABLE_KEYS = ("index_1", "index_2", "values")
 
@@ -459,8 +491,10 @@ def read_arcs(pin, what):
 def read_cell(group):
     name = group.name
     check_known(group, f"cell {name}")
+    footprint = group.one("cell_footprint", required=False)
     cell = {"area": read_number(group.one("area"), f"{name} area"),
             "leakage": read_number(group.one("cell_leakage_power"), f"{name} leakage"),
+            "footprint": unquoted(footprint) if footprint is not None else None,
             "states": {}, "supplies": {}, "pins": {}}
     for inner in group.groups:
         what = f"{name} {inner.kind} {inner.name}".rstrip()
@@ -477,6 +511,9 @@ def read_cell(group):
             check_known(inner, what)
             pin = {"direction": inner.one("direction"), "function": None,
                    "capacitance": None, "arcs": {}}
+            for limit in ("max_transition", "max_capacitance"):
+                found = inner.one(limit, required=False)
+                pin[limit] = None if found is None else read_number(found, f"{what} {limit}")
             if pin["direction"] not in ("input", "output"):
                 raise LibertyError(f"{what} has direction {pin['direction']!r}")
             if pin["direction"] == "input":

@@ -2,6 +2,7 @@
 # rolv/library.py : the cells, their pins and their transistor netlists
 # -----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 
 
@@ -20,6 +21,11 @@ class Cell:
         if self.role == "tap":
             return ("VGND", "VPWR")
         return ("VGND", "VNB", "VPB", "VPWR")
+
+    @property
+    def footprint(self):
+        """The family's footprint: the name less its drive, so DLX_1 and DLX_DICE_1 differ."""
+        return "rolv_" + re.sub(r"_\d+$", "", self.name).lower()
 
     @property
     def ports(self):

@@ -280,16 +280,44 @@ def version(program="ngspice"):
     return f"ngspice-{match.group(1)}"
 
 
-def run_name(target):
-    """Names a run by its make target, time, simulator and source commit."""
+def committed_output(*paths):
+    """Whether any path lies in the repository outside build/, where outputs are committed."""
+    build = ROOT / "build"
+    for path in paths:
+        path = pathlib.Path(path).resolve()
+        if path.is_relative_to(ROOT) and not path.is_relative_to(build):
+            return True
+    return False
+
+
+def local_changes():
+    """Tracked files that differ from the commit, or None outside git."""
+    try:
+        listing = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return [line[3:] for line in listing.splitlines() if line.strip()]
+
+
+def run_name(target, committed=False):
+    """Names a run by its make target, time, simulator and source commit.
+
+    A run whose figures are committed must come from a commit, so a tree with
+    local changes is refused for it.
+    """
     import datetime
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    try:
+    changes = local_changes()
+    if changes is None:
+        if committed:
+            raise SpiceError(f"`make {target}` writes committed figures, which need a git commit")
+        source = "sources outside git"
+    else:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
-        source = f"commit {commit}" + (" with local changes" if dirty.strip() else "")
-    except (OSError, subprocess.CalledProcessError):
-        source = "sources outside git"
+        if changes and committed:
+            raise SpiceError(f"`make {target}` writes committed figures and refuses local "
+                             f"changes to {', '.join(changes[:5])}: commit them first")
+        source = f"commit {commit}" + (" with local changes" if changes else "")
     return f"`make {target}`, {stamp}, {version()}, {source}"

@@ -104,7 +104,7 @@ def test_committed_run_note_names_one_run():
 
 
 @pytest.mark.parametrize("name", ["run_note_two_runs.txt", "run_note_garbled.txt",
-                                  "run_note_missing.txt"])
+                                  "run_note_missing.txt", "run_note_local_changes.txt"])
 def test_run_note_without_one_run_fails(name):
     with pytest.raises(CharacterisationError):
         ch.run_of(ch.ROOT / "tests" / "cases" / name)

@@ -9,6 +9,7 @@ import pytest
 
 from rolv import datasheet, liberty
 from rolv.datasheet import DatasheetError
+from rolv.library import CELLS
 from rolv.liberty import LibertyError
 from rolv.sizing import ROOT, Transistor
 
@@ -30,6 +31,19 @@ def sources():
 def test_committed_datasheet_is_up_to_date(sources, name):
     old, new = datasheet.datasheet(SHEETS / f"{name}.md", sources)
     assert old == new
+
+
+@pytest.mark.parametrize("name", STEP_1)
+def test_datasheet_names_each_run_once_near_the_top(sources, name):
+    _, text = datasheet.datasheet(SHEETS / f"{name}.md", sources)
+    device_run = sources.currents["run"]
+    assert text.count(sources.run) == 1
+    assert text.count(device_run) == (1 if CELLS[name].netlist else 0)
+    assert text.index(sources.run) < text.index("## 1.")
+    assert "with local changes" not in text
+    for block, found in datasheet.blocks(name, sources).items():
+        if block != "runs":
+            assert sources.run not in found and device_run not in found, block
 
 
 def test_check_names_a_stale_datasheet_and_rewrites_nothing(tmp_path, capsys):
@@ -81,6 +95,11 @@ def test_garbled_or_missing_liberty_figure_fails(case, error, message):
 def test_currents_missing_a_device_fail():
     with pytest.raises(DatasheetError, match="lack tt_025C_0v50 pfet_01v8 "):
         datasheet.device_currents(CASES / "datasheet_currents_no_device.json", [TT])
+
+
+def test_currents_from_a_run_with_local_changes_fail():
+    with pytest.raises(DatasheetError, match="local changes"):
+        datasheet.device_currents(CASES / "datasheet_currents_local_changes.json", [TT])
 
 
 def test_currents_missing_a_corner_fail():

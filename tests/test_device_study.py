@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import json
 import math
 import pathlib
 
@@ -11,6 +12,7 @@ import pytest
 from rolv import sizing, spice
 from rolv.study import chain, device
 from rolv.report import ReportError
+from rolv.sizing import ROOT
 from rolv.study.device import Instance, StudyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -403,3 +405,85 @@ def test_document_refuses_an_unplanned_corner():
     corners["ss_025C_0v50"] = dict(corners.pop("ss_n40C_0v50"), name="ss_025C_0v50")
     with pytest.raises(StudyError, match="no corner ss_025C_0v50"):
         device.summary(figures)
+
+
+# run label and re-rendering -------------------------------------------------------
+
+def intros(text):
+    """The paragraph that introduces each table."""
+    paragraphs = text.split("\n\n")
+    return [before for before, after in zip(paragraphs, paragraphs[1:]) if after.startswith("|")]
+
+
+def test_document_names_its_run_once_near_the_top():
+    figures = synthetic()
+    text = device.document(figures)
+    assert text.count(figures["run"]) == 1
+    assert text.index(figures["run"]) < text.index("## 1.")
+    assert "12.0 CPU seconds" in text
+    found = intros(text)
+    assert len(found) > 10
+    assert [intro for intro in found if figures["run"] in intro] == []
+
+
+def write_figures(path, figures):
+    """The figures file as a run writes it, with what was derived from them."""
+    path.write_text(json.dumps({**figures, "derived": device.summary(figures)}, indent=1) + "\n")
+    return path
+
+
+def test_figures_file_gives_the_document_and_writes_nothing_else(tmp_path):
+    figures = synthetic()
+    source = write_figures(tmp_path / "figures.json", figures)
+    doc, spare, currents = (tmp_path / name for name in ("study.md", "spare.json", "c.json"))
+    device.main([str(doc), "--figures", str(source), "--json", str(spare),
+                 "--currents", str(currents)])
+    assert doc.read_text() == device.document(figures)
+    assert not spare.exists() and not currents.exists()
+
+
+@pytest.mark.parametrize("case", ["device_figures_truncated.json",
+                                  "device_figures_not_object.json",
+                                  "device_figures_absent.json"])
+def test_missing_or_garbled_figures_file_fails(tmp_path, case):
+    doc = tmp_path / "study.md"
+    with pytest.raises(StudyError):
+        device.main([str(doc), "--figures", str(CASES / case)])
+    assert not doc.exists()
+
+
+def test_figures_with_local_changes_make_no_committed_document(tmp_path, monkeypatch):
+    figures = synthetic()
+    figures["run"] += ", commit 1234567 with local changes"
+    source = write_figures(tmp_path / "figures.json", figures)
+    doc = tmp_path / "study.md"
+    device.main([str(doc), "--figures", str(source)])
+    assert figures["run"] in doc.read_text()
+    doc.unlink()
+    monkeypatch.setattr(spice, "committed_output", lambda *paths: True)
+    with pytest.raises(StudyError, match="local changes"):
+        device.main([str(doc), "--figures", str(source)])
+    assert not doc.exists()
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("doc, currents, committed", [
+    ("build/doc/device-study.md", "build/doc/device-currents.json", False),
+    ("doc/device-study.md", "build/doc/device-currents.json", True),
+    ("build/doc/device-study.md", "doc/device-currents.json", True),
+])
+def test_run_must_be_committed_when_doc_or_currents_are(monkeypatch, doc, currents, committed):
+    asked = []
+
+    def run_name(target, committed=False):
+        asked.append((target, committed))
+        raise Stop
+
+    # the study stops at its run label, before it simulates or writes anything
+    monkeypatch.setattr(spice, "run_name", run_name)
+    with pytest.raises(Stop):
+        device.main([str(ROOT / doc), "--currents", str(ROOT / currents)])
+    assert asked == [("device-study", committed)]

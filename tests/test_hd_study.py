@@ -3,14 +3,17 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import json
 import pathlib
 
 import numpy as np
 import pytest
 
 from rolv import bench as bn
+from rolv import spice
 from rolv.study import hd
 from rolv.lef import LefError
+from rolv.sizing import ROOT
 from rolv.study.figures import StudyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -223,7 +226,7 @@ def test_hand_check_on_the_wrong_edge_fails():
 def test_report_of_the_made_up_run():
     run = figures()
     text = hd.document(run, CURRENTS)
-    assert "`make hd-comparison`, made up" in text
+    assert "INV_1, BUF_2, TIEHI and TIELO each beside its nearest hd cell" in text
     assert hd.pair_ratios(run, TT, hd.PAIRS[0])["delay"] == pytest.approx(0.5)
     assert "2, 2 and 2 times faster than hd inv_1's at tt, ss and ff" in text
 
@@ -266,3 +269,76 @@ def test_unreadable_currents_file_fails(tmp_path):
         hd.load_currents(garbled)
     with pytest.raises(StudyError):
         hd.load_currents(tmp_path / "missing.json")
+
+
+# run labels ----------------------------------------------------------------------
+
+def intros(text):
+    """The paragraph that introduces each table."""
+    paragraphs = text.split("\n\n")
+    return [before for before, after in zip(paragraphs, paragraphs[1:]) if after.startswith("|")]
+
+
+def test_report_names_each_run_once_near_the_top():
+    run = figures()
+    text = hd.document(run, CURRENTS)
+    for label in (run["run"], CURRENTS["run"]):
+        assert text.count(label) == 1
+        assert text.index(label) < text.index("## 1.")
+    assert "1.0 CPU minutes" in text
+    found = intros(text)
+    assert len(found) == 6
+    assert [intro for intro in found if "`make " in intro] == []
+    assert "step 1" not in text.replace("-", " ")
+
+
+def test_report_refuses_currents_that_name_no_run():
+    with pytest.raises(StudyError, match="name no run"):
+        hd.document(figures(), {key: value for key, value in CURRENTS.items() if key != "run"})
+
+
+def test_figures_with_local_changes_make_no_committed_report(tmp_path, monkeypatch):
+    run = figures()
+    run["run"] += ", commit 1234567 with local changes"
+    source = tmp_path / "figures.json"
+    source.write_text(json.dumps(run))
+    doc = tmp_path / "hd.md"
+    monkeypatch.setattr(hd, "load_currents", lambda: CURRENTS)
+    hd.main([str(doc), "--figures", str(source)])
+    assert doc.read_text() == hd.document(run, CURRENTS)
+    doc.unlink()
+    monkeypatch.setattr(spice, "committed_output", lambda *paths: True)
+    with pytest.raises(StudyError, match="local changes"):
+        hd.main([str(doc), "--figures", str(source)])
+    assert not doc.exists()
+
+
+def test_currents_with_local_changes_make_no_committed_report(tmp_path, monkeypatch):
+    source = tmp_path / "figures.json"
+    source.write_text(json.dumps(figures()))
+    currents = dict(CURRENTS, run=CURRENTS["run"] + ", commit 1234567 with local changes")
+    monkeypatch.setattr(hd, "load_currents", lambda: currents)
+    monkeypatch.setattr(spice, "committed_output", lambda *paths: True)
+    with pytest.raises(StudyError, match="device currents"):
+        hd.main([str(tmp_path / "hd.md"), "--figures", str(source)])
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("doc, committed", [("build/doc/hd-comparison.md", False),
+                                            ("doc/hd-comparison.md", True)])
+def test_run_must_be_committed_when_the_report_is(monkeypatch, doc, committed):
+    asked = []
+
+    def run_name(target, committed=False):
+        asked.append((target, committed))
+        raise Stop
+
+    # the study stops at its run label, before it simulates or writes anything
+    monkeypatch.setattr(spice, "run_name", run_name)
+    monkeypatch.setattr(hd, "load_currents", lambda: CURRENTS)
+    with pytest.raises(Stop):
+        hd.main([str(ROOT / doc)])
+    assert asked == [("hd-comparison", committed)]

@@ -11,6 +11,7 @@ from rolv import liberty, verilog
 from rolv.liberty import LibertyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = CASES.parent.parent
 CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SLEWS = [1e-9, 2e-9, 4e-9]
 LOADS = [1e-15, 2e-15]
@@ -169,14 +170,15 @@ def two_arcs(order):
     second = copy.deepcopy(first)
     first.update(related="A", pin="Y")
     second.update(related="B", pin="Y", slews=[s * 2 for s in SLEWS],
-                  loads=[c * 4 for c in LOADS])
+                  loads=[c * 4 for c in LOADS],
+                  fall_transition=[[value * 3 for value in row] for row in first["fall_transition"]])
     result = {"cell": cell.name, "corner": CORNER,
               "leakage": [{"when": "", "power": 1e-12}],
               "capacitance": {pin: {"rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
                               for pin in "AB"},
               "arcs": [first, second][::order]}
     writer = liberty.Writer()
-    liberty.write_cell(writer, cell, result, 1.0)
+    liberty.write_cell(writer, cell, result, 1.0, liberty.limits([result]))
     return writer.text()
 
 
@@ -193,3 +195,81 @@ def test_input_limit_is_its_own_arcs_slowest_slew_in_both_orders(order):
     pin_b = text[text.index('pin ("B")'):text.index('pin ("Y")')]
     assert "max_transition : 4;" in pin_a
     assert "max_transition : 8;" in pin_b
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_slew_limit_is_the_slowest_table_value_in_both_orders(order):
+    text = two_arcs(order)
+    pin_y = text[text.index('pin ("Y")'):]
+    # the second arc's fall transitions are three times the first's 20 to 62 ns
+    assert "max_transition : 186;" in pin_y
+
+
+def arc_with_tops(slew, load):
+    arc = copy.deepcopy(inverter()["arcs"][0])
+    arc.update(slews=[slew / 4, slew / 2, slew], loads=[load / 2, load])
+    return {"arcs": [arc]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_library_limits_are_the_least_grid_tops_in_both_orders(order):
+    results = [arc_with_tops(4e-9, 2e-15), arc_with_tops(8e-9, 1e-15)][::order]
+    assert liberty.limits(results) == liberty.Limits(transition=4e-9, load=1e-15)
+
+
+def test_library_without_arcs_has_no_limits():
+    with pytest.raises(LibertyError, match="no characterised arc"):
+        liberty.limits([tie()])
+
+
+def test_header_tie_outputs_and_power_groups_carry_the_limits():
+    text = write(inverter(), tie())
+    assert "default_max_transition : 4;" in text
+    pin_hi = text[text.index('pin ("HI")'):]
+    assert "max_capacitance : 0.002;" in pin_hi and "max_transition : 4;" in pin_hi
+    for group in ("leakage_power ()", "internal_power ()"):
+        start = text.index(group)
+        assert 'related_pg_pin : "VPWR";' in text[start:text.index("}", start)]
+
+
+def test_footprints_are_written_and_read_back():
+    cells = liberty.read_cells(write(inverter(), tie()))["cells"]
+    assert cells["INV_1"]["footprint"] == "rolv_inv"
+    assert cells["TIEHI"]["footprint"] == "rolv_tiehi"
+    assert cells["INV_1"]["pins"]["Y"]["max_capacitance"] == pytest.approx(0.002)
+
+
+def test_garbled_output_limit_fails():
+    text = write(inverter()).replace("max_capacitance : 0.002;", "max_capacitance : 2fF;")
+    with pytest.raises(LibertyError, match="max_capacitance"):
+        liberty.read_cells(text)
+
+
+def test_footprint_is_the_family_and_keeps_hardened_apart():
+    from rolv.library import Cell
+    plain, hardened = Cell("DLX_1", "logic"), Cell("DLX_DICE_1", "logic")
+    assert plain.footprint == "rolv_dlx" and hardened.footprint == "rolv_dlx_dice"
+    assert Cell("FILL_1", "fill").footprint == Cell("FILL_4", "fill").footprint
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50"])
+def test_committed_library_gives_every_output_its_limits(corner):
+    found = liberty.read_cells((ROOT / "lib" / f"rolv_{corner}.lib").read_text())
+    for name, cell in found["cells"].items():
+        for pin, entry in cell["pins"].items():
+            if entry["direction"] == "output":
+                assert entry["max_transition"] > 0 and entry["max_capacitance"] > 0, (name, pin)
+
+
+def test_committed_library_never_lets_a_footprint_unharden_a_cell():
+    from rolv.library import CELLS
+    found = liberty.read_cells((ROOT / "lib" / "rolv_tt_025C_0v50.lib").read_text())["cells"]
+    families = {}
+    for name, cell in found.items():
+        assert cell["footprint"] == CELLS[name].footprint
+        families.setdefault(cell["footprint"], []).append(CELLS[name])
+    for members in families.values():
+        assert len({"DICE" in cell.name for cell in members}) == 1
+        assert len({(cell.inputs, cell.outputs, tuple(cell.function.items()))
+                    for cell in members}) == 1
+

@@ -8,6 +8,7 @@ import pytest
 
 from rolv import spice
 from rolv.spice import SpiceError
+from rolv.sizing import ROOT
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -106,3 +107,41 @@ def test_printed_values_are_read_by_name():
 def test_missing_or_unread_printed_value_fails(output):
     with pytest.raises(SpiceError):
         spice.parse_values(output, ["v(y)"])
+
+
+# run names --------------------------------------------------------------------
+
+def test_committed_outputs_lie_outside_build():
+    assert spice.committed_output(ROOT / "doc" / "device-study.md")
+    assert not spice.committed_output(ROOT / "build" / "doc" / "hd-comparison.md")
+    assert not spice.committed_output("/tmp/hd-comparison.md")
+    assert spice.committed_output("/tmp/figures.json", ROOT / "doc" / "device-currents.json")
+
+
+@pytest.mark.parametrize("changes, committed, ending", [
+    ([], True, "commit"),
+    ([], False, "commit"),
+    (["cells/sizing.toml"], False, "with local changes"),
+])
+def test_run_name_labels_its_source(monkeypatch, changes, committed, ending):
+    monkeypatch.setattr(spice, "local_changes", lambda: changes)
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
+    name = spice.run_name("lib", committed=committed)
+    assert name.startswith("`make lib`, ") and ", ngspice-45, commit " in name
+    assert name.endswith(ending) or ending == "commit" and "local" not in name
+
+
+def test_committed_run_refuses_local_changes(monkeypatch):
+    monkeypatch.setattr(spice, "local_changes", lambda: ["cells/sizing.toml"])
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
+    with pytest.raises(spice.SpiceError, match="cells/sizing.toml"):
+        spice.run_name("device-study", committed=True)
+
+
+def test_committed_run_refuses_sources_outside_git(monkeypatch):
+    monkeypatch.setattr(spice, "local_changes", lambda: None)
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
+    assert spice.run_name("lib").endswith("sources outside git")
+    with pytest.raises(spice.SpiceError, match="git commit"):
+        spice.run_name("lib", committed=True)
+

@@ -487,7 +487,7 @@ def fj(value):
     return significant(checked(value, "energy", False) / 1e-15)
 
 
-def section(chain, derived, run, number):
+def section(chain, derived, number):
     """The chain's section of the device study, as Markdown paragraphs."""
     corners = chain["corners"]
     specs = {spec["name"]: spec for spec in chain["variants"]}
@@ -529,9 +529,9 @@ def section(chain, derived, run, number):
         f"that period, for ten logic stages on the carry path and two latch writes.")
 
     say(f"### {number}.1 Delay and energy")
-    say(f"The stage delays, switching energy, leakage and energy per operation of every "
-        f"variant in the run {run} are as follows. Widths are nfet/pfet in um and L is "
-        f"pull-down/pull-up.")
+    say("The stage delays, switching energy, leakage and energy per operation of every "
+        "variant at each corner are as follows. Widths are nfet/pfet in um and L is "
+        "pull-down/pull-up.")
     table_rows = []
     for corner_name, corner in corners.items():
         for name, spec in specs.items():
@@ -549,8 +549,7 @@ def section(chain, derived, run, number):
 
     say(f"### {number}.2 Choice of size")
     say(f"Each variant's slower stage delay at {corner_label(corners[TIMING_CORNER])} is set "
-        f"against the budget below, beside its energy per operation at the other corners, in "
-        f"the run {run}.")
+        f"against the budget below, beside its energy per operation at the other corners.")
     others = [name for name in corners if name != TIMING_CORNER]
     table_rows = [[label_of(specs[name]), f"{row['slow_edge']} {si(row['slow_delay'], 's')}",
                    "meets" if row["in_budget"] else "misses"]
@@ -569,7 +568,7 @@ def section(chain, derived, run, number):
     say(f"Each L = 0.18 pull-up is set against the L = 0.15 pull-up of the same widths and "
         f"pull-down below. The slow-down is the ratio of the slower stage delays at "
         f"{corner_label(corners[TIMING_CORNER])}, and the leakage and energy columns divide "
-        f"the L = 0.15 figure by the L = 0.18 one, in the run {run}.")
+        f"the L = 0.15 figure by the L = 0.18 one.")
     table_rows = []
     for trade in derived["trade"]:
         spec = specs[trade["short"]]
@@ -595,7 +594,7 @@ def section(chain, derived, run, number):
         f"past its mid-point, and the output then swings half the supply in C x VDD / 2I. "
         f"One edge of a stage follows the other edge of its driver, so rise and fall take "
         f"the same sum. The hand leakage is VDD times the off device's width times its "
-        f"source-terminal off current of section 3. The run {run} gave the following.")
+        f"source-terminal off current of section 3. The two checks are as follows.")
     spec = specs[delay["variant"]]
     say(table(["Figure", "Variant", "Corner", "Hand", "Simulated", "Ratio", "Verdict"], [
         [f"{delay['edge']} delay", label_of(spec), corner_label(corners[delay["corner"]]),

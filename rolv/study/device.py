@@ -335,8 +335,8 @@ def cell_lengths(sizes):
     return {device: sorted(values, key=float) for device, values in found.items()}
 
 
-def run(jobs=None):
-    name = spice.run_name("device-study")
+def run(jobs=None, committed=False):
+    name = spice.run_name("device-study", committed=committed)
     corners = spice.corners()
     start = spice.cpu_seconds()
     results = {entry["name"]: entry for entry in spice.run_all(measure, corners, jobs)}
@@ -598,7 +598,8 @@ def document(figures, derived=None):
         f"has a numerical floor, the largest KCL residual (drain + gate - source - bulk) of "
         f"its off readings at that corner. A reading below {SHOWN:g} floors is given only "
         f"as a bound, and a gmin comparison is judged only where the floor cannot change "
-        f"the verdict. The run {run} gave the following floors and checks.")
+        f"the verdict. The floors, the gmin shunt error and the CPU time of each corner are "
+        f"as follows.")
     rows = [[corner_label(corner)]
             + [f"{figure(corner, 'floor', device):.2e} A" for device in DEVICES]
             + [percent(figure(corner, "shunt_error", positive=False)),
@@ -609,12 +610,12 @@ def document(figures, derived=None):
 
     # 2 -----------------------------------------------------------------------
     say("## 2. On current")
-    say(f"The drain currents per um at |Vgs| = |Vds| = {vdd:g} V in the run {run} are as follows.")
+    say(f"The drain currents per um of width at |Vgs| = |Vds| = {vdd:g} V are as follows.")
     rows = [[corner_label(corner), f"{length:g}"]
             + [si(figure(corner, "on", device, length_key(length))) for device in DEVICES]
             for corner in corners.values() for length in LENGTHS]
     say(table(["Corner", "L (um)"] + columns, rows))
-    say(f"The length that carries the most current in the run {run} is given below.")
+    say("The length (um) at which each device carries the most current is given below.")
     say(table(["Corner"] + columns,
               [[corner_label(corners[name])] + [derived["strongest"][name][device]
                                                 for device in DEVICES] for name in corners]))
@@ -624,7 +625,7 @@ def document(figures, derived=None):
         f"The same device, its gate at {vdd:g} V, discharges a {si(STEP_CAPACITANCE, 'F')} "
         f"capacitor precharged to {vdd:g} V, and its current is taken as C dV/dt over the first "
         f"{STEP_DROP * 1e3:g} mV. The two must agree within {STEP_TOLERANCE:.0%}, which a "
-        f"factor of 2 cannot. In the run {run} they compare as follows.")
+        f"factor of 2 cannot. The two currents per um compare as follows.")
     rows = []
     for name, corner in corners.items():
         found = derived["step"][name]
@@ -642,8 +643,8 @@ def document(figures, derived=None):
         f"taken against the {low:g} reading.")
     say("### 3.1 Readings")
     for device in DEVICES:
-        say(f"The off currents of `{device}` with the kit's default junctions in the run "
-            f"{run} are as follows.")
+        say(f"The off currents per um of `{device}` with the kit's default junctions, at "
+            f"both gmin values, are as follows.")
         rows = []
         for corner in corners.values():
             noise = figure(corner, "floor", device)
@@ -664,16 +665,17 @@ def document(figures, derived=None):
         "wherever the channel leaks less.")
 
     say("### 3.2 Agreement between the two gmin values")
-    say(f"The worst change over the six lengths with the kit's default junctions, and the "
-        f"verdict for all six, in the run {run} are as follows.")
+    say("The worst change over the six lengths with the kit's default junctions, and the "
+        "verdict for all six, are as follows.")
     say(agreement_table(corners, derived, "none"), counts(corners, derived, "none"),
         plainly(corners, derived, locked, vdd))
 
     say("### 3.3 Drawn junctions")
-    say(f"The off bench was repeated with the junctions that Magic extracts from the "
-        f"template. The worst change and the verdicts in the run {run} are as follows.")
+    say("The off bench was repeated with the junctions that Magic extracts from the "
+        "template. The worst change and the verdicts are as follows.")
     say(agreement_table(corners, derived, "drawn"), counts(corners, derived, "drawn"))
-    say(f"The off currents at L = 0.15 with drawn junctions in the run {run} are as follows.")
+    say("The off currents per um at L = 0.15 with drawn junctions, at both gmin values, are "
+        "as follows.")
     rows = []
     for corner in corners.values():
         for device in DEVICES:
@@ -689,7 +691,8 @@ def document(figures, derived=None):
     say("## 4. On/off ratio")
     say(f"The on/off ratio is taken against the source-terminal off current, which holds "
         f"neither gmin nor junction leakage. It is not given where that current is within "
-        f"{SHOWN:g} floors of zero. The run {run} gave the following ratios.")
+        f"{SHOWN:g} floors of zero. The on/off ratios at each corner and length are as "
+        f"follows.")
     rows = [[corner_label(corners[name]), f"{length:g}"]
             + [ratio(value) if value is not None else "n/a"
                for value in (derived["on_off"][name][device][length_key(length)] for device in DEVICES)]
@@ -699,7 +702,7 @@ def document(figures, derived=None):
     say(f"The plan (ROLV architecture, section 10.1) expects the `{plan['device']}` on/off "
         f"ratio at {corner_label(corners[plan['corner']])} to grow about "
         f"{plan['ratio_gain']:g} times from L = {plan['short']:g} to L = {plan['long']:g} "
-        f"while its on current falls about {plan['on_fall']:g} times. The run {run} gives "
+        f"while its on current falls about {plan['on_fall']:g} times. This study finds "
         f"a growth of {ratio(found['ratio_gain'])} times and a fall of "
         f"{ratio(found['on_fall'])} times, {ratio(found['ratio_gain'] / plan['ratio_gain'])} "
         f"and {ratio(found['on_fall'] / plan['on_fall'])} of the plan's figures. Against the "
@@ -709,20 +712,20 @@ def document(figures, derived=None):
 
     # 5 -----------------------------------------------------------------------
     say("## 5. Comparison with the plan")
-    say(f"The plan's process table (ROLV architecture, section 1) is set against the run "
-        f"{run} below. Its off figure is compared with the drain current with default "
-        f"junctions at gmin = {locked:g}, and its hvt pfet is taken at L = 0.15.")
+    say(f"The plan's process table (ROLV architecture, section 1) is set against the "
+        f"currents of this study below. Its off figure is compared with the drain current "
+        f"with default junctions at gmin = {locked:g}, and its hvt pfet is taken at L = 0.15.")
     rows = [[corner_label(corners[name]), label, si(entry["plan"]), si(entry["run"]),
              ratio(entry["ratio"])]
             for name in corners for label, entry in derived["plan"][name].items()]
     say(table(["Corner", "Figure", "Plan", "Run", "Run/plan"], rows, ["l", "l", "r", "r", "r"]))
 
     # 6 -----------------------------------------------------------------------
-    out.extend(chain.section(lookup(figures, "chain"), derived["chain"], run, 6))
+    out.extend(chain.section(lookup(figures, "chain"), derived["chain"], 6))
 
     # 7 -----------------------------------------------------------------------
     say("## 7. Unmet figures")
-    say(*unmet_text(figures, derived, run, locked, low))
+    say(*unmet_text(figures, derived, locked))
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -793,7 +796,7 @@ def plainly(corners, derived, locked, vdd):
     return " ".join(text)
 
 
-def unmet_text(figures, derived, run, locked, low):
+def unmet_text(figures, derived, locked):
     rows = derived["unmet"]
     corners = figures["corners"]
     drawn = figures["cell_lengths"]
@@ -807,13 +810,13 @@ def unmet_text(figures, derived, run, locked, low):
             f"The cells draw {where}. At those lengths the locked gmin of {locked:g} does not "
             f"meet the {AGREEMENT:.0%} agreement that the design review (finding R3) requires "
             f"in the cases below, so the cells' off currents at these corners rest partly on "
-            f"gmin. Each is an unmet figure of the run {run}.")
+            f"gmin. Each is an unmet figure of this study.")
     elif cell_rows:
         paragraphs.append(
             f"The cells draw {where}. At those lengths no comparison fails the "
             f"{AGREEMENT:.0%} agreement that the design review (finding R3) requires, but in "
             f"the cases below a reading lies too close to the device's numerical floor for the "
-            f"agreement to be shown, so each stays an unmet figure of the run {run}.")
+            f"agreement to be shown, so each stays an unmet figure.")
     if cell_rows:
         paragraphs.append(table(
             ["Device", "L (um)", "Corner", "Junctions", "Current", "Change", "Verdict"],
@@ -823,7 +826,7 @@ def unmet_text(figures, derived, run, locked, low):
              for row in cell_rows], ["l", "r", "l", "l", "l", "r", "l"]))
     else:
         paragraphs.append(f"The cells draw {where}. At those lengths every off current meets "
-                          f"the {AGREEMENT:.0%} agreement in the run {run}.")
+                          f"the {AGREEMENT:.0%} agreement.")
     grouped = {}
     for row in rows:
         if row["cells"]:
@@ -831,8 +834,8 @@ def unmet_text(figures, derived, run, locked, low):
         group = (row["device"], row["corner"], row["junction"], row["terminal"], row["verdict"])
         grouped.setdefault(group, []).append(row["length"])
     if grouped:
-        paragraphs.append(f"The other comparisons that are not met in the run {run}, at lengths "
-                          f"or with devices the cells do not use, are listed below.")
+        paragraphs.append("The other comparisons that are not met, at lengths or with "
+                          "devices the cells do not use, are listed below.")
         paragraphs.append(table(
             ["Device", "Corner", "Junctions", "Current", "Verdict", "L (um)"],
             [[f"`{device}`", corner_label(corners[name]), JUNCTION_NAMES[junction], terminal,
@@ -870,21 +873,49 @@ def currents(figures):
     }
 
 
-def main():
+def read_figures(path):
+    """The figures of an earlier run; what was derived from them is worked out again."""
+    try:
+        figures = json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"no figures {path}") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: {error}") from None
+    if not isinstance(figures, dict):
+        raise StudyError(f"{path} holds no figures")
+    figures.pop("derived", None)
+    return figures
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("doc", type=pathlib.Path)
     parser.add_argument("--json", type=pathlib.Path, default=FIGURES)
     parser.add_argument("--currents", type=pathlib.Path, default=CURRENTS)
     parser.add_argument("--jobs", type=int)
-    args = parser.parse_args()
-    figures = run(args.jobs)
+    parser.add_argument("--figures", type=pathlib.Path,
+                        help="write the document from earlier figures instead of running; "
+                             "the figures and currents files are left alone")
+    args = parser.parse_args(argv)
+
+    if args.figures:
+        figures = read_figures(args.figures)
+        if spice.committed_output(args.doc) and "with local changes" in str(figures.get("run")):
+            raise StudyError(f"{args.figures} comes from a run with local changes, "
+                             f"which a committed document must not cite")
+    else:
+        figures = run(args.jobs, committed=spice.committed_output(args.doc, args.currents))
     derived = summary(figures)
     text = document(figures, derived)
     chain.require_hand(derived["chain"])
-    args.json.parent.mkdir(parents=True, exist_ok=True)
-    args.json.write_text(json.dumps({**figures, "derived": derived}, indent=1) + "\n")
+
     args.doc.parent.mkdir(parents=True, exist_ok=True)
     args.doc.write_text(text)
+    if args.figures:
+        print(f"device study: {args.doc} from {args.figures}")
+        return
+    args.json.parent.mkdir(parents=True, exist_ok=True)
+    args.json.write_text(json.dumps({**figures, "derived": derived}, indent=1) + "\n")
     args.currents.write_text(json.dumps(currents(figures), indent=1) + "\n")
     print(f"device study: {figures['cpu_s']:.1f} CPU s, {args.doc}, {args.json}, {args.currents}")
 

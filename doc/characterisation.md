@@ -4,7 +4,21 @@ The timing and power views of every cell are simulated with ngspice on the netli
 
 ## 1. Sessions
 
-Loading the kit's models takes about 8 s of CPU, so each cell and corner gets one ngspice session in pipe mode that lives for the whole characterisation of that cell (`rolv.spice.Session`). Between points only the input source's waveform and the load capacitor are altered. Each session runs in its own folder under `build/char/CELL/CORNER/`, on one thread, with the `.spiceinit` settings that signoff's own runs use. The gmin and the corners are read from `signoff/rolv.limits.toml` and are never typed again. Sessions run in a process pool sized to the cores that the process may use, so `taskset` and the environment variable `ROLV_JOBS` both limit it. Cells without arcs (ties, tap and fills) share one session per corner, because they need one operating point each.
+Loading the kit's models takes about 8 s of CPU, so each cell and corner gets one ngspice session in pipe mode that lives for the whole characterisation of that cell (`rolv.spice.Session`). Between points only the input source's waveform and the load capacitor are altered. Each session runs in its own folder under `build/char/CELL/CORNER/`. Sessions run in a process pool sized to the cores that the process may use, so `taskset` and the environment variable `ROLV_JOBS` both limit it. Cells without arcs (ties, tap and fills) share one session per corner, because they need one operating point each.
+
+The characteriser and every bench use the simulator settings of signoff's own runs, listed below. The gmin and the corners are read from `signoff/rolv.limits.toml` and are never typed again.
+
+| setting | value | where |
+|---|---|---|
+| `num_threads` | 1 | `.spiceinit` of each run folder |
+| `ng_nomodcheck` | set | `.spiceinit` |
+| `norefvalue` | set | `.spiceinit` |
+| `numdgt` | 10 | `.spiceinit` |
+| `ngbehavior` | hsa | `.spiceinit` |
+| `gmin` | the locked value (1e-18) | `.option` in each deck |
+| `seed` | 1 | `.option` in each deck |
+
+`ng_nomodcheck` matters at ff_100C_0v50. Without it ngspice checks the model parameters of each bin, finds A2 = 1.1474 in the bin of BUF_2's 1.94 um pfets, and clamps it to 1 (with A1 set to 0), which raises that device's off current. In a run by hand on the netlists extracted at commit 7776d0a, BUF_2's leakage at ff_100C_0v50 with A low was 7.62 nW with the option and 7.73 nW without it (1.4% more), while INV_1's did not change.
 
 ## 2. Measurements
 
@@ -23,7 +37,7 @@ The following definitions are used for every table and pin figure.
 | pin capacitance | charge from the input source over the window, divided by VDD, at the middle point of the grid, the larger over the pin's arcs |
 | leakage | power from VPWR and VPB at the operating point of every input state, with every output checked within 2% of its rail |
 
-C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Where the output still ends more than 2% off its rail, because a slow first stage holds it back (hd buf_2 at ss, -40 C), the window and its step are doubled and the edge is run again, at most 6 times. Each edge must start within 2% of its rail and end within 2% of the other after that, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple, the doublings and the step count are fixed. No ROLV cell needs a doubling, so the step-1 tables are those of the single window.
+C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Where the output still ends more than 2% off its rail, because a slow first stage holds it back (hd buf_2 at ss, -40 C), the window and its step are doubled and the edge is run again, at most 6 times. Each edge must start within 2% of its rail and end within 2% of the other after that, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple, the doublings and the step count are fixed. No ROLV cell needs a doubling, so their tables are those of the single window.
 
 ## 3. Grids
 
@@ -31,25 +45,39 @@ Each table has 7 loads and 7 input slews, spaced geometrically. The loads run fr
 
 Every sensitising side state of an arc is characterised as its own arc. Where an arc has more than one such state, each is written with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. INV_1 and BUF_2 have one state per arc and no `when`.
 
-Interpolation between grid points is checked on every edge by three further simulations, at the geometric centres of the first, a middle and the last grid square. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails. Setup, hold and pulse width, which the step-1 cells do not have, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
+Interpolation between grid points is checked on every edge by three further simulations, at the geometric centres of the first, a middle and the last grid square. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails. Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
 
-## 4. Results for step 1
+## 4. Limits and footprints
 
-The figures below come from `.ci/run` on a clean clone of commit 74e6e05 under `taskset -c 0,1`, where two sessions share the two cores.
+Each Liberty file carries the limits that a flow reads, all taken from the grids of section 3 at that corner, so STA and the resizer never read a table beyond its last point.
+
+| attribute | where | value |
+|---|---|---|
+| `max_transition` | each input | the top of the slew index of the pin's arcs |
+| `max_capacitance` | each output with arcs | the top of the load index of its arcs (32 fF times the drive) |
+| `max_transition` | each output with arcs | the slowest output slew in its transition tables, reached at the top of both indices |
+| `default_max_transition` | library | the least top of any slew index in the file |
+| `max_capacitance`, `max_transition` | tie outputs (HI, LO) | the least top of any load index, and the library's `default_max_transition` |
+
+Every cell has a `cell_footprint` that names its family, `rolv_` and the cell name without its drive (`rolv_inv` for INV_1, `rolv_fill` for the three fills). Cells of one family share function and pins and differ only in drive, so the resizer may swap them. A hardened cell never shares a footprint with a plain one, because DLX_DICE_1 and DLX_1 have the same function and pins, and a shared footprint would let the resizer unharden a register. A test holds every committed Liberty file to both rules. Leakage and internal power groups name VPWR as their `related_pg_pin`.
+
+## 5. Results
+
+The figures below come from the run `make lib`, 2026-12-20 00:49 UTC, ngspice-45, commit 7776d0a, on a clean clone with `ROLV_JOBS=1`, so the pool ran one session at a time while other work shared the machine.
 
 | cell | corner | runs | CPU s | worst error between grid points |
 |---|---|---|---|---|
-| INV_1 | tt_025C_0v50 | 112 | 7.1 | 1.2% |
-| INV_1 | ss_n40C_0v50 | 112 | 7.7 | 2.4% |
-| INV_1 | ff_100C_0v50 | 112 | 7.3 | 4.4% |
-| BUF_2 | tt_025C_0v50 | 112 | 7.5 | 0.4% |
-| BUF_2 | ss_n40C_0v50 | 112 | 7.4 | 0.3% |
-| BUF_2 | ff_100C_0v50 | 112 | 8.1 | 1.0% |
-| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 4.2 to 5.4 | no arcs |
+| INV_1 | tt_025C_0v50 | 112 | 10.9 | 2.6% |
+| INV_1 | ss_n40C_0v50 | 112 | 10.3 | 2.3% |
+| INV_1 | ff_100C_0v50 | 112 | 12.2 | 2.0% |
+| BUF_2 | tt_025C_0v50 | 112 | 15.8 | 0.4% |
+| BUF_2 | ss_n40C_0v50 | 112 | 14.5 | 0.5% |
+| BUF_2 | ff_100C_0v50 | 112 | 14.0 | 1.0% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 6.0 to 6.5 | no arcs |
 
-The nine sessions took 0.99 CPU-minutes and 0.54 minutes of wall time, and the whole CI run 1.64 CPU-minutes. A session alone on its core uses about a third less CPU. In the CI run of commit 29f6684 under the same `taskset`, whose pool ran one session at a time, INV_1 and BUF_2 took 4.4 to 5.9 CPU s per session. INV_1 at ff_100C_0v50 comes closest to the 5% bound, in its rise slew near the smallest load, and is the first table to get more points if a later change moves it past the bound.
+The nine sessions took 1.61 CPU-minutes. That run also rebuilt the three Liberty files byte for byte equal to those committed from the run of commit 10cb4a4, after the bench and arc code had moved to modules of their own.
 
-## 5. What sign-off simulates again
+## 6. What sign-off simulates again
 
 Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-19 22:04 UTC, ngspice-45, on commit dfa585a gave the following.
 
@@ -63,6 +91,6 @@ The Liberty figures are those at the smallest slew and load. The rise energy agr
 
 TAP and the fill cells have no logic, so the `nologic` bench stands in for their `logic` and `arcs` items. It requires every one of them to draw at most 1 fA from VPWR and VPB at each corner.
 
-## 6. Cost of ring 1
+## 7. Cost of the next cells
 
-Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes), and in the run of section 4 a transient of a step-1 cell cost 25 to 35 ms of CPU with two sessions on two cores, after about 4.5 s of model loading. Ring 1 adds 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 50 ms per transient of a larger cell the combinational arcs take about 4 CPU-minutes per corner, and about 500 runs per latch at 60 ms add about 1.5 CPU-minutes per corner. With model loading, ring 1 is estimated at about 20 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes). In the run of section 5 a transient cost about 45 ms of CPU for INV_1 and about 85 ms for BUF_2, after about 6 s of model loading, with other work sharing the machine. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 80 ms per transient the combinational arcs take about 6 CPU-minutes per corner, and about 500 runs per latch at 100 ms add about 2.5 CPU-minutes per corner. With model loading, these cells are estimated at about 27 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.

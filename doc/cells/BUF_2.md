@@ -5,6 +5,10 @@
 
 # BUF_2 buffer
 
+<!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, and every device current from the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 of the ROLV device study.
+<!-- end runs -->
+
 ## 1. Function
 
 BUF_2 drives X = A. It is two static CMOS inverters in series. A first stage of minimum widths (MN1, MP1) drives the internal node XB, and the second stage (MN2, MP2) drives X with two fingers per device. In the adder8 block a BUF_2 drives every output port and every clock branch. Its nearest hd cell is buf_2.
@@ -14,7 +18,7 @@ Like every logic cell of the library, BUF_2 is tapless. Its n-well and substrate
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of BUF_2 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
+The pins of BUF_2, with their direction and function in the Liberty, are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -25,7 +29,7 @@ The pins of BUF_2 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ng
 | VPB  | n-well bias | n/a      |
 | VPWR | power       | n/a      |
 
-The input capacitance in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
 
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
@@ -53,20 +57,20 @@ Every W, L and finger count comes from the sizing table, which also gives the wr
 <!-- begin transistors -->
 The transistors of BUF_2 are listed below from the sizing table, with their drain, gate, source and bulk nets.
 
-| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                               |
-| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ------------------------------------------------------------------------------------------------------------------------------------ |
-| MN1    | `sky130_fd_pr__nfet_01v8_lvt` | XB A VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width, since the first stage drives only the second stage's gates                                                     |
-| MP1    | `sky130_fd_pr__pfet_01v8`     | XB A VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width: the first stage drives about four INV_1 inputs, and 1.28 um cost a fifth of the ff energy for a faster ss fall |
-| MN2    | `sky130_fd_pr__nfet_01v8_lvt` | X XB VGND VNB  |              0.64 |       2 |         1.28 |   0.15 | two fingers, for the clock branches and output ports that BUF_2 drives; the fall is not the slow edge, so no wider                   |
-| MP2    | `sky130_fd_pr__pfet_01v8`     | X XB VPWR VPB  |              1.94 |       2 |         3.88 |   0.15 | two fingers of the widest p finger, for the rise into a clock branch of up to 25 latch enables at ss; L 0.15 on a clock branch       |
+| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                           |
+| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | -------------------------------------------------------------------------------------------------------------------------------- |
+| MN1    | `sky130_fd_pr__nfet_01v8_lvt` | XB A VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width, since the first stage drives only the second stage's gates                                                 |
+| MP1    | `sky130_fd_pr__pfet_01v8`     | XB A VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width: the first stage drives about four INV_1 inputs, and a wider MP1 buys a faster ss fall with more ff leakage |
+| MN2    | `sky130_fd_pr__nfet_01v8_lvt` | X XB VGND VNB  |              0.64 |       2 |         1.28 |   0.15 | two fingers, for the clock branches and output ports that BUF_2 drives; the fall is not the slow edge, so no wider               |
+| MP2    | `sky130_fd_pr__pfet_01v8`     | X XB VPWR VPB  |              1.94 |       2 |         3.88 |   0.15 | two fingers of the widest p finger, for the rise into a clock branch of up to 25 latch enables at ss; L 0.15 on a clock branch   |
 <!-- end transistors -->
 
 The second stage is sized for the loads outside the cell. A clock branch of adder8 holds up to 25 latch enables (17 operands and 8 sums), so MP2 takes two fingers of the widest pfet that the p band holds, for the rise into that load at ss, -40 C, where the pfet is weakest. MN2 takes two fingers of 0.64 um, because the lvt nfet is the stronger device at tt and ss and the fall is not the slow edge of X there.
 
-The first stage drives only the second stage's gates, 5.16 um of gate width, about four INV_1 inputs. It takes the models' minimum widths, as the fan-out-3 chain of the ROLV device study (section 6.2) finds for any stage that drives no wiring. Its first sizing, MP1 at 1.28 um, made the fall of X about 30% faster at ss, -40 C, and cost about a fifth of the cell's energy per operation at ff, 100 C, where the off pfet's leakage is nearly all of it. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
+The first stage drives only the second stage's gates, 5.16 um of gate width, about four INV_1 inputs. It takes the models' minimum widths, as the fan-out-3 chain of the ROLV device study (section 6.2) finds for any stage that drives no wiring. Its first sizing, MP1 at 1.28 um, made the fall of X faster at ss, -40 C, and added the leakage of a wider off pfet at ff, 100 C, where that leakage is nearly all of the energy of an operation. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
@@ -83,7 +87,7 @@ With equal widths in the first stage, XB rises about seven times more slowly tha
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
@@ -110,7 +114,7 @@ MN1 and MN2 are drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is strong
 BUF_2 has one arc, from A to X, with a single sensitising state and no `when`. The load grid runs to 64 fF, twice that of INV_1, and the slew grid is set per corner from the cell's own outputs (ROLV characterisation, section 3).
 
 <!-- begin timing -->
-The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows. Rise and fall name the edge of the output.
+The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load are as follows. Rise and fall name the edge of the output.
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
@@ -130,7 +134,7 @@ Each edge of X passes through one rise and one fall, one in each stage. The fall
 ## 6. Energy and leakage
 
 <!-- begin energy -->
-The internal energy per output edge at the same points in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The internal energy per output edge at the same points is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
@@ -146,7 +150,7 @@ The internal energy per output edge at the same points in the run `make lib`, 20
 <!-- end energy -->
 
 <!-- begin leakage -->
-The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
 
 | Corner    | Input state | Leakage |
 | --------- | ----------- | ------: |
@@ -164,7 +168,7 @@ The leakage power for every input state, and its mean (the cell_leakage_power of
 With A low, XB is high and X is low, so the two-finger pull-up of the second stage is off, and that state leaks most at tt and ff. At ss, -40 C each state has an off device in each stage and leaks a few hundred attowatts. The locked gmin of 1e-18 S adds 0.25 aW across the reverse-biased drain junction of each off device (gmin x VDD²), about 1% of the figure at that corner.
 
 <!-- begin summary -->
-Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
+Delay, energy and leakage are set side by side below for the middle of each grid. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
@@ -178,7 +182,7 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 The energy of one operation at the planning clock is the figure by which every width and length of the library is chosen, within the timing of the slow corner.
 
 <!-- begin operation -->
-The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point.
 
 | Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
@@ -187,4 +191,4 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 | ff, 100 C | A to X |    2.50 ns | 3.72 fF | fall 7.57 ns |                  3.43 | 4.27 nW |               1040 |          100% |
 <!-- end operation -->
 
-At ff, 100 C the leakage of the second stage's 3.88 um of off pfet is nearly all of the energy of an operation, and that width is kept for the clock branches. BUF_2 stays six sites wide, 2.25 times the area of hd buf_2, whose row is shorter. A five-site BUF_2 would need either a single finger per device in the second stage, which halves the pull-up that a clock branch needs at ss, or one diffusion shared by both stages, where the poly contact of A and the connection of XB cannot both be reached in li1 at the 0.43 um contacted pitch. Against its first sizing, at the fan-out of three INV_1 inputs, the minimum first stage cuts the energy per operation about a fifth at ff and a quarter at tt, and slows the fall of X at ss, -40 C from 16.2 to 23.3 us (the first from the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes, at that run's INV_1 loads). Two fan-out-3 stages may take 40.6 us at ss within the budget of the ROLV device study (section 6).
+At ff, 100 C the leakage of the second stage's 3.88 um of off pfet is nearly all of the energy of an operation, and that width is kept for the clock branches. BUF_2 stays six sites wide, 2.25 times the area of hd buf_2, whose row is shorter. A five-site BUF_2 would need either a single finger per device in the second stage, which halves the pull-up that a clock branch needs at ss, or one diffusion shared by both stages, where the poly contact of A and the connection of XB cannot both be reached in li1 at the 0.43 um contacted pitch. The minimum first stage gives up some speed in the fall of X at ss, -40 C for less leakage at ff, 100 C. Two fan-out-3 stages may take 40.6 us at ss within the budget of the ROLV device study (section 6).

@@ -5,6 +5,10 @@
 
 # FILL_1 filler
 
+<!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+<!-- end runs -->
+
 ## 1. Function
 
 FILL_1 fills a gap of one site in a row. It has no logic function and carries the rails only, together with the n-well, implant and lvtn bands that every cell draws at the same edges, so the rails and bands stay continuous across the gap. It contains no diffusion and no tap. The fillers come in widths of one, two and four sites, and the flow combines them to close any gap. Its nearest hd cell is fill_1. The Liberty marks it dont_use and dont_touch, so synthesis never picks it and optimisation leaves it in place.
@@ -14,7 +18,7 @@ FILL_1 fills a gap of one site in a row. It has no logic function and carries th
 FILL_1 has the four supply pins of a logic cell and no signal pin.
 
 <!-- begin pins -->
-The pins of FILL_1 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
+The pins of FILL_1, with their direction and function in the Liberty, are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -49,7 +53,7 @@ FILL_1 has no input and therefore no timing arc.
 FILL_1 never switches, so it has no internal energy table.
 
 <!-- begin leakage -->
-The leakage power of FILL_1 in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The leakage power of FILL_1 at each corner is as follows.
 
 | Corner    | Leakage |
 | --------- | ------: |
@@ -63,7 +67,7 @@ The extracted netlist of FILL_1 holds no transistor, only the wiring capacitance
 ## 7. Energy per operation
 
 <!-- begin operation -->
-FILL_1 never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+FILL_1 never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us.
 
 | Corner    | Leakage | Energy per op (fJ) |
 | --------- | ------: | -----------------: |

@@ -5,6 +5,10 @@
 
 # INV_1 inverter
 
+<!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, and every device current from the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 of the ROLV device study.
+<!-- end runs -->
+
 ## 1. Function
 
 INV_1 drives Y = !A. It is a static CMOS inverter of one `nfet_01v8_lvt` pull-down and one `pfet_01v8` pull-up, each a single finger at the models' minimum width, and it sets the unit drive and the unit input load of the library. In the adder8 block it restores the polarity of a signal that skips a level of the Sklansky tree, gates the clock of the unhardened latch, and is used in pairs to lengthen short operand-to-sum paths where hold requires it. Its nearest hd cell is inv_1.
@@ -14,7 +18,7 @@ Like every logic cell of the library, INV_1 is tapless. Its n-well and substrate
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of INV_1 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
+The pins of INV_1, with their direction and function in the Liberty, are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -25,7 +29,7 @@ The pins of INV_1 in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ng
 | VPB  | n-well bias | n/a      |
 | VPWR | power       | n/a      |
 
-The input capacitance in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
 
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
@@ -60,7 +64,7 @@ The transistors of INV_1 are listed below from the sizing table, with their drai
 Both devices take the models' minimum width of 0.42 um. INV_1 mostly drives one to three gates, and in a fan-out-3 chain a wider stage is no faster, because its load grows with it, while its switching energy and leakage grow with its width. The chain of the ROLV device study (section 6.2) set INV_1's first widths of 0.64 and 1.94 um against minimum widths: the wider stage was slower at ss, -40 C and took about three times the energy per operation at tt and four and a half times at ff. The ratio below scales the currents of a W = 1 um device by the drawn width, so it does not include any change of current per um with width.
 
 <!-- begin ratio -->
-Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L.
 
 | Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
 | --- | --------- | ------- | --------- | ------: | ------: | --------: |
@@ -74,7 +78,7 @@ With equal widths the pull-down is the stronger device at tt and ss, -40 C, and 
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
@@ -95,7 +99,7 @@ MN is drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger than at
 INV_1 has one arc, from A to Y, with a single sensitising state and no `when`. The slew and load grids are set per corner from the cell's own outputs (ROLV characterisation, section 3), so the middle input slew differs from corner to corner.
 
 <!-- begin timing -->
-The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows. Rise and fall name the edge of the output.
+The delays and output transitions at the middle input slew of each corner's grid and at its first, middle and last load are as follows. Rise and fall name the edge of the output.
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
@@ -113,7 +117,7 @@ The delays and output transitions at the middle input slew of each corner's grid
 ## 6. Energy and leakage
 
 <!-- begin energy -->
-The internal energy per output edge at the same points in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The internal energy per output edge at the same points is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
@@ -131,7 +135,7 @@ The internal energy per output edge at the same points in the run `make lib`, 20
 The fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on (ROLV characterisation, section 5).
 
 <!-- begin leakage -->
-The leakage power for every input state, and its mean (the cell_leakage_power of the Liberty), in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
 
 | Corner    | Input state | Leakage |
 | --------- | ----------- | ------: |
@@ -149,7 +153,7 @@ The leakage power for every input state, and its mean (the cell_leakage_power of
 With A high the pfet is off, and it sets the leakage at tt and ff. At ss, -40 C both states leak some tens of attowatts. The locked gmin of 1e-18 S adds 0.25 aW across the reverse-biased drain junction of the off device (gmin x VDD²), under 1% of either state.
 
 <!-- begin summary -->
-Delay, energy and leakage are set side by side below for the middle of each grid in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
+Delay, energy and leakage are set side by side below for the middle of each grid. The energy is that of one rise and one fall of the output, and the leakage is the mean over the input states.
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
@@ -163,7 +167,7 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 The energy of one operation at the planning clock is the figure by which every width and length of the library is chosen, within the timing of the slow corner.
 
 <!-- begin operation -->
-The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point.
 
 | Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
@@ -172,4 +176,4 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 | ff, 100 C | A to Y |    2.50 ns | 3.72 fF | fall 3.68 ns |                  1.18 |  431 pW |                106 |          100% |
 <!-- end operation -->
 
-At ff, 100 C the leakage of the off pfet over one period is nearly all of the energy of an operation, and at tt it is about two fifths. At ss, -40 C the cell hardly leaks, and its slower delay sets the timing. The chain of the ROLV device study found the same balance without wiring. On the extracted cell, with the cell's own wiring and contacts in its load, the minimum widths are about 6% slower at ss than INV_1's first widths at their own fan-out of three (11.2 against 10.6 us, the first from the run above and the second from the run `make lib`, 2026-12-19 22:13 UTC, ngspice-45, commit 2146c9e with local changes), and they cut the energy per operation 2.6 times at tt and 4.4 times at ff.
+At ff, 100 C the leakage of the off pfet over one period is nearly all of the energy of an operation, and at tt it is about two fifths. At ss, -40 C the cell hardly leaks, and its slower delay sets the timing. The chain of the ROLV device study found the same balance without wiring. There the minimum widths were also the faster stage at ss, -40 C, and took about a third of the energy per operation of INV_1's first widths (0.64/1.94 um) at tt and a fifth at ff (ROLV device study, section 6.2).

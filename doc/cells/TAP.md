@@ -5,6 +5,10 @@
 
 # TAP well tap
 
+<!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+<!-- end runs -->
+
 ## 1. Function
 
 TAP ties the n-well to VPWR and the substrate to VGND. It has no logic function. It contains an n+ tap in the n-well beside VPWR and a p+ tap to the substrate beside VGND, each joined to its rail by an li1 strap, and its implants are swapped around the taps. The logic cells of the library are tapless, so every row relies on TAP cells for its well and substrate ties. Its nearest hd cell is tapvpwrvgnd_1.
@@ -16,7 +20,7 @@ The latch-up rules LU.2 and LU.3 allow at most 15 um from any n or p diffusion t
 TAP has the supply pins VGND and VPWR only. Its taps connect the n-well and the substrate to them directly, so it has no VPB or VNB pin.
 
 <!-- begin pins -->
-The pins of TAP in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
+The pins of TAP, with their direction and function in the Liberty, are as follows.
 
 | Pin  | Direction | Function |
 | ---- | --------- | -------- |
@@ -49,7 +53,7 @@ TAP has no input and therefore no timing arc.
 TAP never switches, so it has no internal energy table.
 
 <!-- begin leakage -->
-The leakage power of TAP in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The leakage power of TAP at each corner is as follows.
 
 | Corner    | Leakage |
 | --------- | ------: |
@@ -63,7 +67,7 @@ The extracted netlist of TAP holds no transistor, only the wiring capacitance be
 ## 7. Energy per operation
 
 <!-- begin operation -->
-TAP never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+TAP never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us.
 
 | Corner    | Leakage | Energy per op (fJ) |
 | --------- | ------: | -----------------: |

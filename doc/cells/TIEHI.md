@@ -5,6 +5,10 @@
 
 # TIEHI tie-high cell
 
+<!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4, and every device current from the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 of the ROLV device study.
+<!-- end runs -->
+
 ## 1. Function
 
 TIEHI holds HI at logic 1. The output is driven through a device and never by a rail wired to a pin. The pfet MP pulls HI up to VPWR, and its gate is held low by the diode-connected lvt nfet MN, whose drain and gate are both on the internal node XLO. Every gate input that must sit at 1 is tied to a TIEHI, so no gate in a block connects straight to VPWR. In the adder8 block, the B1 inputs of the OAI21 cells that form the inverted not-kill leaves are tied to TIEHI. Its nearest hd cell is conb_1, which gives both constants in one cell.
@@ -14,7 +18,7 @@ Like every logic cell of the library, TIEHI is tapless. Its n-well and substrate
 ## 2. Pins
 
 <!-- begin pins -->
-The pins of TIEHI in the Liberty of the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 are as follows.
+The pins of TIEHI, with their direction and function in the Liberty, are as follows.
 
 | Pin  | Direction   | Function |
 | ---- | ----------- | -------- |
@@ -53,7 +57,7 @@ The transistors of TIEHI are listed below from the sizing table, with their drai
 No net of TIEHI is driven by both device types, so the cell has no p/n ratio to balance. Each net is held by one device, and the table below gives that device's on current (its current at full gate drive) as a measure of its strength. Once the cell has settled, MP has no drain-source voltage and holds HI only against the leakage of the gates it ties. MN holds XLO, which drives only the gate of MP, against leakage alone. The currents scale those of a W = 1 um device by the drawn width.
 
 <!-- begin ratio -->
-The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+The nets driven by one device type are held by the on current below, W x nf times the on current per um at the device's L.
 
 | Net | Corner    | Device | On current |
 | --- | --------- | ------ | ---------: |
@@ -68,7 +72,7 @@ The nets driven by one device type are held by the on current below, W x nf time
 Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given.
 
 | Device | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | ------ | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
@@ -91,7 +95,7 @@ TIEHI has no input and therefore no timing arc.
 TIEHI never switches, so it has no internal energy table.
 
 <!-- begin leakage -->
-The leakage power of TIEHI in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4 is as follows.
+The leakage power of TIEHI at each corner is as follows.
 
 | Corner    |   Leakage |
 | --------- | --------: |
@@ -105,7 +109,7 @@ HI sits at VPWR and XLO at VGND, so neither device has a drain-source voltage an
 ## 7. Energy per operation
 
 <!-- begin operation -->
-TIEHI never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us, in the run `make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 10cb4a4.
+TIEHI never switches, so its energy per operation at the planning clock of 4.096 kHz is its leakage over one period of 244 us.
 
 | Corner    |   Leakage | Energy per op (fJ) |
 | --------- | --------: | -----------------: |
