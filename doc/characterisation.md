@@ -79,15 +79,15 @@ The nine sessions took 1.61 CPU-minutes. That run also rebuilt the three Liberty
 
 ## 6. What sign-off simulates again
 
-Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-19 22:04 UTC, ngspice-45, on commit dfa585a gave the following.
+Sign-off's `arcs` check simulates one grid point of every delay and slew table, each pin's capacitance, three leakage states and the sum of each pin's rise and fall energy, and `rebuilt` holds the committed Liberty within 1% of the one just built. The other grid points are covered by the interpolation check of section 3, which compares simulations between the grid points with the tables. The split of energy between the rise and the fall tables is not simulated again by sign-off, so it was compared once with a second simulation. On a rising edge the supplies charge the cell's own output node, so INV_1's rise energy at the smallest slew and load should be close to C_Y VDD², with C_Y the capacitance of node Y at its two levels from an AC run (`make output-capacitance`, deck `benches/output_capacitance.sp`). The run `make output-capacitance`, 2026-12-20 01:09 UTC, ngspice-45, commit 186a619 gave the capacitances below, set beside the Liberty of the run `make lib`, 2026-12-20 01:03 UTC, ngspice-45, commit 186a619.
 
 | corner | C_Y, Y high | C_Y, Y low | C_Y VDD² | Liberty rise energy | Liberty fall energy |
 |---|---|---|---|---|---|
-| tt_025C_0v50 | 2.80 fF | 2.18 fF | 0.622 fJ | 0.635 fJ | -0.030 fJ |
-| ss_n40C_0v50 | 2.11 fF | 2.17 fF | 0.535 fJ | 0.615 fJ | -0.013 fJ |
-| ff_100C_0v50 | 3.15 fF | 2.12 fF | 0.658 fJ | 0.707 fJ | -0.072 fJ |
+| tt_025C_0v50 | 0.975 fF | 0.949 fF | 0.241 fJ | 0.256 fJ | -0.007 fJ |
+| ss_n40C_0v50 | 0.861 fF | 0.924 fF | 0.223 fJ | 0.248 fJ | -0.001 fJ |
+| ff_100C_0v50 | 1.016 fF | 0.932 fF | 0.243 fJ | 0.276 fJ | -0.022 fJ |
 
-The Liberty figures are those at the smallest slew and load. The rise energy agrees within 14%, and the fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on. A factor of 2 or a swap of the rise and fall tables would show at once.
+The Liberty figures are those at the smallest slew and load. The rise energy agrees within 14% (6% at tt), and the fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on. A factor of 2 or a swap of the rise and fall tables would show at once.
 
 TAP and the fill cells have no logic, so the `nologic` bench stands in for their `logic` and `arcs` items. It requires every one of them to draw at most 1 fA from VPWR and VPB at each corner.
 

@@ -5,7 +5,7 @@
 
 # ROLV device study
 
-ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`), and section 6 sets inverters of those devices in a fan-out-3 chain. Every figure is taken on the kit's `sky130.lib.spice` with gmin = 1e-18 as locked, unless the comparison value of 1e-21 is named. Every figure below comes from the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, which took 339.6 CPU seconds in all, 309.7 of them in the chain.
+ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`), and section 6 sets inverters of those devices in a fan-out-3 chain. Every figure is taken on the kit's `sky130.lib.spice` with gmin = 1e-18 as locked, unless the comparison value of 1e-21 is named. Every figure below comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619, which took 340.0 CPU seconds in all, 306.4 of them in the chain.
 
 ## 1. Bench
 
@@ -20,17 +20,17 @@ The devices are listed below.
 
 Each corner is one ngspice session holding every device at once. The source and bulk of every device are at 0 V, and a pfet's drain and gate are taken below them, because rounding near 0.5 V leaves about 1e-17 A of error in a pfet's bulk current. An on device has |Vgs| = |Vds| = 0.5 V, and an off device has Vgs = 0 and |Vds| = 0.5 V. Every terminal has its own 0 V source, so the drain-terminal and source-terminal currents are measured apart. The kit's subcircuits default to zero junction area, and every device is simulated that way except in section 3.3 (ad = as = 0.265 W, as Magic extracts the template's drains).
 
-Within each session gmin was changed with `option gmin`. To confirm that the change took effect, the bulk current of every off device must move by (1e-18 - 1e-21) x 0.5 V to within 10%. Each device also has a numerical floor, the largest KCL residual (drain + gate - source - bulk) of its off readings at that corner. A reading below 10 floors is given only as a bound, and a gmin comparison is judged only where the floor cannot change the verdict. The run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 gave the following floors and checks.
+Within each session gmin was changed with `option gmin`. To confirm that the change took effect, the bulk current of every off device must move by (1e-18 - 1e-21) x 0.5 V to within 10%. Each device also has a numerical floor, the largest KCL residual (drain + gate - source - bulk) of its off readings at that corner. A reading below 10 floors is given only as a bound, and a gmin comparison is judged only where the floor cannot change the verdict. The floors, the gmin shunt error and the CPU time of each corner are as follows.
 
 | Corner    | Floor, `nfet_01v8_lvt` | Floor, `pfet_01v8` | Floor, `nfet_01v8` | Floor, `pfet_01v8_hvt` | gmin shunt error | CPU (s) |
 | --------- | ---------------------: | -----------------: | -----------------: | ---------------------: | ---------------: | ------: |
-| tt, 25 C  |             1.33e-18 A |         4.23e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |     9.0 |
-| ss, -40 C |             1.57e-18 A |         2.93e-19 A |         1.40e-18 A |             8.46e-20 A |            0.00% |    11.0 |
-| ff, 100 C |             1.32e-18 A |         4.98e-19 A |         1.39e-18 A |             4.53e-19 A |            0.10% |     9.8 |
+| tt, 25 C  |             1.33e-18 A |         4.23e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |    10.9 |
+| ss, -40 C |             1.57e-18 A |         2.93e-19 A |         1.40e-18 A |             8.46e-20 A |            0.00% |    11.6 |
+| ff, 100 C |             1.32e-18 A |         4.98e-19 A |         1.39e-18 A |             4.53e-19 A |            0.10% |    11.0 |
 
 ## 2. On current
 
-The drain currents per um at |Vgs| = |Vds| = 0.5 V in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The drain currents per um of width at |Vgs| = |Vds| = 0.5 V are as follows.
 
 | Corner    | L (um) | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | -----: | --------------: | ----------: | ----------: | --------------: |
@@ -53,7 +53,7 @@ The drain currents per um at |Vgs| = |Vds| = 0.5 V in the run `make device-study
 | ff, 100 C |    0.5 |         1.41 uA |     4.22 nA |      178 nA |          625 pA |
 | ff, 100 C |      1 |         1.09 uA |      909 pA |      201 nA |          102 pA |
 
-The length that carries the most current in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 is given below.
+The length (um) at which each device carries the most current is given below.
 
 | Corner    | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | --------------: | ----------: | ----------: | --------------: |
@@ -63,7 +63,7 @@ The length that carries the most current in the run `make device-study`, 2026-12
 
 ### 2.1 Cross-check
 
-The `nfet_01v8_lvt` on current at L = 0.15 was simulated a second way. The same device, its gate at 0.5 V, discharges a 1.00 nF capacitor precharged to 0.5 V, and its current is taken as C dV/dt over the first 2 mV. The two must agree within 5%, which a factor of 2 cannot. In the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 they compare as follows.
+The `nfet_01v8_lvt` on current at L = 0.15 was simulated a second way. The same device, its gate at 0.5 V, discharges a 1.00 nF capacitor precharged to 0.5 V, and its current is taken as C dV/dt over the first 2 mV. The two must agree within 5%, which a factor of 2 cannot. The two currents per um compare as follows.
 
 | Corner    | Operating point | C dV/dt |  Ratio | Verdict |
 | --------- | --------------: | ------: | -----: | ------: |
@@ -77,7 +77,7 @@ ngspice places gmin across every junction. In an off device only the drain junct
 
 ### 3.1 Readings
 
-The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off currents per um of `nfet_01v8_lvt` with the kit's default junctions, at both gmin values, are as follows.
 
 | Corner    | L (um) | Drain, 1e-18 | Drain, 1e-21 | Change | Source, 1e-18 | Source, 1e-21 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -100,7 +100,7 @@ The off currents of `nfet_01v8_lvt` with the kit's default junctions in the run 
 | ff, 100 C |    0.5 |      45.6 pA |      45.6 pA |  0.00% |       45.6 pA |       45.6 pA |  0.00% |
 | ff, 100 C |      1 |      28.9 pA |      28.9 pA |  0.00% |       28.9 pA |       28.9 pA |  0.00% |
 
-The off currents of `pfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off currents per um of `pfet_01v8` with the kit's default junctions, at both gmin values, are as follows.
 
 | Corner    | L (um) | Drain, 1e-18 | Drain, 1e-21 | Change | Source, 1e-18 | Source, 1e-21 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -123,7 +123,7 @@ The off currents of `pfet_01v8` with the kit's default junctions in the run `mak
 | ff, 100 C |    0.5 |      57.3 fA |      57.3 fA |  0.00% |       47.3 fA |       47.3 fA |  0.00% |
 | ff, 100 C |      1 |      17.5 fA |      17.5 fA |  0.00% |       7.54 fA |       7.54 fA |  0.00% |
 
-The off currents of `nfet_01v8` with the kit's default junctions in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off currents per um of `nfet_01v8` with the kit's default junctions, at both gmin values, are as follows.
 
 | Corner    | L (um) | Drain, 1e-18 | Drain, 1e-21 | Change | Source, 1e-18 | Source, 1e-21 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -146,7 +146,7 @@ The off currents of `nfet_01v8` with the kit's default junctions in the run `mak
 | ff, 100 C |    0.5 |      8.47 pA |      8.47 pA |  0.00% |       8.46 pA |       8.46 pA |  0.00% |
 | ff, 100 C |      1 |      3.12 pA |      3.12 pA |  0.00% |       3.11 pA |       3.11 pA |  0.00% |
 
-The off currents of `pfet_01v8_hvt` with the kit's default junctions in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off currents per um of `pfet_01v8_hvt` with the kit's default junctions, at both gmin values, are as follows.
 
 | Corner    | L (um) | Drain, 1e-18 | Drain, 1e-21 | Change | Source, 1e-18 | Source, 1e-21 | Change |
 | --------- | -----: | -----------: | -----------: | -----: | ------------: | ------------: | -----: |
@@ -173,7 +173,7 @@ With zero junction area, BSIM4 gives each junction a fixed saturation current. I
 
 ### 3.2 Agreement between the two gmin values
 
-The worst change over the six lengths with the kit's default junctions, and the verdict for all six, in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The worst change over the six lengths with the kit's default junctions, and the verdict for all six, are as follows.
 
 | Corner    | Device          | Drain change | at L | Drain verdict | Source change | at L | Source verdict |
 | --------- | --------------- | -----------: | ---: | ------------- | ------------: | ---: | -------------- |
@@ -196,7 +196,7 @@ The source-terminal off current meets 1% wherever it can be judged, because gmin
 
 ### 3.3 Drawn junctions
 
-The off bench was repeated with the junctions that Magic extracts from the template. The worst change and the verdicts in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off bench was repeated with the junctions that Magic extracts from the template. The worst change and the verdicts are as follows.
 
 | Corner    | Device          | Drain change | at L | Drain verdict | Source change | at L | Source verdict |
 | --------- | --------------- | -----------: | ---: | ------------- | ------------: | ---: | -------------- |
@@ -215,7 +215,7 @@ The off bench was repeated with the junctions that Magic extracts from the templ
 
 The drain off current meets 1% at every length for 8 of the 12 devices and corners, and fails it at some length for 1. For 3 more, no length fails but some reading lies too close to the floor to be judged. The source off current meets 1% at every length for 6 of the 12 devices and corners, and fails it at some length for 0. For 6 more, no length fails but some reading lies too close to the floor to be judged.
 
-The off currents at L = 0.15 with drawn junctions in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows.
+The off currents per um at L = 0.15 with drawn junctions, at both gmin values, are as follows.
 
 | Corner    | Device          | Drain, 1e-18 | Drain, 1e-21 | Source, 1e-18 | Source, 1e-21 |
 | --------- | --------------- | -----------: | -----------: | ------------: | ------------: |
@@ -234,7 +234,7 @@ The off currents at L = 0.15 with drawn junctions in the run `make device-study`
 
 ## 4. On/off ratio
 
-The on/off ratio is taken against the source-terminal off current, which holds neither gmin nor junction leakage. It is not given where that current is within 10 floors of zero. The run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 gave the following ratios.
+The on/off ratio is taken against the source-terminal off current, which holds neither gmin nor junction leakage. It is not given where that current is within 10 floors of zero. The on/off ratios at each corner and length are as follows.
 
 | Corner    | L (um) | `nfet_01v8_lvt` | `pfet_01v8` | `nfet_01v8` | `pfet_01v8_hvt` |
 | --------- | -----: | --------------: | ----------: | ----------: | --------------: |
@@ -257,11 +257,11 @@ The on/off ratio is taken against the source-terminal off current, which holds n
 | ff, 100 C |    0.5 |          3.09e4 |      8.91e4 |      2.10e4 |          9.90e4 |
 | ff, 100 C |      1 |          3.78e4 |      1.21e5 |      6.46e4 |          1.37e5 |
 
-The plan (ROLV architecture, section 10.1) expects the `pfet_01v8` on/off ratio at tt, 25 C to grow about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. The run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 gives a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the plan's figures. Against the drain off current with default junctions the growth is only 28.0 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
+The plan (ROLV architecture, section 10.1) expects the `pfet_01v8` on/off ratio at tt, 25 C to grow about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. This study finds a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the plan's figures. Against the drain off current with default junctions the growth is only 28.0 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
 
 ## 5. Comparison with the plan
 
-The plan's process table (ROLV architecture, section 1) is set against the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 below. Its off figure is compared with the drain current with default junctions at gmin = 1e-18, and its hvt pfet is taken at L = 0.15.
+The plan's process table (ROLV architecture, section 1) is set against the currents of this study below. Its off figure is compared with the drain current with default junctions at gmin = 1e-18, and its hvt pfet is taken at L = 0.15.
 
 | Corner    | Figure               |    Plan |     Run | Run/plan |
 | --------- | -------------------- | ------: | ------: | -------: |
@@ -294,7 +294,7 @@ The energy per operation is taken at the planning clock of 4.096 kHz. It is 0.25
 
 ### 6.1 Delay and energy
 
-The stage delays, switching energy, leakage and energy per operation of every variant in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 are as follows. Widths are nfet/pfet in um and L is pull-down/pull-up.
+The stage delays, switching energy, leakage and energy per operation of every variant at each corner are as follows. Widths are nfet/pfet in um and L is pull-down/pull-up.
 
 | Corner    | Variant                | Rise delay | Fall delay | Switching (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ---------------------- | ---------: | ---------: | -------------: | ------: | -----------------: | ------------: |
@@ -325,7 +325,7 @@ The stage delays, switching energy, leakage and energy per operation of every va
 
 ### 6.2 Choice of size
 
-Each variant's slower stage delay at ss, -40 C is set against the budget below, beside its energy per operation at the other corners, in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+Each variant's slower stage delay at ss, -40 C is set against the budget below, beside its energy per operation at the other corners.
 
 | Variant                | Slower edge, ss, -40 C | Budget | Energy per op, tt, 25 C (fJ) | Energy per op, ff, 100 C (fJ) |
 | ---------------------- | ---------------------- | ------ | ---------------------------: | ----------------------------: |
@@ -342,7 +342,7 @@ Among the variants within the budget that fit the pitch, the least energy per op
 
 ### 6.3 Pull-up length
 
-Each L = 0.18 pull-up is set against the L = 0.15 pull-up of the same widths and pull-down below. The slow-down is the ratio of the slower stage delays at ss, -40 C, and the leakage and energy columns divide the L = 0.15 figure by the L = 0.18 one, in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+Each L = 0.18 pull-up is set against the L = 0.15 pull-up of the same widths and pull-down below. The slow-down is the ratio of the slower stage delays at ss, -40 C, and the leakage and energy columns divide the L = 0.15 figure by the L = 0.18 one.
 
 | Widths    | Pull-down L | ss slow-down | Leakage cut, tt, 25 C | Leakage cut, ss, -40 C | Leakage cut, ff, 100 C | Energy cut, tt, 25 C | Energy cut, ff, 100 C |
 | --------- | ----------: | -----------: | --------------------: | ---------------------: | ---------------------: | -------------------: | --------------------: |
@@ -353,7 +353,7 @@ Each L = 0.18 pull-up is set against the L = 0.15 pull-up of the same widths and
 
 ### 6.4 Hand checks
 
-One delay and one leakage are set against a hand calculation, and the study stops if simulated / hand falls outside 0.67 to 1.5, which a factor of 2 cannot meet. The hand delay is (C x VDD / 2) (1 / I_up + 1 / I_down), with C the gates of 3 loads and the driver's own drains at 1 fF per um of width and I the on currents of section 2 times the widths. Near threshold a stage's current grows tenfold for every 60 to 90 mV of gate drive, so its output hardly moves until its input has nearly finished its ramp. The input ramps over C x VDD / I of the driver before, half of which lies past its mid-point, and the output then swings half the supply in C x VDD / 2I. One edge of a stage follows the other edge of its driver, so rise and fall take the same sum. The hand leakage is VDD times the off device's width times its source-terminal off current of section 3. The run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385 gave the following.
+One delay and one leakage are set against a hand calculation, and the study stops if simulated / hand falls outside 0.67 to 1.5, which a factor of 2 cannot meet. The hand delay is (C x VDD / 2) (1 / I_up + 1 / I_down), with C the gates of 3 loads and the driver's own drains at 1 fF per um of width and I the on currents of section 2 times the widths. Near threshold a stage's current grows tenfold for every 60 to 90 mV of gate drive, so its output hardly moves until its input has nearly finished its ramp. The input ramps over C x VDD / I of the driver before, half of which lies past its mid-point, and the output then swings half the supply in C x VDD / 2I. One edge of a stage follows the other edge of its driver, so rise and fall take the same sum. The hand leakage is VDD times the off device's width times its source-terminal off current of section 3. The two checks are as follows.
 
 | Figure              | Variant                | Corner    |    Hand | Simulated | Ratio | Verdict |
 | ------------------- | ---------------------- | --------- | ------: | --------: | ----: | ------- |
@@ -364,7 +364,7 @@ The hand delay takes C = 3.36 fF, 405 pA per um for the pull-up and 2.85 nA per 
 
 ## 7. Unmet figures
 
-The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those lengths no comparison fails the 1% agreement that the design review (finding R3) requires, but in the cases below a reading lies too close to the device's numerical floor for the agreement to be shown, so each stays an unmet figure of the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385.
+The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those lengths no comparison fails the 1% agreement that the design review (finding R3) requires, but in the cases below a reading lies too close to the device's numerical floor for the agreement to be shown, so each stays an unmet figure.
 
 | Device          | L (um) | Corner    | Junctions | Current | Change | Verdict    |
 | --------------- | -----: | --------- | --------- | ------- | -----: | ---------- |
@@ -372,7 +372,7 @@ The cells draw `nfet_01v8_lvt` at L = 0.15 and `pfet_01v8` at L = 0.15. At those
 | `nfet_01v8_lvt` |   0.15 | ss, -40 C | drawn     | drain   |  0.00% | unresolved |
 | `nfet_01v8_lvt` |   0.15 | ss, -40 C | drawn     | source  |  0.00% | unresolved |
 
-The other comparisons that are not met in the run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385, at lengths or with devices the cells do not use, are listed below.
+The other comparisons that are not met, at lengths or with devices the cells do not use, are listed below.
 
 | Device          | Corner    | Junctions | Current | Verdict    | L (um)                         |
 | --------------- | --------- | --------- | ------- | ---------- | ------------------------------ |

@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets each step-1 cell beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9, which took 4.2 CPU minutes.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619, which took 4.0 CPU minutes, except the device current of the hand check (section 6), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
 
 ## 1. Bench
 
@@ -15,7 +15,7 @@ Each edge has its own window, a fixed multiple of that cell's own CV/I at that c
 
 An output that still ends more than 2% off its rail has its window and step doubled, at most 6 times. In this run that was the fall of hd buf_2 at ss, -40 C (5 times).
 
-The slews of the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 are as follows. The last pass is the input slew of every logic cell at that corner.
+The slews of each pass at each corner are as follows. The last pass is the input slew of every logic cell at that corner.
 
 | Corner    |    CV/I |  Pass 1 |  Pass 2 |  Pass 3 |
 | --------- | ------: | ------: | ------: | ------: |
@@ -27,7 +27,7 @@ A tie cell has no input. Its output is held at the wrong rail through a clamp of
 
 ## 2. Summary
 
-Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and one fall (one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios of the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 are as follows.
+Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and one fall (one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
 
 | Corner    | ROLV  | hd        |   Delay | Energy | Leakage | Area |
 | --------- | ----- | --------- | ------: | -----: | ------: | ---: |
@@ -48,7 +48,7 @@ ROLV INV_1's slower edge is 8.4, 214 and 2.78 times faster than hd inv_1's at tt
 
 ## 3. Inverters and buffers
 
-INV_1 and hd inv_1 measured Y in the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
+The edges, energy and leakage of INV_1 and hd inv_1 at Y are as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
 
 | Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy |   Leakage | Settles     |
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | --------: | ----------- |
@@ -59,7 +59,7 @@ INV_1 and hd inv_1 measured Y in the run `make hd-comparison`, 2026-12-20 00:26 
 | ff, 100 C | INV_1    | 7.71 ns | 8.58 ns |   5.81 ns |   6.20 ns |      267 aJ |    -22.0 aJ |    431 pW | yes (0.04%) |
 | ff, 100 C | hd inv_1 | 17.3 ns | 23.9 ns |   19.8 ns |   29.5 ns |      464 aJ |     10.6 aJ |   7.39 pW | yes (0.00%) |
 
-BUF_2 and hd buf_2 measured X in the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
+The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
 
 | Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy | Leakage | Settles     |
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | ------: | ----------- |
@@ -72,7 +72,7 @@ BUF_2 and hd buf_2 measured X in the run `make hd-comparison`, 2026-12-20 00:26 
 
 ## 4. Tie cells
 
-The current is what the output gives into the clamp at the wrong rail. hd conb_1 ties HI and LO to the rails through poly resistors of at most 5.2 ohms (VDD over that current), where ROLV drives each through a transistor. Energy is internal, without the load's C x VDD^2. The recoveries of the run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 are as follows.
+The current is what the output gives into the clamp at the wrong rail. hd conb_1 ties HI and LO to the rails through poly resistors of at most 5.2 ohms (VDD over that current), where ROLV drives each through a transistor. Energy is internal, without the load's C x VDD^2. The recoveries of each tie output are as follows.
 
 | Corner    | Cell      | Pin | Current | Recovery |    Slew | Internal energy |   Leakage | Settles     |
 | --------- | --------- | --- | ------: | -------: | ------: | --------------: | --------: | ----------- |
@@ -102,6 +102,6 @@ ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a R
 
 ## 6. Hand check
 
-The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2, run `make device-study`, 2026-12-20 00:25 UTC, ngspice-45, commit 11d1385). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
+The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
 
-The run `make hd-comparison`, 2026-12-20 00:26 UTC, ngspice-45, commit 86718a9 simulated 6.45 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 278 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
+The simulation gives 6.45 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 278 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
