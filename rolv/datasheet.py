@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import json
 import pathlib
 import re
 import sys
@@ -15,6 +14,7 @@ from rolv.sizing import DEVICE_MODELS, ROOT
 from rolv.bench import LEAKAGE_FLOOR, SLEW_PASSES
 from rolv.report import corner_label, si, significant, table
 from rolv.study import chain
+from rolv.study.figures import load_json
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35)
 
@@ -90,12 +90,7 @@ def length_text(value):
 
 def device_currents(path, corners):
     """Device currents per um, checked for every corner, device and length used."""
-    try:
-        data = json.loads(pathlib.Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"no device currents {path}") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    data = load_json(path, "device currents", DatasheetError)
     if not isinstance(data, dict) or not isinstance(data.get("run"), str) or not data["run"]:
         raise DatasheetError(f"{path} names no run")
     if "with local changes" in data["run"]:

@@ -342,3 +342,16 @@ def test_run_must_be_committed_when_the_report_is(monkeypatch, doc, committed):
     with pytest.raises(Stop):
         hd.main([str(ROOT / doc)])
     assert asked == [("hd-comparison", committed)]
+
+
+def test_json_that_is_missing_or_garbled_fails(tmp_path):
+    from rolv.study.figures import load_json
+    path = tmp_path / "figures.json"
+    with pytest.raises(StudyError, match="no figures"):
+        load_json(path, "figures")
+    path.write_text('{"run": ')
+    with pytest.raises(StudyError, match="figures.json"):
+        load_json(path, "figures")
+    path.write_text('{"run": "x"}')
+    assert load_json(path, "figures") == {"run": "x"}
+

@@ -14,7 +14,7 @@ from rolv import bench, sizing, spice, tech
 from rolv.report import corner_label, table
 from rolv.sizing import ROOT
 from rolv.study import chain
-from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
+from rolv.study.figures import StudyError, checked, figure, load_json, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "device"
 FIGURES = RUN / "figures.json"
@@ -875,12 +875,7 @@ def currents(figures):
 
 def read_figures(path):
     """The figures of an earlier run; what was derived from them is worked out again."""
-    try:
-        figures = json.loads(pathlib.Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"no figures {path}") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+    figures = load_json(path, "figures")
     if not isinstance(figures, dict):
         raise StudyError(f"{path} holds no figures")
     figures.pop("derived", None)

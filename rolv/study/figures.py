@@ -2,13 +2,25 @@
 # rolv/study/figures.py : reading and printing the studies' figures
 # -----------------------------------------------------------------------------
 
+import json
 import math
+import pathlib
 
 from rolv import report
 
 
 class StudyError(RuntimeError):
     pass
+
+
+def load_json(path, what, error=StudyError):
+    """A JSON file; a missing or garbled one raises error, naming what it should hold."""
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"no {what} {path}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
 
 
 def checked(value, what, positive=True):

@@ -16,7 +16,7 @@ from rolv.bench import DELAY_LEVEL, LEAKAGE_FLOOR, SETTLE, SLEW_PASSES, STEPS, B
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
 from rolv.report import corner_label, table
-from rolv.study.figures import StudyError, checked, figure, lookup, ratio, si
+from rolv.study.figures import StudyError, checked, figure, load_json, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "hd"
 FIGURES = RUN / "figures.json"
@@ -627,12 +627,7 @@ def findings(figures):
 # -----------------------------------------------------------------------------
 
 def load_currents(path=CURRENTS):
-    try:
-        return json.loads(pathlib.Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"no device currents at {path}: run make device-study") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+    return load_json(path, "device currents (make device-study writes them)")
 
 
 def from_commit(source, what):
@@ -656,7 +651,7 @@ def main(argv=None):
     if committed:
         from_commit(currents, "the device currents")
     if args.figures:
-        figures = json.loads(args.figures.read_text())
+        figures = load_json(args.figures, "figures")
         if committed:
             from_commit(figures, f"the figures of {args.figures}")
     else:
