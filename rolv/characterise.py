@@ -256,9 +256,8 @@ def run_of(path):
     runs = [line for line in lines if line.strip() and not line.startswith("#")]
     if len(runs) != 1 or not runs[0].startswith("`make "):
         raise CharacterisationError(f"{path} names {len(runs)} runs, not one")
-    if "with local changes" in runs[0]:
-        raise CharacterisationError(f"{path} names a run with local changes, not a commit")
-    return runs[0].strip()
+    return spice.from_commit(runs[0].strip(), f"the Liberty files of {path}",
+                             CharacterisationError)
 
 
 def task(job):

@@ -91,10 +91,9 @@ def length_text(value):
 def device_currents(path, corners):
     """Device currents per um, checked for every corner, device and length used."""
     data = load_json(path, "device currents", DatasheetError)
-    if not isinstance(data, dict) or not isinstance(data.get("run"), str) or not data["run"]:
-        raise DatasheetError(f"{path} names no run")
-    if "with local changes" in data["run"]:
-        raise DatasheetError(f"{path} comes from a run with local changes, not a commit")
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path} holds no device currents")
+    spice.from_commit(data.get("run"), f"the device currents of {path}", DatasheetError)
     for corner in corners:
         for model in DEVICE_MODELS.values():
             resolved_floor(data, corner["name"], model)

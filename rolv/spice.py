@@ -300,6 +300,18 @@ def local_changes():
     return [line[3:] for line in listing.splitlines() if line.strip()]
 
 
+LOCAL_CHANGES = "with local changes"
+
+
+def from_commit(run, what, error=SpiceError):
+    """A run label that a committed output may cite: one that names a clean commit."""
+    if not isinstance(run, str) or not run:
+        raise error(f"{what} name no run")
+    if LOCAL_CHANGES in run:
+        raise error(f"{what} come from a run {LOCAL_CHANGES}, not a commit")
+    return run
+
+
 def run_name(target, committed=False):
     """Names a run by its make target, time, simulator and source commit.
 
@@ -319,5 +331,5 @@ def run_name(target, committed=False):
         if changes and committed:
             raise SpiceError(f"`make {target}` writes committed figures and refuses local "
                              f"changes to {', '.join(changes[:5])}: commit them first")
-        source = f"commit {commit}" + (" with local changes" if changes else "")
+        source = f"commit {commit}" + (f" {LOCAL_CHANGES}" if changes else "")
     return f"`make {target}`, {stamp}, {version()}, {source}"

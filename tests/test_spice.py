@@ -145,3 +145,12 @@ def test_committed_run_refuses_sources_outside_git(monkeypatch):
     with pytest.raises(spice.SpiceError, match="git commit"):
         spice.run_name("lib", committed=True)
 
+
+
+@pytest.mark.parametrize("run", [None, "", "`make lib`, 2026-12-20 00:16 UTC, ngspice-45, "
+                                           "commit 2146c9e with local changes"])
+def test_a_committed_output_cites_only_a_commit(run):
+    with pytest.raises(SpiceError):
+        spice.from_commit(run, "the figures")
+    good = "`make lib`, 2026-12-20 00:16 UTC, ngspice-45, commit 2146c9e"
+    assert spice.from_commit(good, "the figures") == good

@@ -895,9 +895,8 @@ def main(argv=None):
 
     if args.figures:
         figures = read_figures(args.figures)
-        if spice.committed_output(args.doc) and "with local changes" in str(figures.get("run")):
-            raise StudyError(f"{args.figures} comes from a run with local changes, "
-                             f"which a committed document must not cite")
+        if spice.committed_output(args.doc):
+            spice.from_commit(figures.get("run"), f"the figures of {args.figures}", StudyError)
     else:
         figures = run(args.jobs, committed=spice.committed_output(args.doc, args.currents))
     derived = summary(figures)

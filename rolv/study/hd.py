@@ -630,12 +630,6 @@ def load_currents(path=CURRENTS):
     return load_json(path, "device currents (make device-study writes them)")
 
 
-def from_commit(source, what):
-    if "with local changes" in str(source.get("run")):
-        raise StudyError(f"{what} come from a run with local changes, which a committed "
-                         f"report must not cite")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("doc", type=pathlib.Path)
@@ -649,11 +643,11 @@ def main(argv=None):
     committed = spice.committed_output(args.doc)
     currents = load_currents()
     if committed:
-        from_commit(currents, "the device currents")
+        spice.from_commit(currents.get("run"), "the device currents", StudyError)
     if args.figures:
         figures = load_json(args.figures, "figures")
         if committed:
-            from_commit(figures, f"the figures of {args.figures}")
+            spice.from_commit(figures.get("run"), f"the figures of {args.figures}", StudyError)
     else:
         figures = run(args.jobs, committed=committed)
         args.json.parent.mkdir(parents=True, exist_ok=True)
