@@ -9,12 +9,12 @@ CONFIG  := signoff/rolv.toml
 BUILD   := build
 
 # drawn cells; the rest of the plan's cells are listed in [library] and pending
-DRAWN   := INV_1 BUF_2 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
+DRAWN   := INV_1 BUF_2 MAJ3_1 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
 
 TYPICAL := lib/rolv_tt_025C_0v50.lib
 
 # the kit's hd cells of the side-by-side study
-HD      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
+HD      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__maj3_1
 HD_DOC  ?= doc/hd-comparison.md
 
 .PHONY: all views extract lib signoff test update clean device-study output-capacitance \

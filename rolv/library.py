@@ -15,6 +15,8 @@ class Cell:
     function: dict = field(default_factory=dict)
     # transistor, then drain gate source bulk
     netlist: tuple = ()
+    # schematic group labels: (label, first transistor of the group)
+    groups: tuple = ()
 
     @property
     def supplies(self):
@@ -43,6 +45,26 @@ CELLS = {cell.name: cell for cell in (
         ("MP1", "XB A VPWR VPB"),
         ("MN2", "X XB VGND VNB"),
         ("MP2", "X XB VPWR VPB"),
+    )),
+    # The course's mirror carry gate: the pull-down and pull-up networks are
+    # the same series pair and the same parallel pair followed by C.
+    Cell("MAJ3_1", "logic", ("A", "B", "C"), ("X",), {"X": "(A&B) | (A&C) | (B&C)"}, (
+        ("MNA1", "N1 A VGND VNB"),
+        ("MNB1", "XB B N1 VNB"),
+        ("MPA1", "P1 A VPWR VPB"),
+        ("MPB1", "XB B P1 VPB"),
+        ("MNA2", "N2 A VGND VNB"),
+        ("MNB2", "N2 B VGND VNB"),
+        ("MNC", "XB C N2 VNB"),
+        ("MPA2", "P2 A VPWR VPB"),
+        ("MPB2", "P2 B VPWR VPB"),
+        ("MPC", "XB C P2 VPB"),
+        ("MNX", "X XB VGND VNB"),
+        ("MPX", "X XB VPWR VPB"),
+    ), (
+        ("A and B in series, n then p", "MNA1"),
+        ("A or B, in series with C, n then p", "MNA2"),
+        ("output inverter", "MNX"),
     )),
     Cell("TIEHI", "tie", (), ("HI",), {"HI": "1"}, (
         ("MN", "XLO XLO VGND VNB"),

@@ -23,8 +23,13 @@ def subcircuit(cell, sizes):
     if set(table) != named:
         raise sizing.SizingError(
             f"{cell.name}: sizing table has {sorted(table)}, netlist has {sorted(named)}")
+    labels = dict((first, label) for label, first in cell.groups)
+    if set(labels) - named:
+        raise sizing.SizingError(f"{cell.name}: group starts at unknown {sorted(set(labels) - named)}")
     for name, nodes in cell.netlist:
         device = table[name]
+        if name in labels:
+            lines.append(f"* {labels[name]}")
         for finger in range(device.nf):
             suffix = f"_{finger}" if device.nf > 1 else ""
             lines.append(f"X{name}{suffix} {nodes} {device.model} "

@@ -60,9 +60,16 @@ def test_rails(cells, name):
     width = region(built, top, "boundary").bbox().width()
     half = round(tech.RAIL_W / 2 / tech.DBU)
     height = round(tech.ROW_H / tech.DBU)
-    rails = {(b.left, b.bottom, b.right, b.top) for b in
-             (p.bbox() for p in region(built, top, "met1").merged().each())}
+    pieces = [p.bbox() for p in region(built, top, "met1").merged().each()]
+    rails = {(b.left, b.bottom, b.right, b.top) for b in pieces
+             if b.bottom <= 0 <= b.top or b.bottom <= height <= b.top}
     assert rails == {(0, -half, width, half), (0, height - half, width, height + half)}
+
+    # inner met1 keeps half a spacing from the sides, so neighbours' never meet
+    margin = round(tech.RULES["m1.2"] / 2 / tech.DBU)
+    for box in pieces:
+        if (box.left, box.bottom, box.right, box.top) not in rails:
+            assert margin <= box.left and box.right <= width - margin
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

@@ -2,6 +2,7 @@
 # tests/test_views.py : schematics, LEF read back by KLayout, the kit
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import klayout.db as db
@@ -41,6 +42,31 @@ def test_schematic_refuses_a_table_that_disagrees():
     with pytest.raises(sizing.SizingError, match="INV_1: sizing table has"):
         schematic.subcircuit(CELLS["INV_1"], table)
 
+
+
+def test_mirror_gate_networks_match():
+    """The majority gate's p network is its n network with the rails swapped."""
+    cell = CELLS["MAJ3_1"]
+    swap = {"VGND": "VPWR", "VNB": "VPB", "N1": "P1", "N2": "P2"}
+    nets = dict(cell.netlist)
+    for name, terminals in cell.netlist:
+        if name.startswith("MN") and name != "MNX":
+            mirrored = " ".join(swap.get(net, net) for net in terminals.split())
+            assert nets["MP" + name[2:]] == mirrored
+
+
+def test_schematic_labels_each_group():
+    text = schematic.subcircuit(CELLS["MAJ3_1"], sizing.load())
+    lines = text.splitlines()
+    for label, first in CELLS["MAJ3_1"].groups:
+        at = lines.index(f"* {label}")
+        assert lines[at + 1].startswith(f"X{first} ")
+
+
+def test_group_at_an_unknown_device_fails():
+    cell = dataclasses.replace(CELLS["MAJ3_1"], groups=(("output", "MNZ"),))
+    with pytest.raises(sizing.SizingError, match="group starts at unknown"):
+        schematic.subcircuit(cell, sizing.load())
 
 # LEF read back by KLayout ----------------------------------------------------
 

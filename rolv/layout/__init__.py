@@ -8,7 +8,7 @@ import pathlib
 import klayout.db as db
 
 from rolv import sizing, tech
-from rolv.layout import logic, physical
+from rolv.layout import carry, logic, physical
 from rolv.template import Canvas
 
 LIBRARY = "ROLV"
@@ -22,6 +22,23 @@ class Inverting(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("name", self.TypeString, "cell", default="INV_1",
+                   choices=[(name, name) for name in self.DRAW])
+
+    def display_text_impl(self):
+        return self.name
+
+    def produce_impl(self):
+        self.DRAW[self.name](Canvas(self.layout, self.cell), sizing.load()[self.name])
+
+
+class Carry(db.PCellDeclarationHelper):
+    """The course's carry gates, from their sizing entries."""
+
+    DRAW = {"MAJ3_1": carry.maj3_1}
+
+    def __init__(self):
+        super().__init__()
+        self.param("name", self.TypeString, "cell", default="MAJ3_1",
                    choices=[(name, name) for name in self.DRAW])
 
     def display_text_impl(self):
@@ -68,6 +85,7 @@ class Fill(db.PCellDeclarationHelper):
 CELLS = {
     "INV_1":  ("Inverting", {"name": "INV_1"}),
     "BUF_2":  ("Inverting", {"name": "BUF_2"}),
+    "MAJ3_1": ("Carry", {"name": "MAJ3_1"}),
     "TIEHI":  ("Tie", {"level": 1}),
     "TIELO":  ("Tie", {"level": 0}),
     "TAP":    ("Tap", {}),
@@ -83,7 +101,7 @@ def register():
         return existing
     library = db.Library()
     library.description = "ROLV 0.5 V cells on the rolv12t site"
-    for pcell in (Inverting, Tie, Tap, Fill):
+    for pcell in (Inverting, Carry, Tie, Tap, Fill):
         library.layout().register_pcell(pcell.__name__, pcell())
     library.register(LIBRARY)
     return library
