@@ -236,6 +236,12 @@ def drivers(netlist):
     return nets
 
 
+def stage_outputs(netlist, outputs):
+    """Nets that drive a gate or leave the cell, in netlist order. Other nets lie inside stacks."""
+    gates = {terminals.split()[1] for _, terminals in netlist}
+    return [net for net in drivers(netlist) if net in gates or net in outputs]
+
+
 def strength(devices, sizes, currents, corner):
     """Sum of W x nf x on current per um over the devices."""
     return sum(sizes[device].w * sizes[device].nf
@@ -243,27 +249,70 @@ def strength(devices, sizes, currents, corner):
                for device in devices)
 
 
-def stages(netlist, sizes, currents, corners):
-    """(net, corner, pull-ups, pull-downs, I_p, I_n) for every net with both types."""
+def paths(netlist, sizes, net, device, rail, stops=()):
+    """Every chain of one device type from the rail to the net through channels, rail first."""
+    found = []
+
+    def walk(node, chain, seen):
+        for name, terminals in netlist:
+            drain, _, source, _ = terminals.split()
+            if name in chain or sizes[name].device != device or node not in (drain, source):
+                continue
+            other = source if node == drain else drain
+            if other == rail:
+                found.append((name, *chain))
+            elif other not in seen and other not in SUPPLIES and other not in stops:
+                walk(other, (name, *chain), seen | {other})
+
+    walk(net, (), {net})
+    return found
+
+
+def path_current(path, sizes, currents, corner):
+    """Series estimate of a chain: 1 / sum of 1 / I over its devices."""
+    return 1 / sum(1 / strength([device], sizes, currents, corner) for device in path)
+
+
+def weakest(found, sizes, currents, corner):
+    """The chain of least current and that current, the first of equals."""
+    if not found:
+        raise DatasheetError("no path to pick the weakest from")
+    rated = [(path, path_current(path, sizes, currents, corner)) for path in found]
+    return min(rated, key=lambda item: item[1])
+
+
+def pulls(netlist, sizes, outputs):
+    """(net, pull-up paths, pull-down paths) for every stage output."""
+    nets = stage_outputs(netlist, outputs)
+    found = []
+    for net in nets:
+        stops = [other for other in nets if other != net]
+        found.append((net, paths(netlist, sizes, net, "pfet", "VPWR", stops),
+                      paths(netlist, sizes, net, "nfet", "VGND", stops)))
+    return found
+
+
+def stages(netlist, sizes, currents, corners, outputs):
+    """(net, corner, pull-up, pull-down, I_p, I_n) for every stage output pulled both ways."""
     rows = []
-    for net, devices in drivers(netlist).items():
-        ups = [device for device in devices if sizes[device].device == "pfet"]
-        downs = [device for device in devices if sizes[device].device == "nfet"]
+    for net, ups, downs in pulls(netlist, sizes, outputs):
         if not ups or not downs:
             continue
         for corner in corners:
-            rows.append((net, corner, ups, downs, strength(ups, sizes, currents, corner),
-                         strength(downs, sizes, currents, corner)))
+            up, up_current = weakest(ups, sizes, currents, corner)
+            down, down_current = weakest(downs, sizes, currents, corner)
+            rows.append((net, corner, up, down, up_current, down_current))
     return rows
 
 
-def single(netlist, sizes, currents, corners):
-    """(net, corner, devices, current) for every net driven by one device type."""
+def single(netlist, sizes, currents, corners, outputs):
+    """(net, corner, path, current) for every stage output pulled one way only."""
     rows = []
-    for net, devices in drivers(netlist).items():
-        if len({sizes[device].device for device in devices}) == 1:
-            for corner in corners:
-                rows.append((net, corner, devices, strength(devices, sizes, currents, corner)))
+    for net, ups, downs in pulls(netlist, sizes, outputs):
+        if bool(ups) == bool(downs):
+            continue
+        for corner in corners:
+            rows.append((net, corner, *weakest(ups or downs, sizes, currents, corner)))
     return rows
 
 
@@ -284,7 +333,9 @@ def pins_block(name, sources):
     first = sources.libraries[sources.corners[0]["name"]][name]
     rows = []
     for pin in cell.inputs + cell.outputs:
-        rows.append([pin, first["pins"][pin]["direction"], cell.function.get(pin, "n/a")])
+        # a bare | would split the Markdown cell
+        function = cell.function.get(pin, "n/a").replace("|", "\\|")
+        rows.append([pin, first["pins"][pin]["direction"], function])
     for pin, kind in first["supplies"].items():
         if kind not in PG_TYPES:
             raise DatasheetError(f"{name} supply {pin} has type {kind}")
@@ -341,29 +392,43 @@ def transistors_block(name, sources):
               rows, ["l", "l", "l", "r", "r", "r", "r", "l"])])
 
 
+SERIES = ("A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + "
+          "...), an estimate from the currents of each device at full bias.")
+
+
 def ratio_block(name, sources):
-    netlist, sizes = CELLS[name].netlist, sources.sizes[name]
+    cell = CELLS[name]
+    netlist, sizes = cell.netlist, sources.sizes[name]
     labels = {corner["name"]: corner_label(corner) for corner in sources.corners}
     names = [corner["name"] for corner in sources.corners]
     out = []
-    balanced = stages(netlist, sizes, sources.currents, names)
+    balanced = stages(netlist, sizes, sources.currents, names, cell.outputs)
     if balanced:
-        rows = [[net, labels[corner], ", ".join(ups), ", ".join(downs), si(up, "A"),
-                 si(down, "A"), significant(up / down)]
-                for net, corner, ups, downs, up, down in balanced]
-        out += ["Each stage output balances the on current of its pull-up against that of "
-                "its pull-down. The currents below are W x nf times the on current per um "
-                "at the device's L.", "",
+        rows = [[net, labels[corner], ", ".join(up), ", ".join(down), si(up_current, "A"),
+                 si(down_current, "A"), significant(up_current / down_current)]
+                for net, corner, up, down, up_current, down_current in balanced]
+        if all(len(up) == len(down) == 1 for _, _, up, down, _, _ in balanced):
+            lead = ("Each stage output balances the on current of its pull-up against that of "
+                    "its pull-down. The currents below are W x nf times the on current per um "
+                    "at the device's L.")
+        else:
+            lead = ("Each stage output balances its weakest pull-up path against its weakest "
+                    "pull-down path, each path named by its devices from the rail to the net. "
+                    "A device carries W x nf times the on current per um at its L. " + SERIES)
+        out += [lead, "",
                 table(["Net", "Corner", "Pull-up", "Pull-down", "I_p", "I_n", "I_p / I_n"],
                       rows, ["l", "l", "l", "l", "r", "r", "r"])]
-    alone = single(netlist, sizes, sources.currents, names)
+    alone = single(netlist, sizes, sources.currents, names, cell.outputs)
     if alone:
-        rows = [[net, labels[corner], ", ".join(devices), si(value, "A")]
-                for net, corner, devices, value in alone]
+        rows = [[net, labels[corner], ", ".join(path), si(value, "A")]
+                for net, corner, path, value in alone]
         if out:
             out.append("")
-        out += ["The nets driven by one device type are held by the on current below, "
-                "W x nf times the on current per um at the device's L.", "",
+        lead = ("The nets driven by one device type are held by the on current below, "
+                "W x nf times the on current per um at the device's L.")
+        if any(len(path) > 1 for _, _, path, _ in alone):
+            lead += " " + SERIES
+        out += [lead, "",
                 table(["Net", "Corner", "Device", "On current"], rows, ["l", "l", "l", "r"])]
     return "\n".join(out)
 
@@ -377,8 +442,13 @@ def other_length(length):
 
 def length_block(name, sources):
     """Each transistor's on and off current at its L, and at the other pitch length."""
-    rows = []
+    # devices of one model, W, nf and L carry the same currents
+    alike = {}
     for size, _ in transistors(name, sources.sizes):
+        alike.setdefault((size.device, size.w, size.nf, size.l), []).append(size)
+    rows = []
+    for group in alike.values():
+        size = group[0]
         model = DEVICE_MODELS[size.device]
         other = other_length(size.l)
         width = size.w * size.nf
@@ -391,17 +461,21 @@ def length_block(name, sources):
                                          "off_source"))
             (on, off), (on_other, off_other) = found[size.l], found[other]
             shown = off >= bound and off_other >= bound
-            rows.append([size.name, corner_label(corner), length_text(size.l),
+            rows.append([", ".join(each.name for each in group), corner_label(corner),
+                         length_text(size.l),
                          si(on * width, "A"), off_text(off * width, bound * width),
                          length_text(other), significant(on_other / on),
                          significant(off_other / off) if shown else "n/a"])
+    lead = ("Each transistor's on and off current at its drawn L, W x nf times the current "
+            "per um, is set below against the other length that fits the contacted pitch. The "
+            "last two columns divide the other length's current by the drawn one's. An off "
+            f"current within {finite(sources.currents['shown'], 'shown floors'):g} numerical "
+            "floors of zero is given only as a bound, as in the device study, and its ratio is "
+            "not given.")
+    if any(len(group) > 1 for group in alike.values()):
+        lead += " Devices of the same model, W, fingers and L share a row."
     return "\n".join([
-        "Each transistor's on and off current at its drawn L, W x nf times the current per "
-        "um, is set below against the other length that fits the contacted pitch. The last "
-        "two columns divide the other length's current by the drawn one's. An off current "
-        f"within {finite(sources.currents['shown'], 'shown floors'):g} numerical floors of "
-        "zero is given only as a bound, as in the device study, and its ratio is not given.",
-        "",
+        lead, "",
         table(["Device", "Corner", "L (um)", "On", "Off, source", "Other L (um)",
                "On there", "Off there"], rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 
@@ -410,18 +484,47 @@ def arc_label(pin, related, when):
     return f"{related} to {pin}" + (f" when {when}" if when else "")
 
 
-def points(name, sources, corner):
-    """Middle slew, and first, middle and last load, of every arc at one corner."""
+def several(name):
+    return len(arcs.sensitised(CELLS[name])) > 1
+
+
+def arc_tables(name, sources, corner):
+    """(label, tables) of every arc at one corner, all on one grid."""
     found = sources.libraries[corner["name"]][name]
+    listed, grid = [], None
     for pin, entry in found["pins"].items():
         for (related, when), tables in sorted(entry["arcs"].items(), key=str):
-            grid = tables["cell_rise"]
-            slew = middle_index(grid.index_1)
-            loads = (0, middle_index(grid.index_2), len(grid.index_2) - 1)
+            label = arc_label(pin, related, when)
+            missing = [kind for kind in liberty.TABLES + liberty.POWERS if kind not in tables]
+            if missing:
+                raise DatasheetError(f"{name} {label} at {corner['name']} lacks "
+                                     f"{', '.join(missing)}")
+            if grid is None:
+                grid = tables["cell_rise"]
             for kind, table_ in tables.items():
                 if (table_.index_1, table_.index_2) != (grid.index_1, grid.index_2):
                     raise DatasheetError(f"{name} {kind} at {corner['name']} has its own grid")
-            yield arc_label(pin, related, when), tables, slew, loads
+            listed.append((label, tables))
+    if not listed:
+        raise DatasheetError(f"{name} at {corner['name']} has no arc")
+    return listed
+
+
+def points(name, sources, corner):
+    """Middle slew of every arc, at the first, middle and last load of a lone arc, or at
+    the middle load where there are several."""
+    for label, tables in arc_tables(name, sources, corner):
+        grid = tables["cell_rise"]
+        middle = middle_index(grid.index_2)
+        loads = (middle,) if several(name) else (0, middle, len(grid.index_2) - 1)
+        yield label, tables, middle_index(grid.index_1), loads
+
+
+def slowest(measured):
+    """The (label, rise, fall) of the greatest slower delay, the first of equals."""
+    if not measured:
+        raise DatasheetError("no arc to pick the slowest from")
+    return max(measured, key=lambda arc: max(arc[1], arc[2]))
 
 
 def timing_block(name, sources):
@@ -435,10 +538,16 @@ def timing_block(name, sources):
                             + [time_text(tables[kind].values[slew][load])
                                for kind in ("cell_rise", "cell_fall", "rise_transition",
                                             "fall_transition")])
+    if several(name):
+        lead = ("The delays and output transitions of every arc at the middle input slew and "
+                "the middle load of each corner's grid are as follows. Rise and fall name the "
+                "edge of the output.")
+    else:
+        lead = ("The delays and output transitions at the middle input slew of each corner's "
+                "grid and at its first, middle and last load are as follows. Rise and fall "
+                "name the edge of the output.")
     return "\n".join([
-        "The delays and output transitions at the middle input slew of each corner's grid "
-        "and at its first, middle and last load are as follows. Rise and fall name the edge "
-        "of the output.", "",
+        lead, "",
         table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
                "Rise transition", "Fall transition"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
@@ -536,29 +645,40 @@ def operation_block(name, sources):
         watts = found["leakage"] * liberty.POWER
         load = unit_load(sources, corner["name"])
         slew = unit_slew(sources, corner["name"])
+        measured, cycles = [], []
         for arc, tables, _, _ in points(name, sources, corner):
             grid = tables["cell_rise"]
             at = {kind: characterise.interpolate(grid.index_1, grid.index_2,
                                                  tables[kind].values, slew, load)
                   for kind in ("cell_rise", "cell_fall", "rise_power", "fall_power")}
-            rise, fall = at["cell_rise"] * liberty.TIME, at["cell_fall"] * liberty.TIME
-            edge, delay = ("rise", rise) if rise >= fall else ("fall", fall)
-            cycle = ((at["rise_power"] + at["fall_power"]) * liberty.ENERGY
-                     + load * liberty.CAPACITANCE * corner["vdd"] ** 2)
-            energy = chain.operation_energy(cycle, max(watts, 0.0))
-            rows.append([corner_label(corner), arc, time_text(slew), load_text(load),
-                         f"{edge} {si(delay, 's')}", energy_text(cycle),
-                         power_text(found["leakage"]), energy_text(energy),
-                         f"{max(watts, 0.0) * chain.PERIOD / energy:.0%}"])
+            measured.append((arc, at["cell_rise"] * liberty.TIME, at["cell_fall"] * liberty.TIME))
+            cycles.append((at["rise_power"] + at["fall_power"]) * liberty.ENERGY
+                          + load * liberty.CAPACITANCE * corner["vdd"] ** 2)
+        arc, rise, fall = slowest(measured)
+        edge, delay = ("rise", rise) if rise >= fall else ("fall", fall)
+        cycle = sum(cycles) / len(cycles)
+        energy = chain.operation_energy(cycle, max(watts, 0.0))
+        rows.append([corner_label(corner), arc, time_text(slew), load_text(load),
+                     f"{edge} {si(delay, 's')}", energy_text(cycle),
+                     power_text(found["leakage"]), energy_text(energy),
+                     f"{max(watts, 0.0) * chain.PERIOD / energy:.0%}"])
     unit, pin = UNIT_LOAD
+    lead = (f"The energy of one operation at the planning clock of {chain.CLOCK / 1e3:g} kHz "
+            f"is {chain.ACTIVITY:g} times the energy of one rise and one fall of the output, its "
+            f"load charged, plus the leakage over one period of {period}. Each corner's load is "
+            f"{FANOUT} {unit} {pin} inputs, and its input slew is the one {unit} gives into that "
+            f"load when driven by its own output slew, found in {SLEW_PASSES} passes. The slower "
+            "delay is taken at the same point.")
+    heading = "Arc"
+    if several(name):
+        count = len(arcs.sensitised(cell))
+        lead += (f" Each corner gives the slowest of the {count} arcs there, the one whose "
+                 "slower delay is the greatest, and the energy of one rise and one fall is the "
+                 f"mean over the {count} arcs.")
+        heading = "Slowest arc"
     return "\n".join([
-        f"The energy of one operation at the planning clock of {chain.CLOCK / 1e3:g} kHz is "
-        f"{chain.ACTIVITY:g} times the energy of one rise and one fall of the output, its load "
-        f"charged, plus the leakage over one period of {period}. Each corner's load is "
-        f"{FANOUT} {unit} {pin} inputs, and its input slew is the one {unit} gives into that "
-        f"load when driven by its own output slew, found in {SLEW_PASSES} passes. The slower "
-        "delay is taken at the same point.", "",
-        table(["Corner", "Arc", "Input slew", "Load", "Slower delay", "Energy per cycle (fJ)",
+        lead, "",
+        table(["Corner", heading, "Input slew", "Load", "Slower delay", "Energy per cycle (fJ)",
                "Leakage", "Energy per op (fJ)", "Leakage share"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r", "r"])])
 
@@ -567,19 +687,34 @@ def summary_block(name, sources):
     rows = []
     for corner in sources.corners:
         leakage = sources.libraries[corner["name"]][name]["leakage"]
-        for arc, tables, slew, (_, load, _) in points(name, sources, corner):
-            rows.append([corner_label(corner), arc, time_text(tables["cell_rise"].index_1[slew]),
-                         load_text(tables["cell_rise"].index_2[load]),
-                         time_text(tables["cell_rise"].values[slew][load]),
-                         time_text(tables["cell_fall"].values[slew][load]),
-                         femtojoules(tables["rise_power"].values[slew][load]
-                                     + tables["fall_power"].values[slew][load]),
-                         power_text(leakage)])
+        measured, energies = [], []
+        for arc, tables, slew, loads in points(name, sources, corner):
+            load = loads[len(loads) // 2]
+            measured.append((arc, tables["cell_rise"].values[slew][load],
+                             tables["cell_fall"].values[slew][load]))
+            energies.append(tables["rise_power"].values[slew][load]
+                            + tables["fall_power"].values[slew][load])
+            point = (tables["cell_rise"].index_1[slew], tables["cell_rise"].index_2[load])
+        arc, rise, fall = slowest(measured)
+        rows.append([corner_label(corner), arc, time_text(point[0]), load_text(point[1]),
+                     time_text(rise), time_text(fall),
+                     femtojoules(sum(energies) / len(energies)), power_text(leakage)])
+    if several(name):
+        count = len(arcs.sensitised(CELLS[name]))
+        lead = ("Delay, energy and leakage are set side by side below for the middle of each "
+                f"grid. Each corner gives the slowest of the {count} arcs there, the one whose "
+                "slower delay is the greatest. The energy is that of one rise and one fall of "
+                f"the output, the mean over the {count} arcs, and the leakage is the mean over "
+                "the input states.")
+        heading = "Slowest arc"
+    else:
+        lead = ("Delay, energy and leakage are set side by side below for the middle of each "
+                "grid. The energy is that of one rise and one fall of the output, and the "
+                "leakage is the mean over the input states.")
+        heading = "Arc"
     return "\n".join([
-        "Delay, energy and leakage are set side by side below for the middle of each grid. "
-        "The energy is that of one rise and one fall of the output, and the leakage is the "
-        "mean over the input states.", "",
-        table(["Corner", "Arc", "Input slew", "Load", "Rise delay", "Fall delay",
+        lead, "",
+        table(["Corner", heading, "Input slew", "Load", "Rise delay", "Fall delay",
                "Energy, rise + fall (fJ)", "Leakage"],
               rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 

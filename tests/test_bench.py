@@ -74,6 +74,57 @@ def test_output_starting_off_its_rail_fails():
         bn.measure_edge(edge(start=bn.RAIL + 0.001), VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0)
 
 
+class HeldSession:
+    """Stands in for ngspice: the output sits off its rail until the hold ends, then rises."""
+
+    def __init__(self):
+        self.sent, self.start = [], None
+
+    def send(self, *commands):
+        self.sent += commands
+
+    def analyse(self, command):
+        self.stop = float(command.split()[2])
+
+    def waves(self, *vectors):
+        time = np.linspace(0.0, self.stop, 4001)
+        pwl = [float(word) for word in self.sent[-2].split("= [")[1].rstrip(" ]").split()]
+        hold = pwl[2] if len(pwl) == 6 else self.stop / 2
+        ramp = (time - hold) / (self.stop - hold)
+        output = np.where(time < hold, 0.3 * VDD, VDD * np.clip(4 * ramp, 0, 1))
+        zeros = np.zeros_like(time)
+        return np.column_stack([time, zeros, output, zeros, zeros, zeros])
+
+
+def held_bench():
+    testbench = object.__new__(bn.Bench)
+    testbench.cell, testbench.corner = CELLS["INV_1"], {"name": "tt_025C_0v50"}
+    testbench.vdd, testbench.own_c, testbench.runs = VDD, 0.0, 0
+    testbench.ports = CELLS["INV_1"].ports
+    testbench.session = HeldSession()
+    return testbench
+
+
+def test_held_edge_starts_after_the_hold():
+    testbench = held_bench()
+    (arc,) = arcs.sensitised(CELLS["INV_1"])
+    currents = {(arc, False): VDD * 1e-15 / 1e-6}
+    leakages = {arcs.state_key({"A": 0}): 0.0, arcs.state_key({"A": 1}): 0.0}
+    result = testbench.edge(arc, False, 1e-9, 1e-15, leakages, currents, rail=None, hold=1e-5)
+    assert result["start_error"] < 0.01
+    pwl = next(command for command in testbench.session.sent if "pwl" in command)
+    assert len(pwl.split("= [")[1].split()) == 7         # three points and the bracket
+
+
+def test_edge_without_hold_sees_the_operating_point():
+    testbench = held_bench()
+    (arc,) = arcs.sensitised(CELLS["INV_1"])
+    currents = {(arc, False): VDD * 1e-15 / 1e-6}
+    leakages = {arcs.state_key({"A": 0}): 0.0, arcs.state_key({"A": 1}): 0.0}
+    result = testbench.edge(arc, False, 1e-9, 1e-15, leakages, currents, rail=None)
+    assert result["start_error"] == pytest.approx(0.3)
+
+
 # extracted netlists ----------------------------------------------------------
 
 def test_extracted_netlist_reads_ports_and_own_capacitance(tmp_path):

@@ -16,24 +16,25 @@ from rolv.sizing import ROOT, Transistor
 CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
 STEP_1 = ("INV_1", "BUF_2", "TIEHI", "TIELO", "TAP", "FILL_1", "FILL_2", "FILL_4")
+DRAWN = STEP_1 + ("MAJ3_1",)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
 
 
 @pytest.fixture(scope="module")
 def sources():
-    return datasheet.load(names=STEP_1)
+    return datasheet.load(names=DRAWN)
 
 
 # committed datasheets --------------------------------------------------------
 
-@pytest.mark.parametrize("name", STEP_1)
+@pytest.mark.parametrize("name", DRAWN)
 def test_committed_datasheet_is_up_to_date(sources, name):
     old, new = datasheet.datasheet(SHEETS / f"{name}.md", sources)
     assert old == new
 
 
-@pytest.mark.parametrize("name", STEP_1)
+@pytest.mark.parametrize("name", DRAWN)
 def test_datasheet_names_each_run_once_near_the_top(sources, name):
     _, text = datasheet.datasheet(SHEETS / f"{name}.md", sources)
     device_run = sources.currents["run"]
@@ -129,18 +130,153 @@ def currents(pfet, nfet):
     (8e-9, 2e-9, 8.0, 12.0),
 ])
 def test_stage_ratio_is_p_over_n(pfet, nfet, first, second):
-    rows = datasheet.stages(BUFFER, SIZES, currents(pfet, nfet), ["tt"])
+    rows = datasheet.stages(BUFFER, SIZES, currents(pfet, nfet), ["tt"], ("X",))
     ratios = {net: up / down for net, _, _, _, up, down in rows}
     assert ratios == {"XB": pytest.approx(first), "X": pytest.approx(second)}
+    assert [(up, down) for _, _, up, down, _, _ in rows] == [
+        (("MP1",), ("MN1",)), (("MP2",), ("MN2",))]
 
 
 def test_net_driven_by_one_type_gives_its_current():
     tie = (("MN", "XLO XLO VGND VNB"), ("MP", "HI XLO VPWR VPB"))
     sizes = {"MN": SIZES["MN1"], "MP": SIZES["MP1"]}
-    rows = datasheet.single(tie, sizes, currents(2e-9, 8e-9), ["tt"])
-    assert datasheet.stages(tie, sizes, currents(2e-9, 8e-9), ["tt"]) == []
+    rows = datasheet.single(tie, sizes, currents(2e-9, 8e-9), ["tt"], ("HI",))
+    assert datasheet.stages(tie, sizes, currents(2e-9, 8e-9), ["tt"], ("HI",)) == []
     assert {net: value for net, _, _, value in rows} == {
         "XLO": pytest.approx(4e-9), "HI": pytest.approx(2e-9)}
+
+
+# paths -----------------------------------------------------------------------
+
+NAND = (("MN1", "N1 A VGND VNB"), ("MN2", "Y B N1 VNB"),
+        ("MP1", "Y A VPWR VPB"), ("MP2", "Y B VPWR VPB"))
+
+
+def made_up_sizes(netlist, widths):
+    return {name: Transistor("T", name, "nfet" if name.startswith("MN") else "pfet",
+                             widths.get(name, 0.5), 0.15, 1, "test")
+            for name, _ in netlist}
+
+
+def test_series_stack_is_one_path_of_the_series_current():
+    sizes = made_up_sizes(NAND, {"MN1": 0.5, "MN2": 1.0})
+    found = datasheet.paths(NAND, sizes, "Y", "nfet", "VGND")
+    assert found == [("MN1", "MN2")]
+    assert datasheet.stage_outputs(NAND, ("Y",)) == ["Y"]
+    # 4 nA and 8 nA in series
+    value = datasheet.path_current(found[0], sizes, currents(2e-9, 8e-9), "tt")
+    assert value == pytest.approx(1 / (1 / 4e-9 + 1 / 8e-9))
+
+
+@pytest.mark.parametrize("first, second, weaker", [(0.5, 1.0, "MP1"), (1.0, 0.5, "MP2")])
+def test_weakest_of_parallel_paths(first, second, weaker):
+    sizes = made_up_sizes(NAND, {"MP1": first, "MP2": second})
+    found = datasheet.paths(NAND, sizes, "Y", "pfet", "VPWR")
+    assert found == [("MP1",), ("MP2",)]
+    path, value = datasheet.weakest(found, sizes, currents(2e-9, 8e-9), "tt")
+    assert path == (weaker,)
+    assert value == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("first, second, weaker", [(0.5, 1.0, "MNA2"), (1.0, 0.5, "MNB2")])
+def test_weakest_path_through_the_mirror_gate(first, second, weaker):
+    netlist = CELLS["MAJ3_1"].netlist
+    sizes = made_up_sizes(netlist, {"MNA1": 2.0, "MNB1": 2.0, "MNC": 0.5,
+                                    "MNA2": first, "MNB2": second})
+    found = datasheet.paths(netlist, sizes, "XB", "nfet", "VGND", ["X"])
+    assert sorted(found) == [("MNA1", "MNB1"), ("MNA2", "MNC"), ("MNB2", "MNC")]
+    path, value = datasheet.weakest(found, sizes, currents(2e-9, 8e-9), "tt")
+    assert path == (weaker, "MNC")
+    assert value == pytest.approx(2e-9)
+    assert datasheet.stage_outputs(netlist, ("X",)) == ["XB", "X"]
+    assert datasheet.single(netlist, sizes, currents(2e-9, 8e-9), ["tt"], ("X",)) == []
+
+
+def test_net_without_a_path_has_no_weakest():
+    with pytest.raises(DatasheetError, match="no path"):
+        datasheet.weakest([], SIZES, currents(2e-9, 8e-9), "tt")
+
+
+# several arcs ----------------------------------------------------------------
+
+@pytest.mark.parametrize("measured", [
+    [("late fall", 1.0, 3.0), ("late rise", 2.9, 1.0)],
+    [("late rise", 2.9, 1.0), ("late fall", 1.0, 3.0)],
+])
+def test_slowest_arc_by_its_slower_delay(measured):
+    assert datasheet.slowest(measured)[0] == "late fall"
+
+
+@pytest.mark.parametrize("measured", [
+    [("rise", 3.0, 1.0), ("sum", 2.5, 2.5)],
+    [("sum", 2.5, 2.5), ("rise", 3.0, 1.0)],
+])
+def test_slowest_arc_is_not_the_greatest_sum(measured):
+    assert datasheet.slowest(measured)[0] == "rise"
+
+
+def test_slowest_of_no_arc_fails():
+    with pytest.raises(DatasheetError, match="no arc"):
+        datasheet.slowest([])
+
+
+def majority():
+    cells = liberty.read_cells((CASES / "datasheet_inv_settling.lib").read_text())["cells"]
+    cells |= liberty.read_cells((CASES / "datasheet_maj3.lib").read_text())["cells"]
+    return cells
+
+
+def test_made_up_majority_gate_is_read():
+    cells = majority()
+    datasheet.liberty_cell(cells, "MAJ3_1", TT["name"])
+    timing = datasheet.timing_block("MAJ3_1", made_up(cells))
+    assert len([line for line in timing.splitlines() if line.startswith("| tt")]) == 6
+
+
+def test_summary_gives_the_slowest_arc_and_the_mean_energy():
+    text = datasheet.summary_block("MAJ3_1", made_up(majority()))
+    (row,) = [line for line in text.splitlines() if line.startswith("| tt")]
+    cells = [cell.strip() for cell in row.split("|")]
+    # rise energies 0.2 to 1.2 fJ by arc, every fall 0.6 fJ
+    assert cells[2:7] == ["B to X when A&!C", "20.0 ns", "4.00 fF", "150 ns", "60.0 ns"]
+    assert cells[7] == "1.30"
+
+
+def test_operation_gives_the_slowest_arc_and_the_mean_energy():
+    cells = majority()
+    sources = made_up(cells)
+    load = 3 * max(cells["INV_1"]["pins"]["A"]["capacitance"].values())
+    text = datasheet.operation_block("MAJ3_1", sources)
+    (row,) = [line for line in text.splitlines() if line.startswith("| tt")]
+    found = [cell.strip() for cell in row.split("|")]
+    cycle = 1.3e-15 + load * 1e-12 * 0.25
+    assert found[2] == "B to X when A&!C"
+    assert found[5].startswith("rise ")
+    assert found[6] == datasheet.energy_text(cycle)
+
+
+@pytest.mark.parametrize("arc", [("A", "B&!C"), ("C", "!A&B")])
+def test_missing_arc_fails(arc):
+    cells = majority()
+    del cells["MAJ3_1"]["pins"]["X"]["arcs"][arc]
+    with pytest.raises(DatasheetError, match="has arcs"):
+        datasheet.liberty_cell(cells, "MAJ3_1", TT["name"])
+
+
+@pytest.mark.parametrize("kind", ["cell_fall", "rise_power"])
+def test_missing_table_fails(kind):
+    cells = majority()
+    del cells["MAJ3_1"]["pins"]["X"]["arcs"][("B", "A&!C")][kind]
+    with pytest.raises(DatasheetError, match=f"lacks {kind}"):
+        datasheet.liberty_cell(cells, "MAJ3_1", TT["name"])
+    with pytest.raises(DatasheetError, match=f"B to X when A&!C at tt_025C_0v50 lacks {kind}"):
+        datasheet.summary_block("MAJ3_1", made_up(cells))
+
+
+def test_function_with_an_or_keeps_its_table_cell():
+    cells = majority()
+    text = datasheet.pins_block("MAJ3_1", made_up(cells))
+    assert "| X    | output      | (A&B) \\| (A&C) \\| (B&C) |" in text
 
 
 # units -----------------------------------------------------------------------

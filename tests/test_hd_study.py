@@ -9,6 +9,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from rolv import arcs
 from rolv import bench as bn
 from rolv import spice
 from rolv.study import hd
@@ -32,6 +33,20 @@ def logic(rise, fall, leakage=1e-15):
             "own_capacitance": 1e-15, "edges": edges(rise, fall)}
 
 
+GATE_ARCS = ("A when B&!C", "A when !B&C", "B when A&!C", "B when !A&C", "C when A&!B",
+             "C when !A&B")
+
+
+def gate(delay, slowest=None, leakage=1e-15):
+    """A majority gate whose arcs all take delay, but for its slowest at twice that."""
+    states = [f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if c else '!'}C"
+              for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+    return {"leakage": {state: leakage for state in states}, "own_capacitance": 1e-15,
+            "stuck": {},
+            "arcs": {arc: edges(2 * delay if arc == slowest else delay, delay)
+                     for arc in GATE_ARCS}}
+
+
 def tie(edge, delay, leakage=0.0):
     return {"leakage": {"": leakage}, "current": {edge: 1e-9}, "own_capacitance": 1e-15,
             "edges": {edge: {"delay": delay, "slew": delay, "energy": 1e-17,
@@ -51,19 +66,33 @@ def figures():
                 "sky130_fd_sc_hd__inv_1": {"Y": logic(hd_rise, 2e-7)},
                 "BUF_2": {"X": logic(1e-7, 1e-7)},
                 "sky130_fd_sc_hd__buf_2": {"X": logic(2e-7, 2e-7)},
+                "MAJ3_1": {"X": gate(1e-7, "B when A&!C")},
+                "sky130_fd_sc_hd__maj3_1": {"X": gate(2e-7, "C when !A&B")},
                 "TIEHI": {"HI": tie("rise", 1e-7)},
                 "TIELO": {"LO": tie("fall", 1e-7)},
                 "sky130_fd_sc_hd__conb_1": {"HI": tie("rise", 4e-14), "LO": tie("fall", 4e-14)},
             }}
     return {"run": "`make hd-comparison`, made up", "load": 10e-15, "corners": corners,
-            "areas": {"INV_1": 5.6304, "BUF_2": 11.2608, "TIEHI": 5.6304, "TIELO": 5.6304,
-                      "sky130_fd_sc_hd__inv_1": 3.7536, "sky130_fd_sc_hd__buf_2": 5.0048,
-                      "sky130_fd_sc_hd__conb_1": 3.7536},
+            "areas": {"INV_1": 5.6304, "BUF_2": 11.2608, "MAJ3_1": 15.0144, "TIEHI": 5.6304,
+                      "TIELO": 5.6304, "sky130_fd_sc_hd__inv_1": 3.7536,
+                      "sky130_fd_sc_hd__buf_2": 5.0048, "sky130_fd_sc_hd__conb_1": 3.7536,
+                      "sky130_fd_sc_hd__maj3_1": 10.0096},
             "hand_wiring": 0.389e-15, "cpu_s": 60.0}
 
 
 CURRENTS = {"run": "`make device-study`, made up",
             "corners": {SS: {"pfet_01v8_hvt": {"0.15": {"on": 561e-15}}}}}
+
+
+def rows(text, *first):
+    """The cells of every table row whose leading cells are first."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if cells[:len(first)] == list(first):
+                found.append(cells)
+    return found
 
 
 # comparison --------------------------------------------------------------------
@@ -132,6 +161,239 @@ def test_next_slew_is_the_mean_of_both_edges():
     assert hd.next_slew({"rise": {"slew": 3.0}, "fall": {"slew": 1.0}}) == 2.0
     with pytest.raises(StudyError):
         hd.next_slew({"rise": {"slew": 3.0}})
+
+
+# gates -----------------------------------------------------------------------------
+
+MAJ3 = hd.PAIRS[2]
+
+
+def test_a_gate_is_measured_arc_by_arc_and_a_one_input_cell_is_not():
+    assert MAJ3.ours == "MAJ3_1" and MAJ3.several_arcs
+    assert not any(pair.several_arcs for pair in hd.PAIRS if pair is not MAJ3)
+
+
+def test_arc_names_pair_by_input_and_side_state():
+    names = [hd.arc_name(arc) for arc in arcs.sensitised(hd.cell("MAJ3_1"))]
+    assert sorted(names) == sorted(GATE_ARCS)
+    assert names == [hd.arc_name(arc) for arc in arcs.sensitised(hd.cell(MAJ3.kit))]
+    assert [hd.arc_name(arc) for arc in arcs.sensitised(hd.cell("INV_1"))] == ["A"]
+
+
+def test_slowest_arc_is_picked_in_both_orders():
+    assert hd.slowest({"A": edges(2.0, 1.0), "B": edges(1.0, 3.0)})[0] == "B"
+    assert hd.slowest({"A": edges(1.0, 3.0), "B": edges(2.0, 1.0)})[0] == "A"
+    # the arc is picked by its slower edge, never by its rise alone
+    assert hd.slowest({"A": edges(2.0, 1.0), "B": edges(1.5, 1.5)})[0] == "A"
+    assert hd.slowest({"A": edges(1.5, 1.5), "B": edges(2.0, 1.0)})[0] == "B"
+
+
+def test_slowest_arc_of_nothing_fails():
+    with pytest.raises(StudyError):
+        hd.slowest({})
+
+
+def test_transition_energy_is_the_mean_over_every_arc_and_edge():
+    found = {"A": edges(1.0, 1.0, energy=1e-16), "B": edges(1.0, 1.0, energy=3e-16)}
+    # each arc: two edges of internal energy, the load charged once
+    expected = (2e-16 + 6e-16 + 2 * 10e-15 * VDD ** 2) / 4
+    assert hd.transition_energy(found, 10e-15, VDD) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("path", [
+    ("arcs",),
+    ("arcs", "B when A&!C", "fall"),
+    ("arcs", "C when !A&B", "rise", "delay"),
+    ("arcs", "A when B&!C", "fall", "slew"),
+    ("arcs", "A when !B&C", "rise", "energy"),
+    ("arcs", "A when !B&C", "rise", "end_error"),
+])
+def test_gate_with_an_arc_or_edge_missing_fails(path):
+    measured = gate(1e-7)
+    node = measured
+    for step in path[:-1]:
+        node = node[step]
+    del node[path[-1]]
+    with pytest.raises(StudyError):
+        hd.arc_figures(measured)
+
+
+def test_gate_with_a_garbled_edge_fails():
+    measured = gate(1e-7)
+    measured["arcs"]["B when !A&C"]["fall"]["delay"] = "slow"
+    with pytest.raises(StudyError):
+        hd.arc_figures(measured)
+    with pytest.raises(StudyError):
+        hd.arc_figures({"arcs": {}})
+
+
+def test_arcs_that_pair_up_give_both_tables():
+    ours, kit = hd.paired_arcs(gate(1e-7), gate(2e-7), "MAJ3_1")
+    assert set(ours) == set(kit) == set(GATE_ARCS)
+
+
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_arcs_that_do_not_pair_up_fail(side):
+    ours, kit = gate(1e-7), gate(2e-7)
+    short = ours if side == "ours" else kit
+    del short["arcs"]["C when !A&B"]
+    with pytest.raises(StudyError, match="do not pair up"):
+        hd.paired_arcs(ours, kit, "MAJ3_1")
+
+
+def test_arcs_named_apart_do_not_pair_up():
+    ours, kit = gate(1e-7), gate(2e-7)
+    kit["arcs"]["C when B&!A"] = kit["arcs"].pop("C when !A&B")
+    with pytest.raises(StudyError, match="ROLV only C when !A&B; hd only C when B&!A"):
+        hd.paired_arcs(ours, kit, "MAJ3_1")
+
+
+def test_arc_missing_from_both_cells_fails():
+    run = figures()
+    for name in ("MAJ3_1", "sky130_fd_sc_hd__maj3_1"):
+        del run["corners"][TT]["cells"][name]["X"]["arcs"]["B when !A&C"]
+    with pytest.raises(StudyError, match="its function gives"):
+        hd.document(run, CURRENTS)
+
+
+def test_report_with_a_kit_arc_missing_fails():
+    run = figures()
+    del run["corners"][FF]["cells"]["sky130_fd_sc_hd__maj3_1"]["X"]["arcs"]["A when B&!C"]
+    with pytest.raises(StudyError, match="do not pair up"):
+        hd.document(run, CURRENTS)
+
+
+def test_gate_ratios_take_each_cell_slowest_arc():
+    ratios = hd.pair_ratios(figures(), TT, MAJ3)
+    assert ratios["arcs"] == ("B when A&!C", "C when !A&B")
+    assert ratios["delay"] == pytest.approx(2e-7 / 4e-7)
+    assert ratios["leakage"] == pytest.approx(1.0)
+    assert ratios["area"] == pytest.approx(1.5)
+
+
+class GateBench:
+    """Stands in for a bench: every input state holds the output at levels or its rail."""
+
+    def __init__(self, levels=None):
+        self.cell, self.vdd, self.own_c = hd.cell("MAJ3_1"), VDD, 1e-15
+        self.levels, self.state, self.timed = levels or {}, {}, []
+        self.session, self.holds = self, 0
+        self.held_edges, self.start_error = 0, 0.0
+
+    def set_inputs(self, values):
+        self.state = dict(values)
+
+    def analyse(self, command):
+        pass
+
+    def waves(self, *expressions):
+        rail = VDD * arcs.evaluate(self.cell.function["X"], self.state)
+        self.holds += 1
+        return [[0.0, -1e-15, -1e-15, self.levels.get(arcs.when(self.state), rail)]]
+
+    def drive_current(self, arc, output_rises, input_value):
+        return 1e-9
+
+    def edge(self, arc, input_rises, slew, load, leakages, currents, rail, hold=0.0):
+        self.timed.append((hd.arc_name(arc), input_rises))
+        self.held_edges += hold > 0
+        return {"delay": 1e-7, "slew": 1e-7, "energy": 1e-16, "end_error": 0.0,
+                "start_error": self.start_error}
+
+
+def test_gate_times_every_arc_on_both_edges():
+    testbench = GateBench()
+    result = hd.logic_edges(testbench, 1e-7)
+    assert result["stuck"] == {}
+    assert sorted(result["arcs"]) == sorted(GATE_ARCS)
+    assert sorted(testbench.timed) == sorted((arc, rises) for arc in GATE_ARCS
+                                             for rises in (True, False))
+    assert all(set(edges) == {"rise", "fall"} for edges in result["arcs"].values())
+    assert len(result["leakage"]) == 8
+    assert result["leakage"]["A&B&C"] == pytest.approx(VDD * 2e-15)
+
+
+def test_gate_edges_start_after_a_hold():
+    testbench = GateBench()
+    hd.logic_edges(testbench, 1e-7)
+    assert testbench.held_edges == 12
+
+
+@pytest.mark.parametrize("start_error, fails", [(bn.RAIL * 0.99, False), (bn.RAIL * 1.01, True)])
+def test_edge_that_starts_off_its_rail_fails(start_error, fails):
+    testbench = GateBench()
+    testbench.start_error = start_error
+    if fails:
+        with pytest.raises(StudyError, match="off its rail"):
+            hd.logic_edges(testbench, 1e-7)
+    else:
+        hd.logic_edges(testbench, 1e-7)
+
+
+@pytest.mark.parametrize("state, level, stuck", [
+    ("!A&B&!C", VDD * bn.RAIL * 0.99, False),
+    ("!A&B&!C", VDD * bn.RAIL * 1.01, True),
+    ("A&B&!C", VDD * (1 - bn.RAIL * 0.99), False),
+    ("A&B&!C", VDD * (1 - bn.RAIL * 1.01), True),
+])
+def test_gate_off_its_rail_is_stuck_and_not_timed(state, level, stuck):
+    testbench = GateBench({state: level})
+    result = hd.logic_edges(testbench, 1e-7)
+    if stuck:
+        assert result["stuck"] == {state: level}
+        assert "arcs" not in result and testbench.timed == []
+        assert len(result["leakage"]) == 8
+        # the state off its rail is held again with its window doubled each time
+        assert testbench.holds == 8 + bn.EXTENSIONS
+    else:
+        assert result["stuck"] == {} and len(testbench.timed) == 12
+        assert testbench.holds == 8
+
+
+def stuck_run(levels):
+    run = figures()
+    kit = run["corners"][SS]["cells"]["sky130_fd_sc_hd__maj3_1"]["X"]
+    kit["stuck"] = levels
+    del kit["arcs"]
+    return run
+
+
+def test_stuck_hd_gate_gives_no_delay_or_energy_ratio():
+    run = stuck_run({"!A&B&!C": 0.187, "A&B&!C": 0.18})
+    ratios = hd.pair_ratios(run, SS, MAJ3)
+    assert ratios["delay"] is None and ratios["energy"] is None
+    assert ratios["leakage"] == pytest.approx(1.0)
+    text = hd.document(run, CURRENTS)
+    assert rows(text, "ss, -40 C", "MAJ3_1", "hd maj3_1") == [
+        ["ss, -40 C", "MAJ3_1", "hd maj3_1", "n/a", "n/a", "1.00", "1.50"]]
+    assert rows(text, "ss, -40 C", "hd maj3_1") == [
+        ["ss, -40 C", "hd maj3_1", "none"] + ["n/a"] * 5 + ["1.00 fW", "no (64.00%)"]]
+    assert "hd maj3_1 holds X off its rail at ss, -40 C with `!A&B&!C` and `A&B&!C` " \
+           "(187 mV and 180 mV)" in text
+
+
+def test_stuck_note_gives_the_power_of_its_states():
+    run = stuck_run({"A&B&!C": 0.18})
+    run["corners"][SS]["cells"]["sky130_fd_sc_hd__maj3_1"]["X"]["leakage"]["A&B&!C"] = 40e-12
+    text = hd.document(run, CURRENTS)
+    assert "Those states draw 40.0 pW, against at most 1.00 fW in the others" in text
+    assert rows(text, "ss, -40 C", "hd maj3_1")[0][8] == "5.00 pW"
+
+
+def test_stuck_state_that_cannot_be_read_fails():
+    with pytest.raises(StudyError, match="input state"):
+        hd.document(stuck_run({"A&!D&C": 0.2}), CURRENTS)
+    with pytest.raises(StudyError):
+        hd.document(stuck_run({"A&B&!C": "low"}), CURRENTS)
+    with pytest.raises(StudyError):
+        hd.document(stuck_run(["A&B&!C"]), CURRENTS)
+
+
+def test_stuck_rolv_gate_fails():
+    run = figures()
+    run["corners"][TT]["cells"]["MAJ3_1"]["X"]["stuck"] = {"A&B&!C": 0.2}
+    with pytest.raises(StudyError, match="MAJ3_1 holds X off its rail"):
+        hd.document(run, CURRENTS)
 
 
 # edges -----------------------------------------------------------------------------
@@ -226,9 +488,15 @@ def test_hand_check_on_the_wrong_edge_fails():
 def test_report_of_the_made_up_run():
     run = figures()
     text = hd.document(run, CURRENTS)
-    assert "INV_1, BUF_2, TIEHI and TIELO each beside its nearest hd cell" in text
+    assert "INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell" in text
     assert hd.pair_ratios(run, TT, hd.PAIRS[0])["delay"] == pytest.approx(0.5)
     assert "2, 2 and 2 times faster than hd inv_1's at tt, ss and ff" in text
+    assert rows(text, "tt, 25 C", "MAJ3_1", "B when A&!C") == [
+        ["tt, 25 C", "MAJ3_1", "B when A&!C", "200 ns", "100 ns", "200 ns", "100 ns",
+         "1.35 fJ", "1.00 fW", "yes (0.00%)"]]
+    assert rows(text, "tt, 25 C", "hd maj3_1", "C when !A&B")[0][3:5] == ["400 ns", "200 ns"]
+    assert rows(text, "tt, 25 C", "MAJ3_1", "hd maj3_1")[0][3] == "0.500"
+    assert "holds its output off its rail" not in text and "holds X" not in text
 
 
 @pytest.mark.parametrize("path", [
@@ -237,6 +505,11 @@ def test_report_of_the_made_up_run():
     ("corners", TT, "cells", "sky130_fd_sc_hd__conb_1", "LO"),
     ("corners", FF, "cells", "INV_1", "Y", "edges", "fall", "delay"),
     ("corners", FF, "cells", "INV_1", "Y", "leakage"),
+    ("corners", TT, "cells", "sky130_fd_sc_hd__maj3_1"),
+    ("corners", SS, "cells", "MAJ3_1", "X", "stuck"),
+    ("corners", SS, "cells", "MAJ3_1", "X", "leakage"),
+    ("corners", FF, "cells", "sky130_fd_sc_hd__maj3_1", "X", "arcs", "B when !A&C", "rise"),
+    ("areas", "MAJ3_1"),
     ("areas", "TIELO"),
     ("hand_wiring",),
 ])
@@ -287,7 +560,7 @@ def test_report_names_each_run_once_near_the_top():
         assert text.index(label) < text.index("## 1.")
     assert "1.0 CPU minutes" in text
     found = intros(text)
-    assert len(found) == 6
+    assert len(found) == 7
     assert [intro for intro in found if "`make " in intro] == []
     assert "step 1" not in text.replace("-", " ")
 

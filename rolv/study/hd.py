@@ -41,6 +41,8 @@ KIT = {cell.name: cell for cell in (
     Cell("sky130_fd_sc_hd__inv_1", "logic", ("A",), ("Y",), {"Y": "!A"}),
     Cell("sky130_fd_sc_hd__buf_2", "logic", ("A",), ("X",), {"X": "A"}),
     Cell("sky130_fd_sc_hd__conb_1", "tie", (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
+    Cell("sky130_fd_sc_hd__maj3_1", "logic", ("A", "B", "C"), ("X",),
+         {"X": "(A&B) | (A&C) | (B&C)"}),
 )}
 
 
@@ -54,10 +56,15 @@ class Pair:
     def tie(self):
         return CELLS[self.ours].role == "tie"
 
+    @property
+    def several_arcs(self):
+        return len(arcs.sensitised(CELLS[self.ours])) > 1
+
 
 PAIRS = (
     Pair("INV_1", "sky130_fd_sc_hd__inv_1", "Y"),
     Pair("BUF_2", "sky130_fd_sc_hd__buf_2", "X"),
+    Pair("MAJ3_1", "sky130_fd_sc_hd__maj3_1", "X"),
     Pair("TIEHI", "sky130_fd_sc_hd__conb_1", "HI"),
     Pair("TIELO", "sky130_fd_sc_hd__conb_1", "LO"),
 )
@@ -79,28 +86,101 @@ def edge_name(output_rises):
     return "rise" if output_rises else "fall"
 
 
+def arc_name(arc):
+    """An arc by its input and, for a when arc, the side state (A when B&!C)."""
+    return f"{arc.related} when {arc.when}" if arc.when else arc.related
+
+
+def arc_edges(testbench, arc, slew, leakages, currents, hold=0.0):
+    edges = {}
+    for input_rises in (True, False):
+        result = testbench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None,
+                                hold=hold)
+        if result["start_error"] > bench.RAIL:
+            raise StudyError(
+                f"{testbench.cell.name} {arc_name(arc)} {edge_name(arc.output_rises(input_rises))} "
+                f"starts {result['start_error']:.1%} of VDD off its rail")
+        edges[edge_name(arc.output_rises(input_rises))] = {
+            key: float(value) for key, value in result.items()}
+    return edges
+
+
 def logic_edges(testbench, slew):
-    """Leakage, drive and both edges of a one-input cell at one slew, into LOAD."""
+    """Leakage, drive and both edges of a logic cell at one slew, into LOAD."""
     found = arcs.sensitised(testbench.cell)
-    if len(found) != 1:
-        raise StudyError(f"{testbench.cell.name} has {len(found)} arcs; the study takes one")
+    if not found:
+        raise StudyError(f"{testbench.cell.name} has no sensitised arc")
+    if len(found) > 1:
+        return gate_edges(testbench, found, slew)
     (arc,) = found
     leakages = {arcs.state_key(state): testbench.leakage(state)
                 for state in arcs.states(testbench.cell.inputs)}
     currents = {(arc, rises): testbench.drive_current(arc, arc.output_rises(rises), int(rises))
                 for rises in (True, False)}
-    edges = {}
-    for input_rises in (True, False):
-        result = testbench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None)
-        edges[edge_name(arc.output_rises(input_rises))] = {
-            key: float(value) for key, value in result.items()}
     return {
         "leakage": {arcs.when(dict(state)): power for state, power in leakages.items()},
         "current": {edge_name(arc.output_rises(rises)): current
                     for (_, rises), current in currents.items()},
         "own_capacitance": testbench.own_c,
-        "edges": edges,
+        "edges": arc_edges(testbench, arc, slew, leakages, currents),
     }
+
+
+def held(testbench, state, window):
+    """Supply power and output level at the end of a hold, the level not judged.
+
+    ngspice's operating point can stop short of the level that a weak pull-up
+    reaches: hd maj3_1 at ss, -40 C gave X at 0.18 V with A&B&!C, and a transient
+    from that point took it to the rail within 20 ms. So each state is held by a
+    transient from the operating point, and a window that ends off the rail is
+    doubled a fixed number of times before the state counts as stuck.
+    """
+    (pin,) = testbench.cell.outputs
+    expected = arcs.evaluate(testbench.cell.function[pin], state)
+    testbench.set_inputs(state)
+    for extension in range(bench.EXTENSIONS + 1):
+        step = window / (2 * STEPS)
+        testbench.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
+        _, vpwr, vpb, level = testbench.session.waves(
+            "i(vs_vpwr)", "i(vs_vpb)", f"v({pin.lower()})")[-1]
+        if abs(level / testbench.vdd - expected) <= bench.RAIL:
+            break
+        window *= 2
+    return -testbench.vdd * (vpwr + vpb), float(level), window
+
+
+def gate_edges(testbench, found, slew):
+    """Leakage at every input state, then both edges of every arc, keyed by arc name.
+
+    A gate whose output is held off its rail in some input state is stuck there, and
+    none of its arcs is timed.
+    """
+    function = testbench.cell.function[found[0].pin]
+    currents = {(arc, rises): testbench.drive_current(arc, arc.output_rises(rises), int(rises))
+                for arc in found for rises in (True, False)}
+
+    # each state is held for SETTLE times the CV/I of the weakest drive
+    window = SETTLE * (LOAD + testbench.own_c) * testbench.vdd / min(currents.values())
+    leakages, stuck, hold = {}, {}, 0.0
+    for state in arcs.states(testbench.cell.inputs):
+        power, level, needed = held(testbench, state, window)
+        leakages[arcs.state_key(state)] = power
+        hold = max(hold, needed)
+        if abs(level / testbench.vdd - arcs.evaluate(function, state)) > bench.RAIL:
+            stuck[arcs.when(state)] = level
+    result = {"leakage": {arcs.when(dict(state)): power for state, power in leakages.items()},
+              "own_capacitance": testbench.own_c, "stuck": stuck}
+    if stuck:
+        return result
+
+    result["current"] = {arc_name(arc): {edge_name(arc.output_rises(rises)):
+                                         currents[(arc, rises)] for rises in (True, False)}
+                         for arc in found}
+    # The operating point that starts an edge can be as false as a held state's,
+    # so each edge starts after its inputs are held as long as the slowest state took.
+    result["arcs"] = {arc_name(arc): arc_edges(testbench, arc, slew, leakages, currents, hold=hold)
+                      for arc in found}
+    return result
 
 
 def next_slew(edges):
@@ -243,15 +323,20 @@ def areas():
 def run(jobs=None, committed=False):
     name = spice.run_name("hd-comparison", committed=committed)
     corners = spice.corners()
+
+    # areas first, so a cell without a committed LEF stops the run before it simulates
+    found_areas = areas()
+
     start = spice.cpu_seconds()
     first = spice.run_all(task, [("slew", "INV_1", entry, None, None) for entry in corners],
                           jobs)
     slews = {item["corner"]: item["result"]["slews"] for item in first}
-    rest = []
+    # the cells of most arcs first, so none is left to run alone at the end
+    logic = sorted({name_ for pair in PAIRS if not pair.tie for name_ in (pair.ours, pair.kit)}
+                   - {"INV_1"}, key=lambda name_: (-len(arcs.sensitised(cell(name_))), name_))
+    rest = [("logic", name_, entry, slews[entry["name"]][-1], None)
+            for name_ in logic for entry in corners]
     for entry in corners:
-        slew = slews[entry["name"]][-1]
-        rest += [("logic", name_, entry, slew, None)
-                 for name_ in ("BUF_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2")]
         rest += [("tie", "TIEHI", entry, None, ("HI",)), ("tie", "TIELO", entry, None, ("LO",)),
                  ("tie", "sky130_fd_sc_hd__conb_1", entry, None, ("HI", "LO"))]
     second = spice.run_all(task, rest, jobs)
@@ -274,7 +359,7 @@ def run(jobs=None, committed=False):
         "corners": {entry["name"]: {**entry, "slews": slews[entry["name"]],
                                     "cells": cells[entry["name"]], "cpu_s": cpu[entry["name"]]}
                     for entry in corners},
-        "areas": areas(),
+        "areas": found_areas,
         "hand_wiring": wiring_on(EXTRACTED / f"{HAND['cell']}.spice", HAND["pin"]),
         "cpu_s": end - start,
     }
@@ -309,6 +394,62 @@ def recovery_energy(edges, load, vdd):
     return checked(energy + (load * vdd ** 2 if name == "rise" else 0.0), "recovery energy")
 
 
+def arc_figures(measured):
+    """A gate's arcs, each with a delay, slew, energy and end on both edges."""
+    found = lookup(measured, "arcs")
+    if not isinstance(found, dict) or not found:
+        raise StudyError("no arc measured")
+    for arc in found:
+        for edge in ("rise", "fall"):
+            for key in ("delay", "slew"):
+                figure(found, arc, edge, key)
+            for key in ("energy", "end_error"):
+                figure(found, arc, edge, key, positive=False)
+    return found
+
+
+def paired_arcs(ours, kit, what):
+    """The arcs of both cells of a pair, which must match one to one."""
+    ours, kit = arc_figures(ours), arc_figures(kit)
+    if set(ours) != set(kit):
+        unpaired = [f"{side} only {', '.join(sorted(names))}" for side, names in
+                    (("ROLV", set(ours) - set(kit)), ("hd", set(kit) - set(ours))) if names]
+        raise StudyError(f"{what}: arcs do not pair up ({'; '.join(unpaired)})")
+    return ours, kit
+
+
+def covered(found, name):
+    """A gate's arcs must be exactly those its function sensitises."""
+    expected = {arc_name(arc) for arc in arcs.sensitised(cell(name))}
+    if set(found) != expected:
+        raise StudyError(f"{label(name)} has arcs {', '.join(sorted(found))}; its function "
+                         f"gives {', '.join(sorted(expected))}")
+    return found
+
+
+def stuck_states(measured, what):
+    """The input states in which a gate holds its output off its rail, with the level."""
+    found = lookup(measured, "stuck")
+    if not isinstance(found, dict):
+        raise StudyError(f"{what}: stuck states are not a table: {found!r}")
+    return {state: checked(level, f"{what} level with {state}", positive=False)
+            for state, level in found.items()}
+
+
+def slowest(found):
+    """The arc whose slower edge is latest, as (arc, edges)."""
+    if not found:
+        raise StudyError("no arc to pick the slowest from")
+    name = max(found, key=lambda arc: slower(found[arc])[1])
+    return name, found[name]
+
+
+def transition_energy(found, load, vdd):
+    """Supply energy of one output transition, the load's charge included, over every arc."""
+    total = sum(cycle_energy(edges, load, vdd) for edges in found.values())
+    return checked(total / (2 * len(found)), "energy per transition")
+
+
 def mean_leakage(measured):
     """Mean supply power over the input states; None where it lies under the floor."""
     leakage = measured.get("leakage")
@@ -338,17 +479,38 @@ def pair_ratios(figures, corner, pair):
     load = checked(figures.get("load"), "load")
     ours = measured(figures, corner, pair.ours, pair.pin)
     kit = measured(figures, corner, pair.kit, pair.pin)
-    energy = recovery_energy if pair.tie else cycle_energy
-    ours_edge, ours_delay = slower(ours["edges"])
-    kit_edge, kit_delay = slower(kit["edges"])
+    ratios = {"leakage": leakage_ratio(mean_leakage(ours), mean_leakage(kit)),
+              "area": compare(figure(figures, "areas", pair.ours),
+                              figure(figures, "areas", pair.kit), f"{pair.ours} area")}
+    if pair.several_arcs:
+        if stuck_states(ours, pair.ours):
+            raise StudyError(f"{pair.ours} holds {pair.pin} off its rail at {corner}")
+
+        # an hd gate stuck in some state has no arc timed, so no delay or energy ratio
+        if stuck_states(kit, label(pair.kit)):
+            ours_arcs = covered(arc_figures(ours), pair.ours)
+            ours_arc, ours_edges = slowest(ours_arcs)
+            return {**ratios, "arcs": (ours_arc, None),
+                    "edges": (slower(ours_edges)[0], None), "delay": None, "energy": None}
+
+        ours_arcs, kit_arcs = paired_arcs(ours, kit, f"{pair.ours} and {label(pair.kit)}")
+        covered(ours_arcs, pair.ours)
+        (ours_arc, ours_edges), (kit_arc, kit_edges) = slowest(ours_arcs), slowest(kit_arcs)
+        ratios["arcs"] = (ours_arc, kit_arc)
+        ours_energy = transition_energy(ours_arcs, load, vdd)
+        kit_energy = transition_energy(kit_arcs, load, vdd)
+    else:
+        energy = recovery_energy if pair.tie else cycle_energy
+        ours_edges, kit_edges = lookup(ours, "edges"), lookup(kit, "edges")
+        ours_energy = energy(ours_edges, load, vdd)
+        kit_energy = energy(kit_edges, load, vdd)
+    ours_edge, ours_delay = slower(ours_edges)
+    kit_edge, kit_delay = slower(kit_edges)
     return {
+        **ratios,
         "delay": compare(ours_delay, kit_delay, f"{pair.ours} delay"),
         "edges": (ours_edge, kit_edge),
-        "energy": compare(energy(ours["edges"], load, vdd), energy(kit["edges"], load, vdd),
-                          f"{pair.ours} energy"),
-        "leakage": leakage_ratio(mean_leakage(ours), mean_leakage(kit)),
-        "area": compare(figure(figures, "areas", pair.ours),
-                        figure(figures, "areas", pair.kit), f"{pair.ours} area"),
+        "energy": compare(ours_energy, kit_energy, f"{pair.ours} energy"),
     }
 
 
@@ -447,7 +609,7 @@ def document(figures, currents):
         "read in delay, energy, leakage and area. Both sides are simulated on the netlists "
         "that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure "
         f"comes from the run {run}, which took {figure(figures, 'cpu_s') / 60:.1f} CPU "
-        f"minutes, except the device current of the hand check (section 6), which comes from "
+        f"minutes, except the device current of the hand check (section 7), which comes from "
         f"the run {device_run} of the ROLV device study.")
 
     # bench
@@ -488,15 +650,19 @@ def document(figures, currents):
     for name, entry in corners.items():
         for pair in PAIRS:
             ratios = pair_ratios(figures, name, pair)
-            rows.append([corner_label(entry), pair.ours, label(pair.kit),
-                         ratio(ratios["delay"]), ratio(ratios["energy"]),
-                         "n/a" if ratios["leakage"] is None else ratio(ratios["leakage"]),
-                         ratio(ratios["area"])])
+            rows.append([corner_label(entry), pair.ours, label(pair.kit)]
+                        + ["n/a" if ratios[key] is None else ratio(ratios[key])
+                           for key in ("delay", "energy", "leakage", "area")])
     say("Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours "
-        "ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and "
-        "one fall (one recovery for a tie cell), and leakage is the mean over the input "
+        "ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate "
+        "of several inputs), energy is that of one rise and one fall (averaged over the arcs "
+        "of a gate, one recovery for a tie cell), and leakage is the mean over the input "
         f"states. A leakage under {si(LEAKAGE_FLOOR, 'W')} is within the rounding of the "
-        "supply current and gives no ratio (n/a). The ratios at each corner are as follows.",
+        "supply current and gives no ratio (n/a)."
+        + (" A gate that holds its output off its rail in some input state has no delay or "
+           "energy ratio (n/a), and its leakage there includes the current of those states "
+           "(section 4)." if any_stuck(figures) else "")
+        + " The ratios at each corner are as follows.",
         table(["Corner", "ROLV", "hd", "Delay", "Energy", "Leakage", "Area"], rows,
               ["l", "l", "l", "r", "r", "r", "r"]))
     say(*findings(figures))
@@ -504,7 +670,7 @@ def document(figures, currents):
     # logic cells
     say("## 3. Inverters and buffers")
     for pair in PAIRS:
-        if pair.tie:
+        if pair.tie or pair.several_arcs:
             continue
         rows = []
         for name, entry in corners.items():
@@ -526,8 +692,50 @@ def document(figures, currents):
                    "Fall energy", "Leakage", "Settles"], rows,
                   ["l", "l", "r", "r", "r", "r", "r", "r", "r", "l"]))
 
+    # gates
+    say("## 4. Gates of several inputs")
+    say("A gate is measured on every sensitised arc, each input switching with each state "
+        "of the others that lets it reach the output, at the input slew and load of "
+        "section 1. The arcs of both cells of a pair must match by input and side state. "
+        "Only the slowest arc of each cell is listed, the one whose slower edge is latest. "
+        "Energy is that of one output transition, the load's charge included, averaged over "
+        "every arc and both edges.")
+    for pair in PAIRS:
+        if not pair.several_arcs:
+            continue
+        rows, notes = [], []
+        for name, entry in corners.items():
+            ratios = pair_ratios(figures, name, pair)
+            for cell_name, arc in zip((pair.ours, pair.kit), ratios["arcs"]):
+                result = measured(figures, name, cell_name, pair.pin)
+                if arc is None:
+                    stuck = stuck_states(result, label(cell_name))
+                    rows.append([corner_label(entry), label(cell_name), "none"]
+                                + ["n/a"] * 5 + [leakage_text(mean_leakage(result)),
+                                                 stuck_verdict(cell_name, pair.pin, stuck,
+                                                               entry)])
+                    notes.append(stuck_note(cell_name, pair.pin, result, entry))
+                    continue
+                found = arc_figures(result)
+                edges = found[arc]
+                rows.append([corner_label(entry), label(cell_name), arc,
+                             si(edges["rise"]["delay"], "s"), si(edges["fall"]["delay"], "s"),
+                             si(edges["rise"]["slew"], "s"), si(edges["fall"]["slew"], "s"),
+                             si(transition_energy(found, load, float(entry["vdd"])), "J"),
+                             leakage_text(mean_leakage(result)),
+                             verdict(max((edge for edges in found.values()
+                                          for edge in edges.values()),
+                                         key=lambda edge: edge["end_error"]))])
+        say(f"The slowest arcs, energy and leakage of {pair.ours} and {label(pair.kit)} at "
+            f"{pair.pin} are as follows. The settle verdict is that of the worst edge of "
+            "every arc.",
+            table(["Corner", "Cell", "Slowest arc", "Rise", "Fall", "Rise slew", "Fall slew",
+                   "Energy", "Leakage", "Settles"], rows,
+                  ["l", "l", "l", "r", "r", "r", "r", "r", "r", "l"]))
+        say(*notes)
+
     # tie cells
-    say("## 4. Tie cells")
+    say("## 5. Tie cells")
     rows = []
     for name, entry in corners.items():
         for pair in PAIRS:
@@ -553,7 +761,7 @@ def document(figures, currents):
                "Leakage", "Settles"], rows, ["l", "l", "l", "r", "r", "r", "r", "r", "l"]))
 
     # areas
-    say("## 5. Area")
+    say("## 6. Area")
     rows = [[pair.ours, f"{figures['areas'][pair.ours]:.4f}", label(pair.kit),
              f"{figures['areas'][pair.kit]:.4f}",
              ratio(compare(figures["areas"][pair.ours], figures["areas"][pair.kit], "area"))]
@@ -564,7 +772,7 @@ def document(figures, currents):
         table(["ROLV", "Area", "hd", "Area", "Ratio"], rows, ["l", "r", "l", "r", "r"]))
 
     # hand check
-    say("## 6. Hand check")
+    say("## 7. Hand check")
     say(f"The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is "
         f"one `pfet_01v8_hvt` of W {HAND['width_um']:g} um at L {HAND['length']}, which "
         f"carries {si(hand['on_per_um'])} per um at |Vgs| = |Vds| = 0.5 V (device study, "
@@ -582,17 +790,65 @@ def document(figures, currents):
     return "\n".join(out).rstrip() + "\n"
 
 
+def any_stuck(figures):
+    return any(pair.several_arcs and lookup(figures, "corners", corner, "cells", pair.kit,
+                                            pair.pin).get("stuck")
+               for corner in figures["corners"] for pair in PAIRS)
+
+
+def stuck_errors(name, pin, stuck, entry):
+    """How far each stuck level lies from its rail, as shares of VDD."""
+    vdd = figure(entry, "vdd")
+    known = {arcs.when(state): state for state in arcs.states(cell(name).inputs)}
+    errors = {}
+    for state, level in stuck.items():
+        if state not in known:
+            raise StudyError(f"{label(name)}: cannot read input state {state!r}")
+        errors[state] = abs(level / vdd - arcs.evaluate(cell(name).function[pin], known[state]))
+    return errors
+
+
+def stuck_verdict(name, pin, stuck, entry):
+    return f"no ({max(stuck_errors(name, pin, stuck, entry).values()):.2%})"
+
+
+def stuck_note(name, pin, result, entry):
+    """The states a gate is stuck in, and the supply power they draw, in two sentences."""
+    stuck = stuck_states(result, label(name))
+    states = sorted(stuck_errors(name, pin, stuck, entry))
+    text = (f"{label(name)} holds {pin} off its rail at {corner_label(entry)} with "
+            f"{listing(f'`{state}`' for state in states)} "
+            f"({listing(signed(stuck[state], 'V') for state in states)}), where its on "
+            "devices carry no more than its off ones leak, so none of its arcs is timed "
+            "there.")
+    drawn = [signed(figure(result, "leakage", state, positive=False), "W") for state in states]
+    others = [figure(result, "leakage", state, positive=False)
+              for state in lookup(result, "leakage") if state not in stuck]
+    if not others:
+        return text + f" Those states draw {listing(drawn)}."
+    return (text + f" Those states draw {listing(drawn)}, against at most "
+            f"{signed(max(others), 'W')} in the others, and set its mean leakage there.")
+
+
 def doubled(figures):
     """The edges whose window the characteriser's bench doubled, in a sentence."""
     found = []
     for name, entry in figures["corners"].items():
         for cell_name, pins in entry["cells"].items():
             for result in pins.values():
-                for edge, measured_edge in result["edges"].items():
-                    count = int(measured_edge.get("extensions", 0))
-                    if count:
-                        found.append(f"the {edge} of {label(cell_name)} at "
-                                     f"{corner_label(entry)} ({count} times)")
+                if len(arcs.sensitised(cell(cell_name))) < 2:
+                    arcs_of = {"": lookup(result, "edges")}
+                elif stuck_states(result, label(cell_name)):
+                    arcs_of = {}
+                else:
+                    arcs_of = arc_figures(result)
+                for arc, edges in arcs_of.items():
+                    for edge, measured_edge in edges.items():
+                        count = int(measured_edge.get("extensions", 0))
+                        if count:
+                            found.append(f"the {edge} of {label(cell_name)}"
+                                         f"{f' {arc}' if arc else ''} at "
+                                         f"{corner_label(entry)} ({count} times)")
     rule = (f"An output that still ends more than {bench.RAIL:.0%} off its rail has "
             f"its window and step doubled, at most {bench.EXTENSIONS} times. ")
     if not found:

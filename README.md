@@ -24,7 +24,7 @@ The three corners are all at 0.5 V. Use `ss_n40C_0v50` for setup, `ff_100C_0v50`
 | `tt_025C_0v50` | tt, 25 C | typical delay, power and leakage |
 | `ff_100C_0v50` | ff, 100 C | hold, minimum delay and worst leakage |
 
-Liberty times are in ns and capacitances in pF, as in the kit's libraries. Near threshold the cells are slow when cold, so a stage that drives three INV_1 inputs takes about 11 us (11,000 ns) at ss, -40 C, about 100 ns at tt, 25 C and about 4 ns at ff, 100 C (INV_1 datasheet, section 7). Every output carries `max_capacitance` and `max_transition` from the top of its characterised grid, and the resizer swaps only cells that share a `cell_footprint`, which a hardened cell never shares with a plain one (`doc/characterisation.md`, section 4).
+Liberty times are in ns and capacitances in pF, as in the kit's libraries. Near threshold the cells are slow when cold, so a stage that drives three INV_1 inputs takes about 11 us (11,000 ns) at ss, -40 C, about 100 ns at tt, 25 C and about 4 ns at ff, 100 C (INV_1 datasheet, section 7). Every output carries `max_capacitance` and `max_transition` from the top of its characterised grid, and the resizer swaps only cells that share a `cell_footprint`, which a hardened cell never shares with a plain one (`doc/characterisation.md`, section 4). Where more than one side state sensitises an input, as in MAJ3_1, each state has its own `when` arc, so STA takes the slowest for setup and the fastest for hold.
 
 The cells have no taps of their own. Place TAP with OpenROAD's `tapcell -distance 14` or less. The latch-up rules LU.2 and LU.3 allow up to 14.72 um, as worked out in section 9 of `doc/template.md`. TAP, FILL_1, FILL_2 and FILL_4 are `dont_use` in the Liberty.
 
@@ -39,7 +39,7 @@ The machine needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngs
 | `make` | the main job: GDS, schematics and LEF of every drawn cell in `build/`, their extracted netlists, and the Liberty of each corner with the Verilog specify delays |
 | `make test` | the tests: pytest, then `make`, then `make signoff` |
 
-`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited.
+`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter.
 
 `make lib` extracts the netlists first where they are missing or older than the sources, so it runs on a fresh clone. It characterises every drawn cell with ngspice on the netlist that `signoff extract` writes, at the three 0.5 V corners of the specification, and writes `build/lib/rolv_CORNER.lib`. It keeps one ngspice session per cell and corner, runs as many sessions as the process may use cores (`ROLV_JOBS` lowers that), and prints each session's runs and CPU seconds. The method is described in `doc/characterisation.md`.
 

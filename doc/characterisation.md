@@ -94,3 +94,5 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 ## 7. Cost of the next cells
 
 Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes). In the run of section 5 a transient cost about 45 ms of CPU for INV_1 and about 85 ms for BUF_2, after about 6 s of model loading, with other work sharing the machine. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 80 ms per transient the combinational arcs take about 6 CPU-minutes per corner, and about 500 runs per latch at 100 ms add about 2.5 CPU-minutes per corner. With model loading, these cells are estimated at about 27 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+
+MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. Other simulations shared the machine, so the rate per transient was about twice the estimate above. At the measured rate the remaining 38 combinational arcs would take about 11 CPU-minutes per corner.
