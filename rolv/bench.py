@@ -163,8 +163,8 @@ def read_leakage(session, cell, state, vdd, source, node=""):
 class Bench:
     """One cell at one corner in one ngspice session."""
 
-    def __init__(self, cell, entry, folder, netlist=None):
-        self.cell, self.corner = cell, entry
+    def __init__(self, cell, entry, folder, netlist=None, options=""):
+        self.cell, self.corner, self.options = cell, entry, options
         self.vdd = float(entry["vdd"])
         self.netlist = netlist or EXTRACTED / f"{cell.name}.spice"
         self.ports, self.own_c = read_extracted(self.netlist, cell.name)
@@ -179,6 +179,8 @@ class Bench:
         lines = [f"* {self.cell.name} at {self.corner['name']}",
                  spice.header(self.corner),
                  f".include {self.netlist}"]
+        if self.options:
+            lines.insert(2, f".option {self.options}")
         dut = {port: port.lower() for port in self.ports}
         probe = {port: f"p_{port.lower()}" for port in self.ports}
         lines.append(f"xdut {' '.join(dut[port] for port in self.ports)} {self.cell.name}")

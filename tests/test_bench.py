@@ -125,6 +125,19 @@ def test_edge_without_hold_sees_the_operating_point():
     assert result["start_error"] == pytest.approx(0.3)
 
 
+def test_bench_options_follow_the_header():
+    testbench = held_bench()
+    testbench.netlist, testbench.options = "INV_1.spice", "gminsteps=0 srcsteps=0"
+    testbench.corner = {"name": "tt_025C_0v50", "process": "tt", "temp": 25, "vdd": VDD}
+    lines = testbench.deck().splitlines()
+    at = lines.index(".option gminsteps=0 srcsteps=0")
+    assert any(line.startswith(".option seed=1 gmin=") for line in lines[:at])
+    assert lines[at + 1].startswith(".include ")
+
+    testbench.options = ""
+    assert not any(line.startswith(".option gminsteps") for line in testbench.deck().splitlines())
+
+
 # extracted netlists ----------------------------------------------------------
 
 def test_extracted_netlist_reads_ports_and_own_capacitance(tmp_path):

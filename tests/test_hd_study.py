@@ -278,7 +278,7 @@ class GateBench:
         self.cell, self.vdd, self.own_c = hd.cell("MAJ3_1"), VDD, 1e-15
         self.levels, self.state, self.timed = levels or {}, {}, []
         self.session, self.holds = self, 0
-        self.held_edges, self.start_error = 0, 0.0
+        self.held_edges, self.start_error, self.operating = 0, 0.0, {}
 
     def set_inputs(self, values):
         self.state = dict(values)
@@ -289,7 +289,9 @@ class GateBench:
     def waves(self, *expressions):
         rail = VDD * arcs.evaluate(self.cell.function["X"], self.state)
         self.holds += 1
-        return [[0.0, -1e-15, -1e-15, self.levels.get(arcs.when(self.state), rail)]]
+        level = self.levels.get(arcs.when(self.state), rail)
+        return [[0.0, -1e-15, -1e-15, self.operating.get(arcs.when(self.state), level)],
+                [1.0, -3e-15, -3e-15, level]]
 
     def drive_current(self, arc, output_rises, input_value):
         return 1e-9
@@ -313,10 +315,19 @@ def test_gate_times_every_arc_on_both_edges():
     assert result["leakage"]["A&B&C"] == pytest.approx(VDD * 2e-15)
 
 
-def test_gate_edges_start_after_a_hold():
+def test_gate_edges_start_after_a_hold_where_an_operating_point_was_off():
     testbench = GateBench()
     hd.logic_edges(testbench, 1e-7)
+    assert testbench.held_edges == 0
+
+    testbench = GateBench()
+    testbench.operating = {"A&B&!C": VDD * 0.36}
+    result = hd.logic_edges(testbench, 1e-7)
     assert testbench.held_edges == 12
+
+    # leakage from the operating point where it holds, else from the end of the hold
+    assert result["leakage"]["A&B&C"] == pytest.approx(VDD * 2e-15)
+    assert result["leakage"]["A&B&!C"] == pytest.approx(VDD * 6e-15)
 
 
 @pytest.mark.parametrize("start_error, fails", [(bn.RAIL * 0.99, False), (bn.RAIL * 1.01, True)])

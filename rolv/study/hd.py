@@ -33,6 +33,11 @@ LOAD = 10e-15          # F on every output, the load of design review R11
 SETTLED = 0.10         # the report's settle verdict, as a share of VDD
 CLAMP = 2e3            # S, holds a tie output at its wrong rail until released
 
+# Newton from the start, without gmin or source stepping: stepping left hd maj3_1's
+# X at 0.18 V in three input states at ss, -40 C, where a transient took it to the
+# rail. An operating point that does not converge then fails the run.
+OPERATING_POINT = "gminsteps=0 srcsteps=0"
+
 # A hand estimate that is off by a factor of 2, or taken on the wrong edge,
 # falls outside these bounds on simulated / hand.
 HAND_BOUNDS = (0.67, 1.5)
@@ -127,26 +132,33 @@ def logic_edges(testbench, slew):
 
 
 def held(testbench, state, window):
-    """Supply power and output level at the end of a hold, the level not judged.
+    """Supply power and output level at the end of a hold, and the hold an edge needs.
 
     ngspice's operating point can stop short of the level that a weak pull-up
     reaches: hd maj3_1 at ss, -40 C gave X at 0.18 V with A&B&!C, and a transient
     from that point took it to the rail within 20 ms. So each state is held by a
     transient from the operating point, and a window that ends off the rail is
-    doubled a fixed number of times before the state counts as stuck.
+    doubled a fixed number of times before the state counts as stuck. Where the
+    operating point itself was off the rail, the window that reached the rail is
+    the hold that an edge from this state needs, and otherwise none.
     """
     (pin,) = testbench.cell.outputs
     expected = arcs.evaluate(testbench.cell.function[pin], state)
+    off = lambda level: abs(level / testbench.vdd - expected) > bench.RAIL
     testbench.set_inputs(state)
     for extension in range(bench.EXTENSIONS + 1):
         step = window / (2 * STEPS)
         testbench.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
-        _, vpwr, vpb, level = testbench.session.waves(
-            "i(vs_vpwr)", "i(vs_vpb)", f"v({pin.lower()})")[-1]
-        if abs(level / testbench.vdd - expected) <= bench.RAIL:
+        waves = testbench.session.waves("i(vs_vpwr)", "i(vs_vpb)", f"v({pin.lower()})")
+        level = waves[-1][3]
+        if not off(level):
             break
         window *= 2
-    return -testbench.vdd * (vpwr + vpb), float(level), window
+
+    # power at the operating point where it holds, else at the end of the hold
+    false_point = off(waves[0][3])
+    _, vpwr, vpb, _ = waves[-1] if false_point else waves[0]
+    return -testbench.vdd * (vpwr + vpb), float(level), window if false_point else 0.0
 
 
 def gate_edges(testbench, found, slew):
@@ -190,7 +202,8 @@ def next_slew(edges):
 
 def slew_task(name, entry, folder):
     """INV_1 hands its own slew back to its input, then is measured at the last one."""
-    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice",
+                      options=OPERATING_POINT)
     try:
         arc = arcs.sensitised(testbench.cell)[0]
         drive = min(testbench.drive_current(arc, arc.output_rises(rises), int(rises))
@@ -205,7 +218,8 @@ def slew_task(name, entry, folder):
 
 
 def logic_task(name, entry, folder, slew):
-    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice")
+    testbench = Bench(cell(name), entry, folder, EXTRACTED / f"{name}.spice",
+                      options=OPERATING_POINT)
     try:
         return logic_edges(testbench, slew)
     finally:
@@ -700,6 +714,15 @@ def document(figures, currents):
         "Only the slowest arc of each cell is listed, the one whose slower edge is latest. "
         "Energy is that of one output transition, the load's charge included, averaged over "
         "every arc and both edges.")
+    say("A gate's operating points are found by Newton's method alone, without gmin or "
+        "source stepping, because stepping left hd maj3_1's output at 0.18 V in three input "
+        "states at ss, -40 C, where a transient from that point brought it to its rail. Each "
+        "input state is then held by a transient of the gate's slowest CV/I times "
+        f"{SETTLE}. Its leakage is the supply power at the operating point, or at the end "
+        "of the hold where the operating point lay off its rail. A state "
+        "whose output is still off its rail after the window has been doubled "
+        f"{bench.EXTENSIONS} times would count as stuck, and an edge from a state whose "
+        "operating point lay off its rail starts only after such a hold.")
     for pair in PAIRS:
         if not pair.several_arcs:
             continue

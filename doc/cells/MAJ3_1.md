@@ -62,7 +62,7 @@ The size of MAJ3_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t
 
 Both diffusion strips hold the same nets in the same order. From left to right the diffusion columns carry N2, the rail, N2, XB, the node between the series pair (N1 or P1), the rail and X, and the six gate lines between them carry A, B, C, B, A and XB. The two N2 (P2) columns and the link of XB from the n strip to the p strip run in met1 inside the cell, as in the kit's fa_1, and the inputs run in li1. The p strip is raised above the floor of its band to open two li1 tracks, which carry A and XB across the cell.
 
-MAJ3_1 is as wide as hd maj3_1, and the 12-track row of the library is taller than the hd row. MAJ3_1 therefore takes the 1.5 times larger area of a ROLV cell of the same width (ROLV beside sky130_fd_sc_hd at 0.5 V, section 5). The seven diffusion columns and six gate lines fit in 8 sites because the duplicated N2 node and the XB link are carried in met1, which leaves li1 free for the three inputs. The hd cell pulls up through hvt pfets, which are far weaker than the `pfet_01v8` at ss, -40 C (ROLV architecture, section 1).
+MAJ3_1 is as wide as hd maj3_1, and the 12-track row of the library is taller than the hd row. MAJ3_1 therefore takes the 1.5 times larger area of a ROLV cell of the same width (ROLV beside sky130_fd_sc_hd at 0.5 V, section 6). The seven diffusion columns and six gate lines fit in 8 sites because the duplicated N2 node and the XB link are carried in met1, which leaves li1 free for the three inputs. The hd cell pulls up through hvt pfets, which are far weaker than the `pfet_01v8` at ss, -40 C (ROLV architecture, section 1).
 
 ## 4. Transistors
 
