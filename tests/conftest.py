@@ -23,3 +23,12 @@ def gds_dir(tmp_path_factory, cells):
 
 def um(value):
     return round(value * tech.DBU, 6)
+
+
+def remove(tree, path):
+    """The tree with the entry at path, a sequence of keys, deleted."""
+    node = tree
+    for step in path[:-1]:
+        node = node[step]
+    del node[path[-1]]
+    return tree

@@ -14,6 +14,7 @@ from rolv.study import chain, device
 from rolv.report import ReportError
 from rolv.sizing import ROOT
 from rolv.study.device import Instance, StudyError
+from tests.conftest import remove
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -383,11 +384,7 @@ def test_document_from_complete_figures():
     ("chain_cpu_s",),
 ])
 def test_document_refuses_a_missing_figure(path):
-    figures = synthetic()
-    node = figures
-    for step in path[:-1]:
-        node = node[step]
-    del node[path[-1]]
+    figures = remove(synthetic(), path)
     with pytest.raises(StudyError):
         device.document(figures)
 

@@ -16,6 +16,7 @@ from rolv.study import hd
 from rolv.lef import LefError
 from rolv.sizing import ROOT
 from rolv.study.figures import StudyError
+from tests.conftest import remove
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 0.5
@@ -209,11 +210,7 @@ def test_transition_energy_is_the_mean_over_every_arc_and_edge():
     ("arcs", "A when !B&C", "rise", "end_error"),
 ])
 def test_gate_with_an_arc_or_edge_missing_fails(path):
-    measured = gate(1e-7)
-    node = measured
-    for step in path[:-1]:
-        node = node[step]
-    del node[path[-1]]
+    measured = remove(gate(1e-7), path)
     with pytest.raises(StudyError):
         hd.arc_figures(measured)
 
@@ -269,6 +266,20 @@ def test_gate_ratios_take_each_cell_slowest_arc():
     assert ratios["delay"] == pytest.approx(2e-7 / 4e-7)
     assert ratios["leakage"] == pytest.approx(1.0)
     assert ratios["area"] == pytest.approx(1.5)
+
+
+def test_gate_finding_gives_each_corner_ratio():
+    run = figures()
+    text = hd.gate_finding(run, MAJ3)
+    ratios = [hd.pair_ratios(run, name, MAJ3) for name in run["corners"]]
+    speeds = ", ".join(f"{1 / ratio['delay']:.3g}" for ratio in ratios[:-1])
+    assert text.startswith(f"MAJ3_1's slowest arc is {speeds} and "
+                           f"{1 / ratios[-1]['delay']:.3g} times faster than hd maj3_1's")
+
+
+def test_gate_finding_of_a_stuck_kit_gate_gives_no_speed():
+    run = stuck_run({"A&B&!C": 0.18})
+    assert "n/a" in hd.gate_finding(run, MAJ3)
 
 
 class GateBench:
@@ -525,11 +536,7 @@ def test_report_of_the_made_up_run():
     ("hand_wiring",),
 ])
 def test_report_with_a_figure_missing_fails(path):
-    run = figures()
-    node = run
-    for step in path[:-1]:
-        node = node[step]
-    del node[path[-1]]
+    run = remove(figures(), path)
     with pytest.raises(StudyError):
         hd.document(run, CURRENTS)
 

@@ -14,31 +14,14 @@ from rolv.template import Canvas
 LIBRARY = "ROLV"
 
 
-class Inverting(db.PCellDeclarationHelper):
-    """INV_1 and BUF_2, from their sizing entries."""
+class Gate(db.PCellDeclarationHelper):
+    """The logic cells, each from its sizing entries."""
 
-    DRAW = {"INV_1": logic.inv_1, "BUF_2": logic.buf_2}
+    DRAW = {"INV_1": logic.inv_1, "BUF_2": logic.buf_2, "MAJ3_1": carry.maj3_1}
 
     def __init__(self):
         super().__init__()
         self.param("name", self.TypeString, "cell", default="INV_1",
-                   choices=[(name, name) for name in self.DRAW])
-
-    def display_text_impl(self):
-        return self.name
-
-    def produce_impl(self):
-        self.DRAW[self.name](Canvas(self.layout, self.cell), sizing.load()[self.name])
-
-
-class Carry(db.PCellDeclarationHelper):
-    """The course's carry gates, from their sizing entries."""
-
-    DRAW = {"MAJ3_1": carry.maj3_1}
-
-    def __init__(self):
-        super().__init__()
-        self.param("name", self.TypeString, "cell", default="MAJ3_1",
                    choices=[(name, name) for name in self.DRAW])
 
     def display_text_impl(self):
@@ -83,9 +66,9 @@ class Fill(db.PCellDeclarationHelper):
 
 # cell name: PCell and its parameters
 CELLS = {
-    "INV_1":  ("Inverting", {"name": "INV_1"}),
-    "BUF_2":  ("Inverting", {"name": "BUF_2"}),
-    "MAJ3_1": ("Carry", {"name": "MAJ3_1"}),
+    "INV_1":  ("Gate", {"name": "INV_1"}),
+    "BUF_2":  ("Gate", {"name": "BUF_2"}),
+    "MAJ3_1": ("Gate", {"name": "MAJ3_1"}),
     "TIEHI":  ("Tie", {"level": 1}),
     "TIELO":  ("Tie", {"level": 0}),
     "TAP":    ("Tap", {}),
@@ -101,7 +84,7 @@ def register():
         return existing
     library = db.Library()
     library.description = "ROLV 0.5 V cells on the rolv12t site"
-    for pcell in (Inverting, Carry, Tie, Tap, Fill):
+    for pcell in (Gate, Tie, Tap, Fill):
         library.layout().register_pcell(pcell.__name__, pcell())
     library.register(LIBRARY)
     return library

@@ -756,6 +756,7 @@ def document(figures, currents):
                    "Energy", "Leakage", "Settles"], rows,
                   ["l", "l", "l", "r", "r", "r", "r", "r", "r", "l"]))
         say(*notes)
+        say(gate_finding(figures, pair))
 
     # tie cells
     say("## 5. Tie cells")
@@ -899,6 +900,21 @@ def findings(figures):
             f"{leakage} times the leakage. The gap is widest at "
             f"{corner_label(corners[slowest])}, where hd inv_1's {kit_edge} takes "
             f"{si(kit_delay, 's')} and ROLV INV_1's {ours_edge} {si(ours_delay, 's')}."]
+
+
+def gate_finding(figures, pair):
+    """A gate pair's slowest arcs, energy and leakage in one sentence."""
+    corners = figures["corners"]
+    labels = listing(entry["process"] for entry in corners.values())
+    ratios = [pair_ratios(figures, name, pair) for name in corners]
+    number = lambda value, invert=False: (
+        "n/a" if value is None else f"{1 / value if invert else value:.3g}")
+    speed = listing(number(ratio["delay"], invert=True) for ratio in ratios)
+    energy = listing(number(ratio["energy"]) for ratio in ratios)
+    leakage = listing(number(ratio["leakage"]) for ratio in ratios)
+    return (f"{pair.ours}'s slowest arc is {speed} times faster than {label(pair.kit)}'s at "
+            f"{labels} respectively, for {energy} times the energy of a transition into the "
+            f"same load and {leakage} times the leakage.")
 
 
 # -----------------------------------------------------------------------------
