@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619, which took 4.0 CPU minutes, except the device current of the hand check (section 6), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 02:36 UTC, ngspice-45, commit d55355e, which took 5.9 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
 
 ## 1. Bench
 
@@ -13,7 +13,7 @@ Every output carries 10.0 fF, the load of design review finding R11. The input o
 
 Each edge has its own window, a fixed multiple of that cell's own CV/I at that corner (12 times (C_load + C_cell) x VDD / I, with I the current its output gives at VDD/2) and at least 500 time points, so an hd rise of milliseconds is measured rather than cut off. Delay runs from input to output at 50% of VDD, slew is 20-80%, and energy is the supply charge times VDD less leakage. A cell settles when its output ends within 10% of its rail. Leakage is the supply power at the operating point, averaged over the input states. Every run uses the locked gmin of 1e-18 S, which adds 0.500 aA per reverse-biased junction (device study, section 3).
 
-An output that still ends more than 2% off its rail has its window and step doubled, at most 6 times. In this run that was the fall of hd buf_2 at ss, -40 C (5 times).
+An output that still ends more than 2% off its rail has its window and step doubled, at most 6 times. In this run that was the fall of hd maj3_1 A when !B&C at ss, -40 C (5 times), the fall of hd maj3_1 A when B&!C at ss, -40 C (5 times), the fall of hd maj3_1 B when !A&C at ss, -40 C (5 times), the fall of hd maj3_1 B when A&!C at ss, -40 C (5 times), the fall of hd maj3_1 C when !A&B at ss, -40 C (5 times), the fall of hd maj3_1 C when A&!B at ss, -40 C (5 times) and the fall of hd buf_2 at ss, -40 C (5 times).
 
 The slews of each pass at each corner are as follows. The last pass is the input slew of every logic cell at that corner.
 
@@ -27,22 +27,25 @@ A tie cell has no input. Its output is held at the wrong rail through a clamp of
 
 ## 2. Summary
 
-Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell, energy is that of one rise and one fall (one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
+Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate of several inputs), energy is that of one rise and one fall (averaged over the arcs of a gate, one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
 
-| Corner    | ROLV  | hd        |   Delay | Energy | Leakage | Area |
-| --------- | ----- | --------- | ------: | -----: | ------: | ---: |
-| tt, 25 C  | INV_1 | hd inv_1  |   0.119 |  0.924 |     115 | 1.50 |
-| tt, 25 C  | BUF_2 | hd buf_2  |   0.164 |   1.09 |     351 | 2.25 |
-| tt, 25 C  | TIEHI | hd conb_1 |  4.25e6 |  0.959 |     n/a | 1.50 |
-| tt, 25 C  | TIELO | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
-| ss, -40 C | INV_1 | hd inv_1  | 4.67e-3 |  0.923 |     n/a | 1.50 |
-| ss, -40 C | BUF_2 | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
-| ss, -40 C | TIEHI | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
-| ss, -40 C | TIELO | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ff, 100 C | INV_1 | hd inv_1  |   0.360 |  0.923 |    58.4 | 1.50 |
-| ff, 100 C | BUF_2 | hd buf_2  |   0.330 |   1.11 |     202 | 2.25 |
-| ff, 100 C | TIEHI | hd conb_1 |  1.14e5 |  0.960 |     n/a | 1.50 |
-| ff, 100 C | TIELO | hd conb_1 |  1.40e5 |  0.329 |     n/a | 1.50 |
+| Corner    | ROLV   | hd        |   Delay | Energy | Leakage | Area |
+| --------- | ------ | --------- | ------: | -----: | ------: | ---: |
+| tt, 25 C  | INV_1  | hd inv_1  |   0.119 |  0.924 |     115 | 1.50 |
+| tt, 25 C  | BUF_2  | hd buf_2  |   0.164 |   1.09 |     351 | 2.25 |
+| tt, 25 C  | MAJ3_1 | hd maj3_1 |  0.0656 |  0.846 |     202 | 1.50 |
+| tt, 25 C  | TIEHI  | hd conb_1 |  4.25e6 |  0.959 |     n/a | 1.50 |
+| tt, 25 C  | TIELO  | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
+| ss, -40 C | INV_1  | hd inv_1  | 4.67e-3 |  0.923 |     n/a | 1.50 |
+| ss, -40 C | BUF_2  | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
+| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.53e-3 |  0.857 |    4.46 | 1.50 |
+| ss, -40 C | TIEHI  | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
+| ss, -40 C | TIELO  | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
+| ff, 100 C | INV_1  | hd inv_1  |   0.360 |  0.923 |    58.4 | 1.50 |
+| ff, 100 C | BUF_2  | hd buf_2  |   0.330 |   1.11 |     202 | 2.25 |
+| ff, 100 C | MAJ3_1 | hd maj3_1 |   0.204 |  0.839 |    65.0 | 1.50 |
+| ff, 100 C | TIEHI  | hd conb_1 |  1.14e5 |  0.960 |     n/a | 1.50 |
+| ff, 100 C | TIELO  | hd conb_1 |  1.40e5 |  0.329 |     n/a | 1.50 |
 
 ROLV INV_1's slower edge is 8.4, 214 and 2.78 times faster than hd inv_1's at tt, ss and ff respectively, for 0.924, 0.923 and 0.923 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.45 ms and ROLV INV_1's rise 30.2 us.
 
@@ -70,7 +73,26 @@ The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy 
 | ff, 100 C | BUF_2    | 9.38 ns | 10.5 ns |   2.13 ns |   2.96 ns |     1.21 fJ |     1.30 fJ | 4.27 nW | yes (0.11%) |
 | ff, 100 C | hd buf_2 | 31.8 ns | 28.0 ns |   13.1 ns |   16.8 ns |      812 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
 
-## 4. Tie cells
+## 4. Gates of several inputs
+
+A gate is measured on every sensitised arc, each input switching with each state of the others that lets it reach the output, at the input slew and load of section 1. The arcs of both cells of a pair must match by input and side state. Only the slowest arc of each cell is listed, the one whose slower edge is latest. Energy is that of one output transition, the load's charge included, averaged over every arc and both edges.
+
+A gate's operating points are found by Newton's method alone, without gmin or source stepping, because stepping left hd maj3_1's output at 0.18 V in three input states at ss, -40 C, where a transient from that point brought it to its rail. Each input state is then held by a transient of the gate's slowest CV/I times 12. Its leakage is the supply power at the operating point, or at the end of the hold where the operating point lay off its rail. A state whose output is still off its rail after the window has been doubled 6 times would count as stuck, and an edge from a state whose operating point lay off its rail starts only after such a hold.
+
+The slowest arcs, energy and leakage of MAJ3_1 and hd maj3_1 at X are as follows. The settle verdict is that of the worst edge of every arc.
+
+| Corner    | Cell      | Slowest arc |    Rise |    Fall | Rise slew | Fall slew |  Energy | Leakage | Settles     |
+| --------- | --------- | ----------- | ------: | ------: | --------: | --------: | ------: | ------: | ----------- |
+| tt, 25 C  | MAJ3_1    | A when !B&C |  360 ns |  341 ns |    212 ns |    106 ns | 1.83 fJ | 2.11 pW | yes (0.00%) |
+| tt, 25 C  | hd maj3_1 | C when !A&B | 3.60 us | 5.49 us |   2.92 us |    906 ns | 2.16 fJ | 10.4 fW | yes (0.00%) |
+| ss, -40 C | MAJ3_1    | A when !B&C | 42.0 us | 39.6 us |   25.4 us |   10.4 us | 1.80 fJ |  114 aW | yes (0.00%) |
+| ss, -40 C | hd maj3_1 | C when !A&B | 7.14 ms | 16.6 ms |   9.11 ms |   2.39 ms | 2.10 fJ | 25.6 aW | yes (0.01%) |
+| ff, 100 C | MAJ3_1    | A when B&!C | 15.0 ns | 14.4 ns |   6.26 ns |   6.74 ns | 1.87 fJ | 1.19 nW | yes (0.04%) |
+| ff, 100 C | hd maj3_1 | A when B&!C | 73.6 ns | 64.1 ns |   26.9 ns |   32.6 ns | 2.23 fJ | 18.3 pW | yes (0.00%) |
+
+MAJ3_1's slowest arc is 15.2, 395 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.846, 0.857 and 0.839 times the energy of a transition into the same load and 202, 4.46 and 65 times the leakage.
+
+## 5. Tie cells
 
 The current is what the output gives into the clamp at the wrong rail. hd conb_1 ties HI and LO to the rails through poly resistors of at most 5.2 ohms (VDD over that current), where ROLV drives each through a transistor. Energy is internal, without the load's C x VDD^2. The recoveries of each tie output are as follows.
 
@@ -89,18 +111,19 @@ The current is what the output gives into the clamp at the wrong rail. hd conb_1
 | ff, 100 C | TIELO     | LO  |  648 nA |  5.41 ns | 8.82 ns |         36.6 aJ | < 10.0 aW | yes (0.00%) |
 | ff, 100 C | hd conb_1 | LO  | 96.1 mA |  38.6 fs | 76.8 fs |          111 aJ | < 10.0 aW | yes (0.00%) |
 
-## 5. Area
+## 6. Area
 
 ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a ROLV cell of the same width is 1.5 times larger. One conb_1 gives both a HI and a LO. The areas from the committed LEF and from the kit's LEF are as follows (um2).
 
-| ROLV  |    Area | hd        |   Area | Ratio |
-| ----- | ------: | --------- | -----: | ----: |
-| INV_1 |  5.6304 | hd inv_1  | 3.7536 |  1.50 |
-| BUF_2 | 11.2608 | hd buf_2  | 5.0048 |  2.25 |
-| TIEHI |  5.6304 | hd conb_1 | 3.7536 |  1.50 |
-| TIELO |  5.6304 | hd conb_1 | 3.7536 |  1.50 |
+| ROLV   |    Area | hd        |    Area | Ratio |
+| ------ | ------: | --------- | ------: | ----: |
+| INV_1  |  5.6304 | hd inv_1  |  3.7536 |  1.50 |
+| BUF_2  | 11.2608 | hd buf_2  |  5.0048 |  2.25 |
+| MAJ3_1 | 15.0144 | hd maj3_1 | 10.0096 |  1.50 |
+| TIEHI  |  5.6304 | hd conb_1 |  3.7536 |  1.50 |
+| TIELO  |  5.6304 | hd conb_1 |  3.7536 |  1.50 |
 
-## 6. Hand check
+## 7. Hand check
 
 The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
 
