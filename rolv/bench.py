@@ -237,8 +237,7 @@ class Bench:
 
     # one edge ------------------------------------------------------------------
 
-    def edge(self, arc, input_rises, slew, load, leakages, currents, rail=RAIL, hold=0.0):
-        """One edge into one load, its inputs first held still for hold seconds."""
+    def edge(self, arc, input_rises, slew, load, leakages, currents, rail=RAIL):
         output_rises = arc.output_rises(input_rises)
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         start_value, end_value = (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
@@ -247,25 +246,19 @@ class Bench:
         side = dict(arc.side)
         self.set_inputs(side)
         pin = arc.related.lower()
-        points = [(0.0, start_value), (ramp, end_value)]
-        if hold > 0:
-            points = [(0.0, start_value), (hold, start_value), (hold + ramp, end_value)]
         self.session.send(
-            f"alter @vi_{pin}[pwl] = [ "
-            + " ".join(f"{time:.6e} {value:g}" for time, value in points) + " ]",
+            f"alter @vi_{pin}[pwl] = [ 0 {start_value:g} {ramp:.6e} {end_value:g} ]",
             f"alter cl_{arc.pin.lower()} = {load:.6e}")
-        start = points[-2][0]
 
         # The output's own CV/I misses a slow first stage (hd buf_2 at ss), so a window
         # that ends before the output settles is doubled, step and all, a fixed number
         # of times.
         for extension in range(EXTENSIONS + 1):
             step = window / (2 * STEPS)
-            self.session.analyse(f"tran {step:.6e} {start + window:.6e} 0 {2 * step:.6e}")
+            self.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
             self.runs += 1
             waves = self.session.waves(f"v({pin})", f"v({arc.pin.lower()})",
                                        *self.supply_vectors(), f"i(vi_{pin})")
-            waves = waves[waves[:, 0] >= start]
             if rail_errors(waves[:, 2], self.vdd, output_rises)[1] <= RAIL:
                 break
             if extension < EXTENSIONS:
@@ -273,7 +266,7 @@ class Bench:
         before = leakages[arcs.state_key(arc.inputs(int(not input_rises)))]
         after = leakages[arcs.state_key(arc.inputs(int(input_rises)))]
         try:
-            result = measure_edge(waves, self.vdd, start, ramp, output_rises, load, before, after,
+            result = measure_edge(waves, self.vdd, 0.0, ramp, output_rises, load, before, after,
                                   rail)
         except BenchError as error:
             raise BenchError(

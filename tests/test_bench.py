@@ -74,11 +74,11 @@ def test_output_starting_off_its_rail_fails():
         bn.measure_edge(edge(start=bn.RAIL + 0.001), VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0)
 
 
-class HeldSession:
-    """Stands in for ngspice: the output sits off its rail until the hold ends, then rises."""
+class FakeSession:
+    """Stands in for ngspice: the output sits off its rail until half the window, then rises."""
 
     def __init__(self):
-        self.sent, self.start = [], None
+        self.sent = []
 
     def send(self, *commands):
         self.sent += commands
@@ -88,36 +88,23 @@ class HeldSession:
 
     def waves(self, *vectors):
         time = np.linspace(0.0, self.stop, 4001)
-        pwl = [float(word) for word in self.sent[-2].split("= [")[1].rstrip(" ]").split()]
-        hold = pwl[2] if len(pwl) == 6 else self.stop / 2
-        ramp = (time - hold) / (self.stop - hold)
-        output = np.where(time < hold, 0.3 * VDD, VDD * np.clip(4 * ramp, 0, 1))
+        ramp = (time - self.stop / 2) / (self.stop / 2)
+        output = np.where(time < self.stop / 2, 0.3 * VDD, VDD * np.clip(4 * ramp, 0, 1))
         zeros = np.zeros_like(time)
         return np.column_stack([time, zeros, output, zeros, zeros, zeros])
 
 
-def held_bench():
+def fake_bench():
     testbench = object.__new__(bn.Bench)
     testbench.cell, testbench.corner = CELLS["INV_1"], {"name": "tt_025C_0v50"}
     testbench.vdd, testbench.own_c, testbench.runs = VDD, 0.0, 0
     testbench.ports = CELLS["INV_1"].ports
-    testbench.session = HeldSession()
+    testbench.session = FakeSession()
     return testbench
 
 
-def test_held_edge_starts_after_the_hold():
-    testbench = held_bench()
-    (arc,) = arcs.sensitised(CELLS["INV_1"])
-    currents = {(arc, False): VDD * 1e-15 / 1e-6}
-    leakages = {arcs.state_key({"A": 0}): 0.0, arcs.state_key({"A": 1}): 0.0}
-    result = testbench.edge(arc, False, 1e-9, 1e-15, leakages, currents, rail=None, hold=1e-5)
-    assert result["start_error"] < 0.01
-    pwl = next(command for command in testbench.session.sent if "pwl" in command)
-    assert len(pwl.split("= [")[1].split()) == 7         # three points and the bracket
-
-
-def test_edge_without_hold_sees_the_operating_point():
-    testbench = held_bench()
+def test_edge_reports_how_far_off_its_rail_it_starts():
+    testbench = fake_bench()
     (arc,) = arcs.sensitised(CELLS["INV_1"])
     currents = {(arc, False): VDD * 1e-15 / 1e-6}
     leakages = {arcs.state_key({"A": 0}): 0.0, arcs.state_key({"A": 1}): 0.0}
@@ -126,7 +113,7 @@ def test_edge_without_hold_sees_the_operating_point():
 
 
 def test_bench_options_follow_the_header():
-    testbench = held_bench()
+    testbench = fake_bench()
     testbench.netlist, testbench.options = "INV_1.spice", "gminsteps=0 srcsteps=0"
     testbench.corner = {"name": "tt_025C_0v50", "process": "tt", "temp": 25, "vdd": VDD}
     lines = testbench.deck().splitlines()

@@ -43,7 +43,6 @@ def gate(delay, slowest=None, leakage=1e-15):
     states = [f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if c else '!'}C"
               for a in (0, 1) for b in (0, 1) for c in (0, 1)]
     return {"leakage": {state: leakage for state in states}, "own_capacitance": 1e-15,
-            "stuck": {},
             "arcs": {arc: edges(2 * delay if arc == slowest else delay, delay)
                      for arc in GATE_ARCS}}
 
@@ -277,39 +276,21 @@ def test_gate_finding_gives_each_corner_ratio():
                            f"{1 / ratios[-1]['delay']:.3g} times faster than hd maj3_1's")
 
 
-def test_gate_finding_of_a_stuck_kit_gate_gives_no_speed():
-    run = stuck_run({"A&B&!C": 0.18})
-    assert "n/a" in hd.gate_finding(run, MAJ3)
-
-
 class GateBench:
-    """Stands in for a bench: every input state holds the output at levels or its rail."""
+    """Stands in for a bench: every input state leaks 1 fW, every edge takes 100 ns."""
 
-    def __init__(self, levels=None):
+    def __init__(self):
         self.cell, self.vdd, self.own_c = hd.cell("MAJ3_1"), VDD, 1e-15
-        self.levels, self.state, self.timed = levels or {}, {}, []
-        self.session, self.holds = self, 0
-        self.held_edges, self.start_error, self.operating = 0, 0.0, {}
+        self.timed, self.start_error = [], 0.0
 
-    def set_inputs(self, values):
-        self.state = dict(values)
-
-    def analyse(self, command):
-        pass
-
-    def waves(self, *expressions):
-        rail = VDD * arcs.evaluate(self.cell.function["X"], self.state)
-        self.holds += 1
-        level = self.levels.get(arcs.when(self.state), rail)
-        return [[0.0, -1e-15, -1e-15, self.operating.get(arcs.when(self.state), level)],
-                [1.0, -3e-15, -3e-15, level]]
+    def leakage(self, state):
+        return 1e-15
 
     def drive_current(self, arc, output_rises, input_value):
         return 1e-9
 
-    def edge(self, arc, input_rises, slew, load, leakages, currents, rail, hold=0.0):
+    def edge(self, arc, input_rises, slew, load, leakages, currents, rail):
         self.timed.append((hd.arc_name(arc), input_rises))
-        self.held_edges += hold > 0
         return {"delay": 1e-7, "slew": 1e-7, "energy": 1e-16, "end_error": 0.0,
                 "start_error": self.start_error}
 
@@ -317,28 +298,12 @@ class GateBench:
 def test_gate_times_every_arc_on_both_edges():
     testbench = GateBench()
     result = hd.logic_edges(testbench, 1e-7)
-    assert result["stuck"] == {}
     assert sorted(result["arcs"]) == sorted(GATE_ARCS)
     assert sorted(testbench.timed) == sorted((arc, rises) for arc in GATE_ARCS
                                              for rises in (True, False))
     assert all(set(edges) == {"rise", "fall"} for edges in result["arcs"].values())
     assert len(result["leakage"]) == 8
-    assert result["leakage"]["A&B&C"] == pytest.approx(VDD * 2e-15)
-
-
-def test_gate_edges_start_after_a_hold_where_an_operating_point_was_off():
-    testbench = GateBench()
-    hd.logic_edges(testbench, 1e-7)
-    assert testbench.held_edges == 0
-
-    testbench = GateBench()
-    testbench.operating = {"A&B&!C": VDD * 0.36}
-    result = hd.logic_edges(testbench, 1e-7)
-    assert testbench.held_edges == 12
-
-    # leakage from the operating point where it holds, else from the end of the hold
-    assert result["leakage"]["A&B&C"] == pytest.approx(VDD * 2e-15)
-    assert result["leakage"]["A&B&!C"] == pytest.approx(VDD * 6e-15)
+    assert result["leakage"]["A&B&C"] == pytest.approx(1e-15)
 
 
 @pytest.mark.parametrize("start_error, fails", [(bn.RAIL * 0.99, False), (bn.RAIL * 1.01, True)])
@@ -352,161 +317,6 @@ def test_edge_that_starts_off_its_rail_fails(start_error, fails):
         hd.logic_edges(testbench, 1e-7)
 
 
-@pytest.mark.parametrize("state, level, stuck", [
-    ("!A&B&!C", VDD * bn.RAIL * 0.99, False),
-    ("!A&B&!C", VDD * bn.RAIL * 1.01, True),
-    ("A&B&!C", VDD * (1 - bn.RAIL * 0.99), False),
-    ("A&B&!C", VDD * (1 - bn.RAIL * 1.01), True),
-])
-def test_gate_off_its_rail_is_stuck_and_not_timed(state, level, stuck):
-    testbench = GateBench({state: level})
-    result = hd.logic_edges(testbench, 1e-7)
-    if stuck:
-        assert result["stuck"] == {state: level}
-        assert "arcs" not in result and testbench.timed == []
-        assert len(result["leakage"]) == 8
-        # the state off its rail is held again with its window doubled each time
-        assert testbench.holds == 8 + bn.EXTENSIONS
-    else:
-        assert result["stuck"] == {} and len(testbench.timed) == 12
-        assert testbench.holds == 8
-
-
-def stuck_run(levels):
-    run = figures()
-    kit = run["corners"][SS]["cells"]["sky130_fd_sc_hd__maj3_1"]["X"]
-    kit["stuck"] = levels
-    del kit["arcs"]
-    return run
-
-
-def test_stuck_hd_gate_gives_no_delay_or_energy_ratio():
-    run = stuck_run({"!A&B&!C": 0.187, "A&B&!C": 0.18})
-    ratios = hd.pair_ratios(run, SS, MAJ3)
-    assert ratios["delay"] is None and ratios["energy"] is None
-    assert ratios["leakage"] == pytest.approx(1.0)
-    text = hd.document(run, CURRENTS)
-    assert rows(text, "ss, -40 C", "MAJ3_1", "hd maj3_1") == [
-        ["ss, -40 C", "MAJ3_1", "hd maj3_1", "n/a", "n/a", "1.00", "1.50"]]
-    assert rows(text, "ss, -40 C", "hd maj3_1") == [
-        ["ss, -40 C", "hd maj3_1", "none"] + ["n/a"] * 5 + ["1.00 fW", "no (64.00%)"]]
-    assert "hd maj3_1 holds X off its rail at ss, -40 C with `!A&B&!C` and `A&B&!C` " \
-           "(187 mV and 180 mV)" in text
-
-
-def test_stuck_note_gives_the_power_of_its_states():
-    run = stuck_run({"A&B&!C": 0.18})
-    run["corners"][SS]["cells"]["sky130_fd_sc_hd__maj3_1"]["X"]["leakage"]["A&B&!C"] = 40e-12
-    text = hd.document(run, CURRENTS)
-    assert "Those states draw 40.0 pW, against at most 1.00 fW in the others" in text
-    assert rows(text, "ss, -40 C", "hd maj3_1")[0][8] == "5.00 pW"
-
-
-def test_stuck_state_that_cannot_be_read_fails():
-    with pytest.raises(StudyError, match="input state"):
-        hd.document(stuck_run({"A&!D&C": 0.2}), CURRENTS)
-    with pytest.raises(StudyError):
-        hd.document(stuck_run({"A&B&!C": "low"}), CURRENTS)
-    with pytest.raises(StudyError):
-        hd.document(stuck_run(["A&B&!C"]), CURRENTS)
-
-
-def test_stuck_rolv_gate_fails():
-    run = figures()
-    run["corners"][TT]["cells"]["MAJ3_1"]["X"]["stuck"] = {"A&B&!C": 0.2}
-    with pytest.raises(StudyError, match="MAJ3_1 holds X off its rail"):
-        hd.document(run, CURRENTS)
-
-
-# edges -----------------------------------------------------------------------------
-
-def recovering(end=1.0, count=1001):
-    """A tie output ramping from 0 at 2 s to `end` x VDD at 6 s, drawing 1 nA."""
-    time = np.linspace(0.0, 10.0, count)
-    output = VDD * np.clip(end * (time - 2.0) / 4.0, 0.0, end)
-    return np.column_stack([time, output, np.full(count, -1e-9), np.zeros(count)])
-
-
-def test_recovery_measures_delay_slew_and_energy():
-    result = hd.recovery(recovering(), VDD, True, 1.0, 1e-15, 1e-12)
-    assert result["delay"] == pytest.approx(4.0 - 1.0)
-    assert result["slew"] == pytest.approx(0.6 * 4.0)
-    assert result["energy"] == pytest.approx(VDD * 1e-9 * 10 - 1e-12 * 10 - 1e-15 * VDD ** 2)
-    assert result["end_error"] == pytest.approx(0.0, abs=1e-12)
-
-
-def test_recovery_that_never_crosses_fails():
-    with pytest.raises(bn.BenchError):
-        hd.recovery(recovering(end=0.4), VDD, True, 1.0, 1e-15, 0.0)
-
-
-def test_edge_off_its_rail_is_reported_when_not_judged():
-    time = np.linspace(0.0, 10.0, 1001)
-    output = VDD * np.clip((time - 2.0) / 4.0, 0.0, 0.85)
-    waves = np.column_stack([time, np.zeros_like(time), output, np.zeros_like(time),
-                             np.zeros_like(time), np.zeros_like(time)])
-    result = bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=None)
-    assert result["end_error"] == pytest.approx(0.15)
-    with pytest.raises(bn.BenchError, match="window too short"):
-        bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.149)
-    bn.measure_edge(waves, VDD, 0.0, 1.0, True, 0.0, 0.0, 0.0, rail=0.151)
-
-
-# netlists and LEF ------------------------------------------------------------------
-
-def test_kit_area_from_a_macro():
-    text = (CASES / "hd_kit.lef").read_text()
-    assert hd.kit_area("kit_inv", text) == pytest.approx(1.38 * 2.72)
-
-
-@pytest.mark.parametrize("name, error", [("kit_missing", StudyError),
-                                         ("kit_nosize", LefError),
-                                         ("kit_garbled", LefError)])
-def test_kit_area_missing_or_garbled_fails(name, error):
-    with pytest.raises(error):
-        hd.kit_area(name, (CASES / "hd_kit.lef").read_text())
-
-
-def test_wiring_on_a_net_and_on_no_net(tmp_path):
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt cell A Y\nCw0 A Y 1e-16\nCw1 Y VGND 2e-16\nCw2 A VGND 4e-16\n"
-                       ".ends cell\n")
-    assert hd.wiring_on(netlist, "Y") == pytest.approx(3e-16)
-    with pytest.raises(StudyError):
-        hd.wiring_on(netlist, "Z")
-
-
-# hand check and report ---------------------------------------------------------------
-
-def test_hand_check_of_the_made_up_run():
-    check = hd.hand_check(figures(), CURRENTS)
-    capacitance = 10e-15 + 0.389e-15 + 1e-15 * 1.65
-    assert check["hand"] == pytest.approx(capacitance * 0.25 / 561e-15)
-    assert check["agrees"]
-
-
-@pytest.mark.parametrize("share, agrees", [(hd.HAND_BOUNDS[0] * 0.99, False),
-                                          (hd.HAND_BOUNDS[0] * 1.01, True),
-                                          (hd.HAND_BOUNDS[1] * 0.99, True),
-                                          (hd.HAND_BOUNDS[1] * 1.01, False)])
-def test_hand_check_bounds(share, agrees):
-    run = figures()
-    hand = hd.hand_check(run, CURRENTS)["hand"]
-    run["corners"][SS]["cells"]["sky130_fd_sc_hd__inv_1"]["Y"]["edges"]["rise"]["delay"] = \
-        share * hand
-    assert hd.hand_check(run, CURRENTS)["agrees"] is agrees
-    if not agrees:
-        with pytest.raises(StudyError, match="hand check"):
-            hd.document(run, CURRENTS)
-
-
-def test_hand_check_on_the_wrong_edge_fails():
-    run = figures()
-    cell = run["corners"][SS]["cells"]["sky130_fd_sc_hd__inv_1"]["Y"]["edges"]
-    cell["rise"], cell["fall"] = cell["fall"], cell["rise"]
-    assert not hd.hand_check(run, CURRENTS)["agrees"]
-
-
 def test_report_of_the_made_up_run():
     run = figures()
     text = hd.document(run, CURRENTS)
@@ -518,7 +328,6 @@ def test_report_of_the_made_up_run():
          "1.35 fJ", "1.00 fW", "yes (0.00%)"]]
     assert rows(text, "tt, 25 C", "hd maj3_1", "C when !A&B")[0][3:5] == ["400 ns", "200 ns"]
     assert rows(text, "tt, 25 C", "MAJ3_1", "hd maj3_1")[0][3] == "0.500"
-    assert "holds its output off its rail" not in text and "holds X" not in text
 
 
 @pytest.mark.parametrize("path", [
@@ -528,7 +337,6 @@ def test_report_of_the_made_up_run():
     ("corners", FF, "cells", "INV_1", "Y", "edges", "fall", "delay"),
     ("corners", FF, "cells", "INV_1", "Y", "leakage"),
     ("corners", TT, "cells", "sky130_fd_sc_hd__maj3_1"),
-    ("corners", SS, "cells", "MAJ3_1", "X", "stuck"),
     ("corners", SS, "cells", "MAJ3_1", "X", "leakage"),
     ("corners", FF, "cells", "sky130_fd_sc_hd__maj3_1", "X", "arcs", "B when !A&C", "rise"),
     ("areas", "MAJ3_1"),

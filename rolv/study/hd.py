@@ -35,7 +35,8 @@ CLAMP = 2e3            # S, holds a tie output at its wrong rail until released
 
 # Newton from the start, without gmin or source stepping: stepping left hd maj3_1's
 # X at 0.18 V in three input states at ss, -40 C, where a transient took it to the
-# rail. An operating point that does not converge then fails the run.
+# rail. An operating point that does not converge, or leaves an output off its rail,
+# then fails the run.
 OPERATING_POINT = "gminsteps=0 srcsteps=0"
 
 # A hand estimate that is off by a factor of 2, or taken on the wrong edge,
@@ -96,11 +97,10 @@ def arc_name(arc):
     return f"{arc.related} when {arc.when}" if arc.when else arc.related
 
 
-def arc_edges(testbench, arc, slew, leakages, currents, hold=0.0):
+def arc_edges(testbench, arc, slew, leakages, currents):
     edges = {}
     for input_rises in (True, False):
-        result = testbench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None,
-                                hold=hold)
+        result = testbench.edge(arc, input_rises, slew, LOAD, leakages, currents, rail=None)
         if result["start_error"] > bench.RAIL:
             raise StudyError(
                 f"{testbench.cell.name} {arc_name(arc)} {edge_name(arc.output_rises(input_rises))} "
@@ -111,86 +111,29 @@ def arc_edges(testbench, arc, slew, leakages, currents, hold=0.0):
 
 
 def logic_edges(testbench, slew):
-    """Leakage, drive and both edges of a logic cell at one slew, into LOAD."""
+    """Leakage, drive and both edges of every arc of a logic cell at one slew, into LOAD.
+
+    A one-input cell keeps its edges under "edges"; a gate keys them by arc name.
+    """
     found = arcs.sensitised(testbench.cell)
     if not found:
         raise StudyError(f"{testbench.cell.name} has no sensitised arc")
-    if len(found) > 1:
-        return gate_edges(testbench, found, slew)
-    (arc,) = found
     leakages = {arcs.state_key(state): testbench.leakage(state)
                 for state in arcs.states(testbench.cell.inputs)}
     currents = {(arc, rises): testbench.drive_current(arc, arc.output_rises(rises), int(rises))
-                for rises in (True, False)}
-    return {
-        "leakage": {arcs.when(dict(state)): power for state, power in leakages.items()},
-        "current": {edge_name(arc.output_rises(rises)): current
-                    for (_, rises), current in currents.items()},
-        "own_capacitance": testbench.own_c,
-        "edges": arc_edges(testbench, arc, slew, leakages, currents),
-    }
-
-
-def held(testbench, state, window):
-    """Supply power and output level at the end of a hold, and the hold an edge needs.
-
-    ngspice's operating point can stop short of the level that a weak pull-up
-    reaches: hd maj3_1 at ss, -40 C gave X at 0.18 V with A&B&!C, and a transient
-    from that point took it to the rail within 20 ms. So each state is held by a
-    transient from the operating point, and a window that ends off the rail is
-    doubled a fixed number of times before the state counts as stuck. Where the
-    operating point itself was off the rail, the window that reached the rail is
-    the hold that an edge from this state needs, and otherwise none.
-    """
-    (pin,) = testbench.cell.outputs
-    expected = arcs.evaluate(testbench.cell.function[pin], state)
-    off = lambda level: abs(level / testbench.vdd - expected) > bench.RAIL
-    testbench.set_inputs(state)
-    for extension in range(bench.EXTENSIONS + 1):
-        step = window / (2 * STEPS)
-        testbench.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
-        waves = testbench.session.waves("i(vs_vpwr)", "i(vs_vpb)", f"v({pin.lower()})")
-        level = waves[-1][3]
-        if not off(level):
-            break
-        window *= 2
-
-    # power at the operating point where it holds, else at the end of the hold
-    false_point = off(waves[0][3])
-    _, vpwr, vpb, _ = waves[-1] if false_point else waves[0]
-    return -testbench.vdd * (vpwr + vpb), float(level), window if false_point else 0.0
-
-
-def gate_edges(testbench, found, slew):
-    """Leakage at every input state, then both edges of every arc, keyed by arc name.
-
-    A gate whose output is held off its rail in some input state is stuck there, and
-    none of its arcs is timed.
-    """
-    function = testbench.cell.function[found[0].pin]
-    currents = {(arc, rises): testbench.drive_current(arc, arc.output_rises(rises), int(rises))
                 for arc in found for rises in (True, False)}
-
-    # each state is held for SETTLE times the CV/I of the weakest drive
-    window = SETTLE * (LOAD + testbench.own_c) * testbench.vdd / min(currents.values())
-    leakages, stuck, hold = {}, {}, 0.0
-    for state in arcs.states(testbench.cell.inputs):
-        power, level, needed = held(testbench, state, window)
-        leakages[arcs.state_key(state)] = power
-        hold = max(hold, needed)
-        if abs(level / testbench.vdd - arcs.evaluate(function, state)) > bench.RAIL:
-            stuck[arcs.when(state)] = level
     result = {"leakage": {arcs.when(dict(state)): power for state, power in leakages.items()},
-              "own_capacitance": testbench.own_c, "stuck": stuck}
-    if stuck:
+              "own_capacitance": testbench.own_c}
+    if len(found) == 1:
+        (arc,) = found
+        result["current"] = {edge_name(arc.output_rises(rises)): currents[(arc, rises)]
+                             for rises in (True, False)}
+        result["edges"] = arc_edges(testbench, arc, slew, leakages, currents)
         return result
-
     result["current"] = {arc_name(arc): {edge_name(arc.output_rises(rises)):
                                          currents[(arc, rises)] for rises in (True, False)}
                          for arc in found}
-    # The operating point that starts an edge can be as false as a held state's,
-    # so each edge starts after its inputs are held as long as the slowest state took.
-    result["arcs"] = {arc_name(arc): arc_edges(testbench, arc, slew, leakages, currents, hold=hold)
+    result["arcs"] = {arc_name(arc): arc_edges(testbench, arc, slew, leakages, currents)
                       for arc in found}
     return result
 
@@ -441,15 +384,6 @@ def covered(found, name):
     return found
 
 
-def stuck_states(measured, what):
-    """The input states in which a gate holds its output off its rail, with the level."""
-    found = lookup(measured, "stuck")
-    if not isinstance(found, dict):
-        raise StudyError(f"{what}: stuck states are not a table: {found!r}")
-    return {state: checked(level, f"{what} level with {state}", positive=False)
-            for state, level in found.items()}
-
-
 def slowest(found):
     """The arc whose slower edge is latest, as (arc, edges)."""
     if not found:
@@ -497,16 +431,6 @@ def pair_ratios(figures, corner, pair):
               "area": compare(figure(figures, "areas", pair.ours),
                               figure(figures, "areas", pair.kit), f"{pair.ours} area")}
     if pair.several_arcs:
-        if stuck_states(ours, pair.ours):
-            raise StudyError(f"{pair.ours} holds {pair.pin} off its rail at {corner}")
-
-        # an hd gate stuck in some state has no arc timed, so no delay or energy ratio
-        if stuck_states(kit, label(pair.kit)):
-            ours_arcs = covered(arc_figures(ours), pair.ours)
-            ours_arc, ours_edges = slowest(ours_arcs)
-            return {**ratios, "arcs": (ours_arc, None),
-                    "edges": (slower(ours_edges)[0], None), "delay": None, "energy": None}
-
         ours_arcs, kit_arcs = paired_arcs(ours, kit, f"{pair.ours} and {label(pair.kit)}")
         covered(ours_arcs, pair.ours)
         (ours_arc, ours_edges), (kit_arc, kit_edges) = slowest(ours_arcs), slowest(kit_arcs)
@@ -672,11 +596,7 @@ def document(figures, currents):
         "of several inputs), energy is that of one rise and one fall (averaged over the arcs "
         "of a gate, one recovery for a tie cell), and leakage is the mean over the input "
         f"states. A leakage under {si(LEAKAGE_FLOOR, 'W')} is within the rounding of the "
-        "supply current and gives no ratio (n/a)."
-        + (" A gate that holds its output off its rail in some input state has no delay or "
-           "energy ratio (n/a), and its leakage there includes the current of those states "
-           "(section 4)." if any_stuck(figures) else "")
-        + " The ratios at each corner are as follows.",
+        "supply current and gives no ratio (n/a). The ratios at each corner are as follows.",
         table(["Corner", "ROLV", "hd", "Delay", "Energy", "Leakage", "Area"], rows,
               ["l", "l", "l", "r", "r", "r", "r"]))
     say(*findings(figures))
@@ -716,29 +636,17 @@ def document(figures, currents):
         "every arc and both edges.")
     say("A gate's operating points are found by Newton's method alone, without gmin or "
         "source stepping, because stepping left hd maj3_1's output at 0.18 V in three input "
-        "states at ss, -40 C, where a transient from that point brought it to its rail. Each "
-        "input state is then held by a transient of the gate's slowest CV/I times "
-        f"{SETTLE}. Its leakage is the supply power at the operating point, or at the end "
-        "of the hold where the operating point lay off its rail. A state "
-        "whose output is still off its rail after the window has been doubled "
-        f"{bench.EXTENSIONS} times would count as stuck, and an edge from a state whose "
-        "operating point lay off its rail starts only after such a hold.")
+        "states at ss, -40 C, where a transient from that point brought it to its rail. An "
+        "operating point whose output lies off its rail fails the run, as does an edge that "
+        "starts off its rail.")
     for pair in PAIRS:
         if not pair.several_arcs:
             continue
-        rows, notes = [], []
+        rows = []
         for name, entry in corners.items():
             ratios = pair_ratios(figures, name, pair)
             for cell_name, arc in zip((pair.ours, pair.kit), ratios["arcs"]):
                 result = measured(figures, name, cell_name, pair.pin)
-                if arc is None:
-                    stuck = stuck_states(result, label(cell_name))
-                    rows.append([corner_label(entry), label(cell_name), "none"]
-                                + ["n/a"] * 5 + [leakage_text(mean_leakage(result)),
-                                                 stuck_verdict(cell_name, pair.pin, stuck,
-                                                               entry)])
-                    notes.append(stuck_note(cell_name, pair.pin, result, entry))
-                    continue
                 found = arc_figures(result)
                 edges = found[arc]
                 rows.append([corner_label(entry), label(cell_name), arc,
@@ -755,7 +663,6 @@ def document(figures, currents):
             table(["Corner", "Cell", "Slowest arc", "Rise", "Fall", "Rise slew", "Fall slew",
                    "Energy", "Leakage", "Settles"], rows,
                   ["l", "l", "l", "r", "r", "r", "r", "r", "r", "l"]))
-        say(*notes)
         say(gate_finding(figures, pair))
 
     # tie cells
@@ -814,46 +721,6 @@ def document(figures, currents):
     return "\n".join(out).rstrip() + "\n"
 
 
-def any_stuck(figures):
-    return any(pair.several_arcs and lookup(figures, "corners", corner, "cells", pair.kit,
-                                            pair.pin).get("stuck")
-               for corner in figures["corners"] for pair in PAIRS)
-
-
-def stuck_errors(name, pin, stuck, entry):
-    """How far each stuck level lies from its rail, as shares of VDD."""
-    vdd = figure(entry, "vdd")
-    known = {arcs.when(state): state for state in arcs.states(cell(name).inputs)}
-    errors = {}
-    for state, level in stuck.items():
-        if state not in known:
-            raise StudyError(f"{label(name)}: cannot read input state {state!r}")
-        errors[state] = abs(level / vdd - arcs.evaluate(cell(name).function[pin], known[state]))
-    return errors
-
-
-def stuck_verdict(name, pin, stuck, entry):
-    return f"no ({max(stuck_errors(name, pin, stuck, entry).values()):.2%})"
-
-
-def stuck_note(name, pin, result, entry):
-    """The states a gate is stuck in, and the supply power they draw, in two sentences."""
-    stuck = stuck_states(result, label(name))
-    states = sorted(stuck_errors(name, pin, stuck, entry))
-    text = (f"{label(name)} holds {pin} off its rail at {corner_label(entry)} with "
-            f"{listing(f'`{state}`' for state in states)} "
-            f"({listing(signed(stuck[state], 'V') for state in states)}), where its on "
-            "devices carry no more than its off ones leak, so none of its arcs is timed "
-            "there.")
-    drawn = [signed(figure(result, "leakage", state, positive=False), "W") for state in states]
-    others = [figure(result, "leakage", state, positive=False)
-              for state in lookup(result, "leakage") if state not in stuck]
-    if not others:
-        return text + f" Those states draw {listing(drawn)}."
-    return (text + f" Those states draw {listing(drawn)}, against at most "
-            f"{signed(max(others), 'W')} in the others, and set its mean leakage there.")
-
-
 def doubled(figures):
     """The edges whose window the characteriser's bench doubled, in a sentence."""
     found = []
@@ -862,8 +729,6 @@ def doubled(figures):
             for result in pins.values():
                 if len(arcs.sensitised(cell(cell_name))) < 2:
                     arcs_of = {"": lookup(result, "edges")}
-                elif stuck_states(result, label(cell_name)):
-                    arcs_of = {}
                 else:
                     arcs_of = arc_figures(result)
                 for arc, edges in arcs_of.items():
@@ -907,11 +772,10 @@ def gate_finding(figures, pair):
     corners = figures["corners"]
     labels = listing(entry["process"] for entry in corners.values())
     ratios = [pair_ratios(figures, name, pair) for name in corners]
-    number = lambda value, invert=False: (
-        "n/a" if value is None else f"{1 / value if invert else value:.3g}")
-    speed = listing(number(ratio["delay"], invert=True) for ratio in ratios)
-    energy = listing(number(ratio["energy"]) for ratio in ratios)
-    leakage = listing(number(ratio["leakage"]) for ratio in ratios)
+    speed = listing(f"{1 / ratio['delay']:.3g}" for ratio in ratios)
+    energy = listing(f"{ratio['energy']:.3g}" for ratio in ratios)
+    leakage = listing("n/a" if ratio["leakage"] is None else f"{ratio['leakage']:.3g}"
+                      for ratio in ratios)
     return (f"{pair.ours}'s slowest arc is {speed} times faster than {label(pair.kit)}'s at "
             f"{labels} respectively, for {energy} times the energy of a transition into the "
             f"same load and {leakage} times the leakage.")
