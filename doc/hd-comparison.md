@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 02:36 UTC, ngspice-45, commit d55355e, which took 5.9 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 02:56 UTC, ngspice-45, commit 56a85f5, which took 4.7 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
 
 ## 1. Bench
 
@@ -38,7 +38,7 @@ Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours 
 | tt, 25 C  | TIELO  | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
 | ss, -40 C | INV_1  | hd inv_1  | 4.67e-3 |  0.923 |     n/a | 1.50 |
 | ss, -40 C | BUF_2  | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
-| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.53e-3 |  0.857 |    4.46 | 1.50 |
+| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.53e-3 |  0.857 |    4.45 | 1.50 |
 | ss, -40 C | TIEHI  | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
 | ss, -40 C | TIELO  | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
 | ff, 100 C | INV_1  | hd inv_1  |   0.360 |  0.923 |    58.4 | 1.50 |
@@ -77,7 +77,7 @@ The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy 
 
 A gate is measured on every sensitised arc, each input switching with each state of the others that lets it reach the output, at the input slew and load of section 1. The arcs of both cells of a pair must match by input and side state. Only the slowest arc of each cell is listed, the one whose slower edge is latest. Energy is that of one output transition, the load's charge included, averaged over every arc and both edges.
 
-A gate's operating points are found by Newton's method alone, without gmin or source stepping, because stepping left hd maj3_1's output at 0.18 V in three input states at ss, -40 C, where a transient from that point brought it to its rail. Each input state is then held by a transient of the gate's slowest CV/I times 12. Its leakage is the supply power at the operating point, or at the end of the hold where the operating point lay off its rail. A state whose output is still off its rail after the window has been doubled 6 times would count as stuck, and an edge from a state whose operating point lay off its rail starts only after such a hold.
+A gate's operating points are found by Newton's method alone, without gmin or source stepping, because stepping left hd maj3_1's output at 0.18 V in three input states at ss, -40 C, where a transient from that point brought it to its rail. An operating point whose output lies off its rail fails the run, as does an edge that starts off its rail.
 
 The slowest arcs, energy and leakage of MAJ3_1 and hd maj3_1 at X are as follows. The settle verdict is that of the worst edge of every arc.
 
@@ -90,7 +90,7 @@ The slowest arcs, energy and leakage of MAJ3_1 and hd maj3_1 at X are as follows
 | ff, 100 C | MAJ3_1    | A when B&!C | 15.0 ns | 14.4 ns |   6.26 ns |   6.74 ns | 1.87 fJ | 1.19 nW | yes (0.04%) |
 | ff, 100 C | hd maj3_1 | A when B&!C | 73.6 ns | 64.1 ns |   26.9 ns |   32.6 ns | 2.23 fJ | 18.3 pW | yes (0.00%) |
 
-MAJ3_1's slowest arc is 15.2, 395 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.846, 0.857 and 0.839 times the energy of a transition into the same load and 202, 4.46 and 65 times the leakage.
+MAJ3_1's slowest arc is 15.2, 395 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.846, 0.857 and 0.839 times the energy of a transition into the same load and 202, 4.45 and 65 times the leakage.
 
 ## 5. Tie cells
 
