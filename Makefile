@@ -8,17 +8,19 @@ STAGE   := .ci/stage
 CONFIG  := signoff/rolv.toml
 BUILD   := build
 
-# drawn cells; the rest of the plan's cells are listed in [library] and pending
-DRAWN   := INV_1 BUF_2 MAJ3_1 TIEHI TIELO TAP FILL_1 FILL_2 FILL_4
+# cell lists from the records in rolv/library.py
+DRAWN   := $(shell $(PYTHON) -m rolv.library drawn)
+HD      := $(shell $(PYTHON) -m rolv.library hd)
+ifeq ($(strip $(DRAWN)),)
+$(error rolv.library listed no drawn cell)
+endif
 
 TYPICAL := lib/rolv_tt_025C_0v50.lib
 
-# the kit's hd cells of the side-by-side study
-HD      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__maj3_1
 HD_DOC  ?= doc/hd-comparison.md
 
 .PHONY: all views extract lib signoff test update clean device-study output-capacitance \
-        datasheets hd-comparison hd-study readback
+        datasheets hd-comparison hd-study readback readme
 
 all: views extract lib
 
@@ -48,7 +50,7 @@ $(EXTRACTED) &: $(SOURCES)
 lib: $(EXTRACTED)
 	$(PYTHON) -m rolv.characterise $(if $(COMMITTED),--committed) $(BUILD)/char/results $(DRAWN)
 	$(PYTHON) -m rolv.liberty $(BUILD)/char/results $(BUILD)/lib $(DRAWN)
-	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
+	$(PYTHON) -m rolv.verilog $(TYPICAL) $(BUILD)/verilog $(DRAWN)
 
 # committed copies of the generated views, which [[rebuilt]] holds equal
 update: views extract
@@ -57,9 +59,13 @@ update: views extract
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/char/results/run.txt lib/run.txt
-	$(PYTHON) -m rolv.verilog $(TYPICAL) verilog $(BUILD)/verilog $(DRAWN)
+	$(PYTHON) -m rolv.verilog $(TYPICAL) $(BUILD)/verilog $(DRAWN)
 	cp $(BUILD)/verilog/*.v verilog/
 	$(PYTHON) -m rolv.datasheet doc/cells $(DRAWN)
+
+# the README's cell table, from the records
+readme:
+	$(PYTHON) -m rolv.library readme
 
 # read-back --------------------------------------------------------------------
 

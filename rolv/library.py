@@ -1,15 +1,25 @@
 # -----------------------------------------------------------------------------
-# rolv/library.py : the cells, their pins and their transistor netlists
+# rolv/library.py : one record per cell of the library
 # -----------------------------------------------------------------------------
 
+import argparse
+import pathlib
 import re
+import sys
 from dataclasses import dataclass, field
+
+class LibraryError(ValueError):
+    pass
+
+
+ROLES = ("logic", "tie", "tap", "fill", "latch", "flop")
+KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
-    role: str                       # logic, tie, tap or fill
+    role: str                       # one of ROLES
     inputs: tuple = ()
     outputs: tuple = ()
     function: dict = field(default_factory=dict)
@@ -17,6 +27,12 @@ class Cell:
     netlist: tuple = ()
     # schematic group labels: (label, first transistor of the group)
     groups: tuple = ()
+    description: str = ""
+    family: str = ""
+    hd: tuple = ()                  # nearest kit cells, full names
+    drawn: bool = False
+    # sequential cells: (kind, enable or clock expression, data pin)
+    storage: tuple = ()
 
     @property
     def supplies(self):
@@ -26,29 +42,79 @@ class Cell:
 
     @property
     def footprint(self):
-        """The family's footprint: the name less its drive, so DLX_1 and DLX_DICE_1 differ."""
-        return "rolv_" + re.sub(r"_\d+$", "", self.name).lower()
+        """The family's footprint, so DLX_1 and DLX_DICE_1 differ."""
+        return "rolv_" + (self.family or drive_less(self.name))
 
     @property
     def ports(self):
         """Ports in the kit's order: signals and supplies sorted by name."""
         return tuple(sorted(self.inputs + self.outputs + self.supplies))
 
+    @property
+    def sequential(self):
+        return self.role in ("latch", "flop")
 
-CELLS = {cell.name: cell for cell in (
+
+def drive_less(name):
+    """The family of a cell name: the name less its drive, in lower case."""
+    return re.sub(r"_\d+$", "", name).lower()
+
+
+def drive(name):
+    """The drive of a cell name, its last number (FILL_4: 4)."""
+    match = re.search(r"_(\d+)$", name)
+    if not match:
+        raise LibraryError(f"{name} has no drive in its name")
+    return int(match.group(1))
+
+
+def kit(*names):
+    return tuple(KIT_PREFIX + name for name in names)
+
+
+# -----------------------------------------------------------------------------
+# Records, in build order
+# -----------------------------------------------------------------------------
+
+MAJORITY = "(A&B) | (A&C) | (B&C)"
+
+RECORDS = {cell.name: cell for cell in (
     Cell("INV_1", "logic", ("A",), ("Y",), {"Y": "!A"}, (
         ("MN", "Y A VGND VNB"),
         ("MP", "Y A VPWR VPB"),
-    )),
+    ), description="inverter", family="inv", hd=kit("inv_1"), drawn=True),
+
     Cell("BUF_2", "logic", ("A",), ("X",), {"X": "A"}, (
         ("MN1", "XB A VGND VNB"),
         ("MP1", "XB A VPWR VPB"),
         ("MN2", "X XB VGND VNB"),
         ("MP2", "X XB VPWR VPB"),
-    )),
+    ), description="buffer, drive 2", family="buf", hd=kit("buf_2"), drawn=True),
+
+    Cell("TIEHI", "tie", (), ("HI",), {"HI": "1"}, (
+        ("MN", "XLO XLO VGND VNB"),
+        ("MP", "HI XLO VPWR VPB"),
+    ), description="constant 1 through a pull-up", family="tiehi", hd=kit("conb_1"),
+        drawn=True),
+
+    Cell("TIELO", "tie", (), ("LO",), {"LO": "0"}, (
+        ("MP", "XHI XHI VPWR VPB"),
+        ("MN", "LO XHI VGND VNB"),
+    ), description="constant 0 through a pull-down", family="tielo", hd=kit("conb_1"),
+        drawn=True),
+
+    Cell("TAP", "tap", description="well and substrate tap", family="tap",
+         hd=kit("tapvpwrvgnd_1"), drawn=True),
+    Cell("FILL_1", "fill", description="filler, 1 site", family="fill", hd=kit("fill_1"),
+         drawn=True),
+    Cell("FILL_2", "fill", description="filler, 2 sites", family="fill", hd=kit("fill_2"),
+         drawn=True),
+    Cell("FILL_4", "fill", description="filler, 4 sites", family="fill", hd=kit("fill_4"),
+         drawn=True),
+
     # The course's mirror carry gate: the pull-down and pull-up networks are
     # the same series pair and the same parallel pair followed by C.
-    Cell("MAJ3_1", "logic", ("A", "B", "C"), ("X",), {"X": "(A&B) | (A&C) | (B&C)"}, (
+    Cell("MAJ3_1", "logic", ("A", "B", "C"), ("X",), {"X": MAJORITY}, (
         ("MNA1", "N1 A VGND VNB"),
         ("MNB1", "XB B N1 VNB"),
         ("MPA1", "P1 A VPWR VPB"),
@@ -65,24 +131,150 @@ CELLS = {cell.name: cell for cell in (
         ("A and B in series, n then p", "MNA1"),
         ("A or B, in series with C, n then p", "MNA2"),
         ("output inverter", "MNX"),
-    )),
-    Cell("TIEHI", "tie", (), ("HI",), {"HI": "1"}, (
-        ("MN", "XLO XLO VGND VNB"),
-        ("MP", "HI XLO VPWR VPB"),
-    )),
-    Cell("TIELO", "tie", (), ("LO",), {"LO": "0"}, (
-        ("MP", "XHI XHI VPWR VPB"),
-        ("MN", "LO XHI VGND VNB"),
-    )),
-    Cell("TAP", "tap"),
-    Cell("FILL_1", "fill"),
-    Cell("FILL_2", "fill"),
-    Cell("FILL_4", "fill"),
+    ), description="three-input majority, drive 1", family="maj3", hd=kit("maj3_1"),
+        drawn=True),
+
+    Cell("MAJ3N1_1", "logic", ("A", "B", "C"), ("X",), {"X": "(A&!B) | (A&C) | (!B&C)"},
+         description="majority with B inverted, drive 1", family="maj3n1",
+         hd=kit("maj3_1", "inv_1")),
+    Cell("AOI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2) | B1)"},
+         description="and-or-invert, 2-1 inputs, drive 1", family="aoi21", hd=kit("a21oi_1")),
+    Cell("OAI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2) & B1)"},
+         description="or-and-invert, 2-1 inputs, drive 1", family="oai21", hd=kit("o21ai_1")),
+    Cell("FA_1", "logic", ("A", "B", "CIN"), ("COUT", "SUM"),
+         {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"},
+         description="mirror full adder, drive 1", family="fa", hd=kit("fa_1")),
+    Cell("XOR2_1", "logic", ("A", "B"), ("X",), {"X": "A^B"},
+         description="two-input exclusive or, drive 1", family="xor2", hd=kit("xor2_1")),
+
+    Cell("DLX_DICE_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"},
+         description="DICE D latch, transparent while GATE is high", family="dlx_dice",
+         hd=kit("dlxtp_1"), storage=("latch", "GATE", "D")),
+    Cell("DLXN_DICE_1", "latch", ("D", "GATE_N"), ("Q",), {"Q": "IQ"},
+         description="DICE D latch, transparent while GATE_N is low", family="dlxn_dice",
+         hd=kit("dlxtn_1"), storage=("latch", "!GATE_N", "D")),
+    Cell("DLX_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"},
+         description="unhardened D latch, transparent while GATE is high", family="dlx",
+         hd=kit("dlxtp_1"), storage=("latch", "GATE", "D")),
+
+    Cell("DFF_DICE_1", "flop", ("CLK", "D"), ("Q",), {"Q": "IQ"},
+         description="DICE D flip-flop on the rising CLK edge", family="dff_dice",
+         hd=kit("dfxtp_1"), storage=("flop", "CLK", "D")),
+    Cell("AOI21_2", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2) | B1)"},
+         description="and-or-invert, 2-1 inputs, drive 2", family="aoi21", hd=kit("a21oi_2")),
+    Cell("OAI21_2", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2) & B1)"},
+         description="or-and-invert, 2-1 inputs, drive 2", family="oai21", hd=kit("o21ai_2")),
+    Cell("CLKBUF_4", "logic", ("A",), ("X",), {"X": "A"},
+         description="clock buffer, drive 4", family="clkbuf", hd=kit("clkbuf_4")),
 )}
 
-# Every cell of the plan, drawn or not, in build order.
-PLANNED = (
-    "INV_1", "BUF_2", "TIEHI", "TIELO", "TAP", "FILL_1", "FILL_2", "FILL_4",
-    "MAJ3_1", "MAJ3N1_1", "AOI21_1", "OAI21_1", "FA_1", "XOR2_1",
-    "DLX_DICE_1", "DLXN_DICE_1", "DLX_1", "DFF_DICE_1", "AOI21_2", "OAI21_2", "CLKBUF_4",
-)
+# the drawn cells, which every view and check is made for
+CELLS = {name: cell for name, cell in RECORDS.items() if cell.drawn}
+
+
+# -----------------------------------------------------------------------------
+# Lists taken from the records
+# -----------------------------------------------------------------------------
+
+def differences(listed, records=RECORDS):
+    """Cells a list leaves out of the records, and names it holds that no record has."""
+    listed = list(listed)
+    doubled = sorted({name for name in listed if listed.count(name) > 1})
+    if doubled:
+        raise LibraryError(f"listed twice: {' '.join(doubled)}")
+    missing = [name for name in records if name not in listed]
+    unknown = [name for name in listed if name not in records]
+    return missing, unknown
+
+
+def hd_pairs(cells=CELLS):
+    """(cell, kit cell, pin) of the hd study: every drawn logic and tie cell beside
+    its one nearest hd cell, logic cells first."""
+    pairs = []
+    for role in ("logic", "tie"):
+        for cell in cells.values():
+            if cell.role != role:
+                continue
+            if len(cell.hd) != 1:
+                raise LibraryError(f"{cell.name} has {len(cell.hd)} nearest hd cells, not one")
+            pairs += [(cell.name, cell.hd[0], pin) for pin in cell.outputs]
+    return pairs
+
+
+def hd_cells(cells=CELLS):
+    found = []
+    for _, kit_cell, _ in hd_pairs(cells):
+        if kit_cell not in found:
+            found.append(kit_cell)
+    return found
+
+
+def function_text(cell):
+    """A record's function as a reader writes it."""
+    if cell.sequential:
+        kind, enable, data = cell.storage
+        (output,) = cell.outputs
+        if kind == "latch":
+            level = "0" if enable.startswith("!") else "1"
+            return f"{output} = {data} while {enable.lstrip('!')} = {level}"
+        return f"{output} = {data} at the rising {enable} edge"
+    return ", ".join(f"{pin} = {cell.function[pin]}" for pin in cell.outputs) or "none"
+
+
+def nearest_text(cell):
+    return " with ".join(name.removeprefix(KIT_PREFIX) for name in cell.hd) or "none"
+
+
+def readme_table(records=RECORDS):
+    """The README's table of cells, in build order."""
+    from rolv.report import table
+    rows = [[f"`{cell.name}`", " ".join(cell.inputs) or "none", " ".join(cell.outputs) or "none",
+             function_text(cell).replace("|", "\\|"), cell.description, nearest_text(cell),
+             "yes" if cell.drawn else "no"]
+            for cell in records.values()]
+    return table(["Cell", "Inputs", "Outputs", "Function", "Description", "Nearest hd cell",
+                  "Drawn"], rows, ["l"] * 7)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+README = pathlib.Path(__file__).resolve().parent.parent / "README.md"
+BEGIN = "<!-- begin cells: generated by python3 -m rolv.library readme -->"
+END = "<!-- end cells -->"
+
+
+def with_table(text, records=RECORDS):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise LibraryError("the README needs one begin cells and one end cells marker, in order")
+    start = text.index(BEGIN) + len(BEGIN)
+    return text[:start] + "\n" + readme_table(records) + "\n" + text[text.index(END):]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lists taken from the cell records.")
+    parser.add_argument("list", choices=("drawn", "hd", "planned", "readme"))
+    parser.add_argument("--check", action="store_true", help="readme: fail if out of date")
+    args = parser.parse_args(argv)
+    if args.list == "drawn":
+        print(" ".join(CELLS))
+    elif args.list == "planned":
+        print(" ".join(RECORDS))
+    elif args.list == "hd":
+        print(" ".join(hd_cells()))
+    else:
+        old = README.read_text()
+        new = with_table(old)
+        if args.check:
+            if new != old:
+                print(f"{README} has a stale cell table: run python3 -m rolv.library readme",
+                      file=sys.stderr)
+                return 1
+        else:
+            README.write_text(new)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

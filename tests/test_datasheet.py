@@ -15,8 +15,7 @@ from rolv.sizing import ROOT, Transistor
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
-STEP_1 = ("INV_1", "BUF_2", "TIEHI", "TIELO", "TAP", "FILL_1", "FILL_2", "FILL_4")
-DRAWN = STEP_1 + ("MAJ3_1",)
+DRAWN = tuple(CELLS)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
 

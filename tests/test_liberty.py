@@ -151,14 +151,13 @@ def test_specify_conditions():
         verilog.condition("A1|B1")
 
 
-def test_specify_block_is_replaced_not_added():
-    model = "module INV_1 (input A, output Y);\n    assign Y = ~A;\nendmodule\n"
-    first = verilog.with_specify(model, ["    specify", "        (A => Y) = (1.000, 2.000);",
-                                         "    endspecify"])
-    second = verilog.with_specify(first, ["    specify", "        (A => Y) = (3.000, 4.000);",
-                                          "    endspecify"])
-    assert second.count("    specify\n") == 1 and "(3.000, 4.000)" in second
-    assert verilog.with_specify(second, []) == model
+def test_specify_block_closes_the_model():
+    from rolv.library import CELLS
+    lines = verilog.block({("A", "Y", None): (1.0, 2.0)}, "lib/rolv_tt_025C_0v50.lib")
+    text = verilog.model(CELLS["INV_1"], lines)
+    assert text.count("    specify\n") == 1
+    assert text.index("assign Y = ~A;") < text.index("(A => Y) = (1.000, 2.000);") \
+        < text.index("endmodule")
 
 
 # limits taken over arcs ------------------------------------------------------

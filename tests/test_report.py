@@ -32,3 +32,9 @@ def test_significant(value, text):
 def test_table_alignment_must_match_the_header():
     with pytest.raises(ReportError):
         report.table(["Corner", "Value"], [["tt", "1"]], ["l"])
+
+
+def test_table_rule_is_three_wide_under_a_narrow_column():
+    text = report.table(["A", "B"], [["x", "1"]])
+    assert text.splitlines()[1] == "| --- | --: |"
+    assert text.splitlines()[0] == "| A   |   B |"

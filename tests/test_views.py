@@ -11,6 +11,7 @@ import pytest
 from rolv import lef, schematic, sizing, tech
 from rolv.layout import build
 from rolv.library import CELLS
+from rolv.sizing import ROOT
 from rolv.template import region
 from tests.conftest import um
 
@@ -98,6 +99,26 @@ def shapes_on(layout, cell, name):
 def test_site_lef():
     text = lef.site_lef()
     assert re.search(r"SITE rolv12t\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0\.460 BY 4\.080 ;", text)
+
+
+@pytest.mark.parametrize("name, kind", [("TIEHI", "CORE TIEHIGH"), ("TIELO", "CORE TIELOW"),
+                                        ("INV_1", "CORE"), ("TAP", "CORE WELLTAP"),
+                                        ("FILL_2", "CORE SPACER")])
+def test_lef_class(lef_dir, name, kind):
+    assert re.search(rf"^  CLASS {kind} ;$", (lef_dir / f"{name}.lef").read_text(), re.M)
+
+
+def test_lef_note_gives_the_template_bands(lef_dir):
+    # doc/template.md, section 4: nwell 1.64 to 4.27 and 0.19 past each side
+    text = (lef_dir / "INV_1.lef").read_text()
+    assert "nwell from y = 1.640 to 4.270 um and 0.19 um" in text
+    assert "nsdm below and psdm above y = 1.730 um" in text
+    assert "lvtn from y = 0 to 1.560 um" in text
+
+
+@pytest.mark.parametrize("name", ["TIEHI", "TIELO", "INV_1"])
+def test_built_lef_equals_the_committed_one(lef_dir, name):
+    assert (lef_dir / f"{name}.lef").read_text() == (ROOT / "lef" / f"{name}.lef").read_text()
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

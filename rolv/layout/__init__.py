@@ -7,7 +7,7 @@ import pathlib
 
 import klayout.db as db
 
-from rolv import sizing, tech
+from rolv import library, sizing, tech
 from rolv.layout import carry, logic, physical
 from rolv.template import Canvas
 
@@ -64,18 +64,21 @@ class Fill(db.PCellDeclarationHelper):
         physical.fill(Canvas(self.layout, self.cell), sites=self.sites)
 
 
-# cell name: PCell and its parameters
-CELLS = {
-    "INV_1":  ("Gate", {"name": "INV_1"}),
-    "BUF_2":  ("Gate", {"name": "BUF_2"}),
-    "MAJ3_1": ("Gate", {"name": "MAJ3_1"}),
-    "TIEHI":  ("Tie", {"level": 1}),
-    "TIELO":  ("Tie", {"level": 0}),
-    "TAP":    ("Tap", {}),
-    "FILL_1": ("Fill", {"sites": 1}),
-    "FILL_2": ("Fill", {"sites": 2}),
-    "FILL_4": ("Fill", {"sites": 4}),
-}
+def pcell_of(cell):
+    """The PCell that draws a record, with its parameters."""
+    if cell.role == "logic" and cell.name in Gate.DRAW:
+        return "Gate", {"name": cell.name}
+    if cell.role == "tie":
+        return "Tie", {"level": int(cell.function[cell.outputs[0]])}
+    if cell.role == "tap":
+        return "Tap", {}
+    if cell.role == "fill":
+        return "Fill", {"sites": library.drive(cell.name)}
+    raise ValueError(f"{cell.name}: no PCell draws a {cell.role} cell of that name")
+
+
+# cell name: PCell and its parameters, for every drawn record
+CELLS = {name: pcell_of(cell) for name, cell in library.CELLS.items()}
 
 
 def register():

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rolv import arcs, bench, lef, report, spice, tech
+from rolv import arcs, bench, lef, library, report, spice, tech
 from rolv.bench import DELAY_LEVEL, LEAKAGE_FLOOR, SETTLE, SLEW_PASSES, STEPS, Bench
 from rolv.library import CELLS, Cell
 from rolv.sizing import ROOT
@@ -67,13 +67,7 @@ class Pair:
         return len(arcs.sensitised(CELLS[self.ours])) > 1
 
 
-PAIRS = (
-    Pair("INV_1", "sky130_fd_sc_hd__inv_1", "Y"),
-    Pair("BUF_2", "sky130_fd_sc_hd__buf_2", "X"),
-    Pair("MAJ3_1", "sky130_fd_sc_hd__maj3_1", "X"),
-    Pair("TIEHI", "sky130_fd_sc_hd__conb_1", "HI"),
-    Pair("TIELO", "sky130_fd_sc_hd__conb_1", "LO"),
-)
+PAIRS = tuple(Pair(*pair) for pair in library.hd_pairs())
 
 # hd inv_1 rising at ss: its pull-up's on current into the load and its own drains
 HAND = {"corner": "ss_n40C_0v50", "cell": "sky130_fd_sc_hd__inv_1", "pin": "Y", "edge": "rise",
