@@ -10,6 +10,7 @@ import pytest
 from rolv import tech
 from rolv.library import CELLS
 from rolv.tech import RULES
+from rolv.sizing import ROOT
 from rolv.template import region
 from tests.conftest import um
 
@@ -209,3 +210,36 @@ def test_access_point_count_just_short_of_two():
     box = db.Box(145, 1445, 685, 1615)
     assert len(access_points(box)) == 1
     assert len(access_points(db.Box(145, 1445, 690, 1615))) == 2
+
+
+# the pin table of doc/template.md ---------------------------------------------
+
+def documented_pins():
+    text = (ROOT / "doc" / "template.md").read_text()
+    section = text[text.index("## 7. Pins"):text.index("## 8.")]
+    rows = [line.strip("|").split("|") for line in section.splitlines()
+            if line.startswith("| ") and not line.startswith("| Cell ")]
+    return {(cells[0].strip(), cells[1].strip()): [cell.strip() for cell in cells[2:]]
+            for cells in rows}
+
+
+def test_template_pin_table_lists_every_signal_pin():
+    listed = set(documented_pins())
+    drawn = {(name, pin) for name in LOGIC for pin in CELLS[name].inputs + CELLS[name].outputs}
+    assert listed == drawn
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_template_pin_table_matches_the_layout(cells, name):
+    built, top = cells[name]
+    pins = region(built, top, "li1_pin")
+    table = documented_pins()
+    for text in top.shapes(built.layer(*tech.LAYERS["li1_text"])).each():
+        direction, rectangle, label, points = table[(name, text.text.string)]
+        probe = db.Region(db.Box(text.text.trans.disp, text.text.trans.disp).enlarged(1, 1))
+        box = pins.interacting(probe).bbox()
+        drawn = " ".join(f"{um(value):.3f}" for value in (box.left, box.bottom, box.right, box.top))
+        assert rectangle == drawn
+        assert label == f"{um(text.text.x):.2f}, {um(text.text.y):.2f}"
+        assert int(points.split()[0]) == len(access_points(box))
+        assert direction == ("input" if text.text.string in CELLS[name].inputs else "output")

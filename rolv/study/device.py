@@ -71,9 +71,10 @@ DEVICES = {
     "pfet_01v8_hvt": Device("sky130_fd_pr__pfet_01v8_hvt", "p", "phvt", "pull-up",   "hd"),
 }
 
-# The plan's process table, W = 1 um. The hd pull-up is taken at L = 0.15, as
-# in the kit's inv_1. The off figure is the drain current with the kit's
-# default junctions, the way that table was made.
+# The process table the library was planned with, W = 1 um: DC operating points
+# on sky130.lib.spice at gmin 1e-15. The hd pull-up is taken at L = 0.15, as in
+# the kit's inv_1. The off figure is the drain current with the kit's default
+# junctions, the way that table was made.
 PLAN_FIGURES = (
     ("lvt nfet L 0.15",      "on",  "nfet_01v8_lvt", 0.15),
     ("lvt nfet L 0.35",      "on",  "nfet_01v8_lvt", 0.35),
@@ -88,7 +89,7 @@ PLAN = {
     "ff_100C_0v50": (1.77e-6, 1.46e-6, 1.93e-6, 13e-9,    46e-12,    287e-9),
 }
 
-# the plan's pull-up trade at tt, L 0.15 against L 0.25
+# the planning estimate of the pull-up trade at tt, L 0.15 against L 0.25
 PLAN_TRADE = {"corner": "tt_025C_0v50", "device": "pfet_01v8",
               "short": 0.15, "long": 0.25, "ratio_gain": 200.0, "on_fall": 26.0}
 
@@ -466,7 +467,7 @@ def summary(figures):
         ratio = figure(corner, "step", "transient") / figure(corner, "step", "op")
         result["step"][name] = {"ratio": ratio, "agrees": step_agrees(ratio)}
         if name not in PLAN:
-            raise StudyError(f"the plan's table has no corner {name}")
+            raise StudyError(f"the planning table has no corner {name}")
         result["plan"][name] = {}
         for (label, kind, device, length), planned in zip(PLAN_FIGURES, PLAN[name]):
             if kind == "on":
@@ -699,26 +700,28 @@ def document(figures, derived=None):
             for name in corners for length in LENGTHS]
     say(table(["Corner", "L (um)"] + columns, rows))
     plan, found = PLAN_TRADE, derived["trade"]
-    say(f"The plan (ROLV architecture, section 10.1) expects the `{plan['device']}` on/off "
-        f"ratio at {corner_label(corners[plan['corner']])} to grow about "
+    say(f"The library was planned with the estimate that the `{plan['device']}` on/off "
+        f"ratio at {corner_label(corners[plan['corner']])} grows about "
         f"{plan['ratio_gain']:g} times from L = {plan['short']:g} to L = {plan['long']:g} "
         f"while its on current falls about {plan['on_fall']:g} times. This study finds "
         f"a growth of {ratio(found['ratio_gain'])} times and a fall of "
         f"{ratio(found['on_fall'])} times, {ratio(found['ratio_gain'] / plan['ratio_gain'])} "
-        f"and {ratio(found['on_fall'] / plan['on_fall'])} of the plan's figures. Against the "
+        f"and {ratio(found['on_fall'] / plan['on_fall'])} of the estimates. Against the "
         f"drain off current with default junctions the growth is only "
         f"{ratio(found['drain_ratio_gain'])} times, because the fixed junction current of "
         f"section 3.1 then sets the off current at L = {plan['long']:g}.")
 
     # 5 -----------------------------------------------------------------------
-    say("## 5. Comparison with the plan")
-    say(f"The plan's process table (ROLV architecture, section 1) is set against the "
-        f"currents of this study below. Its off figure is compared with the drain current "
+    say("## 5. Comparison with the planning table")
+    say(f"The library was planned with the process table below, DC operating points on "
+        f"the kit's `sky130.lib.spice` at gmin = 1e-15, which is set against the currents "
+        f"of this study. Its off figure is compared with the drain current "
         f"with default junctions at gmin = {locked:g}, and its hvt pfet is taken at L = 0.15.")
     rows = [[corner_label(corners[name]), label, si(entry["plan"]), si(entry["run"]),
              ratio(entry["ratio"])]
             for name in corners for label, entry in derived["plan"][name].items()]
-    say(table(["Corner", "Figure", "Plan", "Run", "Run/plan"], rows, ["l", "l", "r", "r", "r"]))
+    say(table(["Corner", "Figure", "Planning table", "Run", "Run/table"], rows,
+              ["l", "l", "r", "r", "r"]))
 
     # 6 -----------------------------------------------------------------------
     out.extend(chain.section(lookup(figures, "chain"), derived["chain"], 6))

@@ -28,8 +28,9 @@ The site is defined as follows.
 
 Rows abut flipped, so neighbouring rows share their rails. Each row shares VPWR
 and the nwell with one neighbour and VGND with the other. The site width holds
-one contacted poly pitch (licon.1 + 2 x licon.11 + poly.1a = 0.43). Every cell
-is a whole number of sites wide, as listed below for the drawn cells.
+one contacted gate pitch at L = 0.15 (0.43) and at L = 0.18 (0.46), as worked
+out in ROLV device sizing, section 3. Every cell is a whole number of sites
+wide, as listed below for the drawn cells.
 
 | Cell    | Sites | Width |
 |---------|------:|------:|
@@ -41,6 +42,7 @@ is a whole number of sites wide, as listed below for the drawn cells.
 | FILL_1  |     1 |  0.46 |
 | FILL_2  |     2 |  0.92 |
 | FILL_4  |     4 |  1.84 |
+| MAJ3_1  |     8 |  3.68 |
 
 ## 2. Tracks
 
@@ -83,7 +85,7 @@ Tapless cells also carry the body pins VNB and VPB as 0.17 squares centred at
 
 Every cell draws the layers below at the same edges, with two exceptions. The
 implant bands are swapped in TAP (section 8), and npc is drawn only in cells
-that have poly contacts (INV_1, BUF_2, TIEHI and TIELO).
+that have poly contacts (INV_1, BUF_2, TIEHI, TIELO and MAJ3_1).
 
 | Layer | y from | y to  | x extent              |
 |-------|-------:|------:|-----------------------|
@@ -112,8 +114,10 @@ nwell.2a (1.27). The nwell of one row is 2.63 tall, against nwell.1 (0.84).
 
 All n diffusion lies between y = 0.28 and 1.25 and all p diffusion between
 1.86 and 3.80. Every n diffusion ends at the top of its band and every p
-diffusion starts at the bottom of its band, and gate poly ends poly.8 (0.13)
-beyond its diffusion. The table below gives each fixed edge with the rules that
+diffusion starts at the bottom of its band, except in MAJ3_1, whose p
+diffusion starts 0.59 higher, at y = 2.45, to open two li1 tracks above the
+poly contact row (section 7). Gate poly ends poly.8 (0.13) beyond its
+diffusion. The table below gives each fixed edge with the rules that
 place it and the distance for a diffusion that reaches the edge.
 
 | Edge          |    y | Measured to                           | Rule      | Minimum | At edge |
@@ -179,18 +183,27 @@ below it and 0.145 from the pfet gates above it, against npc.4 (0.09).
 
 Signal pins are drawn on li1 and labelled at an access point. Access points lie
 at x = 0.23 + 0.46 k (the site centres) and y = 0.17 + 0.34 k (the met1 tracks).
-Every signal pin covers at least two access points. Input pins lie on the poly
-contact row and run from x = 0.145 to the poly contact, so they cover
-x = 0.23 and 0.69. The pins of the drawn cells are listed below.
+Every signal pin covers at least two access points. The inputs of the
+one-stage cells lie on the poly contact row and run from x = 0.145 to the poly
+contact, so they cover x = 0.23 and 0.69. MAJ3_1 has one gate line for each
+input pair of its mirror gate. It joins the two A lines on track 5 (y = 1.87),
+contacts C on the poly contact row, and contacts the two B lines below the n
+diffusion on track 1 (y = 0.51), with npc drawn around those two contacts. Its
+internal links N2, P2 and XB run in met1, which the LEF gives as obstruction.
+The pins of the drawn cells are listed below.
 
-| Cell  | Pin | Direction | li1 rectangle               | Label       | Access points        |
-|-------|-----|-----------|-----------------------------|-------------|----------------------|
-| INV_1 | A   | input     | 0.145 1.365 0.775 1.695     | 0.23, 1.53  | 2 (x 0.23, 0.69)     |
-| INV_1 | Y   | output    | 0.945 0.725 1.235 3.685     | 1.15, 1.53  | 9 (y 0.85 to 3.57)   |
-| BUF_2 | A   | input     | 0.145 1.365 0.775 1.695     | 0.23, 1.53  | 2 (x 0.23, 0.69)     |
-| BUF_2 | X   | output    | 1.895 0.725 2.155 3.685     | 2.07, 1.53  | 9 (y 0.85 to 3.57)   |
-| TIEHI | HI  | output    | 0.945 1.915 1.235 2.635     | 1.15, 2.21  | 2 (y 2.21, 2.55)     |
-| TIELO | LO  | output    | 0.945 0.425 1.235 1.170     | 1.15, 0.85  | 2 (y 0.51, 0.85)     |
+| Cell   | Pin | Direction | li1 rectangle           | Label      | Access points      |
+|--------|-----|-----------|-------------------------|------------|--------------------|
+| INV_1  | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| INV_1  | Y   | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
+| BUF_2  | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| BUF_2  | X   | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
+| TIEHI  | HI  | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
+| TIELO  | LO  | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
+| MAJ3_1 | A   | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
+| MAJ3_1 | B   | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
+| MAJ3_1 | C   | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
+| MAJ3_1 | X   | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
 
 An access point counts as covered when it lies inside the pin rectangle or on
 its edge.

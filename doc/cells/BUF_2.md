@@ -52,7 +52,7 @@ The size of BUF_2 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t 
 
 ## 4. Transistors
 
-Every W, L and finger count comes from the sizing table, which also gives the written reason for each device.
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
 The transistors of BUF_2 are listed below from the sizing table, with their drain, gate, source and bulk nets.
@@ -105,7 +105,7 @@ Each transistor's on and off current at its drawn L, W x nf times the current pe
 | MP2    | ff, 100 C |   0.15 | 7.33 uA |     19.3 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
-MP1 and MP2 are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less, and in the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C while cutting its energy per operation about 4 times at ff, 100 C (ROLV device study, section 6.3). BUF_2 drives the clock branches, whose edges must stay fast at ss, and the library keeps L = 0.15 on them (ROLV architecture, section 3).
+MP1 and MP2 are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less, and in the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C while cutting its energy per operation about 4 times at ff, 100 C (ROLV device study, section 6.3). BUF_2 drives the clock branches, whose edges must stay fast at ss, and the library keeps L = 0.15 on them (ROLV device sizing, section 2).
 
 MN1 and MN2 are drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger at ss and weaker at tt and ff, and its off current is a small share of the leakage at tt and ff, where the off pfets set it, so a longer pull-down would save little and slow the fall of X at ff.
 

@@ -42,7 +42,7 @@ The size of FILL_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t
 
 ## 4. Transistors
 
-FILL_1 contains no transistors.
+FILL_1 contains no transistors, so the library's sizing rule (ROLV device sizing, section 1) has nothing to size in it.
 
 ## 5. Timing
 

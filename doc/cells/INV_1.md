@@ -50,7 +50,7 @@ The size of INV_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t 
 
 ## 4. Transistors
 
-Every W, L and finger count comes from the sizing table, which also gives the written reason for each device.
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
 The transistors of INV_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
@@ -90,7 +90,7 @@ Each transistor's on and off current at its drawn L, W x nf times the current pe
 | MP     | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
-MP is drawn at L = 0.15 um. At L = 0.18 it would keep a quarter of its on current at every corner and leak 9 to 36 times less. In the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C and cut its energy per operation about 1.7 times at tt and 4 times at ff, 100 C (ROLV device study, section 6.3). The chain's stage would still meet its ss budget, but INV_1 restores polarity on the adder's carry path and drives the clock of the unhardened latch, where the library keeps L = 0.15 so that the carry path's stacked gates keep their speed at ss (ROLV architecture, section 3).
+MP is drawn at L = 0.15 um. At L = 0.18 it would keep a quarter of its on current at every corner and leak 9 to 36 times less. In the fan-out-3 chain that made a stage about 2.3 times slower at ss, -40 C and cut its energy per operation about 1.7 times at tt and 4 times at ff, 100 C (ROLV device study, section 6.3). The chain's stage would still meet its ss budget, but INV_1 restores polarity on the adder's carry path and drives the clock of the unhardened latch, where the library keeps L = 0.15 so that the carry path's stacked gates keep their speed at ss (ROLV device sizing, section 2).
 
 MN is drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger than at L = 0.15 at ss and weaker at tt and ff, and its off current is a small share of the cell's leakage at tt and ff, where the off pfet sets it. A longer pull-down would therefore save little energy and slow the fall at ff, where the fall is the slow edge. L = 0.35, where the lvt nfet is strongest at tt and ss, does not fit the contacted pitch.
 

@@ -62,11 +62,11 @@ The size of MAJ3_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t
 
 Both diffusion strips hold the same nets in the same order. From left to right the diffusion columns carry N2, the rail, N2, XB, the node between the series pair (N1 or P1), the rail and X, and the six gate lines between them carry A, B, C, B, A and XB. The two N2 (P2) columns and the link of XB from the n strip to the p strip run in met1 inside the cell, as in the kit's fa_1, and the inputs run in li1. The p strip is raised above the floor of its band to open two li1 tracks, which carry A and XB across the cell.
 
-MAJ3_1 is as wide as hd maj3_1, and the 12-track row of the library is taller than the hd row. MAJ3_1 therefore takes the 1.5 times larger area of a ROLV cell of the same width (ROLV beside sky130_fd_sc_hd at 0.5 V, section 6). The seven diffusion columns and six gate lines fit in 8 sites because the duplicated N2 node and the XB link are carried in met1, which leaves li1 free for the three inputs. The hd cell pulls up through hvt pfets, which are far weaker than the `pfet_01v8` at ss, -40 C (ROLV architecture, section 1).
+MAJ3_1 is as wide as hd maj3_1, and the 12-track row of the library is taller than the hd row. MAJ3_1 therefore takes the 1.5 times larger area of a ROLV cell of the same width (ROLV beside sky130_fd_sc_hd at 0.5 V, section 6). The seven diffusion columns and six gate lines fit in 8 sites because the duplicated N2 node and the XB link are carried in met1, which leaves li1 free for the three inputs. The hd cell pulls up through hvt pfets, which are far weaker than the `pfet_01v8` at ss, -40 C (ROLV device study, section 2).
 
 ## 4. Transistors
 
-Every W, L and finger count comes from the sizing table, which also gives the written reason for each device.
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
 The transistors of MAJ3_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
@@ -87,7 +87,7 @@ The transistors of MAJ3_1 are listed below from the sizing table, with their dra
 | MPX    | `sky130_fd_pr__pfet_01v8`     | X XB VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width, for the least leakage; L 0.15 because the output is on the carry path                                                       |
 <!-- end transistors -->
 
-All twelve devices take the models' minimum width of 0.42 um in a single finger. Widths are chosen for the energy of one operation at the planning clock of 4.096 kHz, within the timing of the slow corner (ROLV architecture, section 3). The mirror gate drives only the output inverter, whose two gates have the widths of one INV_1 input. That is a lighter load than the fan-out of three for which the chain of the ROLV device study (section 6.2) found minimum widths both faster at ss, -40 C and lower in energy than INV_1's first widths of 0.64 and 1.94 um, with 0.375 against 1.08 fJ per operation at tt, 25 C and 105 against 470 fJ at ff, 100 C. A wider device in the gate would add gate load to whichever cell drives A, B or C and drain capacitance to XB, and a wider pfet would add off current at ff, 100 C, where leakage is all of the energy of an operation (section 7). The output inverter drives one BUF_2 input in the voter and about three inputs as the first carry, the load for which INV_1 also takes minimum widths.
+All twelve devices take the models' minimum width of 0.42 um in a single finger. Widths are chosen for the energy of one operation at the planning clock of 4.096 kHz, within the timing of the slow corner (ROLV device sizing, section 1). The mirror gate drives only the output inverter, whose two gates have the widths of one INV_1 input. That is a lighter load than the fan-out of three for which the chain of the ROLV device study (section 6.2) found minimum widths both faster at ss, -40 C and lower in energy than INV_1's first widths of 0.64 and 1.94 um, with 0.375 against 1.08 fJ per operation at tt, 25 C and 105 against 470 fJ at ff, 100 C. A wider device in the gate would add gate load to whichever cell drives A, B or C and drain capacitance to XB, and a wider pfet would add off current at ff, 100 C, where leakage is all of the energy of an operation (section 7). The output inverter drives one BUF_2 input in the voter and about three inputs as the first carry, the load for which INV_1 also takes minimum widths.
 
 <!-- begin ratio -->
 Each stage output balances its weakest pull-up path against its weakest pull-down path, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
@@ -104,7 +104,7 @@ Each stage output balances its weakest pull-up path against its weakest pull-dow
 
 The three pull-up paths of XB are alike, as are its three pull-down paths, and the table names the first of each. With equal widths the series estimate halves the current of each device, and XB has the ratio of a single inverter. The series nfet pair carries about three times the current of the series pfet pair at tt, 25 C and about seven times at ss, -40 C, and the two are about equal at ff, 100 C. XB therefore rises more slowly than it falls at tt and ss, and the fall of X, which follows the rise of XB, is the slower edge there (section 5).
 
-Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. MAJ3_1's gate lines are drawn 0.43 um apart, the contacted pitch at L = 0.15 (licon 0.17 plus twice 0.055 plus L, ROLV architecture, section 3), and would have to be redrawn 0.46 um apart for L = 0.18. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
+Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. MAJ3_1's gate lines are drawn 0.43 um apart, the contacted pitch at L = 0.15 (ROLV device sizing, section 3), and the PCell places them 0.46 um apart where a device is sized to L = 0.18. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
 Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
@@ -119,7 +119,7 @@ Each transistor's on and off current at its drawn L, W x nf times the current pe
 | MPA1, MPB1, MPA2, MPB2, MPC, MPX | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
-The six pfets are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less. In the fan-out-3 chain that made a stage 2.26 times slower at ss, -40 C and cut its energy per operation 4.10 times at ff, 100 C (ROLV device study, section 6.3). MAJ3_1 forms the first carry of adder8, and the library keeps L = 0.15 on the carry path (ROLV architecture, section 3). The series pfet pair sets the slow rise of XB, and at L = 0.18 it would carry a quarter of its current.
+The six pfets are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less. In the fan-out-3 chain that made a stage 2.26 times slower at ss, -40 C and cut its energy per operation 4.10 times at ff, 100 C (ROLV device study, section 6.3). MAJ3_1 forms the first carry of adder8, and the library keeps L = 0.15 on the carry path (ROLV device sizing, section 2). The series pfet pair sets the slow rise of XB, and at L = 0.18 it would carry a quarter of its current.
 
 The six nfets are drawn at L = 0.15 um as well. The lvt nfet at L = 0.18 is stronger at ss and weaker at tt and ff, and its off current is a small share of the leakage at tt and ff, where the off pfets set it. A longer pull-down would therefore save little energy and slow the fall of XB at ff, 100 C, where the rise of X that follows it is the slower edge.
 

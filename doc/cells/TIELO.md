@@ -43,7 +43,7 @@ The size of TIELO is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t 
 
 ## 4. Transistors
 
-Every W, L and finger count comes from the sizing table, which also gives the written reason for each device.
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
 The transistors of TIELO are listed below from the sizing table, with their drain, gate, source and bulk nets.

@@ -1,0 +1,40 @@
+<!-- ---------------------------------------------------------------------------
+     doc/sizing.md : how ROLV devices are sized
+---------------------------------------------------------------------------- -->
+
+# ROLV device sizing
+
+Every transistor of the library has one entry in `cells/sizing.toml`, with its model, W per finger, L, finger count and the reason for its size. The schematic, the PCell and the datasheet all read that entry. Pull-downs are `nfet_01v8_lvt` under the lvtn band and pull-ups are `pfet_01v8`. This document states the rule by which each entry is chosen, and each datasheet justifies its own devices against it.
+
+## 1. Energy per operation within the slow corner's timing
+
+A cell is sized for the energy of one operation at the planning clock of 4.096 kHz, while it meets the timing of the slow corner, `ss_n40C_0v50`. The energy of one operation is 0.25 times the switching energy of one rise and one fall (the activity of random data) plus the leakage over one clock period of 244 us. It is given at tt, 25 C and ff, 100 C beside the delay at ss, -40 C in every datasheet.
+
+Every device takes the model's minimum width (0.42 um for both devices) unless a load outside the cell needs more, and the datasheet names that load. At 0.5 V a stage that drives a fan-out of three is not faster when widened, because its load grows with it. In the fan-out-3 chain of the ROLV device study (section 6.2), minimum widths gave a faster ss stage and less energy per operation than the widths 0.64 and 1.94 um, with 0.375 against 1.08 fJ at tt, 25 C and 105 against 470 fJ at ff, 100 C.
+
+The timing budget of a fan-out-3 stage at ss, -40 C is 20.3 us, a 12th of the planning period, for ten logic stages on the carry path and two latch writes.
+
+## 2. Channel length
+
+The pull-up's length trades speed at ss against leakage when hot. The lengths are chosen as follows.
+
+| Device                                                      | L (um)         |
+|-------------------------------------------------------------|----------------|
+| on the adder's carry path or a clock branch                 | 0.15           |
+| that only holds state, or drives a path with slack at ss    | 0.15 or 0.18   |
+
+In the fan-out-3 chain of minimum widths an L 0.18 pull-up made the ss stage 2.26 times slower, and cut the leakage 4.13 times and the energy per operation 4.10 times at ff, 100 C (ROLV device study, section 6.3). At ff, 100 C the leakage of an L 0.15 pull-up is nearly all of a stage's energy per operation, and at tt, 25 C about half. A device that takes L 0.18 is named as such in its datasheet, with the path whose slack allows it.
+
+The lvt nfet carries more current at L 0.35 than at L 0.15 at tt and ss (ROLV device study, section 2), but L 0.35 does not fit the contacted pitch of section 3 within one site, so the pull-downs take L 0.15.
+
+## 3. Contacted gate pitch
+
+Two gates that share a contacted diffusion between them lie one contacted pitch apart, measured centre to centre:
+
+P = licon.1 + 2 x licon.11 + L = 0.17 + 2 x 0.055 + L
+
+This gives 0.43 um at L 0.15 and 0.46 um, one site, at L 0.18. Every PCell computes its gate positions from the L of each device in `cells/sizing.toml`, taking the larger L where an n and a p device share a gate line. A PCell whose site count cannot hold the pitch that an L needs refuses to draw the cell, and its error names the cell, the device and the L.
+
+## 4. Writes against a keeper
+
+A device that must overpower a keeper is sized from the ss current ratio of the two devices, and its datasheet states the margin (design review table, finding U4). At ss, -40 C the lvt keeper is the stronger device, and device mismatch moves that ratio far more than a margin can cover at 0.5 V. A latch of the library therefore writes without a fight: a node's keeper is cut off by that node's enable pair while the node is written, and data enters each node through a clocked inverter of its own.
