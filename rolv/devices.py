@@ -2,6 +2,7 @@
 # rolv/devices.py : transistors, contacts and li1 straps
 # -----------------------------------------------------------------------------
 
+import itertools
 import math
 
 from rolv import tech
@@ -45,11 +46,6 @@ def strap(canvas, x, stack, to_y, width=RULES["li.1"]):
     return y0, y1
 
 
-def gate(canvas, x, length, y0, y1):
-    """Poly of one gate from y0 to y1, centred on x."""
-    canvas.box("poly", x - length / 2, y0, x + length / 2, y1)
-
-
 def poly_contact(canvas, x, y=tech.PC_Y):
     """Licon on a poly pad; the pad is 0.08 wider than the licon to each side."""
     half = LICON / 2
@@ -74,3 +70,85 @@ def pc_li(canvas, x0, x1, y=tech.PC_Y):
 
 def gate_extent(diff_y0, diff_y1):
     return diff_y0 - RULES["poly.8"], diff_y1 + RULES["poly.8"]
+
+
+# -----------------------------------------------------------------------------
+# Gate lines
+# -----------------------------------------------------------------------------
+
+GRID = 0.005
+
+
+class PitchError(ValueError):
+    pass
+
+
+def contacted_pitch(length):
+    """Diffusion licon column to the next, across one gate line of this length."""
+    return snap(RULES["licon.1"] + 2 * RULES["licon.11"] + length)
+
+
+def half_down(length):
+    """Half a length, rounded down to the grid."""
+    return snap(math.floor(length / 2 / GRID + 1e-9) * GRID)
+
+
+def line_centre(left, length):
+    """Centre of a gate line on the grid, for its poly pads."""
+    return snap(left + half_down(length))
+
+
+def gate_parts(left, n_length, p_length):
+    """x extents of the n and p parts of a gate line that starts at left.
+
+    The line is as long as its longer part, and the shorter part is centred on
+    it, half a grid step left where the difference is an odd number of steps.
+    """
+    length = max(n_length, p_length)
+    parts = []
+    for part in (n_length, p_length):
+        x0 = snap(left + half_down(length - part))
+        parts.append((x0, snap(x0 + part)))
+    return parts
+
+
+def gate_line(canvas, left, n_length, p_length, y0, y1, split=tech.PC_Y):
+    """Poly of a gate line from y0 to y1, the n part below split and the p part above."""
+    n_part, p_part = gate_parts(left, n_length, p_length)
+    if n_part == p_part:
+        canvas.box("poly", n_part[0], y0, n_part[1], y1)
+    else:
+        canvas.box("poly", n_part[0], y0, n_part[1], split)
+        canvas.box("poly", p_part[0], split, p_part[1], y1)
+    return line_centre(left, max(n_length, p_length))
+
+
+# -----------------------------------------------------------------------------
+# Fit in the cell
+# -----------------------------------------------------------------------------
+
+def past_side(right, sites, what):
+    """Shortfall of a diffusion whose right edge comes within difftap.3 / 2 of the side."""
+    side = snap(sites * tech.SITE_W - tech.EDGE_DIFF)
+    if right > side + 1e-9:
+        return [(what, right, side, "difftap.3 / 2 from the side")]
+    return []
+
+
+def hold(cell, sizes, sites, fit):
+    """Refuse the lengths that a cell of this many sites cannot hold.
+
+    fit(sizes, sites) lists each shortfall as (what, x, largest x, reason), and
+    every shortfall must shrink as the cell widens.
+    """
+    short = fit(sizes, sites)
+    if not short:
+        return
+    longest = max(t.l for t in sizes.values())
+    names = ", ".join(f"{cell}.{t.name}" for t in sizes.values() if t.l == longest)
+    need = next(n for n in itertools.count(sites + 1) if not fit(sizes, n))
+    what, x, limit, reason = short[0]
+    raise PitchError(
+        f"{names} at L {longest:g} um does not fit the {sites}-site {cell}: {what} "
+        f"reaches x = {x:.3f} um, past {limit:.3f} um ({reason}); "
+        f"{cell} would need at least {need} sites")

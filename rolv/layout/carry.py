@@ -10,7 +10,6 @@ from rolv.template import body_labels, frame
 LI = tech.RULES["li.1"]
 LI_OVER = tech.RULES["li.5"]
 ENCLOSE = tech.RULES["licon.5a"] + dev.LICON / 2      # diff edge beyond a licon centre
-PITCH = tech.snap(dev.LICON + 2 * tech.RULES["licon.11"] + 0.15)
 PC = tech.PC_Y
 HALF = dev.LICON / 2
 
@@ -71,6 +70,47 @@ def m1_rise(canvas, x, y0, y1):
 # MAJ3_1
 # -----------------------------------------------------------------------------
 
+SITES = 8
+X_FIRST = 0.55
+
+# devices on each gate line, left to right
+N_LINE = ("MNA2", "MNB2", "MNC", "MNB1", "MNA1", "MNX")
+P_LINE = ("MPA2", "MPB2", "MPC", "MPB1", "MPA1", "MPX")
+
+
+def place(sizes):
+    """Diffusion columns and the left edges of the gate lines between them."""
+    columns = [X_FIRST]
+    for n, p in zip(N_LINE, P_LINE):
+        columns.append(tech.snap(columns[-1] + dev.contacted_pitch(max(sizes[n].l, sizes[p].l))))
+    return columns, [tech.snap(x + dev.GATE_TO_LICON) for x in columns[:-1]]
+
+
+def centres(sizes, lines):
+    return [dev.line_centre(x, max(sizes[n].l, sizes[p].l))
+            for x, n, p in zip(lines, N_LINE, P_LINE)]
+
+
+def inverter_pad(gates):
+    """The inverter's pad keeps poly.2 from A's pad on the line to its left.
+
+    Where the two lines lie closer than that, the pad moves right of its own
+    line; nothing lies right of it but the output.
+    """
+    clear = 2 * PAD_ACROSS + tech.RULES["poly.2"]
+    return tech.snap(max(gates[5], gates[4] + clear))
+
+
+def fit(sizes, sites):
+    columns, lines = place(sizes)
+    short = dev.past_side(columns[-1] + ENCLOSE, sites, "the diffusion")
+    x_inv = inverter_pad(centres(sizes, lines))
+    limit = tech.snap(tech.track_x(sites - 1) - LI - tech.RULES["li.3"])
+    if x_inv > limit + 1e-9:
+        short.append(("the inverter's poly contact", x_inv, limit, "li.3 from the X pin"))
+    return short
+
+
 def maj3_1(canvas, sizes):
     """Mirror carry gate and output inverter on one n and one p strip.
 
@@ -82,11 +122,6 @@ def maj3_1(canvas, sizes):
     The duplicated N2 (P2) and the n-to-p link of XB run in met1, the inputs
     in li1. B's pads lie below the n diffusion, where the gate lines end.
     """
-    width = frame(canvas, 8)
-    npc_band(canvas, width)
-    body_labels(canvas)
-
-    devices = [sizes[name] for name in ("MNA2", "MNB2", "MNC", "MNB1", "MNA1", "MNX")]
     n_span = (tech.snap(tech.N_TOP - sizes["MNA1"].w), tech.N_TOP)
     p_span = (P_LOW, tech.snap(P_LOW + sizes["MPA1"].w))
     for name in sizes:
@@ -94,15 +129,19 @@ def maj3_1(canvas, sizes):
         span = n_span if device.device == "nfet" else p_span
         if abs((span[1] - span[0]) - device.w) > 1e-9 or device.nf != 1:
             raise ValueError(f"MAJ3_1.{name}: the strips hold one finger of {span[1] - span[0]:.2f} um")
+    dev.hold("MAJ3_1", sizes, SITES, fit)
 
-    columns = [tech.snap(0.55 + k * PITCH) for k in range(7)]
-    gates = [tech.snap(x + PITCH / 2) for x in columns[:-1]]
+    width = frame(canvas, SITES)
+    npc_band(canvas, width)
+    body_labels(canvas)
+
+    columns, lines = place(sizes)
     canvas.box("diff", columns[0] - ENCLOSE, n_span[0], columns[-1] + ENCLOSE, n_span[1])
     canvas.box("diff", columns[0] - ENCLOSE, p_span[0], columns[-1] + ENCLOSE, p_span[1])
     bottom, _ = dev.gate_extent(*n_span)
     _, top = dev.gate_extent(*p_span)
-    for x, device in zip(gates, devices):
-        dev.gate(canvas, x, device.l, bottom, top)
+    gates = [dev.gate_line(canvas, x, sizes[n].l, sizes[p].l, bottom, top)
+             for x, n, p in zip(lines, N_LINE, P_LINE)]
 
     # diffusion contacts, every column but M
     n_stack, p_stack = {}, {}
@@ -135,15 +174,14 @@ def maj3_1(canvas, sizes):
     m1_rise(canvas, xb, n_mid, p_mid)
     li_box(canvas, xb, TRACK_XB - LI / 2, p_stack[3][1] + LI_OVER)
 
-    # The inverter's pad moves 0.05 um right, to clear A's pad on the line to
-    # its left; nothing lies right of it but the output.
-    x_inv = tech.snap(gates[5] + 0.05)
+    # the inverter's pad
+    x_inv = inverter_pad(gates)
     pad(canvas, x_inv, PC)
     li_box(canvas, x_inv, PC - PAD_ALONG, TRACK_XB + LI / 2)
     canvas.box("li1", xb - LI / 2, TRACK_XB - LI / 2, x_inv + LI / 2, TRACK_XB + LI / 2)
 
     # X: both contacts out to a column on the access grid
-    x_pin = tech.track_x(7)
+    x_pin = tech.track_x(SITES - 1)
     licon_li(canvas, columns[6], n_stack[6])
     licon_li(canvas, columns[6], p_stack[6])
     for stack in (n_stack[6], p_stack[6]):
@@ -166,11 +204,13 @@ def maj3_1(canvas, sizes):
                             gates[4] - LI / 2 - spacing, PC + HALF),
                (tech.track_x(3), PC))
 
-    # B: pads below lines 2 and 4; line 2's pad sits under the N2 column,
-    # clear of the VGND strap
+    # B: pads below lines 2 and 4, each line carried down at its n device's
+    # L; line 2's pad sits under the N2 column, clear of the VGND strap
     y = BOTTOM
-    for x_line, x_pad in ((gates[1], columns[2]), (gates[3], gates[3])):
-        canvas.box("poly", x_line - devices[1].l / 2, y, x_line + devices[1].l / 2, bottom)
+    for k, x_pad in ((1, columns[2]), (3, gates[3])):
+        x_line = gates[k]
+        n_part, _ = dev.gate_parts(lines[k], sizes[N_LINE[k]].l, sizes[P_LINE[k]].l)
+        canvas.box("poly", n_part[0], y, n_part[1], bottom)
         pad(canvas, x_pad, y, across_x=False)
         if x_pad != x_line:
             canvas.box("poly", min(x_line, x_pad), y - HALF - tech.RULES["licon.8"],

@@ -11,15 +11,21 @@ LI = tech.RULES["li.1"]
 ENCLOSE = tech.RULES["licon.5a"] + dev.LICON / 2      # diff edge beyond a licon centre
 PC = tech.PC_Y
 
-# Columns shared by the one-stage cells: source, gate, drain. The drain's li1
-# is widened to the right so that it covers the access points on x = 1.15, and
-# the gate's poly contact sits 0.34 left of the drain so that the input's li1
-# clears the drain column.
+# Columns shared by the one-stage cells. The drain lies one contacted pitch
+# right of the source, at x = 1.03 for L 0.15, and its li1 is widened to the
+# right so that it covers the access points on x = 1.15. At L 0.15 the poly
+# contact sits 0.34 left of the drain, the least that keeps the input's li1
+# clear of the drain column, so a longer L only moves the drain away from it.
 X_SOURCE = 0.60
-X_GATE = X_SOURCE + dev.GATE_TO_LICON + 0.075
-X_DRAIN = 1.03
 X_PC = 0.69
 X_OUT = tech.track_x(2)
+ONE_STAGE_SITES = 3
+
+
+def stage_columns(n, p, x_source=X_SOURCE):
+    """Left edge of the gate line and the drain column of one stage."""
+    line = max(n.l, p.l)
+    return tech.snap(x_source + dev.GATE_TO_LICON), tech.snap(x_source + dev.contacted_pitch(line))
 
 
 def n_diff(w):
@@ -38,14 +44,16 @@ def column_li(canvas, x, y0, y1, right=None):
     return box
 
 
-def stage(canvas, x_source, x_drain, x_gate, n, p, n_span, p_span):
+def stage(canvas, x_source, n, p, n_span, p_span):
     """One complementary stage: diffusions, gate poly and the source straps."""
+    x_gate, x_drain = stage_columns(n, p, x_source)
     canvas.box("diff", x_source - ENCLOSE, n_span[0], x_drain + ENCLOSE, n_span[1])
     canvas.box("diff", x_source - ENCLOSE, p_span[0], x_drain + ENCLOSE, p_span[1])
     bottom, _ = dev.gate_extent(*n_span)
     _, top = dev.gate_extent(*p_span)
-    dev.gate(canvas, x_gate, n.l, bottom, tech.PC_Y)
-    dev.gate(canvas, x_gate, p.l, tech.PC_Y, top)
+    n_part, p_part = dev.gate_parts(x_gate, n.l, p.l)
+    canvas.box("poly", n_part[0], bottom, n_part[1], tech.PC_Y)
+    canvas.box("poly", p_part[0], tech.PC_Y, p_part[1], top)
 
     source_n = dev.diff_contacts(canvas, x_source, *n_span, "n")
     source_p = dev.diff_contacts(canvas, x_source, *p_span, "p")
@@ -53,7 +61,12 @@ def stage(canvas, x_source, x_drain, x_gate, n, p, n_span, p_span):
     dev.strap(canvas, x_source, source_p, tech.ROW_H)
     drain_n = dev.diff_contacts(canvas, x_drain, *n_span, "n")
     drain_p = dev.diff_contacts(canvas, x_drain, *p_span, "p")
-    return drain_n, drain_p
+    return x_drain, drain_n, drain_p
+
+
+def one_stage_fit(sizes, sites):
+    _, x_drain = stage_columns(sizes["MN"], sizes["MP"])
+    return dev.past_side(x_drain + ENCLOSE, sites, "the drain diffusion")
 
 
 def input_pin(canvas, name, x_pc):
@@ -70,22 +83,42 @@ def input_pin(canvas, name, x_pc):
 
 def inv_1(canvas, sizes):
     mn, mp = sizes["MN"], sizes["MP"]
-    width = frame(canvas, 3)
+    dev.hold("INV_1", sizes, ONE_STAGE_SITES, one_stage_fit)
+    width = frame(canvas, ONE_STAGE_SITES)
     npc_band(canvas, width)
     body_labels(canvas)
 
-    drain_n, drain_p = stage(canvas, X_SOURCE, X_DRAIN, X_GATE, mn, mp,
-                             n_diff(mn.w), p_diff(mp.w))
+    x_drain, drain_n, drain_p = stage(canvas, X_SOURCE, mn, mp, n_diff(mn.w), p_diff(mp.w))
     input_pin(canvas, "A", X_PC)
 
     over = tech.RULES["li.5"]
-    box = (X_DRAIN - LI / 2, drain_n[0] - over, X_OUT + LI / 2, drain_p[1] + over)
+    box = (x_drain - LI / 2, drain_n[0] - over, X_OUT + LI / 2, drain_p[1] + over)
     canvas.pin("li1", "Y", box, (X_OUT, PC))
 
 
 # -----------------------------------------------------------------------------
 # BUF_2
 # -----------------------------------------------------------------------------
+
+BUF_2_SITES = 6
+
+
+def buf_2_columns(sizes):
+    """Input stage drain, then the output stage's sources, output and gate line edges."""
+    mn1, mp1, mn2, mp2 = (sizes[k] for k in ("MN1", "MP1", "MN2", "MP2"))
+    _, x_drain = stage_columns(mn1, mp1)
+    pitch = dev.contacted_pitch(max(mn2.l, mp2.l))
+    left = tech.snap(x_drain + ENCLOSE + tech.RULES["difftap.3"] + ENCLOSE)
+    x_out = tech.snap(left + pitch)
+    sources = (left, tech.snap(x_out + pitch))
+    lines = (tech.snap(left + dev.GATE_TO_LICON), tech.snap(x_out + dev.GATE_TO_LICON))
+    return x_drain, sources, x_out, lines
+
+
+def buf_2_fit(sizes, sites):
+    _, sources, _, _ = buf_2_columns(sizes)
+    return dev.past_side(sources[1] + ENCLOSE, sites, "the output diffusion")
+
 
 def buf_2(canvas, sizes):
     """An input stage beside a two-finger output stage, on separate diffusions.
@@ -94,28 +127,23 @@ def buf_2(canvas, sizes):
     row, so the output column crosses the bar in li1 and XB needs no metal.
     """
     mn1, mp1, mn2, mp2 = (sizes[k] for k in ("MN1", "MP1", "MN2", "MP2"))
-    width = frame(canvas, 6)
+    dev.hold("BUF_2", sizes, BUF_2_SITES, buf_2_fit)
+    width = frame(canvas, BUF_2_SITES)
     npc_band(canvas, width)
     body_labels(canvas)
 
     # input stage
-    drain_n, drain_p = stage(canvas, X_SOURCE, X_DRAIN, X_GATE, mn1, mp1,
-                             n_diff(mn1.w), p_diff(mp1.w))
+    x_drain, drain_n, drain_p = stage(canvas, X_SOURCE, mn1, mp1, n_diff(mn1.w), p_diff(mp1.w))
     input_pin(canvas, "A", X_PC)
 
     # output stage, two fingers sharing the output column
-    pitch = dev.GATE_TO_LICON + mn2.l / 2
-    left = tech.snap(X_DRAIN + ENCLOSE + tech.RULES["difftap.3"] + ENCLOSE)
-    sources = (left, tech.snap(left + 4 * pitch))
-    x_out = tech.snap(left + 2 * pitch)
-    gates = (tech.snap(left + pitch), tech.snap(left + 3 * pitch))
+    _, sources, x_out, lines = buf_2_columns(sizes)
     n_span, p_span = n_diff(mn2.w), p_diff(mp2.w)
     canvas.box("diff", sources[0] - ENCLOSE, n_span[0], sources[1] + ENCLOSE, n_span[1])
     canvas.box("diff", sources[0] - ENCLOSE, p_span[0], sources[1] + ENCLOSE, p_span[1])
     bottom, _ = dev.gate_extent(*n_span)
     _, top = dev.gate_extent(*p_span)
-    for x in gates:
-        dev.gate(canvas, x, mn2.l, bottom, top)
+    gates = [dev.gate_line(canvas, x, mn2.l, mp2.l, bottom, top) for x in lines]
     for x in sources:
         dev.strap(canvas, x, dev.diff_contacts(canvas, x, *n_span, "n"), 0.0)
         dev.strap(canvas, x, dev.diff_contacts(canvas, x, *p_span, "p"), tech.ROW_H)
@@ -129,8 +157,8 @@ def buf_2(canvas, sizes):
 
     # XB: input stage drain column, on to the bar's contact
     over = tech.RULES["li.5"]
-    column_li(canvas, X_DRAIN, drain_n[0] - over, drain_p[1] + over)
-    pc_li(canvas, X_DRAIN - LI / 2, sources[0] + dev.LICON / 2)
+    column_li(canvas, x_drain, drain_n[0] - over, drain_p[1] + over)
+    pc_li(canvas, x_drain - LI / 2, sources[0] + dev.LICON / 2)
 
     x_pin = tech.track_x(4)
     box = (x_out - LI / 2, out_n[0] - over, x_pin + LI / 2, out_p[1] + over)
@@ -148,23 +176,23 @@ def tie(canvas, sizes, level):
     drives HI. TIELO is the mirror image.
     """
     mn, mp = sizes["MN"], sizes["MP"]
-    width = frame(canvas, 3)
+    dev.hold("TIEHI" if level == 1 else "TIELO", sizes, ONE_STAGE_SITES, one_stage_fit)
+    width = frame(canvas, ONE_STAGE_SITES)
     npc_band(canvas, width)
     body_labels(canvas)
 
-    drain_n, drain_p = stage(canvas, X_SOURCE, X_DRAIN, X_GATE, mn, mp,
-                             n_diff(mn.w), p_diff(mp.w))
+    x_drain, drain_n, drain_p = stage(canvas, X_SOURCE, mn, mp, n_diff(mn.w), p_diff(mp.w))
     dev.poly_contact(canvas, X_PC)
     over = tech.RULES["li.5"]
-    row = pc_li(canvas, X_PC - dev.LICON / 2, X_DRAIN + LI / 2)
+    row = pc_li(canvas, X_PC - dev.LICON / 2, x_drain + LI / 2)
 
     if level == 1:
-        column_li(canvas, X_DRAIN, drain_n[0] - over, row[3])
+        column_li(canvas, x_drain, drain_n[0] - over, row[3])
         top = max(drain_p[1] + over, tech.track_y(7) + LI / 2)
-        box = (X_DRAIN - LI / 2, drain_p[0] - over, X_OUT + LI / 2, top)
+        box = (x_drain - LI / 2, drain_p[0] - over, X_OUT + LI / 2, top)
         canvas.pin("li1", "HI", box, (X_OUT, tech.track_y(6)))
     else:
-        column_li(canvas, X_DRAIN, row[1], drain_p[1] + over)
+        column_li(canvas, x_drain, row[1], drain_p[1] + over)
         bottom = min(drain_n[0] - over, tech.track_y(1) - LI / 2)
-        box = (X_DRAIN - LI / 2, bottom, X_OUT + LI / 2, drain_n[1] + over)
+        box = (x_drain - LI / 2, bottom, X_OUT + LI / 2, drain_n[1] + over)
         canvas.pin("li1", "LO", box, (X_OUT, tech.track_y(2)))

@@ -1,0 +1,236 @@
+# -----------------------------------------------------------------------------
+# tests/test_pitch.py : gate pitch from the drawn L, and its limits
+# -----------------------------------------------------------------------------
+
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from rolv import devices as dev
+from rolv import rules, sizing, tech
+from rolv.devices import PitchError
+from rolv.layout import carry, logic
+from rolv.template import Canvas, region
+from tests.conftest import um
+from tests.test_rules import layout_with
+
+DRAW = {
+    "INV_1":  logic.inv_1,
+    "BUF_2":  logic.buf_2,
+    "MAJ3_1": carry.maj3_1,
+    "TIEHI":  lambda canvas, sizes: logic.tie(canvas, sizes, 1),
+    "TIELO":  lambda canvas, sizes: logic.tie(canvas, sizes, 0),
+}
+
+# devices on the gate lines, left to right, in the n and the p band
+LINES = {
+    "INV_1":  (("MN",), ("MP",)),
+    "BUF_2":  (("MN1", "MN2", "MN2"), ("MP1", "MP2", "MP2")),
+    "MAJ3_1": (carry.N_LINE, carry.P_LINE),
+    "TIEHI":  (("MN",), ("MP",)),
+    "TIELO":  (("MN",), ("MP",)),
+}
+STEP = 0.005
+
+
+def sized(cell, **lengths):
+    sizes = dict(sizing.load()[cell])
+    for name, length in lengths.items():
+        sizes[name] = dataclasses.replace(sizes[name], l=length)
+    return sizes
+
+
+def draw(cell, sizes):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(cell)
+    DRAW[cell](Canvas(layout, top), sizes)
+    return layout, top
+
+
+def gate_lengths(layout, top):
+    """Drawn L of each gate, left to right, in the n and the p band."""
+    gates = (region(layout, top, "poly") & region(layout, top, "diff")).merged()
+    boxes = sorted((p.bbox() for p in gates.each()), key=lambda b: b.left)
+    middle = round(tech.PC_Y / tech.DBU)
+    return (tuple(um(b.width()) for b in boxes if b.top < middle),
+            tuple(um(b.width()) for b in boxes if b.bottom > middle))
+
+
+def short_of_rules(layout, top):
+    """The project's rule check, and the spacings that the gate pitch sets."""
+    found = [rule for rule, *_ in rules.check(layout, top, areas=False)]
+    nm = lambda name: round(tech.RULES[name] / tech.DBU)
+    poly, diff = region(layout, top, "poly").merged(), region(layout, top, "diff").merged()
+    gate = poly & diff
+    diff_licon = region(layout, top, "licon") & diff
+    if diff_licon.separation_check(gate, nm("licon.11")).count() or (diff_licon & gate).count():
+        found.append("licon.11")
+    for rule, name in (("poly.2", "poly"), ("li.3", "li1"), ("m1.2", "met1")):
+        if region(layout, top, name).merged().space_check(nm(rule)).count():
+            found.append(rule)
+    width = region(layout, top, "boundary").bbox().width()
+    edge = round(tech.EDGE_DIFF / tech.DBU)
+    if diff.bbox().left < edge or diff.bbox().right > width - edge:
+        found.append("diffusion side clearance")
+    return found
+
+
+def fits(cell, sizes):
+    layout, top = draw(cell, sizes)
+    n, p = LINES[cell]
+    assert gate_lengths(layout, top) == (tuple(sizes[k].l for k in n),
+                                         tuple(sizes[k].l for k in p))
+    assert short_of_rules(layout, top) == []
+
+
+def largest(cell, names):
+    """The longest L on the grid that the cell holds for these devices together."""
+    length = tech.snap(min(sizing.load()[cell][k].l for k in names))
+    while length < 1.0:
+        try:
+            draw(cell, sized(cell, **{k: tech.snap(length + STEP) for k in names}))
+        except PitchError:
+            return length
+        length = tech.snap(length + STEP)
+    pytest.fail(f"{cell} holds {', '.join(names)} at L 1 um")
+
+
+# the spacings checked here, each just inside and just past its limit ---------
+
+FRAME = [("boundary", 0, 0, 2000, 4080)]
+GATE = [("diff", 300, 500, 1500, 920), ("poly", 700, 370, 850, 1050)]
+
+
+@pytest.mark.parametrize("gap, flagged", [(55, False), (50, True), (-5, True)])
+def test_licon_11_check(gap, flagged):
+    licon = [("licon", 850 + gap, 600, 1020 + gap, 770)]
+    assert ("licon.11" in short_of_rules(*layout_with(FRAME + GATE + licon))) is flagged
+
+
+@pytest.mark.parametrize("rule, layer", [("poly.2", "poly"), ("li.3", "li1"), ("m1.2", "met1")])
+@pytest.mark.parametrize("short", [0, 5])
+def test_space_checks(rule, layer, short):
+    gap = round(tech.RULES[rule] / tech.DBU) - short
+    boxes = [(layer, 300, 2000, 600, 2500), (layer, 600 + gap, 2000, 900 + gap, 2500)]
+    assert (rule in short_of_rules(*layout_with(FRAME + boxes))) is (short > 0)
+
+
+@pytest.mark.parametrize("right, flagged", [(1865, False), (1870, True)])
+def test_side_check(right, flagged):
+    shapes = FRAME + [("diff", 135, 500, right, 920)]
+    assert ("diffusion side clearance" in short_of_rules(*layout_with(shapes))) is flagged
+
+
+# contacted pitch ------------------------------------------------------------
+
+@pytest.mark.parametrize("length, pitch", [(0.15, 0.43), (0.18, 0.46)])
+def test_contacted_pitch(length, pitch):
+    assert dev.contacted_pitch(length) == pitch
+
+
+def test_table_draws_the_pitch_of_l_015():
+    columns, lines = carry.place(sizing.load()["MAJ3_1"])
+    assert columns == [tech.snap(0.55 + 0.43 * k) for k in range(7)]
+    assert lines == [tech.snap(x + 0.14) for x in columns[:-1]]
+
+
+@pytest.mark.parametrize("cell", sorted(DRAW))
+def test_table_cells_fit(cell):
+    fits(cell, sizing.load()[cell])
+
+
+# one device at L 0.18 ----------------------------------------------------------
+
+@pytest.mark.parametrize("cell, name", [
+    ("MAJ3_1", "MPA1"), ("MAJ3_1", "MNB2"), ("INV_1", "MP"), ("INV_1", "MN"),
+    ("BUF_2", "MP2"), ("BUF_2", "MN1"), ("TIEHI", "MN"), ("TIELO", "MP"),
+])
+def test_one_device_at_l_018_fits(cell, name):
+    fits(cell, sized(cell, **{name: 0.18}))
+
+
+@pytest.mark.parametrize("n_length, p_length", [(0.18, 0.15), (0.15, 0.18)])
+def test_shared_line_takes_the_longer_l(n_length, p_length):
+    sizes = sized("MAJ3_1", MNA1=n_length, MPA1=p_length)
+    columns, _ = carry.place(sizes)
+    assert tech.snap(columns[5] - columns[4]) == 0.46
+    assert tech.snap(columns[4] - columns[3]) == 0.43
+    fits("MAJ3_1", sizes)
+
+
+def test_odd_difference_stays_on_the_grid():
+    fits("INV_1", sized("INV_1", MP=0.185))
+    fits("MAJ3_1", sized("MAJ3_1", MPB1=0.205))
+
+
+# largest L ----------------------------------------------------------------------
+
+GROUPS = [
+    ("INV_1", ("MN",)), ("INV_1", ("MP",)), ("INV_1", ("MN", "MP")),
+    ("TIEHI", ("MN", "MP")), ("TIELO", ("MN", "MP")),
+    ("BUF_2", ("MN1",)), ("BUF_2", ("MP2",)), ("BUF_2", ("MN1", "MP1", "MN2", "MP2")),
+    ("MAJ3_1", ("MPA1",)), ("MAJ3_1", ("MNB2",)), ("MAJ3_1", ("MNX", "MPX")),
+    ("MAJ3_1", carry.N_LINE + carry.P_LINE),
+]
+
+
+@pytest.mark.parametrize("cell, names", GROUPS)
+def test_largest_l_fits_and_the_next_is_refused(cell, names):
+    limit = largest(cell, names)
+    assert limit >= 0.18
+    fits(cell, sized(cell, **{k: limit for k in names}))
+
+    past = tech.snap(limit + STEP)
+    layout = db.Layout()
+    top = layout.create_cell(cell)
+    with pytest.raises(PitchError, match=rf"{cell}\.{names[0]}\b.* at L {past:g} um .*"
+                                         r"would need at least \d+ sites"):
+        DRAW[cell](Canvas(layout, top), sized(cell, **{k: past for k in names}))
+    assert top.is_empty()
+
+
+def test_one_stage_limit_is_the_drain_at_the_side():
+    side = 3 * tech.SITE_W - tech.EDGE_DIFF - logic.ENCLOSE
+    assert largest("INV_1", ("MN",)) == tech.snap(side - logic.X_SOURCE - dev.contacted_pitch(0))
+
+
+def test_carry_limit_is_the_inverter_pad_or_the_side():
+    with pytest.raises(PitchError, match="inverter's poly contact.*li.3 from the X pin"):
+        draw("MAJ3_1", sized("MAJ3_1", MPA1=tech.snap(largest("MAJ3_1", ("MPA1",)) + STEP)))
+    side = tech.snap(carry.SITES * tech.SITE_W - tech.EDGE_DIFF)
+    with pytest.raises(PitchError, match=f"the diffusion reaches .* past {side:.3f} um"):
+        draw("MAJ3_1", sized("MAJ3_1", MPX=tech.snap(largest("MAJ3_1", ("MPX",)) + STEP)))
+
+
+# the refusal names the longest device ---------------------------------------------
+
+@pytest.mark.parametrize("cell, first, second", [
+    ("INV_1", "MN", "MP"), ("INV_1", "MP", "MN"),
+    ("BUF_2", "MN2", "MN1"), ("BUF_2", "MN1", "MN2"),
+    ("MAJ3_1", "MPA1", "MNA1"), ("MAJ3_1", "MNA1", "MPA1"),
+])
+def test_refusal_names_the_longer_device(cell, first, second):
+    with pytest.raises(PitchError) as error:
+        draw(cell, sized(cell, **{first: 0.5, second: 0.495}))
+    assert error.value.args[0].startswith(f"{cell}.{first} at L 0.5 um does not fit")
+
+
+def test_refusal_names_every_device_of_the_longest_l():
+    with pytest.raises(PitchError, match=r"^INV_1\.MN, INV_1\.MP at L 0.3 um .* 4 sites$"):
+        draw("INV_1", sized("INV_1", MN=0.3, MP=0.3))
+
+
+# inputs -------------------------------------------------------------------------
+
+def test_missing_device_fails():
+    sizes = sized("INV_1")
+    del sizes["MP"]
+    with pytest.raises(KeyError):
+        draw("INV_1", sizes)
+
+
+def test_garbled_length_fails():
+    with pytest.raises(TypeError):
+        draw("MAJ3_1", sized("MAJ3_1", MPA1="0.18"))
