@@ -18,8 +18,8 @@ from rolv.study.figures import load_json
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35)
 
-# the two lengths that fit the site's contacted poly pitch
-PITCH_LENGTHS = (0.15, 0.18)
+# the two lengths of the library's sizing rule
+SIZING_LENGTHS = (0.15, 0.18)
 
 FANOUT = chain.FANOUT
 UNIT_LOAD = ("INV_1", "A")
@@ -434,10 +434,10 @@ def ratio_block(name, sources):
 
 
 def other_length(length):
-    """The other length that fits the contacted pitch."""
-    if length not in PITCH_LENGTHS:
-        raise DatasheetError(f"L = {length:g} um does not fit the site's contacted pitch")
-    return PITCH_LENGTHS[1 - PITCH_LENGTHS.index(length)]
+    """The other of the library's two lengths."""
+    if length not in SIZING_LENGTHS:
+        raise DatasheetError(f"L = {length:g} um is neither of the library's lengths")
+    return SIZING_LENGTHS[1 - SIZING_LENGTHS.index(length)]
 
 
 def length_block(name, sources):
@@ -467,7 +467,7 @@ def length_block(name, sources):
                          length_text(other), significant(on_other / on),
                          significant(off_other / off) if shown else "n/a"])
     lead = ("Each transistor's on and off current at its drawn L, W x nf times the current "
-            "per um, is set below against the other length that fits the contacted pitch. The "
+            "per um, is set below against the other of the library's two lengths. The "
             "last two columns divide the other length's current by the drawn one's. An off "
             f"current within {finite(sources.currents['shown'], 'shown floors'):g} numerical "
             "floors of zero is given only as a bound, as in the device study, and its ratio is "

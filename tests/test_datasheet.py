@@ -323,9 +323,10 @@ def test_other_pitch_length(drawn, other):
     assert datasheet.other_length(drawn) == other
 
 
-def test_length_off_the_pitch_is_refused():
-    with pytest.raises(DatasheetError, match="contacted pitch"):
-        datasheet.other_length(0.35)
+@pytest.mark.parametrize("length", [0.35, 0.185])
+def test_length_outside_the_sizing_rule_is_refused(length):
+    with pytest.raises(DatasheetError, match="library's lengths"):
+        datasheet.other_length(length)
 
 
 def test_operation_energy_of_the_made_up_inverter():

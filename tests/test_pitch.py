@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from rolv import devices as dev
-from rolv import rules, sizing, tech
+from rolv import layout, rules, sizing, tech
 from rolv.devices import PitchError
 from rolv.layout import carry, logic
 from rolv.template import Canvas, region
@@ -234,3 +234,21 @@ def test_missing_device_fails():
 def test_garbled_length_fails():
     with pytest.raises(TypeError):
         draw("MAJ3_1", sized("MAJ3_1", MPA1="0.18"))
+
+
+# the GDS writer ------------------------------------------------------------------
+
+@pytest.fixture
+def refreshed_library():
+    yield
+    layout.register().refresh()
+
+
+def test_build_raises_the_refusal_instead_of_an_empty_cell(monkeypatch, refreshed_library):
+    # KLayout prints a PCell's exception and draws an empty cell, which would
+    # otherwise pass the GDS writer
+    table = dict(sizing.load(), INV_1=sized("INV_1", MP=0.25))
+    monkeypatch.setattr(sizing, "load", lambda: table)
+    layout.register().refresh()
+    with pytest.raises(PitchError, match="INV_1.MP"):
+        layout.build("INV_1")

@@ -13,8 +13,21 @@ from rolv.template import Canvas
 
 LIBRARY = "ROLV"
 
+# KLayout turns an exception in produce_impl into a printed message and an
+# empty cell, so each refusal is kept here for build() to raise.
+REFUSED = {}
 
-class Gate(db.PCellDeclarationHelper):
+
+class Drawing(db.PCellDeclarationHelper):
+    def produce_impl(self):
+        try:
+            self.draw()
+        except Exception as error:
+            REFUSED[self.display_text_impl()] = error
+            raise
+
+
+class Gate(Drawing):
     """The logic cells, each from its sizing entries."""
 
     DRAW = {"INV_1": logic.inv_1, "BUF_2": logic.buf_2, "MAJ3_1": carry.maj3_1}
@@ -27,11 +40,11 @@ class Gate(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return self.name
 
-    def produce_impl(self):
+    def draw(self):
         self.DRAW[self.name](Canvas(self.layout, self.cell), sizing.load()[self.name])
 
 
-class Tie(db.PCellDeclarationHelper):
+class Tie(Drawing):
     def __init__(self):
         super().__init__()
         self.param("level", self.TypeInt, "tied level", default=1, choices=[("0", 0), ("1", 1)])
@@ -39,20 +52,20 @@ class Tie(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return "TIEHI" if self.level else "TIELO"
 
-    def produce_impl(self):
+    def draw(self):
         name = self.display_text_impl()
         logic.tie(Canvas(self.layout, self.cell), sizing.load()[name], self.level)
 
 
-class Tap(db.PCellDeclarationHelper):
+class Tap(Drawing):
     def display_text_impl(self):
         return "TAP"
 
-    def produce_impl(self):
+    def draw(self):
         physical.tap(Canvas(self.layout, self.cell))
 
 
-class Fill(db.PCellDeclarationHelper):
+class Fill(Drawing):
     def __init__(self):
         super().__init__()
         self.param("sites", self.TypeInt, "width in sites", default=1)
@@ -60,7 +73,7 @@ class Fill(db.PCellDeclarationHelper):
     def display_text_impl(self):
         return f"FILL_{self.sites}"
 
-    def produce_impl(self):
+    def draw(self):
         physical.fill(Canvas(self.layout, self.cell), sites=self.sites)
 
 
@@ -99,7 +112,12 @@ def build(name):
     pcell, params = CELLS[name]
     layout = db.Layout()
     layout.dbu = tech.DBU
+    REFUSED.pop(name, None)
     variant = layout.create_cell(pcell, LIBRARY, params)
+    if name in REFUSED:
+        raise REFUSED.pop(name)
+    if variant.bbox().empty():
+        raise ValueError(f"{name}: the PCell drew nothing")
     top = layout.create_cell(name)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)

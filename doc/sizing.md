@@ -25,7 +25,7 @@ The pull-up's length trades speed at ss against leakage when hot. The lengths ar
 
 In the fan-out-3 chain of minimum widths an L 0.18 pull-up made the ss stage 2.26 times slower, and cut the leakage 4.13 times and the energy per operation 4.10 times at ff, 100 C (ROLV device study, section 6.3). At ff, 100 C the leakage of an L 0.15 pull-up is nearly all of a stage's energy per operation, and at tt, 25 C about half. A device that takes L 0.18 is named as such in its datasheet, with the path whose slack allows it.
 
-The lvt nfet carries more current at L 0.35 than at L 0.15 at tt and ss (ROLV device study, section 2), but L 0.35 does not fit the contacted pitch of section 3 within one site, so the pull-downs take L 0.15.
+The lvt nfet carries more current at L 0.35 than at L 0.15 at tt and ss (ROLV device study, section 2). In the fan-out-3 chain, pull-downs at L 0.35 took more energy per operation at tt, 25 C (0.423 against 0.375 fJ), and their contacted pitch of section 3 is 0.63 um, more than a site, so the pull-downs take L 0.15.
 
 ## 3. Contacted gate pitch
 
@@ -33,7 +33,18 @@ Two gates that share a contacted diffusion between them lie one contacted pitch 
 
 P = licon.1 + 2 x licon.11 + L = 0.17 + 2 x 0.055 + L
 
-This gives 0.43 um at L 0.15 and 0.46 um, one site, at L 0.18. Every PCell computes its gate positions from the L of each device in `cells/sizing.toml`, taking the larger L where an n and a p device share a gate line. A PCell whose site count cannot hold the pitch that an L needs refuses to draw the cell, and its error names the cell, the device and the L.
+This gives 0.43 um at L 0.15 and 0.46 um, one site, at L 0.18. Every PCell computes its gate positions from the L of each device in `cells/sizing.toml`. Where an n and a p device share a gate line, each part of the line is drawn at its own device's L, and the line is spaced by the longer of the two. A PCell whose site count cannot hold the pitch that an L needs refuses to draw the cell, and its error names the cell, the device and the L, and the sites the cell would need.
+
+The longest L that each PCell holds in its present width is given below. Each was found by the tests, which step L by 5 nm until the PCell refuses it, and the project's rule check passes the cell drawn at that L.
+
+| Cell                | Sites | Longest L (um)                     | Set by                                      |
+|---------------------|------:|------------------------------------|---------------------------------------------|
+| INV_1, TIEHI, TIELO |     3 | 0.24                               | drain diffusion, difftap.3 / 2 from the side |
+| BUF_2               |     6 | 0.24 first stage, 0.195 second     | output diffusion, difftap.3 / 2 from the side |
+| BUF_2               |     6 | 0.18 on all four devices           | output diffusion, difftap.3 / 2 from the side |
+| MAJ3_1              |     8 | 0.295 to 0.345 on one mirror line  | li.3 from the inverter's poly contact to X  |
+| MAJ3_1              |     8 | 0.44 on the output inverter's line | output diffusion, difftap.3 / 2 from the side |
+| MAJ3_1              |     8 | 0.18 on all twelve devices         | li.3 from the inverter's poly contact to X  |
 
 ## 4. Writes against a keeper
 

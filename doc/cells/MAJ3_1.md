@@ -104,10 +104,10 @@ Each stage output balances its weakest pull-up path against its weakest pull-dow
 
 The three pull-up paths of XB are alike, as are its three pull-down paths, and the table names the first of each. With equal widths the series estimate halves the current of each device, and XB has the ratio of a single inverter. The series nfet pair carries about three times the current of the series pfet pair at tt, 25 C and about seven times at ss, -40 C, and the two are about equal at ff, 100 C. XB therefore rises more slowly than it falls at tt and ss, and the fall of X, which follows the rise of XB, is the slower edge there (section 5).
 
-Every L is justified by the trade between speed and leakage at the three corners. L = 0.15 and L = 0.18 both fit the site's contacted poly pitch of 0.46 um, so each device is set against the other of the two below. MAJ3_1's gate lines are drawn 0.43 um apart, the contacted pitch at L = 0.15 (ROLV device sizing, section 3), and the PCell places them 0.46 um apart where a device is sized to L = 0.18. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
+Every L is justified by the trade between speed and leakage at the three corners. The library draws every device at L = 0.15 or L = 0.18 (ROLV device sizing, section 2), so each device is set against the other of the two below. MAJ3_1's gate lines are drawn 0.43 um apart, the contacted pitch at L = 0.15 (ROLV device sizing, section 3), and the PCell places them 0.46 um apart where a device is sized to L = 0.18. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
-Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other length that fits the contacted pitch. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
 
 | Device                           | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
 | -------------------------------- | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
