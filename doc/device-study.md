@@ -5,7 +5,7 @@
 
 # ROLV device study
 
-ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`), and section 6 sets inverters of those devices in a fan-out-3 chain. Every figure is taken on the kit's `sky130.lib.spice` with gmin = 1e-18 as locked, unless the comparison value of 1e-21 is named. Every figure below comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619, which took 340.0 CPU seconds in all, 306.4 of them in the chain.
+ROLV pulls down with `nfet_01v8_lvt` and up with `pfet_01v8`, where the kit's hd cells use `nfet_01v8` and `pfet_01v8_hvt`. This study measures all four at 0.5 V, one W = 1 um device for each channel length, at the three corners of the locked specification (`tt_025C_0v50`, `ss_n40C_0v50`, `ff_100C_0v50`), and section 6 sets inverters of those devices in a fan-out-3 chain. Every figure is taken on the kit's `sky130.lib.spice` with gmin = 1e-18 as locked, unless the comparison value of 1e-21 is named. Every figure below comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e, which took 195.4 CPU seconds in all, 175.2 of them in the chain.
 
 ## 1. Bench
 
@@ -24,9 +24,9 @@ Within each session gmin was changed with `option gmin`. To confirm that the cha
 
 | Corner    | Floor, `nfet_01v8_lvt` | Floor, `pfet_01v8` | Floor, `nfet_01v8` | Floor, `pfet_01v8_hvt` | gmin shunt error | CPU (s) |
 | --------- | ---------------------: | -----------------: | -----------------: | ---------------------: | ---------------: | ------: |
-| tt, 25 C  |             1.33e-18 A |         4.23e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |    10.9 |
-| ss, -40 C |             1.57e-18 A |         2.93e-19 A |         1.40e-18 A |             8.46e-20 A |            0.00% |    11.6 |
-| ff, 100 C |             1.32e-18 A |         4.98e-19 A |         1.39e-18 A |             4.53e-19 A |            0.10% |    11.0 |
+| tt, 25 C  |             1.33e-18 A |         4.23e-19 A |         1.20e-18 A |             4.17e-19 A |            0.00% |     6.4 |
+| ss, -40 C |             1.57e-18 A |         2.93e-19 A |         1.40e-18 A |             8.46e-20 A |            0.00% |     6.7 |
+| ff, 100 C |             1.32e-18 A |         4.98e-19 A |         1.39e-18 A |             4.53e-19 A |            0.10% |     7.0 |
 
 ## 2. On current
 
@@ -257,32 +257,32 @@ The on/off ratio is taken against the source-terminal off current, which holds n
 | ff, 100 C |    0.5 |          3.09e4 |      8.91e4 |      2.10e4 |          9.90e4 |
 | ff, 100 C |      1 |          3.78e4 |      1.21e5 |      6.46e4 |          1.37e5 |
 
-The plan (ROLV architecture, section 10.1) expects the `pfet_01v8` on/off ratio at tt, 25 C to grow about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. This study finds a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the plan's figures. Against the drain off current with default junctions the growth is only 28.0 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
+The library was planned with the estimate that the `pfet_01v8` on/off ratio at tt, 25 C grows about 200 times from L = 0.15 to L = 0.25 while its on current falls about 26 times. This study finds a growth of 202 times and a fall of 25.9 times, 1.01 and 0.998 of the estimates. Against the drain off current with default junctions the growth is only 28.0 times, because the fixed junction current of section 3.1 then sets the off current at L = 0.25.
 
-## 5. Comparison with the plan
+## 5. Comparison with the planning table
 
-The plan's process table (ROLV architecture, section 1) is set against the currents of this study below. Its off figure is compared with the drain current with default junctions at gmin = 1e-18, and its hvt pfet is taken at L = 0.15.
+The library was planned with the process table below, DC operating points on the kit's `sky130.lib.spice` at gmin = 1e-15, which is set against the currents of this study. Its off figure is compared with the drain current with default junctions at gmin = 1e-18, and its hvt pfet is taken at L = 0.15.
 
-| Corner    | Figure               |    Plan |     Run | Run/plan |
-| --------- | -------------------- | ------: | ------: | -------: |
-| tt, 25 C  | lvt nfet L 0.15      |  139 nA |  139 nA |     1.00 |
-| tt, 25 C  | lvt nfet L 0.35      |  282 nA |  282 nA |     1.00 |
-| tt, 25 C  | pfet L 0.15          | 47.0 nA | 46.8 nA |    0.997 |
-| tt, 25 C  | pfet L 0.35          |  220 pA |  222 pA |     1.01 |
-| tt, 25 C  | lvt nfet off, L 0.35 |  400 fA |  404 fA |     1.01 |
-| tt, 25 C  | hvt pfet L 0.15      | 1.80 nA | 1.82 nA |     1.01 |
-| ss, -40 C | lvt nfet L 0.15      | 2.90 nA | 2.85 nA |    0.982 |
-| ss, -40 C | lvt nfet L 0.35      | 24.0 nA | 22.4 nA |    0.933 |
-| ss, -40 C | pfet L 0.15          |  410 pA |  405 pA |    0.987 |
-| ss, -40 C | pfet L 0.35          |  470 fA |  463 fA |    0.984 |
-| ss, -40 C | lvt nfet off, L 0.35 | 11.0 fA | 10.5 fA |    0.950 |
-| ss, -40 C | hvt pfet L 0.15      |  580 fA |  560 fA |    0.966 |
-| ff, 100 C | lvt nfet L 0.15      | 1.77 uA | 1.85 uA |     1.04 |
-| ff, 100 C | lvt nfet L 0.35      | 1.46 uA | 1.49 uA |     1.02 |
-| ff, 100 C | pfet L 0.15          | 1.93 uA | 1.89 uA |    0.979 |
-| ff, 100 C | pfet L 0.35          | 13.0 nA | 13.2 nA |     1.02 |
-| ff, 100 C | lvt nfet off, L 0.35 | 46.0 pA | 46.8 pA |     1.02 |
-| ff, 100 C | hvt pfet L 0.15      |  287 nA |  274 nA |    0.953 |
+| Corner    | Figure               | Planning table |     Run | Run/table |
+| --------- | -------------------- | -------------: | ------: | --------: |
+| tt, 25 C  | lvt nfet L 0.15      |         139 nA |  139 nA |      1.00 |
+| tt, 25 C  | lvt nfet L 0.35      |         282 nA |  282 nA |      1.00 |
+| tt, 25 C  | pfet L 0.15          |        47.0 nA | 46.8 nA |     0.997 |
+| tt, 25 C  | pfet L 0.35          |         220 pA |  222 pA |      1.01 |
+| tt, 25 C  | lvt nfet off, L 0.35 |         400 fA |  404 fA |      1.01 |
+| tt, 25 C  | hvt pfet L 0.15      |        1.80 nA | 1.82 nA |      1.01 |
+| ss, -40 C | lvt nfet L 0.15      |        2.90 nA | 2.85 nA |     0.982 |
+| ss, -40 C | lvt nfet L 0.35      |        24.0 nA | 22.4 nA |     0.933 |
+| ss, -40 C | pfet L 0.15          |         410 pA |  405 pA |     0.987 |
+| ss, -40 C | pfet L 0.35          |         470 fA |  463 fA |     0.984 |
+| ss, -40 C | lvt nfet off, L 0.35 |        11.0 fA | 10.5 fA |     0.950 |
+| ss, -40 C | hvt pfet L 0.15      |         580 fA |  560 fA |     0.966 |
+| ff, 100 C | lvt nfet L 0.15      |        1.77 uA | 1.85 uA |      1.04 |
+| ff, 100 C | lvt nfet L 0.35      |        1.46 uA | 1.49 uA |      1.02 |
+| ff, 100 C | pfet L 0.15          |        1.93 uA | 1.89 uA |     0.979 |
+| ff, 100 C | pfet L 0.35          |        13.0 nA | 13.2 nA |      1.02 |
+| ff, 100 C | lvt nfet off, L 0.35 |        46.0 pA | 46.8 pA |      1.02 |
+| ff, 100 C | hvt pfet L 0.15      |         287 nA |  274 nA |     0.953 |
 
 ## 6. Fan-out-3 chain
 
