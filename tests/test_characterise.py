@@ -2,10 +2,14 @@
 # tests/test_characterise.py : grids, pickers, bisection and the run note
 # -----------------------------------------------------------------------------
 
+import json
+
 import pytest
 
+from rolv import arcs
 from rolv import characterise as ch
 from rolv.characterise import CharacterisationError
+from rolv.library import CELLS
 
 
 # grids and pickers -----------------------------------------------------------
@@ -95,6 +99,56 @@ def test_fastest_or_largest_of_nothing_fails():
         ch.fastest([])
     with pytest.raises(CharacterisationError):
         ch.largest([])
+
+
+# tables from a bench without ngspice -------------------------------------------
+
+class Linear:
+    """Stands in for a bench whose delay and slew are linear in input slew and load."""
+
+    def __init__(self, name, own_c=1.2e-15, vdd=0.5):
+        self.cell, self.own_c, self.vdd = CELLS[name], own_c, vdd
+        self.slews = []
+
+    def drive_current(self, arc, output_rises, input_value):
+        return 2e-6 if output_rises else 3e-6
+
+    def edge(self, arc, input_rises, slew, load, leakages, currents, rail=None):
+        self.slews.append(slew)
+        return {"delay": 1e-9 + 0.5 * slew + 400 * load, "slew": 2e-9 + 0.3 * slew + 900 * load,
+                "energy": 1e-16, "charge": 1e-15}
+
+
+def test_probe_slew_is_the_fastest_cv_over_i_with_own_capacitance():
+    bench = Linear("INV_1")
+    found = ch.tables(bench, arcs.sensitised(bench.cell), {})
+    probe = (ch.LOAD_MIN + bench.own_c) * bench.vdd / 3e-6
+    assert bench.slews[:4] == pytest.approx([probe] * 4)
+    fastest = 2e-9 + 0.3 * probe + 900 * ch.LOAD_MIN
+    assert found["arcs"][0]["slews"][0] == pytest.approx(fastest / 2)
+
+
+# dispatch ---------------------------------------------------------------------
+
+def test_one_cell_gets_its_own_session_and_several_share_one(monkeypatch, tmp_path):
+    calls = []
+
+    def timed(cell, entry, folder, netlist=None):
+        calls.append(("timed", cell.name))
+        return {"cell": cell.name, "cpu_s": 1.0, "runs": 2}
+
+    def static(cells, entry, folder):
+        calls.append(("static", [cell.name for cell in cells]))
+        return [{"cell": cell.name, "cpu_s": 0.5, "runs": 1} for cell in cells]
+
+    monkeypatch.setattr(ch, "characterise", timed)
+    monkeypatch.setattr(ch, "static_group", static)
+    entry = {"name": "tt_025C_0v50"}
+    ch.task((["INV_1"], entry, str(tmp_path)))
+    ch.task((["TIEHI", "TIELO"], entry, str(tmp_path)))
+    assert calls == [("timed", "INV_1"), ("static", ["TIEHI", "TIELO"])]
+    written = json.loads((tmp_path / "INV_1.tt_025C_0v50.json").read_text())
+    assert written["runs"] == 2
 
 
 # run note ---------------------------------------------------------------------
