@@ -12,6 +12,8 @@ from rolv.sizing import ROOT
 # -----------------------------------------------------------------------------
 
 STEPS = 500                   # least time points in an edge's window
+EDGE_STEPS = 80               # time steps across the output slew, for delay and slew
+RAMP_PIECES = 40              # a ramp shorter than this many steps is drawn in this many pieces
 SETTLE = 12                   # edge window, in CV/I of the arc at its load
 EXTENSIONS = 6                # doublings of a window that ends before its output settles
 LOAD_MIN = 0.5e-15            # F, the deck's first load and the grids' least
@@ -65,6 +67,16 @@ def rail_errors(output, vdd, rises):
     return float(start), float(end)
 
 
+def measure_timing(time, output, vdd, input_middle, rises):
+    """Delay from input_middle, slew, and when the output passes 50% and its later threshold."""
+    middle = crossing(time, output, DELAY_LEVEL * vdd, rises)
+    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+    t_first = crossing(time, output, first * vdd, rises)
+    t_second = crossing(time, output, second * vdd, rises, after=t_first)
+    return {"delay": middle - input_middle, "slew": t_second - t_first,
+            "middle": middle, "end": t_second}
+
+
 def measure_edge(waves, vdd, ramp_start, ramp_time, rises, load, leak_before, leak_after,
                  rail=RAIL):
     """Delay, slew, internal energy and input charge of one edge.
@@ -83,19 +95,17 @@ def measure_edge(waves, vdd, ramp_start, ramp_time, rises, load, leak_before, le
             f"output ends {end_error:.3f} VDD off its rail, more than {rail:.0%}: "
             f"window too short")
 
-    input_middle = ramp_start + DELAY_LEVEL * ramp_time
-    output_middle = crossing(time, output, DELAY_LEVEL * vdd, rises)
-    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-    t_first = crossing(time, output, first * vdd, rises)
-    t_second = crossing(time, output, second * vdd, rises, after=t_first)
+    found = measure_timing(time, output, vdd, ramp_start + DELAY_LEVEL * ramp_time, rises)
 
     window = time[-1] - time[0]
-    leakage = leak_before * (output_middle - time[0]) + leak_after * (time[-1] - output_middle)
+    leakage = (leak_before * (found["middle"] - time[0])
+               + leak_after * (time[-1] - found["middle"]))
     energy = vdd * integral(time, supply) - leakage - (load * vdd ** 2 if rises else 0.0)
     charge = integral(time, source)
     return {
-        "delay": output_middle - input_middle,
-        "slew": t_second - t_first,
+        "delay": found["delay"],
+        "slew": found["slew"],
+        "end": found["end"],
         "energy": energy,
         "charge": charge,
         "window": window,
@@ -237,28 +247,45 @@ class Bench:
 
     # one edge ------------------------------------------------------------------
 
+    def hold(self, arc, load):
+        self.set_inputs(dict(arc.side))
+        self.session.send(f"alter cl_{arc.pin.lower()} = {load:.6e}")
+
+    def transient(self, arc, input_rises, ramp, stop, step, supplies=True, pieces=RAMP_PIECES):
+        """One ramp on the arc's input, with the step at most step; waves as edge reads them."""
+        pin = arc.related.lower()
+        start, end = (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
+
+        # A ramp crossed in a few steps moves the delay by up to 2% at the fastest slews,
+        # so a short one is drawn in pieces and the simulator puts a time point at each.
+        pieces = pieces if ramp < pieces * step else 1
+        corners = " ".join(f"{ramp * k / pieces:.9e} {start + (end - start) * k / pieces:.9g}"
+                           for k in range(pieces + 1))
+        self.session.send(f"alter @vi_{pin}[pwl] = [ {corners} ]")
+        self.session.analyse(f"tran {step / 2:.6e} {stop:.6e} 0 {step:.6e}")
+        self.runs += 1
+        vectors = [f"v({pin})", f"v({arc.pin.lower()})"]
+        if supplies:
+            vectors += self.supply_vectors() + [f"i(vi_{pin})"]
+        return self.session.waves(*vectors)
+
+    def where(self, arc, input_rises, slew, load):
+        return (f"{self.cell.name} {arc.related}->{arc.pin} "
+                f"{'rise' if input_rises else 'fall'} at slew {slew:g} s, load {load:g} F, "
+                f"{self.corner['name']}")
+
     def edge(self, arc, input_rises, slew, load, leakages, currents, rail=RAIL):
+        """Energy, charge and rails from the whole window, delay and slew from a timing run."""
         output_rises = arc.output_rises(input_rises)
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
-        start_value, end_value = (0.0, self.vdd) if input_rises else (self.vdd, 0.0)
         window = ramp + SETTLE * (load + self.own_c) * self.vdd / currents[(arc, input_rises)]
-
-        side = dict(arc.side)
-        self.set_inputs(side)
-        pin = arc.related.lower()
-        self.session.send(
-            f"alter @vi_{pin}[pwl] = [ 0 {start_value:g} {ramp:.6e} {end_value:g} ]",
-            f"alter cl_{arc.pin.lower()} = {load:.6e}")
+        self.hold(arc, load)
 
         # The output's own CV/I misses a slow first stage (hd buf_2 at ss), so a window
         # that ends before the output settles is doubled, step and all, a fixed number
         # of times.
         for extension in range(EXTENSIONS + 1):
-            step = window / (2 * STEPS)
-            self.session.analyse(f"tran {step:.6e} {window:.6e} 0 {2 * step:.6e}")
-            self.runs += 1
-            waves = self.session.waves(f"v({pin})", f"v({arc.pin.lower()})",
-                                       *self.supply_vectors(), f"i(vi_{pin})")
+            waves = self.transient(arc, input_rises, ramp, window, window / STEPS)
             if rail_errors(waves[:, 2], self.vdd, output_rises)[1] <= RAIL:
                 break
             if extension < EXTENSIONS:
@@ -269,11 +296,30 @@ class Bench:
             result = measure_edge(waves, self.vdd, 0.0, ramp, output_rises, load, before, after,
                                   rail)
         except BenchError as error:
-            raise BenchError(
-                f"{self.cell.name} {arc.related}->{arc.pin} "
-                f"{'rise' if input_rises else 'fall'} at slew {slew:g} s, load {load:g} F, "
-                f"{self.corner['name']}: {error}") from None
+            raise BenchError(f"{self.where(arc, input_rises, slew, load)}: {error}") from None
         if result["points"] < STEPS:
             raise BenchError(f"{result['points']} time points, fewer than {STEPS}")
         result["extensions"] = extension
+
+        # The window's step leaves a fast output edge a few points (MAJ3_1 with a light
+        # load, 1% to 3% on its slew), so delay and slew come from a second run that
+        # ends one slew after the later threshold, at EDGE_STEPS steps a slew.
+        step = result["slew"] / EDGE_STEPS
+        result.update(self.timing(arc, input_rises, slew, load, step,
+                                  result.pop("end") + result["slew"]))
         return result
+
+    def timing(self, arc, input_rises, slew, load, step, stop, pieces=RAMP_PIECES):
+        """Delay and slew alone, from a run to stop with the step at most step."""
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        self.hold(arc, load)
+        waves = self.transient(arc, input_rises, ramp, stop, step, supplies=False,
+                               pieces=pieces)
+        try:
+            found = measure_timing(waves[:, 0], waves[:, 2], self.vdd, DELAY_LEVEL * ramp,
+                                   arc.output_rises(input_rises))
+        except BenchError as error:
+            raise BenchError(f"{self.where(arc, input_rises, slew, load)}, timing run: "
+                             f"{error}") from None
+        return {"delay": found["delay"], "slew": found["slew"], "step": step, "stop": stop,
+                "timing_points": len(waves)}

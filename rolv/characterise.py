@@ -12,8 +12,8 @@ import time
 import numpy as np
 
 from rolv import arcs, spice
-from rolv.bench import (EXTRACTED, LOAD_MIN, SUPPLIES, Bench, read_extracted, read_leakage,
-                        supply_lines)
+from rolv.bench import (EXTRACTED, LOAD_MIN, RAMP_PIECES, SUPPLIES, Bench, read_extracted,
+                        read_leakage, supply_lines)
 from rolv.library import CELLS
 from rolv.sizing import ROOT
 
@@ -21,10 +21,12 @@ from rolv.sizing import ROOT
 # Settings
 # -----------------------------------------------------------------------------
 
-GRID = 7                      # points on each table axis
+GRID = 9                      # points on each table axis
+SLEW_SPACING = 0.65           # power on each slew's log position, below 1 for closer slow slews
 LOAD_MAX = 32e-15             # F, for drive 1
 INTERPOLATION = (0.05, 2e-12) # interpolation error allowed: share, or seconds
-CHECK_POINTS = (0, GRID // 2 - 1, GRID - 2)
+BENT_SQUARES = 3              # squares checked in each delay and slew table
+HALVING = 0.001               # share that halving the timing step may move a delay or slew
 
 RUNS = ROOT / "build" / "char"
 
@@ -43,6 +45,14 @@ def geometric(low, high, count=GRID):
     return [float(value) for value in np.geomspace(low, high, count)]
 
 
+def spaced(low, high, count=GRID, power=SLEW_SPACING):
+    """Points from low to high, point k at log position (k / (count - 1)) ** power."""
+    if not (0 < low < high) or count < 2 or not power > 0:
+        raise CharacterisationError(
+            f"no {count} points from {low:g} to {high:g} at power {power:g}")
+    return [float(low * (high / low) ** ((k / (count - 1)) ** power)) for k in range(count)]
+
+
 def interpolate(index_1, index_2, table, x, y):
     """Bilinear lookup inside a table, as STA does between grid points."""
     index_1, index_2, table = np.asarray(index_1), np.asarray(index_2), np.asarray(table)
@@ -54,6 +64,61 @@ def interpolate(index_1, index_2, table, x, y):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return float((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
                  + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def axis(values, what):
+    values = [float(value) for value in values]
+    if len(values) < 3 or not all(math.isfinite(value) for value in values) \
+            or any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacterisationError(f"{what} is not three or more rising points: {values}")
+    return values
+
+
+def bends(index_1, index_2, table):
+    """How far each grid point lies off the straight line through its two neighbours, as a
+    share of its value, along index_1 and along index_2; NaN at the ends of an axis."""
+    index_1, index_2 = axis(index_1, "index_1"), axis(index_2, "index_2")
+    if not isinstance(table, (list, tuple)) or len(table) != len(index_1) \
+            or any(not isinstance(row, (list, tuple)) or len(row) != len(index_2)
+                   for row in table):
+        raise CharacterisationError(f"table is not {len(index_1)} x {len(index_2)}")
+    values = np.array(table, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise CharacterisationError("table holds a value that is not finite")
+
+    found = []
+    for along, points in ((values, index_1), (values.T, index_2)):
+        bend = np.full(along.shape, np.nan)
+        for k in range(1, len(points) - 1):
+            share = (points[k] - points[k - 1]) / (points[k + 1] - points[k - 1])
+            line = along[k - 1] + share * (along[k + 1] - along[k - 1])
+            bend[k] = np.abs(along[k] - line) / np.maximum(np.abs(along[k]), 1e-30)
+        found.append(bend)
+    return found[0], found[1].T
+
+
+def bent_squares(index_1, index_2, table, count):
+    """The count grid squares (i, j) that bend most, most bent first.
+
+    A square's bend is the mean bend of its corners along index_1 plus that along
+    index_2, so the square between two bent points ranks above its neighbours.
+    """
+    along_1, along_2 = bends(index_1, index_2, table)
+    squares = []
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            bend = (np.nanmean(along_1[i:i + 2, j:j + 2])
+                    + np.nanmean(along_2[i:i + 2, j:j + 2]))
+            squares.append((float(bend), i, j))
+    if not 1 <= count <= len(squares):
+        raise CharacterisationError(f"cannot pick {count} of {len(squares)} squares")
+    squares.sort(key=lambda square: (-square[0], square[1], square[2]))
+    return [(i, j) for _, i, j in squares[:count]]
+
+
+def centre(index_1, index_2, square):
+    i, j = square
+    return math.sqrt(index_1[i] * index_1[i + 1]), math.sqrt(index_2[j] * index_2[j + 1])
 
 
 def interpolation_error(simulated, interpolated):
@@ -70,7 +135,28 @@ def worst(checks):
     """The check with the largest error relative to its simulated value."""
     if not checks:
         raise CharacterisationError("no interpolation check to judge")
-    return max(checks, key=lambda check: check["error"] / max(abs(check["simulated"]), 1e-30))
+    return max(checks, key=share)
+
+
+def share(check):
+    return check["error"] / max(abs(check["simulated"]), 1e-30)
+
+
+def moved(before, after):
+    """How far after lies from before, as a share of after."""
+    return abs(after - before) / max(abs(after), 1e-30)
+
+
+def halving_points(points):
+    """The grid point whose ramp spans the fewest timing steps, and the one whose timing
+    run has the most, so the ramp and the wait before the output moves are each at their
+    coarsest."""
+    if len(points) < 2:
+        raise CharacterisationError("halving needs two grid points to pick from")
+    sharpest = min(points, key=lambda point: point["slew"] / point["result"]["step"])
+    longest = max((point for point in points if point is not sharpest),
+                  key=lambda point: point["result"]["stop"] / point["result"]["step"])
+    return [sharpest, longest]
 
 
 def fastest(times):
@@ -174,6 +260,12 @@ def characterise(cell, entry, folder, netlist=None):
                 raise CharacterisationError(
                     f"{cell.name} at {entry['name']}: {len(outside)} points between the grid "
                     f"miss the tables by more than {INTERPOLATION[0]:.0%}, worst {check}")
+            for point in result["halving"]:
+                if max(point["delay_move"], point["slew_move"]) > HALVING:
+                    raise CharacterisationError(
+                        f"{cell.name} at {entry['name']}: halving the timing step moves "
+                        f"delay {point['delay_move']:.3%} and slew {point['slew_move']:.3%}, "
+                        f"more than {HALVING:.1%}, at {point}")
         result["runs"] = bench.runs
     finally:
         bench.close()
@@ -199,9 +291,9 @@ def tables(bench, cell_arcs, leakages):
             for load in (loads[0], loads[-1]):
                 slews_out.append(bench.edge(arc, input_rises, probe_slew, load,
                                             leakages, currents)["slew"])
-    slews = geometric(*slew_range(slews_out))
+    slews = spaced(*slew_range(slews_out))
 
-    found, checks, charges = [], [], {}
+    found, checks, charges, points = [], [], {}, []
     for arc in cell_arcs:
         entry = {"pin": arc.pin, "related": arc.related, "sense": arc.sense,
                  "when": arc.when, "slews": slews, "loads": loads}
@@ -215,25 +307,50 @@ def tables(bench, cell_arcs, leakages):
             middle = grid[GRID // 2][GRID // 2]
             charges.setdefault((arc.related, "rise" if input_rises else "fall"), []).append(
                 abs(middle["charge"]) / bench.vdd)
+            points += [{"arc": arc, "input_rises": input_rises, "slew": slew, "load": load,
+                        "result": grid[i][j]}
+                       for i, slew in enumerate(slews) for j, load in enumerate(loads)]
 
-            for k in CHECK_POINTS:
-                slew = math.sqrt(slews[k] * slews[k + 1])
-                load = math.sqrt(loads[k] * loads[k + 1])
+            # the squares where the delay and slew tables bend most
+            squares = []
+            for table in (f"cell_{edge}", f"{edge}_transition"):
+                squares += [square for square in bent_squares(slews, loads, entry[table],
+                                                              BENT_SQUARES)
+                            if square not in squares]
+            for square in squares:
+                slew, load = centre(slews, loads, square)
                 point = bench.edge(arc, input_rises, slew, load, leakages, currents)
                 for table, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     interpolated = interpolate(slews, loads, entry[table], slew, load)
                     checks.append({
-                        "arc": f"{arc.related}->{arc.pin}" + (f" when {arc.when}" if arc.when else ""),
-                        "table": table, "slew": slew, "load": load,
+                        "arc": label(arc), "edge": edge, "table": table, "square": list(square),
+                        "slew": slew, "load": load,
                         "simulated": point[quantity], "interpolated": interpolated,
                         "error": interpolation_error(point[quantity], interpolated),
                         "within": within(point[quantity], interpolated)})
         found.append(entry)
 
+    # the timing step halved at two grid points
+    halving = []
+    for point in halving_points(points):
+        arc, result = point["arc"], point["result"]
+        half = bench.timing(arc, point["input_rises"], point["slew"], point["load"],
+                            result["step"] / 2, result["stop"], pieces=2 * RAMP_PIECES)
+        edge = "rise" if arc.output_rises(point["input_rises"]) else "fall"
+        halving.append({
+            "arc": label(arc), "edge": edge, "slew": point["slew"], "load": point["load"],
+            "step": result["step"],
+            "delay_move": moved(result["delay"], half["delay"]),
+            "slew_move": moved(result["slew"], half["slew"])})
+
     capacitance = {}
     for (pin, edge), values in charges.items():
         capacitance.setdefault(pin, {})[f"{edge}_capacitance"] = largest(values)
-    return {"arcs": found, "capacitance": capacitance, "checks": checks}
+    return {"arcs": found, "capacitance": capacitance, "checks": checks, "halving": halving}
+
+
+def label(arc):
+    return f"{arc.related}->{arc.pin}" + (f" when {arc.when}" if arc.when else "")
 
 
 # -----------------------------------------------------------------------------
@@ -260,6 +377,25 @@ def run_of(path):
                              CharacterisationError)
 
 
+def summary(result):
+    """The worst delay and slew squares and the halved steps of one cell at one corner."""
+    checks = result["checks"]
+    found = {"cell": result["cell"], "corner": result["corner"]["name"],
+             "squares": len(checks) // 2}
+    for quantity, kind in (("delay", "cell_"), ("slew", "_transition")):
+        check = worst([check for check in checks if kind in check["table"]])
+        found[quantity] = {key: check[key] for key in ("arc", "edge", "square", "slew", "load",
+                                                         "simulated", "interpolated")}
+        found[quantity]["share"] = share(check)
+    halving = result["halving"]
+    if not halving:
+        raise CharacterisationError(f"{result['cell']} has no halved step")
+    found["halving"] = {"delay_move": max(point["delay_move"] for point in halving),
+                        "slew_move": max(point["slew_move"] for point in halving),
+                        "points": halving}
+    return found
+
+
 def task(job):
     names, entry, out = job
     if len(names) == 1:
@@ -270,13 +406,16 @@ def task(job):
     for result in results:
         path = pathlib.Path(out) / f"{result['cell']}.{entry['name']}.json"
         path.write_text(json.dumps(result, indent=1))
-    checks = [check for result in results for check in result.get("checks", [])]
-    share = None
-    if checks:
-        check = worst(checks)
-        share = check["error"] / abs(check["simulated"])
+    summaries = [summary(result) for result in results if "checks" in result]
     return names, entry["name"], sum(result["cpu_s"] for result in results), \
-        sum(result["runs"] for result in results), share
+        sum(result["runs"] for result in results), summaries
+
+
+def square_line(quantity, found):
+    check = found[quantity]
+    return (f"  worst {quantity} square: {check['arc']} {check['edge']}, "
+            f"slew {check['slew']:.3g} s, load {check['load']:.3g} F, "
+            f"{check['share']:.2%} of {check['simulated']:.4g}")
 
 
 def main():
@@ -289,17 +428,27 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     run = spice.run_name("lib", committed=args.committed)
     (args.out / "run.txt").write_text(RUN_NOTE.format(run=run))
+    checks = args.out / "checks.json"
+    checks.unlink(missing_ok=True)
+
     # cells without arcs share one session per corner
     timed = [[name] for name in args.cells if arcs.sensitised(CELLS[name])]
     static_cells = [name for name in args.cells if not arcs.sensitised(CELLS[name])]
     groups = timed + ([static_cells] if static_cells else [])
     jobs = [(names, entry, str(args.out)) for names in groups for entry in spice.corners()]
-    total = 0.0
-    for names, corner, cpu, runs, share in spice.run_all(task, jobs):
-        between = "" if share is None else f", worst error between grid points {share:.1%}"
-        print(f"characterised {' '.join(names)} at {corner}: {runs} runs, "
-              f"{cpu:.1f} CPU s{between}")
+    total, found = 0.0, []
+    for names, corner, cpu, runs, summaries in spice.run_all(task, jobs):
+        print(f"characterised {' '.join(names)} at {corner}: {runs} runs, {cpu:.1f} CPU s")
+        for one in summaries:
+            print(f"  {one['squares']} squares checked")
+            print(square_line("delay", one))
+            print(square_line("slew", one))
+            halving = one["halving"]
+            print(f"  halving the timing step moves delay {halving['delay_move']:.3%}, "
+                  f"slew {halving['slew_move']:.3%}")
+        found += summaries
         total += cpu
+    checks.write_text(json.dumps({"run": run, "cells": found}, indent=1) + "\n")
     print(f"characterisation: {len(jobs)} sessions, {total / 60:.2f} CPU min")
 
 

@@ -198,7 +198,8 @@ def test_a_window_that_ends_before_the_output_settles_is_doubled():
     bench = settling_bench(3.5 * first)
     result = window_edge(bench)
     assert result["extensions"] == 2
-    assert bench.session.windows == pytest.approx([first, 2 * first, 4 * first])
+    assert bench.session.windows[:-1] == pytest.approx([first, 2 * first, 4 * first])
+    assert bench.session.windows[-1] == pytest.approx(result["stop"])
 
 
 def test_window_doubling_stops_at_its_count():
@@ -211,3 +212,79 @@ def test_window_doubling_stops_at_its_count():
     assert len(bench.session.windows) == bn.EXTENSIONS + 1
     reported = window_edge(settling_bench(last * 1.05), rail=None)
     assert reported["extensions"] == bn.EXTENSIONS and reported["end_error"] > bn.RAIL
+
+
+# timing run --------------------------------------------------------------------
+
+class Sampled:
+    """Stands in for a session: the output rises over 4 ns from 2 ns plus one step."""
+
+    def __init__(self):
+        self.sent, self.runs = [], []
+
+    def send(self, *commands):
+        self.sent += commands
+        return ""
+
+    def analyse(self, command):
+        _, _, stop, _, step = command.split()
+        self.runs.append((float(stop), float(step)))
+
+    def waves(self, *vectors):
+        stop, step = self.runs[-1]
+        time = np.append(np.arange(0.0, stop, step), stop)
+        output = VDD * np.clip((time - 2e-9 - step) / 4e-9, 0.0, 1.0)
+        zeros = [np.zeros_like(time)] * (len(vectors) - 2)
+        return np.column_stack([time, np.zeros_like(time), output] + zeros)
+
+
+def sampled_bench():
+    testbench = object.__new__(bn.Bench)
+    testbench.cell, testbench.corner, testbench.vdd = CELLS["INV_1"], {"name": "tt"}, VDD
+    testbench.own_c, testbench.runs, testbench.session = 0.0, 0, Sampled()
+    testbench.ports = CELLS["INV_1"].ports
+    return testbench
+
+
+def test_delay_and_slew_come_from_the_timing_run():
+    testbench = sampled_bench()
+    (arc,) = arcs.sensitised(testbench.cell)
+    currents = {(arc, False): 1e-8}
+    leakages = {arcs.state_key({"A": 0}): 0.0, arcs.state_key({"A": 1}): 0.0}
+    slew = 0.6e-9
+    result = testbench.edge(arc, False, slew, 1e-15, leakages, currents)
+    (window, coarse), (stop, step) = testbench.session.runs
+    assert coarse == pytest.approx(window / bn.STEPS)
+    assert step == pytest.approx(result["step"]) and stop == pytest.approx(result["stop"])
+    assert step == pytest.approx(0.6 * 4e-9 / bn.EDGE_STEPS, rel=0.05)
+    assert 2e-9 + 0.8 * 4e-9 < stop < window
+    assert result["delay"] == pytest.approx(4e-9 + step - 0.5 * slew / 0.6, rel=1e-6)
+    assert result["slew"] == pytest.approx(0.6 * 4e-9, rel=1e-6)
+    assert testbench.runs == 2
+
+
+def test_timing_run_without_its_later_threshold_fails():
+    testbench = sampled_bench()
+    (arc,) = arcs.sensitised(testbench.cell)
+    with pytest.raises(BenchError, match="timing run"):
+        testbench.timing(arc, False, 0.6e-9, 1e-15, 30e-12, 2e-9 + 0.7 * 4e-9)
+
+
+def ramp_corners(ramp, step):
+    testbench = sampled_bench()
+    (arc,) = arcs.sensitised(testbench.cell)
+    testbench.transient(arc, True, ramp, 10e-9, step, supplies=False)
+    (alter,) = [command for command in testbench.session.sent if "[pwl]" in command]
+    values = [float(value) for value in alter.split("[")[2].split("]")[0].split()]
+    return values[0::2], values[1::2]
+
+
+def test_short_ramp_is_drawn_in_pieces():
+    step = 1e-12
+    times, levels = ramp_corners(bn.RAMP_PIECES * step * 0.99, step)
+    assert len(times) == bn.RAMP_PIECES + 1
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(VDD)
+    assert np.diff(levels) == pytest.approx(np.full(bn.RAMP_PIECES, VDD / bn.RAMP_PIECES))
+    times, levels = ramp_corners(bn.RAMP_PIECES * step * 1.01, step)
+    assert levels == [0.0, VDD] and times[-1] == pytest.approx(bn.RAMP_PIECES * step * 1.01)

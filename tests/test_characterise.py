@@ -4,6 +4,7 @@
 
 import json
 
+import numpy as np
 import pytest
 
 from rolv import arcs
@@ -25,6 +26,24 @@ def test_geometric_grid():
 def test_empty_grid_fails(low, high):
     with pytest.raises(CharacterisationError):
         ch.geometric(low, high)
+    with pytest.raises(CharacterisationError):
+        ch.spaced(low, high)
+
+
+def test_slew_grid_closes_up_towards_the_slow_end():
+    grid = ch.spaced(1e-9, 100e-9)
+    assert len(grid) == ch.GRID
+    assert grid[0] == pytest.approx(1e-9) and grid[-1] == pytest.approx(100e-9)
+    ratios = [b / a for a, b in zip(grid, grid[1:])]
+    assert all(b < a for a, b in zip(ratios, ratios[1:]))
+    assert grid[ch.GRID // 2] == pytest.approx(1e-9 * 100 ** (0.5 ** ch.SLEW_SPACING))
+    assert ch.spaced(1e-9, 100e-9, power=1.0) == pytest.approx(ch.geometric(1e-9, 100e-9))
+
+
+@pytest.mark.parametrize("count, power", [(1, 0.65), (9, 0.0)])
+def test_slew_grid_without_points_or_spread_fails(count, power):
+    with pytest.raises(CharacterisationError):
+        ch.spaced(1e-9, 100e-9, count, power)
 
 
 @pytest.mark.parametrize("slews", [[1e-9, 8e-9], [8e-9, 1e-9]])
@@ -68,6 +87,162 @@ def test_worst_of_no_checks_fails():
         ch.worst([])
 
 
+# squares where a table bends -----------------------------------------------------
+
+AXIS = [1.0, 2.0, 4.0, 8.0]
+
+
+def plane():
+    return [[1.0 + 0.5 * x + 0.25 * y for y in AXIS] for x in AXIS]
+
+
+def test_a_plane_has_no_bend():
+    along_1, along_2 = ch.bends(AXIS, AXIS, plane())
+    assert np.all(np.isnan(along_1[[0, -1], :])) and np.all(np.isnan(along_2[:, [0, -1]]))
+    assert np.nanmax(along_1) == pytest.approx(0.0, abs=1e-12)
+    assert np.nanmax(along_2) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bend_is_the_share_off_the_line_through_the_neighbours():
+    table = plane()
+    table[1][2] *= 1.1
+    along_1, along_2 = ch.bends(AXIS, AXIS, table)
+    assert along_1[1][2] == pytest.approx(0.1 / 1.1)
+    assert along_2[1][2] == pytest.approx(0.1 / 1.1)
+    assert along_1[2][2] > 0 and along_1[2][1] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_more_bent_square_comes_first_in_both_orders(order):
+    wide = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    table = [[1.0 + 0.5 * x + 0.25 * y for y in wide] for x in wide]
+    near, far = (1.05, 1.2)[::order]
+    table[1][1] *= near
+    table[4][4] *= far
+    (picked,) = ch.bent_squares(wide, wide, table, 1)
+    assert (min(picked) >= 3) == (far > near)
+    assert (max(picked) <= 1) == (near > far)
+
+
+def test_square_between_two_bent_points_ranks_first():
+    table = plane()
+    table[1][1] *= 1.1
+    table[2][1] *= 1.1
+    assert ch.bent_squares(AXIS, AXIS, table, 2)[0] in ((1, 0), (1, 1))
+
+
+@pytest.mark.parametrize("garble", ["ragged", "nan", "small", "falling", "rows"])
+def test_garbled_table_fails(garble):
+    index_1, index_2, table = list(AXIS), list(AXIS), plane()
+    if garble == "ragged":
+        table[2] = table[2][:-1]
+    elif garble == "nan":
+        table[1][1] = float("nan")
+    elif garble == "small":
+        index_1, table = AXIS[:2], table[:2]
+    elif garble == "falling":
+        index_2 = [1.0, 4.0, 2.0, 8.0]
+    else:
+        table = table[:-1]
+    with pytest.raises(CharacterisationError):
+        ch.bent_squares(index_1, index_2, table, 1)
+
+
+@pytest.mark.parametrize("count", [0, 10])
+def test_square_count_outside_the_table_fails(count):
+    with pytest.raises(CharacterisationError):
+        ch.bent_squares(AXIS, AXIS, plane(), count)
+
+
+def test_square_centre_is_geometric():
+    assert ch.centre(AXIS, [3.0, 12.0], (1, 0)) == pytest.approx((2 ** 1.5, 6.0))
+
+
+# halving the timing step -------------------------------------------------------
+
+def point(slew, stop, step=1.0):
+    return {"slew": slew, "result": {"stop": stop, "step": step}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_halving_takes_the_sharpest_ramp_and_the_longest_run_in_both_orders(order):
+    sharp, long, plain = point(2.0, 10.0, 4.0), point(9.0, 500.0), point(8.0, 20.0)
+    points = [sharp, long, plain][::order]
+    assert ch.halving_points(points) == [sharp, long]
+
+
+def test_halving_takes_the_longest_run_besides_the_sharpest_ramp():
+    sharp, other = point(1.0, 900.0), point(9.0, 20.0)
+    assert ch.halving_points([sharp, other]) == [sharp, other]
+
+
+def test_halving_without_two_points_fails():
+    with pytest.raises(CharacterisationError):
+        ch.halving_points([point(1.0, 2.0)])
+
+
+class Quiet:
+    """Stands in for the bench of a one-input cell: leakage only."""
+
+    own_c, runs = 1e-15, 0
+
+    def __init__(self, *args):
+        pass
+
+    def leakage(self, state):
+        return 1e-12
+
+    def close(self):
+        pass
+
+
+def moved_by(monkeypatch, move):
+    checks = [{"arc": "A->Y", "edge": "rise", "table": table, "square": [0, 0], "slew": 1e-9,
+               "load": 1e-15, "simulated": 1.0, "interpolated": 1.0, "error": 0.0,
+               "within": True} for table in ("cell_rise", "rise_transition")]
+    halving = [{"arc": "A->Y", "edge": "rise", "slew": 1e-9, "load": 1e-15, "step": 1e-12,
+                "delay_move": 0.0, "slew_move": move}]
+    monkeypatch.setattr(ch, "Bench", Quiet)
+    monkeypatch.setattr(ch, "tables", lambda *args: {"arcs": [], "capacitance": {},
+                                                     "checks": checks, "halving": halving})
+    return ch.characterise(CELLS["INV_1"], {"name": "tt_025C_0v50"}, None)
+
+
+def test_halving_just_past_its_limit_fails(monkeypatch):
+    assert moved_by(monkeypatch, ch.HALVING * 0.99)["halving"][0]["slew_move"] < ch.HALVING
+    with pytest.raises(CharacterisationError, match="halving"):
+        moved_by(monkeypatch, ch.HALVING * 1.01)
+
+
+def test_summary_takes_the_worst_square_of_each_table_in_both_orders():
+    def made(table, share):
+        return {"arc": "A->Y", "edge": "rise", "table": table, "square": [1, 2], "slew": 1e-9,
+                "load": 1e-15, "simulated": 1.0, "interpolated": 1.0 + share, "error": share,
+                "within": True}
+    for order in (1, -1):
+        checks = [made("cell_rise", 0.01), made("cell_rise", 0.02),
+                  made("rise_transition", 0.03), made("rise_transition", 0.005)][::order]
+        halving = [{"delay_move": 0.0002, "slew_move": 0.0001},
+                   {"delay_move": 0.0001, "slew_move": 0.0004}][::order]
+        found = ch.summary({"cell": "INV_1", "corner": {"name": "tt"}, "checks": checks,
+                            "halving": halving})
+        assert found["delay"]["share"] == pytest.approx(0.02)
+        assert found["slew"]["share"] == pytest.approx(0.03)
+        assert found["halving"]["delay_move"] == 0.0002
+        assert found["halving"]["slew_move"] == 0.0004
+        assert found["squares"] == 2
+
+
+def test_summary_without_checks_or_halving_fails():
+    with pytest.raises(CharacterisationError):
+        ch.summary({"cell": "INV_1", "corner": {"name": "tt"}, "checks": [], "halving": []})
+    checks = [{"table": table, "simulated": 1.0, "error": 0.0, "arc": "A->Y", "edge": "rise",
+               "square": [0, 0], "slew": 1.0, "load": 1.0, "interpolated": 1.0}
+              for table in ("cell_rise", "rise_transition")]
+    with pytest.raises(CharacterisationError):
+        ch.summary({"cell": "INV_1", "corner": {"name": "tt"}, "checks": checks, "halving": []})
+
+
 # bisection -------------------------------------------------------------------
 
 def test_bisection_stops_at_its_count():
@@ -108,15 +283,21 @@ class Linear:
 
     def __init__(self, name, own_c=1.2e-15, vdd=0.5):
         self.cell, self.own_c, self.vdd = CELLS[name], own_c, vdd
-        self.slews = []
+        self.slews, self.timed = [], []
 
     def drive_current(self, arc, output_rises, input_value):
         return 2e-6 if output_rises else 3e-6
 
+    def timing(self, arc, input_rises, slew, load, step, stop, pieces=None):
+        self.timed.append((slew, load, step, stop, pieces))
+        return {"delay": 1e-9 + 0.5 * slew + 400 * load, "slew": 2e-9 + 0.3 * slew + 900 * load}
+
     def edge(self, arc, input_rises, slew, load, leakages, currents, rail=None):
         self.slews.append(slew)
-        return {"delay": 1e-9 + 0.5 * slew + 400 * load, "slew": 2e-9 + 0.3 * slew + 900 * load,
-                "energy": 1e-16, "charge": 1e-15}
+        found = self.timing(arc, input_rises, slew, load, None, None)
+        self.timed.pop()
+        return dict(found, energy=1e-16, charge=1e-15, step=found["slew"] / 80,
+                    stop=3 * found["slew"] + slew)
 
 
 def test_probe_slew_is_the_fastest_cv_over_i_with_own_capacitance():
