@@ -32,20 +32,31 @@ The following definitions are used for every table and pin figure.
 | delay | input at 50% to output at 50% |
 | output slew | output between 20% and 80% of VDD, in the sense of the edge |
 | window | ramp time plus 12 times (C_load + C_cell) VDD / I |
-| time step | at most window / 500, so every edge has at least 500 time points |
+| time step, window run | at most window / 500, so every edge has at least 500 time points |
+| time step, timing run | at most the window run's output slew / 80 |
 | internal energy | VDD times the charge from VPWR and VPB over the window, less the leakage of the state before and after the output's 50% point, less C_load VDD² when the output rises |
 | pin capacitance | charge from the input source over the window, divided by VDD, at the middle point of the grid, the larger over the pin's arcs |
 | leakage | power from VPWR and VPB at the operating point of every input state, with every output checked within 2% of its rail |
 
-C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Where the output still ends more than 2% off its rail, because a slow first stage holds it back (hd buf_2 at ss, -40 C), the window and its step are doubled and the edge is run again, at most 6 times. Each edge must start within 2% of its rail and end within 2% of the other after that, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple, the doublings and the step count are fixed. No ROLV cell needs a doubling, so their tables are those of the single window.
+Every point is simulated twice. The window run covers the whole window and gives the internal energy, the pin charge and the rail checks. Its output slew sets the step of the timing run, which stops one output slew after the output passes its later slew threshold and gives the delay and output slew of the tables. The window's own step would leave a fast edge in a long window with only a few points (MAJ3_1 into a small load, whose C_cell makes the window long), and the timing run spends its steps on the edge rather than on the settling tail. An input ramp shorter than 40 steps of its run is written as 40 pieces of the same straight line, because the simulator places a time point at every corner of a source, and a ramp crossed in one or two steps shifts the delay at the fastest slews.
+
+Every `make lib` checks the timing step at two grid points of each cell and corner. The point whose input ramp spans the fewest steps (the fastest slew into the largest load) and the point whose timing run has the most steps (the slowest slew into the smallest load, where the output moves last) are run again with the step halved and any ramp pieces doubled. Halving must move neither the delay nor the output slew by more than 0.1%, or `make lib` fails. The moves are printed and written to `build/char/results/checks.json` with the worst checked squares of section 3, and section 5 gives them.
+
+C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF per um of device width, so a two-stage cell such as BUF_2 gets a window long enough for its first stage. Where the output still ends more than 2% off its rail, because a slow first stage holds it back (hd buf_2 at ss, -40 C), the window and its step are doubled and the window run is repeated, at most 6 times. Each edge must start within 2% of its rail and end within 2% of the other after that, or `make lib` stops and names the arc, the slew and the load. A window is never lengthened by time: the multiple, the doublings and the step count are fixed. No ROLV cell needs a doubling, so their tables are those of the single window.
 
 ## 3. Grids
 
-Each table has 7 loads and 7 input slews, spaced geometrically. The loads run from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest.
+Each table has 9 loads and 9 input slews. The loads are spaced geometrically from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest. Slew k (0 to 8) lies at the log position (k/8)^0.65 of that range, so the steps close up toward the slow end, from a ratio of about 3.3 to 1.5 over a range of 100.
+
+An output slew is set by the load until the input ramp grows comparable to it, and by the ramp after that. The slew tables therefore bend sharply along a line from the middle of the slew index at the smallest load to its slow end at the largest (INV_1), or only in the last slew step at the smallest loads (MAJ3_1). Both bends lie toward the slow end of the index, hence the closer slews there. With 7 geometric points a side INV_1's slew missed the check below by more than its 5% bound at tt_025C_0v50. Nine points spaced as above keep every checked square of the drawn cells within 2% in delay and 3% in output slew (section 5). The middle point of the grid, which gives the pin capacitance and the Verilog specify delays, lies at log position 0.64 of the slew range.
 
 Every sensitising side state of an arc is characterised as its own arc. Where an arc has more than one such state, each is written with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. INV_1 and BUF_2 have one state per arc and no `when`.
 
-Interpolation between grid points is checked on every edge by three further simulations, at the geometric centres of the first, a middle and the last grid square. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails. Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
+Interpolation between grid points is checked where each table bends most. The bend of a grid point along an axis is how far its value lies from the straight line through its two neighbours on that axis, as a share of its value. A grid square scores the mean bend of its corners along the slews plus the mean along the loads, so the square between two bent points ranks above its neighbours (`rolv.characterise.bent_squares`). On every edge the three squares that score highest in the delay table and the three in the output slew table, fewer where the two share a square, are simulated at their geometric centres. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails.
+
+Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. In a map made by hand of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points and the three corners, tables drawn from it at 9 points a side missed by up to 4%. In every such table that missed by more than 1%, the worst of three picked squares came within 95% of the worst square centre, two squares came within 93% and a fourth added nothing.
+
+Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
 
 ## 4. Limits and footprints
 
@@ -63,19 +74,36 @@ Every cell has a `cell_footprint` that names its family, `rolv_` and the cell na
 
 ## 5. Results
 
-The figures below come from the run `make lib`, 2026-12-20 00:49 UTC, ngspice-45, commit 7776d0a, on a clean clone with `ROLV_JOBS=1`, so the pool ran one session at a time while other work shared the machine.
+The figures below come from the run `make lib`, 2026-12-20 09:14 UTC, ngspice-45, commit 46b53ec, with `ROLV_JOBS=4` while other work shared the machine. The halving moves are the larger of the two points of section 2.
 
-| cell | corner | runs | CPU s | worst error between grid points |
-|---|---|---|---|---|
-| INV_1 | tt_025C_0v50 | 112 | 10.9 | 2.6% |
-| INV_1 | ss_n40C_0v50 | 112 | 10.3 | 2.3% |
-| INV_1 | ff_100C_0v50 | 112 | 12.2 | 2.0% |
-| BUF_2 | tt_025C_0v50 | 112 | 15.8 | 0.4% |
-| BUF_2 | ss_n40C_0v50 | 112 | 14.5 | 0.5% |
-| BUF_2 | ff_100C_0v50 | 112 | 14.0 | 1.0% |
-| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 6.0 to 6.5 | no arcs |
+| cell | corner | runs | CPU s | squares checked | halving moves delay | halving moves slew |
+|---|---|---|---|---|---|---|
+| INV_1 | tt_025C_0v50 | 362 | 15.7 | 12 | 0.001% | 0.001% |
+| INV_1 | ss_n40C_0v50 | 362 | 14.6 | 12 | 0.002% | 0.002% |
+| INV_1 | ff_100C_0v50 | 362 | 14.8 | 12 | 0.001% | 0.004% |
+| BUF_2 | tt_025C_0v50 | 360 | 28.0 | 11 | 0.001% | 0.002% |
+| BUF_2 | ss_n40C_0v50 | 362 | 26.1 | 12 | 0.023% | 0.021% |
+| BUF_2 | ff_100C_0v50 | 362 | 28.9 | 12 | 0.002% | 0.004% |
+| MAJ3_1 | tt_025C_0v50 | 2108 | 294.1 | 47 | 0.005% | 0.016% |
+| MAJ3_1 | ss_n40C_0v50 | 2144 | 287.2 | 65 | 0.017% | 0.010% |
+| MAJ3_1 | ff_100C_0v50 | 2134 | 285.8 | 60 | 0.002% | 0.006% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 5.5 to 5.8 | no arcs | | |
 
-The nine sessions took 1.61 CPU-minutes. That run also rebuilt the three Liberty files byte for byte equal to those committed from the run of commit 10cb4a4, after the bench and arc code had moved to modules of their own.
+The worst checked square of each cell and corner is given below by its arc, output edge and centre (input slew, load), with the share by which the simulation there misses the interpolated table.
+
+| cell | corner | worst delay square | delay miss | worst slew square | slew miss |
+|---|---|---|---|---|---|
+| INV_1 | tt_025C_0v50 | A->Y rise, 518 ns, 3.08 fF | 1.29% | A->Y fall, 89.1 ns, 0.648 fF | 2.78% |
+| INV_1 | ss_n40C_0v50 | A->Y rise, 61.7 us, 1.83 fF | 0.74% | A->Y fall, 9.74 us, 0.648 fF | 2.71% |
+| INV_1 | ff_100C_0v50 | A->Y rise, 16.1 ns, 3.08 fF | 1.42% | A->Y rise, 2.41 ns, 0.648 fF | 2.59% |
+| BUF_2 | tt_025C_0v50 | A->X fall, 17.5 ns, 7.66 fF | 0.12% | A->X rise, 230 ns, 7.66 fF | 0.35% |
+| BUF_2 | ss_n40C_0v50 | A->X fall, 1.89 us, 14.1 fF | 0.13% | A->X fall, 16.5 us, 25.8 fF | 0.33% |
+| BUF_2 | ff_100C_0v50 | A->X rise, 0.975 ns, 14.1 fF | 0.31% | A->X rise, 11.1 ns, 47.3 fF | 0.50% |
+| MAJ3_1 | tt_025C_0v50 | C->X when A&!B fall, 542 ns, 1.09 fF | 0.37% | B->X when A&!C fall, 542 ns, 1.09 fF | 2.33% |
+| MAJ3_1 | ss_n40C_0v50 | C->X when A&!B rise, 64.7 us, 0.648 fF | 0.14% | C->X when !A&B rise, 64.7 us, 0.648 fF | 1.19% |
+| MAJ3_1 | ff_100C_0v50 | C->X when A&!B fall, 17.1 ns, 3.08 fF | 0.38% | C->X when A&!B rise, 17.1 ns, 0.648 fF | 1.17% |
+
+No checked square misses by more than 2% in delay or 3% in output slew. The twelve sessions took 16.87 CPU-minutes. The run of commit 8d078f4, before the timing run, the bent squares and the 9-point grid, took 4.66 CPU-minutes for the same cells with the machine otherwise idle. The timing run doubles the transients of every point and the grid has 1.65 times the points, and MAJ3_1 takes 86% of the total.
 
 ## 6. What sign-off simulates again
 
@@ -93,6 +121,6 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs 108 transients (49 grid points and 3 interpolation checks for each edge, and 4 probes). In the run of section 5 a transient cost about 45 ms of CPU for INV_1 and about 85 ms for BUF_2, after about 6 s of model loading, with other work sharing the machine. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. At 80 ms per transient the combinational arcs take about 6 CPU-minutes per corner, and about 500 runs per latch at 100 ms add about 2.5 CPU-minutes per corner. With model loading, these cells are estimated at about 27 CPU-minutes for the three corners, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs about 350 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, and for 4 probes. In the run of section 5 a transient cost about 25 ms of CPU for INV_1, about 60 ms for BUF_2 and about 135 ms for MAJ3_1, after about 6 s of model loading, with other work sharing the machine. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. When an arc cost 108 transients, before the timing run and the 9-point grid, these cells were estimated at about 27 CPU-minutes for the three corners (80 ms per transient for the combinational arcs, about 500 runs per latch at 100 ms), against the 100 CPU-minute budget of the whole CI run.
 
-MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. Other simulations shared the machine, so the rate per transient was about twice the estimate above. At the measured rate the remaining 38 combinational arcs would take about 11 CPU-minutes per corner.
+MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. At the cost per arc and MAJ3_1's rate in the run of section 5, the remaining 38 combinational arcs would take about 30 CPU-minutes per corner, so the first set would need about 90 CPU-minutes for the three corners before the latches, close to the whole CI budget. The estimate will be replaced by measured figures as each cell lands.
