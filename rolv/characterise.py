@@ -6,12 +6,11 @@ import argparse
 import json
 import math
 import pathlib
-import re
 import time
 
 import numpy as np
 
-from rolv import arcs, spice
+from rolv import arcs, library, spice
 from rolv.bench import (EXTRACTED, LOAD_MIN, RAMP_PIECES, SUPPLIES, Bench, read_extracted,
                         read_leakage, supply_lines)
 from rolv.library import CELLS
@@ -193,11 +192,6 @@ def bisect(passes, low, high, steps):
     return low, high
 
 
-def drive(name):
-    match = re.search(r"_(\d+)$", name)
-    return int(match.group(1)) if match else 1
-
-
 # -----------------------------------------------------------------------------
 # One cell at one corner
 # -----------------------------------------------------------------------------
@@ -275,7 +269,7 @@ def characterise(cell, entry, folder, netlist=None):
 
 
 def tables(bench, cell_arcs, leakages):
-    loads = geometric(LOAD_MIN, LOAD_MAX * drive(bench.cell.name))
+    loads = geometric(LOAD_MIN, LOAD_MAX * library.drive(bench.cell.name))
     currents = {}
     for arc in cell_arcs:
         for input_rises in (True, False):
