@@ -54,7 +54,7 @@ Every sensitising side state of an arc is characterised as its own arc. Where an
 
 Interpolation between grid points is checked where each table bends most. The bend of a grid point along an axis is how far its value lies from the straight line through its two neighbours on that axis, as a share of its value. A grid square scores the mean bend of its corners along the slews plus the mean along the loads, so the square between two bent points ranks above its neighbours (`rolv.characterise.bent_squares`). On every edge the three squares that score highest in the delay table and the three in the output slew table, fewer where the two share a square, are simulated at their geometric centres. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails.
 
-Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. In a map made by hand of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points and the three corners, tables drawn from it at 9 points a side missed by up to 4%. In every such table that missed by more than 1%, the worst of three picked squares came within 95% of the worst square centre, two squares came within 93% and a fourth added nothing.
+Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. In a map of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points and the three corners, made once while the picker was chosen by scripts that are not part of the repository, tables drawn from it at 9 points a side missed by up to 4%. In every such table that missed by more than 1%, the worst of three picked squares came within 95% of the worst square centre, two squares came within 93% and a fourth added nothing.
 
 Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
 
@@ -74,20 +74,20 @@ Every cell has a `cell_footprint` that names its family, `rolv_` and the cell na
 
 ## 5. Results
 
-The figures below come from the run `make lib`, 2026-12-20 09:14 UTC, ngspice-45, commit 46b53ec, with `ROLV_JOBS=4` while other work shared the machine. The halving moves are the larger of the two points of section 2.
+The figures below come from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, which made the committed Liberty. It ran as part of `make update` on 8 cores with no other work on the machine. An earlier run of the same code at commit 46b53ec gave the same runs, squares and moves. The halving moves are the larger of the two points of section 2.
 
 | cell | corner | runs | CPU s | squares checked | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|
-| INV_1 | tt_025C_0v50 | 362 | 15.7 | 12 | 0.001% | 0.001% |
-| INV_1 | ss_n40C_0v50 | 362 | 14.6 | 12 | 0.002% | 0.002% |
-| INV_1 | ff_100C_0v50 | 362 | 14.8 | 12 | 0.001% | 0.004% |
-| BUF_2 | tt_025C_0v50 | 360 | 28.0 | 11 | 0.001% | 0.002% |
-| BUF_2 | ss_n40C_0v50 | 362 | 26.1 | 12 | 0.023% | 0.021% |
-| BUF_2 | ff_100C_0v50 | 362 | 28.9 | 12 | 0.002% | 0.004% |
-| MAJ3_1 | tt_025C_0v50 | 2108 | 294.1 | 47 | 0.005% | 0.016% |
-| MAJ3_1 | ss_n40C_0v50 | 2144 | 287.2 | 65 | 0.017% | 0.010% |
-| MAJ3_1 | ff_100C_0v50 | 2134 | 285.8 | 60 | 0.002% | 0.006% |
-| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 5.5 to 5.8 | no arcs | | |
+| INV_1 | tt_025C_0v50 | 362 | 14.2 | 12 | 0.001% | 0.001% |
+| INV_1 | ss_n40C_0v50 | 362 | 13.5 | 12 | 0.002% | 0.002% |
+| INV_1 | ff_100C_0v50 | 362 | 14.9 | 12 | 0.001% | 0.004% |
+| BUF_2 | tt_025C_0v50 | 360 | 26.2 | 11 | 0.001% | 0.002% |
+| BUF_2 | ss_n40C_0v50 | 362 | 24.7 | 12 | 0.023% | 0.021% |
+| BUF_2 | ff_100C_0v50 | 362 | 27.7 | 12 | 0.002% | 0.004% |
+| MAJ3_1 | tt_025C_0v50 | 2108 | 243.8 | 47 | 0.005% | 0.016% |
+| MAJ3_1 | ss_n40C_0v50 | 2144 | 243.3 | 65 | 0.017% | 0.010% |
+| MAJ3_1 | ff_100C_0v50 | 2134 | 239.0 | 60 | 0.002% | 0.006% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 5.0 to 6.0 | no arcs | | |
 
 The worst checked square of each cell and corner is given below by its arc, output edge and centre (input slew, load), with the share by which the simulation there misses the interpolated table.
 
@@ -103,7 +103,7 @@ The worst checked square of each cell and corner is given below by its arc, outp
 | MAJ3_1 | ss_n40C_0v50 | C->X when A&!B rise, 64.7 us, 0.648 fF | 0.14% | C->X when !A&B rise, 64.7 us, 0.648 fF | 1.19% |
 | MAJ3_1 | ff_100C_0v50 | C->X when A&!B fall, 17.1 ns, 3.08 fF | 0.38% | C->X when A&!B rise, 17.1 ns, 0.648 fF | 1.17% |
 
-No checked square misses by more than 2% in delay or 3% in output slew. The twelve sessions took 16.87 CPU-minutes. The run of commit 8d078f4, before the timing run, the bent squares and the 9-point grid, took 4.66 CPU-minutes for the same cells with the machine otherwise idle. The timing run doubles the transients of every point and the grid has 1.65 times the points, and MAJ3_1 takes 86% of the total.
+No checked square misses by more than 2% in delay or 3% in output slew. The twelve sessions took 14.40 CPU-minutes. The run of commit 8d078f4, before the timing run, the bent squares and the 9-point grid, took 4.66 CPU-minutes for the same cells with the machine otherwise idle. The timing run doubles the transients of every point and the grid has 1.65 times the points, and MAJ3_1 takes 84% of the total.
 
 ## 6. What sign-off simulates again
 
@@ -121,6 +121,6 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs about 350 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, and for 4 probes. In the run of section 5 a transient cost about 25 ms of CPU for INV_1, about 60 ms for BUF_2 and about 135 ms for MAJ3_1, after about 6 s of model loading, with other work sharing the machine. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. When an arc cost 108 transients, before the timing run and the 9-point grid, these cells were estimated at about 27 CPU-minutes for the three corners (80 ms per transient for the combinational arcs, about 500 runs per latch at 100 ms), against the 100 CPU-minute budget of the whole CI run.
+Each combinational arc costs about 350 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, and for 4 probes. In the run of section 5 a transient cost about 23 ms of CPU for INV_1, about 56 ms for BUF_2 and about 113 ms for MAJ3_1, after about 6 s of model loading. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. When an arc cost 108 transients, before the timing run and the 9-point grid, these cells were estimated at about 27 CPU-minutes for the three corners (80 ms per transient for the combinational arcs, about 500 runs per latch at 100 ms), against the 100 CPU-minute budget of the whole CI run.
 
-MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. At the cost per arc and MAJ3_1's rate in the run of section 5, the remaining 38 combinational arcs would take about 30 CPU-minutes per corner, so the first set would need about 90 CPU-minutes for the three corners before the latches, close to the whole CI budget. The estimate will be replaced by measured figures as each cell lands.
+MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. At the cost per arc and MAJ3_1's rate in the run of section 5, the remaining 38 combinational arcs would take about 25 CPU-minutes per corner, so the first set would need about 75 CPU-minutes for the three corners before the latches, most of the whole CI budget. The characterisation must therefore be made cheaper before AOI21_1, OAI21_1 and the latches are characterised in CI. The estimate will be replaced by measured figures as each cell lands.

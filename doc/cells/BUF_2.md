@@ -6,7 +6,7 @@
 # BUF_2 buffer
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 01:40 UTC, ngspice-45, commit 57bf875, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -118,15 +118,15 @@ The delays and output transitions at the middle input slew of each corner's grid
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
-| tt, 25 C  | A to X |    55.3 ns | 0.500 fF |     115 ns |     194 ns |         23.4 ns |         31.7 ns |
-| tt, 25 C  | A to X |    55.3 ns |  5.66 fF |     131 ns |     211 ns |         39.3 ns |         42.1 ns |
-| tt, 25 C  | A to X |    55.3 ns |  64.0 fF |     278 ns |     322 ns |          261 ns |          185 ns |
-| ss, -40 C | A to X |    6.45 us | 0.500 fF |    12.8 us |    22.7 us |         2.46 us |         3.23 us |
-| ss, -40 C | A to X |    6.45 us |  5.66 fF |    14.5 us |    24.2 us |         4.79 us |         3.93 us |
-| ss, -40 C | A to X |    6.45 us |  64.0 fF |    33.3 us |    31.6 us |         33.8 us |         13.1 us |
-| ff, 100 C | A to X |    2.89 ns | 0.500 fF |    6.09 ns |    7.11 ns |         1.47 ns |         1.34 ns |
-| ff, 100 C | A to X |    2.89 ns |  5.66 fF |    6.96 ns |    8.13 ns |         1.85 ns |         2.23 ns |
-| ff, 100 C | A to X |    2.89 ns |  64.0 fF |    10.8 ns |    15.9 ns |         6.36 ns |         12.5 ns |
+| tt, 25 C  | A to X |    84.7 ns | 0.500 fF |     136 ns |     211 ns |         23.4 ns |         31.7 ns |
+| tt, 25 C  | A to X |    84.7 ns |  5.66 fF |     152 ns |     228 ns |         39.3 ns |         42.0 ns |
+| tt, 25 C  | A to X |    84.7 ns |  64.0 fF |     299 ns |     340 ns |          261 ns |          185 ns |
+| ss, -40 C | A to X |    10.2 us | 0.500 fF |    15.5 us |    25.2 us |         2.46 us |         3.23 us |
+| ss, -40 C | A to X |    10.2 us |  5.66 fF |    17.3 us |    26.6 us |         4.79 us |         3.94 us |
+| ss, -40 C | A to X |    10.2 us |  64.0 fF |    36.2 us |    34.1 us |         33.8 us |         13.1 us |
+| ff, 100 C | A to X |    4.32 ns | 0.500 fF |    6.99 ns |    7.88 ns |         1.47 ns |         1.33 ns |
+| ff, 100 C | A to X |    4.32 ns |  5.66 fF |    7.86 ns |    8.91 ns |         1.85 ns |         2.23 ns |
+| ff, 100 C | A to X |    4.32 ns |  64.0 fF |    11.7 ns |    16.7 ns |         6.36 ns |         12.5 ns |
 <!-- end timing -->
 
 Each edge of X passes through one rise and one fall, one in each stage. The fall of X follows the slow rise of XB through the minimum first-stage pfet, so at tt and ss the fall is the slower edge at small loads, and the rise of X takes over as the load grows.
@@ -138,15 +138,15 @@ The internal energy per output edge at the same points is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
-| tt, 25 C  | A to X |    55.3 ns | 0.500 fF |             1.09 |             1.18 |
-| tt, 25 C  | A to X |    55.3 ns |  5.66 fF |             1.11 |             1.21 |
-| tt, 25 C  | A to X |    55.3 ns |  64.0 fF |             1.13 |             1.26 |
-| ss, -40 C | A to X |    6.45 us | 0.500 fF |             1.06 |             1.17 |
-| ss, -40 C | A to X |    6.45 us |  5.66 fF |             1.07 |             1.18 |
-| ss, -40 C | A to X |    6.45 us |  64.0 fF |             1.09 |             1.21 |
-| ff, 100 C | A to X |    2.89 ns | 0.500 fF |             1.21 |             1.26 |
-| ff, 100 C | A to X |    2.89 ns |  5.66 fF |             1.22 |             1.29 |
-| ff, 100 C | A to X |    2.89 ns |  64.0 fF |             1.21 |             1.40 |
+| tt, 25 C  | A to X |    84.7 ns | 0.500 fF |             1.09 |             1.18 |
+| tt, 25 C  | A to X |    84.7 ns |  5.66 fF |             1.11 |             1.20 |
+| tt, 25 C  | A to X |    84.7 ns |  64.0 fF |             1.13 |             1.26 |
+| ss, -40 C | A to X |    10.2 us | 0.500 fF |             1.06 |             1.17 |
+| ss, -40 C | A to X |    10.2 us |  5.66 fF |             1.07 |             1.18 |
+| ss, -40 C | A to X |    10.2 us |  64.0 fF |             1.09 |             1.21 |
+| ff, 100 C | A to X |    4.32 ns | 0.500 fF |             1.21 |             1.25 |
+| ff, 100 C | A to X |    4.32 ns |  5.66 fF |             1.21 |             1.29 |
+| ff, 100 C | A to X |    4.32 ns |  64.0 fF |             1.20 |             1.39 |
 <!-- end energy -->
 
 <!-- begin leakage -->
@@ -172,9 +172,9 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
-| tt, 25 C  | A to X |    55.3 ns | 5.66 fF |     131 ns |     211 ns |                     2.32 | 5.34 pW |
-| ss, -40 C | A to X |    6.45 us | 5.66 fF |    14.5 us |    24.2 us |                     2.26 |  210 aW |
-| ff, 100 C | A to X |    2.89 ns | 5.66 fF |    6.96 ns |    8.13 ns |                     2.51 | 4.27 nW |
+| tt, 25 C  | A to X |    84.7 ns | 5.66 fF |     152 ns |     228 ns |                     2.31 | 5.34 pW |
+| ss, -40 C | A to X |    10.2 us | 5.66 fF |    17.3 us |    26.6 us |                     2.25 |  210 aW |
+| ff, 100 C | A to X |    4.32 ns | 5.66 fF |    7.86 ns |    8.91 ns |                     2.50 | 4.27 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -186,9 +186,9 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 
 | Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
-| tt, 25 C  | A to X |    57.1 ns | 3.31 fF |  fall 205 ns |                  3.13 | 5.34 pW |               2.09 |           63% |
-| ss, -40 C | A to X |    6.12 us | 3.08 fF | fall 23.3 us |                  3.02 |  210 aW |              0.754 |            0% |
-| ff, 100 C | A to X |    2.50 ns | 3.72 fF | fall 7.57 ns |                  3.43 | 4.27 nW |               1040 |          100% |
+| tt, 25 C  | A to X |    57.0 ns | 3.30 fF |  fall 205 ns |                  3.13 | 5.34 pW |               2.09 |           63% |
+| ss, -40 C | A to X |    6.12 us | 3.07 fF | fall 23.3 us |                  3.02 |  210 aW |              0.754 |            0% |
+| ff, 100 C | A to X |    2.50 ns | 3.72 fF | fall 7.58 ns |                  3.43 | 4.27 nW |               1040 |          100% |
 <!-- end operation -->
 
 At ff, 100 C the leakage of the second stage's 3.88 um of off pfet is nearly all of the energy of an operation, and that width is kept for the clock branches. BUF_2 stays six sites wide, 2.25 times the area of hd buf_2, whose row is shorter. A five-site BUF_2 would need either a single finger per device in the second stage, which halves the pull-up that a clock branch needs at ss, or one diffusion shared by both stages, where the poly contact of A and the connection of XB cannot both be reached in li1 at the 0.43 um contacted pitch. The minimum first stage gives up some speed in the fall of X at ss, -40 C for less leakage at ff, 100 C. Two fan-out-3 stages may take 40.6 us at ss within the budget of the ROLV device study (section 6).

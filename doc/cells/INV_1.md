@@ -6,7 +6,7 @@
 # INV_1 inverter
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 01:40 UTC, ngspice-45, commit 57bf875, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -34,7 +34,7 @@ The input capacitance of each pin at each corner, for a rising and a falling inp
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
 | tt, 25 C  | A   |      1.10 |      1.10 |
-| ss, -40 C | A   |      1.02 |      1.03 |
+| ss, -40 C | A   |      1.02 |      1.02 |
 | ff, 100 C | A   |      1.24 |      1.24 |
 <!-- end pins -->
 
@@ -103,15 +103,15 @@ The delays and output transitions at the middle input slew of each corner's grid
 
 | Corner    | Arc    | Input slew |     Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ------ | ---------: | -------: | ---------: | ---------: | --------------: | --------------: |
-| tt, 25 C  | A to Y |    60.5 ns | 0.500 fF |    58.6 ns |    51.3 ns |         25.3 ns |         13.0 ns |
-| tt, 25 C  | A to Y |    60.5 ns |  4.00 fF |     109 ns |    73.0 ns |         91.8 ns |         41.7 ns |
-| tt, 25 C  | A to Y |    60.5 ns |  32.0 fF |     503 ns |     244 ns |          630 ns |          286 ns |
-| ss, -40 C | A to Y |    6.48 us | 0.500 fF |    6.98 us |    5.62 us |         3.02 us |         1.19 us |
-| ss, -40 C | A to Y |    6.48 us |  4.00 fF |    13.0 us |    7.61 us |         11.1 us |         4.06 us |
-| ss, -40 C | A to Y |    6.48 us |  32.0 fF |    60.2 us |    23.3 us |         75.7 us |         27.7 us |
-| ff, 100 C | A to Y |    2.74 ns | 0.500 fF |    2.14 ns |    2.42 ns |          942 ps |          794 ps |
-| ff, 100 C | A to Y |    2.74 ns |  4.00 fF |    3.56 ns |    3.95 ns |         2.57 ns |         2.75 ns |
-| ff, 100 C | A to Y |    2.74 ns |  32.0 fF |    14.6 ns |    15.8 ns |         17.7 ns |         18.9 ns |
+| tt, 25 C  | A to Y |     115 ns | 0.500 fF |    90.2 ns |    86.6 ns |         34.9 ns |         21.7 ns |
+| tt, 25 C  | A to Y |     115 ns |  4.00 fF |     141 ns |     111 ns |         91.8 ns |         42.3 ns |
+| tt, 25 C  | A to Y |     115 ns |  32.0 fF |     538 ns |     283 ns |          630 ns |          286 ns |
+| ss, -40 C | A to Y |    12.7 us | 0.500 fF |    11.1 us |    10.1 us |         3.32 us |         1.82 us |
+| ss, -40 C | A to Y |    12.7 us |  4.00 fF |    17.1 us |    12.2 us |         11.1 us |         4.08 us |
+| ss, -40 C | A to Y |    12.7 us |  32.0 fF |    64.8 us |    28.0 us |         75.7 us |         27.7 us |
+| ff, 100 C | A to Y |    4.65 ns | 0.500 fF |    2.90 ns |    3.60 ns |         1.58 ns |         1.12 ns |
+| ff, 100 C | A to Y |    4.65 ns |  4.00 fF |    4.59 ns |    5.16 ns |         2.69 ns |         2.75 ns |
+| ff, 100 C | A to Y |    4.65 ns |  32.0 fF |    15.7 ns |    17.1 ns |         17.7 ns |         18.9 ns |
 <!-- end timing -->
 
 ## 6. Energy and leakage
@@ -121,15 +121,15 @@ The internal energy per output edge at the same points is as follows.
 
 | Corner    | Arc    | Input slew |     Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ------ | ---------: | -------: | ---------------: | ---------------: |
-| tt, 25 C  | A to Y |    60.5 ns | 0.500 fF |            0.246 |          -0.0197 |
-| tt, 25 C  | A to Y |    60.5 ns |  4.00 fF |            0.252 |          -0.0109 |
-| tt, 25 C  | A to Y |    60.5 ns |  32.0 fF |            0.257 |         -0.00498 |
-| ss, -40 C | A to Y |    6.48 us | 0.500 fF |            0.241 |         -0.00722 |
-| ss, -40 C | A to Y |    6.48 us |  4.00 fF |            0.245 |         -0.00259 |
-| ss, -40 C | A to Y |    6.48 us |  32.0 fF |            0.248 |        -9.21e-07 |
-| ff, 100 C | A to Y |    2.74 ns | 0.500 fF |            0.264 |          -0.0393 |
-| ff, 100 C | A to Y |    2.74 ns |  4.00 fF |            0.271 |          -0.0246 |
-| ff, 100 C | A to Y |    2.74 ns |  32.0 fF |            0.265 |         -0.00904 |
+| tt, 25 C  | A to Y |     115 ns | 0.500 fF |            0.243 |          -0.0230 |
+| tt, 25 C  | A to Y |     115 ns |  4.00 fF |            0.249 |          -0.0146 |
+| tt, 25 C  | A to Y |     115 ns |  32.0 fF |            0.255 |         -0.00572 |
+| ss, -40 C | A to Y |    12.7 us | 0.500 fF |            0.239 |         -0.00948 |
+| ss, -40 C | A to Y |    12.7 us |  4.00 fF |            0.243 |         -0.00465 |
+| ss, -40 C | A to Y |    12.7 us |  32.0 fF |            0.247 |        -4.41e-04 |
+| ff, 100 C | A to Y |    4.65 ns | 0.500 fF |            0.263 |          -0.0400 |
+| ff, 100 C | A to Y |    4.65 ns |  4.00 fF |            0.267 |          -0.0289 |
+| ff, 100 C | A to Y |    4.65 ns |  32.0 fF |            0.262 |          -0.0102 |
 <!-- end energy -->
 
 The fall energy is small and negative, because the rising input returns charge through the gate-drain capacitance to VPWR while the pfet is still on (ROLV characterisation, section 5).
@@ -157,9 +157,9 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
-| tt, 25 C  | A to Y |    60.5 ns | 4.00 fF |     109 ns |    73.0 ns |                    0.241 |  775 fW |
-| ss, -40 C | A to Y |    6.48 us | 4.00 fF |    13.0 us |    7.61 us |                    0.243 | 38.8 aW |
-| ff, 100 C | A to Y |    2.74 ns | 4.00 fF |    3.56 ns |    3.95 ns |                    0.246 |  431 pW |
+| tt, 25 C  | A to Y |     115 ns | 4.00 fF |     141 ns |     111 ns |                    0.235 |  775 fW |
+| ss, -40 C | A to Y |    12.7 us | 4.00 fF |    17.1 us |    12.2 us |                    0.239 | 38.8 aW |
+| ff, 100 C | A to Y |    4.65 ns | 4.00 fF |    4.59 ns |    5.16 ns |                    0.238 |  431 pW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -171,8 +171,8 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 
 | Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
-| tt, 25 C  | A to Y |    57.1 ns | 3.31 fF | rise 96.7 ns |                  1.07 |  775 fW |              0.456 |           42% |
-| ss, -40 C | A to Y |    6.12 us | 3.08 fF | rise 11.2 us |                  1.01 | 38.8 aW |              0.253 |            0% |
+| tt, 25 C  | A to Y |    57.0 ns | 3.30 fF | rise 96.7 ns |                  1.07 |  775 fW |              0.456 |           42% |
+| ss, -40 C | A to Y |    6.12 us | 3.07 fF | rise 11.2 us |                  1.01 | 38.8 aW |              0.253 |            0% |
 | ff, 100 C | A to Y |    2.50 ns | 3.72 fF | fall 3.68 ns |                  1.18 |  431 pW |                106 |          100% |
 <!-- end operation -->
 

@@ -6,7 +6,7 @@
 # MAJ3_1 majority gate
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 01:40 UTC, ngspice-45, commit 57bf875, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -37,14 +37,14 @@ The input capacitance of each pin at each corner, for a rising and a falling inp
 
 | Corner    | Pin | Rise (fF) | Fall (fF) |
 | --------- | --- | --------: | --------: |
-| tt, 25 C  | A   |      2.66 |      2.64 |
+| tt, 25 C  | A   |      2.65 |      2.64 |
 | tt, 25 C  | B   |      2.61 |      2.56 |
 | tt, 25 C  | C   |      1.39 |      1.39 |
-| ss, -40 C | A   |      2.51 |      2.48 |
-| ss, -40 C | B   |      2.46 |      2.40 |
-| ss, -40 C | C   |      1.32 |      1.32 |
-| ff, 100 C | A   |      2.93 |      2.93 |
-| ff, 100 C | B   |      2.89 |      2.87 |
+| ss, -40 C | A   |      2.50 |      2.48 |
+| ss, -40 C | B   |      2.45 |      2.40 |
+| ss, -40 C | C   |      1.31 |      1.32 |
+| ff, 100 C | A   |      2.93 |      2.92 |
+| ff, 100 C | B   |      2.88 |      2.86 |
 | ff, 100 C | C   |      1.53 |      1.53 |
 <!-- end pins -->
 
@@ -132,24 +132,24 @@ The delays and output transitions of every arc at the middle input slew and the 
 
 | Corner    | Arc              | Input slew |    Load | Rise delay | Fall delay | Rise transition | Fall transition |
 | --------- | ---------------- | ---------: | ------: | ---------: | ---------: | --------------: | --------------: |
-| tt, 25 C  | A to X when !B&C |    94.6 ns | 4.00 fF |     237 ns |     271 ns |         96.6 ns |         55.6 ns |
-| tt, 25 C  | A to X when B&!C |    94.6 ns | 4.00 fF |     236 ns |     274 ns |         97.3 ns |         55.3 ns |
-| tt, 25 C  | B to X when !A&C |    94.6 ns | 4.00 fF |     233 ns |     254 ns |         96.5 ns |         55.7 ns |
-| tt, 25 C  | B to X when A&!C |    94.6 ns | 4.00 fF |     221 ns |     258 ns |         97.2 ns |         57.1 ns |
-| tt, 25 C  | C to X when !A&B |    94.6 ns | 4.00 fF |     219 ns |     237 ns |         97.1 ns |         55.3 ns |
-| tt, 25 C  | C to X when A&!B |    94.6 ns | 4.00 fF |     215 ns |     241 ns |         96.6 ns |         58.0 ns |
-| ss, -40 C | A to X when !B&C |    10.4 us | 4.00 fF |    27.0 us |    31.8 us |         11.6 us |         5.55 us |
-| ss, -40 C | A to X when B&!C |    10.4 us | 4.00 fF |    26.8 us |    32.3 us |         11.6 us |         5.53 us |
-| ss, -40 C | B to X when !A&C |    10.4 us | 4.00 fF |    26.7 us |    29.7 us |         11.6 us |         5.55 us |
-| ss, -40 C | B to X when A&!C |    10.4 us | 4.00 fF |    25.2 us |    30.5 us |         11.6 us |         5.67 us |
-| ss, -40 C | C to X when !A&B |    10.4 us | 4.00 fF |    25.4 us |    28.0 us |         11.6 us |         5.53 us |
-| ss, -40 C | C to X when A&!B |    10.4 us | 4.00 fF |    24.7 us |    28.9 us |         11.6 us |         5.88 us |
-| ff, 100 C | A to X when !B&C |    3.84 ns | 4.00 fF |    11.1 ns |    10.7 ns |         3.11 ns |         3.43 ns |
-| ff, 100 C | A to X when B&!C |    3.84 ns | 4.00 fF |    11.2 ns |    10.8 ns |         3.16 ns |         3.39 ns |
-| ff, 100 C | B to X when !A&C |    3.84 ns | 4.00 fF |    10.7 ns |    10.3 ns |         3.26 ns |         3.43 ns |
-| ff, 100 C | B to X when A&!C |    3.84 ns | 4.00 fF |    10.5 ns |    10.4 ns |         3.16 ns |         3.46 ns |
-| ff, 100 C | C to X when !A&B |    3.84 ns | 4.00 fF |    9.90 ns |    9.62 ns |         3.42 ns |         3.39 ns |
-| ff, 100 C | C to X when A&!B |    3.84 ns | 4.00 fF |    9.89 ns |    9.81 ns |         3.11 ns |         3.47 ns |
+| tt, 25 C  | A to X when !B&C |     159 ns | 4.00 fF |     281 ns |     306 ns |         96.6 ns |         55.6 ns |
+| tt, 25 C  | A to X when B&!C |     159 ns | 4.00 fF |     278 ns |     311 ns |         97.3 ns |         55.2 ns |
+| tt, 25 C  | B to X when !A&C |     159 ns | 4.00 fF |     277 ns |     285 ns |         96.5 ns |         55.6 ns |
+| tt, 25 C  | B to X when A&!C |     159 ns | 4.00 fF |     260 ns |     295 ns |         97.3 ns |         57.0 ns |
+| tt, 25 C  | C to X when !A&B |     159 ns | 4.00 fF |     259 ns |     270 ns |         96.9 ns |         55.2 ns |
+| tt, 25 C  | C to X when A&!B |     159 ns | 4.00 fF |     254 ns |     274 ns |         96.6 ns |         58.0 ns |
+| ss, -40 C | A to X when !B&C |    18.0 us | 4.00 fF |    32.5 us |    36.5 us |         11.6 us |         5.55 us |
+| ss, -40 C | A to X when B&!C |    18.0 us | 4.00 fF |    32.3 us |    37.2 us |         11.6 us |         5.53 us |
+| ss, -40 C | B to X when !A&C |    18.0 us | 4.00 fF |    32.2 us |    34.1 us |         11.6 us |         5.56 us |
+| ss, -40 C | B to X when A&!C |    18.0 us | 4.00 fF |    30.3 us |    35.4 us |         11.6 us |         5.67 us |
+| ss, -40 C | C to X when !A&B |    18.0 us | 4.00 fF |    30.5 us |    32.5 us |         11.6 us |         5.53 us |
+| ss, -40 C | C to X when A&!B |    18.0 us | 4.00 fF |    29.8 us |    33.4 us |         11.6 us |         5.88 us |
+| ff, 100 C | A to X when !B&C |    5.97 ns | 4.00 fF |    12.4 ns |    11.7 ns |         3.10 ns |         3.43 ns |
+| ff, 100 C | A to X when B&!C |    5.97 ns | 4.00 fF |    12.5 ns |    11.7 ns |         3.15 ns |         3.38 ns |
+| ff, 100 C | B to X when !A&C |    5.97 ns | 4.00 fF |    12.0 ns |    11.1 ns |         3.26 ns |         3.43 ns |
+| ff, 100 C | B to X when A&!C |    5.97 ns | 4.00 fF |    11.6 ns |    11.3 ns |         3.15 ns |         3.46 ns |
+| ff, 100 C | C to X when !A&B |    5.97 ns | 4.00 fF |    11.1 ns |    10.5 ns |         3.41 ns |         3.38 ns |
+| ff, 100 C | C to X when A&!B |    5.97 ns | 4.00 fF |    11.1 ns |    10.7 ns |         3.11 ns |         3.47 ns |
 <!-- end timing -->
 
 A to X when B&!C is the slowest arc at every corner. At tt, 25 C and ss, -40 C its slower edge is the fall of X, and at ff, 100 C the rise. In that state A switches XB from the rail end of a two-device path in both networks, and the node inside the path (N1 on a rise of X, P2 on a fall) must swing with XB. C drives only the devices next to XB and is the fastest input at every corner.
@@ -161,24 +161,24 @@ The internal energy per output edge at the same points is as follows.
 
 | Corner    | Arc              | Input slew |    Load | Rise energy (fJ) | Fall energy (fJ) |
 | --------- | ---------------- | ---------: | ------: | ---------------: | ---------------: |
-| tt, 25 C  | A to X when !B&C |    94.6 ns | 4.00 fF |            0.269 |            0.970 |
-| tt, 25 C  | A to X when B&!C |    94.6 ns | 4.00 fF |            0.327 |            0.932 |
-| tt, 25 C  | B to X when !A&C |    94.6 ns | 4.00 fF |            0.236 |            0.921 |
-| tt, 25 C  | B to X when A&!C |    94.6 ns | 4.00 fF |            0.368 |            0.777 |
-| tt, 25 C  | C to X when !A&B |    94.6 ns | 4.00 fF |            0.311 |            0.739 |
-| tt, 25 C  | C to X when A&!B |    94.6 ns | 4.00 fF |            0.376 |            0.670 |
-| ss, -40 C | A to X when !B&C |    10.4 us | 4.00 fF |            0.266 |            0.901 |
-| ss, -40 C | A to X when B&!C |    10.4 us | 4.00 fF |            0.305 |            0.878 |
-| ss, -40 C | B to X when !A&C |    10.4 us | 4.00 fF |            0.247 |            0.849 |
-| ss, -40 C | B to X when A&!C |    10.4 us | 4.00 fF |            0.337 |            0.747 |
-| ss, -40 C | C to X when !A&B |    10.4 us | 4.00 fF |            0.315 |            0.698 |
-| ss, -40 C | C to X when A&!B |    10.4 us | 4.00 fF |            0.363 |            0.648 |
-| ff, 100 C | A to X when !B&C |    3.84 ns | 4.00 fF |            0.259 |             1.09 |
-| ff, 100 C | A to X when B&!C |    3.84 ns | 4.00 fF |            0.317 |             1.03 |
-| ff, 100 C | B to X when !A&C |    3.84 ns | 4.00 fF |            0.220 |             1.04 |
-| ff, 100 C | B to X when A&!C |    3.84 ns | 4.00 fF |            0.377 |            0.843 |
-| ff, 100 C | C to X when !A&B |    3.84 ns | 4.00 fF |            0.319 |            0.802 |
-| ff, 100 C | C to X when A&!B |    3.84 ns | 4.00 fF |            0.392 |            0.721 |
+| tt, 25 C  | A to X when !B&C |     159 ns | 4.00 fF |            0.264 |            0.965 |
+| tt, 25 C  | A to X when B&!C |     159 ns | 4.00 fF |            0.321 |            0.927 |
+| tt, 25 C  | B to X when !A&C |     159 ns | 4.00 fF |            0.232 |            0.915 |
+| tt, 25 C  | B to X when A&!C |     159 ns | 4.00 fF |            0.361 |            0.773 |
+| tt, 25 C  | C to X when !A&B |     159 ns | 4.00 fF |            0.306 |            0.735 |
+| tt, 25 C  | C to X when A&!B |     159 ns | 4.00 fF |            0.371 |            0.666 |
+| ss, -40 C | A to X when !B&C |    18.0 us | 4.00 fF |            0.263 |            0.898 |
+| ss, -40 C | A to X when B&!C |    18.0 us | 4.00 fF |            0.302 |            0.875 |
+| ss, -40 C | B to X when !A&C |    18.0 us | 4.00 fF |            0.245 |            0.846 |
+| ss, -40 C | B to X when A&!C |    18.0 us | 4.00 fF |            0.334 |            0.745 |
+| ss, -40 C | C to X when !A&B |    18.0 us | 4.00 fF |            0.312 |            0.696 |
+| ss, -40 C | C to X when A&!B |    18.0 us | 4.00 fF |            0.360 |            0.645 |
+| ff, 100 C | A to X when !B&C |    5.97 ns | 4.00 fF |            0.252 |             1.08 |
+| ff, 100 C | A to X when B&!C |    5.97 ns | 4.00 fF |            0.308 |             1.02 |
+| ff, 100 C | B to X when !A&C |    5.97 ns | 4.00 fF |            0.214 |             1.03 |
+| ff, 100 C | B to X when A&!C |    5.97 ns | 4.00 fF |            0.370 |            0.836 |
+| ff, 100 C | C to X when !A&B |    5.97 ns | 4.00 fF |            0.315 |            0.795 |
+| ff, 100 C | C to X when A&!B |    5.97 ns | 4.00 fF |            0.388 |            0.715 |
 <!-- end energy -->
 
 The fall of X takes more internal energy than its rise, because it follows the rise of XB, whose charge is drawn from VPWR inside the cell. The charge of the load on a rise of X is not counted as internal energy (ROLV characterisation, section 2).
@@ -224,9 +224,9 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 
 | Corner    | Slowest arc      | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ---------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
-| tt, 25 C  | A to X when B&!C |    94.6 ns | 4.00 fF |     236 ns |     274 ns |                     1.15 | 2.11 pW |
-| ss, -40 C | A to X when B&!C |    10.4 us | 4.00 fF |    26.8 us |    32.3 us |                     1.09 |  114 aW |
-| ff, 100 C | A to X when B&!C |    3.84 ns | 4.00 fF |    11.2 ns |    10.8 ns |                     1.23 | 1.19 nW |
+| tt, 25 C  | A to X when B&!C |     159 ns | 4.00 fF |     278 ns |     311 ns |                     1.14 | 2.11 pW |
+| ss, -40 C | A to X when B&!C |    18.0 us | 4.00 fF |    32.3 us |    37.2 us |                     1.09 |  114 aW |
+| ff, 100 C | A to X when B&!C |    5.97 ns | 4.00 fF |    12.5 ns |    11.7 ns |                     1.22 | 1.19 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -238,8 +238,8 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 
 | Corner    | Slowest arc      | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ---------------- | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
-| tt, 25 C  | A to X when B&!C |    57.1 ns | 3.31 fF |  fall 248 ns |                  1.98 | 2.11 pW |               1.01 |           51% |
-| ss, -40 C | A to X when B&!C |    6.12 us | 3.08 fF | fall 28.8 us |                  1.86 |  114 aW |              0.466 |            0% |
+| tt, 25 C  | A to X when B&!C |    57.0 ns | 3.30 fF |  fall 248 ns |                  1.98 | 2.11 pW |               1.01 |           51% |
+| ss, -40 C | A to X when B&!C |    6.12 us | 3.07 fF | fall 28.8 us |                  1.86 |  114 aW |              0.466 |            0% |
 | ff, 100 C | A to X when B&!C |    2.50 ns | 3.72 fF | rise 10.3 ns |                  2.18 | 1.19 nW |                292 |          100% |
 <!-- end operation -->
 

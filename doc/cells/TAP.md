@@ -6,7 +6,7 @@
 # TAP well tap
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 01:40 UTC, ngspice-45, commit 57bf875.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7.
 <!-- end runs -->
 
 ## 1. Function
