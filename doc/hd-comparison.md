@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 02:56 UTC, ngspice-45, commit 56a85f5, which took 4.7 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 01:04 UTC, ngspice-45, commit 186a619 of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 09:35 UTC, ngspice-45, commit cee54a2, which took 3.3 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 
 ## 1. Bench
 
@@ -21,7 +21,7 @@ The slews of each pass at each corner are as follows. The last pass is the input
 | --------- | ------: | ------: | ------: | ------: |
 | tt, 25 C  |  400 ns |  162 ns |  151 ns |  151 ns |
 | ss, -40 C | 48.0 us | 17.6 us | 17.0 us | 17.0 us |
-| ff, 100 C | 11.9 ns | 6.34 ns | 6.01 ns | 6.01 ns |
+| ff, 100 C | 11.9 ns | 6.33 ns | 6.01 ns | 6.00 ns |
 
 A tie cell has no input. Its output is held at the wrong rail through a clamp of 2000 S and released, and its delay is the time it takes to come back through 50% of VDD, as after a disturbance. Its energy is the supply energy of that recovery, the load's charge included.
 
@@ -31,23 +31,23 @@ Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours 
 
 | Corner    | ROLV   | hd        |   Delay | Energy | Leakage | Area |
 | --------- | ------ | --------- | ------: | -----: | ------: | ---: |
-| tt, 25 C  | INV_1  | hd inv_1  |   0.119 |  0.924 |     115 | 1.50 |
-| tt, 25 C  | BUF_2  | hd buf_2  |   0.164 |   1.09 |     351 | 2.25 |
-| tt, 25 C  | MAJ3_1 | hd maj3_1 |  0.0656 |  0.846 |     202 | 1.50 |
+| tt, 25 C  | INV_1  | hd inv_1  |   0.118 |  0.925 |     115 | 1.50 |
+| tt, 25 C  | BUF_2  | hd buf_2  |   0.163 |   1.09 |     351 | 2.25 |
+| tt, 25 C  | MAJ3_1 | hd maj3_1 |  0.0656 |  0.845 |     202 | 1.50 |
 | tt, 25 C  | TIEHI  | hd conb_1 |  4.25e6 |  0.959 |     n/a | 1.50 |
 | tt, 25 C  | TIELO  | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
-| ss, -40 C | INV_1  | hd inv_1  | 4.67e-3 |  0.923 |     n/a | 1.50 |
+| ss, -40 C | INV_1  | hd inv_1  | 4.68e-3 |  0.924 |     n/a | 1.50 |
 | ss, -40 C | BUF_2  | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
-| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.53e-3 |  0.857 |    4.45 | 1.50 |
+| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.54e-3 |  0.858 |    4.45 | 1.50 |
 | ss, -40 C | TIEHI  | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
 | ss, -40 C | TIELO  | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ff, 100 C | INV_1  | hd inv_1  |   0.360 |  0.923 |    58.4 | 1.50 |
+| ff, 100 C | INV_1  | hd inv_1  |   0.358 |  0.922 |    58.4 | 1.50 |
 | ff, 100 C | BUF_2  | hd buf_2  |   0.330 |   1.11 |     202 | 2.25 |
 | ff, 100 C | MAJ3_1 | hd maj3_1 |   0.204 |  0.839 |    65.0 | 1.50 |
 | ff, 100 C | TIEHI  | hd conb_1 |  1.14e5 |  0.960 |     n/a | 1.50 |
 | ff, 100 C | TIELO  | hd conb_1 |  1.40e5 |  0.329 |     n/a | 1.50 |
 
-ROLV INV_1's slower edge is 8.4, 214 and 2.78 times faster than hd inv_1's at tt, ss and ff respectively, for 0.924, 0.923 and 0.923 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.45 ms and ROLV INV_1's rise 30.2 us.
+ROLV INV_1's slower edge is 8.49, 214 and 2.79 times faster than hd inv_1's at tt, ss and ff respectively, for 0.925, 0.924 and 0.922 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.46 ms and ROLV INV_1's rise 30.2 us.
 
 ## 3. Inverters and buffers
 
@@ -56,22 +56,22 @@ The edges, energy and leakage of INV_1 and hd inv_1 at Y are as follows. Energy 
 | Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy |   Leakage | Settles     |
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | --------: | ----------- |
 | tt, 25 C  | INV_1    |  247 ns |  172 ns |    207 ns |   94.0 ns |      252 aJ |    -11.1 aJ |    775 fW | yes (0.00%) |
-| tt, 25 C  | hd inv_1 | 2.08 us |  355 ns |   2.84 us |    365 ns |      445 aJ |     21.5 aJ |   6.72 fW | yes (0.00%) |
+| tt, 25 C  | hd inv_1 | 2.10 us |  355 ns |   2.84 us |    365 ns |      441 aJ |     21.9 aJ |   6.72 fW | yes (0.00%) |
 | ss, -40 C | INV_1    | 30.2 us | 18.7 us |   24.9 us |   9.13 us |      245 aJ |    -3.00 aJ |   38.8 aW | yes (0.00%) |
-| ss, -40 C | hd inv_1 | 6.45 ms | 23.2 us |   8.95 ms |   16.1 us |      452 aJ |     19.0 aJ | < 10.0 aW | yes (0.00%) |
-| ff, 100 C | INV_1    | 7.71 ns | 8.58 ns |   5.81 ns |   6.20 ns |      267 aJ |    -22.0 aJ |    431 pW | yes (0.04%) |
-| ff, 100 C | hd inv_1 | 17.3 ns | 23.9 ns |   19.8 ns |   29.5 ns |      464 aJ |     10.6 aJ |   7.39 pW | yes (0.00%) |
+| ss, -40 C | hd inv_1 | 6.46 ms | 23.3 us |   8.95 ms |   16.1 us |      448 aJ |     18.7 aJ | < 10.0 aW | yes (0.00%) |
+| ff, 100 C | INV_1    | 7.71 ns | 8.59 ns |   5.81 ns |   6.20 ns |      266 aJ |    -22.0 aJ |    431 pW | yes (0.04%) |
+| ff, 100 C | hd inv_1 | 17.3 ns | 24.0 ns |   19.8 ns |   29.5 ns |      464 aJ |     11.4 aJ |   7.39 pW | yes (0.00%) |
 
 The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
 
 | Corner    | Cell     |    Rise |    Fall | Rise slew | Fall slew | Rise energy | Fall energy | Leakage | Settles     |
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | ------: | ----------- |
-| tt, 25 C  | BUF_2    |  208 ns |  278 ns |   54.6 ns |   51.4 ns |     1.10 fJ |     1.21 fJ | 5.34 pW | yes (0.00%) |
-| tt, 25 C  | hd buf_2 | 1.69 us | 1.61 us |   1.54 us |    385 ns |      772 aJ |     1.15 fJ | 15.2 fW | yes (0.00%) |
+| tt, 25 C  | BUF_2    |  208 ns |  278 ns |   54.6 ns |   51.3 ns |     1.10 fJ |     1.21 fJ | 5.34 pW | yes (0.00%) |
+| tt, 25 C  | hd buf_2 | 1.70 us | 1.61 us |   1.54 us |    385 ns |      775 aJ |     1.15 fJ | 15.2 fW | yes (0.00%) |
 | ss, -40 C | BUF_2    | 23.7 us | 31.9 us |   6.90 us |   4.51 us |     1.07 fJ |     1.19 fJ |  210 aW | yes (0.00%) |
-| ss, -40 C | hd buf_2 | 3.68 ms | 4.06 ms |   4.73 ms |    891 us |      761 aJ |     1.14 fJ | 18.8 aW | yes (0.00%) |
+| ss, -40 C | hd buf_2 | 3.68 ms | 4.06 ms |   4.72 ms |    891 us |      765 aJ |     1.14 fJ | 18.8 aW | yes (0.00%) |
 | ff, 100 C | BUF_2    | 9.38 ns | 10.5 ns |   2.13 ns |   2.96 ns |     1.21 fJ |     1.30 fJ | 4.27 nW | yes (0.11%) |
-| ff, 100 C | hd buf_2 | 31.8 ns | 28.0 ns |   13.1 ns |   16.8 ns |      812 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
+| ff, 100 C | hd buf_2 | 31.8 ns | 28.1 ns |   13.1 ns |   16.8 ns |      812 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
 
 ## 4. Gates of several inputs
 
@@ -84,13 +84,13 @@ The slowest arcs, energy and leakage of MAJ3_1 and hd maj3_1 at X are as follows
 | Corner    | Cell      | Slowest arc |    Rise |    Fall | Rise slew | Fall slew |  Energy | Leakage | Settles     |
 | --------- | --------- | ----------- | ------: | ------: | --------: | --------: | ------: | ------: | ----------- |
 | tt, 25 C  | MAJ3_1    | A when !B&C |  360 ns |  341 ns |    212 ns |    106 ns | 1.83 fJ | 2.11 pW | yes (0.00%) |
-| tt, 25 C  | hd maj3_1 | C when !A&B | 3.60 us | 5.49 us |   2.92 us |    906 ns | 2.16 fJ | 10.4 fW | yes (0.00%) |
-| ss, -40 C | MAJ3_1    | A when !B&C | 42.0 us | 39.6 us |   25.4 us |   10.4 us | 1.80 fJ |  114 aW | yes (0.00%) |
-| ss, -40 C | hd maj3_1 | C when !A&B | 7.14 ms | 16.6 ms |   9.11 ms |   2.39 ms | 2.10 fJ | 25.6 aW | yes (0.01%) |
-| ff, 100 C | MAJ3_1    | A when B&!C | 15.0 ns | 14.4 ns |   6.26 ns |   6.74 ns | 1.87 fJ | 1.19 nW | yes (0.04%) |
-| ff, 100 C | hd maj3_1 | A when B&!C | 73.6 ns | 64.1 ns |   26.9 ns |   32.6 ns | 2.23 fJ | 18.3 pW | yes (0.00%) |
+| tt, 25 C  | hd maj3_1 | C when !A&B | 3.62 us | 5.49 us |   2.92 us |    907 ns | 2.16 fJ | 10.4 fW | yes (0.00%) |
+| ss, -40 C | MAJ3_1    | A when !B&C | 42.1 us | 39.6 us |   25.4 us |   10.4 us | 1.80 fJ |  114 aW | yes (0.00%) |
+| ss, -40 C | hd maj3_1 | C when !A&B | 7.09 ms | 16.6 ms |   9.09 ms |   2.39 ms | 2.10 fJ | 25.6 aW | yes (0.01%) |
+| ff, 100 C | MAJ3_1    | A when B&!C | 15.0 ns | 14.4 ns |   6.25 ns |   6.74 ns | 1.87 fJ | 1.19 nW | yes (0.04%) |
+| ff, 100 C | hd maj3_1 | A when B&!C | 73.6 ns | 64.2 ns |   26.9 ns |   32.6 ns | 2.23 fJ | 18.3 pW | yes (0.00%) |
 
-MAJ3_1's slowest arc is 15.2, 395 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.846, 0.857 and 0.839 times the energy of a transition into the same load and 202, 4.45 and 65 times the leakage.
+MAJ3_1's slowest arc is 15.2, 394 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.845, 0.858 and 0.839 times the energy of a transition into the same load and 202, 4.45 and 65 times the leakage.
 
 ## 5. Tie cells
 
@@ -127,4 +127,4 @@ ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a R
 
 The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
 
-The simulation gives 6.45 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 278 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
+The simulation gives 6.46 ms, 1.20 times the hand figure, inside the bounds of 0.67 to 1.5 that a factor of 2 would leave. The fall edge would leave them too, being 278 times faster. The simulation is slower than the hand figure because the pull-up carries less once |Vds| falls below 0.5 V.
