@@ -18,24 +18,30 @@ class ArcError(ValueError):
 TOKENS = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
 
 
-def evaluate(function, values):
-    """A Liberty function (! & | ^ and parentheses) at 0/1 values of its pins."""
-    position, python = 0, []
-    text = function.strip()
+def tokens(function, pins):
+    """The words of a Liberty function: (pin, constant, operator), one of them set."""
+    position, text = 0, function.strip()
     while position < len(text):
         match = TOKENS.match(text, position)
         if not match or match.end() == position:
             raise ArcError(f"cannot read function {function!r}")
         name, constant, operator = match.groups()
+        if name is not None and name not in pins:
+            raise ArcError(f"function {function!r} uses unknown pin {name}")
+        yield name, constant, operator
+        position = match.end()
+
+
+def evaluate(function, values):
+    """A Liberty function (! & | ^ and parentheses) at 0/1 values of its pins."""
+    python = []
+    for name, constant, operator in tokens(function, values):
         if name is not None:
-            if name not in values:
-                raise ArcError(f"function {function!r} uses unknown pin {name}")
             python.append(str(int(values[name])))
         elif constant is not None:
             python.append(constant)
         else:
             python.append("~" if operator == "!" else operator)
-        position = match.end()
     try:
         return eval(" ".join(python), {"__builtins__": {}}) & 1
     except SyntaxError:
