@@ -8,6 +8,8 @@ import re
 import sys
 from dataclasses import dataclass, field
 
+from rolv.report import table
+
 class LibraryError(ValueError):
     pass
 
@@ -227,7 +229,6 @@ def nearest_text(cell):
 
 def readme_table(records=RECORDS):
     """The README's table of cells, in build order."""
-    from rolv.report import table
     rows = [[f"`{cell.name}`", " ".join(cell.inputs) or "none", " ".join(cell.outputs) or "none",
              function_text(cell).replace("|", "\\|"), cell.description, nearest_text(cell),
              "yes" if cell.drawn else "no"]
@@ -254,13 +255,11 @@ def with_table(text, records=RECORDS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lists taken from the cell records.")
-    parser.add_argument("list", choices=("drawn", "hd", "planned", "readme"))
+    parser.add_argument("list", choices=("drawn", "hd", "readme"))
     parser.add_argument("--check", action="store_true", help="readme: fail if out of date")
     args = parser.parse_args(argv)
     if args.list == "drawn":
         print(" ".join(CELLS))
-    elif args.list == "planned":
-        print(" ".join(RECORDS))
     elif args.list == "hd":
         print(" ".join(hd_cells()))
     else:

@@ -51,9 +51,7 @@ def stage(canvas, x_source, n, p, n_span, p_span):
     canvas.box("diff", x_source - ENCLOSE, p_span[0], x_drain + ENCLOSE, p_span[1])
     bottom, _ = dev.gate_extent(*n_span)
     _, top = dev.gate_extent(*p_span)
-    n_part, p_part = dev.gate_parts(x_gate, n.l, p.l)
-    canvas.box("poly", n_part[0], bottom, n_part[1], tech.PC_Y)
-    canvas.box("poly", p_part[0], tech.PC_Y, p_part[1], top)
+    dev.gate_line(canvas, x_gate, n.l, p.l, bottom, top)
 
     source_n = dev.diff_contacts(canvas, x_source, *n_span, "n")
     source_p = dev.diff_contacts(canvas, x_source, *p_span, "p")
