@@ -48,13 +48,13 @@ C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF pe
 
 Each table has 9 loads and 9 input slews. The loads are spaced geometrically from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest. Slew k (0 to 8) lies at the log position (k/8)^0.65 of that range, so the steps close up toward the slow end, from a ratio of about 3.3 to 1.5 over a range of 100.
 
-An output slew is set by the load until the input ramp grows comparable to it, and by the ramp after that. The slew tables therefore bend sharply along a line from the middle of the slew index at the smallest load to its slow end at the largest (INV_1), or only in the last slew step at the smallest loads (MAJ3_1). Both bends lie toward the slow end of the index, hence the closer slews there. With 7 geometric points a side INV_1's slew missed the check below by more than its 5% bound at tt_025C_0v50. Nine points spaced as above keep every checked square of the drawn cells within 2% in delay and 3% in output slew (section 5). The middle point of the grid, which gives the pin capacitance and the Verilog specify delays, lies at log position 0.64 of the slew range.
+An output slew is set by the load until the input ramp grows comparable to it, and by the ramp after that. The slew tables therefore bend sharply along a line from the middle of the slew index at the smallest load to its slow end at the largest (INV_1), or only in the last slew step at the smallest loads (MAJ3_1). Both bends lie toward the slow end of the index, hence the closer slews there. In a trial of the check below on the former grid of 7 geometric points a side, run on code that was never committed and so names no run, INV_1's slew missed by more than its 5% bound at tt_025C_0v50. Nine points spaced as above keep every checked square of the drawn cells within 2% in delay and 3% in output slew (section 5). The middle point of the grid, which gives the pin capacitance and the Verilog specify delays, lies at log position 0.64 of the slew range.
 
 Every sensitising side state of an arc is characterised as its own arc. Where an arc has more than one such state, each is written with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. INV_1 and BUF_2 have one state per arc and no `when`.
 
 Interpolation between grid points is checked where each table bends most. The bend of a grid point along an axis is how far its value lies from the straight line through its two neighbours on that axis, as a share of its value. A grid square scores the mean bend of its corners along the slews plus the mean along the loads, so the square between two bent points ranks above its neighbours (`rolv.characterise.bent_squares`). On every edge the three squares that score highest in the delay table and the three in the output slew table, fewer where the two share a square, are simulated at their geometric centres. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails.
 
-Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. In a map of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points and the three corners, made once while the picker was chosen by scripts that are not part of the repository, tables drawn from it at 9 points a side missed by up to 4%. In every such table that missed by more than 1%, the worst of three picked squares came within 95% of the worst square centre, two squares came within 93% and a fourth added nothing.
+Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. The count was chosen against maps of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points, made once by scripts that are not part of the repository, so no figure of them is given here. In those maps a fourth square found no worse miss than three.
 
 Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
 
