@@ -139,10 +139,30 @@ RECORDS = {cell.name: cell for cell in (
     Cell("MAJ3N1_1", "logic", ("A", "B", "C"), ("X",), {"X": "(A&!B) | (A&C) | (!B&C)"},
          description="majority with B inverted, drive 1", family="maj3n1",
          hd=kit("maj3_1", "inv_1")),
-    Cell("AOI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2) | B1)"},
-         description="and-or-invert, 2-1 inputs, drive 1", family="aoi21", hd=kit("a21oi_1")),
-    Cell("OAI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2) & B1)"},
-         description="or-and-invert, 2-1 inputs, drive 1", family="oai21", hd=kit("o21ai_1")),
+    # The two halves of adder8's BK pair, each one complex gate. The series
+    # pair of one type meets the parallel pair of the other.
+    Cell("AOI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2) | B1)"}, (
+        ("MNA1", "N1 A1 VGND VNB"),
+        ("MNA2", "Y A2 N1 VNB"),
+        ("MNB1", "Y B1 VGND VNB"),
+        ("MPA1", "P1 A1 VPWR VPB"),
+        ("MPA2", "P1 A2 VPWR VPB"),
+        ("MPB1", "Y B1 P1 VPB"),
+    ), (
+        ("A1 and A2 in series, or B1", "MNA1"),
+        ("A1 or A2, in series with B1", "MPA1"),
+    ), description="and-or-invert, 2-1 inputs, drive 1", family="aoi21", hd=kit("a21oi_1")),
+    Cell("OAI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2) & B1)"}, (
+        ("MNA1", "N1 A1 VGND VNB"),
+        ("MNA2", "N1 A2 VGND VNB"),
+        ("MNB1", "Y B1 N1 VNB"),
+        ("MPA1", "P1 A1 VPWR VPB"),
+        ("MPA2", "Y A2 P1 VPB"),
+        ("MPB1", "Y B1 VPWR VPB"),
+    ), (
+        ("A1 or A2, in series with B1", "MNA1"),
+        ("A1 and A2 in series, or B1", "MPA1"),
+    ), description="or-and-invert, 2-1 inputs, drive 1", family="oai21", hd=kit("o21ai_1")),
     Cell("FA_1", "logic", ("A", "B", "CIN"), ("COUT", "SUM"),
          {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"},
          description="mirror full adder, drive 1", family="fa", hd=kit("fa_1")),
