@@ -22,6 +22,8 @@ SLEW_LOW = 0.2                # thresholds, as shares of VDD
 SLEW_HIGH = 0.8
 DELAY_LEVEL = 0.5
 RAIL = 0.02                   # an output settles within 2% of its rail
+FORCE_CLOSED = 1.0            # ohm, output to VDD/2 while the drive current is read
+FORCE_OPEN = 1e30             # ohm, the same path in every other analysis
 SLEW_PASSES = 3               # INV_1's output slew fed back to its input, for a reference slew
 
 # Supply currents read through 0.5 V sources at an operating point carry about
@@ -192,17 +194,17 @@ class Bench:
         if self.options:
             lines.insert(2, f".option {self.options}")
         dut = {port: port.lower() for port in self.ports}
-        probe = {port: f"p_{port.lower()}" for port in self.ports}
         lines.append(f"xdut {' '.join(dut[port] for port in self.ports)} {self.cell.name}")
-        lines.append(f"xprobe {' '.join(probe[port] for port in self.ports)} {self.cell.name}")
         lines += supply_lines(self.ports, self.vdd, "", "vs_")
-        lines += supply_lines(self.ports, self.vdd, "p_", "vp_")
         for pin in self.cell.inputs:
             lines.append(f"vi_{pin.lower()} {dut[pin]} 0 pwl(0 0 1 0)")
-            lines.append(f"vq_{pin.lower()} {probe[pin]} 0 0")
+
+        # Each output meets a VDD/2 source through a resistor that is closed only for
+        # the drive current, so no second copy of the cell rides along in every transient.
         for pin in self.cell.outputs:
             lines.append(f"cl_{pin.lower()} {dut[pin]} 0 {LOAD_MIN:g}")
-            lines.append(f"vo_{pin.lower()} {probe[pin]} 0 {self.vdd / 2:g}")
+            lines.append(f"rf_{pin.lower()} {dut[pin]} f_{pin.lower()} {FORCE_OPEN:g}")
+            lines.append(f"vf_{pin.lower()} f_{pin.lower()} 0 {self.vdd / 2:g}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -214,14 +216,11 @@ class Bench:
 
     # static figures ----------------------------------------------------------
 
-    def set_inputs(self, values, probe=False):
+    def set_inputs(self, values):
         commands = []
         for pin, value in values.items():
             level = self.vdd if value else 0.0
-            if probe:
-                commands.append(f"alter vq_{pin.lower()} = {level:g}")
-            else:
-                commands.append(f"alter @vi_{pin.lower()}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+            commands.append(f"alter @vi_{pin.lower()}[pwl] = [ 0 {level:g} 1 {level:g} ]")
         if commands:
             self.session.send(*commands)
 
@@ -234,11 +233,16 @@ class Bench:
 
     def drive_current(self, arc, output_rises, input_value):
         """Current the output gives at VDD/2 with the arc's final inputs, for CV/I."""
-        self.set_inputs(arc.inputs(input_value), probe=True)
-        self.session.analyse("op")
-        self.runs += 1
-        (current,) = self.session.values(f"i(vo_{arc.pin.lower()})")
-        # a rising output pushes current into the probe's source
+        pin = arc.pin.lower()
+        self.set_inputs(arc.inputs(input_value))
+        self.session.send(f"alter rf_{pin} = {FORCE_CLOSED:g}")
+        try:
+            self.session.analyse("op")
+            self.runs += 1
+            (current,) = self.session.values(f"i(vf_{pin})")
+        finally:
+            self.session.send(f"alter rf_{pin} = {FORCE_OPEN:g}")
+        # a rising output pushes current into the forcing source
         current = current if output_rises else -current
         if current <= 0:
             raise BenchError(

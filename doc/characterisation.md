@@ -22,7 +22,7 @@ The characteriser and every bench use the simulator settings of signoff's own ru
 
 ## 2. Measurements
 
-The deck holds two copies of the cell. The first is driven by a straight ramp and loaded by a capacitor. The second has its output held at VDD/2 by a voltage source, and its current at the arc's final input state is the I of the arc's CV/I.
+The deck holds one copy of the cell, driven by a straight ramp and loaded by a capacitor. Each output also meets a VDD/2 source through a resistor of 1e30 ohm. For the I of an arc's CV/I that resistor is altered to 1 ohm, the inputs are set to the arc's final state, and the current into the source at the operating point is read. The path is then opened again, so it adds nothing that the simulation can resolve to any transient or leakage. An earlier deck held a second copy of the cell for this current, and that copy was simulated in every transient for nothing.
 
 The following definitions are used for every table and pin figure.
 
