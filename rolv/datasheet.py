@@ -292,16 +292,32 @@ def pulls(netlist, sizes, outputs):
     return found
 
 
+def gates(netlist):
+    return {name: terminals.split()[1] for name, terminals in netlist}
+
+
+def stage_inputs(netlist, ups, downs):
+    """Gate nets of the devices on a stage's paths, in netlist order."""
+    on_paths = {device for path in ups + downs for device in path}
+    gate = gates(netlist)
+    return list(dict.fromkeys(gate[name] for name, _ in netlist if name in on_paths))
+
+
 def stages(netlist, sizes, currents, corners, outputs):
-    """(net, corner, pull-up, pull-down, I_p, I_n) for every stage output pulled both ways."""
+    """(net, input, corner, pull-up, pull-down, I_p, I_n) for every stage output pulled both
+    ways and every input of that stage, from the weakest paths through the input's devices."""
+    gate = gates(netlist)
     rows = []
     for net, ups, downs in pulls(netlist, sizes, outputs):
         if not ups or not downs:
             continue
-        for corner in corners:
-            up, up_current = weakest(ups, sizes, currents, corner)
-            down, down_current = weakest(downs, sizes, currents, corner)
-            rows.append((net, corner, up, down, up_current, down_current))
+        for pin in stage_inputs(netlist, ups, downs):
+            through = [[path for path in found if any(gate[device] == pin for device in path)]
+                       for found in (ups, downs)]
+            for corner in corners:
+                up, up_current = weakest(through[0], sizes, currents, corner)
+                down, down_current = weakest(through[1], sizes, currents, corner)
+                rows.append((net, pin, corner, up, down, up_current, down_current))
     return rows
 
 
@@ -404,20 +420,21 @@ def ratio_block(name, sources):
     out = []
     balanced = stages(netlist, sizes, sources.currents, names, cell.outputs)
     if balanced:
-        rows = [[net, labels[corner], ", ".join(up), ", ".join(down), si(up_current, "A"),
+        rows = [[net, pin, labels[corner], ", ".join(up), ", ".join(down), si(up_current, "A"),
                  si(down_current, "A"), significant(up_current / down_current)]
-                for net, corner, up, down, up_current, down_current in balanced]
-        if all(len(up) == len(down) == 1 for _, _, up, down, _, _ in balanced):
+                for net, pin, corner, up, down, up_current, down_current in balanced]
+        if all(len(up) == len(down) == 1 for _, _, _, up, down, _, _ in balanced):
             lead = ("Each stage output balances the on current of its pull-up against that of "
                     "its pull-down. The currents below are W x nf times the on current per um "
                     "at the device's L.")
         else:
-            lead = ("Each stage output balances its weakest pull-up path against its weakest "
-                    "pull-down path, each path named by its devices from the rail to the net. "
-                    "A device carries W x nf times the on current per um at its L. " + SERIES)
+            lead = ("Each stage output balances, for each of its inputs, the weakest pull-up "
+                    "path against the weakest pull-down path through that input's devices, "
+                    "each path named by its devices from the rail to the net. A device "
+                    "carries W x nf times the on current per um at its L. " + SERIES)
         out += [lead, "",
-                table(["Net", "Corner", "Pull-up", "Pull-down", "I_p", "I_n", "I_p / I_n"],
-                      rows, ["l", "l", "l", "l", "r", "r", "r"])]
+                table(["Net", "Input", "Corner", "Pull-up", "Pull-down", "I_p", "I_n",
+                       "I_p / I_n"], rows, ["l", "l", "l", "l", "l", "r", "r", "r"])]
     alone = single(netlist, sizes, sources.currents, names, cell.outputs)
     if alone:
         rows = [[net, labels[corner], ", ".join(path), si(value, "A")]

@@ -9,7 +9,7 @@ import pytest
 
 from rolv import datasheet, liberty
 from rolv.datasheet import DatasheetError
-from rolv.library import CELLS
+from rolv.library import CELLS, RECORDS
 from rolv.liberty import LibertyError
 from rolv.sizing import ROOT, Transistor
 
@@ -130,10 +130,10 @@ def currents(pfet, nfet):
 ])
 def test_stage_ratio_is_p_over_n(pfet, nfet, first, second):
     rows = datasheet.stages(BUFFER, SIZES, currents(pfet, nfet), ["tt"], ("X",))
-    ratios = {net: up / down for net, _, _, _, up, down in rows}
+    ratios = {net: up / down for net, _, _, _, _, up, down in rows}
     assert ratios == {"XB": pytest.approx(first), "X": pytest.approx(second)}
-    assert [(up, down) for _, _, up, down, _, _ in rows] == [
-        (("MP1",), ("MN1",)), (("MP2",), ("MN2",))]
+    assert [(pin, up, down) for _, pin, _, up, down, _, _ in rows] == [
+        ("A", ("MP1",), ("MN1",)), ("XB", ("MP2",), ("MN2",))]
 
 
 def test_net_driven_by_one_type_gives_its_current():
@@ -189,6 +189,23 @@ def test_weakest_path_through_the_mirror_gate(first, second, weaker):
     assert value == pytest.approx(2e-9)
     assert datasheet.stage_outputs(netlist, ("X",)) == ["XB", "X"]
     assert datasheet.single(netlist, sizes, currents(2e-9, 8e-9), ["tt"], ("X",)) == []
+
+
+@pytest.mark.parametrize("first, second, weaker", [(0.5, 1.0, "MPA1"), (1.0, 0.5, "MPA2")])
+def test_each_input_takes_the_weakest_path_through_its_devices(first, second, weaker):
+    netlist = RECORDS["AOI21_1"].netlist
+    sizes = made_up_sizes(netlist, {"MPA1": first, "MPA2": second, "MPB1": 1.0,
+                                    "MNA1": 1.0, "MNA2": 1.0, "MNB1": 0.25})
+    rows = datasheet.stages(netlist, sizes, currents(2e-9, 8e-9), ["tt"], ("Y",))
+    found = {pin: (up, down, up_current, down_current)
+             for _, pin, _, up, down, up_current, down_current in rows}
+    assert list(found) == ["A1", "A2", "B1"]
+    assert found["A1"][:2] == (("MPA1", "MPB1"), ("MNA1", "MNA2"))
+    assert found["A2"][:2] == (("MPA2", "MPB1"), ("MNA1", "MNA2"))
+    # B1 rises through the weaker of the two A pfets, and falls through MNB1 alone
+    assert found["B1"][:2] == ((weaker, "MPB1"), ("MNB1",))
+    assert found["B1"][2] == pytest.approx(1 / (1 / 1e-9 + 1 / 2e-9))
+    assert found["B1"][3] == pytest.approx(2e-9)
 
 
 def test_net_without_a_path_has_no_weakest():

@@ -49,6 +49,10 @@ KIT = {cell.name: cell for cell in (
     Cell("sky130_fd_sc_hd__conb_1", "tie", (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
     Cell("sky130_fd_sc_hd__maj3_1", "logic", ("A", "B", "C"), ("X",),
          {"X": "(A&B) | (A&C) | (B&C)"}),
+    Cell("sky130_fd_sc_hd__a21oi_1", "logic", ("A1", "A2", "B1"), ("Y",),
+         {"Y": "!((A1&A2) | B1)"}),
+    Cell("sky130_fd_sc_hd__o21ai_1", "logic", ("A1", "A2", "B1"), ("Y",),
+         {"Y": "!((A1|A2) & B1)"}),
 )}
 
 
