@@ -151,7 +151,8 @@ RECORDS = {cell.name: cell for cell in (
     ), (
         ("A1 and A2 in series, or B1", "MNA1"),
         ("A1 or A2, in series with B1", "MPA1"),
-    ), description="and-or-invert, 2-1 inputs, drive 1", family="aoi21", hd=kit("a21oi_1")),
+    ), description="and-or-invert, 2-1 inputs, drive 1", family="aoi21", hd=kit("a21oi_1"),
+        drawn=True),
     Cell("OAI21_1", "logic", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2) & B1)"}, (
         ("MNA1", "N1 A1 VGND VNB"),
         ("MNA2", "N1 A2 VGND VNB"),
@@ -162,7 +163,8 @@ RECORDS = {cell.name: cell for cell in (
     ), (
         ("A1 or A2, in series with B1", "MNA1"),
         ("A1 and A2 in series, or B1", "MPA1"),
-    ), description="or-and-invert, 2-1 inputs, drive 1", family="oai21", hd=kit("o21ai_1")),
+    ), description="or-and-invert, 2-1 inputs, drive 1", family="oai21", hd=kit("o21ai_1"),
+        drawn=True),
     Cell("FA_1", "logic", ("A", "B", "CIN"), ("COUT", "SUM"),
          {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"},
          description="mirror full adder, drive 1", family="fa", hd=kit("fa_1")),

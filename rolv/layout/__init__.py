@@ -8,7 +8,7 @@ import pathlib
 import klayout.db as db
 
 from rolv import library, sizing, tech
-from rolv.layout import carry, logic, physical
+from rolv.layout import aoi, carry, logic, physical
 from rolv.template import Canvas
 
 LIBRARY = "ROLV"
@@ -30,7 +30,8 @@ class Drawing(db.PCellDeclarationHelper):
 class Gate(Drawing):
     """The logic cells, each from its sizing entries."""
 
-    DRAW = {"INV_1": logic.inv_1, "BUF_2": logic.buf_2, "MAJ3_1": carry.maj3_1}
+    DRAW = {"INV_1": logic.inv_1, "BUF_2": logic.buf_2, "MAJ3_1": carry.maj3_1,
+            "AOI21_1": aoi.aoi21_1, "OAI21_1": aoi.oai21_1}
 
     def __init__(self):
         super().__init__()

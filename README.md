@@ -21,8 +21,8 @@ The cells of the library are listed below in build order, with their pins and fu
 | `FILL_4`      | none     | none     | none                                              | filler, 4 sites                                    | fill_4            | yes   |
 | `MAJ3_1`      | A B C    | X        | X = (A&B) \| (A&C) \| (B&C)                       | three-input majority, drive 1                      | maj3_1            | yes   |
 | `MAJ3N1_1`    | A B C    | X        | X = (A&!B) \| (A&C) \| (!B&C)                     | majority with B inverted, drive 1                  | maj3_1 with inv_1 | no    |
-| `AOI21_1`     | A1 A2 B1 | Y        | Y = !((A1&A2) \| B1)                              | and-or-invert, 2-1 inputs, drive 1                 | a21oi_1           | no    |
-| `OAI21_1`     | A1 A2 B1 | Y        | Y = !((A1\|A2) & B1)                              | or-and-invert, 2-1 inputs, drive 1                 | o21ai_1           | no    |
+| `AOI21_1`     | A1 A2 B1 | Y        | Y = !((A1&A2) \| B1)                              | and-or-invert, 2-1 inputs, drive 1                 | a21oi_1           | yes   |
+| `OAI21_1`     | A1 A2 B1 | Y        | Y = !((A1\|A2) & B1)                              | or-and-invert, 2-1 inputs, drive 1                 | o21ai_1           | yes   |
 | `FA_1`        | A B CIN  | COUT SUM | COUT = (A&B) \| (A&CIN) \| (B&CIN), SUM = A^B^CIN | mirror full adder, drive 1                         | fa_1              | no    |
 | `XOR2_1`      | A B      | X        | X = A^B                                           | two-input exclusive or, drive 1                    | xor2_1            | no    |
 | `DLX_DICE_1`  | D GATE   | Q        | Q = D while GATE = 1                              | DICE D latch, transparent while GATE is high       | dlxtp_1           | no    |
