@@ -10,7 +10,7 @@ import pytest
 from rolv import devices as dev
 from rolv import layout, rules, sizing, tech
 from rolv.devices import PitchError
-from rolv.layout import carry, logic
+from rolv.layout import aoi, carry, logic
 from rolv.template import Canvas, region
 from tests.conftest import um
 from tests.test_rules import layout_with
@@ -19,6 +19,8 @@ DRAW = {
     "INV_1":  logic.inv_1,
     "BUF_2":  logic.buf_2,
     "MAJ3_1": carry.maj3_1,
+    "AOI21_1": aoi.aoi21_1,
+    "OAI21_1": aoi.oai21_1,
     "TIEHI":  lambda canvas, sizes: logic.tie(canvas, sizes, 1),
     "TIELO":  lambda canvas, sizes: logic.tie(canvas, sizes, 0),
 }
@@ -28,6 +30,8 @@ LINES = {
     "INV_1":  (("MN",), ("MP",)),
     "BUF_2":  (("MN1", "MN2", "MN2"), ("MP1", "MP2", "MP2")),
     "MAJ3_1": (carry.N_LINE, carry.P_LINE),
+    "AOI21_1": (aoi.N_LINE, aoi.P_LINE),
+    "OAI21_1": (aoi.N_LINE, aoi.P_LINE),
     "TIEHI":  (("MN",), ("MP",)),
     "TIELO":  (("MN",), ("MP",)),
 }
@@ -146,6 +150,7 @@ def test_table_cells_fit(cell):
 @pytest.mark.parametrize("cell, name", [
     ("MAJ3_1", "MPA1"), ("MAJ3_1", "MNB2"), ("INV_1", "MP"), ("INV_1", "MN"),
     ("BUF_2", "MP2"), ("BUF_2", "MN1"), ("TIEHI", "MN"), ("TIELO", "MP"),
+    ("AOI21_1", "MNA2"), ("AOI21_1", "MPB1"), ("OAI21_1", "MPA1"), ("OAI21_1", "MNB1"),
 ])
 def test_one_device_at_l_018_fits(cell, name):
     fits(cell, sized(cell, **{name: 0.18}))
@@ -173,6 +178,10 @@ GROUPS = [
     ("BUF_2", ("MN1",)), ("BUF_2", ("MP2",)), ("BUF_2", ("MN1", "MP1", "MN2", "MP2")),
     ("MAJ3_1", ("MPA1",)), ("MAJ3_1", ("MNB2",)), ("MAJ3_1", ("MNX", "MPX")),
     ("MAJ3_1", carry.N_LINE + carry.P_LINE),
+    ("AOI21_1", ("MNA1",)), ("AOI21_1", ("MPA2",)), ("AOI21_1", ("MPB1",)),
+    ("AOI21_1", aoi.N_LINE + aoi.P_LINE),
+    ("OAI21_1", ("MPA1",)), ("OAI21_1", ("MNA2",)), ("OAI21_1", ("MNB1",)),
+    ("OAI21_1", aoi.N_LINE + aoi.P_LINE),
 ]
 
 
@@ -204,12 +213,21 @@ def test_carry_limit_is_the_inverter_pad_or_the_side():
         draw("MAJ3_1", sized("MAJ3_1", MPX=tech.snap(largest("MAJ3_1", ("MPX",)) + STEP)))
 
 
+@pytest.mark.parametrize("cell", ["AOI21_1", "OAI21_1"])
+def test_bk_pair_limit_is_the_y_pin_or_the_last_pad(cell):
+    with pytest.raises(PitchError, match="third diffusion column.*li.3 from the Y pin"):
+        draw(cell, sized(cell, MNA1=tech.snap(largest(cell, ("MNA1",)) + STEP)))
+    with pytest.raises(PitchError, match="last line's poly contact.*poly.2 / 2 from the side"):
+        draw(cell, sized(cell, MPB1=tech.snap(largest(cell, ("MPB1",)) + STEP)))
+
+
 # the refusal names the longest device ---------------------------------------------
 
 @pytest.mark.parametrize("cell, first, second", [
     ("INV_1", "MN", "MP"), ("INV_1", "MP", "MN"),
     ("BUF_2", "MN2", "MN1"), ("BUF_2", "MN1", "MN2"),
     ("MAJ3_1", "MPA1", "MNA1"), ("MAJ3_1", "MNA1", "MPA1"),
+    ("AOI21_1", "MPB1", "MNA2"), ("OAI21_1", "MNA1", "MPB1"),
 ])
 def test_refusal_names_the_longer_device(cell, first, second):
     with pytest.raises(PitchError) as error:

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from rolv import lef, schematic, sizing, tech
-from rolv.layout import build
+from rolv.layout import aoi, build
 from rolv.library import CELLS
 from rolv.sizing import ROOT
 from rolv.template import region
@@ -54,6 +54,14 @@ def test_mirror_gate_networks_match():
         if name.startswith("MN") and name != "MNX":
             mirrored = " ".join(swap.get(net, net) for net in terminals.split())
             assert nets["MP" + name[2:]] == mirrored
+
+
+@pytest.mark.parametrize("name, inputs", [("AOI21_1", aoi.AOI21_INPUTS),
+                                           ("OAI21_1", aoi.OAI21_INPUTS)])
+def test_each_gate_line_carries_the_input_of_its_devices(name, inputs):
+    gates = {device: terminals.split()[1] for device, terminals in CELLS[name].netlist}
+    for pin, n, p in zip(inputs, aoi.N_LINE, aoi.P_LINE):
+        assert gates[n] == gates[p] == pin
 
 
 def test_schematic_labels_each_group():

@@ -45,6 +45,9 @@ The longest L that each PCell holds in its present width is given below. Each wa
 | MAJ3_1              |     8 | 0.295 to 0.345 on one mirror line  | li.3 from the inverter's poly contact to X  |
 | MAJ3_1              |     8 | 0.44 on the output inverter's line | output diffusion, difftap.3 / 2 from the side |
 | MAJ3_1              |     8 | 0.18 on all twelve devices         | li.3 from the inverter's poly contact to X  |
+| AOI21_1, OAI21_1    |     5 | 0.30 on either A line              | third diffusion column, li.3 from the Y pin |
+| AOI21_1, OAI21_1    |     5 | 0.32 on B1's line                  | B1's poly contact, poly.2 / 2 from the side |
+| AOI21_1, OAI21_1    |     5 | 0.205 on all six devices           | B1's poly contact, poly.2 / 2 from the side |
 
 ## 4. Writes against a keeper
 
