@@ -159,14 +159,14 @@ def second_input(canvas, name, sizes, drawn, n_nets, right):
 
 def third_input(canvas, name, drawn):
     """Pad right of Y's column, joined to the last line by a poly bar under
-    that column, with the pin out to the last access column."""
+    that column, with the pin out to the last access column from track 3 to 5."""
     x_pad = b1_pad(drawn.columns, SITES)
     bar = HALF + tech.RULES["licon.8"]
     canvas.box("poly", drawn.gates[2], PC - bar, x_pad, PC + bar)
     pad(canvas, x_pad, PC)
     x_pin = tech.track_x(SITES - 1)
-    top = tech.track_y(5) + LI / 2
-    canvas.pin("li1", name, (x_pad - LI / 2, PC - PAD_ALONG, x_pin + LI / 2, top), (x_pin, PC))
+    box = (x_pad - LI / 2, tech.track_y(3) - LI / 2, x_pin + LI / 2, tech.track_y(5) + LI / 2)
+    canvas.pin("li1", name, box, (x_pin, PC))
 
 
 def output_row(canvas, drawn, y0, y1):
