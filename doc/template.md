@@ -43,6 +43,8 @@ wide, as listed below for the drawn cells.
 | FILL_2  |     2 |  0.92 |
 | FILL_4  |     4 |  1.84 |
 | MAJ3_1  |     8 |  3.68 |
+| AOI21_1 |     5 |  2.30 |
+| OAI21_1 |     5 |  2.30 |
 
 ## 2. Tracks
 
@@ -85,7 +87,8 @@ Tapless cells also carry the body pins VNB and VPB as 0.17 squares centred at
 
 Every cell draws the layers below at the same edges, with two exceptions. The
 implant bands are swapped in TAP (section 8), and npc is drawn only in cells
-that have poly contacts (INV_1, BUF_2, TIEHI, TIELO and MAJ3_1).
+that have poly contacts (INV_1, BUF_2, TIEHI, TIELO, MAJ3_1, AOI21_1 and
+OAI21_1).
 
 | Layer | y from | y to  | x extent              |
 |-------|-------:|------:|-----------------------|
@@ -114,9 +117,9 @@ nwell.2a (1.27). The nwell of one row is 2.63 tall, against nwell.1 (0.84).
 
 All n diffusion lies between y = 0.28 and 1.25 and all p diffusion between
 1.86 and 3.80. Every n diffusion ends at the top of its band and every p
-diffusion starts at the bottom of its band, except in MAJ3_1, whose p
-diffusion starts 0.59 higher, at y = 2.45, to open two li1 tracks above the
-poly contact row (section 7). Gate poly ends poly.8 (0.13) beyond its
+diffusion starts at the bottom of its band, except in MAJ3_1 and AOI21_1,
+whose p diffusion starts 0.59 higher, at y = 2.45, to open two li1 tracks
+above the poly contact row (section 7). Gate poly ends poly.8 (0.13) beyond its
 diffusion. The table below gives each fixed edge with the rules that
 place it and the distance for a diffusion that reaches the edge.
 
@@ -190,20 +193,41 @@ input pair of its mirror gate. It joins the two A lines on track 5 (y = 1.87),
 contacts C on the poly contact row, and contacts the two B lines below the n
 diffusion on track 1 (y = 0.51), with npc drawn around those two contacts. Its
 internal links N2, P2 and XB run in met1, which the LEF gives as obstruction.
+
+AOI21_1 and OAI21_1 are five sites wide, with their gate lines in the order
+A1, A2, B1 over one n and one p strip. A1 is contacted on the poly contact row
+and its pin runs from x = 0.145, as in the one-stage cells. A2 is contacted
+below the n diffusion on track 1, with npc drawn around the contact. B1's line
+runs along the poly contact row to a contact right of Y, and its pin covers
+tracks 3 to 5 on x = 2.07. Y crosses B1's line along the poly contact row and
+ends in a column on x = 1.61, the access column one site in from the right
+side. The parallel pair of each cell shares its rail column, so the pair's
+other node (P1 in AOI21_1, N1 in OAI21_1) lies on both sides of that column
+and is joined across it. P1 runs on track 6 below the raised p diffusion
+(section 5). N1 runs in met1, which the LEF gives as obstruction, because an
+li1 crossing would take the poly contact row from both A lines.
 The pins of the drawn cells are listed below.
 
-| Cell   | Pin | Direction | li1 rectangle           | Label      | Access points      |
-|--------|-----|-----------|-------------------------|------------|--------------------|
-| INV_1  | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| INV_1  | Y   | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
-| BUF_2  | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| BUF_2  | X   | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
-| TIEHI  | HI  | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
-| TIELO  | LO  | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
-| MAJ3_1 | A   | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
-| MAJ3_1 | B   | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
-| MAJ3_1 | C   | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
-| MAJ3_1 | X   | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
+| Cell    | Pin | Direction | li1 rectangle           | Label      | Access points      |
+|---------|-----|-----------|-------------------------|------------|--------------------|
+| INV_1   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| INV_1   | Y   | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
+| BUF_2   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| BUF_2   | X   | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
+| TIEHI   | HI  | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
+| TIELO   | LO  | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
+| MAJ3_1  | A   | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
+| MAJ3_1  | B   | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
+| MAJ3_1  | C   | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
+| MAJ3_1  | X   | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
+| AOI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| AOI21_1 | A2  | input     | 0.515 0.255 1.295 0.595 | 0.69, 0.51 | 2 (x 0.69, 1.15)   |
+| AOI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
+| AOI21_1 | Y   | output    | 1.465 1.445 1.695 2.825 | 1.61, 1.53 | 4 (y 1.53 to 2.55) |
+| OAI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| OAI21_1 | A2  | input     | 0.945 0.255 2.155 0.595 | 1.15, 0.51 | 3 (x 1.15 to 2.07) |
+| OAI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
+| OAI21_1 | Y   | output    | 1.465 0.840 1.695 1.615 | 1.61, 1.53 | 3 (y 0.85 to 1.53) |
 
 An access point counts as covered when it lies inside the pin rectangle or on
 its edge.
