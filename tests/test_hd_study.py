@@ -47,6 +47,14 @@ def gate(delay, slowest=None, leakage=1e-15):
                      for arc in GATE_ARCS}}
 
 
+def and_or(name, delay, leakage=1e-15):
+    """A made-up AOI21 or OAI21 whose arcs all take delay, from the cell's own arc names."""
+    record = hd.cell(name)
+    states = [arcs.when(dict(state)) for state in arcs.states(record.inputs)]
+    return {"leakage": {state: leakage for state in states}, "own_capacitance": 1e-15,
+            "arcs": {hd.arc_name(arc): edges(delay, delay) for arc in arcs.sensitised(record)}}
+
+
 def tie(edge, delay, leakage=0.0):
     return {"leakage": {"": leakage}, "current": {edge: 1e-9}, "own_capacitance": 1e-15,
             "edges": {edge: {"delay": delay, "slew": delay, "energy": 1e-17,
@@ -68,6 +76,10 @@ def figures():
                 "sky130_fd_sc_hd__buf_2": {"X": logic(2e-7, 2e-7)},
                 "MAJ3_1": {"X": gate(1e-7, "B when A&!C")},
                 "sky130_fd_sc_hd__maj3_1": {"X": gate(2e-7, "C when !A&B")},
+                "AOI21_1": {"Y": and_or("AOI21_1", 1e-7)},
+                "sky130_fd_sc_hd__a21oi_1": {"Y": and_or("sky130_fd_sc_hd__a21oi_1", 2e-7)},
+                "OAI21_1": {"Y": and_or("OAI21_1", 1e-7)},
+                "sky130_fd_sc_hd__o21ai_1": {"Y": and_or("sky130_fd_sc_hd__o21ai_1", 2e-7)},
                 "TIEHI": {"HI": tie("rise", 1e-7)},
                 "TIELO": {"LO": tie("fall", 1e-7)},
                 "sky130_fd_sc_hd__conb_1": {"HI": tie("rise", 4e-14), "LO": tie("fall", 4e-14)},
@@ -76,7 +88,8 @@ def figures():
             "areas": {"INV_1": 5.6304, "BUF_2": 11.2608, "MAJ3_1": 15.0144, "TIEHI": 5.6304,
                       "TIELO": 5.6304, "sky130_fd_sc_hd__inv_1": 3.7536,
                       "sky130_fd_sc_hd__buf_2": 5.0048, "sky130_fd_sc_hd__conb_1": 3.7536,
-                      "sky130_fd_sc_hd__maj3_1": 10.0096},
+                      "sky130_fd_sc_hd__maj3_1": 10.0096, "AOI21_1": 9.384, "OAI21_1": 9.384,
+                      "sky130_fd_sc_hd__a21oi_1": 5.0048, "sky130_fd_sc_hd__o21ai_1": 5.0048},
             "hand_wiring": 0.389e-15, "cpu_s": 60.0}
 
 
@@ -170,7 +183,9 @@ MAJ3 = hd.PAIRS[2]
 
 def test_a_gate_is_measured_arc_by_arc_and_a_one_input_cell_is_not():
     assert MAJ3.ours == "MAJ3_1" and MAJ3.several_arcs
-    assert not any(pair.several_arcs for pair in hd.PAIRS if pair is not MAJ3)
+    assert [pair.ours for pair in hd.PAIRS if pair.several_arcs] == ["MAJ3_1", "AOI21_1",
+                                                                     "OAI21_1"]
+    assert not any(pair.several_arcs for pair in hd.PAIRS if pair.ours in ("INV_1", "BUF_2"))
 
 
 def test_arc_names_pair_by_input_and_side_state():
@@ -320,7 +335,7 @@ def test_edge_that_starts_off_its_rail_fails(start_error, fails):
 def test_report_of_the_made_up_run():
     run = figures()
     text = hd.document(run, CURRENTS)
-    assert "INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell" in text
+    assert "INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI and TIELO each beside its nearest hd cell" in text
     assert hd.pair_ratios(run, TT, hd.PAIRS[0])["delay"] == pytest.approx(0.5)
     assert "2, 2 and 2 times faster than hd inv_1's at tt, ss and ff" in text
     assert rows(text, "tt, 25 C", "MAJ3_1", "B when A&!C") == [
@@ -386,7 +401,7 @@ def test_report_names_each_run_once_near_the_top():
         assert text.index(label) < text.index("## 1.")
     assert "1.0 CPU minutes" in text
     found = intros(text)
-    assert len(found) == 7
+    assert len(found) == 9
     assert [intro for intro in found if "`make " in intro] == []
     assert "step 1" not in text.replace("-", " ")
 

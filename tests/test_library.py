@@ -95,7 +95,8 @@ def test_layout_refuses_a_record_it_cannot_draw():
 
 def test_hd_pairs_put_logic_before_ties_and_know_every_kit_cell():
     pairs = library.hd_pairs()
-    assert [ours for ours, _, _ in pairs] == ["INV_1", "BUF_2", "MAJ3_1", "TIEHI", "TIELO"]
+    assert [ours for ours, _, _ in pairs] == ["INV_1", "BUF_2", "MAJ3_1", "AOI21_1", "OAI21_1", "TIEHI",
+                                             "TIELO"]
     assert {kit for _, kit, _ in pairs} <= set(hd.KIT)
     assert [pair.ours for pair in hd.PAIRS] == [ours for ours, _, _ in pairs]
 
