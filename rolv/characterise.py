@@ -24,6 +24,8 @@ GRID = 9                      # points on each table axis
 SLEW_SPACING = 0.65           # power on each slew's log position, below 1 for closer slow slews
 LOAD_MAX = 32e-15             # F, for drive 1
 INTERPOLATION = (0.05, 2e-12) # interpolation error allowed: share, or seconds
+REFINE = {"delay": 0.02, "slew": 0.03}   # a checked square past this splits its arc's grid
+REFINEMENTS = 2               # rounds of splitting an arc's grid
 BENT_SQUARES = 3              # squares checked in each delay and slew table
 HALVING = 0.001               # share that halving the timing step may move a delay or slew
 
@@ -113,6 +115,55 @@ def bent_squares(index_1, index_2, table, count):
         raise CharacterisationError(f"cannot pick {count} of {len(squares)} squares")
     squares.sort(key=lambda square: (-square[0], square[1], square[2]))
     return [(i, j) for _, i, j in squares[:count]]
+
+
+def split_axis(index_1, index_2, tables, square):
+    """0 where the tables bend more along index_1 over a square, else 1."""
+    along = [0.0, 0.0]
+    i, j = square
+    for table in tables:
+        bend_1, bend_2 = bends(index_1, index_2, table)
+        along[0] += float(np.nan_to_num(np.nanmean(bend_1[i:i + 2, j:j + 2])))
+        along[1] += float(np.nan_to_num(np.nanmean(bend_2[i:i + 2, j:j + 2])))
+    return 0 if along[0] >= along[1] else 1
+
+
+def interval_bends(index_1, index_2, tables, which):
+    """Bend of each interval of one axis: the mean bend of its two ends along that axis,
+    over the other axis and every table."""
+    points = index_1 if which == 0 else index_2
+    score = np.zeros(len(points) - 1)
+    for table in tables:
+        bend = bends(index_1, index_2, table)[which]
+        rows = bend if which == 0 else bend.T
+        ends = np.array([row[np.isfinite(row)].mean() if np.isfinite(row).any() else 0.0
+                         for row in rows])
+        score += (ends[:-1] + ends[1:]) / 2
+    return score
+
+
+def paired(points, chosen, score):
+    """The chosen intervals of an axis, with the most bent ones on the other side of its
+    middle point added until each side has as many, so the middle stays the middle."""
+    if len(points) % 2 == 0 or len(score) != len(points) - 1:
+        raise CharacterisationError(f"{len(points)} points have no middle to split about")
+    chosen = set(chosen)
+    if not chosen <= set(range(len(points) - 1)):
+        raise CharacterisationError(f"intervals {sorted(chosen)} lie outside {len(points)} points")
+    middle = len(points) // 2
+    while True:
+        below = [k for k in chosen if k < middle]
+        above = [k for k in chosen if k >= middle]
+        if len(below) == len(above):
+            return sorted(chosen)
+        side = range(middle) if len(below) < len(above) else range(middle, len(points) - 1)
+        chosen.add(max((k for k in side if k not in chosen), key=lambda k: (score[k], -k)))
+
+
+def split(points, intervals):
+    """The axis with the geometric centre of each interval added."""
+    centres = [math.sqrt(points[k] * points[k + 1]) for k in intervals]
+    return sorted(points + centres)
 
 
 def centre(index_1, index_2, square):
@@ -289,40 +340,17 @@ def tables(bench, cell_arcs, leakages):
 
     found, checks, charges, points = [], [], {}, []
     for arc in cell_arcs:
-        entry = {"pin": arc.pin, "related": arc.related, "sense": arc.sense,
-                 "when": arc.when, "slews": slews, "loads": loads}
-        for input_rises in (True, False):
-            edge = "rise" if arc.output_rises(input_rises) else "fall"
-            grid = [[bench.edge(arc, input_rises, slew, load, leakages, currents)
-                     for load in loads] for slew in slews]
-            entry[f"cell_{edge}"] = [[point["delay"] for point in row] for row in grid]
-            entry[f"{edge}_transition"] = [[point["slew"] for point in row] for row in grid]
-            entry[f"{edge}_power"] = [[point["energy"] for point in row] for row in grid]
-            middle = grid[GRID // 2][GRID // 2]
+        entry, arc_checks, grid = arc_tables(bench, arc, slews, loads, leakages, currents)
+        found.append(entry)
+        checks += arc_checks
+        for input_rises, rows in grid.items():
+            middle = rows[len(entry["slews"]) // 2][len(entry["loads"]) // 2]
             charges.setdefault((arc.related, "rise" if input_rises else "fall"), []).append(
                 abs(middle["charge"]) / bench.vdd)
             points += [{"arc": arc, "input_rises": input_rises, "slew": slew, "load": load,
-                        "result": grid[i][j]}
-                       for i, slew in enumerate(slews) for j, load in enumerate(loads)]
-
-            # the squares where the delay and slew tables bend most
-            squares = []
-            for table in (f"cell_{edge}", f"{edge}_transition"):
-                squares += [square for square in bent_squares(slews, loads, entry[table],
-                                                              BENT_SQUARES)
-                            if square not in squares]
-            for square in squares:
-                slew, load = centre(slews, loads, square)
-                point = bench.edge(arc, input_rises, slew, load, leakages, currents)
-                for table, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                    interpolated = interpolate(slews, loads, entry[table], slew, load)
-                    checks.append({
-                        "arc": label(arc), "edge": edge, "table": table, "square": list(square),
-                        "slew": slew, "load": load,
-                        "simulated": point[quantity], "interpolated": interpolated,
-                        "error": interpolation_error(point[quantity], interpolated),
-                        "within": within(point[quantity], interpolated)})
-        found.append(entry)
+                        "result": rows[i][j]}
+                       for i, slew in enumerate(entry["slews"])
+                       for j, load in enumerate(entry["loads"])]
 
     # the timing step halved at two grid points
     halving = []
@@ -341,6 +369,75 @@ def tables(bench, cell_arcs, leakages):
     for (pin, edge), values in charges.items():
         capacitance.setdefault(pin, {})[f"{edge}_capacitance"] = largest(values)
     return {"arcs": found, "capacitance": capacitance, "checks": checks, "halving": halving}
+
+
+def arc_tables(bench, arc, slews, loads, leakages, currents):
+    """One arc's tables on its own grid, split where a checked square misses by more than
+    REFINE, at most REFINEMENTS times. Both edges of the arc share the grid."""
+    axes = [list(slews), list(loads)]
+    simulated = {}
+
+    def point(input_rises, slew, load):
+        key = (input_rises, slew, load)
+        if key not in simulated:
+            simulated[key] = bench.edge(arc, input_rises, slew, load, leakages, currents)
+        return simulated[key]
+
+    for refinement in range(REFINEMENTS + 1):
+        entry = {"pin": arc.pin, "related": arc.related, "sense": arc.sense,
+                 "when": arc.when, "slews": list(axes[0]), "loads": list(axes[1])}
+        grid, checks = {}, []
+        for input_rises in (True, False):
+            edge = "rise" if arc.output_rises(input_rises) else "fall"
+            rows = [[point(input_rises, slew, load) for load in axes[1]] for slew in axes[0]]
+            grid[input_rises] = rows
+            entry[f"cell_{edge}"] = [[result["delay"] for result in row] for row in rows]
+            entry[f"{edge}_transition"] = [[result["slew"] for result in row] for row in rows]
+            entry[f"{edge}_power"] = [[result["energy"] for result in row] for row in rows]
+
+            # the squares where the delay and slew tables bend most
+            squares = []
+            for table in (f"cell_{edge}", f"{edge}_transition"):
+                squares += [square for square in bent_squares(axes[0], axes[1], entry[table],
+                                                              BENT_SQUARES)
+                            if square not in squares]
+            for square in squares:
+                slew, load = centre(axes[0], axes[1], square)
+                result = point(input_rises, slew, load)
+                for table, quantity in ((f"cell_{edge}", "delay"),
+                                        (f"{edge}_transition", "slew")):
+                    interpolated = interpolate(axes[0], axes[1], entry[table], slew, load)
+                    error = interpolation_error(result[quantity], interpolated)
+                    checks.append({
+                        "arc": label(arc), "edge": edge, "table": table, "square": list(square),
+                        "slew": slew, "load": load, "quantity": quantity,
+                        "simulated": result[quantity], "interpolated": interpolated,
+                        "error": error, "within": within(result[quantity], interpolated),
+                        "refine": error > max(REFINE[quantity] * abs(result[quantity]),
+                                              INTERPOLATION[1])})
+
+        over = [check for check in checks if check["refine"]]
+        if not over:
+            return entry, checks, grid
+        if refinement == REFINEMENTS:
+            check = worst(over)
+            raise CharacterisationError(
+                f"{bench.cell.name} {label(arc)} at {bench.corner['name']}: a square still "
+                f"misses its table by {share(check):.2%} after {REFINEMENTS} splits: {check}")
+
+        # split each failing square across the axis it bends along, in pairs about the middle
+        edge_tables = {edge: [entry[f"cell_{edge}"], entry[f"{edge}_transition"]]
+                       for edge in ("rise", "fall")}
+        chosen = ([], [])
+        for check in over:
+            tables = edge_tables[check["edge"]]
+            which = split_axis(axes[0], axes[1], tables, check["square"])
+            chosen[which].append(check["square"][which])
+        every_table = edge_tables["rise"] + edge_tables["fall"]
+        for which in (0, 1):
+            if chosen[which]:
+                score = interval_bends(axes[0], axes[1], every_table, which)
+                axes[which] = split(axes[which], paired(axes[which], chosen[which], score))
 
 
 def label(arc):

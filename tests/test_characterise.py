@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import json
+import math
 
 import numpy as np
 import pytest
@@ -343,3 +344,76 @@ def test_committed_run_note_names_one_run():
 def test_run_note_without_one_run_fails(name):
     with pytest.raises(CharacterisationError):
         ch.run_of(ch.ROOT / "tests" / "cases" / name)
+
+
+# refinement ---------------------------------------------------------------------
+
+class Bump(Linear):
+    """A bench whose output slew has a narrow bump along the input slew, which a 9-point
+    axis misses between its points."""
+
+    def __init__(self, name, height, width):
+        super().__init__(name)
+        self.height, self.width, self.corner = height, width, {"name": "tt_025C_0v50"}
+
+    def timing(self, arc, input_rises, slew, load, step, stop, pieces=None):
+        self.timed.append((slew, load, step, stop, pieces))
+        base = 2e-9 + 900 * load
+        bump = 1 + self.height * math.exp(-(math.log(slew / 1.5e-9) / self.width) ** 2)
+        return {"delay": 1e-9 + 0.5 * slew + 400 * load, "slew": base * bump}
+
+
+def test_a_smooth_table_keeps_its_grid():
+    bench = Linear("INV_1")
+    found = ch.tables(bench, arcs.sensitised(bench.cell), {})
+    assert len(found["arcs"][0]["slews"]) == len(found["arcs"][0]["loads"]) == ch.GRID
+    assert not any(check["refine"] for check in found["checks"])
+
+
+@pytest.mark.parametrize("height, width, count", [(0.2, 0.05, 11), (0.3, 0.03, 13)])
+def test_a_bent_table_is_split_in_pairs_about_its_middle(height, width, count):
+    found = ch.tables(Bump("INV_1", height, width), arcs.sensitised(CELLS["INV_1"]), {})
+    arc = found["arcs"][0]
+    base = ch.spaced(arc["slews"][0], arc["slews"][-1])
+    assert len(arc["slews"]) == count and len(arc["loads"]) == ch.GRID
+    assert all(any(value == pytest.approx(point) for value in arc["slews"]) for point in base)
+    assert arc["slews"][count // 2] == pytest.approx(base[ch.GRID // 2])
+    assert len(arc["cell_rise"]) == len(arc["fall_transition"]) == count
+    assert not any(check["refine"] for check in found["checks"])
+
+
+def test_a_bump_too_narrow_to_split_in_its_count_fails():
+    with pytest.raises(CharacterisationError, match="after 2 splits"):
+        ch.tables(Bump("INV_1", 1.0, 0.02), arcs.sensitised(CELLS["INV_1"]), {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pairing_adds_the_most_bent_interval_on_the_short_side(order):
+    points = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    score = [0.1, 0.5, 0.2, 0.0, 0.3, 0.4]
+    assert ch.paired(points, [0], score) == [0, 5]
+    assert ch.paired(points, [4], score) == [1, 4]
+    assert ch.paired(points, [4, 0][::order], score) == [0, 4]
+    assert ch.paired(points, [0, 1][::order], score) == [0, 1, 4, 5]
+
+
+@pytest.mark.parametrize("points, chosen, score", [
+    ([1.0, 2.0, 3.0, 4.0], [0], [0.0] * 3),           # no middle point
+    ([1.0, 2.0, 3.0], [2], [0.0] * 2),                # no such interval
+    ([1.0, 2.0, 3.0], [0], [0.0] * 3),                # a score too many
+])
+def test_pairing_a_garbled_axis_fails(points, chosen, score):
+    with pytest.raises(CharacterisationError):
+        ch.paired(points, chosen, score)
+
+
+def test_split_adds_geometric_centres():
+    assert ch.split([1.0, 4.0, 16.0], [0, 1]) == pytest.approx([1.0, 2.0, 4.0, 8.0, 16.0])
+
+
+def test_split_axis_follows_the_larger_bend_in_both_orders():
+    slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]
+    bent_along_slews = [[1.0, 1.0, 1.0], [3.0, 3.0, 3.0], [1.0, 1.0, 1.0]]
+    bent_along_loads = [list(row) for row in zip(*bent_along_slews)]
+    assert ch.split_axis(slews, loads, [bent_along_slews], (0, 0)) == 0
+    assert ch.split_axis(slews, loads, [bent_along_loads], (0, 0)) == 1

@@ -54,7 +54,7 @@ The three corners are all at 0.5 V. Use `ss_n40C_0v50` for setup, `ff_100C_0v50`
 | `tt_025C_0v50` | tt, 25 C | typical delay, power and leakage |
 | `ff_100C_0v50` | ff, 100 C | hold, minimum delay and worst leakage |
 
-Liberty times are in ns and capacitances in pF, as in the kit's libraries. Near threshold the cells are slow when cold, so a stage that drives three INV_1 inputs takes about 11 us (11,000 ns) at ss, -40 C, about 100 ns at tt, 25 C and about 4 ns at ff, 100 C (INV_1 datasheet, section 7). Every output carries `max_capacitance` and `max_transition` from the top of its characterised grid, and the resizer swaps only cells that share a `cell_footprint`, which a hardened cell never shares with a plain one (`doc/characterisation.md`, section 4). Where more than one side state sensitises an input, as in MAJ3_1, each state has its own `when` arc, so STA takes the slowest for setup and the fastest for hold.
+Liberty times are in ns and capacitances in pF, as in the kit's libraries. Near threshold the cells are slow when cold, so a stage that drives three INV_1 inputs takes about 11 us (11,000 ns) at ss, -40 C, about 100 ns at tt, 25 C and about 4 ns at ff, 100 C (INV_1 datasheet, section 7). Every output carries `max_capacitance` and `max_transition` from the top of its characterised grid, and the resizer swaps only cells that share a `cell_footprint`, which a hardened cell never shares with a plain one (`doc/characterisation.md`, section 4). Where more than one side state sensitises an input, as in MAJ3_1 and the B1 input of AOI21_1 and OAI21_1, each state has its own `when` arc, so STA takes the slowest for setup and the fastest for hold.
 
 The cells have no taps of their own. Place TAP with OpenROAD's `tapcell -distance 14`. The latch-up rules LU.2 and LU.3 keep every diffusion within 15 um of a tap, and section 9 of `doc/template.md` works out from the drawn geometry that a `-distance` of 14.26 um (31 sites) still meets them at the start of a row, while 14.72 um is the first distance that fails. TAP, FILL_1, FILL_2 and FILL_4 are `dont_use` in the Liberty.
 
@@ -94,7 +94,7 @@ The other targets are listed below.
 | `make hd-comparison` | `doc/hd-comparison.md` |
 | `make output-capacitance` | the second simulation of INV_1's output energy (`doc/characterisation.md`, section 6) |
 
-`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter.
+`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter. Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry of `signoff/rolv.toml` with the build that its patch needs. Sign-off plants it in a copy of the project and requires a check that passes here to fail there. `aoi21_swap_a1_b1` exchanges A1 and B1 of AOI21_1 in the schematic and the layout alike, so LVS still matches, and the logic check must find the wrong function.
 
 `make lib` extracts the netlists first where they are missing or older than the sources, so it runs on a fresh clone. It characterises every drawn cell with ngspice on the netlist that `signoff extract` writes, at the three 0.5 V corners of the specification, and writes `build/lib/rolv_CORNER.lib`. It keeps one ngspice session per cell and corner, runs as many sessions as the process may use cores (`ROLV_JOBS` lowers that), and prints each session's runs and CPU seconds. The method is described in `doc/characterisation.md`.
 

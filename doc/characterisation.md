@@ -52,9 +52,11 @@ An output slew is set by the load until the input ramp grows comparable to it, a
 
 Every sensitising side state of an arc is characterised as its own arc. Where an arc has more than one such state, each is written with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. INV_1 and BUF_2 have one state per arc and no `when`.
 
-Interpolation between grid points is checked where each table bends most. The bend of a grid point along an axis is how far its value lies from the straight line through its two neighbours on that axis, as a share of its value. A grid square scores the mean bend of its corners along the slews plus the mean along the loads, so the square between two bent points ranks above its neighbours (`rolv.characterise.bent_squares`). On every edge the three squares that score highest in the delay table and the three in the output slew table, fewer where the two share a square, are simulated at their geometric centres. Each delay and output slew there must lie within 5% or 2 ps of the bilinear interpolation of the tables, as STA reads them, or `make lib` fails.
+Interpolation between grid points is checked where each table bends most. The bend of a grid point along an axis is how far its value lies from the straight line through its two neighbours on that axis, as a share of its value. A grid square scores the mean bend of its corners along the slews plus the mean along the loads, so the square between two bent points ranks above its neighbours (`rolv.characterise.bent_squares`). On every edge the three squares that score highest in the delay table and the three in the output slew table, fewer where the two share a square, are simulated at their geometric centres and compared with the bilinear interpolation of the tables, as STA reads them.
 
-Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost. The count was chosen against maps of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points, made once by scripts that are not part of the repository, so no figure of them is given here. In those maps a fourth square found no worse miss than three.
+Where a checked square misses by more than 2% in delay or 3% in output slew (and by more than 2 ps), the arc's grid is split there. The square is split across the axis along which the arc's tables bend more over it, by a new point at the geometric centre of its interval, and both edges of the arc are simulated along the new row or column. Splits are made in pairs about the middle point of the axis, the second in the most bent interval on the other side, so the middle point of every table stays the point at which pin capacitance and the Verilog specify delays are taken. The arc is then checked again at the squares that bend most in its new tables. An arc is split at most twice, and a square that still misses by more than 2% or 3% after that stops `make lib`. A miss of more than 5% or 2 ps, sign-off's own bar, also stops it. Each Liberty table carries its own index, and a split arc has a table of 11 or 13 slews (or loads) with a template of its size.
+
+Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost, and a split adds 18 points to its arc for each new point. The count was chosen against maps of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points, made once by scripts that are not part of the repository, so no figure of them is given here. In those maps a fourth square found no worse miss than three.
 
 Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
 

@@ -6,48 +6,206 @@
 # AOI21_1 and-or-invert gate
 
 <!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
 
+AOI21_1 drives Y = !((A1 & A2) | B1), which is low when B1 is high or when A1 and A2 are both high. The pull-down is A1 and A2 in series (MNA1 from VGND, MNA2 next to Y), in parallel with B1 (MNB1). The pull-up is its dual, A1 and A2 in parallel (MPA1, MPA2) in series with B1 (MPB1), which sits next to Y. The cell is one static stage and inverts.
+
+In the adder8 block AOI21_1 is one half of a BK cell of the course *Arithmetic Operators* (chapter "Adders", fast adders) on true inputs. A BK cell forms G = Gh | (Kh & Gl) and K = Gh | (Kh & Kl), and a pair of AOI21_1 cells gives both complemented, with A1 and A2 taking Kh and Gl (or Kl) and B1 taking Gh. The level above takes the complemented pair in OAI21_1 cells, so the tree alternates the two cells, and every level lies on the carry path. The leaves of the tree also use AOI21_1 with B1 tied low as a NAND, g' = !(a & b). Its nearest hd cell is a21oi_1.
+
+Like every logic cell of the library, AOI21_1 is tapless. Its n-well and substrate are tied by TAP cells in the same row.
+
 ## 2. Pins
 
 <!-- begin pins -->
+The pins of AOI21_1, with their direction and function in the Liberty, are as follows.
+
+| Pin  | Direction   | Function         |
+| ---- | ----------- | ---------------- |
+| A1   | input       | n/a              |
+| A2   | input       | n/a              |
+| B1   | input       | n/a              |
+| Y    | output      | !((A1&A2) \| B1) |
+| VGND | ground      | n/a              |
+| VNB  | p-well bias | n/a              |
+| VPB  | n-well bias | n/a              |
+| VPWR | power       | n/a              |
+
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
+
+| Corner    | Pin | Rise (fF) | Fall (fF) |
+| --------- | --- | --------: | --------: |
+| tt, 25 C  | A1  |      1.18 |      1.17 |
+| tt, 25 C  | A2  |      1.39 |      1.40 |
+| tt, 25 C  | B1  |      1.39 |      1.39 |
+| ss, -40 C | A1  |      1.09 |      1.09 |
+| ss, -40 C | A2  |      1.31 |      1.32 |
+| ss, -40 C | B1  |      1.31 |      1.31 |
+| ff, 100 C | A1  |      1.32 |      1.32 |
+| ff, 100 C | A2  |      1.53 |      1.53 |
+| ff, 100 C | B1  |      1.53 |      1.53 |
 <!-- end pins -->
 
 ## 3. Size
 
 <!-- begin size -->
+The size of AOI21_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t site.
+
+| Width (um) | Height (um) | Sites | Area (um2) |
+| ---------: | ----------: | ----: | ---------: |
+|       2.30 |        4.08 |     5 |     9.3840 |
 <!-- end size -->
+
+The three gate lines carry A1, A2 and B1 from left to right, and each serves one n and one p device of the same input. From left to right the n strip carries VGND, the node N1 between the series pair (uncontacted), Y and VGND, and the p strip carries P1, VPWR, P1 and Y. The two P1 columns are joined in li1 on the track below the p contacts, which is open because the p diffusion starts 0.59 um above the floor of its band, as in MAJ3_1. A1 is contacted on the poly contact row, A2 below the n diffusion, and B1's line runs along the poly contact row under Y to a contact right of Y's column. The cell is wired in li1 alone and has no met1 besides its rails.
+
+The contacted pitch of its gate lines and the contact of B1 outside Y's column make AOI21_1 five sites wide, one more than hd a21oi_1, and the 12-track row is 1.5 times taller than the hd row.
 
 ## 4. Transistors
 
 <!-- begin transistors -->
+The transistors of AOI21_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
+
+| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                              |
+| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ----------------------------------------------------------------------------------------------------------------------------------- |
+| MNA1   | `sky130_fd_pr__nfet_01v8_lvt` | N1 A1 VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; in series with MNA2, and at ss the lvt pair still outpulls the series pfets of the rise                       |
+| MNA2   | `sky130_fd_pr__nfet_01v8_lvt` | Y A2 N1 VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MNA1; next to Y, so N1 is already discharged when A2 rises last                                            |
+| MNB1   | `sky130_fd_pr__nfet_01v8_lvt` | Y B1 VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; alone from Y to VGND, the fastest fall of the cell                                                            |
+| MPA1   | `sky130_fd_pr__pfet_01v8`     | P1 A1 VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; a wider pfet adds gate load on A1 and ff leakage for little speed into a fan-out of two to four               |
+| MPA2   | `sky130_fd_pr__pfet_01v8`     | P1 A2 VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MPA1; L 0.15 because every BK level lies on the carry path                                                 |
+| MPB1   | `sky130_fd_pr__pfet_01v8`     | Y B1 P1 VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width; in series with MPA1 or MPA2 it sets the slow rise at ss, and widening it alone loads B1 more than it speeds Y |
 <!-- end transistors -->
 
 <!-- begin ratio -->
+Each stage output balances, for each of its inputs, the weakest pull-up path against the weakest pull-down path through that input's devices, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
+
+| Net | Input | Corner    | Pull-up    | Pull-down  |     I_p |     I_n | I_p / I_n |
+| --- | ----- | --------- | ---------- | ---------- | ------: | ------: | --------: |
+| Y   | A1    | tt, 25 C  | MPA1, MPB1 | MNA1, MNA2 | 9.84 nA | 29.2 nA |     0.337 |
+| Y   | A1    | ss, -40 C | MPA1, MPB1 | MNA1, MNA2 | 85.0 pA |  598 pA |     0.142 |
+| Y   | A1    | ff, 100 C | MPA1, MPB1 | MNA1, MNA2 |  397 nA |  387 nA |      1.02 |
+| Y   | A2    | tt, 25 C  | MPA2, MPB1 | MNA1, MNA2 | 9.84 nA | 29.2 nA |     0.337 |
+| Y   | A2    | ss, -40 C | MPA2, MPB1 | MNA1, MNA2 | 85.0 pA |  598 pA |     0.142 |
+| Y   | A2    | ff, 100 C | MPA2, MPB1 | MNA1, MNA2 |  397 nA |  387 nA |      1.02 |
+| Y   | B1    | tt, 25 C  | MPA1, MPB1 | MNB1       | 9.84 nA | 58.4 nA |     0.168 |
+| Y   | B1    | ss, -40 C | MPA1, MPB1 | MNB1       | 85.0 pA | 1.20 nA |    0.0711 |
+| Y   | B1    | ff, 100 C | MPA1, MPB1 | MNB1       |  397 nA |  775 nA |     0.512 |
 <!-- end ratio -->
 
 <!-- begin length -->
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
+
+| Device           | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ---------------- | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MNA1, MNA2, MNB1 | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MNA1, MNA2, MNB1 | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MNA1, MNA2, MNB1 | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MPA1, MPA2, MPB1 | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MPA1, MPA2, MPB1 | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MPA1, MPA2, MPB1 | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
 ## 5. Timing
 
 <!-- begin timing -->
+The delays and output transitions of every arc at the middle input slew and the middle load of each corner's grid are as follows. Rise and fall name the edge of the output.
+
+| Corner    | Arc                  | Input slew |    Load | Rise delay | Fall delay | Rise transition | Fall transition |
+| --------- | -------------------- | ---------: | ------: | ---------: | ---------: | --------------: | --------------: |
+| tt, 25 C  | A1 to Y              |     197 ns | 4.00 fF |     288 ns |     227 ns |          179 ns |          104 ns |
+| tt, 25 C  | A2 to Y              |     197 ns | 4.00 fF |     276 ns |     210 ns |          172 ns |          105 ns |
+| tt, 25 C  | B1 to Y when !A1&!A2 |     197 ns | 4.00 fF |     217 ns |     169 ns |          134 ns |         50.4 ns |
+| tt, 25 C  | B1 to Y when !A1&A2  |     197 ns | 4.00 fF |     256 ns |     169 ns |          179 ns |         51.2 ns |
+| tt, 25 C  | B1 to Y when A1&!A2  |     197 ns | 4.00 fF |     244 ns |     169 ns |          172 ns |         50.4 ns |
+| ss, -40 C | A1 to Y              |    21.0 us | 4.00 fF |    34.9 us |    25.0 us |         21.8 us |         11.3 us |
+| ss, -40 C | A2 to Y              |    21.0 us | 4.00 fF |    33.9 us |    23.3 us |         21.3 us |         11.2 us |
+| ss, -40 C | B1 to Y when !A1&!A2 |    21.0 us | 4.00 fF |    26.5 us |    18.4 us |         16.2 us |         4.63 us |
+| ss, -40 C | B1 to Y when !A1&A2  |    21.0 us | 4.00 fF |    31.4 us |    18.4 us |         21.8 us |         4.65 us |
+| ss, -40 C | B1 to Y when A1&!A2  |    21.0 us | 4.00 fF |    30.4 us |    18.4 us |         21.3 us |         4.63 us |
+| ff, 100 C | A1 to Y              |    9.60 ns | 4.00 fF |    10.2 ns |    12.2 ns |         6.06 ns |         6.93 ns |
+| ff, 100 C | A2 to Y              |    9.60 ns | 4.00 fF |    9.73 ns |    11.3 ns |         5.76 ns |         6.93 ns |
+| ff, 100 C | B1 to Y when !A1&!A2 |    9.60 ns | 4.00 fF |    8.10 ns |    8.47 ns |         4.97 ns |         3.24 ns |
+| ff, 100 C | B1 to Y when !A1&A2  |    9.60 ns | 4.00 fF |    9.29 ns |    8.50 ns |         6.32 ns |         3.36 ns |
+| ff, 100 C | B1 to Y when A1&!A2  |    9.60 ns | 4.00 fF |    8.84 ns |    8.48 ns |         6.11 ns |         3.23 ns |
 <!-- end timing -->
 
 ## 6. Energy and leakage
 
 <!-- begin energy -->
+The internal energy per output edge at the same points is as follows.
+
+| Corner    | Arc                  | Input slew |    Load | Rise energy (fJ) | Fall energy (fJ) |
+| --------- | -------------------- | ---------: | ------: | ---------------: | ---------------: |
+| tt, 25 C  | A1 to Y              |     197 ns | 4.00 fF |            0.458 |            0.111 |
+| tt, 25 C  | A2 to Y              |     197 ns | 4.00 fF |            0.352 |            0.112 |
+| tt, 25 C  | B1 to Y when !A1&!A2 |     197 ns | 4.00 fF |            0.334 |          -0.0201 |
+| tt, 25 C  | B1 to Y when !A1&A2  |     197 ns | 4.00 fF |            0.431 |          -0.0192 |
+| tt, 25 C  | B1 to Y when A1&!A2  |     197 ns | 4.00 fF |            0.333 |          -0.0192 |
+| ss, -40 C | A1 to Y              |    21.0 us | 4.00 fF |            0.420 |           0.0883 |
+| ss, -40 C | A2 to Y              |    21.0 us | 4.00 fF |            0.341 |           0.0914 |
+| ss, -40 C | B1 to Y when !A1&!A2 |    21.0 us | 4.00 fF |            0.330 |         -0.00787 |
+| ss, -40 C | B1 to Y when !A1&A2  |    21.0 us | 4.00 fF |            0.400 |         -0.00742 |
+| ss, -40 C | B1 to Y when A1&!A2  |    21.0 us | 4.00 fF |            0.330 |         -0.00739 |
+| ff, 100 C | A1 to Y              |    9.60 ns | 4.00 fF |            0.503 |            0.104 |
+| ff, 100 C | A2 to Y              |    9.60 ns | 4.00 fF |            0.373 |            0.109 |
+| ff, 100 C | B1 to Y when !A1&!A2 |    9.60 ns | 4.00 fF |            0.352 |          -0.0337 |
+| ff, 100 C | B1 to Y when !A1&A2  |    9.60 ns | 4.00 fF |            0.472 |          -0.0324 |
+| ff, 100 C | B1 to Y when A1&!A2  |    9.60 ns | 4.00 fF |            0.348 |          -0.0324 |
 <!-- end energy -->
 
 <!-- begin leakage -->
+The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
+
+| Corner    | Input state | Leakage |
+| --------- | ----------- | ------: |
+| tt, 25 C  | !A1&!A2&!B1 |  154 fW |
+| tt, 25 C  | !A1&!A2&B1  | 1.44 pW |
+| tt, 25 C  | !A1&A2&!B1  |  215 fW |
+| tt, 25 C  | !A1&A2&B1   | 1.44 pW |
+| tt, 25 C  | A1&!A2&!B1  |  227 fW |
+| tt, 25 C  | A1&!A2&B1   | 1.44 pW |
+| tt, 25 C  | A1&A2&!B1   | 2.46 pW |
+| tt, 25 C  | A1&A2&B1    |  784 fW |
+| tt, 25 C  | mean        | 1.02 pW |
+| ss, -40 C | !A1&!A2&!B1 | 39.6 aW |
+| ss, -40 C | !A1&!A2&B1  | 68.5 aW |
+| ss, -40 C | !A1&A2&!B1  | 50.7 aW |
+| ss, -40 C | !A1&A2&B1   | 68.7 aW |
+| ss, -40 C | A1&!A2&!B1  | 53.2 aW |
+| ss, -40 C | A1&!A2&B1   | 68.6 aW |
+| ss, -40 C | A1&A2&!B1   |  109 aW |
+| ss, -40 C | A1&A2&B1    | 42.5 aW |
+| ss, -40 C | mean        | 62.6 aW |
+| ff, 100 C | !A1&!A2&!B1 | 50.9 pW |
+| ff, 100 C | !A1&!A2&B1  |  824 pW |
+| ff, 100 C | !A1&A2&!B1  | 69.2 pW |
+| ff, 100 C | !A1&A2&B1   |  822 pW |
+| ff, 100 C | A1&!A2&!B1  | 71.3 pW |
+| ff, 100 C | A1&!A2&B1   |  822 pW |
+| ff, 100 C | A1&A2&!B1   | 1.40 nW |
+| ff, 100 C | A1&A2&B1    |  511 pW |
+| ff, 100 C | mean        |  572 pW |
 <!-- end leakage -->
 
 <!-- begin summary -->
+Delay, energy and leakage are set side by side below for the middle of each grid. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest. The energy is that of one rise and one fall of the output, the mean over the 5 arcs, and the leakage is the mean over the input states.
+
+| Corner    | Slowest arc | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
+| --------- | ----------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
+| tt, 25 C  | A1 to Y     |     197 ns | 4.00 fF |     288 ns |     227 ns |                    0.415 | 1.02 pW |
+| ss, -40 C | A1 to Y     |    21.0 us | 4.00 fF |    34.9 us |    25.0 us |                    0.396 | 62.6 aW |
+| ff, 100 C | A1 to Y     |    9.60 ns | 4.00 fF |    10.2 ns |    12.2 ns |                    0.433 |  572 pW |
 <!-- end summary -->
 
 ## 7. Energy per operation
 
 <!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest, and the energy of one rise and one fall is the mean over the 5 arcs.
+
+| Corner    | Slowest arc | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ----------- | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | A1 to Y     |    57.0 ns | 3.30 fF |  rise 190 ns |                  1.25 | 1.02 pW |              0.562 |           44% |
+| ss, -40 C | A1 to Y     |    6.12 us | 3.07 fF | rise 22.1 us |                  1.17 | 62.6 aW |              0.293 |            0% |
+| ff, 100 C | A1 to Y     |    2.50 ns | 3.72 fF | fall 7.79 ns |                  1.38 |  572 pW |                140 |          100% |
 <!-- end operation -->

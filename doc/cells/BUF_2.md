@@ -6,7 +6,7 @@
 # BUF_2 buffer
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -72,14 +72,14 @@ The first stage drives only the second stage's gates, 5.16 um of gate width, abo
 <!-- begin ratio -->
 Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L.
 
-| Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
-| --- | --------- | ------- | --------- | ------: | ------: | --------: |
-| XB  | tt, 25 C  | MP1     | MN1       | 19.7 nA | 58.4 nA |     0.337 |
-| XB  | ss, -40 C | MP1     | MN1       |  170 pA | 1.20 nA |     0.142 |
-| XB  | ff, 100 C | MP1     | MN1       |  794 nA |  775 nA |      1.02 |
-| X   | tt, 25 C  | MP2     | MN2       |  182 nA |  178 nA |      1.02 |
-| X   | ss, -40 C | MP2     | MN2       | 1.57 nA | 3.65 nA |     0.431 |
-| X   | ff, 100 C | MP2     | MN2       | 7.33 uA | 2.36 uA |      3.10 |
+| Net | Input | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
+| --- | ----- | --------- | ------- | --------- | ------: | ------: | --------: |
+| XB  | A     | tt, 25 C  | MP1     | MN1       | 19.7 nA | 58.4 nA |     0.337 |
+| XB  | A     | ss, -40 C | MP1     | MN1       |  170 pA | 1.20 nA |     0.142 |
+| XB  | A     | ff, 100 C | MP1     | MN1       |  794 nA |  775 nA |      1.02 |
+| X   | XB    | tt, 25 C  | MP2     | MN2       |  182 nA |  178 nA |      1.02 |
+| X   | XB    | ss, -40 C | MP2     | MN2       | 1.57 nA | 3.65 nA |     0.431 |
+| X   | XB    | ff, 100 C | MP2     | MN2       | 7.33 uA | 2.36 uA |      3.10 |
 <!-- end ratio -->
 
 With equal widths in the first stage, XB rises about seven times more slowly than it falls at ss, -40 C, so the fall of X, which follows the rise of XB, is the slow edge of BUF_2 at tt and ss. In the second stage the pull-down is the stronger device at tt and ss, and the pull-up at ff.

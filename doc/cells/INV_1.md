@@ -6,7 +6,7 @@
 # INV_1 inverter
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -66,11 +66,11 @@ Both devices take the models' minimum width of 0.42 um. INV_1 mostly drives one 
 <!-- begin ratio -->
 Each stage output balances the on current of its pull-up against that of its pull-down. The currents below are W x nf times the on current per um at the device's L.
 
-| Net | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
-| --- | --------- | ------- | --------- | ------: | ------: | --------: |
-| Y   | tt, 25 C  | MP      | MN        | 19.7 nA | 58.4 nA |     0.337 |
-| Y   | ss, -40 C | MP      | MN        |  170 pA | 1.20 nA |     0.142 |
-| Y   | ff, 100 C | MP      | MN        |  794 nA |  775 nA |      1.02 |
+| Net | Input | Corner    | Pull-up | Pull-down |     I_p |     I_n | I_p / I_n |
+| --- | ----- | --------- | ------- | --------- | ------: | ------: | --------: |
+| Y   | A     | tt, 25 C  | MP      | MN        | 19.7 nA | 58.4 nA |     0.337 |
+| Y   | A     | ss, -40 C | MP      | MN        |  170 pA | 1.20 nA |     0.142 |
+| Y   | A     | ff, 100 C | MP      | MN        |  794 nA |  775 nA |      1.02 |
 <!-- end ratio -->
 
 With equal widths the pull-down is the stronger device at tt and ss, -40 C, and the two are about equal at ff, 100 C. Near threshold a stage's output hardly moves until its input has nearly finished its ramp, so in a chain each edge also waits for the other edge of the stage before, and the stage's rise and fall delays differ far less than its currents (ROLV device study, section 6.4). Into a fixed load the rise is the slow edge at tt and ss and the fall at ff, as section 5 shows.
@@ -126,7 +126,7 @@ The internal energy per output edge at the same points is as follows.
 | tt, 25 C  | A to Y |     115 ns |  32.0 fF |            0.255 |         -0.00572 |
 | ss, -40 C | A to Y |    12.7 us | 0.500 fF |            0.239 |         -0.00948 |
 | ss, -40 C | A to Y |    12.7 us |  4.00 fF |            0.243 |         -0.00465 |
-| ss, -40 C | A to Y |    12.7 us |  32.0 fF |            0.247 |        -4.41e-04 |
+| ss, -40 C | A to Y |    12.7 us |  32.0 fF |            0.247 |        -4.44e-04 |
 | ff, 100 C | A to Y |    4.65 ns | 0.500 fF |            0.263 |          -0.0400 |
 | ff, 100 C | A to Y |    4.65 ns |  4.00 fF |            0.267 |          -0.0289 |
 | ff, 100 C | A to Y |    4.65 ns |  32.0 fF |            0.262 |          -0.0102 |
@@ -142,9 +142,9 @@ The leakage power for every input state at each corner, and its mean (the cell_l
 | tt, 25 C  | !A          |  114 fW |
 | tt, 25 C  | A           | 1.44 pW |
 | tt, 25 C  | mean        |  775 fW |
-| ss, -40 C | !A          | 21.1 aW |
-| ss, -40 C | A           | 56.5 aW |
-| ss, -40 C | mean        | 38.8 aW |
+| ss, -40 C | !A          | 22.8 aW |
+| ss, -40 C | A           | 58.2 aW |
+| ss, -40 C | mean        | 40.5 aW |
 | ff, 100 C | !A          | 35.9 pW |
 | ff, 100 C | A           |  826 pW |
 | ff, 100 C | mean        |  431 pW |
@@ -158,7 +158,7 @@ Delay, energy and leakage are set side by side below for the middle of each grid
 | Corner    | Arc    | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
 | --------- | ------ | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
 | tt, 25 C  | A to Y |     115 ns | 4.00 fF |     141 ns |     111 ns |                    0.235 |  775 fW |
-| ss, -40 C | A to Y |    12.7 us | 4.00 fF |    17.1 us |    12.2 us |                    0.239 | 38.8 aW |
+| ss, -40 C | A to Y |    12.7 us | 4.00 fF |    17.1 us |    12.2 us |                    0.239 | 40.5 aW |
 | ff, 100 C | A to Y |    4.65 ns | 4.00 fF |    4.59 ns |    5.16 ns |                    0.238 |  431 pW |
 <!-- end summary -->
 
@@ -172,7 +172,7 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 | Corner    | Arc    | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
 | --------- | ------ | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
 | tt, 25 C  | A to Y |    57.0 ns | 3.30 fF | rise 96.7 ns |                  1.07 |  775 fW |              0.456 |           42% |
-| ss, -40 C | A to Y |    6.12 us | 3.07 fF | rise 11.2 us |                  1.01 | 38.8 aW |              0.253 |            0% |
+| ss, -40 C | A to Y |    6.12 us | 3.07 fF | rise 11.2 us |                  1.01 | 40.5 aW |              0.253 |            0% |
 | ff, 100 C | A to Y |    2.50 ns | 3.72 fF | fall 3.68 ns |                  1.18 |  431 pW |                106 |          100% |
 <!-- end operation -->
 

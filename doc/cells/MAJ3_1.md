@@ -6,7 +6,7 @@
 # MAJ3_1 majority gate
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -90,16 +90,22 @@ The transistors of MAJ3_1 are listed below from the sizing table, with their dra
 All twelve devices take the models' minimum width of 0.42 um in a single finger. Widths are chosen for the energy of one operation at the planning clock of 4.096 kHz, within the timing of the slow corner (ROLV device sizing, section 1). The mirror gate drives only the output inverter, whose two gates have the widths of one INV_1 input. That is a lighter load than the fan-out of three for which the chain of the ROLV device study (section 6.2) found minimum widths both faster at ss, -40 C and lower in energy than INV_1's first widths of 0.64 and 1.94 um, with 0.375 against 1.08 fJ per operation at tt, 25 C and 105 against 470 fJ at ff, 100 C. A wider device in the gate would add gate load to whichever cell drives A, B or C and drain capacitance to XB, and a wider pfet would add off current at ff, 100 C, where leakage is all of the energy of an operation (section 7). The output inverter drives one BUF_2 input in the voter and about three inputs as the first carry, the load for which INV_1 also takes minimum widths.
 
 <!-- begin ratio -->
-Each stage output balances its weakest pull-up path against its weakest pull-down path, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
+Each stage output balances, for each of its inputs, the weakest pull-up path against the weakest pull-down path through that input's devices, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
 
-| Net | Corner    | Pull-up    | Pull-down  |     I_p |     I_n | I_p / I_n |
-| --- | --------- | ---------- | ---------- | ------: | ------: | --------: |
-| XB  | tt, 25 C  | MPA1, MPB1 | MNA1, MNB1 | 9.84 nA | 29.2 nA |     0.337 |
-| XB  | ss, -40 C | MPA1, MPB1 | MNA1, MNB1 | 85.0 pA |  598 pA |     0.142 |
-| XB  | ff, 100 C | MPA1, MPB1 | MNA1, MNB1 |  397 nA |  387 nA |      1.02 |
-| X   | tt, 25 C  | MPX        | MNX        | 19.7 nA | 58.4 nA |     0.337 |
-| X   | ss, -40 C | MPX        | MNX        |  170 pA | 1.20 nA |     0.142 |
-| X   | ff, 100 C | MPX        | MNX        |  794 nA |  775 nA |      1.02 |
+| Net | Input | Corner    | Pull-up    | Pull-down  |     I_p |     I_n | I_p / I_n |
+| --- | ----- | --------- | ---------- | ---------- | ------: | ------: | --------: |
+| XB  | A     | tt, 25 C  | MPA1, MPB1 | MNA1, MNB1 | 9.84 nA | 29.2 nA |     0.337 |
+| XB  | A     | ss, -40 C | MPA1, MPB1 | MNA1, MNB1 | 85.0 pA |  598 pA |     0.142 |
+| XB  | A     | ff, 100 C | MPA1, MPB1 | MNA1, MNB1 |  397 nA |  387 nA |      1.02 |
+| XB  | B     | tt, 25 C  | MPA1, MPB1 | MNA1, MNB1 | 9.84 nA | 29.2 nA |     0.337 |
+| XB  | B     | ss, -40 C | MPA1, MPB1 | MNA1, MNB1 | 85.0 pA |  598 pA |     0.142 |
+| XB  | B     | ff, 100 C | MPA1, MPB1 | MNA1, MNB1 |  397 nA |  387 nA |      1.02 |
+| XB  | C     | tt, 25 C  | MPA2, MPC  | MNA2, MNC  | 9.84 nA | 29.2 nA |     0.337 |
+| XB  | C     | ss, -40 C | MPA2, MPC  | MNA2, MNC  | 85.0 pA |  598 pA |     0.142 |
+| XB  | C     | ff, 100 C | MPA2, MPC  | MNA2, MNC  |  397 nA |  387 nA |      1.02 |
+| X   | XB    | tt, 25 C  | MPX        | MNX        | 19.7 nA | 58.4 nA |     0.337 |
+| X   | XB    | ss, -40 C | MPX        | MNX        |  170 pA | 1.20 nA |     0.142 |
+| X   | XB    | ff, 100 C | MPX        | MNX        |  794 nA |  775 nA |      1.02 |
 <!-- end ratio -->
 
 The three pull-up paths of XB are alike, as are its three pull-down paths, and the table names the first of each. With equal widths the series estimate halves the current of each device, and XB has the ratio of a single inverter. The series nfet pair carries about three times the current of the series pfet pair at tt, 25 C and about seven times at ss, -40 C, and the two are about equal at ff, 100 C. XB therefore rises more slowly than it falls at tt and ss, and the fall of X, which follows the rise of XB, is the slower edge there (section 5).
@@ -135,7 +141,7 @@ The delays and output transitions of every arc at the middle input slew and the 
 | tt, 25 C  | A to X when !B&C |     159 ns | 4.00 fF |     281 ns |     306 ns |         96.6 ns |         55.6 ns |
 | tt, 25 C  | A to X when B&!C |     159 ns | 4.00 fF |     278 ns |     311 ns |         97.3 ns |         55.2 ns |
 | tt, 25 C  | B to X when !A&C |     159 ns | 4.00 fF |     277 ns |     285 ns |         96.5 ns |         55.6 ns |
-| tt, 25 C  | B to X when A&!C |     159 ns | 4.00 fF |     260 ns |     295 ns |         97.3 ns |         57.0 ns |
+| tt, 25 C  | B to X when A&!C |     159 ns | 4.00 fF |     260 ns |     295 ns |         97.2 ns |         57.0 ns |
 | tt, 25 C  | C to X when !A&B |     159 ns | 4.00 fF |     259 ns |     270 ns |         96.9 ns |         55.2 ns |
 | tt, 25 C  | C to X when A&!B |     159 ns | 4.00 fF |     254 ns |     274 ns |         96.6 ns |         58.0 ns |
 | ss, -40 C | A to X when !B&C |    18.0 us | 4.00 fF |    32.5 us |    36.5 us |         11.6 us |         5.55 us |
@@ -197,14 +203,14 @@ The leakage power for every input state at each corner, and its mean (the cell_l
 | tt, 25 C  | A&B&!C      | 3.11 pW |
 | tt, 25 C  | A&B&C       | 1.44 pW |
 | tt, 25 C  | mean        | 2.11 pW |
-| ss, -40 C | !A&!B&!C    | 83.0 aW |
+| ss, -40 C | !A&!B&!C    | 82.9 aW |
 | ss, -40 C | !A&!B&C     |  107 aW |
-| ss, -40 C | !A&B&!C     |  105 aW |
+| ss, -40 C | !A&B&!C     |  106 aW |
 | ss, -40 C | !A&B&C      |  143 aW |
 | ss, -40 C | A&!B&!C     |  108 aW |
 | ss, -40 C | A&!B&C      |  136 aW |
 | ss, -40 C | A&B&!C      |  148 aW |
-| ss, -40 C | A&B&C       | 81.6 aW |
+| ss, -40 C | A&B&C       | 82.0 aW |
 | ss, -40 C | mean        |  114 aW |
 | ff, 100 C | !A&!B&!C    |  863 pW |
 | ff, 100 C | !A&!B&C     |  908 pW |

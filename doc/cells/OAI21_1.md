@@ -6,48 +6,206 @@
 # OAI21_1 or-and-invert gate
 
 <!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
 
+OAI21_1 drives Y = !((A1 | A2) & B1), which is low when B1 is high and A1 or A2 is high. The pull-down is A1 and A2 in parallel (MNA1, MNA2) in series with B1 (MNB1), which sits next to Y. The pull-up is its dual, A1 and A2 in series (MPA1 from VPWR, MPA2 next to Y), in parallel with B1 (MPB1). The cell is one static stage and inverts.
+
+In the adder8 block OAI21_1 is one half of a BK cell of the course *Arithmetic Operators* (chapter "Adders", fast adders) on complemented inputs. A BK cell forms G = Gh | (Kh & Gl) and K = Gh | (Kh & Kl). With every input complemented the same functions take the OAI21 form, so a pair of OAI21_1 cells restores G and K in true polarity from the pair of AOI21_1 cells below, with A1 and A2 taking !Kh and !Gl (or !Kl) and B1 taking !Gh. The leaves of the tree also use OAI21_1 with B1 tied high as a NOR, k' = !(a | b). Its nearest hd cell is o21ai_1.
+
+Like every logic cell of the library, OAI21_1 is tapless. Its n-well and substrate are tied by TAP cells in the same row.
+
 ## 2. Pins
 
 <!-- begin pins -->
+The pins of OAI21_1, with their direction and function in the Liberty, are as follows.
+
+| Pin  | Direction   | Function         |
+| ---- | ----------- | ---------------- |
+| A1   | input       | n/a              |
+| A2   | input       | n/a              |
+| B1   | input       | n/a              |
+| Y    | output      | !((A1\|A2) & B1) |
+| VGND | ground      | n/a              |
+| VNB  | p-well bias | n/a              |
+| VPB  | n-well bias | n/a              |
+| VPWR | power       | n/a              |
+
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
+
+| Corner    | Pin | Rise (fF) | Fall (fF) |
+| --------- | --- | --------: | --------: |
+| tt, 25 C  | A1  |      1.09 |      1.07 |
+| tt, 25 C  | A2  |      1.38 |      1.36 |
+| tt, 25 C  | B1  |      1.28 |      1.28 |
+| ss, -40 C | A1  |      1.00 |     0.975 |
+| ss, -40 C | A2  |      1.30 |      1.27 |
+| ss, -40 C | B1  |      1.21 |      1.21 |
+| ff, 100 C | A1  |      1.22 |      1.22 |
+| ff, 100 C | A2  |      1.52 |      1.51 |
+| ff, 100 C | B1  |      1.42 |      1.42 |
 <!-- end pins -->
 
 ## 3. Size
 
 <!-- begin size -->
+The size of OAI21_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t site.
+
+| Width (um) | Height (um) | Sites | Area (um2) |
+| ---------: | ----------: | ----: | ---------: |
+|       2.30 |        4.08 |     5 |     9.3840 |
 <!-- end size -->
+
+The three gate lines carry A1, A2 and B1 from left to right, and each serves one n and one p device of the same input. From left to right the n strip carries N1, VGND, N1 and Y, and the p strip carries VPWR, the node P1 between the series pair (uncontacted), Y and VPWR. The two N1 columns are joined across the VGND column by a met1 jumper inside the cell, which the LEF gives as an obstruction. An li1 crossing would have to run along the poly contact row over both A lines, whose contacts have no other place in five sites. A1 is contacted on the poly contact row, A2 below the n diffusion, and B1's line runs along the poly contact row under Y to a contact right of Y's column.
+
+The contacted pitch of its gate lines and the contact of B1 outside Y's column make OAI21_1 five sites wide, one more than hd o21ai_1, and the 12-track row is 1.5 times taller than the hd row.
 
 ## 4. Transistors
 
 <!-- begin transistors -->
+The transistors of OAI21_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
+
+| Device | Model                         | Nets (d g s b) | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                                            |
+| ------ | ----------------------------- | -------------- | ----------------: | ------: | -----------: | -----: | ------------------------------------------------------------------------------------------------------------------------------------------------- |
+| MNA1   | `sky130_fd_pr__nfet_01v8_lvt` | N1 A1 VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; one of the parallel pair below MNB1                                                                                         |
+| MNA2   | `sky130_fd_pr__nfet_01v8_lvt` | N1 A2 VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; one of the parallel pair below MNB1                                                                                         |
+| MNB1   | `sky130_fd_pr__nfet_01v8_lvt` | Y B1 N1 VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width; in series with MNA1 or MNA2, a fall that the lvt pair makes faster than any rise of the cell at tt and ss                   |
+| MPA1   | `sky130_fd_pr__pfet_01v8`     | P1 A1 VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; in series with MPA2, the cell's slowest edge at ss, which a wider pair would speed less than its gate load slows the driver |
+| MPA2   | `sky130_fd_pr__pfet_01v8`     | Y A2 P1 VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MPA1; next to Y, so P1 is already charged when A2 falls last                                                             |
+| MPB1   | `sky130_fd_pr__pfet_01v8`     | Y B1 VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; alone from VPWR to Y, for the least leakage; L 0.15 on the carry path                                                       |
 <!-- end transistors -->
 
 <!-- begin ratio -->
+Each stage output balances, for each of its inputs, the weakest pull-up path against the weakest pull-down path through that input's devices, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
+
+| Net | Input | Corner    | Pull-up    | Pull-down  |     I_p |     I_n | I_p / I_n |
+| --- | ----- | --------- | ---------- | ---------- | ------: | ------: | --------: |
+| Y   | A1    | tt, 25 C  | MPA1, MPA2 | MNA1, MNB1 | 9.84 nA | 29.2 nA |     0.337 |
+| Y   | A1    | ss, -40 C | MPA1, MPA2 | MNA1, MNB1 | 85.0 pA |  598 pA |     0.142 |
+| Y   | A1    | ff, 100 C | MPA1, MPA2 | MNA1, MNB1 |  397 nA |  387 nA |      1.02 |
+| Y   | A2    | tt, 25 C  | MPA1, MPA2 | MNA2, MNB1 | 9.84 nA | 29.2 nA |     0.337 |
+| Y   | A2    | ss, -40 C | MPA1, MPA2 | MNA2, MNB1 | 85.0 pA |  598 pA |     0.142 |
+| Y   | A2    | ff, 100 C | MPA1, MPA2 | MNA2, MNB1 |  397 nA |  387 nA |      1.02 |
+| Y   | B1    | tt, 25 C  | MPB1       | MNA1, MNB1 | 19.7 nA | 29.2 nA |     0.673 |
+| Y   | B1    | ss, -40 C | MPB1       | MNA1, MNB1 |  170 pA |  598 pA |     0.284 |
+| Y   | B1    | ff, 100 C | MPB1       | MNA1, MNB1 |  794 nA |  387 nA |      2.05 |
 <!-- end ratio -->
 
 <!-- begin length -->
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
+
+| Device           | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ---------------- | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MNA1, MNA2, MNB1 | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MNA1, MNA2, MNB1 | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MNA1, MNA2, MNB1 | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MPA1, MPA2, MPB1 | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MPA1, MPA2, MPB1 | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MPA1, MPA2, MPB1 | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
 ## 5. Timing
 
 <!-- begin timing -->
+The delays and output transitions of every arc at the middle input slew and the middle load of each corner's grid are as follows. Rise and fall name the edge of the output.
+
+| Corner    | Arc                 | Input slew |    Load | Rise delay | Fall delay | Rise transition | Fall transition |
+| --------- | ------------------- | ---------: | ------: | ---------: | ---------: | --------------: | --------------: |
+| tt, 25 C  | A1 to Y             |     231 ns | 4.00 fF |     298 ns |     251 ns |          180 ns |         99.6 ns |
+| tt, 25 C  | A2 to Y             |     231 ns | 4.00 fF |     276 ns |     246 ns |          180 ns |         95.7 ns |
+| tt, 25 C  | B1 to Y when !A1&A2 |     231 ns | 4.00 fF |     213 ns |     221 ns |          103 ns |         98.2 ns |
+| tt, 25 C  | B1 to Y when A1&!A2 |     231 ns | 4.00 fF |     214 ns |     226 ns |          107 ns |          101 ns |
+| tt, 25 C  | B1 to Y when A1&A2  |     231 ns | 4.00 fF |     213 ns |     206 ns |          103 ns |         75.1 ns |
+| ss, -40 C | A1 to Y             |    26.1 us | 4.00 fF |    37.0 us |    28.9 us |         21.8 us |         10.8 us |
+| ss, -40 C | A2 to Y             |    26.1 us | 4.00 fF |    34.7 us |    28.5 us |         21.8 us |         10.6 us |
+| ss, -40 C | B1 to Y when !A1&A2 |    26.1 us | 4.00 fF |    26.4 us |    25.9 us |         11.6 us |         10.6 us |
+| ss, -40 C | B1 to Y when A1&!A2 |    26.1 us | 4.00 fF |    26.4 us |    26.3 us |         11.7 us |         10.8 us |
+| ss, -40 C | B1 to Y when A1&A2  |    26.1 us | 4.00 fF |    26.4 us |    23.9 us |         11.6 us |         7.71 us |
+| ff, 100 C | A1 to Y             |    9.93 ns | 4.00 fF |    10.1 ns |    12.5 ns |         6.16 ns |         6.55 ns |
+| ff, 100 C | A2 to Y             |    9.93 ns | 4.00 fF |    9.46 ns |    11.9 ns |         6.40 ns |         6.09 ns |
+| ff, 100 C | B1 to Y when !A1&A2 |    9.93 ns | 4.00 fF |    7.42 ns |    10.6 ns |         4.04 ns |         6.14 ns |
+| ff, 100 C | B1 to Y when A1&!A2 |    9.93 ns | 4.00 fF |    7.47 ns |    11.2 ns |         4.26 ns |         6.56 ns |
+| ff, 100 C | B1 to Y when A1&A2  |    9.93 ns | 4.00 fF |    7.44 ns |    9.59 ns |         4.02 ns |         4.66 ns |
 <!-- end timing -->
 
 ## 6. Energy and leakage
 
 <!-- begin energy -->
+The internal energy per output edge at the same points is as follows.
+
+| Corner    | Arc                 | Input slew |    Load | Rise energy (fJ) | Fall energy (fJ) |
+| --------- | ------------------- | ---------: | ------: | ---------------: | ---------------: |
+| tt, 25 C  | A1 to Y             |     231 ns | 4.00 fF |            0.453 |           0.0840 |
+| tt, 25 C  | A2 to Y             |     231 ns | 4.00 fF |            0.423 |           0.0297 |
+| tt, 25 C  | B1 to Y when !A1&A2 |     231 ns | 4.00 fF |            0.284 |         -0.00368 |
+| tt, 25 C  | B1 to Y when A1&!A2 |     231 ns | 4.00 fF |            0.306 |           0.0602 |
+| tt, 25 C  | B1 to Y when A1&A2  |     231 ns | 4.00 fF |            0.284 |         -0.00277 |
+| ss, -40 C | A1 to Y             |    26.1 us | 4.00 fF |            0.400 |           0.0765 |
+| ss, -40 C | A2 to Y             |    26.1 us | 4.00 fF |            0.379 |           0.0394 |
+| ss, -40 C | B1 to Y when !A1&A2 |    26.1 us | 4.00 fF |            0.279 |          0.00977 |
+| ss, -40 C | B1 to Y when A1&!A2 |    26.1 us | 4.00 fF |            0.293 |           0.0560 |
+| ss, -40 C | B1 to Y when A1&A2  |    26.1 us | 4.00 fF |            0.279 |          0.00965 |
+| ff, 100 C | A1 to Y             |    9.93 ns | 4.00 fF |            0.507 |           0.0793 |
+| ff, 100 C | A2 to Y             |    9.93 ns | 4.00 fF |            0.461 |           0.0158 |
+| ff, 100 C | B1 to Y when !A1&A2 |    9.93 ns | 4.00 fF |            0.294 |          -0.0152 |
+| ff, 100 C | B1 to Y when A1&!A2 |    9.93 ns | 4.00 fF |            0.337 |           0.0587 |
+| ff, 100 C | B1 to Y when A1&A2  |    9.93 ns | 4.00 fF |            0.301 |          -0.0134 |
 <!-- end energy -->
 
 <!-- begin leakage -->
+The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
+
+| Corner    | Input state | Leakage |
+| --------- | ----------- | ------: |
+| tt, 25 C  | !A1&!A2&!B1 | 59.1 fW |
+| tt, 25 C  | !A1&!A2&B1  |  198 fW |
+| tt, 25 C  | !A1&A2&!B1  |  114 fW |
+| tt, 25 C  | !A1&A2&B1   | 2.87 pW |
+| tt, 25 C  | A1&!A2&!B1  |  114 fW |
+| tt, 25 C  | A1&!A2&B1   | 2.70 pW |
+| tt, 25 C  | A1&A2&!B1   |  114 fW |
+| tt, 25 C  | A1&A2&B1    | 1.98 pW |
+| tt, 25 C  | mean        | 1.02 pW |
+| ss, -40 C | !A1&!A2&!B1 | 22.4 aW |
+| ss, -40 C | !A1&!A2&B1  | 46.9 aW |
+| ss, -40 C | !A1&A2&!B1  | 33.2 aW |
+| ss, -40 C | !A1&A2&B1   |  123 aW |
+| ss, -40 C | A1&!A2&!B1  | 33.4 aW |
+| ss, -40 C | A1&!A2&B1   |  117 aW |
+| ss, -40 C | A1&A2&!B1   | 33.2 aW |
+| ss, -40 C | A1&A2&B1    | 88.5 aW |
+| ss, -40 C | mean        | 62.3 aW |
+| ff, 100 C | !A1&!A2&!B1 | 21.5 pW |
+| ff, 100 C | !A1&!A2&B1  | 65.9 pW |
+| ff, 100 C | !A1&A2&!B1  | 35.9 pW |
+| ff, 100 C | !A1&A2&B1   | 1.65 nW |
+| ff, 100 C | A1&!A2&!B1  | 35.9 pW |
+| ff, 100 C | A1&!A2&B1   | 1.55 nW |
+| ff, 100 C | A1&A2&!B1   | 35.9 pW |
+| ff, 100 C | A1&A2&B1    | 1.19 nW |
+| ff, 100 C | mean        |  573 pW |
 <!-- end leakage -->
 
 <!-- begin summary -->
+Delay, energy and leakage are set side by side below for the middle of each grid. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest. The energy is that of one rise and one fall of the output, the mean over the 5 arcs, and the leakage is the mean over the input states.
+
+| Corner    | Slowest arc | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
+| --------- | ----------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
+| tt, 25 C  | A1 to Y     |     231 ns | 4.00 fF |     298 ns |     251 ns |                    0.384 | 1.02 pW |
+| ss, -40 C | A1 to Y     |    26.1 us | 4.00 fF |    37.0 us |    28.9 us |                    0.364 | 62.3 aW |
+| ff, 100 C | A1 to Y     |    9.93 ns | 4.00 fF |    10.1 ns |    12.5 ns |                    0.405 |  573 pW |
 <!-- end summary -->
 
 ## 7. Energy per operation
 
 <!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the energy of one rise and one fall of the output, its load charged, plus the leakage over one period of 244 us. Each corner's load is 3 INV_1 A inputs, and its input slew is the one INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is taken at the same point. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest, and the energy of one rise and one fall is the mean over the 5 arcs.
+
+| Corner    | Slowest arc | Input slew |    Load | Slower delay | Energy per cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ----------- | ---------: | ------: | -----------: | --------------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | A1 to Y     |    57.0 ns | 3.30 fF |  rise 184 ns |                  1.22 | 1.02 pW |              0.554 |           45% |
+| ss, -40 C | A1 to Y     |    6.12 us | 3.07 fF | rise 21.2 us |                  1.14 | 62.3 aW |              0.285 |            0% |
+| ff, 100 C | A1 to Y     |    2.50 ns | 3.72 fF | fall 7.67 ns |                  1.36 |  573 pW |                140 |          100% |
 <!-- end operation -->
