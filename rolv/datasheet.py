@@ -506,9 +506,10 @@ def several(name):
 
 
 def arc_tables(name, sources, corner):
-    """(label, tables) of every arc at one corner, all on one grid."""
+    """(label, tables) of every arc at one corner. The tables of an arc share one grid,
+    and a split grid keeps the middle point of the others."""
     found = sources.libraries[corner["name"]][name]
-    listed, grid = [], None
+    listed, middle = [], None
     for pin, entry in found["pins"].items():
         for (related, when), tables in sorted(entry["arcs"].items(), key=str):
             label = arc_label(pin, related, when)
@@ -516,11 +517,18 @@ def arc_tables(name, sources, corner):
             if missing:
                 raise DatasheetError(f"{name} {label} at {corner['name']} lacks "
                                      f"{', '.join(missing)}")
-            if grid is None:
-                grid = tables["cell_rise"]
+            grid = tables["cell_rise"]
             for kind, table_ in tables.items():
                 if (table_.index_1, table_.index_2) != (grid.index_1, grid.index_2):
-                    raise DatasheetError(f"{name} {kind} at {corner['name']} has its own grid")
+                    raise DatasheetError(
+                        f"{name} {label} {kind} at {corner['name']} has a grid of its own")
+            centre = (grid.index_1[middle_index(grid.index_1)],
+                      grid.index_2[middle_index(grid.index_2)])
+            if middle is None:
+                middle = centre
+            elif centre != middle:
+                raise DatasheetError(f"{name} {label} at {corner['name']} has its middle at "
+                                     f"{centre}, not at {middle} as the other arcs")
             listed.append((label, tables))
     if not listed:
         raise DatasheetError(f"{name} at {corner['name']} has no arc")

@@ -2,6 +2,7 @@
 # tests/test_datasheet.py : cell datasheets and their sources
 # -----------------------------------------------------------------------------
 
+import copy
 import pathlib
 import shutil
 
@@ -247,6 +248,44 @@ def test_made_up_majority_gate_is_read():
     datasheet.liberty_cell(cells, "MAJ3_1", TT["name"])
     timing = datasheet.timing_block("MAJ3_1", made_up(cells))
     assert len([line for line in timing.splitlines() if line.startswith("| tt")]) == 6
+
+
+def split(table, extra):
+    """The table with points added to its slew index, each row a copy of the first."""
+    index_1 = tuple(sorted(table.index_1 + tuple(extra)))
+    return liberty.Table(index_1, table.index_2, tuple(table.values[0] for _ in index_1))
+
+
+def with_tables(cells, change):
+    cells = copy.deepcopy(cells)
+    (related, when), tables = sorted(cells["MAJ3_1"]["pins"]["X"]["arcs"].items(), key=str)[0]
+    cells["MAJ3_1"]["pins"]["X"]["arcs"][(related, when)] = change(tables)
+    return cells
+
+
+def test_an_arc_split_in_pairs_about_the_middle_keeps_its_place():
+    def pair(tables):
+        index = tables["cell_rise"].index_1
+        extra = ((index[0] + index[1]) / 2, (index[-2] + index[-1]) / 2)
+        return {kind: split(table, extra) for kind, table in tables.items()}
+    timing = datasheet.timing_block("MAJ3_1", made_up(with_tables(majority(), pair)))
+    assert len([line for line in timing.splitlines() if line.startswith("| tt")]) == 6
+
+
+def test_an_arc_whose_middle_moved_or_whose_tables_differ_fails():
+    def lopsided(tables):
+        index = tables["cell_rise"].index_1
+        extra = ((index[0] + index[1]) / 2, (3 * index[0] + index[1]) / 4)
+        return {kind: split(table, extra) for kind, table in tables.items()}
+
+    def one_apart(tables):
+        index = tables["cell_rise"].index_1
+        extra = ((index[0] + index[1]) / 2, (index[-2] + index[-1]) / 2)
+        return dict(tables, cell_fall=split(tables["cell_fall"], extra))
+    with pytest.raises(DatasheetError, match="middle"):
+        datasheet.timing_block("MAJ3_1", made_up(with_tables(majority(), lopsided)))
+    with pytest.raises(DatasheetError, match="grid of its own"):
+        datasheet.timing_block("MAJ3_1", made_up(with_tables(majority(), one_apart)))
 
 
 def test_summary_gives_the_slowest_arc_and_the_mean_energy():

@@ -6,7 +6,7 @@
 # FILL_4 filler
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:33 UTC, ngspice-45, commit 3d05bd1.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:39 UTC, ngspice-45, commit fd4441b.
 <!-- end runs -->
 
 ## 1. Function
