@@ -64,6 +64,8 @@ The contacted pitch of its gate lines and the contact of B1 outside Y's column m
 
 ## 4. Transistors
 
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
+
 <!-- begin transistors -->
 The transistors of AOI21_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
 
@@ -76,6 +78,8 @@ The transistors of AOI21_1 are listed below from the sizing table, with their dr
 | MPA2   | `sky130_fd_pr__pfet_01v8`     | P1 A2 VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MPA1; L 0.15 because every BK level lies on the carry path                                                 |
 | MPB1   | `sky130_fd_pr__pfet_01v8`     | Y B1 P1 VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width; in series with MPA1 or MPA2 it sets the slow rise at ss, and widening it alone loads B1 more than it speeds Y |
 <!-- end transistors -->
+
+All six devices take the models' minimum width of 0.42 um in a single finger and L = 0.15 um. Each BK cell in adder8 drives the pair of the next level, two to four inputs of one n and one p gate each, which is the fan-out for which the chain of the ROLV device study (section 6.2) found minimum widths both faster at ss, -40 C and lower in energy than wider ones. A wider device would add gate load to the BK cell that drives it, and a wider pfet would add off current at ff, 100 C, where leakage is all of the energy of an operation (section 7).
 
 <!-- begin ratio -->
 Each stage output balances, for each of its inputs, the weakest pull-up path against the weakest pull-down path through that input's devices, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
@@ -93,6 +97,8 @@ Each stage output balances, for each of its inputs, the weakest pull-up path aga
 | Y   | B1    | ff, 100 C | MPA1, MPB1 | MNB1       |  397 nA |  775 nA |     0.512 |
 <!-- end ratio -->
 
+A1 and A2 each switch Y through the series nfet pair and through their own pfet in series with MPB1, so both rise and fall are two devices deep and the ratio is that of a single inverter. B1 falls through MNB1 alone, twice the pull-down of the pair, and rises through the series pfets, so its ratio is half that of the A inputs. At tt, 25 C and ss, -40 C the lvt nfets outpull the pfets (three and seven times per device), and the rise of Y is the slower edge of every arc there (section 5). At ff, 100 C the two are nearly equal per device, and the falls through the series pair are the slower edges.
+
 <!-- begin length -->
 Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
 
@@ -106,7 +112,11 @@ Each transistor's on and off current at its drawn L, W x nf times the current pe
 | MPA1, MPA2, MPB1 | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
+The three pfets are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less, and the series pair that sets the slow rise would carry a quarter of its current. Every BK level lies on adder8's carry path, where the library keeps L = 0.15 (ROLV device sizing, section 2). The three nfets are drawn at L = 0.15 um as well, as in MAJ3_1, because the lvt nfet at L = 0.18 is weaker at tt and ff and its off current is a small share of the cell's leakage.
+
 ## 5. Timing
+
+AOI21_1 has five arcs. A1 and A2 are each sensitised by one side state (the other A input high and B1 low), and their arcs carry no `when`. B1 is sensitised by three (A1 and A2 not both high), and each is characterised as its own arc with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. The load grid is the same at every corner, and the slew grid is set per corner from the cell's own outputs (ROLV characterisation, section 3). The output slew tables of B1's arcs bend sharply at the smallest loads, and their grids are split there, to 11 or 13 input slews, at tt, 25 C and ss, -40 C.
 
 <!-- begin timing -->
 The delays and output transitions of every arc at the middle input slew and the middle load of each corner's grid are as follows. Rise and fall name the edge of the output.
@@ -129,6 +139,8 @@ The delays and output transitions of every arc at the middle input slew and the 
 | ff, 100 C | B1 to Y when !A1&A2  |    9.60 ns | 4.00 fF |    9.29 ns |    8.50 ns |         6.32 ns |         3.36 ns |
 | ff, 100 C | B1 to Y when A1&!A2  |    9.60 ns | 4.00 fF |    8.84 ns |    8.48 ns |         6.11 ns |         3.23 ns |
 <!-- end timing -->
+
+A1 to Y is the slowest arc at every corner. Its slower edge is the rise of Y at tt, 25 C and ss, -40 C and the fall at ff, 100 C. MNA1 sits at the rail end of the series pair, so on a fall N1 must discharge with Y, while MNA2 next to Y finds N1 already low. B1 falls Y through MNB1 alone, the fastest edge of the cell. B1 rises Y fastest with both A inputs low, when both pfets of the parallel pair conduct: 217 ns against 244 and 256 ns with one A input high at tt, 25 C, 26.5 us against 30.4 and 31.4 us at ss, -40 C, and 8.10 ns against 8.84 and 9.29 ns at ff, 100 C. That state is 8% to 16% faster than the others, and a hold check that took only the slowest state would miss it.
 
 ## 6. Energy and leakage
 
@@ -153,6 +165,8 @@ The internal energy per output edge at the same points is as follows.
 | ff, 100 C | B1 to Y when !A1&A2  |    9.60 ns | 4.00 fF |            0.472 |          -0.0324 |
 | ff, 100 C | B1 to Y when A1&!A2  |    9.60 ns | 4.00 fF |            0.348 |          -0.0324 |
 <!-- end energy -->
+
+The fall of Y through B1 takes slightly negative internal energy at every corner. As B1 rises, its gate charge couples into P1 through MPB1, and that charge returns to VPWR through the conducting A pfets, so it is counted in the input pin's energy instead. The rise of Y through A1 takes the most, because N1, which MNA2 joins to Y while A2 is high, rises with Y. The charge of the load on a rise of Y is not counted as internal energy (ROLV characterisation, section 2).
 
 <!-- begin leakage -->
 The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
@@ -188,6 +202,8 @@ The leakage power for every input state at each corner, and its mean (the cell_l
 | ff, 100 C | mean        |  572 pW |
 <!-- end leakage -->
 
+A1&A2&!B1 leaks most at every corner. Y is low through the series nfets, and both A pfets are off in parallel with the whole supply across them. The three states with B1 high and one or no A input high leak about 60% as much, through the one off pfet MPB1. With every input high Y is low and MPB1 is off in series with the two off A pfets, which leak less again. In the states with Y high only nfets are off (section 4). At tt, 25 C and ff, 100 C these states leak 3.5 to 28 times less than the states with Y low, while at ss, -40 C, where no state leaks more than 0.11 fW, the two sets overlap.
+
 <!-- begin summary -->
 Delay, energy and leakage are set side by side below for the middle of each grid. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest. The energy is that of one rise and one fall of the output, the mean over the 5 arcs, and the leakage is the mean over the input states.
 
@@ -209,3 +225,5 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 | ss, -40 C | A1 to Y     |    6.12 us | 3.07 fF | rise 22.1 us |                  1.17 | 62.6 aW |              0.293 |            0% |
 | ff, 100 C | A1 to Y     |    2.50 ns | 3.72 fF | fall 7.79 ns |                  1.38 |  572 pW |                140 |          100% |
 <!-- end operation -->
+
+At ff, 100 C the leakage over one period is all of the energy of an operation, and at tt, 25 C just under half. At ss, -40 C the cell hardly leaks, and its slower delay sets the timing. At the fan-out-3 point the rise through A1 takes 22.1 us at ss, -40 C, 9% over the 20.3 us that the ROLV device study (section 6) allots each of ten logic stages and two latch writes in one period at 4.096 kHz. The carry path of adder8 crosses about seven logic stages from its operand latches to s7 (the leaf gate, three BK levels, the two gates of the sum, and an INV_1 where a signal skips a level), so the minimum widths are kept until the block's static timing at ss, -40 C sets the period. Widening the series pfets would add gate load to the BK cell that drives each input.

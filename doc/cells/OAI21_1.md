@@ -64,6 +64,8 @@ The contacted pitch of its gate lines and the contact of B1 outside Y's column m
 
 ## 4. Transistors
 
+Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
+
 <!-- begin transistors -->
 The transistors of OAI21_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
 
@@ -76,6 +78,8 @@ The transistors of OAI21_1 are listed below from the sizing table, with their dr
 | MPA2   | `sky130_fd_pr__pfet_01v8`     | Y A2 P1 VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MPA1; next to Y, so P1 is already charged when A2 falls last                                                             |
 | MPB1   | `sky130_fd_pr__pfet_01v8`     | Y B1 VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; alone from VPWR to Y, for the least leakage; L 0.15 on the carry path                                                       |
 <!-- end transistors -->
+
+All six devices take the models' minimum width of 0.42 um in a single finger and L = 0.15 um. Each BK cell in adder8 drives the pair of the next level, two to four inputs of one n and one p gate each, which is the fan-out for which the chain of the ROLV device study (section 6.2) found minimum widths both faster at ss, -40 C and lower in energy than wider ones. A wider device would add gate load to the BK cell that drives it, and a wider pfet would add off current at ff, 100 C, where leakage is all of the energy of an operation (section 7).
 
 <!-- begin ratio -->
 Each stage output balances, for each of its inputs, the weakest pull-up path against the weakest pull-down path through that input's devices, each path named by its devices from the rail to the net. A device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
@@ -93,6 +97,8 @@ Each stage output balances, for each of its inputs, the weakest pull-up path aga
 | Y   | B1    | ff, 100 C | MPB1       | MNA1, MNB1 |  794 nA |  387 nA |      2.05 |
 <!-- end ratio -->
 
+A1 and A2 each rise Y through the series pfet pair and fall it through their own nfet in series with MNB1, so both edges are two devices deep and the ratio is that of a single inverter. B1 rises Y through MPB1 alone, twice the pull-up of the pair, and falls it through the series nfets, so its ratio is twice that of the A inputs. At tt, 25 C and ss, -40 C the series pfets of the A inputs set the slowest edge of the cell. At ff, 100 C the two types are nearly equal per device, B1's single pfet makes its rise the faster edge, and the falls are the slower edges.
+
 <!-- begin length -->
 Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
 
@@ -106,7 +112,11 @@ Each transistor's on and off current at its drawn L, W x nf times the current pe
 | MPA1, MPA2, MPB1 | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
 <!-- end length -->
 
+The three pfets are drawn at L = 0.15 um. At L = 0.18 each would keep a quarter of its on current and leak 9 to 36 times less, and the series pair that sets the slow rise would carry a quarter of its current. Every BK level lies on adder8's carry path, where the library keeps L = 0.15 (ROLV device sizing, section 2). The three nfets are drawn at L = 0.15 um as well, because the lvt nfet at L = 0.18 is weaker at tt and ff and its off current is a small share of the cell's leakage.
+
 ## 5. Timing
+
+OAI21_1 has five arcs. A1 and A2 are each sensitised by one side state (the other A input low and B1 high), and their arcs carry no `when`. B1 is sensitised by three (A1 or A2 high), and each is characterised as its own arc with its own `when` and `sdf_cond`, so that STA can take the slowest for setup and the fastest for hold. The load grid is the same at every corner, and the slew grid is set per corner from the cell's own outputs (ROLV characterisation, section 3). The output slew tables of B1's arcs bend sharply at the smallest loads at ff, 100 C, and their grids are split there, to 11 or 13 input slews.
 
 <!-- begin timing -->
 The delays and output transitions of every arc at the middle input slew and the middle load of each corner's grid are as follows. Rise and fall name the edge of the output.
@@ -129,6 +139,8 @@ The delays and output transitions of every arc at the middle input slew and the 
 | ff, 100 C | B1 to Y when A1&!A2 |    9.93 ns | 4.00 fF |    7.47 ns |    11.2 ns |         4.26 ns |         6.56 ns |
 | ff, 100 C | B1 to Y when A1&A2  |    9.93 ns | 4.00 fF |    7.44 ns |    9.59 ns |         4.02 ns |         4.66 ns |
 <!-- end timing -->
+
+A1 to Y is the slowest arc at every corner. Its slower edge is the rise of Y at tt, 25 C and ss, -40 C and the fall at ff, 100 C. MPA1 sits at the rail end of the series pfet pair, so on a rise P1 must charge with Y, while MPA2 next to Y finds P1 already high. B1 rises Y through MPB1 alone in the same time whatever the A inputs, and falls it fastest with both A inputs high, when both nfets of the parallel pair conduct (206 ns against 221 and 226 ns at tt, 25 C, and 23.9 us against 25.9 and 26.3 us at ss, -40 C).
 
 ## 6. Energy and leakage
 
@@ -153,6 +165,8 @@ The internal energy per output edge at the same points is as follows.
 | ff, 100 C | B1 to Y when A1&!A2 |    9.93 ns | 4.00 fF |            0.337 |           0.0587 |
 | ff, 100 C | B1 to Y when A1&A2  |    9.93 ns | 4.00 fF |            0.301 |          -0.0134 |
 <!-- end energy -->
+
+The fall of Y through B1 takes nearly no internal energy, and slightly less than none in some states, because B1's rising gate charge couples into the cell and returns to the supply, so it is counted in the input pin's energy instead. The rise of Y through A1 takes the most, because P1 must be charged with Y. The charge of the load on a rise of Y is not counted as internal energy (ROLV characterisation, section 2).
 
 <!-- begin leakage -->
 The leakage power for every input state at each corner, and its mean (the cell_leakage_power of the Liberty), is as follows.
@@ -188,6 +202,8 @@ The leakage power for every input state at each corner, and its mean (the cell_l
 | ff, 100 C | mean        |  573 pW |
 <!-- end leakage -->
 
+The states with B1 high and one A input high leak most at every corner. Y is low through B1 and the conducting A nfet, and MPB1 and the pfet of the high A input are off with the whole supply across them, MPB1 alone and the other in the series pair. With both A inputs high both pfets of the pair are off in series, which leaks less. In the states with Y high only nfets are off, which leak 10 to 77 times less than the states with Y low at tt, 25 C and ff, 100 C, and 1.9 to 5.5 times less at ss, -40 C (section 4).
+
 <!-- begin summary -->
 Delay, energy and leakage are set side by side below for the middle of each grid. Each corner gives the slowest of the 5 arcs there, the one whose slower delay is the greatest. The energy is that of one rise and one fall of the output, the mean over the 5 arcs, and the leakage is the mean over the input states.
 
@@ -209,3 +225,5 @@ The energy of one operation at the planning clock of 4.096 kHz is 0.25 times the
 | ss, -40 C | A1 to Y     |    6.12 us | 3.07 fF | rise 21.2 us |                  1.14 | 62.3 aW |              0.285 |            0% |
 | ff, 100 C | A1 to Y     |    2.50 ns | 3.72 fF | fall 7.67 ns |                  1.36 |  573 pW |                140 |          100% |
 <!-- end operation -->
+
+At ff, 100 C the leakage over one period is all of the energy of an operation, and at tt, 25 C just under half. At ss, -40 C the cell hardly leaks, and its slower delay sets the timing. At the fan-out-3 point the rise through A1 takes 21.2 us at ss, -40 C, 4% over the 20.3 us that the ROLV device study (section 6) allots each of ten logic stages and two latch writes in one period at 4.096 kHz. The carry path of adder8 crosses about seven logic stages from its operand latches to s7, so the minimum widths are kept until the block's static timing at ss, -40 C sets the period. Widening the series pfets would add gate load to the BK cell that drives each input.
