@@ -216,8 +216,11 @@ concerns. A rule whose part is not built yet stands in ``signoff/pending``.
        its own ``when`` arc, so STA takes the slowest for setup and the fastest
        for hold.
      - done in ``rolv.characterise.arcs``, tested by
-       ``test_every_sensitising_side_state_is_its_own_when_arc``; AOI21_1's
-       own ``when`` tables come with step 4
+       ``test_every_sensitising_side_state_is_its_own_when_arc``. In the run
+       ``make lib``, 2026-12-20 10:39 UTC, commit fd4441b, AOI21_1's three B1
+       arcs each have their own ``when`` tables, and B1 rises Y 8% to 16%
+       faster with both A inputs low than with one (AOI21_1 datasheet,
+       section 5), less than the review's 25%
 
 3. Review of the changed plan
 =============================

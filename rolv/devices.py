@@ -47,7 +47,7 @@ def strap(canvas, x, stack, to_y, width=RULES["li.1"]):
 
 
 def poly_contact(canvas, x, y=tech.PC_Y):
-    """Licon on a poly pad; the pad is 0.08 wider than the licon to each side."""
+    """Licon on a poly pad, 0.08 beyond the licon in x and 0.05 in y."""
     half = LICON / 2
     pad_x = half + RULES["licon.8a"]
     pad_y = half + RULES["licon.8"]

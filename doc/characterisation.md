@@ -46,7 +46,7 @@ C_cell is the cell's own capacitance, taken as its extracted wiring plus 1 fF pe
 
 ## 3. Grids
 
-Each table has 9 loads and 9 input slews. The loads are spaced geometrically from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest. Slew k (0 to 8) lies at the log position (k/8)^0.65 of that range, so the steps close up toward the slow end, from a ratio of about 3.3 to 1.5 over a range of 100.
+Each table has 9 loads and 9 input slews, unless its arc's grid is split (below). The loads are spaced geometrically from 0.5 fF to 32 fF times the drive (64 fF for BUF_2), at every corner. The slews are chosen per corner from the cell's own outputs. A probe at the smallest and the largest load gives the cell's fastest and slowest output slew, and the grid runs from half the fastest to the slowest. Slew k (0 to 8) lies at the log position (k/8)^0.65 of that range, so the steps close up toward the slow end, from a ratio of about 3.3 to 1.5 over a range of 100.
 
 An output slew is set by the load until the input ramp grows comparable to it, and by the ramp after that. The slew tables therefore bend sharply along a line from the middle of the slew index at the smallest load to its slow end at the largest (INV_1), or only in the last slew step at the smallest loads (MAJ3_1). Both bends lie toward the slow end of the index, hence the closer slews there. In a trial of the check below on the former grid of 7 geometric points a side, run on code that was never committed and so names no run, INV_1's slew missed by more than its 5% bound at tt_025C_0v50. Nine points spaced as above keep every checked square of the drawn cells within 2% in delay and 3% in output slew (section 5). The middle point of the grid, which gives the pin capacitance and the Verilog specify delays, lies at log position 0.64 of the slew range.
 
@@ -76,22 +76,38 @@ Every cell has a `cell_footprint` that names its family, `rolv_` and the cell na
 
 ## 5. Results
 
-The figures below come from the run `make lib`, 2026-12-20 09:25 UTC, ngspice-45, commit 65918f7, which made the committed Liberty. It ran as part of `make update` on 8 cores with no other work on the machine. An earlier run of the same code at commit 46b53ec gave the same runs, squares and moves. The halving moves are the larger of the two points of section 2.
+The figures below come from the run `make lib`, 2026-12-20 10:39 UTC, ngspice-45, commit fd4441b, which made the committed Liberty. It ran as part of `make update` on 8 cores with no other work on the machine. The halving moves are the larger of the two points of section 2.
 
 | cell | corner | runs | CPU s | squares checked | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|
-| INV_1 | tt_025C_0v50 | 362 | 14.2 | 12 | 0.001% | 0.001% |
-| INV_1 | ss_n40C_0v50 | 362 | 13.5 | 12 | 0.002% | 0.002% |
-| INV_1 | ff_100C_0v50 | 362 | 14.9 | 12 | 0.001% | 0.004% |
-| BUF_2 | tt_025C_0v50 | 360 | 26.2 | 11 | 0.001% | 0.002% |
-| BUF_2 | ss_n40C_0v50 | 362 | 24.7 | 12 | 0.023% | 0.021% |
-| BUF_2 | ff_100C_0v50 | 362 | 27.7 | 12 | 0.002% | 0.004% |
-| MAJ3_1 | tt_025C_0v50 | 2108 | 243.8 | 47 | 0.005% | 0.016% |
-| MAJ3_1 | ss_n40C_0v50 | 2144 | 243.3 | 65 | 0.017% | 0.010% |
-| MAJ3_1 | ff_100C_0v50 | 2134 | 239.0 | 60 | 0.002% | 0.006% |
-| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 5.0 to 6.0 | no arcs | | |
+| INV_1 | tt_025C_0v50 | 362 | 10.2 | 12 | 0.000% | 0.001% |
+| INV_1 | ss_n40C_0v50 | 362 | 9.3 | 12 | 0.001% | 0.002% |
+| INV_1 | ff_100C_0v50 | 362 | 11.8 | 12 | 0.001% | 0.004% |
+| BUF_2 | tt_025C_0v50 | 360 | 15.1 | 11 | 0.001% | 0.002% |
+| BUF_2 | ss_n40C_0v50 | 362 | 15.7 | 12 | 0.023% | 0.021% |
+| BUF_2 | ff_100C_0v50 | 362 | 16.9 | 12 | 0.002% | 0.004% |
+| MAJ3_1 | tt_025C_0v50 | 2108 | 131.7 | 47 | 0.003% | 0.016% |
+| MAJ3_1 | ss_n40C_0v50 | 2142 | 129.0 | 64 | 0.030% | 0.010% |
+| MAJ3_1 | ff_100C_0v50 | 2134 | 130.3 | 60 | 0.002% | 0.006% |
+| AOI21_1 | tt_025C_0v50 | 2122 | 65.7 | 60 | 0.006% | 0.025% |
+| AOI21_1 | ss_n40C_0v50 | 2268 | 68.8 | 60 | 0.005% | 0.002% |
+| AOI21_1 | ff_100C_0v50 | 1800 | 59.1 | 60 | 0.002% | 0.002% |
+| OAI21_1 | tt_025C_0v50 | 1800 | 56.5 | 60 | 0.009% | 0.013% |
+| OAI21_1 | ss_n40C_0v50 | 1800 | 58.8 | 60 | 0.004% | 0.006% |
+| OAI21_1 | ff_100C_0v50 | 2184 | 81.1 | 60 | 0.001% | 0.001% |
+| TIEHI, TIELO, TAP, FILL_1, FILL_2, FILL_4 | each corner | 1 | 5.0 to 5.9 | no arcs | | |
 
-The worst checked square of each cell and corner is given below by its arc, output edge and centre (input slew, load), with the share by which the simulation there misses the interpolated table.
+The arcs whose grids were split are listed below with their slew count. Every split was along the input slew, in the output slew tables of B1's arcs, where B1 switches Y through a single device and the output slew bends at the smallest loads.
+
+| cell | corner | arcs split | slews |
+|---|---|---|---|
+| AOI21_1 | tt_025C_0v50 | B1->Y when !A1&!A2, when !A1&A2 | 11 |
+| AOI21_1 | tt_025C_0v50 | B1->Y when A1&!A2 | 13 |
+| AOI21_1 | ss_n40C_0v50 | B1->Y when !A1&!A2, when !A1&A2, when A1&!A2 | 13 |
+| OAI21_1 | ff_100C_0v50 | B1->Y when !A1&A2, when A1&A2 | 13 |
+| OAI21_1 | ff_100C_0v50 | B1->Y when A1&!A2 | 11 |
+
+The worst checked square of each cell and corner, in the final tables, is given below by its arc, output edge and centre (input slew, load), with the share by which the simulation there misses the interpolated table.
 
 | cell | corner | worst delay square | delay miss | worst slew square | slew miss |
 |---|---|---|---|---|---|
@@ -104,8 +120,14 @@ The worst checked square of each cell and corner is given below by its arc, outp
 | MAJ3_1 | tt_025C_0v50 | C->X when A&!B fall, 542 ns, 1.09 fF | 0.37% | B->X when A&!C fall, 542 ns, 1.09 fF | 2.33% |
 | MAJ3_1 | ss_n40C_0v50 | C->X when A&!B rise, 64.7 us, 0.648 fF | 0.14% | C->X when !A&B rise, 64.7 us, 0.648 fF | 1.19% |
 | MAJ3_1 | ff_100C_0v50 | C->X when A&!B fall, 17.1 ns, 3.08 fF | 0.38% | C->X when A&!B rise, 17.1 ns, 0.648 fF | 1.17% |
+| AOI21_1 | tt_025C_0v50 | B1->Y when !A1&!A2 rise, 927 ns, 5.19 fF | 1.38% | B1->Y when !A1&A2 fall, 927 ns, 14.7 fF | 2.70% |
+| AOI21_1 | ss_n40C_0v50 | B1->Y when !A1&!A2 rise, 112 us, 5.19 fF | 0.86% | B1->Y when !A1&A2 fall, 112 us, 14.7 fF | 2.92% |
+| AOI21_1 | ff_100C_0v50 | B1->Y when !A1&!A2 rise, 35.1 ns, 5.19 fF | 1.61% | B1->Y when !A1&!A2 rise, 2.80 ns, 0.648 fF | 2.92% |
+| OAI21_1 | tt_025C_0v50 | B1->Y when !A1&A2 rise, 946 ns, 5.19 fF | 1.36% | B1->Y when !A1&A2 rise, 110 ns, 0.648 fF | 2.98% |
+| OAI21_1 | ss_n40C_0v50 | B1->Y when A1&A2 rise, 115 us, 5.19 fF | 0.83% | B1->Y when !A1&A2 rise, 20.4 us, 0.648 fF | 2.36% |
+| OAI21_1 | ff_100C_0v50 | B1->Y when !A1&A2 rise, 34.9 ns, 5.19 fF | 1.77% | B1->Y when A1&!A2 rise, 1.36 ns, 0.648 fF | 2.91% |
 
-No checked square misses by more than 2% in delay or 3% in output slew. The twelve sessions took 14.40 CPU-minutes. The run of commit 8d078f4, before the timing run, the bent squares and the 9-point grid, took 4.66 CPU-minutes for the same cells with the machine otherwise idle. The timing run doubles the transients of every point and the grid has 1.65 times the points, and MAJ3_1 takes 84% of the total.
+No checked square of the final tables misses by more than 2% in delay or 3% in output slew. The eighteen sessions took 14.61 CPU-minutes. The run of commit 65918f7, with the second copy of each cell in the deck and without AOI21_1 and OAI21_1, took 14.40 CPU-minutes, of which MAJ3_1 took 84%. Removing that copy cut MAJ3_1's CPU time by about 45% and the two new cells added about 6.5 CPU-minutes.
 
 ## 6. What sign-off simulates again
 
@@ -123,6 +145,4 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs about 350 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, and for 4 probes. In the run of section 5 a transient cost about 23 ms of CPU for INV_1, about 56 ms for BUF_2 and about 113 ms for MAJ3_1, after about 6 s of model loading. The cells that adder8 needs next, with the rest of the plan's first set, add 44 combinational arcs when every side state is its own arc (MAJ3_1 6, MAJ3N1_1 6, AOI21_1 5, OAI21_1 5, FA_1 18, XOR2_1 4) and three latches, which need setup, hold and pulse width besides their arcs. When an arc cost 108 transients, before the timing run and the 9-point grid, these cells were estimated at about 27 CPU-minutes for the three corners (80 ms per transient for the combinational arcs, about 500 runs per latch at 100 ms), against the 100 CPU-minute budget of the whole CI run.
-
-MAJ3_1 is the first of them. In the run that made its Liberty (`make lib`, 2026-12-20 01:40 UTC, commit 57bf875) it took 668 runs and 114 to 123 CPU seconds at each corner, about 160 ms a transient, while INV_1 took 17 CPU seconds for 112 runs in the same run. At the cost per arc and MAJ3_1's rate in the run of section 5, the remaining 38 combinational arcs would take about 25 CPU-minutes per corner, so the first set would need about 75 CPU-minutes for the three corners before the latches, most of the whole CI budget. The characterisation must therefore be made cheaper before AOI21_1, OAI21_1 and the latches are characterised in CI. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches need setup, hold and pulse width by bisection besides their arcs. Their cost will be measured when they land, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.

@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 09:35 UTC, ngspice-45, commit cee54a2, which took 3.3 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 10:45 UTC, ngspice-45, commit f4fa7fd, which took 4.3 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 
 ## 1. Bench
 
@@ -29,23 +29,29 @@ A tie cell has no input. Its output is held at the wrong rail through a clamp of
 
 Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate of several inputs), energy is that of one rise and one fall (averaged over the arcs of a gate, one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
 
-| Corner    | ROLV   | hd        |   Delay | Energy | Leakage | Area |
-| --------- | ------ | --------- | ------: | -----: | ------: | ---: |
-| tt, 25 C  | INV_1  | hd inv_1  |   0.118 |  0.925 |     115 | 1.50 |
-| tt, 25 C  | BUF_2  | hd buf_2  |   0.163 |   1.09 |     351 | 2.25 |
-| tt, 25 C  | MAJ3_1 | hd maj3_1 |  0.0656 |  0.845 |     202 | 1.50 |
-| tt, 25 C  | TIEHI  | hd conb_1 |  4.25e6 |  0.959 |     n/a | 1.50 |
-| tt, 25 C  | TIELO  | hd conb_1 |  2.27e6 |  0.167 |     n/a | 1.50 |
-| ss, -40 C | INV_1  | hd inv_1  | 4.68e-3 |  0.924 |     n/a | 1.50 |
-| ss, -40 C | BUF_2  | hd buf_2  | 7.86e-3 |   1.08 |    11.2 | 2.25 |
-| ss, -40 C | MAJ3_1 | hd maj3_1 | 2.54e-3 |  0.858 |    4.45 | 1.50 |
-| ss, -40 C | TIEHI  | hd conb_1 |  5.31e8 |  0.959 |     n/a | 1.50 |
-| ss, -40 C | TIELO  | hd conb_1 |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ff, 100 C | INV_1  | hd inv_1  |   0.358 |  0.922 |    58.4 | 1.50 |
-| ff, 100 C | BUF_2  | hd buf_2  |   0.330 |   1.11 |     202 | 2.25 |
-| ff, 100 C | MAJ3_1 | hd maj3_1 |   0.204 |  0.839 |    65.0 | 1.50 |
-| ff, 100 C | TIEHI  | hd conb_1 |  1.14e5 |  0.960 |     n/a | 1.50 |
-| ff, 100 C | TIELO  | hd conb_1 |  1.40e5 |  0.329 |     n/a | 1.50 |
+| Corner    | ROLV    | hd         |   Delay | Energy | Leakage | Area |
+| --------- | ------- | ---------- | ------: | -----: | ------: | ---: |
+| tt, 25 C  | INV_1   | hd inv_1   |   0.118 |  0.925 |     115 | 1.50 |
+| tt, 25 C  | BUF_2   | hd buf_2   |   0.163 |   1.09 |     351 | 2.25 |
+| tt, 25 C  | MAJ3_1  | hd maj3_1  |  0.0656 |  0.845 |     202 | 1.50 |
+| tt, 25 C  | AOI21_1 | hd a21oi_1 |  0.0696 |  0.912 |     120 | 1.88 |
+| tt, 25 C  | OAI21_1 | hd o21ai_1 |  0.0694 |  0.908 |     121 | 1.88 |
+| tt, 25 C  | TIEHI   | hd conb_1  |  4.25e6 |  0.959 |     n/a | 1.50 |
+| tt, 25 C  | TIELO   | hd conb_1  |  2.27e6 |  0.167 |     n/a | 1.50 |
+| ss, -40 C | INV_1   | hd inv_1   | 4.68e-3 |  0.924 |     n/a | 1.50 |
+| ss, -40 C | BUF_2   | hd buf_2   | 7.86e-3 |   1.08 |    11.2 | 2.25 |
+| ss, -40 C | MAJ3_1  | hd maj3_1  | 2.54e-3 |  0.858 |    4.35 | 1.50 |
+| ss, -40 C | AOI21_1 | hd a21oi_1 | 2.56e-3 |  0.917 |    3.39 | 1.88 |
+| ss, -40 C | OAI21_1 | hd o21ai_1 | 2.50e-3 |  0.903 |    3.63 | 1.88 |
+| ss, -40 C | TIEHI   | hd conb_1  |  5.31e8 |  0.959 |     n/a | 1.50 |
+| ss, -40 C | TIELO   | hd conb_1  |  2.42e8 |  0.147 |     n/a | 1.50 |
+| ff, 100 C | INV_1   | hd inv_1   |   0.358 |  0.922 |    58.4 | 1.50 |
+| ff, 100 C | BUF_2   | hd buf_2   |   0.330 |   1.11 |     202 | 2.25 |
+| ff, 100 C | MAJ3_1  | hd maj3_1  |   0.204 |  0.839 |    65.0 | 1.50 |
+| ff, 100 C | AOI21_1 | hd a21oi_1 |   0.225 |  0.898 |    62.1 | 1.88 |
+| ff, 100 C | OAI21_1 | hd o21ai_1 |   0.228 |  0.902 |    58.7 | 1.88 |
+| ff, 100 C | TIEHI   | hd conb_1  |  1.14e5 |  0.960 |     n/a | 1.50 |
+| ff, 100 C | TIELO   | hd conb_1  |  1.40e5 |  0.329 |     n/a | 1.50 |
 
 ROLV INV_1's slower edge is 8.49, 214 and 2.79 times faster than hd inv_1's at tt, ss and ff respectively, for 0.925, 0.924 and 0.922 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.46 ms and ROLV INV_1's rise 30.2 us.
 
@@ -57,9 +63,9 @@ The edges, energy and leakage of INV_1 and hd inv_1 at Y are as follows. Energy 
 | --------- | -------- | ------: | ------: | --------: | --------: | ----------: | ----------: | --------: | ----------- |
 | tt, 25 C  | INV_1    |  247 ns |  172 ns |    207 ns |   94.0 ns |      252 aJ |    -11.1 aJ |    775 fW | yes (0.00%) |
 | tt, 25 C  | hd inv_1 | 2.10 us |  355 ns |   2.84 us |    365 ns |      441 aJ |     21.9 aJ |   6.72 fW | yes (0.00%) |
-| ss, -40 C | INV_1    | 30.2 us | 18.7 us |   24.9 us |   9.13 us |      245 aJ |    -3.00 aJ |   38.8 aW | yes (0.00%) |
+| ss, -40 C | INV_1    | 30.2 us | 18.7 us |   24.9 us |   9.13 us |      245 aJ |    -3.00 aJ |   40.5 aW | yes (0.00%) |
 | ss, -40 C | hd inv_1 | 6.46 ms | 23.3 us |   8.95 ms |   16.1 us |      448 aJ |     18.7 aJ | < 10.0 aW | yes (0.00%) |
-| ff, 100 C | INV_1    | 7.71 ns | 8.59 ns |   5.81 ns |   6.20 ns |      266 aJ |    -22.0 aJ |    431 pW | yes (0.04%) |
+| ff, 100 C | INV_1    | 7.71 ns | 8.59 ns |   5.81 ns |   6.20 ns |      266 aJ |    -21.9 aJ |    431 pW | yes (0.04%) |
 | ff, 100 C | hd inv_1 | 17.3 ns | 24.0 ns |   19.8 ns |   29.5 ns |      464 aJ |     11.4 aJ |   7.39 pW | yes (0.00%) |
 
 The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy is internal, the load's C x VDD^2 taken off the rise, so it can be slightly negative where the input's charge through the Miller capacitance returns to the supply.
@@ -69,7 +75,7 @@ The edges, energy and leakage of BUF_2 and hd buf_2 at X are as follows. Energy 
 | tt, 25 C  | BUF_2    |  208 ns |  278 ns |   54.6 ns |   51.3 ns |     1.10 fJ |     1.21 fJ | 5.34 pW | yes (0.00%) |
 | tt, 25 C  | hd buf_2 | 1.70 us | 1.61 us |   1.54 us |    385 ns |      775 aJ |     1.15 fJ | 15.2 fW | yes (0.00%) |
 | ss, -40 C | BUF_2    | 23.7 us | 31.9 us |   6.90 us |   4.51 us |     1.07 fJ |     1.19 fJ |  210 aW | yes (0.00%) |
-| ss, -40 C | hd buf_2 | 3.68 ms | 4.06 ms |   4.72 ms |    891 us |      765 aJ |     1.14 fJ | 18.8 aW | yes (0.00%) |
+| ss, -40 C | hd buf_2 | 3.68 ms | 4.06 ms |   4.72 ms |    891 us |      766 aJ |     1.14 fJ | 18.8 aW | yes (0.00%) |
 | ff, 100 C | BUF_2    | 9.38 ns | 10.5 ns |   2.13 ns |   2.96 ns |     1.21 fJ |     1.30 fJ | 4.27 nW | yes (0.11%) |
 | ff, 100 C | hd buf_2 | 31.8 ns | 28.1 ns |   13.1 ns |   16.8 ns |      812 aJ |     1.23 fJ | 21.1 pW | yes (0.00%) |
 
@@ -86,11 +92,37 @@ The slowest arcs, energy and leakage of MAJ3_1 and hd maj3_1 at X are as follows
 | tt, 25 C  | MAJ3_1    | A when !B&C |  360 ns |  341 ns |    212 ns |    106 ns | 1.83 fJ | 2.11 pW | yes (0.00%) |
 | tt, 25 C  | hd maj3_1 | C when !A&B | 3.62 us | 5.49 us |   2.92 us |    907 ns | 2.16 fJ | 10.4 fW | yes (0.00%) |
 | ss, -40 C | MAJ3_1    | A when !B&C | 42.1 us | 39.6 us |   25.4 us |   10.4 us | 1.80 fJ |  114 aW | yes (0.00%) |
-| ss, -40 C | hd maj3_1 | C when !A&B | 7.09 ms | 16.6 ms |   9.09 ms |   2.39 ms | 2.10 fJ | 25.6 aW | yes (0.01%) |
+| ss, -40 C | hd maj3_1 | C when !A&B | 7.09 ms | 16.6 ms |   9.09 ms |   2.39 ms | 2.10 fJ | 26.2 aW | yes (0.01%) |
 | ff, 100 C | MAJ3_1    | A when B&!C | 15.0 ns | 14.4 ns |   6.25 ns |   6.74 ns | 1.87 fJ | 1.19 nW | yes (0.04%) |
 | ff, 100 C | hd maj3_1 | A when B&!C | 73.6 ns | 64.2 ns |   26.9 ns |   32.6 ns | 2.23 fJ | 18.3 pW | yes (0.00%) |
 
-MAJ3_1's slowest arc is 15.2, 394 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.845, 0.858 and 0.839 times the energy of a transition into the same load and 202, 4.45 and 65 times the leakage.
+MAJ3_1's slowest arc is 15.2, 394 and 4.91 times faster than hd maj3_1's at tt, ss and ff respectively, for 0.845, 0.858 and 0.839 times the energy of a transition into the same load and 202, 4.35 and 65 times the leakage.
+
+The slowest arcs, energy and leakage of AOI21_1 and hd a21oi_1 at Y are as follows. The settle verdict is that of the worst edge of every arc.
+
+| Corner    | Cell       | Slowest arc |    Rise |    Fall | Rise slew | Fall slew |  Energy | Leakage | Settles     |
+| --------- | ---------- | ----------- | ------: | ------: | --------: | --------: | ------: | ------: | ----------- |
+| tt, 25 C  | AOI21_1    | A1          |  423 ns |  287 ns |    384 ns |    221 ns | 1.46 fJ | 1.02 pW | yes (0.00%) |
+| tt, 25 C  | hd a21oi_1 | A2          | 6.08 us |  902 ns |   6.73 us |    959 ns | 1.61 fJ | 8.52 fW | yes (0.00%) |
+| ss, -40 C | AOI21_1    | A1          | 52.1 us | 32.0 us |   46.9 us |   24.0 us | 1.45 fJ | 62.6 aW | yes (0.00%) |
+| ss, -40 C | hd a21oi_1 | A2          | 20.3 ms | 48.0 us |   23.2 ms |   44.4 us | 1.58 fJ | 18.5 aW | yes (0.00%) |
+| ff, 100 C | AOI21_1    | A1          | 13.8 ns | 16.0 ns |   12.7 ns |   14.4 ns | 1.47 fJ |  572 pW | yes (0.13%) |
+| ff, 100 C | hd a21oi_1 | A2          | 43.0 ns | 71.0 ns |   45.0 ns |   78.7 ns | 1.64 fJ | 9.21 pW | yes (0.01%) |
+
+AOI21_1's slowest arc is 14.4, 390 and 4.45 times faster than hd a21oi_1's at tt, ss and ff respectively, for 0.912, 0.917 and 0.898 times the energy of a transition into the same load and 120, 3.39 and 62.1 times the leakage.
+
+The slowest arcs, energy and leakage of OAI21_1 and hd o21ai_1 at Y are as follows. The settle verdict is that of the worst edge of every arc.
+
+| Corner    | Cell       | Slowest arc |    Rise |    Fall | Rise slew | Fall slew |  Energy | Leakage | Settles     |
+| --------- | ---------- | ----------- | ------: | ------: | --------: | --------: | ------: | ------: | ----------- |
+| tt, 25 C  | OAI21_1    | A1          |  416 ns |  287 ns |    385 ns |    216 ns | 1.45 fJ | 1.02 pW | yes (0.00%) |
+| tt, 25 C  | hd o21ai_1 | A1          | 5.99 us |  911 ns |   6.82 us |    944 ns | 1.60 fJ | 8.44 fW | yes (0.00%) |
+| ss, -40 C | OAI21_1    | A1          | 51.2 us | 32.1 us |   46.9 us |   23.5 us | 1.44 fJ | 62.3 aW | yes (0.00%) |
+| ss, -40 C | hd o21ai_1 | A1          | 20.5 ms | 49.2 us |   23.7 ms |   44.0 us | 1.59 fJ | 17.2 aW | yes (0.00%) |
+| ff, 100 C | OAI21_1    | A1          | 13.6 ns | 15.9 ns |   12.7 ns |   14.0 ns | 1.46 fJ |  573 pW | yes (0.16%) |
+| ff, 100 C | hd o21ai_1 | A1          | 42.1 ns | 69.7 ns |   45.4 ns |   76.3 ns | 1.62 fJ | 9.76 pW | yes (0.01%) |
+
+OAI21_1's slowest arc is 14.4, 400 and 4.38 times faster than hd o21ai_1's at tt, ss and ff respectively, for 0.908, 0.903 and 0.902 times the energy of a transition into the same load and 121, 3.63 and 58.7 times the leakage.
 
 ## 5. Tie cells
 
@@ -115,13 +147,15 @@ The current is what the output gives into the clamp at the wrong rail. hd conb_1
 
 ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a ROLV cell of the same width is 1.5 times larger. One conb_1 gives both a HI and a LO. The areas from the committed LEF and from the kit's LEF are as follows (um2).
 
-| ROLV   |    Area | hd        |    Area | Ratio |
-| ------ | ------: | --------- | ------: | ----: |
-| INV_1  |  5.6304 | hd inv_1  |  3.7536 |  1.50 |
-| BUF_2  | 11.2608 | hd buf_2  |  5.0048 |  2.25 |
-| MAJ3_1 | 15.0144 | hd maj3_1 | 10.0096 |  1.50 |
-| TIEHI  |  5.6304 | hd conb_1 |  3.7536 |  1.50 |
-| TIELO  |  5.6304 | hd conb_1 |  3.7536 |  1.50 |
+| ROLV    |    Area | hd         |    Area | Ratio |
+| ------- | ------: | ---------- | ------: | ----: |
+| INV_1   |  5.6304 | hd inv_1   |  3.7536 |  1.50 |
+| BUF_2   | 11.2608 | hd buf_2   |  5.0048 |  2.25 |
+| MAJ3_1  | 15.0144 | hd maj3_1  | 10.0096 |  1.50 |
+| AOI21_1 |  9.3840 | hd a21oi_1 |  5.0048 |  1.88 |
+| OAI21_1 |  9.3840 | hd o21ai_1 |  5.0048 |  1.88 |
+| TIEHI   |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| TIELO   |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
 
 ## 7. Hand check
 
