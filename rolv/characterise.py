@@ -175,6 +175,12 @@ def interpolation_error(simulated, interpolated):
     return abs(interpolated - simulated)
 
 
+def needs_split(simulated, interpolated, quantity):
+    """A miss past REFINE for its quantity and past the absolute floor splits the grid."""
+    error = interpolation_error(simulated, interpolated)
+    return error > REFINE[quantity] * abs(simulated) and error > INTERPOLATION[1]
+
+
 def within(simulated, interpolated, limits=INTERPOLATION):
     share, absolute = limits
     error = interpolation_error(simulated, interpolated)
@@ -413,8 +419,7 @@ def arc_tables(bench, arc, slews, loads, leakages, currents):
                         "slew": slew, "load": load, "quantity": quantity,
                         "simulated": result[quantity], "interpolated": interpolated,
                         "error": error, "within": within(result[quantity], interpolated),
-                        "refine": error > max(REFINE[quantity] * abs(result[quantity]),
-                                              INTERPOLATION[1])})
+                        "refine": needs_split(result[quantity], interpolated, quantity)})
 
         over = [check for check in checks if check["refine"]]
         if not over:

@@ -417,3 +417,16 @@ def test_split_axis_follows_the_larger_bend_in_both_orders():
     bent_along_loads = [list(row) for row in zip(*bent_along_slews)]
     assert ch.split_axis(slews, loads, [bent_along_slews], (0, 0)) == 0
     assert ch.split_axis(slews, loads, [bent_along_loads], (0, 0)) == 1
+
+
+@pytest.mark.parametrize("quantity, bar", [("delay", 0.02), ("slew", 0.03)])
+def test_split_just_past_each_bar(quantity, bar):
+    simulated = 1e-6
+    assert not ch.needs_split(simulated, simulated * (1 + bar * 0.99), quantity)
+    assert ch.needs_split(simulated, simulated * (1 + bar * 1.01), quantity)
+    assert ch.needs_split(simulated, simulated * (1 - bar * 1.01), quantity)
+
+
+def test_a_miss_under_the_absolute_floor_never_splits():
+    assert not ch.needs_split(10e-12, 11.9e-12, "delay")
+    assert ch.needs_split(10e-12, 12.1e-12, "delay")
