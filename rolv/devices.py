@@ -112,6 +112,15 @@ def gate_parts(left, n_length, p_length):
     return parts
 
 
+def strip_columns(first, sizes, n_line, p_line):
+    """Diffusion columns of a strip from first, one contacted pitch of each gate line's
+    longer part apart, and the left edges of the gate lines between them."""
+    columns = [first]
+    for n, p in zip(n_line, p_line):
+        columns.append(snap(columns[-1] + contacted_pitch(max(sizes[n].l, sizes[p].l))))
+    return columns, [snap(x + GATE_TO_LICON) for x in columns[:-1]]
+
+
 def gate_line(canvas, left, n_length, p_length, y0, y1, split=tech.PC_Y):
     """Poly of a gate line from y0 to y1, the n part below split and the p part above."""
     n_part, p_part = gate_parts(left, n_length, p_length)

@@ -80,10 +80,7 @@ P_LINE = ("MPA2", "MPB2", "MPC", "MPB1", "MPA1", "MPX")
 
 def place(sizes):
     """Diffusion columns and the left edges of the gate lines between them."""
-    columns = [X_FIRST]
-    for n, p in zip(N_LINE, P_LINE):
-        columns.append(tech.snap(columns[-1] + dev.contacted_pitch(max(sizes[n].l, sizes[p].l))))
-    return columns, [tech.snap(x + dev.GATE_TO_LICON) for x in columns[:-1]]
+    return dev.strip_columns(X_FIRST, sizes, N_LINE, P_LINE)
 
 
 def centres(sizes, lines):
