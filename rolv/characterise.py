@@ -413,12 +413,12 @@ def arc_tables(bench, arc, slews, loads, leakages, currents):
                 for table, quantity in ((f"cell_{edge}", "delay"),
                                         (f"{edge}_transition", "slew")):
                     interpolated = interpolate(axes[0], axes[1], entry[table], slew, load)
-                    error = interpolation_error(result[quantity], interpolated)
                     checks.append({
                         "arc": label(arc), "edge": edge, "table": table, "square": list(square),
-                        "slew": slew, "load": load, "quantity": quantity,
+                        "slew": slew, "load": load,
                         "simulated": result[quantity], "interpolated": interpolated,
-                        "error": error, "within": within(result[quantity], interpolated),
+                        "error": interpolation_error(result[quantity], interpolated),
+                        "within": within(result[quantity], interpolated),
                         "refine": needs_split(result[quantity], interpolated, quantity)})
 
         over = [check for check in checks if check["refine"]]

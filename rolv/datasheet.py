@@ -236,10 +236,14 @@ def drivers(netlist):
     return nets
 
 
+def gates(netlist):
+    return {name: terminals.split()[1] for name, terminals in netlist}
+
+
 def stage_outputs(netlist, outputs):
     """Nets that drive a gate or leave the cell, in netlist order. Other nets lie inside stacks."""
-    gates = {terminals.split()[1] for _, terminals in netlist}
-    return [net for net in drivers(netlist) if net in gates or net in outputs]
+    inputs = set(gates(netlist).values())
+    return [net for net in drivers(netlist) if net in inputs or net in outputs]
 
 
 def strength(devices, sizes, currents, corner):
@@ -290,10 +294,6 @@ def pulls(netlist, sizes, outputs):
         found.append((net, paths(netlist, sizes, net, "pfet", "VPWR", stops),
                       paths(netlist, sizes, net, "nfet", "VGND", stops)))
     return found
-
-
-def gates(netlist):
-    return {name: terminals.split()[1] for name, terminals in netlist}
 
 
 def stage_inputs(netlist, ups, downs):

@@ -112,6 +112,32 @@ def gate_parts(left, n_length, p_length):
     return parts
 
 
+def strip_spans(cell, sizes, n_line, p_line, p_bottom):
+    """n and p diffusion spans of two strips, each holding one finger of one width."""
+    n_span = (snap(tech.N_TOP - sizes[n_line[0]].w), tech.N_TOP)
+    p_span = (p_bottom, snap(p_bottom + sizes[p_line[0]].w))
+    for name in n_line + p_line:
+        device = sizes[name]
+        span = n_span if device.device == "nfet" else p_span
+        if abs((span[1] - span[0]) - device.w) > 1e-9 or device.nf != 1:
+            raise ValueError(
+                f"{cell}.{name}: the strips hold one finger of {span[1] - span[0]:.2f} um")
+    return n_span, p_span
+
+
+def strip_gates(canvas, sizes, n_line, p_line, columns, lefts, n_span, p_span):
+    """Both strips from the first column to the last, and the gate lines across them;
+    returns the lines' centres and their lower end."""
+    beyond = RULES["licon.5a"] + LICON / 2
+    for span in (n_span, p_span):
+        canvas.box("diff", columns[0] - beyond, span[0], columns[-1] + beyond, span[1])
+    bottom, _ = gate_extent(*n_span)
+    _, top = gate_extent(*p_span)
+    gates = [gate_line(canvas, x, sizes[n].l, sizes[p].l, bottom, top)
+             for x, n, p in zip(lefts, n_line, p_line)]
+    return gates, bottom
+
+
 def strip_columns(first, sizes, n_line, p_line):
     """Diffusion columns of a strip from first, one contacted pitch of each gate line's
     longer part apart, and the left edges of the gate lines between them."""

@@ -84,13 +84,7 @@ class Strips:
 def strips(canvas, cell, sizes, p_bottom, n_nets, p_nets):
     """Frame, one n and one p strip crossed by the three gate lines, the
     diffusion contacts of every net named, and the straps to the rails."""
-    n_span = (tech.snap(tech.N_TOP - sizes[N_LINE[0]].w), tech.N_TOP)
-    p_span = (p_bottom, tech.snap(p_bottom + sizes[P_LINE[0]].w))
-    for name in N_LINE + P_LINE:
-        device = sizes[name]
-        span = n_span if device.device == "nfet" else p_span
-        if abs((span[1] - span[0]) - device.w) > 1e-9 or device.nf != 1:
-            raise ValueError(f"{cell}.{name}: the strips hold one finger of {span[1] - span[0]:.2f} um")
+    n_span, p_span = dev.strip_spans(cell, sizes, N_LINE, P_LINE, p_bottom)
     dev.hold(cell, sizes, SITES, fit)
 
     width = frame(canvas, SITES)
@@ -98,12 +92,7 @@ def strips(canvas, cell, sizes, p_bottom, n_nets, p_nets):
     body_labels(canvas)
 
     columns, lefts = place(sizes)
-    for span in (n_span, p_span):
-        canvas.box("diff", columns[0] - ENCLOSE, span[0], columns[-1] + ENCLOSE, span[1])
-    bottom, _ = dev.gate_extent(*n_span)
-    _, top = dev.gate_extent(*p_span)
-    gates = [dev.gate_line(canvas, x, sizes[n].l, sizes[p].l, bottom, top)
-             for x, n, p in zip(lefts, N_LINE, P_LINE)]
+    gates, bottom = dev.strip_gates(canvas, sizes, N_LINE, P_LINE, columns, lefts, n_span, p_span)
 
     n_stack, p_stack = {}, {}
     for k, x in enumerate(columns):

@@ -119,13 +119,7 @@ def maj3_1(canvas, sizes):
     The duplicated N2 (P2) and the n-to-p link of XB run in met1, the inputs
     in li1. B's pads lie below the n diffusion, where the gate lines end.
     """
-    n_span = (tech.snap(tech.N_TOP - sizes["MNA1"].w), tech.N_TOP)
-    p_span = (P_LOW, tech.snap(P_LOW + sizes["MPA1"].w))
-    for name in sizes:
-        device = sizes[name]
-        span = n_span if device.device == "nfet" else p_span
-        if abs((span[1] - span[0]) - device.w) > 1e-9 or device.nf != 1:
-            raise ValueError(f"MAJ3_1.{name}: the strips hold one finger of {span[1] - span[0]:.2f} um")
+    n_span, p_span = dev.strip_spans("MAJ3_1", sizes, N_LINE, P_LINE, P_LOW)
     dev.hold("MAJ3_1", sizes, SITES, fit)
 
     width = frame(canvas, SITES)
@@ -133,12 +127,7 @@ def maj3_1(canvas, sizes):
     body_labels(canvas)
 
     columns, lines = place(sizes)
-    canvas.box("diff", columns[0] - ENCLOSE, n_span[0], columns[-1] + ENCLOSE, n_span[1])
-    canvas.box("diff", columns[0] - ENCLOSE, p_span[0], columns[-1] + ENCLOSE, p_span[1])
-    bottom, _ = dev.gate_extent(*n_span)
-    _, top = dev.gate_extent(*p_span)
-    gates = [dev.gate_line(canvas, x, sizes[n].l, sizes[p].l, bottom, top)
-             for x, n, p in zip(lines, N_LINE, P_LINE)]
+    gates, bottom = dev.strip_gates(canvas, sizes, N_LINE, P_LINE, columns, lines, n_span, p_span)
 
     # diffusion contacts, every column but M
     n_stack, p_stack = {}, {}
