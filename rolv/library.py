@@ -74,6 +74,105 @@ def kit(*names):
     return tuple(KIT_PREFIX + name for name in names)
 
 
+
+# -----------------------------------------------------------------------------
+# Latch netlists
+# -----------------------------------------------------------------------------
+
+DICE_NODES = ("X1", "X2", "X3", "X4")
+
+
+def enable_pair(node, clock, inverted):
+    """Two inverters from the clock pin to the enables Gn and GBn of one node.
+
+    GATE gives GBn first and Gn from it; GATE_N gives Gn first.
+    """
+    g, gb = f"G{node}", f"GB{node}"
+    first, second = (g, gb) if inverted else (gb, g)
+    return (
+        (f"MN{first}", f"{first} {clock} VGND VNB"),
+        (f"MP{first}", f"{first} {clock} VPWR VPB"),
+        (f"MN{second}", f"{second} {first} VGND VNB"),
+        (f"MP{second}", f"{second} {first} VPWR VPB"),
+    )
+
+
+def clocked_stacks(node, data, pull_up, pull_down, g, gb, tag):
+    """The write of a node from data, and its keeper from pull_up and pull_down.
+
+    Each stack has its enable next to the node, so the keeper is cut off while
+    the write inverter drives the node.
+    """
+    return (
+        (f"MPW{tag}", f"{node}WP {data} VPWR VPB"),
+        (f"MPWE{tag}", f"{node} {gb} {node}WP VPB"),
+        (f"MNW{tag}", f"{node}WN {data} VGND VNB"),
+        (f"MNWE{tag}", f"{node} {g} {node}WN VNB"),
+        (f"MPK{tag}", f"{node}KP {pull_up} VPWR VPB"),
+        (f"MPKE{tag}", f"{node} {g} {node}KP VPB"),
+        (f"MNK{tag}", f"{node}KN {pull_down} VGND VNB"),
+        (f"MNKE{tag}", f"{node} {gb} {node}KN VNB"),
+    )
+
+
+def dice_netlist(clock, inverted):
+    """Four nodes, each pulled up under its left neighbour and down under its
+    right one, each written from D (X1, X3) or DB (X2, X4) through its own
+    enable pair; Q is X1 inverted."""
+    devices = (
+        ("MND", "DB D VGND VNB"),
+        ("MPD", "DB D VPWR VPB"),
+    )
+    for k, node in enumerate(DICE_NODES, start=1):
+        devices += enable_pair(k, clock, inverted)
+    for k, node in enumerate(DICE_NODES, start=1):
+        left, right = DICE_NODES[k - 2], DICE_NODES[k % 4]
+        data = "D" if k % 2 else "DB"
+        devices += clocked_stacks(node, data, left, right, f"G{k}", f"GB{k}", k)
+    return devices + (
+        ("MNQ", "Q X1 VGND VNB"),
+        ("MPQ", "Q X1 VPWR VPB"),
+    )
+
+
+DICE_GROUPS = (
+    ("data inverter", "MND"),
+    ("enable pairs, one for each node", "MNGB1"),
+    ("X1: write from D, keeper under X4 and X2", "MPW1"),
+    ("X2: write from DB, keeper under X1 and X3", "MPW2"),
+    ("X3: write from D, keeper under X2 and X4", "MPW3"),
+    ("X4: write from DB, keeper under X3 and X1", "MPW4"),
+    ("output inverter", "MNQ"),
+)
+
+DLX_NETLIST = (
+    ("MNGB", "GB GATE VGND VNB"),
+    ("MPGB", "GB GATE VPWR VPB"),
+    ("MNG", "G GB VGND VNB"),
+    ("MPG", "G GB VPWR VPB"),
+    ("MPW", "Q1WP D VPWR VPB"),
+    ("MPWE", "Q1 GB Q1WP VPB"),
+    ("MNW", "Q1WN D VGND VNB"),
+    ("MNWE", "Q1 G Q1WN VNB"),
+    ("MNS", "Q2 Q1 VGND VNB"),
+    ("MPS", "Q2 Q1 VPWR VPB"),
+    ("MPK", "Q1KP Q2 VPWR VPB"),
+    ("MPKE", "Q1 G Q1KP VPB"),
+    ("MNK", "Q1KN Q2 VGND VNB"),
+    ("MNKE", "Q1 GB Q1KN VNB"),
+    ("MNQ", "Q Q1 VGND VNB"),
+    ("MPQ", "Q Q1 VPWR VPB"),
+)
+
+DLX_GROUPS = (
+    ("enable pair", "MNGB"),
+    ("write of Q1 from D", "MPW"),
+    ("storage inverter", "MNS"),
+    ("clocked feedback into Q1", "MPK"),
+    ("output inverter", "MNQ"),
+)
+
+
 # -----------------------------------------------------------------------------
 # Records, in build order
 # -----------------------------------------------------------------------------
@@ -172,12 +271,16 @@ RECORDS = {cell.name: cell for cell in (
          description="two-input exclusive or, drive 1", family="xor2", hd=kit("xor2_1")),
 
     Cell("DLX_DICE_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"},
+         dice_netlist("GATE", inverted=False), DICE_GROUPS,
          description="DICE D latch, transparent while GATE is high", family="dlx_dice",
          hd=kit("dlxtp_1"), storage=("latch", "GATE", "D")),
     Cell("DLXN_DICE_1", "latch", ("D", "GATE_N"), ("Q",), {"Q": "IQ"},
+         dice_netlist("GATE_N", inverted=True),
+         (("data inverter", "MND"), ("enable pairs, one for each node", "MNG1"))
+         + DICE_GROUPS[2:],
          description="DICE D latch, transparent while GATE_N is low", family="dlxn_dice",
          hd=kit("dlxtn_1"), storage=("latch", "!GATE_N", "D")),
-    Cell("DLX_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"},
+    Cell("DLX_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"}, DLX_NETLIST, DLX_GROUPS,
          description="unhardened D latch, transparent while GATE is high", family="dlx",
          hd=kit("dlxtp_1"), storage=("latch", "GATE", "D")),
 

@@ -4,7 +4,7 @@
 
 import pathlib
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from rolv import tech
 
@@ -102,5 +102,19 @@ def load(path=TABLE):
     for cell, devices in table.items():
         if not isinstance(devices, dict) or not devices:
             raise SizingError(f"{path}: {cell} has no transistors")
+        if "like" in devices:
+            continue
         sizes[cell] = {name: check(cell, name, entry) for name, entry in devices.items()}
+
+    # a cell drawn with another's devices names it, and holds nothing else
+    own = dict(sizes)
+    for cell, devices in table.items():
+        if "like" not in devices:
+            continue
+        other = devices["like"]
+        if set(devices) != {"like"}:
+            raise SizingError(f"{path}: {cell} takes the sizes of another cell and holds nothing else")
+        if other not in own:
+            raise SizingError(f"{path}: {cell} is like {other!r}, which has no sizes of its own")
+        sizes[cell] = {name: replace(device, cell=cell) for name, device in own[other].items()}
     return sizes

@@ -7,7 +7,7 @@ import pathlib
 import pytest
 
 from rolv import sizing
-from rolv.library import CELLS
+from rolv.library import CELLS, RECORDS
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -27,6 +27,13 @@ def test_every_transistor_is_sized():
     for cell in CELLS.values():
         named = {name for name, _ in cell.netlist}
         assert set(table.get(cell.name, {})) == named, cell.name
+
+
+def test_every_record_with_a_netlist_is_sized():
+    table = sizing.load()
+    for cell in RECORDS.values():
+        if cell.netlist:
+            assert set(table.get(cell.name, {})) == {name for name, _ in cell.netlist}, cell.name
 
 
 def test_pull_downs_are_lvt_and_pull_ups_plain():
@@ -100,4 +107,35 @@ def test_empty_table_fails(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text("# nothing\n")
     with pytest.raises(sizing.SizingError, match="no cells"):
+        sizing.load(path)
+
+
+# cells that take another's sizes ---------------------------------------------
+
+LIKE = """
+[A.MN]
+device = "nfet"
+w      = 0.42
+l      = 0.15
+nf     = 1
+why    = "a reason"
+"""
+
+
+def test_like_takes_the_other_cells_sizes(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text('[B]\nlike = "A"\n' + LIKE)
+    table = sizing.load(path)
+    assert table["B"]["MN"].w == 0.42 and table["B"]["MN"].cell == "B"
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[B]\nlike = "C"\n', "no sizes of its own"),
+    ('[B]\nlike = "A"\nMN = 1\n', "holds nothing else"),
+    ('[C]\nlike = "A"\n[B]\nlike = "C"\n', "no sizes of its own"),
+])
+def test_bad_like_is_refused(tmp_path, text, message):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text + LIKE)
+    with pytest.raises(sizing.SizingError, match=message):
         sizing.load(path)
