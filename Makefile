@@ -29,6 +29,7 @@ all: views extract lib
 views:
 	$(PYTHON) -m rolv.layout $(BUILD)/gds $(DRAWN)
 	$(PYTHON) -m rolv.rules $(BUILD)/gds $(DRAWN)
+	$(PYTHON) -m rolv.writes
 	$(PYTHON) -m rolv.schematic $(BUILD)/cells $(DRAWN)
 	$(PYTHON) -m rolv.lef $(BUILD)/gds $(BUILD)/lef $(DRAWN)
 

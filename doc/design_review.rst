@@ -369,3 +369,71 @@ those models' figures, not run again here; the V findings are the studies'.
        (``tests/test_liberty.py``), and ``make readback``, run by CI, reads
        the committed LEF in OpenROAD and the Liberty in OpenROAD, OpenSTA and
        Yosys and fails on any warning
+
+5. Latch writes and mismatch
+============================
+
+A mismatch run on the kit's ``ss_mm``, ``tt_mm`` and ``ff_mm`` sections
+showed that a ratioed latch write cannot be sized at 0.5 V, so every latch now
+writes without a fight. One reviewer then built its own clocked-feedback DICE
+model on the kit's models with gmin 1e-18 and found three more faults. The W
+figures are that model's and the mismatch run's, not run again here. A check
+of the block's clock load against the committed Liberty added X1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - what goes wrong
+     - rule for the part
+     - state
+   * - W1
+     - At ss_n40C a minimum lvt nfet's on current spreads over 0.11 to 6.0
+       times its mean, a minimum lvt nfet lost to a minimum pfet in 31 of 500
+       pairs, and a lone nfet pass device wrote no 1 in 100 samples, so no
+       ratioed write can be sized.
+     - While a node is written, its keeper is cut off by that node's enable
+       pair in series with it, and data enters the node through its own
+       clocked inverter. No write fights a keeper, so every latch device takes
+       the smallest width.
+     - done for DLX_DICE_1, DLXN_DICE_1 and DLX_1: ``rolv.writes`` (run by
+       ``make views``, tested by ``tests/test_writes.py`` with a transmission
+       gate, a lone pass device, an uncut keeper and a shared enable) holds the
+       records to it. The mismatch study of the write is issue 28
+       (``study:dice-mismatch``)
+   * - W2
+     - With X1 and X3 written through transmission gates on one D net, 50 fC
+       on that net wrote both same-value nodes and flipped the latch at every
+       corner.
+     - Data nets reach only gates, and the strike bench strikes the D and DB
+       nets with both charge signs, with D equal to and different from Q.
+     - structure done (``rolv.writes``, the data-net rule); the strikes with
+       issue 28 (``rolv:spec:dice_single_node_strikes``)
+   * - W3
+     - 100 fC on the midpoint between X1's keeper and its enable raised X1
+       almost as far as a direct strike, and 1 fC more on X3 then flipped the
+       latch. A midpoint can sit nearer the partner than the drain that the
+       spacing rule measured.
+     - A node's collection set holds every diffusion that conducts to it in
+       hold, stack midpoints included, and the 1.5 um rule applies between
+       collection sets. Keeper stacks face their rail contact away from the
+       partner, and every midpoint is labelled (XnKP, XnKN, XnWP, XnWN).
+     - spacing: ``rolv.spacing``, tested by ``tests/test_spacing.py`` on both
+       DICE cells and on two planted copies; the midpoint and paired strikes
+       with issue 28 (``review:dice-pair-strike``)
+   * - W4
+     - Fifty clean mismatch samples bound the miss rate only below 5.8%, while
+       adder8's 248 node and value cases need under 4.2e-4 per case for 90%
+       of blocks to be clean.
+     - Each mismatch sample gives a continuous margin, a fitted tail gives the
+       miss rate per case against a bar of 4e-4, and every strike follows a
+       transient write with a stated settle time.
+     - issue 28 (``study:dice-mismatch``)
+   * - X1
+     - Each DICE latch takes one inverter input on its clock pin for each of
+       its four enable pairs, so the 25 operand and sum latches load one
+       clock buffer with about 113 fF before wiring, past BUF_2's 64 fF
+       ``max_capacitance``.
+     - Equal clock branches of at most six latches, each from its own BUF_2.
+     - step 6 (``review:clock-branches``)
