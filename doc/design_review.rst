@@ -400,8 +400,8 @@ of the block's clock load against the committed Liberty added X1.
      - done for DLX_DICE_1, DLXN_DICE_1 and DLX_1: ``rolv.writes`` (run by
        ``make views``, tested by ``tests/test_writes.py`` with a transmission
        gate, a lone pass device, an uncut keeper and a shared enable) holds the
-       records to it. The mismatch study of the write is issue 28
-       (``study:dice-mismatch``)
+       records to it. The mismatch study of the write comes with the
+       strike bench (``study:dice-mismatch``)
    * - W2
      - With X1 and X3 written through transmission gates on one D net, 50 fC
        on that net wrote both same-value nodes and flipped the latch at every
@@ -409,7 +409,7 @@ of the block's clock load against the committed Liberty added X1.
      - Data nets reach only gates, and the strike bench strikes the D and DB
        nets with both charge signs, with D equal to and different from Q.
      - structure done (``rolv.writes``, the data-net rule); the strikes with
-       issue 28 (``rolv:spec:dice_single_node_strikes``)
+       the strike bench (``rolv:spec:dice_single_node_strikes``)
    * - W3
      - 100 fC on the midpoint between X1's keeper and its enable raised X1
        almost as far as a direct strike, and 1 fC more on X3 then flipped the
@@ -421,7 +421,7 @@ of the block's clock load against the committed Liberty added X1.
        partner, and every midpoint is labelled (XnKP, XnKN, XnWP, XnWN).
      - spacing: ``rolv.spacing``, tested by ``tests/test_spacing.py`` on both
        DICE cells and on two planted copies; the midpoint and paired strikes
-       with issue 28 (``review:dice-pair-strike``)
+       with the strike bench (``review:dice-pair-strike``)
    * - W4
      - Fifty clean mismatch samples bound the miss rate only below 5.8%, while
        adder8's 248 node and value cases need under 4.2e-4 per case for 90%
@@ -429,7 +429,7 @@ of the block's clock load against the committed Liberty added X1.
      - Each mismatch sample gives a continuous margin, a fitted tail gives the
        miss rate per case against a bar of 4e-4, and every strike follows a
        transient write with a stated settle time.
-     - issue 28 (``study:dice-mismatch``)
+     - with the strike bench (``study:dice-mismatch``)
    * - X1
      - Each DICE latch takes one inverter input on its clock pin for each of
        its four enable pairs, so the 25 operand and sum latches load one
