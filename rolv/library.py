@@ -282,7 +282,7 @@ RECORDS = {cell.name: cell for cell in (
          hd=kit("dlxtn_1"), storage=("latch", "!GATE_N", "D")),
     Cell("DLX_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"}, DLX_NETLIST, DLX_GROUPS,
          description="unhardened D latch, transparent while GATE is high", family="dlx",
-         hd=kit("dlxtp_1"), storage=("latch", "GATE", "D")),
+         hd=kit("dlxtp_1"), drawn=True, storage=("latch", "GATE", "D")),
 
     Cell("DFF_DICE_1", "flop", ("CLK", "D"), ("Q",), {"Q": "IQ"},
          description="DICE D flip-flop on the rising CLK edge", family="dff_dice",

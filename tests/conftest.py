@@ -7,6 +7,11 @@ import pytest
 from rolv import layout, tech
 
 
+# Drawn cells whose Liberty, datasheet and Verilog model come with the latch
+# characteriser. The Liberty test below fails once one of them is characterised.
+UNCHARACTERISED = ("DLX_1",)
+
+
 @pytest.fixture(scope="session")
 def cells():
     """Every drawn cell as (layout, top cell), without writing GDS."""

@@ -13,10 +13,11 @@ from rolv.datasheet import DatasheetError
 from rolv.library import CELLS, RECORDS
 from rolv.liberty import LibertyError
 from rolv.sizing import ROOT, Transistor
+from tests.conftest import UNCHARACTERISED
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
-DRAWN = tuple(CELLS)
+DRAWN = tuple(name for name in CELLS if name not in UNCHARACTERISED)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
 
@@ -27,6 +28,12 @@ def sources():
 
 
 # committed datasheets --------------------------------------------------------
+
+def test_uncharacterised_cells_are_drawn_and_missing_from_every_liberty(sources):
+    missing = {name for name in CELLS
+               if any(name not in cells for cells in sources.libraries.values())}
+    assert missing == set(UNCHARACTERISED)
+
 
 @pytest.mark.parametrize("name", DRAWN)
 def test_committed_datasheet_is_up_to_date(sources, name):

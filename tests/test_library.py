@@ -7,10 +7,11 @@ import tomllib
 import pytest
 
 from rolv import arcs, layout, library, verilog
-from rolv.layout import Gate
+from rolv.layout import Gate, Latch
 from rolv.library import CELLS, RECORDS, Cell, LibraryError
 from rolv.sizing import ROOT
 from rolv.study import hd
+from tests.conftest import UNCHARACTERISED
 
 
 def signoff_cells():
@@ -86,6 +87,7 @@ def test_a_name_without_a_drive_fails():
 def test_layout_draws_exactly_the_drawn_records():
     assert list(layout.CELLS) == list(CELLS)
     assert set(Gate.DRAW) == {name for name, cell in CELLS.items() if cell.role == "logic"}
+    assert set(Latch.DRAW) == {name for name, cell in CELLS.items() if cell.role == "latch"}
 
 
 def test_layout_refuses_a_record_it_cannot_draw():
@@ -170,7 +172,7 @@ def test_verilog_expression_agrees_with_the_function(name):
             assert eval(python) & 1 == arcs.evaluate(cell.function[pin], state), (pin, state)
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", [name for name in CELLS if name not in UNCHARACTERISED])
 def test_committed_model_body_is_generated_from_the_record(name):
     committed = (ROOT / "verilog" / f"{name}.v").read_text()
     lines = committed.splitlines()

@@ -10,7 +10,7 @@ import pytest
 from rolv import devices as dev
 from rolv import layout, rules, sizing, tech
 from rolv.devices import PitchError
-from rolv.layout import aoi, carry, logic
+from rolv.layout import aoi, carry, latch, logic
 from rolv.template import Canvas, region
 from tests.conftest import um
 from tests.test_rules import layout_with
@@ -21,6 +21,7 @@ DRAW = {
     "MAJ3_1": carry.maj3_1,
     "AOI21_1": aoi.aoi21_1,
     "OAI21_1": aoi.oai21_1,
+    "DLX_1":  latch.dlx_1,
     "TIEHI":  lambda canvas, sizes: logic.tie(canvas, sizes, 1),
     "TIELO":  lambda canvas, sizes: logic.tie(canvas, sizes, 0),
 }
@@ -32,6 +33,7 @@ LINES = {
     "MAJ3_1": (carry.N_LINE, carry.P_LINE),
     "AOI21_1": (aoi.N_LINE, aoi.P_LINE),
     "OAI21_1": (aoi.N_LINE, aoi.P_LINE),
+    "DLX_1":  (latch.N_LINE, latch.P_LINE),
     "TIEHI":  (("MN",), ("MP",)),
     "TIELO":  (("MN",), ("MP",)),
 }
@@ -151,6 +153,7 @@ def test_table_cells_fit(cell):
     ("MAJ3_1", "MPA1"), ("MAJ3_1", "MNB2"), ("INV_1", "MP"), ("INV_1", "MN"),
     ("BUF_2", "MP2"), ("BUF_2", "MN1"), ("TIEHI", "MN"), ("TIELO", "MP"),
     ("AOI21_1", "MNA2"), ("AOI21_1", "MPB1"), ("OAI21_1", "MPA1"), ("OAI21_1", "MNB1"),
+    ("DLX_1", "MNGB"), ("DLX_1", "MPW"), ("DLX_1", "MNWE"), ("DLX_1", "MPQ"),
 ])
 def test_one_device_at_l_018_fits(cell, name):
     fits(cell, sized(cell, **{name: 0.18}))
@@ -182,6 +185,10 @@ GROUPS = [
     ("AOI21_1", aoi.N_LINE + aoi.P_LINE),
     ("OAI21_1", ("MPA1",)), ("OAI21_1", ("MNA2",)), ("OAI21_1", ("MNB1",)),
     ("OAI21_1", aoi.N_LINE + aoi.P_LINE),
+    ("DLX_1", ("MNGB",)), ("DLX_1", ("MPG",)), ("DLX_1", ("MNW",)), ("DLX_1", ("MPWE",)),
+    ("DLX_1", ("MNKE",)), ("DLX_1", ("MPK",)), ("DLX_1", ("MNS",)), ("DLX_1", ("MPQ",)),
+    ("DLX_1", ("MNWE", "MPWE", "MNKE", "MPKE")),
+    ("DLX_1", latch.N_LINE + latch.P_LINE),
 ]
 
 
@@ -221,6 +228,23 @@ def test_bk_pair_limit_is_the_y_pin_or_the_last_pad(cell):
         draw(cell, sized(cell, MPB1=tech.snap(largest(cell, ("MPB1",)) + STEP)))
 
 
+def test_latch_enable_inverters_are_held_by_the_d_pin_column():
+    # D's pin column sits on the first access column clear of R1's straps,
+    # so one more step on the G inverter moves it and all right of it a site
+    limit = largest("DLX_1", ("MNG",))
+    assert latch.place(sized("DLX_1", MNG=limit)).x_d == tech.track_x(4)
+    past = sized("DLX_1", MNG=tech.snap(limit + STEP))
+    assert latch.place(past).x_d == tech.track_x(5)
+    side = tech.snap(latch.SITES * tech.SITE_W - tech.EDGE_DIFF)
+    with pytest.raises(PitchError, match=f"the diffusion reaches .* past {side:.3f} um"):
+        draw("DLX_1", past)
+
+
+def test_latch_enable_line_takes_the_longer_l():
+    fits("DLX_1", sized("DLX_1", MNWE=0.18, MPKE=0.15))
+    fits("DLX_1", sized("DLX_1", MPWE=0.18, MNKE=0.15))
+
+
 # the refusal names the longest device ---------------------------------------------
 
 @pytest.mark.parametrize("cell, first, second", [
@@ -228,6 +252,7 @@ def test_bk_pair_limit_is_the_y_pin_or_the_last_pad(cell):
     ("BUF_2", "MN2", "MN1"), ("BUF_2", "MN1", "MN2"),
     ("MAJ3_1", "MPA1", "MNA1"), ("MAJ3_1", "MNA1", "MPA1"),
     ("AOI21_1", "MPB1", "MNA2"), ("OAI21_1", "MNA1", "MPB1"),
+    ("DLX_1", "MPK", "MNQ"), ("DLX_1", "MNQ", "MPK"),
 ])
 def test_refusal_names_the_longer_device(cell, first, second):
     with pytest.raises(PitchError) as error:

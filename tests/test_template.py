@@ -14,7 +14,7 @@ from rolv.sizing import ROOT
 from rolv.template import region
 from tests.conftest import um
 
-LOGIC = [name for name, cell in CELLS.items() if cell.role in ("logic", "tie")]
+LOGIC = [name for name, cell in CELLS.items() if cell.role in ("logic", "tie", "latch")]
 EPS = 1e-6
 
 
@@ -54,6 +54,23 @@ def test_cell_is_whole_sites(cells, name):
 
 
 # rails and bands --------------------------------------------------------------
+
+def documented_widths():
+    text = (ROOT / "doc" / "template.md").read_text()
+    section = text[text.index("## 1. Site"):text.index("## 2.")]
+    rows = [line.strip("|").split("|") for line in section.splitlines()
+            if line.startswith("| ") and line.count("|") == 4 and not line.startswith("| Cell ")]
+    return {cells[0].strip(): (int(cells[1]), float(cells[2])) for cells in rows}
+
+
+def test_template_width_table_matches_the_layout(cells):
+    table = documented_widths()
+    assert set(table) == set(CELLS)
+    for name, (sites, width) in table.items():
+        built, top = cells[name]
+        drawn = um(region(built, top, "boundary").bbox().width())
+        assert math.isclose(drawn, width) and math.isclose(sites * tech.SITE_W, width), name
+
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_rails(cells, name):

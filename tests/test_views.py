@@ -77,6 +77,22 @@ def test_group_at_an_unknown_device_fails():
     with pytest.raises(sizing.SizingError, match="group starts at unknown"):
         schematic.subcircuit(cell, sizing.load())
 
+# net names on the latch's diffusion --------------------------------------------
+
+def test_latch_names_its_inner_nets_on_bare_diffusion(cells):
+    built, top = cells["DLX_1"]
+    diff = region(built, top, "diff").merged()
+    covered = region(built, top, "licon") + region(built, top, "poly")
+    texts = {shape.text.string: shape.text.trans.disp
+             for shape in top.shapes(built.layer(*tech.LAYERS["diff"])).each() if shape.is_text()}
+    assert set(texts) == {"Q1", "Q2", "G", "GB", "Q1WN", "Q1WP", "Q1KN", "Q1KP"}
+    for name, point in texts.items():
+        probe = db.Region(db.Box(point, point).enlarged(1, 1))
+        assert diff.interacting(probe).count() == 1, name
+        assert covered.interacting(probe).is_empty(), name
+        assert (um(point.y) > tech.PC_Y) == name.endswith("P"), name
+
+
 # LEF read back by KLayout ----------------------------------------------------
 
 @pytest.fixture(scope="session")
@@ -110,8 +126,8 @@ def test_site_lef():
 
 
 @pytest.mark.parametrize("name, kind", [("TIEHI", "CORE TIEHIGH"), ("TIELO", "CORE TIELOW"),
-                                        ("INV_1", "CORE"), ("TAP", "CORE WELLTAP"),
-                                        ("FILL_2", "CORE SPACER")])
+                                        ("INV_1", "CORE"), ("DLX_1", "CORE"),
+                                        ("TAP", "CORE WELLTAP"), ("FILL_2", "CORE SPACER")])
 def test_lef_class(lef_dir, name, kind):
     assert re.search(rf"^  CLASS {kind} ;$", (lef_dir / f"{name}.lef").read_text(), re.M)
 

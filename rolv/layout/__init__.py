@@ -8,7 +8,7 @@ import pathlib
 import klayout.db as db
 
 from rolv import library, sizing, tech
-from rolv.layout import aoi, carry, logic, physical
+from rolv.layout import aoi, carry, latch, logic, physical
 from rolv.template import Canvas
 
 LIBRARY = "ROLV"
@@ -36,6 +36,21 @@ class Gate(Drawing):
     def __init__(self):
         super().__init__()
         self.param("name", self.TypeString, "cell", default="INV_1",
+                   choices=[(name, name) for name in self.DRAW])
+
+    def display_text_impl(self):
+        return self.name
+
+    def draw(self):
+        self.DRAW[self.name](Canvas(self.layout, self.cell), sizing.load()[self.name])
+
+
+class Latch(Drawing):
+    DRAW = {"DLX_1": latch.dlx_1}
+
+    def __init__(self):
+        super().__init__()
+        self.param("name", self.TypeString, "cell", default="DLX_1",
                    choices=[(name, name) for name in self.DRAW])
 
     def display_text_impl(self):
@@ -82,6 +97,8 @@ def pcell_of(cell):
     """The PCell that draws a record, with its parameters."""
     if cell.role == "logic" and cell.name in Gate.DRAW:
         return "Gate", {"name": cell.name}
+    if cell.role == "latch" and cell.name in Latch.DRAW:
+        return "Latch", {"name": cell.name}
     if cell.role == "tie":
         return "Tie", {"level": int(cell.function[cell.outputs[0]])}
     if cell.role == "tap":
@@ -101,7 +118,7 @@ def register():
         return existing
     library = db.Library()
     library.description = "ROLV 0.5 V cells on the rolv12t site"
-    for pcell in (Gate, Tie, Tap, Fill):
+    for pcell in (Gate, Latch, Tie, Tap, Fill):
         library.layout().register_pcell(pcell.__name__, pcell())
     library.register(LIBRARY)
     return library

@@ -45,6 +45,7 @@ wide, as listed below for the drawn cells.
 | MAJ3_1  |     8 |  3.68 |
 | AOI21_1 |     5 |  2.30 |
 | OAI21_1 |     5 |  2.30 |
+| DLX_1   |    13 |  5.98 |
 
 ## 2. Tracks
 
@@ -87,8 +88,9 @@ Tapless cells also carry the body pins VNB and VPB as 0.17 squares centred at
 
 Every cell draws the layers below at the same edges, with two exceptions. The
 implant bands are swapped in TAP (section 8), and npc is drawn only in cells
-that have poly contacts (INV_1, BUF_2, TIEHI, TIELO, MAJ3_1, AOI21_1 and
-OAI21_1).
+that have poly contacts (INV_1, BUF_2, TIEHI, TIELO, MAJ3_1, AOI21_1, OAI21_1
+and DLX_1). DLX_1 also extends the npc band down to y = 0.79 over its lower
+poly contact row (section 6).
 
 | Layer | y from | y to  | x extent              |
 |-------|-------:|------:|-----------------------|
@@ -119,7 +121,9 @@ All n diffusion lies between y = 0.28 and 1.25 and all p diffusion between
 1.86 and 3.80. Every n diffusion ends at the top of its band and every p
 diffusion starts at the bottom of its band, except in MAJ3_1 and AOI21_1,
 whose p diffusion starts 0.59 higher, at y = 2.45, to open two li1 tracks
-above the poly contact row (section 7). Gate poly ends poly.8 (0.13) beyond its
+above the poly contact row (section 7), and in DLX_1, whose n diffusion lies on
+the floor of its band, from y = 0.28 to 0.70, to open a second poly contact row
+(section 6). Gate poly ends poly.8 (0.13) beyond its
 diffusion. The table below gives each fixed edge with the rules that
 place it and the distance for a diffusion that reaches the edge.
 
@@ -182,6 +186,23 @@ licon then stays li.3 (0.17) clear of li1 in the row, and the licons stay 0.23
 from npc, against licon.13 (0.09). The npc band keeps 0.095 from the nfet gates
 below it and 0.145 from the pfet gates above it, against npc.4 (0.09).
 
+DLX_1 has a second, lower row of poly contacts. Its write and feedback stacks
+share the Q1 column, so the line on each side of that column carries G on one
+device and GB on the other. Each of the two lines is cut between its two
+contacts, which lie at the same x, one in each row. The lower row is placed as
+follows.
+
+| Shape       | y extent      | Rule                                              |
+|-------------|---------------|---------------------------------------------------|
+| n diffusion | 0.28 to 0.70  | section 5                                         |
+| licon       | 0.89 to 1.06  | licon.14, 0.19 above the n diffusion              |
+| poly pad    | 0.81 to 1.14  | licon.8a, and poly.2 at 0.225 from the upper pads |
+| npc         | 0.79 to 1.345 | licon.15, and npc.4 at 0.09 from the nfet gates   |
+| li1         | 0.89 to 1.06  | li.3 at 0.235 from the n contacts' li1 (0.655)    |
+
+The npc of the lower row merges with the band. Its li1 is no taller than the
+licons where it runs along the row, and meets li.5 along the run.
+
 ## 7. Pins and access points
 
 Signal pins are drawn on li1 and labelled at an access point. Access points lie
@@ -206,28 +227,44 @@ other node (P1 in AOI21_1, N1 in OAI21_1) lies on both sides of that column
 and is joined across it. P1 runs on track 6 below the raised p diffusion
 (section 5). N1 runs in met1, which the LEF gives as obstruction, because an
 li1 crossing would take the poly contact row from both A lines.
+
+DLX_1 is 13 sites wide. Its GATE pin runs from x = 0.145 to the poly contact
+and down to track 3, so it covers (0.23, 1.19) and (0.23, 1.53). D's contact
+lies on the poly contact row, and its pin is a column on x = 2.07 from that
+row up to track 7. Q is the output column, widened to x = 5.75. G runs in li1
+along the lower contact row and crosses to the upper row over the Q1 column.
+GB, and Q1 between its contacts and the storage inverter, run in met1, which
+the LEF gives as obstruction. The inner nets Q1, Q2, G and GB and the stack
+midpoints Q1WN, Q1WP, Q1KN and Q1KP are named by texts on bare diffusion, so
+that the extracted netlist carries them. The texts are on the diffusion's
+drawing layer (65/20), which Magic reads as a label of either diffusion type.
+Magic reads diff.label (65/6) as free text, which attaches to p diffusion only.
+
 The pins of the drawn cells are listed below.
 
-| Cell    | Pin | Direction | li1 rectangle           | Label      | Access points      |
-|---------|-----|-----------|-------------------------|------------|--------------------|
-| INV_1   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| INV_1   | Y   | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
-| BUF_2   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| BUF_2   | X   | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
-| TIEHI   | HI  | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
-| TIELO   | LO  | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
-| MAJ3_1  | A   | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
-| MAJ3_1  | B   | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
-| MAJ3_1  | C   | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
-| MAJ3_1  | X   | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
-| AOI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| AOI21_1 | A2  | input     | 0.515 0.255 1.295 0.595 | 0.69, 0.51 | 2 (x 0.69, 1.15)   |
-| AOI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
-| AOI21_1 | Y   | output    | 1.465 1.445 1.695 2.825 | 1.61, 1.53 | 4 (y 1.53 to 2.55) |
-| OAI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| OAI21_1 | A2  | input     | 0.945 0.255 2.155 0.595 | 1.15, 0.51 | 3 (x 1.15 to 2.07) |
-| OAI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
-| OAI21_1 | Y   | output    | 1.465 0.840 1.695 1.615 | 1.61, 1.53 | 3 (y 0.85 to 1.53) |
+| Cell    | Pin  | Direction | li1 rectangle           | Label      | Access points      |
+|---------|------|-----------|-------------------------|------------|--------------------|
+| INV_1   | A    | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| INV_1   | Y    | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
+| BUF_2   | A    | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| BUF_2   | X    | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
+| TIEHI   | HI   | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
+| TIELO   | LO   | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
+| MAJ3_1  | A    | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
+| MAJ3_1  | B    | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
+| MAJ3_1  | C    | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
+| MAJ3_1  | X    | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
+| AOI21_1 | A1   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| AOI21_1 | A2   | input     | 0.515 0.255 1.295 0.595 | 0.69, 0.51 | 2 (x 0.69, 1.15)   |
+| AOI21_1 | B1   | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
+| AOI21_1 | Y    | output    | 1.465 1.445 1.695 2.825 | 1.61, 1.53 | 4 (y 1.53 to 2.55) |
+| OAI21_1 | A1   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
+| OAI21_1 | A2   | input     | 0.945 0.255 2.155 0.595 | 1.15, 0.51 | 3 (x 1.15 to 2.07) |
+| OAI21_1 | B1   | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
+| OAI21_1 | Y    | output    | 1.465 0.840 1.695 1.615 | 1.61, 1.53 | 3 (y 0.85 to 1.53) |
+| DLX_1   | D    | input     | 1.985 1.365 2.155 2.635 | 2.07, 1.87 | 4 (y 1.53 to 2.55) |
+| DLX_1   | GATE | input     | 0.145 1.105 0.435 1.695 | 0.23, 1.53 | 2 (y 1.19, 1.53)   |
+| DLX_1   | Q    | output    | 5.325 0.325 5.835 2.245 | 5.75, 1.53 | 6 (y 0.51 to 2.21) |
 
 An access point counts as covered when it lies inside the pin rectangle or on
 its edge.
