@@ -240,6 +240,14 @@ def test_latch_enable_inverters_are_held_by_the_d_pin_column():
         draw("DLX_1", past)
 
 
+def test_latch_lower_contact_row_needs_a_narrow_n_strip():
+    widths = lambda w: {name: dataclasses.replace(sizing.load()["DLX_1"][name], w=w)
+                        for name in latch.N_LINE}
+    fits("DLX_1", dict(sized("DLX_1"), **widths(0.435)))
+    with pytest.raises(ValueError, match="no room for the lower poly contact row"):
+        draw("DLX_1", dict(sized("DLX_1"), **widths(0.44)))
+
+
 def test_latch_enable_line_takes_the_longer_l():
     fits("DLX_1", sized("DLX_1", MNWE=0.18, MPKE=0.15))
     fits("DLX_1", sized("DLX_1", MPWE=0.18, MNKE=0.15))

@@ -179,6 +179,9 @@ def dlx_1(canvas, sizes):
     n_span, p_span = dev.strip_spans("DLX_1", sizes, N_LINE, P_LINE, tech.P_BOT)
     n_span = (tech.N_BOT, tech.snap(tech.N_BOT + n_span[1] - n_span[0]))
     low = tech.snap(n_span[1] + tech.RULES["licon.14"] + HALF)
+    if low + PAD_ALONG + POLY_GAP > PC - PAD_ALONG + 1e-9:
+        raise ValueError(f"DLX_1: an n strip {n_span[1] - n_span[0]:.3f} um wide leaves no "
+                         f"room for the lower poly contact row")
     dev.hold("DLX_1", sizes, SITES, fit)
 
     width = frame(canvas, SITES)
@@ -286,7 +289,7 @@ def dlx_1(canvas, sizes):
                             p_stack[1] + over),
                (drawn.x_q, PC))
 
-    # storage nodes and stack midpoints, named for the extracted netlist
+    # storage nodes and stack midpoints, named for Magic's extraction
     labels(canvas, cols, lefts, sizes, n_span, p_span)
 
 

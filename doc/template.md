@@ -201,7 +201,9 @@ follows.
 | li1         | 0.89 to 1.06  | li.3 at 0.235 from the n contacts' li1 (0.655)    |
 
 The npc of the lower row merges with the band. Its li1 is no taller than the
-licons where it runs along the row, and meets li.5 along the run.
+licons where it runs along the row over n contacts, and meets li.5 along the
+run. The one pad on its own, the keeper enable's, takes its li.5 enclosure in y
+instead, and no n contact lies below it.
 
 ## 7. Pins and access points
 
@@ -228,7 +230,8 @@ and is joined across it. P1 runs on track 6 below the raised p diffusion
 (section 5). N1 runs in met1, which the LEF gives as obstruction, because an
 li1 crossing would take the poly contact row from both A lines.
 
-DLX_1 is 13 sites wide. Its GATE pin runs from x = 0.145 to the poly contact
+DLX_1 is 13 sites wide, which leaves room for L 0.18 on all sixteen devices
+(ROLV device sizing, section 3). Its GATE pin runs from x = 0.145 to the poly contact
 and down to track 3, so it covers (0.23, 1.19) and (0.23, 1.53). D's contact
 lies on the poly contact row, and its pin is a column on x = 2.07 from that
 row up to track 7. Q is the output column, widened to x = 5.75. G runs in li1
@@ -236,7 +239,7 @@ along the lower contact row and crosses to the upper row over the Q1 column.
 GB, and Q1 between its contacts and the storage inverter, run in met1, which
 the LEF gives as obstruction. The inner nets Q1, Q2, G and GB and the stack
 midpoints Q1WN, Q1WP, Q1KN and Q1KP are named by texts on bare diffusion, so
-that the extracted netlist carries them. The texts are on the diffusion's
+that Magic's extraction carries the names. The texts are on the diffusion's
 drawing layer (65/20), which Magic reads as a label of either diffusion type.
 Magic reads diff.label (65/6) as free text, which attaches to p diffusion only.
 
