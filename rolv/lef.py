@@ -15,7 +15,8 @@ from rolv.template import region
 
 METALS = (("li1", "li1"), ("met1", "met1"))     # drawn layer, LEF layer
 VIAS = {"mcon": ("li1", "met1"), "licon": ("li1", "poly", "diffusion")}
-CLASSES = {"logic": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASSES = {"logic": "CORE", "tie": None, "tap": "CORE WELLTAP", "fill": "CORE SPACER",
+           "latch": "CORE"}
 BODIES = {"VPB": ("nwell", "nwell_text"), "VNB": ("pwell", "pwell_text")}
 
 

@@ -16,7 +16,9 @@ from rolv.sizing import ROOT, Transistor
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
-DRAWN = tuple(CELLS)
+# A latch gets its datasheet with its Liberty, which the latch characteriser
+# writes; until then its rows stand in signoff/pending (tests/test_library.py).
+DRAWN = tuple(name for name, cell in CELLS.items() if not cell.sequential)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
 

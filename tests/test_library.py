@@ -170,7 +170,7 @@ def test_verilog_expression_agrees_with_the_function(name):
             assert eval(python) & 1 == arcs.evaluate(cell.function[pin], state), (pin, state)
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if not cell.sequential])
 def test_committed_model_body_is_generated_from_the_record(name):
     committed = (ROOT / "verilog" / f"{name}.v").read_text()
     lines = committed.splitlines()
@@ -178,6 +178,17 @@ def test_committed_model_body_is_generated_from_the_record(name):
     if verilog.BEGIN in lines:
         specify = lines[lines.index(verilog.BEGIN):lines.index(verilog.END) + 1]
     assert verilog.model(CELLS[name], specify) == committed
+
+
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.sequential])
+def test_drawn_latch_waits_for_its_views_in_pending(name):
+    """A drawn sequential cell has no Verilog or datasheet until it is characterised,
+    and signoff/pending must say so."""
+    keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for check in ("logic", "liberty", "arcs"):
+        assert f"rolv:{check}:{name}/*" in keys, check
+    assert not (ROOT / "verilog" / f"{name}.v").exists()
 
 
 def test_sequential_model_is_refused():

@@ -8,7 +8,7 @@ import pathlib
 import klayout.db as db
 
 from rolv import library, sizing, tech
-from rolv.layout import aoi, carry, logic, physical
+from rolv.layout import aoi, carry, dice, logic, physical
 from rolv.template import Canvas
 
 LIBRARY = "ROLV"
@@ -58,6 +58,21 @@ class Tie(Drawing):
         logic.tie(Canvas(self.layout, self.cell), sizing.load()[name], self.level)
 
 
+class Dice(Drawing):
+    """The DICE latches; inverted picks GATE_N, whose first inverter drives Gn."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("inverted", self.TypeBoolean, "clock low to write", default=False)
+
+    def display_text_impl(self):
+        return "DLXN_DICE_1" if self.inverted else "DLX_DICE_1"
+
+    def draw(self):
+        name = self.display_text_impl()
+        dice.dice(Canvas(self.layout, self.cell), sizing.load()[name], self.inverted)
+
+
 class Tap(Drawing):
     def display_text_impl(self):
         return "TAP"
@@ -84,6 +99,8 @@ def pcell_of(cell):
         return "Gate", {"name": cell.name}
     if cell.role == "tie":
         return "Tie", {"level": int(cell.function[cell.outputs[0]])}
+    if cell.role == "latch" and cell.name in ("DLX_DICE_1", "DLXN_DICE_1"):
+        return "Dice", {"inverted": cell.storage[1].startswith("!")}
     if cell.role == "tap":
         return "Tap", {}
     if cell.role == "fill":
@@ -101,7 +118,7 @@ def register():
         return existing
     library = db.Library()
     library.description = "ROLV 0.5 V cells on the rolv12t site"
-    for pcell in (Gate, Tie, Tap, Fill):
+    for pcell in (Gate, Tie, Dice, Tap, Fill):
         library.layout().register_pcell(pcell.__name__, pcell())
     library.register(LIBRARY)
     return library

@@ -25,8 +25,8 @@ The cells of the library are listed below in build order, with their pins and fu
 | `OAI21_1`     | A1 A2 B1 | Y        | Y = !((A1\|A2) & B1)                              | or-and-invert, 2-1 inputs, drive 1                 | o21ai_1           | yes   |
 | `FA_1`        | A B CIN  | COUT SUM | COUT = (A&B) \| (A&CIN) \| (B&CIN), SUM = A^B^CIN | mirror full adder, drive 1                         | fa_1              | no    |
 | `XOR2_1`      | A B      | X        | X = A^B                                           | two-input exclusive or, drive 1                    | xor2_1            | no    |
-| `DLX_DICE_1`  | D GATE   | Q        | Q = D while GATE = 1                              | DICE D latch, transparent while GATE is high       | dlxtp_1           | no    |
-| `DLXN_DICE_1` | D GATE_N | Q        | Q = D while GATE_N = 0                            | DICE D latch, transparent while GATE_N is low      | dlxtn_1           | no    |
+| `DLX_DICE_1`  | D GATE   | Q        | Q = D while GATE = 1                              | DICE D latch, transparent while GATE is high       | dlxtp_1           | yes   |
+| `DLXN_DICE_1` | D GATE_N | Q        | Q = D while GATE_N = 0                            | DICE D latch, transparent while GATE_N is low      | dlxtn_1           | yes   |
 | `DLX_1`       | D GATE   | Q        | Q = D while GATE = 1                              | unhardened D latch, transparent while GATE is high | dlxtp_1           | no    |
 | `DFF_DICE_1`  | CLK D    | Q        | Q = D at the rising CLK edge                      | DICE D flip-flop on the rising CLK edge            | dfxtp_1           | no    |
 | `AOI21_2`     | A1 A2 B1 | Y        | Y = !((A1&A2) \| B1)                              | and-or-invert, 2-1 inputs, drive 2                 | a21oi_2           | no    |
