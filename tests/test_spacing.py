@@ -33,6 +33,20 @@ def test_dice_cell_keeps_its_pairs_apart(name):
         assert near.startswith(first) and far.startswith(second)
 
 
+def test_template_document_gives_the_drawn_distances():
+    text = (ROOT / "doc" / "template.md").read_text()
+    section = text[text.index("### 10.1"):text.index("### 10.2")]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")]
+            for line in section.splitlines() if line.startswith("| DL")]
+    assert {row[0] for row in rows} == set(DICE)
+    for name in DICE:
+        result = spacing.measure(*build(name), CELLS[name])
+        for row in (row for row in rows if row[0] == name):
+            first, second = row[1].split(", ")
+            for kind, value in zip(("n", "p"), row[2:4]):
+                assert f"{result[first, second, kind][0]:.2f}" == value, (name, row)
+
+
 def test_collection_set_is_the_node_and_its_midpoints():
     nets = spacing.collection_nets(CELLS["DLX_DICE_1"].netlist, "X1")
     assert nets == {"X1", "X1WP", "X1WN", "X1KP", "X1KN"}

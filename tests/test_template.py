@@ -14,7 +14,7 @@ from rolv.sizing import ROOT
 from rolv.template import region
 from tests.conftest import um
 
-LOGIC = [name for name, cell in CELLS.items() if cell.role in ("logic", "tie")]
+SIGNAL = [name for name, cell in CELLS.items() if cell.role in ("logic", "tie", "latch")]
 EPS = 1e-6
 
 
@@ -51,6 +51,23 @@ def test_cell_is_whole_sites(cells, name):
     assert (box.left, box.bottom) == (0, 0)
     assert math.isclose(um(box.height()), tech.ROW_H)
     assert on_grid(um(box.width()), 0, tech.SITE_W)
+
+
+def documented_widths():
+    text = (ROOT / "doc" / "template.md").read_text()
+    section = text[text.index("## 1. Site"):text.index("## 2.")]
+    rows = [line.strip("|").split("|") for line in section.splitlines() if line.startswith("| ")]
+    return {cells[0].strip(): (int(cells[1]), float(cells[2])) for cells in rows
+            if cells[1].strip().isdigit()}
+
+
+def test_width_table_lists_every_drawn_cell(cells):
+    table = documented_widths()
+    assert set(table) == set(CELLS)
+    for name, (sites, width) in table.items():
+        built, top = cells[name]
+        drawn = um(region(built, top, "boundary").bbox().width())
+        assert math.isclose(drawn, width) and math.isclose(sites * tech.SITE_W, width), name
 
 
 # rails and bands --------------------------------------------------------------
@@ -92,7 +109,7 @@ def test_fixed_well_and_lvtn_edges(cells, name):
     assert lvtn.area() == box.area()
 
 
-@pytest.mark.parametrize("name", LOGIC + ["FILL_1", "FILL_2", "FILL_4"])
+@pytest.mark.parametrize("name", SIGNAL + ["FILL_1", "FILL_2", "FILL_4"])
 def test_implant_bands(cells, name):
     built, top = cells[name]
     width = region(built, top, "boundary").bbox().width()
@@ -142,7 +159,7 @@ def test_band_edges_keep_their_rules():
 
 # devices inside the template -------------------------------------------------
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", SIGNAL)
 def test_diffusion_within_bands_and_clear_of_sides(cells, name):
     built, top = cells[name]
     width = um(region(built, top, "boundary").bbox().width())
@@ -155,7 +172,7 @@ def test_diffusion_within_bands_and_clear_of_sides(cells, name):
         assert um(box.right) <= width - tech.EDGE_DIFF + EPS
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", SIGNAL)
 def test_poly_and_inner_li1_clear_of_edges(cells, name):
     built, top = cells[name]
     width = um(region(built, top, "boundary").bbox().width())
@@ -188,7 +205,7 @@ def access_points(box):
     return points
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", SIGNAL)
 def test_every_pin_covers_two_access_points(cells, name):
     built, top = cells[name]
     pins = region(built, top, "li1_pin")
@@ -225,11 +242,11 @@ def documented_pins():
 
 def test_template_pin_table_lists_every_signal_pin():
     listed = set(documented_pins())
-    drawn = {(name, pin) for name in LOGIC for pin in CELLS[name].inputs + CELLS[name].outputs}
+    drawn = {(name, pin) for name in SIGNAL for pin in CELLS[name].inputs + CELLS[name].outputs}
     assert listed == drawn
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", SIGNAL)
 def test_template_pin_table_matches_the_layout(cells, name):
     built, top = cells[name]
     pins = region(built, top, "li1_pin")

@@ -32,19 +32,21 @@ one contacted gate pitch at L = 0.15 (0.43) and at L = 0.18 (0.46), as worked
 out in ROLV device sizing, section 3. Every cell is a whole number of sites
 wide, as listed below for the drawn cells.
 
-| Cell    | Sites | Width |
-|---------|------:|------:|
-| INV_1   |     3 |  1.38 |
-| BUF_2   |     6 |  2.76 |
-| TIEHI   |     3 |  1.38 |
-| TIELO   |     3 |  1.38 |
-| TAP     |     1 |  0.46 |
-| FILL_1  |     1 |  0.46 |
-| FILL_2  |     2 |  0.92 |
-| FILL_4  |     4 |  1.84 |
-| MAJ3_1  |     8 |  3.68 |
-| AOI21_1 |     5 |  2.30 |
-| OAI21_1 |     5 |  2.30 |
+| Cell        | Sites | Width |
+|-------------|------:|------:|
+| INV_1       |     3 |  1.38 |
+| BUF_2       |     6 |  2.76 |
+| TIEHI       |     3 |  1.38 |
+| TIELO       |     3 |  1.38 |
+| TAP         |     1 |  0.46 |
+| FILL_1      |     1 |  0.46 |
+| FILL_2      |     2 |  0.92 |
+| FILL_4      |     4 |  1.84 |
+| MAJ3_1      |     8 |  3.68 |
+| AOI21_1     |     5 |  2.30 |
+| OAI21_1     |     5 |  2.30 |
+| DLX_DICE_1  |    53 | 24.38 |
+| DLXN_DICE_1 |    54 | 24.84 |
 
 ## 2. Tracks
 
@@ -87,8 +89,8 @@ Tapless cells also carry the body pins VNB and VPB as 0.17 squares centred at
 
 Every cell draws the layers below at the same edges, with two exceptions. The
 implant bands are swapped in TAP (section 8), and npc is drawn only in cells
-that have poly contacts (INV_1, BUF_2, TIEHI, TIELO, MAJ3_1, AOI21_1 and
-OAI21_1).
+that have poly contacts (INV_1, BUF_2, TIEHI, TIELO, MAJ3_1, AOI21_1, OAI21_1
+and the DICE latches).
 
 | Layer | y from | y to  | x extent              |
 |-------|-------:|------:|-----------------------|
@@ -119,7 +121,8 @@ All n diffusion lies between y = 0.28 and 1.25 and all p diffusion between
 1.86 and 3.80. Every n diffusion ends at the top of its band and every p
 diffusion starts at the bottom of its band, except in MAJ3_1 and AOI21_1,
 whose p diffusion starts 0.59 higher, at y = 2.45, to open two li1 tracks
-above the poly contact row (section 7). Gate poly ends poly.8 (0.13) beyond its
+above the poly contact row (section 7), and the DICE latches, whose n diffusion
+ends 0.195 lower, at y = 1.055 (section 10). Gate poly ends poly.8 (0.13) beyond its
 diffusion. The table below gives each fixed edge with the rules that
 place it and the distance for a diffusion that reaches the edge.
 
@@ -208,26 +211,32 @@ and is joined across it. P1 runs on track 6 below the raised p diffusion
 li1 crossing would take the poly contact row from both A lines.
 The pins of the drawn cells are listed below.
 
-| Cell    | Pin | Direction | li1 rectangle           | Label      | Access points      |
-|---------|-----|-----------|-------------------------|------------|--------------------|
-| INV_1   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| INV_1   | Y   | output    | 0.945 0.840 1.235 2.245 | 1.15, 1.53 | 5 (y 0.85 to 2.21) |
-| BUF_2   | A   | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| BUF_2   | X   | output    | 1.895 0.725 2.155 3.685 | 2.07, 1.53 | 9 (y 0.85 to 3.57) |
-| TIEHI   | HI  | output    | 0.945 1.915 1.235 2.635 | 1.15, 2.21 | 2 (y 2.21, 2.55)   |
-| TIELO   | LO  | output    | 0.945 0.425 1.235 1.170 | 1.15, 0.85 | 2 (y 0.51, 0.85)   |
-| MAJ3_1  | A   | input     | 0.680 1.785 2.570 1.955 | 1.15, 1.87 | 5 (x 0.69 to 2.53) |
-| MAJ3_1  | B   | input     | 1.245 0.255 2.220 0.595 | 1.61, 0.51 | 2 (x 1.61, 2.07)   |
-| MAJ3_1  | C   | input     | 1.020 1.445 2.230 1.615 | 1.61, 1.53 | 3 (x 1.15 to 2.07) |
-| MAJ3_1  | X   | output    | 3.365 0.840 3.535 2.825 | 3.45, 1.53 | 6 (y 0.85 to 2.55) |
-| AOI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| AOI21_1 | A2  | input     | 0.515 0.255 1.295 0.595 | 0.69, 0.51 | 2 (x 0.69, 1.15)   |
-| AOI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
-| AOI21_1 | Y   | output    | 1.465 1.445 1.695 2.825 | 1.61, 1.53 | 4 (y 1.53 to 2.55) |
-| OAI21_1 | A1  | input     | 0.145 1.365 0.775 1.695 | 0.23, 1.53 | 2 (x 0.23, 0.69)   |
-| OAI21_1 | A2  | input     | 0.945 0.255 2.155 0.595 | 1.15, 0.51 | 3 (x 1.15 to 2.07) |
-| OAI21_1 | B1  | input     | 1.865 1.105 2.155 1.955 | 2.07, 1.53 | 3 (y 1.19 to 1.87) |
-| OAI21_1 | Y   | output    | 1.465 0.840 1.695 1.615 | 1.61, 1.53 | 3 (y 0.85 to 1.53) |
+| Cell        | Pin    | Direction | li1 rectangle             | Label       | Access points      |
+|-------------|--------|-----------|---------------------------|-------------|--------------------|
+| INV_1       | A      | input     | 0.145 1.365 0.775 1.695   | 0.23, 1.53  | 2 (x 0.23, 0.69)   |
+| INV_1       | Y      | output    | 0.945 0.840 1.235 2.245   | 1.15, 1.53  | 5 (y 0.85 to 2.21) |
+| BUF_2       | A      | input     | 0.145 1.365 0.775 1.695   | 0.23, 1.53  | 2 (x 0.23, 0.69)   |
+| BUF_2       | X      | output    | 1.895 0.725 2.155 3.685   | 2.07, 1.53  | 9 (y 0.85 to 3.57) |
+| TIEHI       | HI     | output    | 0.945 1.915 1.235 2.635   | 1.15, 2.21  | 2 (y 2.21, 2.55)   |
+| TIELO       | LO     | output    | 0.945 0.425 1.235 1.170   | 1.15, 0.85  | 2 (y 0.51, 0.85)   |
+| MAJ3_1      | A      | input     | 0.680 1.785 2.570 1.955   | 1.15, 1.87  | 5 (x 0.69 to 2.53) |
+| MAJ3_1      | B      | input     | 1.245 0.255 2.220 0.595   | 1.61, 0.51  | 2 (x 1.61, 2.07)   |
+| MAJ3_1      | C      | input     | 1.020 1.445 2.230 1.615   | 1.61, 1.53  | 3 (x 1.15 to 2.07) |
+| MAJ3_1      | X      | output    | 3.365 0.840 3.535 2.825   | 3.45, 1.53  | 6 (y 0.85 to 2.55) |
+| AOI21_1     | A1     | input     | 0.145 1.365 0.775 1.695   | 0.23, 1.53  | 2 (x 0.23, 0.69)   |
+| AOI21_1     | A2     | input     | 0.515 0.255 1.295 0.595   | 0.69, 0.51  | 2 (x 0.69, 1.15)   |
+| AOI21_1     | B1     | input     | 1.865 1.105 2.155 1.955   | 2.07, 1.53  | 3 (y 1.19 to 1.87) |
+| AOI21_1     | Y      | output    | 1.465 1.445 1.695 2.825   | 1.61, 1.53  | 4 (y 1.53 to 2.55) |
+| OAI21_1     | A1     | input     | 0.145 1.365 0.775 1.695   | 0.23, 1.53  | 2 (x 0.23, 0.69)   |
+| OAI21_1     | A2     | input     | 0.945 0.255 2.155 0.595   | 1.15, 0.51  | 3 (x 1.15 to 2.07) |
+| OAI21_1     | B1     | input     | 1.865 1.105 2.155 1.955   | 2.07, 1.53  | 3 (y 1.19 to 1.87) |
+| OAI21_1     | Y      | output    | 1.465 0.840 1.695 1.615   | 1.61, 1.53  | 3 (y 0.85 to 1.53) |
+| DLX_DICE_1  | D      | input     | 12.565 1.365 12.735 2.295 | 12.65, 1.53 | 3 (y 1.53 to 2.21) |
+| DLX_DICE_1  | GATE   | input     | 0.605 1.365 0.775 1.955   | 0.69, 1.53  | 2 (y 1.53, 1.87)   |
+| DLX_DICE_1  | Q      | output    | 11.185 0.680 11.355 2.245 | 11.27, 1.53 | 5 (y 0.85 to 2.21) |
+| DLXN_DICE_1 | D      | input     | 13.025 1.365 13.195 2.295 | 13.11, 1.53 | 3 (y 1.53 to 2.21) |
+| DLXN_DICE_1 | GATE_N | input     | 1.525 1.365 1.695 1.955   | 1.61, 1.53  | 2 (y 1.53, 1.87)   |
+| DLXN_DICE_1 | Q      | output    | 11.645 0.680 11.815 2.245 | 11.73, 1.53 | 5 (y 0.85 to 2.21) |
 
 An access point counts as covered when it lies inside the pin rectangle or on
 its edge.
@@ -319,3 +328,84 @@ The OpenROAD platform on `rolv12t` is not built yet (pending item
 `-distance` below 14.72. The value 14 used by the ORFS sky130hd platform fits.
 It rounds to 30 sites (13.80), places a TAP every 60 sites (27.60) in inner
 rows, and leaves no diffusion farther than 14.11 from a tap licon.
+
+## 10. DICE latches
+
+DLX_DICE_1 and DLXN_DICE_1 are drawn by one PCell (`rolv/layout/dice.py`),
+whose parameter chooses the inverter of each enable pair that drives Gn. Each
+of the four storage nodes X1 to X4 has its own strip of n and p diffusion,
+holding the node's four stacks with their enables next to the node.
+
+    rail | keeper | keeper enable | Xn | write enable | write | rail
+
+Each enable pair is placed on the keeper side of its strip, and the Q and DB
+inverters between the strips of X2 and X3. The blocks are placed as listed
+below, from left to right.
+
+| Block  | Contents                                              |
+|--------|-------------------------------------------------------|
+| P1, S1 | enable pair and strip of X1, keeper rail on the left  |
+| P2, S2 | enable pair and strip of X2, keeper rail on the left  |
+| QD     | output inverter (Q) and data inverter (DB)            |
+| S3, P3 | strip and enable pair of X3, keeper rail on the right |
+| S4, P4 | strip and enable pair of X4, keeper rail on the right |
+
+### 10.1 Node separation
+
+The storage devices lie in the order X1, X2, X3, X4 along both diffusion rows.
+The write stacks of X1 and X2 face those of X3 and X4, so every keeper stack
+has its rail contact on the side away from the node's partner and its
+midpoint lies farther from the partner than the node's drain. A node's
+collection set is every source or drain region on the node together with the
+midpoints of the four stacks that end on it. The same-type collection sets of
+X1 and X3, and of X2 and X4, must be at least 1.5 apart edge to edge.
+`rolv.spacing` measures them from the GDS, naming every source and drain by
+connectivity and labels, and `tests/test_spacing.py` holds both cells to the
+limit. The drawn distances, printed by `python3 -m rolv.spacing build/gds
+DLX_DICE_1 DLXN_DICE_1`, are given below.
+
+| Cell        | Nodes  | n diffusion | p diffusion | Closest regions |
+|-------------|--------|------------:|------------:|-----------------|
+| DLX_DICE_1  | X1, X3 |        9.23 |        9.23 | write midpoints |
+| DLX_DICE_1  | X2, X4 |        9.23 |        9.23 | write midpoints |
+| DLXN_DICE_1 | X1, X3 |        9.45 |        9.45 | write midpoints |
+| DLXN_DICE_1 | X2, X4 |        9.45 |        9.45 | write midpoints |
+
+### 10.2 Split gate lines
+
+The keeper, keeper-enable and write-enable lines carry different nets on
+their n and p parts. The p part is contacted on the poly contact row, because
+licon.9 keeps every poly licon out of psdm. The n part is contacted below the
+n diffusion, on a pad centred at y = 0.34 with npc from 0.155 to 0.525. The n
+diffusion ends at y = 1.055, so its gate ends poly.2 (0.21) below the p part's
+pad (bottom at 1.395).
+
+On the keeper-enable line the n part carries GBn and the p part Gn, and on the
+write-enable line the reverse. GBn joins its two parts in li1 from y = 1.10 to
+1.27, under a met1 jumper that carries the node from its n contact to its li1
+above the poly contact row. Gn reaches its pair on met1 from both parts.
+
+### 10.3 Wiring
+
+Every internal net runs on a met1 track, as listed below, and the LEF gives
+this met1 as obstruction. A via column between each pair and its strip takes
+the keeper's n gate from track 3 up to the track of the neighbouring node.
+
+| Track |    y | Use                                                        |
+|------:|-----:|------------------------------------------------------------|
+|     1 | 0.51 | Gn from the write-enable n part to its pair                |
+|     2 | 0.85 | GBn from the keeper-enable n part to its pair              |
+|     3 | 1.19 | keeper n gate to the via column, pair link, DB from S2     |
+|     4 | 1.53 | Gn from the keeper-enable p part to its pair, D to S3      |
+|     5 | 1.87 | GATE or GATE_N                                             |
+|     6 | 2.21 | D from S1, DB to S4                                        |
+|     7 | 2.55 | X3                                                         |
+|     8 | 2.89 | X2                                                         |
+|     9 | 3.23 | X4                                                         |
+|    10 | 3.57 | X1                                                         |
+
+Every storage node, enable, DB and stack midpoint is labelled on the diffusion
+label layer (65/6, read by Magic as DIFFTXT), so the extracted netlist names
+them. A label on li1 would become a LEF pin. The clock
+line of the first pair lies on an access column, which makes DLXN_DICE_1 one
+site wider than DLX_DICE_1.
