@@ -20,7 +20,7 @@ LAYERS = {
     "pwell_pin":  (122, 16),
     "pwell_text": (64, 59),
     "diff":       (65, 20),
-    "diff_text":  (65, 6),     # Magic's DIFFTXT, names a source or drain
+    "diff_text":  (65, 6),     # diff.label in the kit, DIFFTXT in Magic
     "tap":        (65, 44),
     "poly":       (66, 20),
     "licon":      (66, 44),
