@@ -33,9 +33,6 @@ N_TOP = 1.055
 PAD_LOW = 0.34
 PAD_N_TOP = snap(N_TOP + tech.RULES["poly.8"])
 
-# li1 from a bottom pad to the one above it on the same line
-GAP_LI = tech.RULES["li.3"]
-
 # The li1 run that crosses under a storage node's met1 jumper
 T3 = (1.10, 1.27)
 
@@ -46,7 +43,10 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # Placement (offsets in um)
 # -----------------------------------------------------------------------------
 
-# storage strip, from the keeper rail towards the write rail
+# Storage strip, from the keeper rail towards the write rail. The columns lie
+# further apart than the contacted pitch, because the li1 of every pad, node
+# and riser must keep li.3 from its neighbours, and the poly contact row pads
+# of neighbouring lines poly.2 from each other.
 STRIP = {"a": 0.42, "b": 0.96, "X": 1.38, "c": 1.80, "d": 2.34, "R": 2.68}
 
 # enable pair, from the output next to the strip away from it
@@ -54,6 +54,22 @@ PAIR = {"o2": 0.0, "i2": 0.34, "R": 0.68, "i1": 1.02, "o1": 1.36}
 VIA_GAP = 0.52            # pair output to the via column
 VIA_RAIL = 0.34           # via column to the keeper rail
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
+
+# Q and DB inverters: Qout | Qline | rail | Dline | DBout, with Dline stretched
+# onto an access column and DBout 0.48 from it, so that the mcons of D and DB
+# on track 6 keep m1.2 from each other
+QD_PITCH = 0.34
+QD_SPAN = 1.02
+QD_DB = 0.48
+
+# mcons moved off their column to keep m1.2 from a neighbouring track's mcon
+GB_SHIFT = 0.15           # GBn on the keeper-enable line, towards the keeper
+G_SHIFT = 0.03            # Gn on the keeper-enable pad, away from the jumper
+PAIR_SHIFT = 0.1          # Gn at the pair, and DLXN_DICE_1's inner link
+
+# A label of a contacted column sits on its diffusion, clear of the licon, so
+# Magic attaches it to the diffusion rather than to the contact.
+LABEL_IN = 0.03
 
 # Blocks left to right: each node's strip with its enable pair on the keeper
 # side (+1: keeper rail on the left), and the Q and DB inverters. The write
@@ -120,10 +136,11 @@ def plan(inverted):
         if block == "QD":
             # Q and D on access columns
             x_q = on_grid_after(edge, 0)
-            x_d = on_grid_after(x_q, 1.02)
-            stretch = snap((x_d - x_q - 0.34) / 2)
-            out.qd = {"Qout": x_q, "Qline": snap(x_q + 0.34), "R": snap(x_q + 0.34 + stretch),
-                      "Dline": x_d, "DBout": snap(x_d + 0.48)}
+            x_d = on_grid_after(x_q, QD_SPAN)
+            stretch = snap((x_d - x_q - QD_PITCH) / 2)
+            out.qd = {"Qout": x_q, "Qline": snap(x_q + QD_PITCH),
+                      "R": snap(x_q + QD_PITCH + stretch), "Dline": x_d,
+                      "DBout": snap(x_d + QD_DB)}
             edge = snap(out.qd["DBout"] + DIFF_GAP)
             continue
         node, s = block
@@ -146,10 +163,6 @@ def plan(inverted):
     return out
 
 
-def sites(inverted=False):
-    return round(plan(inverted).width / tech.SITE_W)
-
-
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
@@ -161,8 +174,6 @@ class Pen:
         n, p = sizes["MND"], sizes["MPD"]
         self.n_span = (snap(N_TOP - n.w), N_TOP)
         self.p_span = (tech.P_BOT, snap(tech.P_BOT + p.w))
-        self.n_licon = None
-        self.p_licon = None
 
     # li1
     def li(self, x0, y0, x1, y1):
@@ -175,12 +186,9 @@ class Pen:
         self.li(x0, y - half, x1, y + half)
 
     # met1
-    def via(self, x, y, along="x"):
+    def via(self, x, y):
         self.canvas.square("mcon", x, y, dev.LICON)
-        if along == "x":
-            self.canvas.box("met1", x - M1_ALONG, y - M1_ACROSS, x + M1_ALONG, y + M1_ACROSS)
-        else:
-            self.canvas.box("met1", x - M1_ACROSS, y - M1_ALONG, x + M1_ACROSS, y + M1_ALONG)
+        self.canvas.box("met1", x - M1_ALONG, y - M1_ACROSS, x + M1_ALONG, y + M1_ACROSS)
 
     def m1_h(self, x0, x1, y):
         x0, x1 = sorted((x0, x1))
@@ -190,11 +198,10 @@ class Pen:
         y0, y1 = sorted((y0, y1))
         self.canvas.box("met1", x - M1_HALF, y0, x + M1_HALF, y1)
 
-    def lane(self, x0, x1, y, ends=True):
-        """met1 on a lane between two mcons."""
-        if ends:
-            self.via(x0, y)
-            self.via(x1, y)
+    def lane(self, x0, x1, y):
+        """met1 on a track between two mcons."""
+        self.via(x0, y)
+        self.via(x1, y)
         self.m1_h(x0, x1, y)
 
     # devices
@@ -202,16 +209,10 @@ class Pen:
         for span in (self.n_span, self.p_span):
             self.canvas.box("diff", x0 - ENCLOSE, span[0], x1 + ENCLOSE, span[1])
 
-    def column(self, x, n=True, p=True):
+    def column(self, x):
         """Licons of a diffusion column; returns the n and p stacks."""
-        stacks = [None, None]
-        if n:
-            stacks[0] = dev.diff_contacts(self.canvas, x, *self.n_span, "n")
-            self.n_licon = stacks[0]
-        if p:
-            stacks[1] = dev.diff_contacts(self.canvas, x, *self.p_span, "p")
-            self.p_licon = stacks[1]
-        return stacks
+        return (dev.diff_contacts(self.canvas, x, *self.n_span, "n"),
+                dev.diff_contacts(self.canvas, x, *self.p_span, "p"))
 
     def rail(self, x):
         """A shared source column strapped to both rails."""
@@ -226,6 +227,7 @@ class Pen:
         bottom = n[0] - LI_OVER if low is None else low
         top = p[1] + LI_OVER if high is None else max(high, p[1] + LI_OVER)
         self.li_v(x, bottom, top)
+        return bottom, top
 
     def parts(self, x, n_name, p_name):
         n_l, p_l = self.sizes[n_name].l, self.sizes[p_name].l
@@ -316,8 +318,8 @@ def draw_strip(pen, strip):
     pen.canvas.square("mcon", xn, y_high, dev.LICON)
     pen.canvas.box("met1", xn - M1_ALONG, y_low - M1_ACROSS, xn + M1_ALONG, y_high + M1_ACROSS)
     pen.li_v(xn, y_high - HALF, p[1] + LI_OVER)
-    pen.label(f"X{node}", xn, pen.n_span[0] + 0.03)
-    pen.label(f"X{node}", xn, pen.p_span[1] - 0.03)
+    pen.label(f"X{node}", xn, pen.n_span[0] + LABEL_IN)
+    pen.label(f"X{node}", xn, pen.p_span[1] - LABEL_IN)
 
     # GBn: n part of b, T3, p part of c
     xb, xc = x["b"], x["c"]
@@ -326,7 +328,7 @@ def draw_strip(pen, strip):
     pen.li_h(min(xb, xc) - LI / 2, max(xb, xc) + LI / 2, sum(T3) / 2, (T3[1] - T3[0]) / 2)
     pen.pc_li_wide(xc)
     pen.li_v(xc, T3[0], PC)
-    bulge = snap(xb - s * 0.15)
+    bulge = snap(xb - s * GB_SHIFT)
     pen.li(min(bulge, xb) - LI / 2, LANE[2] - HALF, max(bulge, xb) + LI / 2, LANE[2] + HALF)
 
     # Gn: p part of b, n part of c
@@ -348,7 +350,7 @@ def draw_strip(pen, strip):
         pen.label(f"X{node}{kind}N", middle, n_mid)
         pen.label(f"X{node}{kind}P", middle, p_mid)
     return {
-        "G_pad": snap(xb - s * 0.03),       # on lane 4
+        "G_pad": snap(xb - s * G_SHIFT),    # on lane 4
         "G_low": xc,                        # on lane 1
         "GB": bulge,                        # on lane 2
         "keeper_n": xa,                     # on lane 3
@@ -377,11 +379,11 @@ def draw_pair(pen, pair, s, inverted):
     pen.rail(x["R"])
     pen.output(x["o1"])
     pen.output(x["o2"], low=LANE[1] - HALF)
-    pen.label(f"GB{node}", x["o1"], pen.n_span[0] + 0.03)
-    pen.label(f"G{node}", x["o2"], pen.n_span[0] + 0.03)
+    pen.label(f"GB{node}", x["o1"], pen.n_span[0] + LABEL_IN)
+    pen.label(f"G{node}", x["o2"], pen.n_span[0] + LABEL_IN)
 
     # Gn reaches o2 on lanes 1 and 4, GBn reaches o1 on lane 2
-    bulge = snap(x["o2"] + s * 0.1)
+    bulge = snap(x["o2"] + s * PAIR_SHIFT)
     pen.li(min(x["o2"], bulge) - LI / 2, PC - HALF, max(x["o2"], bulge) + LI / 2, PC + HALF)
 
     clock, fed = ("i2", "i1") if inverted else ("i1", "i2")
@@ -390,7 +392,7 @@ def draw_pair(pen, pair, s, inverted):
     # inner link on lane 3
     pen.pc_li_tall(x[fed])
     pen.li_v(x[fed], LANE[3] - HALF, PC)
-    fed_via = snap(x[fed] + (s * 0.1 if inverted else 0))
+    fed_via = snap(x[fed] + (s * PAIR_SHIFT if inverted else 0))
     if fed_via != x[fed]:
         pen.li(min(x[fed], fed_via) - LI / 2, LANE[3] - HALF, max(x[fed], fed_via) + LI / 2,
                LANE[3] + HALF)
@@ -412,12 +414,13 @@ def draw_qd(pen, qd):
     pen.full_line(qd["Qline"], "MNQ", "MPQ")
     pen.full_line(qd["Dline"], "MND", "MPD")
     pen.rail(qd["R"])
-    pen.output(qd["Qout"])
+    q_span = pen.output(qd["Qout"])
     pen.output(qd["DBout"], high=LANE[6] + HALF)
-    pen.label("DB", qd["DBout"], pen.n_span[0] + 0.03)
+    pen.label("DB", qd["DBout"], pen.n_span[0] + LABEL_IN)
     pen.pc_li_tall(qd["Qline"])
     pen.li_v(qd["Qline"], PC, LANE[10] + HALF)
     pen.pc_li_tall(qd["Dline"])
+    return q_span
 
 
 # -----------------------------------------------------------------------------
@@ -437,7 +440,7 @@ def dice(canvas, sizes, inverted=False):
     for node in (1, 2, 3, 4):
         pins[("strip", node)] = draw_strip(pen, layout.strips[node])
         pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node].s, inverted)
-    draw_qd(pen, layout.qd)
+    q_span = draw_qd(pen, layout.qd)
 
     # npc around the bottom pads of each strip
     npc = HALF + tech.RULES["licon.15"]
@@ -528,5 +531,4 @@ def dice(canvas, sizes, inverted=False):
     canvas.pin("li1", "D", (x_d - LI / 2, PC - HALF - LI_OVER, x_d + LI / 2, LANE[6] + HALF),
                (x_d, PC))
     x_q = qd["Qout"]
-    canvas.pin("li1", "Q", (x_q - LI / 2, pen.n_licon[0] - LI_OVER, x_q + LI / 2,
-                            pen.p_licon[1] + LI_OVER), (x_q, tech.track_y(4)))
+    canvas.pin("li1", "Q", (x_q - LI / 2, q_span[0], x_q + LI / 2, q_span[1]), (x_q, PC))
