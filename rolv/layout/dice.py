@@ -353,7 +353,6 @@ def draw_strip(pen, strip):
         "G_pad": snap(xb - s * G_SHIFT),    # on lane 4
         "G_low": xc,                        # on lane 1
         "GB": bulge,                        # on lane 2
-        "keeper_n": xa,                     # on lane 3
     }
 
 
@@ -404,8 +403,7 @@ def draw_pair(pen, pair, s, inverted):
     # clock riser to lane 5
     pen.pc_li_tall(x[clock])
     pen.li_v(x[clock], PC, LANE[5] + HALF)
-    return {"clock": x[clock], "G": x["o2"], "G_pad": bulge, "GB": x["o1"],
-            "driver": x[driver]}
+    return {"clock": x[clock], "G": x["o2"], "G_pad": bulge, "GB": x["o1"]}
 
 
 def draw_qd(pen, qd):
