@@ -10,7 +10,7 @@ import pytest
 from rolv import devices as dev
 from rolv import layout, rules, sizing, tech
 from rolv.devices import PitchError
-from rolv.layout import aoi, carry, logic
+from rolv.layout import aoi, carry, dice, logic
 from rolv.template import Canvas, region
 from tests.conftest import um
 from tests.test_rules import layout_with
@@ -270,3 +270,55 @@ def test_build_raises_the_refusal_instead_of_an_empty_cell(monkeypatch, refreshe
     layout.register().refresh()
     with pytest.raises(PitchError, match="INV_1.MP"):
         layout.build("INV_1")
+
+
+# DICE latches ------------------------------------------------------------------
+
+STRIP_LINES = ("MNK", "MPK", "MNKE", "MPKE", "MNWE", "MPWE", "MNW", "MPW")
+
+
+def dice_sized(strip=None, pair=None, **lengths):
+    """DLX_DICE_1's sizes, with every strip line or every inverter line at one L."""
+    sizes = dict(sizing.load()["DLX_DICE_1"])
+    for name, device in sizes.items():
+        on_strip = name.rstrip("1234") in STRIP_LINES
+        length = lengths.get(name, strip if on_strip else pair)
+        if length is not None:
+            sizes[name] = dataclasses.replace(device, l=length)
+    return sizes
+
+
+def draw_dice(sizes):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("DLX_DICE_1")
+    dice.dice(Canvas(layout, top), sizes)
+    return layout, top
+
+
+# Past 0.33 a strip line is wider than its poly contact row pad, which then
+# no longer sets poly.2 to the line across the midpoint.
+@pytest.mark.parametrize("lengths", [
+    {"strip": 0.33}, {"MNK3": 0.33}, {"MPW2": 0.33}, {"pair": 0.40}, {"MPQ": 0.40},
+])
+def test_dice_holds_its_longest_lines(lengths):
+    assert short_of_rules(*draw_dice(dice_sized(**lengths))) == []
+
+
+@pytest.mark.parametrize("lengths, rule", [
+    ({"strip": 0.335}, "poly.2"),
+    ({"MNK3": 0.335}, "poly.2"),
+    ({"MPW2": 0.335}, "poly.2"),
+    ({"pair": 0.405}, "licon.11"),
+    ({"MPQ": 0.405}, "licon.11"),
+])
+def test_dice_refuses_a_line_just_too_long(lengths, rule):
+    with pytest.raises(PitchError, match=rule):
+        draw_dice(dice_sized(**lengths))
+
+
+def test_dice_refuses_a_second_finger():
+    sizes = dice_sized()
+    sizes["MNQ"] = dataclasses.replace(sizes["MNQ"], nf=2)
+    with pytest.raises(PitchError, match="MNQ: the strips hold one finger"):
+        draw_dice(sizes)

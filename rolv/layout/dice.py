@@ -164,6 +164,68 @@ def plan(inverted):
 
 
 # -----------------------------------------------------------------------------
+# Lengths the columns hold
+# -----------------------------------------------------------------------------
+
+GATE_TO_LICON = tech.RULES["licon.11"] + HALF
+PAD_HALF = HALF + tech.RULES["licon.8a"]
+
+# a line's neighbour on each side: (offset, "contact" or "line")
+STRIP_SIDES = {
+    "a": ((STRIP["a"], "contact"), (STRIP["b"] - STRIP["a"], "b")),
+    "b": ((STRIP["b"] - STRIP["a"], "a"), (STRIP["X"] - STRIP["b"], "contact")),
+    "c": ((STRIP["c"] - STRIP["X"], "contact"), (STRIP["d"] - STRIP["c"], "d")),
+    "d": ((STRIP["d"] - STRIP["c"], "c"), (STRIP["R"] - STRIP["d"], "contact")),
+}
+
+
+def shortfalls(cell, sizes):
+    """Each gate line whose drawn L breaks licon.11 or poly.2 at the fixed columns,
+    as (devices, L, rule)."""
+    short = []
+
+    def longest(names):
+        return max(sizes[name].l for name in names)
+
+    for node in (1, 2, 3, 4):
+        lines = strip_devices(node)
+        for name, sides in STRIP_SIDES.items():
+            length = longest(lines[name])
+            for offset, other in sides:
+                if other == "contact":
+                    room, rule = offset - length / 2 - GATE_TO_LICON, "licon.11"
+                else:
+                    # the poly contact row pads are wider than a short line
+                    near = max(length / 2, PAD_HALF)
+                    far = max(longest(lines[other]) / 2, PAD_HALF)
+                    room, rule = offset - near - far - tech.RULES["poly.2"], "poly.2"
+                if room < -1e-9:
+                    short.append((lines[name], length, rule))
+    for names in [pair_devices(node, False)[k] for node in (1, 2, 3, 4) for k in (0, 1)] + \
+            [("MNQ", "MPQ"), ("MND", "MPD")]:
+        length = longest(names)
+        if min(PAIR["i2"], QD_PITCH) - length / 2 - GATE_TO_LICON < -1e-9:
+            short.append((names, length, "licon.11"))
+    return short
+
+
+def hold(cell, sizes):
+    """Refuse lengths that the fixed columns cannot hold, and any device that is
+    not one finger of the strip's width."""
+    n_w, p_w = sizes["MND"].w, sizes["MPD"].w
+    for device in sizes.values():
+        width = n_w if device.device == "nfet" else p_w
+        if device.nf != 1 or abs(device.w - width) > 1e-9:
+            raise dev.PitchError(f"{cell}.{device.name}: the strips hold one finger of "
+                                 f"{width:.2f} um")
+    short = shortfalls(cell, sizes)
+    if short:
+        names, length, rule = short[0]
+        raise dev.PitchError(f"{cell}.{'/'.join(names)} at L {length:g} um does not fit the "
+                             f"fixed columns of {cell} ({rule})")
+
+
+# -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
@@ -253,9 +315,8 @@ class Pen:
         self.pc_pad(x)
 
     def pc_pad(self, x):
-        across = HALF + tech.RULES["licon.8a"]
         along = HALF + tech.RULES["licon.8"]
-        self.canvas.box("poly", x - across, PC - along, x + across, PC + along)
+        self.canvas.box("poly", x - PAD_HALF, PC - along, x + PAD_HALF, PC + along)
         self.canvas.square("licon", x, PC, dev.LICON)
 
     def low_pad(self, x):
@@ -427,6 +488,8 @@ def draw_qd(pen, qd):
 
 def dice(canvas, sizes, inverted=False):
     """DICE latch on the sites of plan(); inverted draws DLXN_DICE_1."""
+    cell = "DLXN_DICE_1" if inverted else "DLX_DICE_1"
+    hold(cell, sizes)
     layout = plan(inverted)
     clock = "GATE_N" if inverted else "GATE"
     width = frame(canvas, round(layout.width / tech.SITE_W))
