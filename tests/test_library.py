@@ -181,14 +181,17 @@ def test_committed_model_body_is_generated_from_the_record(name):
 
 
 @pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.sequential])
-def test_drawn_latch_waits_for_its_views_in_pending(name):
-    """A drawn sequential cell has no Verilog or datasheet until it is characterised,
-    and signoff/pending must say so."""
+def test_drawn_latch_has_its_views_or_waits_in_pending(name):
+    """The model and datasheet tests above leave out sequential cells, whose views
+    come with their characterisation; until they are committed, signoff/pending
+    must hold the cell's rows."""
+    views = [ROOT / "verilog" / f"{name}.v", ROOT / "doc" / "cells" / f"{name}.md"]
+    if all(path.exists() for path in views):
+        return
     keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")}
     for check in ("logic", "liberty", "arcs"):
         assert f"rolv:{check}:{name}/*" in keys, check
-    assert not (ROOT / "verilog" / f"{name}.v").exists()
 
 
 def test_sequential_model_is_refused():
