@@ -118,31 +118,39 @@ def least(pairs):
     return min(pairs, key=lambda pair: pair[0])
 
 
-def measure(layout, cell, record, limit=LIMIT):
-    """Edge-to-edge distance of the collection sets of X1 and X3 and of X2 and
-    X4, for each type, as {(first, second, type): (um, first net, second net)}.
-    Raises below the limit or where a node, midpoint or label is missing."""
-    found = regions(layout, cell)
+def collection_sets(found, record, cell_name):
+    """{(node, type): [(net, box)]} of every node's collection set."""
     nets = {name for name, _, _ in found}
     sets = {}
     for node in DICE_NODES:
         members = collection_nets(record.netlist, node)
         missing = sorted(members - nets)
         if missing:
-            raise SpacingError(f"{cell.name}: no source or drain region is labelled "
+            raise SpacingError(f"{cell_name}: no source or drain region is labelled "
                                f"{', '.join(missing)}")
         for kind in TYPES:
             sets[node, kind] = [(name, box) for name, k, boxes in found
                                 if name in members and k == kind for box in boxes]
             if not sets[node, kind]:
-                raise SpacingError(f"{cell.name}: {node} has no {kind} source or drain")
+                raise SpacingError(f"{cell_name}: {node} has no {kind} source or drain")
+    return sets
 
+
+def nearest(first, second):
+    """The closest pair of boxes of two lists of (net, box)."""
+    return least((box_distance(a, b), name_a, name_b)
+                 for name_a, a in first for name_b, b in second)
+
+
+def measure(layout, cell, record, limit=LIMIT):
+    """Edge-to-edge distance of the collection sets of X1 and X3 and of X2 and
+    X4, for each type, as {(first, second, type): (um, first net, second net)}.
+    Raises below the limit or where a node, midpoint or label is missing."""
+    sets = collection_sets(regions(layout, cell), record, cell.name)
     result = {}
     for first, second in PAIRS:
         for kind in TYPES:
-            distance, near, far = least(
-                (box_distance(a, b), name_a, name_b)
-                for name_a, a in sets[first, kind] for name_b, b in sets[second, kind])
+            distance, near, far = nearest(sets[first, kind], sets[second, kind])
             result[first, second, kind] = (round(distance, 6), near, far)
 
     short = [(key, value) for key, value in result.items() if value[0] < limit - 1e-9]
@@ -154,7 +162,61 @@ def measure(layout, cell, record, limit=LIMIT):
     return result
 
 
-def measure_gds(path, name):
+# -----------------------------------------------------------------------------
+# Placement of the nodes and their keepers
+# -----------------------------------------------------------------------------
+
+def keeper_midpoints(netlist, node):
+    """Midpoints of the node's keeper stacks: those whose rail device is gated by
+    another storage node."""
+    found = set()
+    for midpoint in collection_nets(netlist, node) - {node}:
+        for _, terminals in netlist:
+            drain, gate, source, _ = terminals.split()
+            if midpoint in (drain, source) and node not in (drain, source) and gate in DICE_NODES:
+                found.add(midpoint)
+    return found
+
+
+def arrangement(layout, cell, record):
+    """Check that the nodes' drains lie in the order X1, X2, X3, X4 along both
+    rows, and that every keeper midpoint lies farther from the partner's set
+    than the node's own drain."""
+    found = regions(layout, cell)
+    sets = collection_sets(found, record, cell.name)
+    for kind in TYPES:
+        centres = []
+        for node in DICE_NODES:
+            boxes = [box for name, box in sets[node, kind] if name == node]
+            if not boxes:
+                raise SpacingError(f"{cell.name}: no {kind} drain is labelled {node}")
+            centres.append(sum(box.center().x for box in boxes) / len(boxes))
+        order = [node for _, node in sorted(zip(centres, DICE_NODES))]
+        if order not in (list(DICE_NODES), list(reversed(DICE_NODES))):
+            raise SpacingError(f"{cell.name}: the {kind} drains lie in the order "
+                               f"{', '.join(order)}, not X1 to X4")
+
+    partners = dict(PAIRS)
+    partners.update({second: first for first, second in PAIRS})
+    for node in DICE_NODES:
+        keepers = keeper_midpoints(record.netlist, node)
+        if not keepers:
+            raise SpacingError(f"{cell.name}: {node} has no keeper stack in the record")
+        for kind in TYPES:
+            partner = sets[partners[node], kind]
+            drain = [(name, box) for name, box in sets[node, kind] if name == node]
+            reach, _, _ = nearest(drain, partner)
+            for name, box in sets[node, kind]:
+                if name in keepers:
+                    distance, _, _ = nearest([(name, box)], partner)
+                    if distance <= reach + 1e-9:
+                        raise SpacingError(
+                            f"{cell.name}: keeper midpoint {name} is {distance:.3f} um from "
+                            f"{partners[node]}'s set, no farther than {node}'s drain "
+                            f"({reach:.3f} um)")
+
+
+def read_gds(path, name):
     path = pathlib.Path(path)
     if not path.is_file():
         raise SpacingError(f"no layout {path}")
@@ -168,7 +230,11 @@ def measure_gds(path, name):
         raise SpacingError(f"{path}: no cell {name}")
     if name not in CELLS:
         raise SpacingError(f"{name} is no drawn cell of the library")
-    return measure(layout, cell, CELLS[name])
+    return layout, cell, CELLS[name]
+
+
+def measure_gds(path, name):
+    return measure(*read_gds(path, name))
 
 
 # -----------------------------------------------------------------------------
@@ -183,8 +249,9 @@ def main(argv=None):
     rows = []
     try:
         for name in args.cells:
-            for (first, second, kind), (distance, near, far) in measure_gds(
-                    args.gds / f"{name}.gds", name).items():
+            drawn = read_gds(args.gds / f"{name}.gds", name)
+            arrangement(*drawn)
+            for (first, second, kind), (distance, near, far) in measure(*drawn).items():
                 rows.append([name, f"{first}, {second}", kind, f"{distance:.3f}", f"{near} to {far}"])
     except SpacingError as error:
         print(f"spacing: {error}", file=sys.stderr)

@@ -47,6 +47,15 @@ def test_template_document_gives_the_drawn_distances():
                 assert f"{result[first, second, kind][0]:.2f}" == value, (name, row)
 
 
+@pytest.mark.parametrize("name", DICE)
+def test_dice_cell_orders_its_nodes_and_keepers(name):
+    spacing.arrangement(*build(name), CELLS[name])
+
+
+def test_keeper_midpoints_come_from_the_record():
+    assert spacing.keeper_midpoints(CELLS["DLX_DICE_1"].netlist, "X3") == {"X3KN", "X3KP"}
+
+
 def test_collection_set_is_the_node_and_its_midpoints():
     nets = spacing.collection_nets(CELLS["DLX_DICE_1"].netlist, "X1")
     assert nets == {"X1", "X1WP", "X1WN", "X1KP", "X1KN"}
@@ -79,6 +88,8 @@ def test_x3_beside_x1_is_refused(tmp_path):
     gds = planted(tmp_path, "spacing_x3_beside_x1.patch")
     with pytest.raises(SpacingError, match=r"sets of X1 and X3 are 0\.830 um apart"):
         spacing.measure_gds(gds, "DLX_DICE_1")
+    with pytest.raises(SpacingError, match="order X1, X3, X2, X4"):
+        spacing.arrangement(*spacing.read_gds(gds, "DLX_DICE_1"))
 
 
 def test_x1_midpoint_near_x3_is_refused(tmp_path):
@@ -172,6 +183,50 @@ def test_least_picks_the_closest_in_either_order(order):
 def test_least_of_nothing_fails():
     with pytest.raises(SpacingError):
         spacing.least([])
+
+
+# made-up arrangements: nodes 4 um apart, each with one keeper midpoint 0.5 um
+# to one side of its drain
+
+KEEPERS = tuple(
+    device for k, node in enumerate(NODES, start=1) for device in (
+        (f"MKE{k}", f"{node} GB{k} {node}KN VNB"),
+        (f"MK{k}", f"{node}KN {NODES[k % 4]} VGND VNB"),
+    ))
+
+
+def arranged(order=NODES, inward=()):
+    """Drains in this order along x; a node in inward has its keeper midpoint on
+    the side towards its partner."""
+    boxes = {}
+    for k, node in enumerate(order):
+        x = 4.0 * k
+        side = 1 if (node in inward) == (k < 2) else -1
+        boxes[node] = [("n", x, x + 1), ("p", x, x + 1)]
+        keeper = x + 1.5 if side > 0 else x - 1.0
+        boxes[f"{node}KN"] = [("n", keeper, keeper + 0.5)]
+    return made_up(boxes)
+
+
+def test_arranged_nodes_pass_in_either_direction():
+    spacing.arrangement(*arranged(), record(KEEPERS))
+    spacing.arrangement(*arranged(tuple(reversed(NODES))), record(KEEPERS))
+
+
+def test_nodes_out_of_order_fail():
+    with pytest.raises(SpacingError, match="order X1, X3, X2, X4"):
+        spacing.arrangement(*arranged(("X1", "X3", "X2", "X4")), record(KEEPERS))
+
+
+@pytest.mark.parametrize("node", NODES)
+def test_keeper_midpoint_towards_the_partner_fails(node):
+    with pytest.raises(SpacingError, match=f"keeper midpoint {node}KN"):
+        spacing.arrangement(*arranged(inward=(node,)), record(KEEPERS))
+
+
+def test_node_without_keeper_stack_fails():
+    with pytest.raises(SpacingError, match="no keeper stack"):
+        spacing.arrangement(*arranged(), record())
 
 
 # missing and garbled inputs ----------------------------------------------------

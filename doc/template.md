@@ -360,8 +360,10 @@ collection set is every source or drain region on the node together with the
 midpoints of the four stacks that end on it. The same-type collection sets of
 X1 and X3, and of X2 and X4, must be at least 1.5 apart edge to edge.
 `rolv.spacing` measures them from the GDS, naming every source and drain by
-connectivity and labels, and `tests/test_spacing.py` holds both cells to the
-limit. The drawn distances, printed by `python3 -m rolv.spacing build/gds
+connectivity and labels. It also checks that the drains lie in the order X1
+to X4 along both rows, and that every keeper midpoint lies farther from the
+partner's set than the node's own drain. `tests/test_spacing.py` holds both
+cells to these rules. The drawn distances, printed by `python3 -m rolv.spacing build/gds
 DLX_DICE_1 DLXN_DICE_1`, are given below.
 
 | Cell        | Nodes  | n diffusion | p diffusion | Closest regions |
