@@ -275,7 +275,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(SpacingError, match="no layout"):
         spacing.measure_gds(tmp_path / "DLX_DICE_1.gds", "DLX_DICE_1")
     with pytest.raises(SpacingError):
-        spacing.measure_gds(CASES / "spacing_garbled.gds", "DLX_DICE_1")
+        spacing.measure_gds(CASES / "spacing_garbled_layout.txt", "DLX_DICE_1")
     layout, _ = build("INV_1")
     layout.write(str(tmp_path / "INV_1.gds"))
     with pytest.raises(SpacingError, match="no cell DLX_DICE_1"):
