@@ -363,8 +363,8 @@ X1 and X3, and of X2 and X4, must be at least 1.5 apart edge to edge.
 connectivity and labels. It also checks that the drains lie in the order X1
 to X4 along both rows, and that every keeper midpoint lies farther from the
 partner's set than the node's own drain. `tests/test_spacing.py` holds both
-cells to these rules. The drawn distances, printed by `python3 -m rolv.spacing build/gds
-DLX_DICE_1 DLXN_DICE_1`, are given below.
+cells to these rules. The drawn distances, printed by
+`python3 -m rolv.spacing build/gds DLX_DICE_1 DLXN_DICE_1`, are given below.
 
 | Cell        | Nodes  | n diffusion | p diffusion | Closest regions |
 |-------------|--------|------------:|------------:|-----------------|
@@ -387,10 +387,15 @@ write-enable line the reverse. GBn joins its two parts in li1 from y = 1.10 to
 1.27, under a met1 jumper that carries the node from its n contact to its li1
 above the poly contact row. Gn reaches its pair on met1 from both parts.
 
+The columns are fixed, so they hold a strip line up to L 0.33, where its poly
+contact row pad keeps poly.2 from the pad across the midpoint, and an
+inverter line up to L 0.40, where it keeps licon.11 from its contacts. The
+PCell refuses a longer line.
+
 ### 10.3 Wiring
 
-Every internal net runs on a met1 track, as listed below, and the LEF gives
-this met1 as obstruction. A via column between each pair and its strip takes
+Every net that leaves its block runs on a met1 track, as listed below, and
+the LEF gives this met1 as obstruction. A via column between each pair and its strip takes
 the keeper's n gate from track 3 up to the track of the neighbouring node.
 
 | Track |    y | Use                                                        |
@@ -408,6 +413,6 @@ the keeper's n gate from track 3 up to the track of the neighbouring node.
 
 Every storage node, enable, DB and stack midpoint is labelled on the diffusion
 label layer (65/6, read by Magic as DIFFTXT), so the extracted netlist names
-them. A label on li1 would become a LEF pin. The clock
-line of the first pair lies on an access column, which makes DLXN_DICE_1 one
-site wider than DLX_DICE_1.
+them. A label on li1 would become a LEF pin. The clock line of the first pair
+lies on an access column, which makes DLXN_DICE_1 one site wider than
+DLX_DICE_1.
