@@ -62,8 +62,11 @@ def regions(layout, cell):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layer = {name: l2n.make_polygon_layer(index(name), name)
              for name in ("diff", "poly", "licon", "li1", "mcon", "met1", "psdm", "nsdm")}
-    text = {name: l2n.make_text_layer(index(name), name)
-            for name in ("diff_text", "li1_text", "met1_text")}
+    # Magic names a bare diffusion from a text on its drawing layer (65/20), so
+    # the midpoints' labels are read there.
+    text = {name: l2n.make_text_layer(index(layer_name), name)
+            for name, layer_name in (("diff_text", "diff"), ("li1_text", "li1_text"),
+                                     ("met1_text", "met1_text"))}
     sd = layer["diff"] - layer["poly"]
     l2n.register(sd, "sd")
     chain = (sd, layer["licon"], layer["li1"], layer["mcon"], layer["met1"])

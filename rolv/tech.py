@@ -20,7 +20,6 @@ LAYERS = {
     "pwell_pin":  (122, 16),
     "pwell_text": (64, 59),
     "diff":       (65, 20),
-    "diff_text":  (65, 6),     # diff.label in the kit, DIFFTXT in Magic
     "tap":        (65, 44),
     "poly":       (66, 20),
     "licon":      (66, 44),

@@ -124,7 +124,7 @@ def made_up(boxes, labels=True):
             cell.shapes(layer("diff")).insert(db.Box(um(x0), um(y), um(x1), um(y + 0.42)))
             if labels:
                 text = db.Text(net, db.Trans(um((x0 + x1) / 2), um(y + 0.21)))
-                cell.shapes(layer("diff_text")).insert(text)
+                cell.shapes(layer("diff")).insert(text)
     return layout, cell
 
 
@@ -261,7 +261,7 @@ def test_node_without_one_type_fails():
 
 def test_two_names_on_one_region_fail():
     layout, cell = made_up(nodes_apart(3.0))
-    cell.shapes(layout.layer(*tech.LAYERS["diff_text"])).insert(db.Text("X9", db.Trans(500, 700)))
+    cell.shapes(layout.layer(*tech.LAYERS["diff"])).insert(db.Text("X9", db.Trans(500, 700)))
     with pytest.raises(SpacingError, match="is labelled X1,X9"):
         spacing.measure(layout, cell, record())
 

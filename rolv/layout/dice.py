@@ -337,7 +337,7 @@ class Pen:
         self.li(x - HALF - LI_OVER, PAD_LOW - HALF, x + HALF + LI_OVER, PAD_LOW + HALF)
 
     def label(self, text, x, y):
-        self.canvas.label("diff_text", text, x, y)
+        self.canvas.label("diff", text, x, y)
 
 
 # -----------------------------------------------------------------------------

@@ -451,8 +451,8 @@ the keeper's n gate from track 3 up to the track of the neighbouring node.
 |     9 | 3.23 | X4                                                         |
 |    10 | 3.57 | X1                                                         |
 
-Every storage node, enable, DB and stack midpoint is labelled on the diffusion
-label layer (65/6, read by Magic as DIFFTXT), so the extracted netlist names
-them. A label on li1 would become a LEF pin. The clock line of the first pair
+Every storage node, enable, DB and stack midpoint is labelled by a text on bare
+diffusion, on the diffusion's drawing layer (65/20) as in DLX_1, so the extracted
+netlist names them. A label on li1 would become a LEF pin. The clock line of the first pair
 lies on an access column, which makes DLXN_DICE_1 one site wider than
 DLX_DICE_1.
