@@ -20,7 +20,7 @@ TYPICAL := lib/rolv_tt_025C_0v50.lib
 HD_DOC  ?= doc/hd-comparison.md
 
 .PHONY: all views extract lib signoff test update clean device-study output-capacitance \
-        datasheets hd-comparison hd-study readback readme
+        datasheets hd-comparison hd-study readback readme write-study
 
 all: views extract lib
 
@@ -88,6 +88,10 @@ hd-comparison: extract
 hd-study:
 	signoff extract $(CONFIG) $(HD)
 	$(PYTHON) -m rolv.study.hd $(HD_DOC)
+
+# write and hold of the latches on their extracted netlists, not run in CI
+write-study: extract
+	$(PYTHON) -m rolv.study.write
 
 # a second simulation for the internal energy tables, run once by hand
 output-capacitance: extract

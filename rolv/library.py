@@ -315,10 +315,10 @@ def differences(listed, records=RECORDS):
 
 
 def hd_pairs(cells=CELLS):
-    """(cell, kit cell, pin) of the hd study: every drawn logic and tie cell beside
-    its one nearest hd cell, logic cells first."""
+    """(cell, kit cell, pin) of the hd study: every drawn logic, tie and latch cell
+    beside its one nearest hd cell, in that order of roles."""
     pairs = []
-    for role in ("logic", "tie"):
+    for role in ("logic", "tie", "latch"):
         for cell in cells.values():
             if cell.role != role:
                 continue

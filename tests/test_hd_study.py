@@ -469,3 +469,237 @@ def test_json_that_is_missing_or_garbled_fails(tmp_path):
     path.write_text('{"run": "x"}')
     assert load_json(path, "figures") == {"run": "x"}
 
+
+
+# latches ---------------------------------------------------------------------------
+
+LATCH_PAIRS = tuple(hd.Pair(*pair) for pair in (
+    ("DLX_DICE_1", "sky130_fd_sc_hd__dlxtp_1", "Q"),
+    ("DLXN_DICE_1", "sky130_fd_sc_hd__dlxtn_1", "Q"),
+    ("DLX_1", "sky130_fd_sc_hd__dlxtp_1", "Q")))
+
+
+def latch_result(name, data=(1e-7, 1e-7), enable=(1e-7, 1e-7), leakage=1e-15, repeat=None):
+    """A made-up latch: Q's edges through D and through the enable, and six states."""
+    record = hd.cell(name)
+    enable_pin, opened = hd.latch.enable_of(record)
+    states = [hd.latch_state(record, value, opened) for value in (0, 1)]
+    states += [hd.latch_state(record, value, 1 - opened, stored)
+               for stored in (0, 1) for value in (0, 1)]
+    return {"leakage": {state: leakage for state in states},
+            "leakage_repeat": {state: leakage if repeat is None else repeat
+                               for state in states[:2]},
+            "current": {"rise": 1e-9, "fall": 1e-9}, "own_capacitance": 1e-15,
+            "segment": 1e-5, "extensions": 0, "hold": {"0": 0.0, "1": 0.0},
+            "data": edges(*data), "enable": edges(*enable)}
+
+
+def latch_figures():
+    """The made-up run with the three latches beside hd, ROLV twice as fast."""
+    run = figures()
+    for entry in run["corners"].values():
+        cells = entry["cells"]
+        for pair in LATCH_PAIRS:
+            cells[pair.ours] = {"Q": latch_result(pair.ours, enable=(1e-7, 1.5e-7))}
+            cells[pair.kit] = {"Q": latch_result(pair.kit, data=(2e-7, 2e-7),
+                                                 enable=(3e-7, 2e-7))}
+    run["areas"].update({"DLX_DICE_1": 30.0, "DLXN_DICE_1": 30.0, "DLX_1": 15.0,
+                         "sky130_fd_sc_hd__dlxtp_1": 10.0, "sky130_fd_sc_hd__dlxtn_1": 10.0})
+    run["latch_cpu_s"] = 120.0
+    return run
+
+
+@pytest.fixture
+def with_latches(monkeypatch):
+    monkeypatch.setattr(hd, "PAIRS", hd.PAIRS + LATCH_PAIRS)
+
+
+def test_latch_pairs_are_neither_gates_nor_ties():
+    for pair in LATCH_PAIRS:
+        assert pair.latch and not pair.tie and not pair.several_arcs
+    assert not any(pair.latch for pair in hd.PAIRS if pair.ours in ("INV_1", "TIEHI"))
+
+
+def test_latest_latch_edge_is_picked_in_both_orders():
+    assert hd.latch_slowest({"data": edges(2.0, 1.0), "enable": edges(1.0, 3.0)}) == \
+        ("enable", "fall", 3.0)
+    assert hd.latch_slowest({"data": edges(1.0, 3.0), "enable": edges(2.0, 1.0)}) == \
+        ("data", "fall", 3.0)
+    with pytest.raises(StudyError):
+        hd.latch_slowest({})
+
+
+@pytest.mark.parametrize("path", [("data",), ("enable", "rise"), ("data", "fall", "delay"),
+                                  ("enable", "fall", "slew"), ("data", "rise", "energy"),
+                                  ("enable", "rise", "end_error")])
+def test_latch_with_an_edge_missing_fails(path):
+    with pytest.raises(StudyError):
+        hd.latch_figures(remove(latch_result("DLX_1"), path))
+
+
+def test_latch_with_a_garbled_edge_fails():
+    measured = latch_result("DLX_1")
+    measured["enable"]["rise"]["delay"] = "slow"
+    with pytest.raises(StudyError):
+        hd.latch_figures(measured)
+
+
+def test_latch_leakage_is_the_mean_over_six_states_with_both_stored_values():
+    measured = latch_result("DLXN_DICE_1")
+    assert len(measured["leakage"]) == 6
+    assert {"D&GATE_N&IQ", "!D&GATE_N&!IQ", "D&!GATE_N"} <= set(measured["leakage"])
+    measured["leakage"]["D&GATE_N&IQ"] = 7e-15
+    assert hd.latch_mean_leakage(measured) == pytest.approx(12e-15 / 6)
+
+
+@pytest.mark.parametrize("ending", ["&IQ", "&!IQ"])
+def test_latch_leakage_without_one_stored_value_fails(ending):
+    measured = latch_result("DLX_1")
+    for state in [state for state in measured["leakage"] if state.endswith(ending)]:
+        del measured["leakage"][state]
+    with pytest.raises(StudyError, match="both stored values"):
+        hd.latch_mean_leakage(measured)
+
+
+@pytest.mark.parametrize("share, resolved", [(hd.LEAKAGE_AGREEMENT * 0.99, True),
+                                             (hd.LEAKAGE_AGREEMENT * 1.01, False)])
+def test_latch_leakage_repeats_must_agree(share, resolved):
+    # the repeat above and below the first reading, so neither order passes unseen
+    for repeat in (1e-15 / (1 - share), 1e-15 * (1 - share)):
+        measured = latch_result("DLX_1", repeat=repeat)
+        assert (hd.latch_mean_leakage(measured) is not None) == resolved
+
+
+@pytest.mark.parametrize("repeats", [None, {}, {"D&GATE": "low"}, {"D&GATE&Q": 1e-15}])
+def test_latch_leakage_with_a_missing_or_garbled_repeat_fails(repeats):
+    measured = latch_result("DLX_1")
+    if repeats is None:
+        del measured["leakage_repeat"]
+    else:
+        measured["leakage_repeat"] = repeats
+    with pytest.raises(StudyError):
+        hd.latch_mean_leakage(measured)
+
+
+def test_latch_plan_moves_q_four_times_and_samples_six_states():
+    record = hd.cell("DLXN_DICE_1")
+    sequence, states, found, holds = hd.latch_plan(record, 10.0, 1.0)
+    assert [sequence.events[index] for index in found.values()] == [
+        ("D", 1), ("D", 0), ("GATE_N", 0), ("GATE_N", 0)]
+    assert list(found) == [("data", "rise"), ("data", "fall"), ("enable", "rise"),
+                           ("enable", "fall")]
+    assert len(states) == 6 and len(set(states.values())) == 6
+    # each edge starts and ends in a sampled state, with the stored value it should
+    assert hd.state_after(sequence, states, found[("enable", "rise")] - 1, record) == \
+        "D&GATE_N&!IQ"
+    assert hd.state_after(sequence, states, found[("enable", "fall")] - 1, record) == \
+        "!D&GATE_N&IQ"
+    assert hd.state_after(sequence, states, -1, record) == "!D&!GATE_N"
+    for stored, (close, toggle) in holds.items():
+        assert sequence.events[close] == ("GATE_N", 1)
+        assert sequence.events[toggle] == ("D", 1 - stored)
+
+
+def test_state_without_a_sample_fails():
+    record = hd.cell("DLX_1")
+    sequence, states, found, _ = hd.latch_plan(record, 10.0, 1.0)
+    del states["D&!GATE&!IQ"]
+    with pytest.raises(StudyError, match="no leakage sample"):
+        hd.state_after(sequence, states, found[("enable", "rise")] - 1, record)
+
+
+def test_sequence_sources_ramp_at_each_event():
+    sequence = hd.latch.Sequence({"D": 0, "GATE": 1}, 10.0, 1.0)
+    sequence.add("D", 1)
+    sequence.add("GATE", 0)
+    sequence.add("D", 0)
+    assert sequence.pwl("D", 0.5) == ("0.000000000e+00 0 1.000000000e+00 0 2.000000000e+00 "
+                                      "0.5 2.100000000e+01 0.5 2.200000000e+01 0")
+    assert sequence.stop == 31.0
+    assert sequence.middle(1) == 11.5
+    assert sequence.level("GATE", 0) == 1 and sequence.level("GATE", 1) == 0
+    with pytest.raises(StudyError):
+        sequence.add("CLK", 1)
+    with pytest.raises(StudyError):
+        hd.latch.Sequence({"D": 0}, 2.0, 1.0)
+
+
+def test_window_without_points_fails():
+    waves = np.array([[0.0, 1.0], [1.0, 1.0], [2.0, 1.0]])
+    assert len(hd.latch.window(waves, 0.5, 2.0)) == 2
+    with pytest.raises(StudyError):
+        hd.latch.window(waves, 1.2, 1.8)
+
+
+def test_held_latch_strays_are_measured_from_the_stored_rail():
+    sequence = hd.latch.Sequence({"D": 0}, 10.0, 1.0)
+    sequence.add("D", 1)
+    waves = np.zeros((4, 4))
+    waves[:, 0] = [0.0, 1.0, 6.0, 11.0]
+    waves[:, 3] = [0.5, 0.45, 0.49, 0.5]
+    assert hd.held(waves, sequence, (0,), 1, VDD) == pytest.approx(0.1)
+    assert hd.held(waves, sequence, (0,), 0, VDD) == pytest.approx(1.0)
+
+
+def test_nodesets_go_on_gate_nodes_only():
+    nodes = hd.gate_nodes(CASES / "latch_stack.spice", "STACKY")
+    assert nodes == ["GB", "Q1"]
+    with pytest.raises(bn.BenchError):
+        hd.gate_nodes(CASES / "latch_stack.spice", "nokit_latch")
+
+
+def test_a_latch_is_not_a_latch_without_its_storage():
+    record = hd.cell("INV_1")
+    with pytest.raises(StudyError, match="not a latch"):
+        hd.latch.enable_of(record)
+
+
+def test_latch_ratios_take_each_cell_latest_edge(with_latches):
+    run = latch_figures()
+    pair = LATCH_PAIRS[0]
+    ratios = hd.pair_ratios(run, TT, pair)
+    assert ratios["edges"] == (("enable", "fall"), ("enable", "rise"))
+    assert ratios["delay"] == pytest.approx(1.5e-7 / 3e-7)
+    assert ratios["area"] == pytest.approx(3.0)
+    assert ratios["leakage"] == pytest.approx(1.0)
+
+
+def test_latch_ratio_gives_no_leakage_where_a_repeat_disagrees(with_latches):
+    run = latch_figures()
+    run["corners"][SS]["cells"]["sky130_fd_sc_hd__dlxtp_1"]["Q"] = latch_result(
+        "sky130_fd_sc_hd__dlxtp_1", repeat=5e-15)
+    assert hd.pair_ratios(run, SS, LATCH_PAIRS[0])["leakage"] is None
+    assert hd.pair_ratios(run, TT, LATCH_PAIRS[0])["leakage"] == pytest.approx(1.0)
+
+
+def test_report_with_latches(with_latches):
+    run = latch_figures()
+    text = hd.document(run, CURRENTS)
+    assert "TIELO, DLX_DICE_1, DLXN_DICE_1 and DLX_1 each beside" in text
+    assert "## 6. Latches" in text and "## 7. Area" in text and "## 8. Hand check" in text
+    assert "hand check (section 8)" in text
+    assert "The latch runs took 2.0 of the study's CPU minutes." in text
+    assert rows(text, "tt, 25 C", "DLX_DICE_1", "hd dlxtp_1")[0][3] == "0.500"
+    assert rows(text, "ss, -40 C", "hd dlxtn_1")[0][2:] == [
+        "200 ns", "200 ns", "300 ns", "200 ns", "1.35 fJ", "1.00 fW", "yes (0.00%)"]
+    assert "DLX_1's latest edge is 2, 2 and 2 times faster than hd dlxtp_1's" in text
+    assert len(intros(text)) == 12
+
+
+@pytest.mark.parametrize("path", [
+    ("corners", TT, "cells", "DLX_1"),
+    ("corners", SS, "cells", "sky130_fd_sc_hd__dlxtn_1", "Q", "enable"),
+    ("corners", FF, "cells", "DLX_DICE_1", "Q", "leakage_repeat"),
+    ("areas", "DLXN_DICE_1"),
+    ("latch_cpu_s",),
+])
+def test_report_with_a_latch_figure_missing_fails(with_latches, path):
+    run = remove(latch_figures(), path)
+    with pytest.raises(StudyError):
+        hd.document(run, CURRENTS)
+
+
+def test_report_names_a_doubled_latch_run(with_latches):
+    run = latch_figures()
+    run["corners"][SS]["cells"]["sky130_fd_sc_hd__dlxtn_1"]["Q"]["extensions"] = 2
+    assert "every segment of hd dlxtn_1 at ss, -40 C (2 times)" in hd.document(run, CURRENTS)

@@ -2,6 +2,7 @@
 # tests/test_library.py : the cell records and the lists taken from them
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import tomllib
 
 import pytest
@@ -188,3 +189,17 @@ def test_sequential_model_is_refused():
 def test_tap_model_has_only_its_rails():
     text = verilog.model(Cell("TAP", "tap", description="tap"))
     assert "inout  wire VPWR,\n    inout  wire VGND\n`endif\n);" in text
+
+
+def test_hd_pairs_put_latches_last_once_drawn():
+    cells = {name: dataclasses.replace(RECORDS[name], drawn=True)
+             for name in ("DLX_DICE_1", "TIEHI", "DLXN_DICE_1", "INV_1", "DLX_1")}
+    pairs = library.hd_pairs(cells)
+    assert [ours for ours, _, _ in pairs] == ["INV_1", "TIEHI", "DLX_DICE_1", "DLXN_DICE_1",
+                                             "DLX_1"]
+    assert pairs[2:] == [("DLX_DICE_1", "sky130_fd_sc_hd__dlxtp_1", "Q"),
+                         ("DLXN_DICE_1", "sky130_fd_sc_hd__dlxtn_1", "Q"),
+                         ("DLX_1", "sky130_fd_sc_hd__dlxtp_1", "Q")]
+    assert library.hd_cells(cells) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1",
+                                        "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlxtn_1"]
+    assert {kit for _, kit, _ in pairs} <= set(hd.KIT)

@@ -12,10 +12,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from rolv import arcs, bench, lef, library, report, spice, tech
-from rolv.bench import DELAY_LEVEL, LEAKAGE_FLOOR, SETTLE, SLEW_PASSES, STEPS, Bench
-from rolv.library import CELLS, Cell
+from rolv.bench import (DELAY_LEVEL, EXTENSIONS, LEAKAGE_FLOOR, RAIL, SETTLE, SLEW_HIGH,
+                        SLEW_LOW, SLEW_PASSES, STEPS, Bench)
+from rolv.library import RECORDS, Cell
 from rolv.sizing import ROOT
 from rolv.report import corner_label, table
+from rolv.study import latch
 from rolv.study.figures import StudyError, checked, figure, load_json, lookup, ratio, si
 
 RUN = ROOT / "build" / "study" / "hd"
@@ -32,6 +34,13 @@ KIT_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 LOAD = 10e-15          # F on every output, the load of design review R11
 SETTLED = 0.10         # the report's settle verdict, as a share of VDD
 CLAMP = 2e3            # S, holds a tie output at its wrong rail until released
+
+# At ss, -40 C the hd latches leak about 1e-16 W, and a latch's operating point
+# started from two sets of levels can differ several times there, since the
+# nodes inside its stacks carry less than the current tolerance. Each open state
+# is therefore read twice, and a cell whose readings differ by more than this
+# share has no leakage figure at that corner.
+LEAKAGE_AGREEMENT = 0.10
 
 # Newton from the start, without gmin or source stepping: stepping left hd maj3_1's
 # X at 0.18 V in three input states at ss, -40 C, where a transient took it to the
@@ -53,7 +62,14 @@ KIT = {cell.name: cell for cell in (
          {"Y": "!((A1&A2) | B1)"}),
     Cell("sky130_fd_sc_hd__o21ai_1", "logic", ("A1", "A2", "B1"), ("Y",),
          {"Y": "!((A1|A2) & B1)"}),
+    Cell("sky130_fd_sc_hd__dlxtp_1", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"},
+         storage=("latch", "GATE", "D")),
+    Cell("sky130_fd_sc_hd__dlxtn_1", "latch", ("D", "GATE_N"), ("Q",), {"Q": "IQ"},
+         storage=("latch", "!GATE_N", "D")),
 )}
+
+# a latch's four edges that move Q, by the input that moves it
+LATCH_PATHS = ("data", "enable")
 
 
 @dataclass(frozen=True)
@@ -64,11 +80,15 @@ class Pair:
 
     @property
     def tie(self):
-        return CELLS[self.ours].role == "tie"
+        return cell(self.ours).role == "tie"
+
+    @property
+    def latch(self):
+        return cell(self.ours).role == "latch"
 
     @property
     def several_arcs(self):
-        return len(arcs.sensitised(CELLS[self.ours])) > 1
+        return not self.latch and len(arcs.sensitised(cell(self.ours))) > 1
 
 
 PAIRS = tuple(Pair(*pair) for pair in library.hd_pairs())
@@ -79,7 +99,7 @@ HAND = {"corner": "ss_n40C_0v50", "cell": "sky130_fd_sc_hd__inv_1", "pin": "Y", 
 
 
 def cell(name):
-    return CELLS[name] if name in CELLS else KIT[name]
+    return RECORDS[name] if name in RECORDS else KIT[name]
 
 
 # -----------------------------------------------------------------------------
@@ -236,6 +256,235 @@ def tie_task(name, entry, folder, pins):
     return results
 
 
+def latch_state(cell_, data, enable, stored=None):
+    """A latch's input state, with its stored value when it is closed (D&!GATE&IQ)."""
+    state = arcs.when({pin: value for pin, value in ((latch.data_of(cell_), data),
+                                                     (latch.enable_of(cell_)[0], enable))})
+    return state if stored is None else f"{state}&{'' if stored else '!'}IQ"
+
+
+def latch_plan(cell_, segment, ramp):
+    """The events of one latch run, with the state after each segment and the edges.
+
+    Q follows D up and down, the latch closes on 0 and holds it while D rises,
+    opens on that 1, closes on it and holds it while D falls, then opens on the 0.
+    """
+    data = latch.data_of(cell_)
+    enable, opened = latch.enable_of(cell_)
+    closed = 1 - opened
+    sequence = latch.Sequence({data: 0, enable: opened}, segment, ramp)
+    states, edges, holds = {}, {}, {}
+
+    edges[("data", "rise")] = sequence.add(data, 1)
+    states[latch_state(cell_, 1, opened)] = edges[("data", "rise")]
+    edges[("data", "fall")] = sequence.add(data, 0)
+    states[latch_state(cell_, 0, opened)] = edges[("data", "fall")]
+
+    for stored in (0, 1):
+        index = sequence.add(enable, closed)
+        states[latch_state(cell_, stored, closed, stored)] = index
+        index = sequence.add(data, 1 - stored)
+        states[latch_state(cell_, 1 - stored, closed, stored)] = index
+        holds[stored] = (index - 1, index)
+        edges[("enable", "fall" if stored else "rise")] = sequence.add(enable, opened)
+    return sequence, states, edges, holds
+
+
+def gate_nodes(netlist, name):
+    """The nets inside a cell that drive a gate, in order of first use.
+
+    A node inside a series stack floats while both its devices are off, and a
+    nodeset there that missed its own level sent DLXN_DICE_1 at ss to its other
+    state, so stack nodes are left to Newton.
+    """
+    ports, _ = bench.read_extracted(netlist, name)
+    found = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and len(fields) > 4:
+            net = fields[2]
+            if net not in ports and net not in found:
+                found.append(net)
+    return found
+
+
+class LatchBench(Bench):
+    """A latch's bench, each gate node with a nodeset whose level is a parameter.
+
+    A closed latch has two operating points, so a held state's operating point
+    starts from the levels the transient left and Newton settles on the one held
+    there. The nodes between two off devices reach their own level only after
+    many CV/I, which is why held leakage is read at an operating point and never
+    at the end of a transient segment. `reset` rebuilds the circuit with new
+    nodesets at a small part of the cost of loading the deck again.
+    """
+
+    def __init__(self, cell_, entry, folder, netlist, options=""):
+        self.nodes = gate_nodes(netlist, cell_.name)
+        super().__init__(cell_, entry, folder, netlist, options)
+
+    def deck(self):
+        lines = super().deck().splitlines()[:-1]
+        if self.nodes:
+            lines.append(".param " + " ".join(f"ns{index}=0" for index in range(len(self.nodes))))
+        lines += [f".nodeset v(xdut.{node.lower()})={{ns{index}}}"
+                  for index, node in enumerate(self.nodes)]
+        return "\n".join(lines + [".end"]) + "\n"
+
+    def held_leakage(self, state, levels, values, stored):
+        """Supply power with the nodes started near values, Q checked at the stored rail."""
+        missing = [node for node in self.nodes if node not in values]
+        if missing:
+            raise StudyError(f"{self.cell.name} {state}: no level for {', '.join(missing)}")
+        self.session.send(*(f"alterparam ns{index}={values[node]:.6g}"
+                            for index, node in enumerate(self.nodes)), "reset")
+        power = open_leakage(self, levels)
+        (level,) = self.session.values(f"v({self.cell.outputs[0].lower()})")
+        if abs(level / self.vdd - stored) > RAIL:
+            raise StudyError(f"{self.cell.name} {state}: Q sits at {level:.4f} V at its "
+                             f"operating point")
+        return power
+
+
+def open_leakage(testbench, state):
+    """Supply power of an open latch, whose operating point is single."""
+    testbench.set_inputs(state)
+    testbench.session.analyse("op")
+    testbench.runs += 1
+    return -testbench.vdd * sum(testbench.session.values(*testbench.supply_vectors()))
+
+
+def latch_run(testbench, sequence, nodes):
+    """The sequence's transient: D, enable, Q, supplies, input sources, then nodes."""
+    cell_ = testbench.cell
+    data = latch.data_of(cell_).lower()
+    enable = latch.enable_of(cell_)[0].lower()
+    (output,) = cell_.outputs
+    commands = [f"alter @vi_{pin.lower()}[pwl] = [ {sequence.pwl(pin, testbench.vdd)} ]"
+                for pin in cell_.inputs]
+    testbench.session.send(*commands)
+    step = sequence.segment / STEPS
+    testbench.session.analyse(f"tran {step / 2:.6e} {sequence.stop:.6e} 0 {step:.6e}")
+    testbench.runs += 1
+    return testbench.session.waves(f"v({data})", f"v({enable})", f"v({output.lower()})",
+                                   "i(vs_vpwr)", "i(vs_vpb)", f"i(vi_{data})", f"i(vi_{enable})",
+                                   *(f"v(xdut.{node.lower()})" for node in nodes))
+
+
+def held(waves, sequence, segments, stored, vdd):
+    """How far Q strays from the stored value's rail over the given segments, in VDD."""
+    rows = latch.window(waves, sequence.time(segments[0]), sequence.time(segments[-1] + 1))
+    return float(np.max(np.abs(rows[:, 3] / vdd - stored)))
+
+
+def latch_edges(testbench, slew, currents):
+    """Both edges of Q through D and through the enable, six leakage states and the holds.
+
+    Every segment is SETTLE times the output's own CV/I, doubled with its step
+    while a Q edge ends off its rail or a held Q strays.
+    """
+    vdd = testbench.vdd
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    segment = ramp + SETTLE * (LOAD + testbench.own_c) * vdd / min(currents.values())
+    testbench.session.send(f"alter cl_{testbench.cell.outputs[0].lower()} = {LOAD:.6e}")
+    for extension in range(EXTENSIONS + 1):
+        sequence, states, edges, holds = latch_plan(testbench.cell, segment, ramp)
+        waves = latch_run(testbench, sequence, testbench.nodes)
+        ends = [bench.rail_errors(latch.window(waves, sequence.time(index),
+                                               sequence.time(index + 1))[:, 3],
+                                  vdd, edge == "rise")[1]
+                for (_, edge), index in edges.items()]
+        strays = {stored: held(waves, sequence, segments, stored, vdd)
+                  for stored, segments in holds.items()}
+        if max(ends) <= RAIL and max(strays.values()) <= SETTLED:
+            break
+        if extension < EXTENSIONS:
+            segment *= 2
+    for stored, stray in strays.items():
+        if stray > SETTLED:
+            raise StudyError(f"{testbench.cell.name} at {testbench.corner['name']} loses a "
+                             f"stored {stored}: Q strays {stray:.1%} of VDD while D moves")
+
+    leakages, repeats = latch_leakage(testbench, waves, sequence, states, edges)
+    result = {"leakage": leakages, "leakage_repeat": repeats, "current": dict(currents),
+              "own_capacitance": testbench.own_c, "segment": segment, "extensions": extension,
+              "hold": {str(stored): stray for stored, stray in strays.items()}}
+    for path in LATCH_PATHS:
+        result[path] = {}
+    # time, input, Q, supplies and the input's own source, as measure_edge reads them
+    columns = {"data": [0, 1, 3, 4, 5, 6], "enable": [0, 2, 3, 4, 5, 7]}
+    for (path, edge), index in edges.items():
+        rises = edge == "rise"
+        before = leakages[state_after(sequence, states, index - 1, testbench.cell)]
+        after = leakages[state_after(sequence, states, index, testbench.cell)]
+        rows = latch.window(waves, sequence.time(index), sequence.time(index + 1))[:, columns[path]]
+        measured = bench.measure_edge(rows, vdd, sequence.time(index), ramp, rises, LOAD,
+                                      before, after, rail=None)
+        if measured["start_error"] > RAIL:
+            raise StudyError(f"{testbench.cell.name} {path} {edge} starts "
+                             f"{measured['start_error']:.1%} of VDD off its rail")
+        if measured["points"] < STEPS:
+            raise StudyError(f"{testbench.cell.name} {path} {edge}: {measured['points']} "
+                             f"time points, fewer than {STEPS}")
+        del measured["charge"]
+        result[path][edge] = {key: float(value) for key, value in measured.items()}
+    return result
+
+
+def latch_leakage(testbench, waves, sequence, states, edges):
+    """Each state at its operating point, started from the levels the run left there.
+
+    An open state is read again after its enable edge, from other levels, as the
+    repeat by which mean_latch_leakage judges whether the operating points agree.
+    """
+    cell_ = testbench.cell
+    data = latch.data_of(cell_)
+    pins = (data, latch.enable_of(cell_)[0])
+
+    def reading(state, index):
+        levels = {pin: sequence.level(pin, index) for pin in pins}
+        end = latch.window(waves, sequence.time(index + 1) - sequence.segment / 10,
+                           sequence.time(index + 1))[-1]
+        stored = (0 if state.endswith("!IQ") else 1) if state.endswith("IQ") else levels[data]
+        return testbench.held_leakage(state, levels, dict(zip(testbench.nodes, end[8:])),
+                                      stored)
+
+    found = {state: reading(state, index) for state, index in states.items()}
+    repeats = {}
+    for (path, _), index in edges.items():
+        if path == "enable":
+            state = state_after(sequence, states, index, cell_)
+            repeats[state] = reading(state, index)
+    return found, repeats
+
+
+def state_after(sequence, states, index, cell_):
+    """The state of the latch once event index has settled (index -1: the start)."""
+    data = latch.data_of(cell_)
+    enable, opened = latch.enable_of(cell_)
+    stored = None
+    for step, (pin, level) in enumerate(sequence.events[:index + 1]):
+        if pin == enable:
+            stored = None if level == opened else sequence.level(data, step)
+    found = latch_state(cell_, sequence.level(data, index), sequence.level(enable, index),
+                        stored)
+    if found not in states:
+        raise StudyError(f"{cell_.name}: no leakage sample of {found}")
+    return found
+
+
+def latch_task(name, entry, folder, slew):
+    testbench = LatchBench(cell(name), entry, folder, EXTRACTED / f"{name}.spice",
+                      options=OPERATING_POINT)
+    try:
+        arc = latch.data_arc(testbench.cell)
+        currents = {edge_name(rises): testbench.drive_current(arc, rises, int(rises))
+                    for rises in (True, False)}
+        return latch_edges(testbench, slew, currents)
+    finally:
+        testbench.close()
+
+
 def task(job):
     kind, name, entry, slew, pins = job
     folder = RUN / name / entry["name"]
@@ -244,6 +493,8 @@ def task(job):
         result = slew_task(name, entry, folder)
     elif kind == "logic":
         result = logic_task(name, entry, folder, slew)
+    elif kind == "latch":
+        result = latch_task(name, entry, folder, slew)
     else:
         result = tie_task(name, entry, folder, pins)
     return {"kind": kind, "cell": name, "corner": entry["name"], "result": result,
@@ -286,11 +537,15 @@ def run(jobs=None, committed=False):
     first = spice.run_all(task, [("slew", "INV_1", entry, None, None) for entry in corners],
                           jobs)
     slews = {item["corner"]: item["result"]["slews"] for item in first}
-    # the cells of most arcs first, so none is left to run alone at the end
-    logic = sorted({name_ for pair in PAIRS if not pair.tie for name_ in (pair.ours, pair.kit)}
-                   - {"INV_1"}, key=lambda name_: (-len(arcs.sensitised(cell(name_))), name_))
-    rest = [("logic", name_, entry, slews[entry["name"]][-1], None)
-            for name_ in logic for entry in corners]
+    # the latches and the cells of most arcs first, so none is left to run alone at the end
+    latches = sorted({name_ for pair in PAIRS if pair.latch for name_ in (pair.ours, pair.kit)})
+    logic = sorted({name_ for pair in PAIRS if not pair.tie and not pair.latch
+                    for name_ in (pair.ours, pair.kit)} - {"INV_1"},
+                   key=lambda name_: (-len(arcs.sensitised(cell(name_))), name_))
+    rest = [("latch", name_, entry, slews[entry["name"]][-1], None)
+            for name_ in latches for entry in corners]
+    rest += [("logic", name_, entry, slews[entry["name"]][-1], None)
+             for name_ in logic for entry in corners]
     for entry in corners:
         rest += [("tie", "TIEHI", entry, None, ("HI",)), ("tie", "TIELO", entry, None, ("LO",)),
                  ("tie", "sky130_fd_sc_hd__conb_1", entry, None, ("HI", "LO"))]
@@ -299,11 +554,13 @@ def run(jobs=None, committed=False):
 
     cells = {entry["name"]: {} for entry in corners}
     cpu = {entry["name"]: 0.0 for entry in corners}
+    latch_cpu = 0.0
     for item in first + second:
         cpu[item["corner"]] += item["cpu_s"]
         if item["kind"] == "slew":
             cells[item["corner"]]["INV_1"] = {"Y": item["result"]["result"]}
-        elif item["kind"] == "logic":
+        elif item["kind"] in ("logic", "latch"):
+            latch_cpu += item["cpu_s"] if item["kind"] == "latch" else 0.0
             pin = cell(item["cell"]).outputs[0]
             cells[item["corner"]][item["cell"]] = {pin: item["result"]}
         else:
@@ -317,6 +574,7 @@ def run(jobs=None, committed=False):
         "areas": found_areas,
         "hand_wiring": wiring_on(EXTRACTED / f"{HAND['cell']}.spice", HAND["pin"]),
         "cpu_s": end - start,
+        "latch_cpu_s": latch_cpu,
     }
 
 
@@ -347,6 +605,48 @@ def recovery_energy(edges, load, vdd):
     (name,) = edges
     energy = figure(edges, name, "energy", positive=False)
     return checked(energy + (load * vdd ** 2 if name == "rise" else 0.0), "recovery energy")
+
+
+def latch_figures(measured):
+    """A latch's edges of Q through D and through the enable, each fully measured."""
+    found = {}
+    for path in LATCH_PATHS:
+        for edge in ("rise", "fall"):
+            for key in ("delay", "slew"):
+                figure(measured, path, edge, key)
+            for key in ("energy", "end_error"):
+                figure(measured, path, edge, key, positive=False)
+        found[path] = measured[path]
+    return found
+
+
+def latch_slowest(found):
+    """The latest of a latch's edges, as (path, edge, delay)."""
+    if not found:
+        raise StudyError("no latch edge to pick the slowest from")
+    return max(((path, *slower(edges)) for path, edges in found.items()),
+               key=lambda item: item[2])
+
+
+def latch_mean_leakage(measured):
+    """Mean supply power over a latch's states; None where it is not resolved.
+
+    The states must hold both stored values, and each open state's repeat must
+    agree with its first reading within LEAKAGE_AGREEMENT.
+    """
+    leakage = lookup(measured, "leakage")
+    stored = {state.endswith("&IQ") for state in leakage if state.endswith("IQ")}
+    if stored != {False, True}:
+        raise StudyError("latch leakage does not hold both stored values")
+    repeats = lookup(measured, "leakage_repeat")
+    if not isinstance(repeats, dict) or not repeats:
+        raise StudyError("no repeated leakage reading")
+    for state, again in repeats.items():
+        first = checked(lookup(leakage, state), f"leakage {state}", positive=False)
+        again = checked(again, f"repeated leakage {state}", positive=False)
+        if abs(again - first) > LEAKAGE_AGREEMENT * max(abs(first), abs(again)):
+            return None
+    return mean_leakage(measured)
 
 
 def arc_figures(measured):
@@ -425,9 +725,21 @@ def pair_ratios(figures, corner, pair):
     load = checked(figures.get("load"), "load")
     ours = measured(figures, corner, pair.ours, pair.pin)
     kit = measured(figures, corner, pair.kit, pair.pin)
-    ratios = {"leakage": leakage_ratio(mean_leakage(ours), mean_leakage(kit)),
+    leakage = latch_mean_leakage if pair.latch else mean_leakage
+    ratios = {"leakage": leakage_ratio(leakage(ours), leakage(kit)),
               "area": compare(figure(figures, "areas", pair.ours),
                               figure(figures, "areas", pair.kit), f"{pair.ours} area")}
+    if pair.latch:
+        ours_paths, kit_paths = latch_figures(ours), latch_figures(kit)
+        ours_path, ours_edge, ours_delay = latch_slowest(ours_paths)
+        kit_path, kit_edge, kit_delay = latch_slowest(kit_paths)
+        return {
+            **ratios,
+            "delay": compare(ours_delay, kit_delay, f"{pair.ours} delay"),
+            "edges": ((ours_path, ours_edge), (kit_path, kit_edge)),
+            "energy": compare(transition_energy(ours_paths, load, vdd),
+                              transition_energy(kit_paths, load, vdd), f"{pair.ours} energy"),
+        }
     if pair.several_arcs:
         ours_arcs, kit_arcs = paired_arcs(ours, kit, f"{pair.ours} and {label(pair.kit)}")
         covered(ours_arcs, pair.ours)
@@ -528,6 +840,8 @@ def document(figures, currents):
         raise StudyError(f"hand check: simulated / hand = {hand['ratio']:.2f}, outside "
                          f"{HAND_BOUNDS[0]} to {HAND_BOUNDS[1]}")
     out = []
+    latches = [pair for pair in PAIRS if pair.latch]
+    area_section = 7 if latches else 6
 
     def say(*paragraphs):
         for paragraph in paragraphs:
@@ -545,7 +859,8 @@ def document(figures, currents):
         "read in delay, energy, leakage and area. Both sides are simulated on the netlists "
         "that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure "
         f"comes from the run {run}, which took {figure(figures, 'cpu_s') / 60:.1f} CPU "
-        f"minutes, except the device current of the hand check (section 7), which comes from "
+        f"minutes, except the device current of the hand check (section "
+        f"{area_section + 1}), which comes from "
         f"the run {device_run} of the ROLV device study.")
 
     # bench
@@ -593,7 +908,7 @@ def document(figures, currents):
         "ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate "
         "of several inputs), energy is that of one rise and one fall (averaged over the arcs "
         "of a gate, one recovery for a tie cell), and leakage is the mean over the input "
-        f"states. A leakage under {si(LEAKAGE_FLOOR, 'W')} is within the rounding of the "
+        f"states.{latch_summary(latches)} A leakage under {si(LEAKAGE_FLOOR, 'W')} is within the rounding of the "
         "supply current and gives no ratio (n/a). The ratios at each corner are as follows.",
         table(["Corner", "ROLV", "hd", "Delay", "Energy", "Leakage", "Area"], rows,
               ["l", "l", "l", "r", "r", "r", "r"]))
@@ -602,7 +917,7 @@ def document(figures, currents):
     # logic cells
     say("## 3. Inverters and buffers")
     for pair in PAIRS:
-        if pair.tie or pair.several_arcs:
+        if pair.tie or pair.several_arcs or pair.latch:
             continue
         rows = []
         for name, entry in corners.items():
@@ -689,8 +1004,13 @@ def document(figures, currents):
         table(["Corner", "Cell", "Pin", "Current", "Recovery", "Slew", "Internal energy",
                "Leakage", "Settles"], rows, ["l", "l", "l", "r", "r", "r", "r", "r", "l"]))
 
+    if latches:
+        say("## 6. Latches", *latch_bench_text(figures))
+        for pair in latches:
+            say(latch_table(figures, pair), latch_finding(figures, pair))
+
     # areas
-    say("## 6. Area")
+    say(f"## {area_section}. Area")
     rows = [[pair.ours, f"{figures['areas'][pair.ours]:.4f}", label(pair.kit),
              f"{figures['areas'][pair.kit]:.4f}",
              ratio(compare(figures["areas"][pair.ours], figures["areas"][pair.kit], "area"))]
@@ -701,7 +1021,7 @@ def document(figures, currents):
         table(["ROLV", "Area", "hd", "Area", "Ratio"], rows, ["l", "r", "l", "r", "r"]))
 
     # hand check
-    say("## 7. Hand check")
+    say(f"## {area_section + 1}. Hand check")
     say(f"The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is "
         f"one `pfet_01v8_hvt` of W {HAND['width_um']:g} um at L {HAND['length']}, which "
         f"carries {si(hand['on_per_um'])} per um at |Vgs| = |Vds| = 0.5 V (device study, "
@@ -725,6 +1045,12 @@ def doubled(figures):
     for name, entry in figures["corners"].items():
         for cell_name, pins in entry["cells"].items():
             for result in pins.values():
+                if cell(cell_name).role == "latch":
+                    count = int(result.get("extensions", 0))
+                    if count:
+                        found.append(f"every segment of {label(cell_name)} at "
+                                     f"{corner_label(entry)} ({count} times)")
+                    continue
                 if len(arcs.sensitised(cell(cell_name))) < 2:
                     arcs_of = {"": lookup(result, "edges")}
                 else:
@@ -763,6 +1089,92 @@ def findings(figures):
             f"{leakage} times the leakage. The gap is widest at "
             f"{corner_label(corners[slowest])}, where hd inv_1's {kit_edge} takes "
             f"{si(kit_delay, 's')} and ROLV INV_1's {ours_edge} {si(ours_delay, 's')}."]
+
+
+def latch_summary(latches):
+    if not latches:
+        return ""
+    return (" A latch's delay is that of the latest of its four edges of Q, through D and "
+            "through the enable, its energy the mean of those four, and its leakage the mean "
+            "over six states (section 6).")
+
+
+def latch_bench_text(figures):
+    """The latch bench in plain paragraphs."""
+    cpu = figure(figures, "latch_cpu_s", positive=False)
+    return [
+        "A latch is measured in one transient at each corner, a sequence of events one "
+        "segment apart. With the latch open, D rises and falls. The latch then closes on 0 "
+        "and holds it while D rises, opens onto the 1, closes on it and holds it while D "
+        "falls, and opens onto the 0. So Q moves four times, twice through D with the latch "
+        "open and twice through the enable with D already changed. Every event is a ramp at "
+        "the input slew of section 1 and every segment lasts that ramp plus "
+        f"{SETTLE} times the CV/I of Q (the lesser of its rise and fall current with the "
+        "latch open, into the load and the cell's own capacitance). Delay runs from the "
+        "input's 50% to Q's. While an edge of Q ends more than "
+        f"{RAIL:.0%} off its rail, or a held Q strays more than {SETTLED:.0%} of VDD, every "
+        f"segment and the step are doubled, at most {EXTENSIONS} times, and a held Q that "
+        "still strays fails the run.",
+        "Energy is the supply energy of one transition of Q, the load's charge included, "
+        "averaged over the four edges. An edge through the enable also switches the enable "
+        "buffers, so it costs more than one through D.",
+        "Leakage is the mean supply power over six states, open with D at 0 and at 1 and "
+        "closed on each stored value with D at either level. A closed latch has two "
+        "operating points, so every state's operating point starts from the levels that "
+        "the transient left on each node that drives a gate, and Q must sit at the stored "
+        "rail. The nodes inside series stacks are left free, since they float and a start "
+        "that missed their level sent DLXN_DICE_1 at ss to its other state. Each open state "
+        "is read a second time from the levels after its enable edge. Where the two "
+        f"readings differ by more than {LEAKAGE_AGREEMENT:.0%}, the operating points do not "
+        "resolve that cell's leakage at that corner and no figure is given (unresolved).",
+        f"The latch runs took {cpu / 60:.1f} of the study's CPU minutes.",
+    ]
+
+
+def latch_leakage_text(result):
+    mean = latch_mean_leakage(result)
+    if mean is not None:
+        return si(mean, "W")
+    if mean_leakage(result) is None:
+        return f"< {si(LEAKAGE_FLOOR, 'W')}"
+    return "unresolved"
+
+
+def latch_table(figures, pair):
+    """The four edges, energy and leakage of a latch pair at every corner, as a table."""
+    load = checked(figures.get("load"), "load")
+    rows = []
+    for name, entry in figures["corners"].items():
+        for cell_name in (pair.ours, pair.kit):
+            result = measured(figures, name, cell_name, pair.pin)
+            found = latch_figures(result)
+            rows.append([corner_label(entry), label(cell_name)]
+                        + [si(found[path][edge]["delay"], "s") for path in LATCH_PATHS
+                           for edge in ("rise", "fall")]
+                        + [si(transition_energy(found, load, float(entry["vdd"])), "J"),
+                           latch_leakage_text(result),
+                           verdict(max((edge for edges in found.values()
+                                        for edge in edges.values()),
+                                       key=lambda edge: edge["end_error"]))])
+    intro = (f"The delays to Q's rise and fall through D and through the enable, the energy "
+             f"and the leakage of {pair.ours} and {label(pair.kit)} are as follows.")
+    return intro + "\n\n" + table(
+        ["Corner", "Cell", "D, rise", "D, fall", "Enable, rise", "Enable, fall", "Energy",
+         "Leakage", "Settles"], rows, ["l", "l", "r", "r", "r", "r", "r", "r", "l"])
+
+
+def latch_finding(figures, pair):
+    """A latch pair's latest edges, energy and leakage in one sentence."""
+    corners = figures["corners"]
+    labels = listing(entry["process"] for entry in corners.values())
+    ratios = [pair_ratios(figures, name, pair) for name in corners]
+    speed = listing(f"{1 / ratio['delay']:.3g}" for ratio in ratios)
+    energy = listing(f"{ratio['energy']:.3g}" for ratio in ratios)
+    leakage = listing("n/a" if ratio["leakage"] is None else f"{ratio['leakage']:.3g}"
+                      for ratio in ratios)
+    return (f"{pair.ours}'s latest edge is {speed} times faster than {label(pair.kit)}'s at "
+            f"{labels} respectively, for {energy} times the energy of a transition into the "
+            f"same load and {leakage} times the leakage.")
 
 
 def gate_finding(figures, pair):
