@@ -61,6 +61,25 @@ def tie(edge, delay, leakage=0.0):
                              "end_error": 0.0}}}
 
 
+LATCHES = (("DLX_DICE_1", "sky130_fd_sc_hd__dlxtp_1"), ("DLXN_DICE_1", "sky130_fd_sc_hd__dlxtn_1"),
+           ("DLX_1", "sky130_fd_sc_hd__dlxtp_1"))
+
+
+def latch_result(name, data=(1e-7, 1e-7), enable=(1e-7, 1e-7), leakage=1e-15, repeat=None):
+    """A made-up latch: Q's edges through D and through the enable, and six states."""
+    record = hd.cell(name)
+    enable_pin, opened = hd.latch.enable_of(record)
+    states = [hd.latch_state(record, value, opened) for value in (0, 1)]
+    states += [hd.latch_state(record, value, 1 - opened, stored)
+               for stored in (0, 1) for value in (0, 1)]
+    return {"leakage": {state: leakage for state in states},
+            "leakage_repeat": {state: leakage if repeat is None else repeat
+                               for state in states[:2]},
+            "current": {"rise": 1e-9, "fall": 1e-9}, "own_capacitance": 1e-15,
+            "segment": 1e-5, "extensions": 0, "hold": {"0": 0.0, "1": 0.0},
+            "data": edges(*data), "enable": edges(*enable)}
+
+
 def figures():
     """A whole run, made up: ROLV twice as fast as hd everywhere, hd inv_1 at ss by hand."""
     corners = {}
@@ -84,13 +103,19 @@ def figures():
                 "TIELO": {"LO": tie("fall", 1e-7)},
                 "sky130_fd_sc_hd__conb_1": {"HI": tie("rise", 4e-14), "LO": tie("fall", 4e-14)},
             }}
+    for entry in corners.values():
+        for ours, kit in LATCHES:
+            entry["cells"][ours] = {"Q": latch_result(ours, enable=(1e-7, 1.5e-7))}
+            entry["cells"][kit] = {"Q": latch_result(kit, data=(2e-7, 2e-7), enable=(3e-7, 2e-7))}
     return {"run": "`make hd-comparison`, made up", "load": 10e-15, "corners": corners,
             "areas": {"INV_1": 5.6304, "BUF_2": 11.2608, "MAJ3_1": 15.0144, "TIEHI": 5.6304,
                       "TIELO": 5.6304, "sky130_fd_sc_hd__inv_1": 3.7536,
                       "sky130_fd_sc_hd__buf_2": 5.0048, "sky130_fd_sc_hd__conb_1": 3.7536,
                       "sky130_fd_sc_hd__maj3_1": 10.0096, "AOI21_1": 9.384, "OAI21_1": 9.384,
-                      "sky130_fd_sc_hd__a21oi_1": 5.0048, "sky130_fd_sc_hd__o21ai_1": 5.0048},
-            "hand_wiring": 0.389e-15, "cpu_s": 60.0}
+                      "sky130_fd_sc_hd__a21oi_1": 5.0048, "sky130_fd_sc_hd__o21ai_1": 5.0048,
+                      "DLX_DICE_1": 30.0, "DLXN_DICE_1": 30.0, "DLX_1": 15.0,
+                      "sky130_fd_sc_hd__dlxtp_1": 10.0, "sky130_fd_sc_hd__dlxtn_1": 10.0},
+            "hand_wiring": 0.389e-15, "cpu_s": 60.0, "latch_cpu_s": 120.0}
 
 
 CURRENTS = {"run": "`make device-study`, made up",
@@ -335,7 +360,8 @@ def test_edge_that_starts_off_its_rail_fails(start_error, fails):
 def test_report_of_the_made_up_run():
     run = figures()
     text = hd.document(run, CURRENTS)
-    assert "INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI and TIELO each beside its nearest hd cell" in text
+    assert ("INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI, TIELO, DLX_DICE_1, DLXN_DICE_1 and "
+            "DLX_1 each beside its nearest hd cell") in text
     assert hd.pair_ratios(run, TT, hd.PAIRS[0])["delay"] == pytest.approx(0.5)
     assert "2, 2 and 2 times faster than hd inv_1's at tt, ss and ff" in text
     assert rows(text, "tt, 25 C", "MAJ3_1", "B when A&!C") == [
@@ -401,7 +427,7 @@ def test_report_names_each_run_once_near_the_top():
         assert text.index(label) < text.index("## 1.")
     assert "1.0 CPU minutes" in text
     found = intros(text)
-    assert len(found) == 9
+    assert len(found) == 12
     assert [intro for intro in found if "`make " in intro] == []
     assert "step 1" not in text.replace("-", " ")
 
@@ -479,42 +505,8 @@ LATCH_PAIRS = tuple(hd.Pair(*pair) for pair in (
     ("DLX_1", "sky130_fd_sc_hd__dlxtp_1", "Q")))
 
 
-def latch_result(name, data=(1e-7, 1e-7), enable=(1e-7, 1e-7), leakage=1e-15, repeat=None):
-    """A made-up latch: Q's edges through D and through the enable, and six states."""
-    record = hd.cell(name)
-    enable_pin, opened = hd.latch.enable_of(record)
-    states = [hd.latch_state(record, value, opened) for value in (0, 1)]
-    states += [hd.latch_state(record, value, 1 - opened, stored)
-               for stored in (0, 1) for value in (0, 1)]
-    return {"leakage": {state: leakage for state in states},
-            "leakage_repeat": {state: leakage if repeat is None else repeat
-                               for state in states[:2]},
-            "current": {"rise": 1e-9, "fall": 1e-9}, "own_capacitance": 1e-15,
-            "segment": 1e-5, "extensions": 0, "hold": {"0": 0.0, "1": 0.0},
-            "data": edges(*data), "enable": edges(*enable)}
-
-
-def latch_figures():
-    """The made-up run with the three latches beside hd, ROLV twice as fast."""
-    run = figures()
-    for entry in run["corners"].values():
-        cells = entry["cells"]
-        for pair in LATCH_PAIRS:
-            cells[pair.ours] = {"Q": latch_result(pair.ours, enable=(1e-7, 1.5e-7))}
-            cells[pair.kit] = {"Q": latch_result(pair.kit, data=(2e-7, 2e-7),
-                                                 enable=(3e-7, 2e-7))}
-    run["areas"].update({"DLX_DICE_1": 30.0, "DLXN_DICE_1": 30.0, "DLX_1": 15.0,
-                         "sky130_fd_sc_hd__dlxtp_1": 10.0, "sky130_fd_sc_hd__dlxtn_1": 10.0})
-    run["latch_cpu_s"] = 120.0
-    return run
-
-
-@pytest.fixture
-def with_latches(monkeypatch):
-    monkeypatch.setattr(hd, "PAIRS", hd.PAIRS + LATCH_PAIRS)
-
-
 def test_latch_pairs_are_neither_gates_nor_ties():
+    assert hd.PAIRS[-3:] == LATCH_PAIRS
     for pair in LATCH_PAIRS:
         assert pair.latch and not pair.tie and not pair.several_arcs
     assert not any(pair.latch for pair in hd.PAIRS if pair.ours in ("INV_1", "TIEHI"))
@@ -654,8 +646,8 @@ def test_a_latch_is_not_a_latch_without_its_storage():
         hd.latch.enable_of(record)
 
 
-def test_latch_ratios_take_each_cell_latest_edge(with_latches):
-    run = latch_figures()
+def test_latch_ratios_take_each_cell_latest_edge():
+    run = figures()
     pair = LATCH_PAIRS[0]
     ratios = hd.pair_ratios(run, TT, pair)
     assert ratios["edges"] == (("enable", "fall"), ("enable", "rise"))
@@ -664,16 +656,16 @@ def test_latch_ratios_take_each_cell_latest_edge(with_latches):
     assert ratios["leakage"] == pytest.approx(1.0)
 
 
-def test_latch_ratio_gives_no_leakage_where_a_repeat_disagrees(with_latches):
-    run = latch_figures()
+def test_latch_ratio_gives_no_leakage_where_a_repeat_disagrees():
+    run = figures()
     run["corners"][SS]["cells"]["sky130_fd_sc_hd__dlxtp_1"]["Q"] = latch_result(
         "sky130_fd_sc_hd__dlxtp_1", repeat=5e-15)
     assert hd.pair_ratios(run, SS, LATCH_PAIRS[0])["leakage"] is None
     assert hd.pair_ratios(run, TT, LATCH_PAIRS[0])["leakage"] == pytest.approx(1.0)
 
 
-def test_report_with_latches(with_latches):
-    run = latch_figures()
+def test_report_with_latches():
+    run = figures()
     text = hd.document(run, CURRENTS)
     assert "TIELO, DLX_DICE_1, DLXN_DICE_1 and DLX_1 each beside" in text
     assert "## 6. Latches" in text and "## 7. Area" in text and "## 8. Hand check" in text
@@ -693,13 +685,13 @@ def test_report_with_latches(with_latches):
     ("areas", "DLXN_DICE_1"),
     ("latch_cpu_s",),
 ])
-def test_report_with_a_latch_figure_missing_fails(with_latches, path):
-    run = remove(latch_figures(), path)
+def test_report_with_a_latch_figure_missing_fails(path):
+    run = remove(figures(), path)
     with pytest.raises(StudyError):
         hd.document(run, CURRENTS)
 
 
-def test_report_names_a_doubled_latch_run(with_latches):
-    run = latch_figures()
+def test_report_names_a_doubled_latch_run():
+    run = figures()
     run["corners"][SS]["cells"]["sky130_fd_sc_hd__dlxtn_1"]["Q"]["extensions"] = 2
     assert "every segment of hd dlxtn_1 at ss, -40 C (2 times)" in hd.document(run, CURRENTS)

@@ -88,7 +88,8 @@ def test_a_name_without_a_drive_fails():
 def test_layout_draws_exactly_the_drawn_records():
     assert list(layout.CELLS) == list(CELLS)
     assert set(Gate.DRAW) == {name for name, cell in CELLS.items() if cell.role == "logic"}
-    assert set(Latch.DRAW) == {name for name, cell in CELLS.items() if cell.role == "latch"}
+    assert set(Latch.DRAW) | {"DLX_DICE_1", "DLXN_DICE_1"} == \
+        {name for name, cell in CELLS.items() if cell.role == "latch"}
 
 
 def test_layout_refuses_a_record_it_cannot_draw():
@@ -99,7 +100,7 @@ def test_layout_refuses_a_record_it_cannot_draw():
 def test_hd_pairs_put_logic_before_ties_and_know_every_kit_cell():
     pairs = library.hd_pairs()
     assert [ours for ours, _, _ in pairs] == ["INV_1", "BUF_2", "MAJ3_1", "AOI21_1", "OAI21_1", "TIEHI",
-                                             "TIELO"]
+                                             "TIELO", "DLX_DICE_1", "DLXN_DICE_1", "DLX_1"]
     assert {kit for _, kit, _ in pairs} <= set(hd.KIT)
     assert [pair.ours for pair in hd.PAIRS] == [ours for ours, _, _ in pairs]
 
@@ -181,6 +182,17 @@ def test_committed_model_body_is_generated_from_the_record(name):
     if verilog.BEGIN in lines:
         specify = lines[lines.index(verilog.BEGIN):lines.index(verilog.END) + 1]
     assert verilog.model(CELLS[name], specify) == committed
+
+
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.sequential])
+def test_drawn_latch_waits_for_its_views_in_pending(name):
+    """A drawn sequential cell has no Verilog or datasheet until it is characterised,
+    and signoff/pending must say so."""
+    keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for check in ("logic", "liberty", "arcs"):
+        assert f"rolv:{check}:{name}/*" in keys, check
+    assert not (ROOT / "verilog" / f"{name}.v").exists()
 
 
 def test_sequential_model_is_refused():
