@@ -562,6 +562,15 @@ def test_latch_leakage_repeats_must_agree(share, resolved):
         assert (hd.latch_mean_leakage(measured) is not None) == resolved
 
 
+@pytest.mark.parametrize("lowest, resolved", [(hd.LEAKAGE_FLOOR * 1.01, True),
+                                              (hd.LEAKAGE_FLOOR * 0.99, False),
+                                              (-1e-17, False)])
+def test_latch_leakage_with_a_state_under_the_floor_is_unresolved(lowest, resolved):
+    measured = latch_result("DLX_DICE_1")
+    measured["leakage"]["D&!GATE&IQ"] = lowest
+    assert (hd.latch_mean_leakage(measured) is not None) == resolved
+
+
 @pytest.mark.parametrize("repeats", [None, {}, {"D&GATE": "low"}, {"D&GATE&Q": 1e-15}])
 def test_latch_leakage_with_a_missing_or_garbled_repeat_fails(repeats):
     measured = latch_result("DLX_1")

@@ -631,8 +631,9 @@ def latch_slowest(found):
 def latch_mean_leakage(measured):
     """Mean supply power over a latch's states; None where it is not resolved.
 
-    The states must hold both stored values, and each open state's repeat must
-    agree with its first reading within LEAKAGE_AGREEMENT.
+    The states must hold both stored values. A state under LEAKAGE_FLOOR, or an
+    open state whose repeat misses its first reading by more than
+    LEAKAGE_AGREEMENT, leaves the mean unresolved.
     """
     leakage = lookup(measured, "leakage")
     stored = {state.endswith("&IQ") for state in leakage if state.endswith("IQ")}
@@ -646,6 +647,9 @@ def latch_mean_leakage(measured):
         again = checked(again, f"repeated leakage {state}", positive=False)
         if abs(again - first) > LEAKAGE_AGREEMENT * max(abs(first), abs(again)):
             return None
+    if min(checked(value, "leakage", positive=False) for value in leakage.values()) \
+            < LEAKAGE_FLOOR:
+        return None
     return mean_leakage(measured)
 
 
@@ -1125,7 +1129,8 @@ def latch_bench_text(figures):
         "rail. The nodes inside series stacks are left free, since they float and a start "
         "that missed their level sent DLXN_DICE_1 at ss to its other state. Each open state "
         "is read a second time from the levels after its enable edge. Where the two "
-        f"readings differ by more than {LEAKAGE_AGREEMENT:.0%}, the operating points do not "
+        f"readings differ by more than {LEAKAGE_AGREEMENT:.0%}, or a state draws less than "
+        f"{si(LEAKAGE_FLOOR, 'W')} (the rounding of section 2), the operating points do not "
         "resolve that cell's leakage at that corner and no figure is given (unresolved).",
         f"The latch runs took {cpu / 60:.1f} of the study's CPU minutes.",
     ]
@@ -1133,11 +1138,7 @@ def latch_bench_text(figures):
 
 def latch_leakage_text(result):
     mean = latch_mean_leakage(result)
-    if mean is not None:
-        return si(mean, "W")
-    if mean_leakage(result) is None:
-        return f"< {si(LEAKAGE_FLOOR, 'W')}"
-    return "unresolved"
+    return "unresolved" if mean is None else si(mean, "W")
 
 
 def latch_table(figures, pair):

@@ -29,7 +29,7 @@ CURRENTS = ROOT / "doc" / "device-currents.json"
 # -----------------------------------------------------------------------------
 
 LOAD = 10e-15          # F on Q, as in the hd study
-RAMP = 1               # input ramp, in CV/I of Q
+RAMP = 0.1             # input ramp, in CV/I of Q, steep beside every write
 SEGMENT = 12           # time from one event to the next, in CV/I of Q
 STEPS = 500            # least time points in a segment
 WRITTEN = 0.10         # a node is written within this share of VDD of its new rail

@@ -92,6 +92,7 @@ The other targets are listed below.
 | `make readme` | the cell table of this README, from the records |
 | `make device-study` | `doc/device-study.md` |
 | `make hd-comparison` | `doc/hd-comparison.md` |
+| `make write-study` | `doc/latch-writes.md` and its figures, `doc/latch-writes.json`: write and hold times of the latches' storage nodes |
 | `make output-capacitance` | the second simulation of INV_1's output energy (`doc/characterisation.md`, section 6) |
 
 `make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter. Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry of `signoff/rolv.toml` with the build that its patch needs. Sign-off plants it in a copy of the project and requires a check that passes here to fail there. `aoi21_swap_a1_b1` exchanges A1 and B1 of AOI21_1 in the schematic and the layout alike, so LVS still matches, and the logic check must find the wrong function.
