@@ -147,7 +147,7 @@ CURRENTS = {"run": "`make device-study`, made up",
 
 def hand_time():
     """The hand figure of the made-up wiring, worked out apart from the study."""
-    q1 = (0.5e-15 + 1e-15 * 0.42 * 8) * 0.25 / (405e-12 * 0.42 / 2)
+    q1 = (0.5e-15 + 1e-15 * 0.42 * 8) * 0.45 / (405e-12 * 0.42 / 2)
     q2 = (0.2e-15 + 1e-15 * 0.42 * 4) * 0.25 / (4.01e-9 * 0.42)
     return q1 + q2
 

@@ -43,14 +43,15 @@ NODES = {
 }
 
 # DLX_1 writing 0 through D at ss: D falls, Q1 rises through MPW and MPWE, two
-# pfet_01v8 in series, and Q2 falls through MNS. Each stage is counted as
-# C x (VDD/2) / I, the first one whole although D is at 50% when timing starts.
+# pfet_01v8 in series, and Q2 falls through MNS. Q2 reaches its band only once
+# MPS is off, with Q1 near its rail, so Q1 is counted over its whole swing into
+# the band and Q2 as C x (VDD/2) / I. Swings are shares of VDD.
 HAND = {"corner": "ss_n40C_0v50", "cell": "DLX_1", "value": 0, "path": "data",
         "stages": (
             {"node": "Q1", "device": "pfet_01v8", "length": "0.15", "width_um": 0.42,
-             "series": 2, "drains_um": 0.42 * 4, "gates_um": 0.42 * 4},
+             "series": 2, "drains_um": 0.42 * 4, "gates_um": 0.42 * 4, "swing": 1 - WRITTEN},
             {"node": "Q2", "device": "nfet_01v8_lvt", "length": "0.18", "width_um": 0.42,
-             "series": 1, "drains_um": 0.42 * 2, "gates_um": 0.42 * 2},
+             "series": 1, "drains_um": 0.42 * 2, "gates_um": 0.42 * 2, "swing": 0.5},
         )}
 
 # A hand figure off by a factor of 2 falls outside these bounds on simulated / hand.
@@ -262,7 +263,7 @@ def hand_check(figures, currents):
         capacitance = (figure(figures, "hand_wiring", stage["node"])
                        + bench.DEVICE_C * (stage["drains_um"] + stage["gates_um"]))
         stages.append({"current": current, "capacitance": capacitance, "on_per_um": on,
-                       "time": capacitance * (vdd / 2) / current})
+                       "time": capacitance * stage["swing"] * vdd / current})
     hand = sum(stage["time"] for stage in stages)
     simulated = figure(figures, "corners", corner, "cells", HAND["cell"], "writes",
                        f"{HAND['value']} {HAND['path']}", "time")
@@ -369,9 +370,11 @@ def document(figures, currents):
     say("## 4. Hand check")
     first, second = hand["stages"]
     say(f"The write of {HAND['value']} into {HAND['cell']} through D at "
-        f"{corner_label(corners[HAND['corner']])} is checked against the sum of C x (VDD/2) "
-        "/ I over its two stages, the first counted whole although D is already at 50% when "
-        "the write time starts. Q1 rises through MPW and MPWE, two `pfet_01v8` of W 0.42 um "
+        f"{corner_label(corners[HAND['corner']])} is checked against C x dV / I summed over "
+        "its two stages. Q2 falls through a strong device but reaches its band only once MPS "
+        "is off, with Q1 near its rail, so Q1 is counted over its whole swing into the band "
+        f"(dV = {1 - WRITTEN:.1f} VDD) and Q2 over half its swing (dV = VDD/2). Q1 rises "
+        "through MPW and MPWE, two `pfet_01v8` of W 0.42 um "
         f"at L 0.15 in series, taken as half of one device's {si(first['on_per_um'])} per um "
         "at |Vgs| = |Vds| = 0.5 V (device study, section 2). Q2 falls through MNS, one "
         f"`nfet_01v8_lvt` of W 0.42 um at L 0.18 with {si(second['on_per_um'])} per um. Each "
