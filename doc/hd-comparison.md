@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI and TIELO each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 10:45 UTC, ngspice-45, commit f4fa7fd, which took 4.3 CPU minutes, except the device current of the hand check (section 7), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI, TIELO, DLX_DICE_1, DLXN_DICE_1 and DLX_1 each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 12:01 UTC, ngspice-45, commit eeb8690, which took 5.7 CPU minutes, except the device current of the hand check (section 8), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 
 ## 1. Bench
 
@@ -27,31 +27,40 @@ A tie cell has no input. Its output is held at the wrong rail through a clamp of
 
 ## 2. Summary
 
-Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate of several inputs), energy is that of one rise and one fall (averaged over the arcs of a gate, one recovery for a tie cell), and leakage is the mean over the input states. A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
+Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours ROLV. Delay is that of the slower edge of each cell (of its slowest arc for a gate of several inputs), energy is that of one rise and one fall (averaged over the arcs of a gate, one recovery for a tie cell), and leakage is the mean over the input states. A latch's delay is that of the latest of its four edges of Q, through D and through the enable, its energy the mean of those four, and its leakage the mean over six states (section 6). A leakage under 10.0 aW is within the rounding of the supply current and gives no ratio (n/a). The ratios at each corner are as follows.
 
-| Corner    | ROLV    | hd         |   Delay | Energy | Leakage | Area |
-| --------- | ------- | ---------- | ------: | -----: | ------: | ---: |
-| tt, 25 C  | INV_1   | hd inv_1   |   0.118 |  0.925 |     115 | 1.50 |
-| tt, 25 C  | BUF_2   | hd buf_2   |   0.163 |   1.09 |     351 | 2.25 |
-| tt, 25 C  | MAJ3_1  | hd maj3_1  |  0.0656 |  0.845 |     202 | 1.50 |
-| tt, 25 C  | AOI21_1 | hd a21oi_1 |  0.0696 |  0.912 |     120 | 1.88 |
-| tt, 25 C  | OAI21_1 | hd o21ai_1 |  0.0694 |  0.908 |     121 | 1.88 |
-| tt, 25 C  | TIEHI   | hd conb_1  |  4.25e6 |  0.959 |     n/a | 1.50 |
-| tt, 25 C  | TIELO   | hd conb_1  |  2.27e6 |  0.167 |     n/a | 1.50 |
-| ss, -40 C | INV_1   | hd inv_1   | 4.68e-3 |  0.924 |     n/a | 1.50 |
-| ss, -40 C | BUF_2   | hd buf_2   | 7.86e-3 |   1.08 |    11.2 | 2.25 |
-| ss, -40 C | MAJ3_1  | hd maj3_1  | 2.54e-3 |  0.858 |    4.35 | 1.50 |
-| ss, -40 C | AOI21_1 | hd a21oi_1 | 2.56e-3 |  0.917 |    3.39 | 1.88 |
-| ss, -40 C | OAI21_1 | hd o21ai_1 | 2.50e-3 |  0.903 |    3.63 | 1.88 |
-| ss, -40 C | TIEHI   | hd conb_1  |  5.31e8 |  0.959 |     n/a | 1.50 |
-| ss, -40 C | TIELO   | hd conb_1  |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ff, 100 C | INV_1   | hd inv_1   |   0.358 |  0.922 |    58.4 | 1.50 |
-| ff, 100 C | BUF_2   | hd buf_2   |   0.330 |   1.11 |     202 | 2.25 |
-| ff, 100 C | MAJ3_1  | hd maj3_1  |   0.204 |  0.839 |    65.0 | 1.50 |
-| ff, 100 C | AOI21_1 | hd a21oi_1 |   0.225 |  0.898 |    62.1 | 1.88 |
-| ff, 100 C | OAI21_1 | hd o21ai_1 |   0.228 |  0.902 |    58.7 | 1.88 |
-| ff, 100 C | TIEHI   | hd conb_1  |  1.14e5 |  0.960 |     n/a | 1.50 |
-| ff, 100 C | TIELO   | hd conb_1  |  1.40e5 |  0.329 |     n/a | 1.50 |
+| Corner    | ROLV        | hd         |   Delay | Energy | Leakage | Area |
+| --------- | ----------- | ---------- | ------: | -----: | ------: | ---: |
+| tt, 25 C  | INV_1       | hd inv_1   |   0.118 |  0.925 |     115 | 1.50 |
+| tt, 25 C  | BUF_2       | hd buf_2   |   0.163 |   1.09 |     351 | 2.25 |
+| tt, 25 C  | MAJ3_1      | hd maj3_1  |  0.0656 |  0.845 |     202 | 1.50 |
+| tt, 25 C  | AOI21_1     | hd a21oi_1 |  0.0696 |  0.912 |     120 | 1.88 |
+| tt, 25 C  | OAI21_1     | hd o21ai_1 |  0.0694 |  0.908 |     121 | 1.88 |
+| tt, 25 C  | TIEHI       | hd conb_1  |  4.25e6 |  0.959 |     n/a | 1.50 |
+| tt, 25 C  | TIELO       | hd conb_1  |  2.27e6 |  0.167 |     n/a | 1.50 |
+| tt, 25 C  | DLX_DICE_1  | hd dlxtp_1 |   0.138 |   2.49 |     444 | 6.62 |
+| tt, 25 C  | DLXN_DICE_1 | hd dlxtn_1 |   0.134 |   2.66 |     450 | 6.75 |
+| tt, 25 C  | DLX_1       | hd dlxtp_1 |  0.0878 |  0.848 |     133 | 1.62 |
+| ss, -40 C | INV_1       | hd inv_1   | 4.68e-3 |  0.924 |     n/a | 1.50 |
+| ss, -40 C | BUF_2       | hd buf_2   | 7.86e-3 |   1.08 |    11.2 | 2.25 |
+| ss, -40 C | MAJ3_1      | hd maj3_1  | 2.54e-3 |  0.858 |    4.35 | 1.50 |
+| ss, -40 C | AOI21_1     | hd a21oi_1 | 2.56e-3 |  0.917 |    3.39 | 1.88 |
+| ss, -40 C | OAI21_1     | hd o21ai_1 | 2.50e-3 |  0.903 |    3.63 | 1.88 |
+| ss, -40 C | TIEHI       | hd conb_1  |  5.31e8 |  0.959 |     n/a | 1.50 |
+| ss, -40 C | TIELO       | hd conb_1  |  2.42e8 |  0.147 |     n/a | 1.50 |
+| ss, -40 C | DLX_DICE_1  | hd dlxtp_1 | 5.64e-3 |   2.53 |     n/a | 6.62 |
+| ss, -40 C | DLXN_DICE_1 | hd dlxtn_1 | 5.28e-3 |   2.71 |     n/a | 6.75 |
+| ss, -40 C | DLX_1       | hd dlxtp_1 | 3.48e-3 |  0.862 |     n/a | 1.62 |
+| ff, 100 C | INV_1       | hd inv_1   |   0.358 |  0.922 |    58.4 | 1.50 |
+| ff, 100 C | BUF_2       | hd buf_2   |   0.330 |   1.11 |     202 | 2.25 |
+| ff, 100 C | MAJ3_1      | hd maj3_1  |   0.204 |  0.839 |    65.0 | 1.50 |
+| ff, 100 C | AOI21_1     | hd a21oi_1 |   0.225 |  0.898 |    62.1 | 1.88 |
+| ff, 100 C | OAI21_1     | hd o21ai_1 |   0.228 |  0.902 |    58.7 | 1.88 |
+| ff, 100 C | TIEHI       | hd conb_1  |  1.14e5 |  0.960 |     n/a | 1.50 |
+| ff, 100 C | TIELO       | hd conb_1  |  1.40e5 |  0.329 |     n/a | 1.50 |
+| ff, 100 C | DLX_DICE_1  | hd dlxtp_1 |   0.384 |   2.45 |     118 | 6.62 |
+| ff, 100 C | DLXN_DICE_1 | hd dlxtn_1 |   0.406 |   2.63 |     125 | 6.75 |
+| ff, 100 C | DLX_1       | hd dlxtp_1 |   0.248 |  0.845 |    35.7 | 1.62 |
 
 ROLV INV_1's slower edge is 8.49, 214 and 2.79 times faster than hd inv_1's at tt, ss and ff respectively, for 0.925, 0.924 and 0.922 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.46 ms and ROLV INV_1's rise 30.2 us.
 
@@ -143,21 +152,73 @@ The current is what the output gives into the clamp at the wrong rail. hd conb_1
 | ff, 100 C | TIELO     | LO  |  648 nA |  5.41 ns | 8.82 ns |         36.6 aJ | < 10.0 aW | yes (0.00%) |
 | ff, 100 C | hd conb_1 | LO  | 96.1 mA |  38.6 fs | 76.8 fs |          111 aJ | < 10.0 aW | yes (0.00%) |
 
-## 6. Area
+## 6. Latches
+
+A latch is measured in one transient at each corner, a sequence of events one segment apart. With the latch open, D rises and falls. The latch then closes on 0 and holds it while D rises, opens onto the 1, closes on it and holds it while D falls, and opens onto the 0. So Q moves four times, twice through D with the latch open and twice through the enable with D already changed. Every event is a ramp at the input slew of section 1 and every segment lasts that ramp plus 12 times the CV/I of Q (the lesser of its rise and fall current with the latch open, into the load and the cell's own capacitance). Delay runs from the input's 50% to Q's. While an edge of Q ends more than 2% off its rail, or a held Q strays more than 10% of VDD, every segment and the step are doubled, at most 6 times, and a held Q that still strays fails the run.
+
+Energy is the supply energy of one transition of Q, the load's charge included, averaged over the four edges. An edge through the enable also switches the enable buffers, so it costs more than one through D.
+
+Leakage is the mean supply power over six states, open with D at 0 and at 1 and closed on each stored value with D at either level. A closed latch has two operating points, so every state's operating point starts from the levels that the transient left on each node that drives a gate, and Q must sit at the stored rail. The nodes inside series stacks are left free, since they float and a start that missed their level sent DLXN_DICE_1 at ss to its other state. Each open state is read a second time from the levels after its enable edge. Where the two readings differ by more than 10%, or a state draws less than 10.0 aW (the rounding of section 2), the operating points do not resolve that cell's leakage at that corner and no figure is given (unresolved).
+
+The latch runs took 1.7 of the study's CPU minutes.
+
+The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLX_DICE_1 and hd dlxtp_1 are as follows.
+
+| Corner    | Cell       | D, rise | D, fall | Enable, rise | Enable, fall |  Energy |    Leakage | Settles     |
+| --------- | ---------- | ------: | ------: | -----------: | -----------: | ------: | ---------: | ----------- |
+| tt, 25 C  | DLX_DICE_1 |  571 ns |  777 ns |       744 ns |       819 ns | 7.98 fJ |    10.4 pW | yes (0.00%) |
+| tt, 25 C  | hd dlxtp_1 | 5.95 us | 3.88 us |      5.76 us |      4.44 us | 3.21 fJ |    23.5 fW | yes (0.00%) |
+| ss, -40 C | DLX_DICE_1 | 66.0 us | 93.8 us |      86.1 us |      98.2 us | 7.87 fJ | unresolved | yes (0.00%) |
+| ss, -40 C | hd dlxtp_1 | 17.4 ms | 8.37 ms |      16.4 ms |      8.72 ms | 3.11 fJ | unresolved | yes (0.00%) |
+| ff, 100 C | DLX_DICE_1 | 29.0 ns | 28.9 ns |      35.5 ns |      32.3 ns | 8.13 fJ |    5.93 nW | yes (0.04%) |
+| ff, 100 C | hd dlxtp_1 | 77.1 ns | 75.0 ns |      80.3 ns |      92.5 ns | 3.32 fJ |    50.1 pW | yes (0.00%) |
+
+DLX_DICE_1's latest edge is 7.27, 177 and 2.6 times faster than hd dlxtp_1's at tt, ss and ff respectively, for 2.49, 2.53 and 2.45 times the energy of a transition into the same load and 444, n/a and 118 times the leakage.
+
+The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLXN_DICE_1 and hd dlxtn_1 are as follows.
+
+| Corner    | Cell        | D, rise | D, fall | Enable, rise | Enable, fall |  Energy |    Leakage | Settles     |
+| --------- | ----------- | ------: | ------: | -----------: | -----------: | ------: | ---------: | ----------- |
+| tt, 25 C  | DLXN_DICE_1 |  573 ns |  781 ns |       691 ns |       985 ns | 9.17 fJ |    10.4 pW | yes (0.00%) |
+| tt, 25 C  | hd dlxtn_1  | 5.96 us | 3.92 us |      7.35 us |      4.37 us | 3.45 fJ |    23.2 fW | yes (0.00%) |
+| ss, -40 C | DLXN_DICE_1 | 66.2 us | 94.2 us |      81.6 us |       120 us | 9.06 fJ | unresolved | yes (0.00%) |
+| ss, -40 C | hd dlxtn_1  | 17.4 ms | 8.42 ms |      22.7 ms |      10.3 ms | 3.35 fJ | unresolved | yes (0.00%) |
+| ff, 100 C | DLXN_DICE_1 | 29.1 ns | 29.0 ns |      31.9 ns |      36.8 ns | 9.42 fJ |    5.93 nW | yes (0.04%) |
+| ff, 100 C | hd dlxtn_1  | 77.3 ns | 75.2 ns |      90.6 ns |      73.9 ns | 3.59 fJ |    47.4 pW | yes (0.00%) |
+
+DLXN_DICE_1's latest edge is 7.46, 189 and 2.46 times faster than hd dlxtn_1's at tt, ss and ff respectively, for 2.66, 2.71 and 2.63 times the energy of a transition into the same load and 450, n/a and 125 times the leakage.
+
+The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLX_1 and hd dlxtp_1 are as follows.
+
+| Corner    | Cell       | D, rise | D, fall | Enable, rise | Enable, fall |  Energy |    Leakage | Settles     |
+| --------- | ---------- | ------: | ------: | -----------: | -----------: | ------: | ---------: | ----------- |
+| tt, 25 C  | DLX_1      |  403 ns |  430 ns |       523 ns |       485 ns | 2.72 fJ |    3.12 pW | yes (0.00%) |
+| tt, 25 C  | hd dlxtp_1 | 5.95 us | 3.88 us |      5.76 us |      4.44 us | 3.21 fJ |    23.5 fW | yes (0.00%) |
+| ss, -40 C | DLX_1      | 46.7 us | 50.3 us |      60.6 us |      55.9 us | 2.68 fJ |     170 aW | yes (0.00%) |
+| ss, -40 C | hd dlxtp_1 | 17.4 ms | 8.37 ms |      16.4 ms |      8.72 ms | 3.11 fJ | unresolved | yes (0.00%) |
+| ff, 100 C | DLX_1      | 17.8 ns | 17.7 ns |      22.9 ns |      21.5 ns | 2.80 fJ |    1.79 nW | yes (0.04%) |
+| ff, 100 C | hd dlxtp_1 | 77.1 ns | 75.0 ns |      80.3 ns |      92.5 ns | 3.32 fJ |    50.1 pW | yes (0.00%) |
+
+DLX_1's latest edge is 11.4, 287 and 4.03 times faster than hd dlxtp_1's at tt, ss and ff respectively, for 0.848, 0.862 and 0.845 times the energy of a transition into the same load and 133, n/a and 35.7 times the leakage.
+
+## 7. Area
 
 ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a ROLV cell of the same width is 1.5 times larger. One conb_1 gives both a HI and a LO. The areas from the committed LEF and from the kit's LEF are as follows (um2).
 
-| ROLV    |    Area | hd         |    Area | Ratio |
-| ------- | ------: | ---------- | ------: | ----: |
-| INV_1   |  5.6304 | hd inv_1   |  3.7536 |  1.50 |
-| BUF_2   | 11.2608 | hd buf_2   |  5.0048 |  2.25 |
-| MAJ3_1  | 15.0144 | hd maj3_1  | 10.0096 |  1.50 |
-| AOI21_1 |  9.3840 | hd a21oi_1 |  5.0048 |  1.88 |
-| OAI21_1 |  9.3840 | hd o21ai_1 |  5.0048 |  1.88 |
-| TIEHI   |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
-| TIELO   |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| ROLV        |     Area | hd         |    Area | Ratio |
+| ----------- | -------: | ---------- | ------: | ----: |
+| INV_1       |   5.6304 | hd inv_1   |  3.7536 |  1.50 |
+| BUF_2       |  11.2608 | hd buf_2   |  5.0048 |  2.25 |
+| MAJ3_1      |  15.0144 | hd maj3_1  | 10.0096 |  1.50 |
+| AOI21_1     |   9.3840 | hd a21oi_1 |  5.0048 |  1.88 |
+| OAI21_1     |   9.3840 | hd o21ai_1 |  5.0048 |  1.88 |
+| TIEHI       |   5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| TIELO       |   5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| DLX_DICE_1  |  99.4704 | hd dlxtp_1 | 15.0144 |  6.62 |
+| DLXN_DICE_1 | 101.3472 | hd dlxtn_1 | 15.0144 |  6.75 |
+| DLX_1       |  24.3984 | hd dlxtp_1 | 15.0144 |  1.62 |
 
-## 7. Hand check
+## 8. Hand check
 
 The hd inv_1 rise at ss, -40 C is checked against C x (VDD/2) / I. Its pull-up is one `pfet_01v8_hvt` of W 1 um at L 0.15, which carries 560 fA per um at |Vgs| = |Vds| = 0.5 V (device study, section 2). The charged node holds the 10.0 fF load, 389 aF of extracted wiring on Y and about 1 fF per um of its 1.65 um of drain width, 12.0 fF in all. The hand figure is 12.0 fF x 0.25 V / 560 fA = 5.37 ms.
 
