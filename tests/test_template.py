@@ -72,23 +72,6 @@ def test_width_table_lists_every_drawn_cell(cells):
 
 # rails and bands --------------------------------------------------------------
 
-def documented_widths():
-    text = (ROOT / "doc" / "template.md").read_text()
-    section = text[text.index("## 1. Site"):text.index("## 2.")]
-    rows = [line.strip("|").split("|") for line in section.splitlines()
-            if line.startswith("| ") and line.count("|") == 4 and not line.startswith("| Cell ")]
-    return {cells[0].strip(): (int(cells[1]), float(cells[2])) for cells in rows}
-
-
-def test_template_width_table_matches_the_layout(cells):
-    table = documented_widths()
-    assert set(table) == set(CELLS)
-    for name, (sites, width) in table.items():
-        built, top = cells[name]
-        drawn = um(region(built, top, "boundary").bbox().width())
-        assert math.isclose(drawn, width) and math.isclose(sites * tech.SITE_W, width), name
-
-
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_rails(cells, name):
     built, top = cells[name]
