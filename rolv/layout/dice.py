@@ -55,12 +55,13 @@ VIA_GAP = 0.52            # pair output to the via column
 VIA_RAIL = 0.34           # via column to the keeper rail
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
 
-# Q and DB inverters: Qout | Qline | rail | Dline | DBout, with Dline stretched
-# onto an access column and DBout 0.48 from it, so that the mcons of D and DB
-# on track 6 keep m1.2 from each other
+# D and Q inverters between the write rails of X2 and X3, each sharing one:
+# rail | Dline | DBout | Qout | Qline | rail. Dline and Qout lie on access
+# columns two sites apart. DB meets tracks 3 and 6 on jogs right of DBout,
+# so that its mcons keep m1.2 from those of D on Dline.
 QD_PITCH = 0.34
-QD_SPAN = 1.02
-QD_DB = 0.48
+QD_SPAN = 0.92
+DB_JOG = 0.14
 
 # mcons moved off their column to keep m1.2 from a neighbouring track's mcon
 GB_SHIFT = 0.15           # GBn on the keeper-enable line, towards the keeper
@@ -134,16 +135,17 @@ def plan(inverted):
 
     for block in ORDER:
         if block == "QD":
-            # Q and D on access columns
-            x_q = on_grid_after(edge, 0)
-            x_d = on_grid_after(x_q, QD_SPAN)
-            stretch = snap((x_d - x_q - QD_PITCH) / 2)
-            out.qd = {"Qout": x_q, "Qline": snap(x_q + QD_PITCH),
-                      "R": snap(x_q + QD_PITCH + stretch), "Dline": x_d,
-                      "DBout": snap(x_d + QD_DB)}
-            edge = snap(out.qd["DBout"] + DIFF_GAP)
+            # D and Q on access columns, on the rail of the strip before
+            left = max(out.strips[placed].x["R"], out.strips[placed].x["R0"])
+            x_d = on_grid_after(left, QD_PITCH)
+            x_q = snap(x_d + QD_SPAN)
+            out.qd = {"left": left, "Dline": x_d, "DBout": snap(x_d + QD_PITCH),
+                      "Qout": x_q, "Qline": snap(x_q + QD_PITCH),
+                      "right": snap(x_q + 2 * QD_PITCH)}
+            edge = out.qd["right"]
             continue
         node, s = block
+        placed = node
         if s > 0:
             p = pair(node, snap(edge + PAIR["o1"]), s)
             keeper = snap(p.via + VIA_RAIL)
@@ -468,18 +470,22 @@ def draw_pair(pen, pair, s, inverted):
 
 
 def draw_qd(pen, qd):
-    """Q = !X1 and DB = !D: Qout | Qline | rail | Dline | DBout."""
-    pen.diffusion(qd["Qout"], qd["DBout"])
-    pen.full_line(qd["Qline"], "MNQ", "MPQ")
+    """DB = !D and Q = !X1: rail | Dline | DBout | Qout | Qline | rail, on the
+    write rails of X2 and X3."""
+    pen.diffusion(qd["left"], qd["DBout"])
+    pen.diffusion(qd["Qout"], qd["right"])
     pen.full_line(qd["Dline"], "MND", "MPD")
-    pen.rail(qd["R"])
-    q_span = pen.output(qd["Qout"])
+    pen.full_line(qd["Qline"], "MNQ", "MPQ")
     pen.output(qd["DBout"], high=LANE[6] + HALF)
+    q_span = pen.output(qd["Qout"])
+    jog = snap(qd["DBout"] + DB_JOG)
+    for lane in (LANE[3], LANE[6]):
+        pen.li(qd["DBout"] - LI / 2, lane - HALF, jog + LI / 2, lane + HALF)
     pen.label("DB", qd["DBout"], pen.n_span[0] + LABEL_IN)
     pen.pc_li_tall(qd["Qline"])
     pen.li_v(qd["Qline"], PC, LANE[10] + HALF)
     pen.pc_li_tall(qd["Dline"])
-    return q_span
+    return q_span, jog
 
 
 # -----------------------------------------------------------------------------
@@ -501,7 +507,7 @@ def dice(canvas, sizes, inverted=False):
     for node in (1, 2, 3, 4):
         pins[("strip", node)] = draw_strip(pen, layout.strips[node])
         pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node].s, inverted)
-    q_span = draw_qd(pen, layout.qd)
+    q_span, db_jog = draw_qd(pen, layout.qd)
 
     # npc around the bottom pads of each strip
     npc = HALF + tech.RULES["licon.15"]
@@ -579,10 +585,10 @@ def dice(canvas, sizes, inverted=False):
     d2, d4 = layout.strips[2].x["d"], layout.strips[4].x["d"]
     pen.pc_li_tall(d2)
     pen.li_v(d2, LANE[3] - HALF, PC)
-    pen.lane(d2, qd["DBout"], LANE[3])
+    pen.lane(d2, db_jog, LANE[3])
     pen.pc_li_wide(d4)
     pen.li_v(d4, PC, LANE[6] + HALF)
-    pen.lane(qd["DBout"], d4, LANE[6])
+    pen.lane(db_jog, d4, LANE[6])
 
     # pins
     x_clock = pins[("pair", 1)]["clock"]
