@@ -33,9 +33,6 @@ N_TOP = 1.055
 PAD_LOW = 0.34
 PAD_N_TOP = snap(N_TOP + tech.RULES["poly.8"])
 
-# The li1 run that crosses under a storage node's met1 jumper
-T3 = (1.10, 1.27)
-
 # met1 lanes on the track grid
 LANE = {k: tech.track_y(k) for k in range(1, 11)}
 
@@ -47,7 +44,7 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # further apart than the contacted pitch, because the li1 of every pad, node
 # and riser must keep li.3 from its neighbours, and the poly contact row pads
 # of neighbouring lines poly.2 from each other.
-STRIP = {"a": 0.42, "b": 0.96, "X": 1.38, "c": 1.80, "d": 2.34, "R": 2.68}
+STRIP = {"a": 0.42, "b": 0.96, "X": 1.30, "c": 1.64, "d": 2.18, "R": 2.52}
 
 # enable pair, from the output next to the strip away from it
 PAIR = {"o2": 0.0, "i2": 0.34, "R": 0.68, "i1": 1.02, "o1": 1.36}
@@ -64,8 +61,6 @@ QD_SPAN = 0.92
 DB_JOG = 0.14
 
 # mcons moved off their column to keep m1.2 from a neighbouring track's mcon
-GB_SHIFT = 0.15           # GBn on the keeper-enable line, towards the keeper
-G_SHIFT = 0.03            # Gn on the keeper-enable pad, away from the jumper
 PAIR_SHIFT = 0.1          # Gn at the pair, and DLXN_DICE_1's inner link
 
 # A label of a contacted column sits on its diffusion, clear of the licon, so
@@ -360,8 +355,8 @@ def draw_strip(pen, strip):
     """rail | keeper | KN KP | keeper enable | Xn | write enable | WN WP | write | rail
 
     Line b holds the keeper enables (n GBn, p Gn) and line c the write enables
-    (n Gn, p GBn). GBn joins the n part of b to the p part of c along T3, under
-    the node's met1 jumper. Gn leaves both of its pads on met1 towards the pair.
+    (n Gn, p GBn). The node runs in li1 from its n contact to its p contact, and
+    GBn crosses it on track 3 from b to c.
     """
     x, s, node = strip.x, strip.s, strip.node
     lines = strip_devices(node)
@@ -372,30 +367,26 @@ def draw_strip(pen, strip):
     pen.rail(x["R0"])
     pen.rail(x["R"])
 
-    # node: n contact, met1 jumper over T3, li1 on to the p contact
+    # node
     n, p = pen.column(x["X"])
     xn = x["X"]
-    pen.li(xn - HALF - LI_OVER, n[0], xn + HALF + LI_OVER, n[1])
-    y_low, y_high = snap(sum(n) / 2), PC
-    pen.canvas.square("mcon", xn, y_low, dev.LICON)
-    pen.canvas.square("mcon", xn, y_high, dev.LICON)
-    pen.canvas.box("met1", xn - M1_ALONG, y_low - M1_ACROSS, xn + M1_ALONG, y_high + M1_ACROSS)
-    pen.li_v(xn, y_high - HALF, p[1] + LI_OVER)
+    pen.li_v(xn, n[0] - LI_OVER, p[1] + LI_OVER)
     pen.label(f"X{node}", xn, pen.n_span[0] + LABEL_IN)
     pen.label(f"X{node}", xn, pen.p_span[1] - LABEL_IN)
 
-    # GBn: n part of b, T3, p part of c
+    # GBn: n part of b on track 2, up to track 3 and along to the p part of c
     xb, xc = x["b"], x["c"]
     pen.low_li(xb)
-    pen.li_v(xb, PAD_LOW, T3[1])
-    pen.li_h(min(xb, xc) - LI / 2, max(xb, xc) + LI / 2, sum(T3) / 2, (T3[1] - T3[0]) / 2)
-    pen.pc_li_wide(xc)
-    pen.li_v(xc, T3[0], PC)
-    bulge = snap(xb - s * GB_SHIFT)
-    pen.li(min(bulge, xb) - LI / 2, LANE[2] - HALF, max(bulge, xb) + LI / 2, LANE[2] + HALF)
+    pen.li_v(xb, PAD_LOW, LANE[2] + HALF)
+    pen.pc_li_tall(xc)
+    pen.li_v(xc, LANE[3] - HALF, PC)
+    pen.via(xb, LANE[2])
+    pen.m1_v(xb, LANE[2], LANE[3] + M1_HALF)
+    pen.m1_h(xb - s * M1_HALF, xc, LANE[3])
+    pen.via(xc, LANE[3])
 
     # Gn: p part of b, n part of c
-    pen.pc_li_wide(xb)
+    pen.pc_li_tall(xb)
     pen.low_li(xc)
     pen.li_v(xc, PAD_LOW, LANE[1] + HALF)
 
@@ -413,9 +404,9 @@ def draw_strip(pen, strip):
         pen.label(f"X{node}{kind}N", middle, n_mid)
         pen.label(f"X{node}{kind}P", middle, p_mid)
     return {
-        "G_pad": snap(xb - s * G_SHIFT),    # on lane 4
+        "G_pad": xb,                        # on lane 4
         "G_low": xc,                        # on lane 1
-        "GB": bulge,                        # on lane 2
+        "GB": xb,                           # on lane 2
     }
 
 
