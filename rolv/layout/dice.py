@@ -44,13 +44,20 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # further apart than the contacted pitch, because the li1 of every pad, node
 # and riser must keep li.3 from its neighbours, and the poly contact row pads
 # of neighbouring lines poly.2 from each other.
-STRIP = {"a": 0.42, "b": 0.96, "X": 1.30, "c": 1.64, "d": 2.18, "R": 2.52}
+# The via column V takes the keeper's n gate from a jog below the poly
+# contact row up to the node's lane.
+STRIP = {"a": 0.42, "V": 0.76, "b": 1.10, "X": 1.44, "c": 1.78, "d": 2.32, "R": 2.66}
 
-# enable pair, from the output next to the strip away from it
+# The keeper's n gate jogs from a to V in li1 just below the pads of a and b.
+JOG = (1.025, 1.195)
+
+# Enable pair at an end of the cell, from the output next to the strip away
+# from it, and a pair between two strips, from the keeper rail of its own
+# strip to the rail of the next, whose inverters share those rails.
 PAIR = {"o2": 0.0, "i2": 0.34, "R": 0.68, "i1": 1.02, "o1": 1.36}
-VIA_GAP = 0.52            # pair output to the via column
-VIA_RAIL = 0.34           # via column to the keeper rail
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
+SHARED = {"i2": 0.34, "o2": 0.68, "o1": snap(0.68 + DIFF_GAP), "i1": snap(1.02 + DIFF_GAP),
+          "R": snap(1.36 + DIFF_GAP)}
 
 # D and Q inverters between the write rails of X2 and X3, each sharing one:
 # rail | Dline | DBout | Qout | Qline | rail. Dline and Qout lie on access
@@ -84,7 +91,7 @@ class Strip:
 class Pair:
     node: int
     x: dict                     # o1 i1 R i2 o2
-    via: float
+    shared: bool                # inverters on the rails of two strips
 
 
 @dataclass
@@ -108,15 +115,19 @@ def plan(inverted):
 
         P1  S1  P2  S2  QD  S3  P3  S4  P4
 
-    Each node's enable pair sits on its keeper side, with a via column
-    between them that brings the keeper's n gate down to track 3.
+    Each node's enable pair sits on its keeper side. A pair between two
+    strips shares their rails, and the pairs at the ends have their own.
     """
     out = Plan()
     clock = "i2" if inverted else "i1"
 
-    def pair(node, x_o2, s):
-        x = {name: snap(x_o2 - s * offset) for name, offset in PAIR.items()}
-        return Pair(node, x, snap(x_o2 + s * VIA_GAP))
+    def end_pair(node, x_rail, s):
+        x = {name: snap(x_rail - s * (DIFF_GAP + offset)) for name, offset in PAIR.items()}
+        return Pair(node, x, False)
+
+    def shared_pair(node, x_rail, s):
+        x = {name: snap(x_rail - s * offset) for name, offset in SHARED.items()}
+        return Pair(node, x, True)
 
     def strip(node, x_rail, s):
         x = {name: snap(x_rail + s * offset) for name, offset in STRIP.items()}
@@ -127,30 +138,40 @@ def plan(inverted):
     first = snap(tech.EDGE_DIFF + ENCLOSE)
     clock_offset = PAIR["o1"] - PAIR[clock]
     edge = snap(on_grid_after(first, clock_offset) - clock_offset)
+    rail = None
+    strips = [block for block in ORDER if block != "QD"]
 
     for block in ORDER:
         if block == "QD":
-            # D and Q on access columns, on the rail of the strip before
-            left = max(out.strips[placed].x["R"], out.strips[placed].x["R0"])
+            # D and Q on access columns, from the rail before
+            left = rail if rail is not None else edge
             x_d = on_grid_after(left, QD_PITCH)
             x_q = snap(x_d + QD_SPAN)
             out.qd = {"left": left, "Dline": x_d, "DBout": snap(x_d + QD_PITCH),
                       "Qout": x_q, "Qline": snap(x_q + QD_PITCH),
                       "right": snap(x_q + 2 * QD_PITCH)}
-            edge = out.qd["right"]
+            rail = out.qd["right"]
             continue
         node, s = block
-        placed = node
         if s > 0:
-            p = pair(node, snap(edge + PAIR["o1"]), s)
-            keeper = snap(p.via + VIA_RAIL)
+            if rail is None:
+                keeper = snap(edge + PAIR["o1"] + DIFF_GAP)
+                p = end_pair(node, keeper, s)
+            else:
+                keeper = snap(rail + SHARED["R"])
+                p = shared_pair(node, keeper, s)
             out.strips[node] = strip(node, keeper, s)
-            edge = snap(out.strips[node].x["R"] + DIFF_GAP)
+            rail = out.strips[node].x["R"]
         else:
-            keeper = snap(edge + STRIP["R"])
+            left = rail if rail is not None else edge
+            keeper = snap(left + STRIP["R"])
             out.strips[node] = strip(node, keeper, s)
-            p = pair(node, snap(keeper + VIA_RAIL + VIA_GAP), s)
-            edge = snap(p.x["o1"] + DIFF_GAP)
+            if block is not strips[-1]:
+                p = shared_pair(node, keeper, s)
+                rail = p.x["R"]
+            else:
+                p = end_pair(node, keeper, s)
+                rail = None
         out.pairs[node] = p
 
     last = max(max(p.x.values()) for p in out.pairs.values())
@@ -390,11 +411,12 @@ def draw_strip(pen, strip):
     pen.low_li(xc)
     pen.li_v(xc, PAD_LOW, LANE[1] + HALF)
 
-    # keeper: n part down to track 3, p part up to its lane
-    xa = x["a"]
+    # keeper: n part along the jog to V, p part up to its lane
+    xa, xv = x["a"], x["V"]
     pen.low_li(xa)
-    pen.li_v(xa, PAD_LOW, LANE[3] + HALF)
-    pen.pc_li_wide(xa)
+    pen.li_v(xa, PAD_LOW, JOG[1])
+    pen.li(min(xa, xv) - LI / 2, JOG[0], max(xa, xv) + LI / 2, JOG[1])
+    pen.pc_li_tall(xa)
 
     # midpoints
     n_mid = snap(sum(pen.n_span) / 2)
@@ -418,7 +440,8 @@ def pair_devices(node, inverted):
 
 
 def draw_pair(pen, pair, s, inverted):
-    """o1 | i1 | rail | i2 | o2, with o2 next to the strip.
+    """o1 | i1 | rail | i2 | o2 at an end of the cell, with o2 next to the
+    strip, or rail | i1 | o1 | o2 | i2 | rail between two strips.
 
     o1 drives GBn and o2 drives Gn in both cells. DLX_DICE_1 clocks i1
     (GATE to GBn, then GBn to Gn on i2); DLXN_DICE_1 clocks i2 (GATE_N to Gn,
@@ -426,17 +449,22 @@ def draw_pair(pen, pair, s, inverted):
     """
     x, node = pair.x, pair.node
     on_i1, on_i2 = pair_devices(node, inverted)
-    pen.diffusion(min(x["o1"], x["o2"]), max(x["o1"], x["o2"]))
+    if pair.shared:
+        pen.diffusion(min(x["R"], x["o1"]), max(x["R"], x["o1"]))
+        pen.diffusion(min(x["o2"], x["i2"] + s * QD_PITCH), max(x["o2"], x["i2"] + s * QD_PITCH))
+    else:
+        pen.diffusion(min(x["o1"], x["o2"]), max(x["o1"], x["o2"]))
+        pen.rail(x["R"])
     pen.full_line(x["i1"], *on_i1)
     pen.full_line(x["i2"], *on_i2)
-    pen.rail(x["R"])
     pen.output(x["o1"])
     pen.output(x["o2"], low=LANE[1] - HALF)
     pen.label(f"GB{node}", x["o1"], pen.n_span[0] + LABEL_IN)
     pen.label(f"G{node}", x["o2"], pen.n_span[0] + LABEL_IN)
 
     # Gn reaches o2 on lanes 1 and 4, GBn reaches o1 on lane 2
-    bulge = snap(x["o2"] + s * PAIR_SHIFT)
+    away = 1 if x["o2"] > x["i2"] else -1
+    bulge = snap(x["o2"] + away * PAIR_SHIFT)
     pen.li(min(x["o2"], bulge) - LI / 2, PC - HALF, max(x["o2"], bulge) + LI / 2, PC + HALF)
 
     clock, fed = ("i2", "i1") if inverted else ("i1", "i2")
@@ -445,7 +473,8 @@ def draw_pair(pen, pair, s, inverted):
     # inner link on lane 3
     pen.pc_li_tall(x[fed])
     pen.li_v(x[fed], LANE[3] - HALF, PC)
-    fed_via = snap(x[fed] + (s * PAIR_SHIFT if inverted else 0))
+    away = 1 if x["i1"] > x["o1"] else -1
+    fed_via = snap(x[fed] + (away * PAIR_SHIFT if inverted else 0))
     if fed_via != x[fed]:
         pen.li(min(x[fed], fed_via) - LI / 2, LANE[3] - HALF, max(x[fed], fed_via) + LI / 2,
                LANE[3] + HALF)
@@ -520,14 +549,14 @@ def dice(canvas, sizes, inverted=False):
             x0, x1 = sorted((pair["G"], pair["G_pad"]))
             pen.canvas.box("met1", x0 - M1_HALF, LANE[3] - M1_HALF, x1 + M1_HALF, LANE[4])
 
-    # keeper n gates: track 3 to the via column, then up to the node's lane
-    x_lane = {1: LANE[10], 2: LANE[8], 3: LANE[7], 4: LANE[9]}
+    # keeper n gates: from the jog up V to the right neighbour's lane. The
+    # two neighbours of a node have lanes apart, so that the mcons of a and V
+    # keep m1.2 from each other.
+    x_lane = {1: LANE[8], 2: LANE[7], 3: LANE[10], 4: LANE[9]}
     for node in (1, 2, 3, 4):
-        strip = layout.strips[node]
-        via = layout.pairs[node].via
+        via = layout.strips[node].x["V"]
         fed = node % 4 + 1
-        pen.lane(strip.x["a"], via, LANE[3])
-        pen.li_v(via, LANE[3] - HALF, x_lane[fed] + HALF)
+        pen.li_v(via, JOG[0], x_lane[fed] + HALF)
         pen.via(via, x_lane[fed])
 
     # keeper p gates: up from the pad to the left neighbour's lane
@@ -547,7 +576,7 @@ def dice(canvas, sizes, inverted=False):
     ends = {k: [] for k in (1, 2, 3, 4)}
     for node in (1, 2, 3, 4):
         ends[node].append(layout.strips[node].x["X"])
-        ends[node % 4 + 1].append(layout.pairs[node].via)
+        ends[node % 4 + 1].append(layout.strips[node].x["V"])
         ends[(node - 2) % 4 + 1].append(layout.strips[node].x["a"])
     ends[1].append(layout.qd["Qline"])
     pen.via(layout.qd["Qline"], x_lane[1])
