@@ -100,6 +100,7 @@ class Plan:
     pairs: dict = field(default_factory=dict)
     qd: dict = field(default_factory=dict)
     width: float = 0.0
+    clock: int = 1              # the pair whose clock line carries the pin
 
 
 def on_grid_after(x, minimum):
@@ -110,8 +111,27 @@ def on_grid_after(x, minimum):
     return tech.track_x(k)
 
 
+def on_grid(x):
+    steps = (x - tech.TRACK_X0) / tech.SITE_W
+    return abs(steps - round(steps)) < 1e-6
+
+
 def plan(inverted):
-    """Every column of the cell, left to right.
+    """The narrowest placement whose clock pin, on one pair's clock line, lies
+    on an access column."""
+    clock = "i2" if inverted else "i1"
+    start = snap(tech.EDGE_DIFF + ENCLOSE)
+    while True:
+        out = place(start)
+        for node, pair in sorted(out.pairs.items()):
+            if on_grid(pair.x[clock]):
+                out.clock = node
+                return out
+        start = snap(start + 0.005)
+
+
+def place(start):
+    """Every column of the cell, left to right, with the first column at start.
 
         P1  S1  P2  S2  QD  S3  P3  S4  P4
 
@@ -119,7 +139,6 @@ def plan(inverted):
     strips shares their rails, and the pairs at the ends have their own.
     """
     out = Plan()
-    clock = "i2" if inverted else "i1"
 
     def end_pair(node, x_rail, s):
         x = {name: snap(x_rail - s * (DIFF_GAP + offset)) for name, offset in PAIR.items()}
@@ -134,10 +153,7 @@ def plan(inverted):
         x["R0"] = x_rail
         return Strip(node, s, x)
 
-    # the clock pin is the first pair's clock line, on an access column
-    first = snap(tech.EDGE_DIFF + ENCLOSE)
-    clock_offset = PAIR["o1"] - PAIR[clock]
-    edge = snap(on_grid_after(first, clock_offset) - clock_offset)
+    edge = start
     rail = None
     strips = [block for block in ORDER if block != "QD"]
 
@@ -611,7 +627,7 @@ def dice(canvas, sizes, inverted=False):
     pen.lane(db_jog, d4, LANE[6])
 
     # pins
-    x_clock = pins[("pair", 1)]["clock"]
+    x_clock = pins[("pair", layout.clock)]["clock"]
     canvas.pin("li1", clock, (x_clock - LI / 2, PC - HALF - LI_OVER, x_clock + LI / 2,
                               LANE[5] + HALF), (x_clock, PC))
     x_d = qd["Dline"]
