@@ -45,8 +45,11 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # and riser must keep li.3 from its neighbours, and the poly contact row pads
 # of neighbouring lines poly.2 from each other.
 # The via column V takes the keeper's n gate from a jog below the poly
-# contact row up to the node's lane.
-STRIP = {"a": 0.42, "V": 0.76, "b": 1.10, "X": 1.44, "c": 1.78, "d": 2.32, "R": 2.66}
+# contact row up to the node's lane. The keeper's poly contact row pad and
+# riser (A) sit 0.075 from its line towards the keeper rail, which brings V
+# and the lines after it closer.
+STRIP = {"a": 0.42, "A": 0.345, "V": 0.685, "b": 1.025, "X": 1.365, "c": 1.705, "d": 2.245,
+         "R": 2.585}
 
 # The keeper's n gate jogs from a to V in li1 just below the pads of a and b.
 JOG = (1.025, 1.195)
@@ -203,6 +206,8 @@ def place(start):
 
 GATE_TO_LICON = tech.RULES["licon.11"] + HALF
 PAD_HALF = HALF + tech.RULES["licon.8a"]
+LOW_PAD_HALF = HALF + tech.RULES["licon.8"]
+PAD_SHIFT = {"a": snap(STRIP["A"] - STRIP["a"])}
 
 # a line's neighbour on each side: (offset, "contact" or "line")
 STRIP_SIDES = {
@@ -211,6 +216,12 @@ STRIP_SIDES = {
     "c": ((STRIP["c"] - STRIP["X"], "contact"), (STRIP["d"] - STRIP["c"], "d")),
     "d": ((STRIP["d"] - STRIP["c"], "c"), (STRIP["R"] - STRIP["d"], "contact")),
 }
+
+
+def reach(name, length, toward):
+    """How far a strip line's poly reaches from its centre towards a neighbour
+    (toward +1 is the write rail's side)."""
+    return max(length / 2, LOW_PAD_HALF, PAD_HALF + toward * PAD_SHIFT.get(name, 0.0))
 
 
 def shortfalls(cell, sizes):
@@ -229,9 +240,10 @@ def shortfalls(cell, sizes):
                 if other == "contact":
                     room, rule = offset - length / 2 - GATE_TO_LICON, "licon.11"
                 else:
-                    # the poly contact row pads are wider than a short line
-                    near = max(length / 2, PAD_HALF)
-                    far = max(longest(lines[other]) / 2, PAD_HALF)
+                    # the pads are wider than a short line
+                    toward = 1 if STRIP[other] > STRIP[name] else -1
+                    near = reach(name, length, toward)
+                    far = reach(other, longest(lines[other]), -toward)
                     room, rule = offset - near - far - tech.RULES["poly.2"], "poly.2"
                 if room < -1e-9:
                     short.append((lines[name], length, rule))
@@ -339,14 +351,15 @@ class Pen:
         self.canvas.box("poly", p0, PC, p1, top)
         self.pc_pad(x)
 
-    def split_line(self, x, n_name, p_name):
-        """n part padded below the n diffusion, p part on the poly contact row."""
+    def split_line(self, x, n_name, p_name, pad=None):
+        """n part padded below the n diffusion, p part on the poly contact row
+        (its pad at x unless given)."""
         (n0, n1), (p0, p1) = self.parts(x, n_name, p_name)
         _, top = dev.gate_extent(*self.p_span)
         self.canvas.box("poly", n0, PAD_LOW, n1, PAD_N_TOP)
         self.low_pad(x)
         self.canvas.box("poly", p0, PC, p1, top)
-        self.pc_pad(x)
+        self.pc_pad(x if pad is None else pad)
 
     def pc_pad(self, x):
         along = HALF + tech.RULES["licon.8"]
@@ -398,7 +411,8 @@ def draw_strip(pen, strip):
     x, s, node = strip.x, strip.s, strip.node
     lines = strip_devices(node)
     pen.diffusion(min(x["R0"], x["R"]), max(x["R0"], x["R"]))
-    for name in ("a", "b", "c"):
+    pen.split_line(x["a"], *lines["a"], pad=x["A"])
+    for name in ("b", "c"):
         pen.split_line(x[name], *lines[name])
     pen.full_line(x["d"], *lines["d"])
     pen.rail(x["R0"])
@@ -432,7 +446,7 @@ def draw_strip(pen, strip):
     pen.low_li(xa)
     pen.li_v(xa, PAD_LOW, JOG[1])
     pen.li(min(xa, xv) - LI / 2, JOG[0], max(xa, xv) + LI / 2, JOG[1])
-    pen.pc_li_tall(xa)
+    pen.pc_li_tall(x["A"])
 
     # midpoints
     n_mid = snap(sum(pen.n_span) / 2)
@@ -579,8 +593,8 @@ def dice(canvas, sizes, inverted=False):
     for node in (1, 2, 3, 4):
         strip = layout.strips[node]
         fed = (node - 2) % 4 + 1
-        pen.li_v(strip.x["a"], PC, x_lane[fed] + HALF)
-        pen.via(strip.x["a"], x_lane[fed])
+        pen.li_v(strip.x["A"], PC, x_lane[fed] + HALF)
+        pen.via(strip.x["A"], x_lane[fed])
 
     # node risers
     for node in (1, 2, 3, 4):
@@ -593,7 +607,7 @@ def dice(canvas, sizes, inverted=False):
     for node in (1, 2, 3, 4):
         ends[node].append(layout.strips[node].x["X"])
         ends[node % 4 + 1].append(layout.strips[node].x["V"])
-        ends[(node - 2) % 4 + 1].append(layout.strips[node].x["a"])
+        ends[(node - 2) % 4 + 1].append(layout.strips[node].x["A"])
     ends[1].append(layout.qd["Qline"])
     pen.via(layout.qd["Qline"], x_lane[1])
     for node, xs in ends.items():
