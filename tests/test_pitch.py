@@ -333,7 +333,7 @@ def draw_dice(sizes):
 # no longer sets poly.2 to the line across the midpoint. The keeper's pad sits
 # towards the keeper rail, so its line alone holds up to 0.46.
 @pytest.mark.parametrize("lengths", [
-    {"strip": 0.33}, {"MNK3": 0.46}, {"MPW2": 0.33}, {"pair": 0.40}, {"MPQ": 0.40},
+    {"strip": 0.33}, {"MNK3": 0.46}, {"MPW2": 0.33}, {"pair": 0.26}, {"MPQ": 0.40},
 ])
 def test_dice_holds_its_longest_lines(lengths):
     assert short_of_rules(*draw_dice(dice_sized(**lengths))) == []
@@ -343,7 +343,7 @@ def test_dice_holds_its_longest_lines(lengths):
     ({"strip": 0.335}, "poly.2"),
     ({"MNK3": 0.465}, "poly.2"),
     ({"MPW2": 0.335}, "poly.2"),
-    ({"pair": 0.405}, "licon.11"),
+    ({"pair": 0.265}, "licon.11"),
     ({"MPQ": 0.405}, "licon.11"),
 ])
 def test_dice_refuses_a_line_just_too_long(lengths, rule):

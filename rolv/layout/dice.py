@@ -54,13 +54,31 @@ STRIP = {"a": 0.42, "A": 0.345, "V": 0.685, "b": 1.025, "X": 1.365, "c": 1.705, 
 # The keeper's n gate jogs from a to V in li1 just below the pads of a and b.
 JOG = (1.025, 1.195)
 
-# Enable pair at an end of the cell, from the output next to the strip away
-# from it, and a pair between two strips, from the keeper rail of its own
-# strip to the rail of the next, whose inverters share those rails.
-PAIR = {"o2": 0.0, "i2": 0.34, "R": 0.68, "i1": 1.02, "o1": 1.36}
+# Enable pair lines lie 0.34 from their outputs and from the rail, except
+# the line fed by the other inverter, which lies 0.27 from the rail. Its pad
+# li1 stays out of the rail's li1, and the clock line's riser would not.
+PAIR_PITCH = 0.34
+FED_RAIL = 0.27
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
-SHARED = {"i2": 0.34, "o2": 0.68, "o1": snap(0.68 + DIFF_GAP), "i1": snap(1.02 + DIFF_GAP),
-          "R": snap(1.36 + DIFF_GAP)}
+
+
+def pair_offsets(inverted, shared):
+    """Columns of an enable pair. At an end of the cell they run from the
+    output next to the strip away from it, and between two strips from the
+    keeper rail of the pair's own strip to the rail of the next, which the
+    inverters share."""
+    gap = {"i1": PAIR_PITCH, "i2": PAIR_PITCH}
+    gap["i1" if inverted else "i2"] = FED_RAIL
+    if shared:
+        i2 = gap["i2"]
+        o1 = snap(i2 + PAIR_PITCH + DIFF_GAP)
+        i1 = snap(o1 + PAIR_PITCH)
+        return {"i2": i2, "o2": snap(i2 + PAIR_PITCH), "o1": o1, "i1": i1,
+                "R": snap(i1 + gap["i1"])}
+    rail = snap(PAIR_PITCH + gap["i2"])
+    i1 = snap(rail + gap["i1"])
+    return {"o2": 0.0, "i2": PAIR_PITCH, "R": rail, "i1": i1, "o1": snap(i1 + PAIR_PITCH)}
+
 
 # D and Q inverters between the write rails of X2 and X3, each sharing one:
 # rail | Dline | DBout | Qout | Qline | rail. Dline and Qout lie on access
@@ -121,19 +139,28 @@ def on_grid(x):
 
 def plan(inverted):
     """The narrowest placement whose clock pin, on one pair's clock line, lies
-    on an access column."""
+    on an access column. The pairs left of QD move with the first column and
+    those right of it with a stretch of the Q inverter's rail."""
     clock = "i2" if inverted else "i1"
-    start = snap(tech.EDGE_DIFF + ENCLOSE)
-    while True:
-        out = place(start)
-        for node, pair in sorted(out.pairs.items()):
-            if on_grid(pair.x[clock]):
-                out.clock = node
-                return out
-        start = snap(start + 0.005)
+    first = snap(tech.EDGE_DIFF + ENCLOSE)
+    best = None
+    for shift in range(round(tech.SITE_W / 0.005)):
+        start = snap(first + 0.005 * shift)
+        base = place(start, inverted)
+        stretches = {0.0}
+        for pair in base.pairs.values():
+            if pair.x[clock] > base.qd["right"]:
+                stretches.add(snap(on_grid_after(pair.x[clock], 0) - pair.x[clock]))
+        for stretch in sorted(stretches):
+            out = place(start, inverted, stretch)
+            pins = [node for node, pair in sorted(out.pairs.items()) if on_grid(pair.x[clock])]
+            if pins and (best is None or out.width < best.width - 1e-9):
+                out.clock = pins[0]
+                best = out
+    return best
 
 
-def place(start):
+def place(start, inverted, stretch=0.0):
     """Every column of the cell, left to right, with the first column at start.
 
         P1  S1  P2  S2  QD  S3  P3  S4  P4
@@ -142,13 +169,14 @@ def place(start):
     strips shares their rails, and the pairs at the ends have their own.
     """
     out = Plan()
+    end, shared = pair_offsets(inverted, False), pair_offsets(inverted, True)
 
     def end_pair(node, x_rail, s):
-        x = {name: snap(x_rail - s * (DIFF_GAP + offset)) for name, offset in PAIR.items()}
+        x = {name: snap(x_rail - s * (DIFF_GAP + offset)) for name, offset in end.items()}
         return Pair(node, x, False)
 
     def shared_pair(node, x_rail, s):
-        x = {name: snap(x_rail - s * offset) for name, offset in SHARED.items()}
+        x = {name: snap(x_rail - s * offset) for name, offset in shared.items()}
         return Pair(node, x, True)
 
     def strip(node, x_rail, s):
@@ -168,16 +196,16 @@ def place(start):
             x_q = snap(x_d + QD_SPAN)
             out.qd = {"left": left, "Dline": x_d, "DBout": snap(x_d + QD_PITCH),
                       "Qout": x_q, "Qline": snap(x_q + QD_PITCH),
-                      "right": snap(x_q + 2 * QD_PITCH)}
+                      "right": snap(x_q + 2 * QD_PITCH + stretch)}
             rail = out.qd["right"]
             continue
         node, s = block
         if s > 0:
             if rail is None:
-                keeper = snap(edge + PAIR["o1"] + DIFF_GAP)
+                keeper = snap(edge + end["o1"] + DIFF_GAP)
                 p = end_pair(node, keeper, s)
             else:
-                keeper = snap(rail + SHARED["R"])
+                keeper = snap(rail + shared["R"])
                 p = shared_pair(node, keeper, s)
             out.strips[node] = strip(node, keeper, s)
             rail = out.strips[node].x["R"]
@@ -247,10 +275,10 @@ def shortfalls(cell, sizes):
                     room, rule = offset - near - far - tech.RULES["poly.2"], "poly.2"
                 if room < -1e-9:
                     short.append((lines[name], length, rule))
-    for names in [pair_devices(node, False)[k] for node in (1, 2, 3, 4) for k in (0, 1)] + \
-            [("MNQ", "MPQ"), ("MND", "MPD")]:
+    inverters = [(pair_devices(node, False)[k], FED_RAIL) for node in (1, 2, 3, 4) for k in (0, 1)]
+    for names, room in inverters + [(("MNQ", "MPQ"), QD_PITCH), (("MND", "MPD"), QD_PITCH)]:
         length = longest(names)
-        if min(PAIR["i2"], QD_PITCH) - length / 2 - GATE_TO_LICON < -1e-9:
+        if room - length / 2 - GATE_TO_LICON < -1e-9:
             short.append((names, length, "licon.11"))
     return short
 
@@ -469,7 +497,7 @@ def pair_devices(node, inverted):
     return (g, gb) if inverted else (gb, g)
 
 
-def draw_pair(pen, pair, s, inverted):
+def draw_pair(pen, pair, strip, inverted):
     """o1 | i1 | rail | i2 | o2 at an end of the cell, with o2 next to the
     strip, or rail | i1 | o1 | o2 | i2 | rail between two strips.
 
@@ -480,8 +508,9 @@ def draw_pair(pen, pair, s, inverted):
     x, node = pair.x, pair.node
     on_i1, on_i2 = pair_devices(node, inverted)
     if pair.shared:
+        keeper = strip.x["R0"]
         pen.diffusion(min(x["R"], x["o1"]), max(x["R"], x["o1"]))
-        pen.diffusion(min(x["o2"], x["i2"] + s * QD_PITCH), max(x["o2"], x["i2"] + s * QD_PITCH))
+        pen.diffusion(min(x["o2"], keeper), max(x["o2"], keeper))
     else:
         pen.diffusion(min(x["o1"], x["o2"]), max(x["o1"], x["o2"]))
         pen.rail(x["R"])
@@ -556,7 +585,7 @@ def dice(canvas, sizes, inverted=False):
     pins = {}
     for node in (1, 2, 3, 4):
         pins[("strip", node)] = draw_strip(pen, layout.strips[node])
-        pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node].s, inverted)
+        pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node], inverted)
     q_span, db_jog = draw_qd(pen, layout.qd)
 
     # npc around the bottom pads of each strip
