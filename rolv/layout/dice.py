@@ -43,20 +43,20 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # Storage strip, from the keeper rail towards the write rail. The columns lie
 # further apart than the contacted pitch, because the li1 of every pad, node
 # and riser must keep li.3 from its neighbours, and the poly contact row pads
-# of neighbouring lines poly.2 from each other.
-# The via column V takes the keeper's n gate from a jog below the poly
-# contact row up to the node's lane. The keeper's poly contact row pad and
-# riser (A) sit 0.075 from its line towards the keeper rail, which brings V
-# and the lines after it closer.
+# of neighbouring lines poly.2 from each other. The via column V carries the
+# keeper's n gate up to its lane. The keeper's pad and riser (A) sit 0.075
+# from its line towards the keeper rail, which brings V and the lines after
+# it closer.
 STRIP = {"a": 0.42, "A": 0.345, "V": 0.685, "b": 1.025, "X": 1.365, "c": 1.705, "d": 2.245,
          "R": 2.585}
 
 # The keeper's n gate jogs from a to V in li1 just below the pads of a and b.
 JOG = (1.025, 1.195)
 
-# Enable pair lines lie 0.34 from their outputs and from the rail, except
-# the line fed by the other inverter, which lies 0.27 from the rail. Its pad
-# li1 stays out of the rail's li1, and the clock line's riser would not.
+# Enable pair lines lie 0.34 from their outputs and their rail. The line fed
+# by the other inverter lies 0.27 from its rail, because its li1 stays in the
+# gap between the rail's straps. The clock line's riser reaches the p strap's
+# height, so that line keeps 0.34.
 PAIR_PITCH = 0.34
 FED_RAIL = 0.27
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
@@ -97,7 +97,7 @@ LABEL_IN = 0.03
 
 # Blocks left to right: each node's strip with its enable pair on the keeper
 # side (+1: keeper rail on the left), and the Q and DB inverters. The write
-# stacks of X1 and X2 face those of X3 and X4, and the first pair comes first.
+# stacks of X1 and X2 face those of X3 and X4.
 ORDER = ((1, 1), (2, 1), "QD", (3, -1), (4, -1))
 
 
@@ -105,14 +105,14 @@ ORDER = ((1, 1), (2, 1), "QD", (3, -1), (4, -1))
 class Strip:
     node: int
     s: int                      # +1: keeper rail on the left
-    x: dict                     # a b X c d R (keeper rail R0)
+    x: dict                     # a A V b X c d R (keeper rail R0)
 
 
 @dataclass
 class Pair:
     node: int
     x: dict                     # o1 i1 R i2 o2
-    shared: bool                # inverters on the rails of two strips
+    shared: bool                # between two strips, on their rails
 
 
 @dataclass
@@ -139,8 +139,8 @@ def on_grid(x):
 
 def plan(inverted):
     """The narrowest placement whose clock pin, on one pair's clock line, lies
-    on an access column. The pairs left of QD move with the first column and
-    those right of it with a stretch of the Q inverter's rail."""
+    on an access column. The blocks left of QD move with the first column, and
+    those right of it with a gap added between the Q line and its rail."""
     clock = "i2" if inverted else "i1"
     first = snap(tech.EDGE_DIFF + ENCLOSE)
     best = None
@@ -317,9 +317,6 @@ class Pen:
 
     def li_v(self, x, y0, y1, half=LI / 2):
         self.li(x - half, y0, x + half, y1)
-
-    def li_h(self, x0, x1, y, half=LI / 2):
-        self.li(x0, y - half, x1, y + half)
 
     # met1
     def via(self, x, y):
