@@ -37,24 +37,28 @@ This gives 0.43 um at L 0.15 and 0.46 um, one site, at L 0.18. Every PCell compu
 
 The longest L that each PCell holds in its present width is given below. Each was found by the tests, which step L by 5 nm until the PCell refuses it, and the project's rule check passes the cell drawn at that L.
 
-| Cell                | Sites | Longest L (um)                            | Set by                                        |
-|---------------------|------:|-------------------------------------------|-----------------------------------------------|
-| INV_1, TIEHI, TIELO |     3 | 0.24                                      | drain diffusion, difftap.3 / 2 from the side  |
-| BUF_2               |     6 | 0.24 first stage, 0.195 second            | output diffusion, difftap.3 / 2 from the side |
-| BUF_2               |     6 | 0.18 on all four devices                  | output diffusion, difftap.3 / 2 from the side |
-| MAJ3_1              |     8 | 0.295 to 0.345 on one mirror line         | li.3 from the inverter's poly contact to X    |
-| MAJ3_1              |     8 | 0.44 on the output inverter's line        | output diffusion, difftap.3 / 2 from the side |
-| MAJ3_1              |     8 | 0.18 on all twelve devices                | li.3 from the inverter's poly contact to X    |
-| AOI21_1, OAI21_1    |     5 | 0.30 on either A line                     | third diffusion column, li.3 from the Y pin   |
-| AOI21_1, OAI21_1    |     5 | 0.32 on B1's line                         | B1's poly contact, poly.2 / 2 from the side   |
-| AOI21_1, OAI21_1    |     5 | 0.205 on all six devices                  | B1's poly contact, poly.2 / 2 from the side   |
-| DLX_1               |    13 | 0.24 on the GATE or the G inverter's line | D's pin column, which moves one site right    |
-| DLX_1               |    13 | 0.58 on D's line                          | output diffusion, difftap.3 / 2 from the side |
-| DLX_1               |    13 | 0.675 on either enable line, 0.52 on both | output diffusion, difftap.3 / 2 from the side |
-| DLX_1               |    13 | 0.49 on Q2's line                         | output diffusion, difftap.3 / 2 from the side |
-| DLX_1               |    13 | 0.575 on the storage inverter's line      | output diffusion, difftap.3 / 2 from the side |
-| DLX_1               |    13 | 0.46 on the output inverter's line        | output diffusion, difftap.3 / 2 from the side |
-| DLX_1               |    13 | 0.195 on all sixteen devices              | D's pin column, which moves one site right    |
+| Cell                    | Sites | Longest L (um)                            | Set by                                         |
+|-------------------------|------:|-------------------------------------------|------------------------------------------------|
+| INV_1, TIEHI, TIELO     |     3 | 0.24                                      | drain diffusion, difftap.3 / 2 from the side   |
+| BUF_2                   |     6 | 0.24 first stage, 0.195 second            | output diffusion, difftap.3 / 2 from the side  |
+| BUF_2                   |     6 | 0.18 on all four devices                  | output diffusion, difftap.3 / 2 from the side  |
+| MAJ3_1                  |     8 | 0.295 to 0.345 on one mirror line         | li.3 from the inverter's poly contact to X     |
+| MAJ3_1                  |     8 | 0.44 on the output inverter's line        | output diffusion, difftap.3 / 2 from the side  |
+| MAJ3_1                  |     8 | 0.18 on all twelve devices                | li.3 from the inverter's poly contact to X     |
+| AOI21_1, OAI21_1        |     5 | 0.30 on either A line                     | third diffusion column, li.3 from the Y pin    |
+| AOI21_1, OAI21_1        |     5 | 0.32 on B1's line                         | B1's poly contact, poly.2 / 2 from the side    |
+| AOI21_1, OAI21_1        |     5 | 0.205 on all six devices                  | B1's poly contact, poly.2 / 2 from the side    |
+| DLX_1                   |    13 | 0.24 on the GATE or the G inverter's line | D's pin column, which moves one site right     |
+| DLX_1                   |    13 | 0.58 on D's line                          | output diffusion, difftap.3 / 2 from the side  |
+| DLX_1                   |    13 | 0.675 on either enable line, 0.52 on both | output diffusion, difftap.3 / 2 from the side  |
+| DLX_1                   |    13 | 0.49 on Q2's line                         | output diffusion, difftap.3 / 2 from the side  |
+| DLX_1                   |    13 | 0.575 on the storage inverter's line      | output diffusion, difftap.3 / 2 from the side  |
+| DLX_1                   |    13 | 0.46 on the output inverter's line        | output diffusion, difftap.3 / 2 from the side  |
+| DLX_1                   |    13 | 0.195 on all sixteen devices              | D's pin column, which moves one site right     |
+| DLX_DICE_1, DLXN_DICE_1 |    44 | 0.33 on every strip line                  | poly.2 between the write-enable and write pads |
+| DLX_DICE_1, DLXN_DICE_1 |    44 | 0.46 on a keeper line                     | poly.2 to the keeper-enable pad                |
+| DLX_DICE_1, DLXN_DICE_1 |    44 | 0.26 on the enable pair lines             | licon.11 from the fed line to its rail contact |
+| DLX_DICE_1, DLXN_DICE_1 |    44 | 0.40 on the D or Q inverter's line        | licon.11 to the contacts beside it             |
 
 ## 4. Writes against a keeper
 

@@ -45,8 +45,8 @@ wide, as listed below for the drawn cells.
 | MAJ3_1      |     8 |  3.68 |
 | AOI21_1     |     5 |  2.30 |
 | OAI21_1     |     5 |  2.30 |
-| DLX_DICE_1  |    53 | 24.38 |
-| DLXN_DICE_1 |    54 | 24.84 |
+| DLX_DICE_1  |    44 | 20.24 |
+| DLXN_DICE_1 |    44 | 20.24 |
 | DLX_1       |    13 |  5.98 |
 
 ## 2. Tracks
@@ -268,12 +268,12 @@ The pins of the drawn cells are listed below.
 | OAI21_1     | A2     | input     | 0.945 0.255 2.155 0.595   | 1.15, 0.51  | 3 (x 1.15 to 2.07) |
 | OAI21_1     | B1     | input     | 1.865 1.105 2.155 1.955   | 2.07, 1.53  | 3 (y 1.19 to 1.87) |
 | OAI21_1     | Y      | output    | 1.465 0.840 1.695 1.615   | 1.61, 1.53  | 3 (y 0.85 to 1.53) |
-| DLX_DICE_1  | D      | input     | 12.565 1.365 12.735 2.295 | 12.65, 1.53 | 3 (y 1.53 to 2.21) |
-| DLX_DICE_1  | GATE   | input     | 0.605 1.365 0.775 1.955   | 0.69, 1.53  | 2 (y 1.53, 1.87)   |
-| DLX_DICE_1  | Q      | output    | 11.185 0.680 11.355 2.245 | 11.27, 1.53 | 5 (y 0.85 to 2.21) |
-| DLXN_DICE_1 | D      | input     | 13.025 1.365 13.195 2.295 | 13.11, 1.53 | 3 (y 1.53 to 2.21) |
-| DLXN_DICE_1 | GATE_N | input     | 1.525 1.365 1.695 1.955   | 1.61, 1.53  | 2 (y 1.53, 1.87)   |
-| DLXN_DICE_1 | Q      | output    | 11.645 0.680 11.815 2.245 | 11.73, 1.53 | 5 (y 0.85 to 2.21) |
+| DLX_DICE_1  | D      | input     | 9.345 1.365 9.515 2.295   | 9.43, 1.53  | 3 (y 1.53 to 2.21) |
+| DLX_DICE_1  | GATE   | input     | 19.465 1.365 19.635 1.955 | 19.55, 1.53 | 2 (y 1.53, 1.87)   |
+| DLX_DICE_1  | Q      | output    | 10.265 0.680 10.435 2.245 | 10.35, 1.53 | 5 (y 0.85 to 2.21) |
+| DLXN_DICE_1 | D      | input     | 9.345 1.365 9.515 2.295   | 9.43, 1.53  | 3 (y 1.53 to 2.21) |
+| DLXN_DICE_1 | GATE_N | input     | 13.945 1.365 14.115 1.955 | 14.03, 1.53 | 2 (y 1.53, 1.87)   |
+| DLXN_DICE_1 | Q      | output    | 10.265 0.680 10.435 2.245 | 10.35, 1.53 | 5 (y 0.85 to 2.21) |
 | DLX_1       | D      | input     | 1.985 1.365 2.155 2.635   | 2.07, 1.87  | 4 (y 1.53 to 2.55) |
 | DLX_1       | GATE   | input     | 0.145 1.105 0.435 1.695   | 0.23, 1.53  | 2 (y 1.19, 1.53)   |
 | DLX_1       | Q      | output    | 5.325 0.325 5.835 2.245   | 5.75, 1.53  | 6 (y 0.51 to 2.21) |
@@ -376,19 +376,26 @@ whose parameter chooses the inverter of each enable pair that drives Gn. Each
 of the four storage nodes X1 to X4 has its own strip of n and p diffusion,
 holding the node's four stacks with their enables next to the node.
 
-    rail | keeper | keeper enable | Xn | write enable | write | rail
+    rail | keeper | V | keeper enable | Xn | write enable | write | rail
 
-Each enable pair is placed on the keeper side of its strip, and the Q and DB
-inverters between the strips of X2 and X3. The blocks are placed as listed
-below, from left to right.
+The via column V lies between the keeper and keeper-enable lines, over the
+keeper midpoints, and carries the keeper's n gate up to its track. Each enable
+pair is placed on the keeper side of its strip. The two pairs between strips
+share the rails of the strips beside them, and the D and Q inverters share
+the write rails of X2 and X3. The blocks are placed as listed below, from left
+to right.
 
-| Block  | Contents                                              |
-|--------|-------------------------------------------------------|
-| P1, S1 | enable pair and strip of X1, keeper rail on the left  |
-| P2, S2 | enable pair and strip of X2, keeper rail on the left  |
-| QD     | output inverter (Q) and data inverter (DB)            |
-| S3, P3 | strip and enable pair of X3, keeper rail on the right |
-| S4, P4 | strip and enable pair of X4, keeper rail on the right |
+| Block  | Enable pair or inverters                                     | Strip                        |
+|--------|--------------------------------------------------------------|------------------------------|
+| P1, S1 | pair of X1 with its own rail                                 | X1, keeper rail on the left  |
+| P2, S2 | pair of X2 on the write rail of X1 and the keeper rail of X2 | X2, keeper rail on the left  |
+| QD     | DB and Q inverters on the write rails of X2 and X3           |                              |
+| S3, P3 | pair of X3 on the keeper rail of X3 and the write rail of X4 | X3, keeper rail on the right |
+| S4, P4 | pair of X4 with its own rail                                 | X4, keeper rail on the right |
+
+The enable pairs at the ends run output, line, rail, line, output, with Gn's
+output next to the strip. The pairs between strips run rail, line, output,
+output, line, rail, with Gn's output on the side of its own strip.
 
 ### 10.1 Node separation
 
@@ -408,10 +415,10 @@ cells to these rules. The drawn distances, printed by
 
 | Cell        | Nodes  | n diffusion | p diffusion | Closest regions |
 |-------------|--------|------------:|------------:|-----------------|
-| DLX_DICE_1  | X1, X3 |        9.23 |        9.23 | write midpoints |
-| DLX_DICE_1  | X2, X4 |        9.23 |        9.23 | write midpoints |
-| DLXN_DICE_1 | X1, X3 |        9.45 |        9.45 | write midpoints |
-| DLXN_DICE_1 | X2, X4 |        9.45 |        9.45 | write midpoints |
+| DLX_DICE_1  | X1, X3 |        7.28 |        7.28 | write midpoints |
+| DLX_DICE_1  | X2, X4 |        7.28 |        7.28 | write midpoints |
+| DLXN_DICE_1 | X1, X3 |        7.28 |        7.28 | write midpoints |
+| DLXN_DICE_1 | X2, X4 |        7.28 |        7.28 | write midpoints |
 
 ### 10.2 Split gate lines
 
@@ -423,36 +430,49 @@ diffusion ends at y = 1.055, so its gate ends poly.2 (0.21) below the p part's
 pad (bottom at 1.395).
 
 On the keeper-enable line the n part carries GBn and the p part Gn, and on the
-write-enable line the reverse. GBn joins its two parts in li1 from y = 1.10 to
-1.27, under a met1 jumper that carries the node from its n contact to its li1
-above the poly contact row. Gn reaches its pair on met1 from both parts.
+write-enable line the reverse. The node runs in li1 from its n contact up
+through the poly contact row to its p contact. GBn reaches the keeper-enable
+n part on track 2 and crosses the node on track 3 to the write-enable p part.
+Gn reaches its pair on met1 from both parts. The keeper's n part joins V in
+li1 along a jog from y = 1.025 to 1.195, below the pads of the keeper and
+keeper-enable lines. The keeper's pad sits 0.075 from its line towards the
+keeper rail, which brings V and the lines beyond it closer to that rail.
 
-The columns are fixed, so they hold a strip line up to L 0.33, where its poly
-contact row pad keeps poly.2 from the pad across the midpoint, and an
-inverter line up to L 0.40, where it keeps licon.11 from its contacts. The
-PCell refuses a longer line.
+The line that one pair inverter feeds to the other lies 0.27 from its rail,
+because its li1 stays between the rail's straps. The clock line's riser
+reaches the height of the p strap, so that line lies 0.34 from its rail. The
+columns are fixed, so they hold the lengths given in ROLV device sizing,
+section 3, and the PCell refuses a longer line.
 
 ### 10.3 Wiring
 
 Every net that leaves its block runs on a met1 track, as listed below, and
-the LEF gives this met1 as obstruction. A via column between each pair and its strip takes
-the keeper's n gate from track 3 up to the track of the neighbouring node.
+the LEF gives this met1 as obstruction.
 
-| Track |    y | Use                                                        |
-|------:|-----:|------------------------------------------------------------|
-|     1 | 0.51 | Gn from the write-enable n part to its pair                |
-|     2 | 0.85 | GBn from the keeper-enable n part to its pair              |
-|     3 | 1.19 | keeper n gate to the via column, pair link, DB from S2     |
-|     4 | 1.53 | Gn from the keeper-enable p part to its pair, D to S3      |
-|     5 | 1.87 | GATE or GATE_N                                             |
-|     6 | 2.21 | D from S1, DB to S4                                        |
-|     7 | 2.55 | X3                                                         |
-|     8 | 2.89 | X2                                                         |
-|     9 | 3.23 | X4                                                         |
-|    10 | 3.57 | X1                                                         |
+| Track |    y | Use                                                             |
+|------:|-----:|-----------------------------------------------------------------|
+|     1 | 0.51 | Gn from the pair to the write-enable n part                     |
+|     2 | 0.85 | GBn from the pair to the keeper-enable n part                   |
+|     3 | 1.19 | GBn from keeper enable to write enable, pair link, DB from S2   |
+|     4 | 1.53 | Gn from the pair to the keeper-enable p part, D to S3           |
+|     5 | 1.87 | GATE or GATE_N                                                  |
+|     6 | 2.21 | D from S1, DB to S4                                             |
+|     7 | 2.55 | X2                                                              |
+|     8 | 2.89 | X1                                                              |
+|     9 | 3.23 | X4                                                              |
+|    10 | 3.57 | X3                                                              |
+
+The keeper's pad rises to the track of the node's left neighbour and V to the
+track of its right neighbour. The two neighbours of a node (X2 and X4, or X1
+and X3) never have adjacent tracks, so the mcons of the pad and of V, 0.34
+apart, keep m1.2 from each other.
 
 Every storage node, enable, DB and stack midpoint is labelled by a text on bare
 diffusion, on the diffusion's drawing layer (65/20) as in DLX_1, so the extracted
-netlist names them. A label on li1 would become a LEF pin. The clock line of the first pair
-lies on an access column, which makes DLXN_DICE_1 one site wider than
-DLX_DICE_1.
+netlist names them. A label on li1 would become a LEF pin.
+
+The clock pin is the clock line of whichever pair meets an access column,
+the fourth pair in DLX_DICE_1 and the third in DLXN_DICE_1. The PCell tries
+each first column within one site of the left side, and a gap between the Q
+line and its rail for the pairs right of QD, and keeps the narrowest placement
+that gives such a line. D and Q are two sites apart on access columns.
