@@ -33,8 +33,11 @@ N_TOP = 1.055
 PAD_LOW = 0.34
 PAD_N_TOP = snap(N_TOP + tech.RULES["poly.8"])
 
-# met1 lanes on the track grid
+# met1 lanes on the track grid. The two neighbours of a node have lanes
+# apart, so that the mcons of a keeper's pad riser and of V, 0.34 apart on
+# their lanes, keep m1.2 from each other.
 LANE = {k: tech.track_y(k) for k in range(1, 11)}
+NODE_LANE = {1: LANE[8], 2: LANE[7], 3: LANE[10], 4: LANE[9]}
 
 # -----------------------------------------------------------------------------
 # Placement (offsets in um)
@@ -559,7 +562,7 @@ def draw_qd(pen, qd):
         pen.li(qd["DBout"] - LI / 2, lane - HALF, jog + LI / 2, lane + HALF)
     pen.label("DB", qd["DBout"], pen.n_span[0] + LABEL_IN)
     pen.pc_li_tall(qd["Qline"])
-    pen.li_v(qd["Qline"], PC, LANE[10] + HALF)
+    pen.li_v(qd["Qline"], PC, NODE_LANE[1] + HALF)
     pen.pc_li_tall(qd["Dline"])
     return q_span, jog
 
@@ -605,10 +608,8 @@ def dice(canvas, sizes, inverted=False):
             x0, x1 = sorted((pair["G"], pair["G_pad"]))
             pen.canvas.box("met1", x0 - M1_HALF, LANE[3] - M1_HALF, x1 + M1_HALF, LANE[4])
 
-    # keeper n gates: from the jog up V to the right neighbour's lane. The
-    # two neighbours of a node have lanes apart, so that the mcons of a and V
-    # keep m1.2 from each other.
-    x_lane = {1: LANE[8], 2: LANE[7], 3: LANE[10], 4: LANE[9]}
+    # keeper n gates: from the jog up V to the right neighbour's lane
+    x_lane = NODE_LANE
     for node in (1, 2, 3, 4):
         via = layout.strips[node].x["V"]
         fed = node % 4 + 1
