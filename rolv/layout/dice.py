@@ -33,11 +33,11 @@ N_TOP = 1.055
 PAD_LOW = 0.34
 PAD_N_TOP = snap(N_TOP + tech.RULES["poly.8"])
 
-# The li1 run that crosses under a storage node's met1 jumper
-T3 = (1.10, 1.27)
-
-# met1 lanes on the track grid
+# met1 lanes on the track grid. The two neighbours of a node have lanes
+# apart, so that the mcons of a keeper's pad riser and of V, 0.34 apart on
+# their lanes, keep m1.2 from each other.
 LANE = {k: tech.track_y(k) for k in range(1, 11)}
+NODE_LANE = {1: LANE[8], 2: LANE[7], 3: LANE[10], 4: LANE[9]}
 
 # -----------------------------------------------------------------------------
 # Placement (offsets in um)
@@ -46,25 +46,52 @@ LANE = {k: tech.track_y(k) for k in range(1, 11)}
 # Storage strip, from the keeper rail towards the write rail. The columns lie
 # further apart than the contacted pitch, because the li1 of every pad, node
 # and riser must keep li.3 from its neighbours, and the poly contact row pads
-# of neighbouring lines poly.2 from each other.
-STRIP = {"a": 0.42, "b": 0.96, "X": 1.38, "c": 1.80, "d": 2.34, "R": 2.68}
+# of neighbouring lines poly.2 from each other. The via column V carries the
+# keeper's n gate up to its lane. The keeper's pad and riser (A) sit 0.075
+# from its line towards the keeper rail, which brings V and the lines after
+# it closer.
+STRIP = {"a": 0.42, "A": 0.345, "V": 0.685, "b": 1.025, "X": 1.365, "c": 1.705, "d": 2.245,
+         "R": 2.585}
 
-# enable pair, from the output next to the strip away from it
-PAIR = {"o2": 0.0, "i2": 0.34, "R": 0.68, "i1": 1.02, "o1": 1.36}
-VIA_GAP = 0.52            # pair output to the via column
-VIA_RAIL = 0.34           # via column to the keeper rail
+# The keeper's n gate jogs from a to V in li1 just below the pads of a and b.
+JOG = (1.025, 1.195)
+
+# Enable pair lines lie 0.34 from their outputs and their rail. The line fed
+# by the other inverter lies 0.27 from its rail, because its li1 stays in the
+# gap between the rail's straps. The clock line's riser reaches the p strap's
+# height, so that line keeps 0.34.
+PAIR_PITCH = 0.34
+FED_RAIL = 0.27
 DIFF_GAP = snap(2 * ENCLOSE + tech.RULES["difftap.3"])
 
-# Q and DB inverters: Qout | Qline | rail | Dline | DBout, with Dline stretched
-# onto an access column and DBout 0.48 from it, so that the mcons of D and DB
-# on track 6 keep m1.2 from each other
+
+def pair_offsets(inverted, shared):
+    """Columns of an enable pair. At an end of the cell they run from the
+    output next to the strip away from it, and between two strips from the
+    keeper rail of the pair's own strip to the rail of the next, which the
+    inverters share."""
+    gap = {"i1": PAIR_PITCH, "i2": PAIR_PITCH}
+    gap["i1" if inverted else "i2"] = FED_RAIL
+    if shared:
+        i2 = gap["i2"]
+        o1 = snap(i2 + PAIR_PITCH + DIFF_GAP)
+        i1 = snap(o1 + PAIR_PITCH)
+        return {"i2": i2, "o2": snap(i2 + PAIR_PITCH), "o1": o1, "i1": i1,
+                "R": snap(i1 + gap["i1"])}
+    rail = snap(PAIR_PITCH + gap["i2"])
+    i1 = snap(rail + gap["i1"])
+    return {"o2": 0.0, "i2": PAIR_PITCH, "R": rail, "i1": i1, "o1": snap(i1 + PAIR_PITCH)}
+
+
+# D and Q inverters between the write rails of X2 and X3, each sharing one:
+# rail | Dline | DBout | Qout | Qline | rail. Dline and Qout lie on access
+# columns two sites apart. DB meets tracks 3 and 6 on jogs right of DBout,
+# so that its mcons keep m1.2 from those of D on Dline.
 QD_PITCH = 0.34
-QD_SPAN = 1.02
-QD_DB = 0.48
+QD_SPAN = 0.92
+DB_JOG = 0.14
 
 # mcons moved off their column to keep m1.2 from a neighbouring track's mcon
-GB_SHIFT = 0.15           # GBn on the keeper-enable line, towards the keeper
-G_SHIFT = 0.03            # Gn on the keeper-enable pad, away from the jumper
 PAIR_SHIFT = 0.1          # Gn at the pair, and DLXN_DICE_1's inner link
 
 # A label of a contacted column sits on its diffusion, clear of the licon, so
@@ -73,7 +100,7 @@ LABEL_IN = 0.03
 
 # Blocks left to right: each node's strip with its enable pair on the keeper
 # side (+1: keeper rail on the left), and the Q and DB inverters. The write
-# stacks of X1 and X2 face those of X3 and X4, and the first pair comes first.
+# stacks of X1 and X2 face those of X3 and X4.
 ORDER = ((1, 1), (2, 1), "QD", (3, -1), (4, -1))
 
 
@@ -81,14 +108,14 @@ ORDER = ((1, 1), (2, 1), "QD", (3, -1), (4, -1))
 class Strip:
     node: int
     s: int                      # +1: keeper rail on the left
-    x: dict                     # a b X c d R (keeper rail R0)
+    x: dict                     # a A V b X c d R (keeper rail R0)
 
 
 @dataclass
 class Pair:
     node: int
     x: dict                     # o1 i1 R i2 o2
-    via: float
+    shared: bool                # between two strips, on their rails
 
 
 @dataclass
@@ -97,6 +124,7 @@ class Plan:
     pairs: dict = field(default_factory=dict)
     qd: dict = field(default_factory=dict)
     width: float = 0.0
+    clock: int = 1              # the pair whose clock line carries the pin
 
 
 def on_grid_after(x, minimum):
@@ -107,53 +135,93 @@ def on_grid_after(x, minimum):
     return tech.track_x(k)
 
 
+def on_grid(x):
+    steps = (x - tech.TRACK_X0) / tech.SITE_W
+    return abs(steps - round(steps)) < 1e-6
+
+
 def plan(inverted):
-    """Every column of the cell, left to right.
+    """The narrowest placement whose clock pin, on one pair's clock line, lies
+    on an access column. The blocks left of QD move with the first column, and
+    those right of it with a gap added between the Q line and its rail."""
+    clock = "i2" if inverted else "i1"
+    first = snap(tech.EDGE_DIFF + ENCLOSE)
+    best = None
+    for shift in range(round(tech.SITE_W / 0.005)):
+        start = snap(first + 0.005 * shift)
+        base = place(start, inverted)
+        stretches = {0.0}
+        for pair in base.pairs.values():
+            if pair.x[clock] > base.qd["right"]:
+                stretches.add(snap(on_grid_after(pair.x[clock], 0) - pair.x[clock]))
+        for stretch in sorted(stretches):
+            out = place(start, inverted, stretch)
+            pins = [node for node, pair in sorted(out.pairs.items()) if on_grid(pair.x[clock])]
+            if pins and (best is None or out.width < best.width - 1e-9):
+                out.clock = pins[0]
+                best = out
+    return best
+
+
+def place(start, inverted, stretch=0.0):
+    """Every column of the cell, left to right, with the first column at start.
 
         P1  S1  P2  S2  QD  S3  P3  S4  P4
 
-    Each node's enable pair sits on its keeper side, with a via column
-    between them that brings the keeper's n gate down to track 3.
+    Each node's enable pair sits on its keeper side. A pair between two
+    strips shares their rails, and the pairs at the ends have their own.
     """
     out = Plan()
-    clock = "i2" if inverted else "i1"
+    end, shared = pair_offsets(inverted, False), pair_offsets(inverted, True)
 
-    def pair(node, x_o2, s):
-        x = {name: snap(x_o2 - s * offset) for name, offset in PAIR.items()}
-        return Pair(node, x, snap(x_o2 + s * VIA_GAP))
+    def end_pair(node, x_rail, s):
+        x = {name: snap(x_rail - s * (DIFF_GAP + offset)) for name, offset in end.items()}
+        return Pair(node, x, False)
+
+    def shared_pair(node, x_rail, s):
+        x = {name: snap(x_rail - s * offset) for name, offset in shared.items()}
+        return Pair(node, x, True)
 
     def strip(node, x_rail, s):
         x = {name: snap(x_rail + s * offset) for name, offset in STRIP.items()}
         x["R0"] = x_rail
         return Strip(node, s, x)
 
-    # the clock pin is the first pair's clock line, on an access column
-    first = snap(tech.EDGE_DIFF + ENCLOSE)
-    clock_offset = PAIR["o1"] - PAIR[clock]
-    edge = snap(on_grid_after(first, clock_offset) - clock_offset)
+    edge = start
+    rail = None
+    strips = [block for block in ORDER if block != "QD"]
 
     for block in ORDER:
         if block == "QD":
-            # Q and D on access columns
-            x_q = on_grid_after(edge, 0)
-            x_d = on_grid_after(x_q, QD_SPAN)
-            stretch = snap((x_d - x_q - QD_PITCH) / 2)
-            out.qd = {"Qout": x_q, "Qline": snap(x_q + QD_PITCH),
-                      "R": snap(x_q + QD_PITCH + stretch), "Dline": x_d,
-                      "DBout": snap(x_d + QD_DB)}
-            edge = snap(out.qd["DBout"] + DIFF_GAP)
+            # D and Q on access columns, from the rail before
+            left = rail if rail is not None else edge
+            x_d = on_grid_after(left, QD_PITCH)
+            x_q = snap(x_d + QD_SPAN)
+            out.qd = {"left": left, "Dline": x_d, "DBout": snap(x_d + QD_PITCH),
+                      "Qout": x_q, "Qline": snap(x_q + QD_PITCH),
+                      "right": snap(x_q + 2 * QD_PITCH + stretch)}
+            rail = out.qd["right"]
             continue
         node, s = block
         if s > 0:
-            p = pair(node, snap(edge + PAIR["o1"]), s)
-            keeper = snap(p.via + VIA_RAIL)
+            if rail is None:
+                keeper = snap(edge + end["o1"] + DIFF_GAP)
+                p = end_pair(node, keeper, s)
+            else:
+                keeper = snap(rail + shared["R"])
+                p = shared_pair(node, keeper, s)
             out.strips[node] = strip(node, keeper, s)
-            edge = snap(out.strips[node].x["R"] + DIFF_GAP)
+            rail = out.strips[node].x["R"]
         else:
-            keeper = snap(edge + STRIP["R"])
+            left = rail if rail is not None else edge
+            keeper = snap(left + STRIP["R"])
             out.strips[node] = strip(node, keeper, s)
-            p = pair(node, snap(keeper + VIA_RAIL + VIA_GAP), s)
-            edge = snap(p.x["o1"] + DIFF_GAP)
+            if block is not strips[-1]:
+                p = shared_pair(node, keeper, s)
+                rail = p.x["R"]
+            else:
+                p = end_pair(node, keeper, s)
+                rail = None
         out.pairs[node] = p
 
     last = max(max(p.x.values()) for p in out.pairs.values())
@@ -169,6 +237,8 @@ def plan(inverted):
 
 GATE_TO_LICON = tech.RULES["licon.11"] + HALF
 PAD_HALF = HALF + tech.RULES["licon.8a"]
+LOW_PAD_HALF = HALF + tech.RULES["licon.8"]
+PAD_SHIFT = {"a": snap(STRIP["A"] - STRIP["a"])}
 
 # a line's neighbour on each side: (offset, "contact" or "line")
 STRIP_SIDES = {
@@ -177,6 +247,12 @@ STRIP_SIDES = {
     "c": ((STRIP["c"] - STRIP["X"], "contact"), (STRIP["d"] - STRIP["c"], "d")),
     "d": ((STRIP["d"] - STRIP["c"], "c"), (STRIP["R"] - STRIP["d"], "contact")),
 }
+
+
+def reach(name, length, toward):
+    """How far a strip line's poly reaches from its centre towards a neighbour
+    (toward +1 is the write rail's side)."""
+    return max(length / 2, LOW_PAD_HALF, PAD_HALF + toward * PAD_SHIFT.get(name, 0.0))
 
 
 def shortfalls(cell, sizes):
@@ -195,16 +271,17 @@ def shortfalls(cell, sizes):
                 if other == "contact":
                     room, rule = offset - length / 2 - GATE_TO_LICON, "licon.11"
                 else:
-                    # the poly contact row pads are wider than a short line
-                    near = max(length / 2, PAD_HALF)
-                    far = max(longest(lines[other]) / 2, PAD_HALF)
+                    # the pads are wider than a short line
+                    toward = 1 if STRIP[other] > STRIP[name] else -1
+                    near = reach(name, length, toward)
+                    far = reach(other, longest(lines[other]), -toward)
                     room, rule = offset - near - far - tech.RULES["poly.2"], "poly.2"
                 if room < -1e-9:
                     short.append((lines[name], length, rule))
-    for names in [pair_devices(node, False)[k] for node in (1, 2, 3, 4) for k in (0, 1)] + \
-            [("MNQ", "MPQ"), ("MND", "MPD")]:
+    inverters = [(pair_devices(node, False)[k], FED_RAIL) for node in (1, 2, 3, 4) for k in (0, 1)]
+    for names, room in inverters + [(("MNQ", "MPQ"), QD_PITCH), (("MND", "MPD"), QD_PITCH)]:
         length = longest(names)
-        if min(PAIR["i2"], QD_PITCH) - length / 2 - GATE_TO_LICON < -1e-9:
+        if room - length / 2 - GATE_TO_LICON < -1e-9:
             short.append((names, length, "licon.11"))
     return short
 
@@ -243,9 +320,6 @@ class Pen:
 
     def li_v(self, x, y0, y1, half=LI / 2):
         self.li(x - half, y0, x + half, y1)
-
-    def li_h(self, x0, x1, y, half=LI / 2):
-        self.li(x0, y - half, x1, y + half)
 
     # met1
     def via(self, x, y):
@@ -305,14 +379,15 @@ class Pen:
         self.canvas.box("poly", p0, PC, p1, top)
         self.pc_pad(x)
 
-    def split_line(self, x, n_name, p_name):
-        """n part padded below the n diffusion, p part on the poly contact row."""
+    def split_line(self, x, n_name, p_name, pad=None):
+        """n part padded below the n diffusion, p part on the poly contact row
+        (its pad at x unless given)."""
         (n0, n1), (p0, p1) = self.parts(x, n_name, p_name)
         _, top = dev.gate_extent(*self.p_span)
         self.canvas.box("poly", n0, PAD_LOW, n1, PAD_N_TOP)
         self.low_pad(x)
         self.canvas.box("poly", p0, PC, p1, top)
-        self.pc_pad(x)
+        self.pc_pad(x if pad is None else pad)
 
     def pc_pad(self, x):
         along = HALF + tech.RULES["licon.8"]
@@ -358,50 +433,48 @@ def draw_strip(pen, strip):
     """rail | keeper | KN KP | keeper enable | Xn | write enable | WN WP | write | rail
 
     Line b holds the keeper enables (n GBn, p Gn) and line c the write enables
-    (n Gn, p GBn). GBn joins the n part of b to the p part of c along T3, under
-    the node's met1 jumper. Gn leaves both of its pads on met1 towards the pair.
+    (n Gn, p GBn). The node runs in li1 from its n contact to its p contact, and
+    GBn crosses it on track 3 from b to c.
     """
     x, s, node = strip.x, strip.s, strip.node
     lines = strip_devices(node)
     pen.diffusion(min(x["R0"], x["R"]), max(x["R0"], x["R"]))
-    for name in ("a", "b", "c"):
+    pen.split_line(x["a"], *lines["a"], pad=x["A"])
+    for name in ("b", "c"):
         pen.split_line(x[name], *lines[name])
     pen.full_line(x["d"], *lines["d"])
     pen.rail(x["R0"])
     pen.rail(x["R"])
 
-    # node: n contact, met1 jumper over T3, li1 on to the p contact
+    # node
     n, p = pen.column(x["X"])
     xn = x["X"]
-    pen.li(xn - HALF - LI_OVER, n[0], xn + HALF + LI_OVER, n[1])
-    y_low, y_high = snap(sum(n) / 2), PC
-    pen.canvas.square("mcon", xn, y_low, dev.LICON)
-    pen.canvas.square("mcon", xn, y_high, dev.LICON)
-    pen.canvas.box("met1", xn - M1_ALONG, y_low - M1_ACROSS, xn + M1_ALONG, y_high + M1_ACROSS)
-    pen.li_v(xn, y_high - HALF, p[1] + LI_OVER)
+    pen.li_v(xn, n[0] - LI_OVER, p[1] + LI_OVER)
     pen.label(f"X{node}", xn, pen.n_span[0] + LABEL_IN)
     pen.label(f"X{node}", xn, pen.p_span[1] - LABEL_IN)
 
-    # GBn: n part of b, T3, p part of c
+    # GBn: n part of b on track 2, up to track 3 and along to the p part of c
     xb, xc = x["b"], x["c"]
     pen.low_li(xb)
-    pen.li_v(xb, PAD_LOW, T3[1])
-    pen.li_h(min(xb, xc) - LI / 2, max(xb, xc) + LI / 2, sum(T3) / 2, (T3[1] - T3[0]) / 2)
-    pen.pc_li_wide(xc)
-    pen.li_v(xc, T3[0], PC)
-    bulge = snap(xb - s * GB_SHIFT)
-    pen.li(min(bulge, xb) - LI / 2, LANE[2] - HALF, max(bulge, xb) + LI / 2, LANE[2] + HALF)
+    pen.li_v(xb, PAD_LOW, LANE[2] + HALF)
+    pen.pc_li_tall(xc)
+    pen.li_v(xc, LANE[3] - HALF, PC)
+    pen.via(xb, LANE[2])
+    pen.m1_v(xb, LANE[2], LANE[3] + M1_HALF)
+    pen.m1_h(xb - s * M1_HALF, xc, LANE[3])
+    pen.via(xc, LANE[3])
 
     # Gn: p part of b, n part of c
-    pen.pc_li_wide(xb)
+    pen.pc_li_tall(xb)
     pen.low_li(xc)
     pen.li_v(xc, PAD_LOW, LANE[1] + HALF)
 
-    # keeper: n part down to track 3, p part up to its lane
-    xa = x["a"]
+    # keeper: n part along the jog to V, p part up to its lane
+    xa, xv = x["a"], x["V"]
     pen.low_li(xa)
-    pen.li_v(xa, PAD_LOW, LANE[3] + HALF)
-    pen.pc_li_wide(xa)
+    pen.li_v(xa, PAD_LOW, JOG[1])
+    pen.li(min(xa, xv) - LI / 2, JOG[0], max(xa, xv) + LI / 2, JOG[1])
+    pen.pc_li_tall(x["A"])
 
     # midpoints
     n_mid = snap(sum(pen.n_span) / 2)
@@ -411,9 +484,9 @@ def draw_strip(pen, strip):
         pen.label(f"X{node}{kind}N", middle, n_mid)
         pen.label(f"X{node}{kind}P", middle, p_mid)
     return {
-        "G_pad": snap(xb - s * G_SHIFT),    # on lane 4
+        "G_pad": xb,                        # on lane 4
         "G_low": xc,                        # on lane 1
-        "GB": bulge,                        # on lane 2
+        "GB": xb,                           # on lane 2
     }
 
 
@@ -424,8 +497,9 @@ def pair_devices(node, inverted):
     return (g, gb) if inverted else (gb, g)
 
 
-def draw_pair(pen, pair, s, inverted):
-    """o1 | i1 | rail | i2 | o2, with o2 next to the strip.
+def draw_pair(pen, pair, strip, inverted):
+    """o1 | i1 | rail | i2 | o2 at an end of the cell, with o2 next to the
+    strip, or rail | i1 | o1 | o2 | i2 | rail between two strips.
 
     o1 drives GBn and o2 drives Gn in both cells. DLX_DICE_1 clocks i1
     (GATE to GBn, then GBn to Gn on i2); DLXN_DICE_1 clocks i2 (GATE_N to Gn,
@@ -433,17 +507,23 @@ def draw_pair(pen, pair, s, inverted):
     """
     x, node = pair.x, pair.node
     on_i1, on_i2 = pair_devices(node, inverted)
-    pen.diffusion(min(x["o1"], x["o2"]), max(x["o1"], x["o2"]))
+    if pair.shared:
+        keeper = strip.x["R0"]
+        pen.diffusion(min(x["R"], x["o1"]), max(x["R"], x["o1"]))
+        pen.diffusion(min(x["o2"], keeper), max(x["o2"], keeper))
+    else:
+        pen.diffusion(min(x["o1"], x["o2"]), max(x["o1"], x["o2"]))
+        pen.rail(x["R"])
     pen.full_line(x["i1"], *on_i1)
     pen.full_line(x["i2"], *on_i2)
-    pen.rail(x["R"])
     pen.output(x["o1"])
     pen.output(x["o2"], low=LANE[1] - HALF)
     pen.label(f"GB{node}", x["o1"], pen.n_span[0] + LABEL_IN)
     pen.label(f"G{node}", x["o2"], pen.n_span[0] + LABEL_IN)
 
     # Gn reaches o2 on lanes 1 and 4, GBn reaches o1 on lane 2
-    bulge = snap(x["o2"] + s * PAIR_SHIFT)
+    away = 1 if x["o2"] > x["i2"] else -1
+    bulge = snap(x["o2"] + away * PAIR_SHIFT)
     pen.li(min(x["o2"], bulge) - LI / 2, PC - HALF, max(x["o2"], bulge) + LI / 2, PC + HALF)
 
     clock, fed = ("i2", "i1") if inverted else ("i1", "i2")
@@ -452,7 +532,8 @@ def draw_pair(pen, pair, s, inverted):
     # inner link on lane 3
     pen.pc_li_tall(x[fed])
     pen.li_v(x[fed], LANE[3] - HALF, PC)
-    fed_via = snap(x[fed] + (s * PAIR_SHIFT if inverted else 0))
+    away = 1 if x["i1"] > x["o1"] else -1
+    fed_via = snap(x[fed] + (away * PAIR_SHIFT if inverted else 0))
     if fed_via != x[fed]:
         pen.li(min(x[fed], fed_via) - LI / 2, LANE[3] - HALF, max(x[fed], fed_via) + LI / 2,
                LANE[3] + HALF)
@@ -468,18 +549,22 @@ def draw_pair(pen, pair, s, inverted):
 
 
 def draw_qd(pen, qd):
-    """Q = !X1 and DB = !D: Qout | Qline | rail | Dline | DBout."""
-    pen.diffusion(qd["Qout"], qd["DBout"])
-    pen.full_line(qd["Qline"], "MNQ", "MPQ")
+    """DB = !D and Q = !X1: rail | Dline | DBout | Qout | Qline | rail, on the
+    write rails of X2 and X3."""
+    pen.diffusion(qd["left"], qd["DBout"])
+    pen.diffusion(qd["Qout"], qd["right"])
     pen.full_line(qd["Dline"], "MND", "MPD")
-    pen.rail(qd["R"])
-    q_span = pen.output(qd["Qout"])
+    pen.full_line(qd["Qline"], "MNQ", "MPQ")
     pen.output(qd["DBout"], high=LANE[6] + HALF)
+    q_span = pen.output(qd["Qout"])
+    jog = snap(qd["DBout"] + DB_JOG)
+    for lane in (LANE[3], LANE[6]):
+        pen.li(qd["DBout"] - LI / 2, lane - HALF, jog + LI / 2, lane + HALF)
     pen.label("DB", qd["DBout"], pen.n_span[0] + LABEL_IN)
     pen.pc_li_tall(qd["Qline"])
-    pen.li_v(qd["Qline"], PC, LANE[10] + HALF)
+    pen.li_v(qd["Qline"], PC, NODE_LANE[1] + HALF)
     pen.pc_li_tall(qd["Dline"])
-    return q_span
+    return q_span, jog
 
 
 # -----------------------------------------------------------------------------
@@ -500,8 +585,8 @@ def dice(canvas, sizes, inverted=False):
     pins = {}
     for node in (1, 2, 3, 4):
         pins[("strip", node)] = draw_strip(pen, layout.strips[node])
-        pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node].s, inverted)
-    q_span = draw_qd(pen, layout.qd)
+        pins[("pair", node)] = draw_pair(pen, layout.pairs[node], layout.strips[node], inverted)
+    q_span, db_jog = draw_qd(pen, layout.qd)
 
     # npc around the bottom pads of each strip
     npc = HALF + tech.RULES["licon.15"]
@@ -523,22 +608,20 @@ def dice(canvas, sizes, inverted=False):
             x0, x1 = sorted((pair["G"], pair["G_pad"]))
             pen.canvas.box("met1", x0 - M1_HALF, LANE[3] - M1_HALF, x1 + M1_HALF, LANE[4])
 
-    # keeper n gates: track 3 to the via column, then up to the node's lane
-    x_lane = {1: LANE[10], 2: LANE[8], 3: LANE[7], 4: LANE[9]}
+    # keeper n gates: from the jog up V to the right neighbour's lane
+    x_lane = NODE_LANE
     for node in (1, 2, 3, 4):
-        strip = layout.strips[node]
-        via = layout.pairs[node].via
+        via = layout.strips[node].x["V"]
         fed = node % 4 + 1
-        pen.lane(strip.x["a"], via, LANE[3])
-        pen.li_v(via, LANE[3] - HALF, x_lane[fed] + HALF)
+        pen.li_v(via, JOG[0], x_lane[fed] + HALF)
         pen.via(via, x_lane[fed])
 
     # keeper p gates: up from the pad to the left neighbour's lane
     for node in (1, 2, 3, 4):
         strip = layout.strips[node]
         fed = (node - 2) % 4 + 1
-        pen.li_v(strip.x["a"], PC, x_lane[fed] + HALF)
-        pen.via(strip.x["a"], x_lane[fed])
+        pen.li_v(strip.x["A"], PC, x_lane[fed] + HALF)
+        pen.via(strip.x["A"], x_lane[fed])
 
     # node risers
     for node in (1, 2, 3, 4):
@@ -550,8 +633,8 @@ def dice(canvas, sizes, inverted=False):
     ends = {k: [] for k in (1, 2, 3, 4)}
     for node in (1, 2, 3, 4):
         ends[node].append(layout.strips[node].x["X"])
-        ends[node % 4 + 1].append(layout.pairs[node].via)
-        ends[(node - 2) % 4 + 1].append(layout.strips[node].x["a"])
+        ends[node % 4 + 1].append(layout.strips[node].x["V"])
+        ends[(node - 2) % 4 + 1].append(layout.strips[node].x["A"])
     ends[1].append(layout.qd["Qline"])
     pen.via(layout.qd["Qline"], x_lane[1])
     for node, xs in ends.items():
@@ -579,13 +662,13 @@ def dice(canvas, sizes, inverted=False):
     d2, d4 = layout.strips[2].x["d"], layout.strips[4].x["d"]
     pen.pc_li_tall(d2)
     pen.li_v(d2, LANE[3] - HALF, PC)
-    pen.lane(d2, qd["DBout"], LANE[3])
+    pen.lane(d2, db_jog, LANE[3])
     pen.pc_li_wide(d4)
     pen.li_v(d4, PC, LANE[6] + HALF)
-    pen.lane(qd["DBout"], d4, LANE[6])
+    pen.lane(db_jog, d4, LANE[6])
 
     # pins
-    x_clock = pins[("pair", 1)]["clock"]
+    x_clock = pins[("pair", layout.clock)]["clock"]
     canvas.pin("li1", clock, (x_clock - LI / 2, PC - HALF - LI_OVER, x_clock + LI / 2,
                               LANE[5] + HALF), (x_clock, PC))
     x_d = qd["Dline"]
