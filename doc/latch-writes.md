@@ -5,7 +5,7 @@
 
 # Latch writes at 0.5 V
 
-DLX_DICE_1 and DLXN_DICE_1 store a value on four nodes (X1 = X3 = !D, X2 = X4 = D) and DLX_1 on two (Q1 = !D, Q2 = D). This study writes each latch through D on its extracted netlist at the three corners of the locked specification, and reports how long every storage node takes to reach its new rail and whether the stored value holds while D moves with the latch closed. Every figure comes from the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45, commit 0443896, which took 1.3 CPU minutes, except the device currents of the hand check (section 4), which come from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the device study. The figures are in `doc/latch-writes.json`.
+DLX_DICE_1 and DLXN_DICE_1 store a value on four nodes (X1 = X3 = !D, X2 = X4 = D) and DLX_1 on two (Q1 = !D, Q2 = D). This study writes each latch through D on its extracted netlist at the three corners of the locked specification, and reports how long every storage node takes to reach its new rail and whether the stored value holds while D moves with the latch closed. Every figure comes from the run `make write-study`, 2026-12-20 12:22 UTC, ngspice-45, commit 00cabd2, which took 1.4 CPU minutes, except the device currents of the hand check (section 4), which come from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the device study. The figures are in `doc/latch-writes.json`.
 
 ## 1. Bench
 
@@ -19,14 +19,14 @@ The write times of each latch, with the storage node written last, are as follow
 
 | Corner    | Cell        |    CV/I |    0, enable |    1, enable |         0, D |         1, D |
 | --------- | ----------- | ------: | -----------: | -----------: | -----------: | -----------: |
-| tt, 25 C  | DLX_DICE_1  | 2.51 us |  727 ns (X1) |  590 ns (X1) |  684 ns (X1) |  625 ns (X4) |
-| tt, 25 C  | DLXN_DICE_1 | 2.53 us |  893 ns (X1) |  751 ns (X4) |  689 ns (X1) |  630 ns (X4) |
+| tt, 25 C  | DLX_DICE_1  | 2.29 us |  659 ns (X1) |  614 ns (X4) |  611 ns (X1) |  633 ns (X4) |
+| tt, 25 C  | DLXN_DICE_1 | 2.30 us |  797 ns (X1) |  750 ns (X4) |  611 ns (X1) |  634 ns (X4) |
 | tt, 25 C  | DLX_1       |  821 ns |  358 ns (Q2) |  465 ns (Q2) |  314 ns (Q2) |  341 ns (Q2) |
-| ss, -40 C | DLX_DICE_1  |  301 us | 87.7 us (X1) | 71.3 us (X4) | 83.0 us (X1) | 75.2 us (X4) |
-| ss, -40 C | DLXN_DICE_1 |  304 us |  109 us (X1) | 91.9 us (X4) | 83.6 us (X1) | 75.8 us (X4) |
+| ss, -40 C | DLX_DICE_1  |  275 us | 79.2 us (X1) | 74.2 us (X4) | 73.9 us (X1) | 76.6 us (X4) |
+| ss, -40 C | DLXN_DICE_1 |  276 us | 96.5 us (X1) | 91.5 us (X4) | 73.9 us (X1) | 76.6 us (X4) |
 | ss, -40 C | DLX_1       | 98.6 us | 40.8 us (Q2) | 53.1 us (Q2) | 35.9 us (Q2) | 38.6 us (Q2) |
-| ff, 100 C | DLX_DICE_1  | 74.4 ns | 26.1 ns (X1) | 31.5 ns (X1) | 23.7 ns (X4) | 25.5 ns (X1) |
-| ff, 100 C | DLXN_DICE_1 | 75.2 ns | 30.6 ns (X1) | 28.5 ns (X1) | 23.8 ns (X4) | 25.6 ns (X1) |
+| ff, 100 C | DLX_DICE_1  | 67.9 ns | 26.8 ns (X4) | 28.5 ns (X1) | 24.4 ns (X4) | 22.9 ns (X4) |
+| ff, 100 C | DLXN_DICE_1 | 68.3 ns | 27.8 ns (X1) | 26.0 ns (X4) | 24.4 ns (X4) | 23.0 ns (X4) |
 | ff, 100 C | DLX_1       | 24.4 ns | 15.4 ns (Q2) | 20.9 ns (Q2) | 12.3 ns (Q2) | 15.7 ns (Q2) |
 
 ## 3. Holds
@@ -35,14 +35,14 @@ Whether each stored value held, with the furthest stray and its node, and the le
 
 | Corner    | Cell        | Holds 0         | Holds 1         | Hold (CV/I) |
 | --------- | ----------- | --------------- | --------------- | ----------: |
-| tt, 25 C  | DLX_DICE_1  | yes (4.66%, X3) | yes (1.63%, X3) |          36 |
-| tt, 25 C  | DLXN_DICE_1 | yes (4.57%, X3) | yes (1.62%, X3) |          36 |
+| tt, 25 C  | DLX_DICE_1  | yes (1.08%, X2) | yes (2.78%, X2) |          36 |
+| tt, 25 C  | DLXN_DICE_1 | yes (1.08%, X2) | yes (2.76%, X2) |          36 |
 | tt, 25 C  | DLX_1       | yes (0.22%, Q1) | yes (0.08%, Q1) |          36 |
-| ss, -40 C | DLX_DICE_1  | yes (5.21%, X3) | yes (0.81%, X3) |          36 |
-| ss, -40 C | DLXN_DICE_1 | yes (5.11%, X3) | yes (0.80%, X3) |          36 |
+| ss, -40 C | DLX_DICE_1  | yes (1.07%, X1) | yes (2.78%, X2) |          36 |
+| ss, -40 C | DLXN_DICE_1 | yes (1.06%, X1) | yes (2.78%, X2) |          36 |
 | ss, -40 C | DLX_1       | yes (0.19%, Q1) | yes (0.03%, Q1) |          36 |
-| ff, 100 C | DLX_DICE_1  | yes (3.71%, X3) | yes (2.83%, X3) |          36 |
-| ff, 100 C | DLXN_DICE_1 | yes (3.63%, X3) | yes (2.79%, X3) |          36 |
+| ff, 100 C | DLX_DICE_1  | yes (2.14%, X2) | yes (3.49%, X2) |          36 |
+| ff, 100 C | DLXN_DICE_1 | yes (2.13%, X2) | yes (3.47%, X2) |          36 |
 | ff, 100 C | DLX_1       | yes (0.36%, Q1) | yes (0.30%, Q1) |          36 |
 
 Every stored value held.
