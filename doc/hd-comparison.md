@@ -5,7 +5,7 @@
 
 # ROLV beside sky130_fd_sc_hd at 0.5 V
 
-ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI, TIELO, DLX_DICE_1, DLXN_DICE_1 and DLX_1 each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 12:01 UTC, ngspice-45, commit eeb8690, which took 5.7 CPU minutes, except the device current of the hand check (section 8), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+ROLV pulls up through `pfet_01v8` at L 0.15 and down through `nfet_01v8_lvt`, where the kit's hd cells use `pfet_01v8_hvt` and `nfet_01v8`. This report sets INV_1, BUF_2, MAJ3_1, AOI21_1, OAI21_1, TIEHI, TIELO, DLX_DICE_1, DLXN_DICE_1 and DLX_1 each beside its nearest hd cell at 0.5 V and the three corners of the locked specification, so the effect of that choice can be read in delay, energy, leakage and area. Both sides are simulated on the netlists that `signoff extract` writes, the hd ones from the kit's own layouts. Every figure comes from the run `make hd-comparison`, 2026-12-20 12:29 UTC, ngspice-45, commit a5ef2a5, which took 7.5 CPU minutes, except the device current of the hand check (section 8), which comes from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 
 ## 1. Bench
 
@@ -38,8 +38,8 @@ Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours 
 | tt, 25 C  | OAI21_1     | hd o21ai_1 |  0.0694 |  0.908 |     121 | 1.88 |
 | tt, 25 C  | TIEHI       | hd conb_1  |  4.25e6 |  0.959 |     n/a | 1.50 |
 | tt, 25 C  | TIELO       | hd conb_1  |  2.27e6 |  0.167 |     n/a | 1.50 |
-| tt, 25 C  | DLX_DICE_1  | hd dlxtp_1 |   0.138 |   2.49 |     444 | 6.62 |
-| tt, 25 C  | DLXN_DICE_1 | hd dlxtn_1 |   0.134 |   2.66 |     450 | 6.75 |
+| tt, 25 C  | DLX_DICE_1  | hd dlxtp_1 |   0.127 |   2.49 |     444 | 5.50 |
+| tt, 25 C  | DLXN_DICE_1 | hd dlxtn_1 |   0.121 |   2.60 |     450 | 5.50 |
 | tt, 25 C  | DLX_1       | hd dlxtp_1 |  0.0878 |  0.848 |     133 | 1.62 |
 | ss, -40 C | INV_1       | hd inv_1   | 4.68e-3 |  0.924 |     n/a | 1.50 |
 | ss, -40 C | BUF_2       | hd buf_2   | 7.86e-3 |   1.08 |    11.2 | 2.25 |
@@ -48,8 +48,8 @@ Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours 
 | ss, -40 C | OAI21_1     | hd o21ai_1 | 2.50e-3 |  0.903 |    3.63 | 1.88 |
 | ss, -40 C | TIEHI       | hd conb_1  |  5.31e8 |  0.959 |     n/a | 1.50 |
 | ss, -40 C | TIELO       | hd conb_1  |  2.42e8 |  0.147 |     n/a | 1.50 |
-| ss, -40 C | DLX_DICE_1  | hd dlxtp_1 | 5.64e-3 |   2.53 |     n/a | 6.62 |
-| ss, -40 C | DLXN_DICE_1 | hd dlxtn_1 | 5.28e-3 |   2.71 |     n/a | 6.75 |
+| ss, -40 C | DLX_DICE_1  | hd dlxtp_1 | 5.18e-3 |   2.54 |     n/a | 5.50 |
+| ss, -40 C | DLXN_DICE_1 | hd dlxtn_1 | 4.77e-3 |   2.65 |     n/a | 5.50 |
 | ss, -40 C | DLX_1       | hd dlxtp_1 | 3.48e-3 |  0.862 |     n/a | 1.62 |
 | ff, 100 C | INV_1       | hd inv_1   |   0.358 |  0.922 |    58.4 | 1.50 |
 | ff, 100 C | BUF_2       | hd buf_2   |   0.330 |   1.11 |     202 | 2.25 |
@@ -58,8 +58,8 @@ Each ratio below is the ROLV figure over the hd one, so a ratio under 1 favours 
 | ff, 100 C | OAI21_1     | hd o21ai_1 |   0.228 |  0.902 |    58.7 | 1.88 |
 | ff, 100 C | TIEHI       | hd conb_1  |  1.14e5 |  0.960 |     n/a | 1.50 |
 | ff, 100 C | TIELO       | hd conb_1  |  1.40e5 |  0.329 |     n/a | 1.50 |
-| ff, 100 C | DLX_DICE_1  | hd dlxtp_1 |   0.384 |   2.45 |     118 | 6.62 |
-| ff, 100 C | DLXN_DICE_1 | hd dlxtn_1 |   0.406 |   2.63 |     125 | 6.75 |
+| ff, 100 C | DLX_DICE_1  | hd dlxtp_1 |   0.359 |   2.44 |     118 | 5.50 |
+| ff, 100 C | DLXN_DICE_1 | hd dlxtn_1 |   0.377 |   2.58 |     125 | 5.50 |
 | ff, 100 C | DLX_1       | hd dlxtp_1 |   0.248 |  0.845 |    35.7 | 1.62 |
 
 ROLV INV_1's slower edge is 8.49, 214 and 2.79 times faster than hd inv_1's at tt, ss and ff respectively, for 0.925, 0.924 and 0.922 times the energy of a cycle into the same load and 115, n/a and 58.4 times the leakage. The gap is widest at ss, -40 C, where hd inv_1's rise takes 6.46 ms and ROLV INV_1's rise 30.2 us.
@@ -160,33 +160,33 @@ Energy is the supply energy of one transition of Q, the load's charge included, 
 
 Leakage is the mean supply power over six states, open with D at 0 and at 1 and closed on each stored value with D at either level. A closed latch has two operating points, so every state's operating point starts from the levels that the transient left on each node that drives a gate, and Q must sit at the stored rail. The nodes inside series stacks are left free, since they float and a start that missed their level sent DLXN_DICE_1 at ss to its other state. Each open state is read a second time from the levels after its enable edge. Where the two readings differ by more than 10%, or a state draws less than 10.0 aW (the rounding of section 2), the operating points do not resolve that cell's leakage at that corner and no figure is given (unresolved).
 
-The latch runs took 1.7 of the study's CPU minutes.
+The latch runs took 2.1 of the study's CPU minutes.
 
 The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLX_DICE_1 and hd dlxtp_1 are as follows.
 
 | Corner    | Cell       | D, rise | D, fall | Enable, rise | Enable, fall |  Energy |    Leakage | Settles     |
 | --------- | ---------- | ------: | ------: | -----------: | -----------: | ------: | ---------: | ----------- |
-| tt, 25 C  | DLX_DICE_1 |  571 ns |  777 ns |       744 ns |       819 ns | 7.98 fJ |    10.4 pW | yes (0.00%) |
+| tt, 25 C  | DLX_DICE_1 |  510 ns |  708 ns |       701 ns |       756 ns | 7.99 fJ |    10.4 pW | yes (0.00%) |
 | tt, 25 C  | hd dlxtp_1 | 5.95 us | 3.88 us |      5.76 us |      4.44 us | 3.21 fJ |    23.5 fW | yes (0.00%) |
-| ss, -40 C | DLX_DICE_1 | 66.0 us | 93.8 us |      86.1 us |      98.2 us | 7.87 fJ | unresolved | yes (0.00%) |
+| ss, -40 C | DLX_DICE_1 | 58.9 us | 85.0 us |      80.8 us |      90.2 us | 7.89 fJ | unresolved | yes (0.00%) |
 | ss, -40 C | hd dlxtp_1 | 17.4 ms | 8.37 ms |      16.4 ms |      8.72 ms | 3.11 fJ | unresolved | yes (0.00%) |
-| ff, 100 C | DLX_DICE_1 | 29.0 ns | 28.9 ns |      35.5 ns |      32.3 ns | 8.13 fJ |    5.93 nW | yes (0.04%) |
+| ff, 100 C | DLX_DICE_1 | 26.5 ns | 26.4 ns |      33.3 ns |      30.2 ns | 8.10 fJ |    5.93 nW | yes (0.04%) |
 | ff, 100 C | hd dlxtp_1 | 77.1 ns | 75.0 ns |      80.3 ns |      92.5 ns | 3.32 fJ |    50.1 pW | yes (0.00%) |
 
-DLX_DICE_1's latest edge is 7.27, 177 and 2.6 times faster than hd dlxtp_1's at tt, ss and ff respectively, for 2.49, 2.53 and 2.45 times the energy of a transition into the same load and 444, n/a and 118 times the leakage.
+DLX_DICE_1's latest edge is 7.87, 193 and 2.78 times faster than hd dlxtp_1's at tt, ss and ff respectively, for 2.49, 2.54 and 2.44 times the energy of a transition into the same load and 444, n/a and 118 times the leakage.
 
 The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLXN_DICE_1 and hd dlxtn_1 are as follows.
 
 | Corner    | Cell        | D, rise | D, fall | Enable, rise | Enable, fall |  Energy |    Leakage | Settles     |
 | --------- | ----------- | ------: | ------: | -----------: | -----------: | ------: | ---------: | ----------- |
-| tt, 25 C  | DLXN_DICE_1 |  573 ns |  781 ns |       691 ns |       985 ns | 9.17 fJ |    10.4 pW | yes (0.00%) |
+| tt, 25 C  | DLXN_DICE_1 |  511 ns |  708 ns |       630 ns |       889 ns | 8.98 fJ |    10.4 pW | yes (0.00%) |
 | tt, 25 C  | hd dlxtn_1  | 5.96 us | 3.92 us |      7.35 us |      4.37 us | 3.45 fJ |    23.2 fW | yes (0.00%) |
-| ss, -40 C | DLXN_DICE_1 | 66.2 us | 94.2 us |      81.6 us |       120 us | 9.06 fJ | unresolved | yes (0.00%) |
+| ss, -40 C | DLXN_DICE_1 | 59.4 us | 85.0 us |      74.4 us |       108 us | 8.85 fJ | unresolved | yes (0.00%) |
 | ss, -40 C | hd dlxtn_1  | 17.4 ms | 8.42 ms |      22.7 ms |      10.3 ms | 3.35 fJ | unresolved | yes (0.00%) |
-| ff, 100 C | DLXN_DICE_1 | 29.1 ns | 29.0 ns |      31.9 ns |      36.8 ns | 9.42 fJ |    5.93 nW | yes (0.04%) |
+| ff, 100 C | DLXN_DICE_1 | 26.5 ns | 26.4 ns |      29.3 ns |      34.2 ns | 9.24 fJ |    5.93 nW | yes (0.04%) |
 | ff, 100 C | hd dlxtn_1  | 77.3 ns | 75.2 ns |      90.6 ns |      73.9 ns | 3.59 fJ |    47.4 pW | yes (0.00%) |
 
-DLXN_DICE_1's latest edge is 7.46, 189 and 2.46 times faster than hd dlxtn_1's at tt, ss and ff respectively, for 2.66, 2.71 and 2.63 times the energy of a transition into the same load and 450, n/a and 125 times the leakage.
+DLXN_DICE_1's latest edge is 8.26, 210 and 2.65 times faster than hd dlxtn_1's at tt, ss and ff respectively, for 2.6, 2.65 and 2.58 times the energy of a transition into the same load and 450, n/a and 125 times the leakage.
 
 The delays to Q's rise and fall through D and through the enable, the energy and the leakage of DLX_1 and hd dlxtp_1 are as follows.
 
@@ -205,18 +205,18 @@ DLX_1's latest edge is 11.4, 287 and 4.03 times faster than hd dlxtp_1's at tt, 
 
 ROLV's row is 4.08 um high on the 12-track rolv12t site and hd's 2.72 um, so a ROLV cell of the same width is 1.5 times larger. One conb_1 gives both a HI and a LO. The areas from the committed LEF and from the kit's LEF are as follows (um2).
 
-| ROLV        |     Area | hd         |    Area | Ratio |
-| ----------- | -------: | ---------- | ------: | ----: |
-| INV_1       |   5.6304 | hd inv_1   |  3.7536 |  1.50 |
-| BUF_2       |  11.2608 | hd buf_2   |  5.0048 |  2.25 |
-| MAJ3_1      |  15.0144 | hd maj3_1  | 10.0096 |  1.50 |
-| AOI21_1     |   9.3840 | hd a21oi_1 |  5.0048 |  1.88 |
-| OAI21_1     |   9.3840 | hd o21ai_1 |  5.0048 |  1.88 |
-| TIEHI       |   5.6304 | hd conb_1  |  3.7536 |  1.50 |
-| TIELO       |   5.6304 | hd conb_1  |  3.7536 |  1.50 |
-| DLX_DICE_1  |  99.4704 | hd dlxtp_1 | 15.0144 |  6.62 |
-| DLXN_DICE_1 | 101.3472 | hd dlxtn_1 | 15.0144 |  6.75 |
-| DLX_1       |  24.3984 | hd dlxtp_1 | 15.0144 |  1.62 |
+| ROLV        |    Area | hd         |    Area | Ratio |
+| ----------- | ------: | ---------- | ------: | ----: |
+| INV_1       |  5.6304 | hd inv_1   |  3.7536 |  1.50 |
+| BUF_2       | 11.2608 | hd buf_2   |  5.0048 |  2.25 |
+| MAJ3_1      | 15.0144 | hd maj3_1  | 10.0096 |  1.50 |
+| AOI21_1     |  9.3840 | hd a21oi_1 |  5.0048 |  1.88 |
+| OAI21_1     |  9.3840 | hd o21ai_1 |  5.0048 |  1.88 |
+| TIEHI       |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| TIELO       |  5.6304 | hd conb_1  |  3.7536 |  1.50 |
+| DLX_DICE_1  | 82.5792 | hd dlxtp_1 | 15.0144 |  5.50 |
+| DLXN_DICE_1 | 82.5792 | hd dlxtn_1 | 15.0144 |  5.50 |
+| DLX_1       | 24.3984 | hd dlxtp_1 | 15.0144 |  1.62 |
 
 ## 8. Hand check
 
