@@ -207,7 +207,12 @@ concerns. A rule whose part is not built yet stands in ``signoff/pending``.
        one pair, and same-type drains of one pair are at least 1.5 um apart
        edge to edge. A layout test measures the distances on every DICE cell
        and the datasheet states them.
-     - step 5 (``review:dice-node-separation``)
+     - done for DLX_DICE_1 and DLXN_DICE_1: ``rolv.spacing`` measures the
+       collection sets on the drawn GDS, stack midpoints included (finding
+       W3), and ``tests/test_spacing.py`` holds both cells to the 1.5 um limit
+       and fails two planted copies. The drawn figures are in ROLV cell
+       template, section 10, and each datasheet. DFF_DICE_1 with step 9
+       (``review:dice-node-separation``)
    * - S4
      - An arc characterised only in its slowest side state overstates the
        shortest delay that hold depends on. The review estimated AOI21_1 with
@@ -256,8 +261,11 @@ here. All five findings were accepted.
      - Each DICE cell buffers its clock into two enable pairs, G1 and GB1 for
        X1 and X2 and G2 and GB2 for X3 and X4, each from its own inverters.
        ``dice_strike`` strikes every enable node and counts the flips in
-       ``dice_flips``.
-     - step 5 (``review:dice-split-enables``)
+       ``dice_flips``. Finding U1 replaced the two pairs with one for each
+       node.
+     - enables drawn as U1 asks, and ``rolv.writes`` holds the netlists to
+       it; the enable strikes with the strike bench
+       (``review:dice-split-enables``)
    * - T3
      - The cin to s0 path moved 17.5 to 18.7 ns after CLK while the loaded
        inverted clock crossed mid-rail at 21.1 ns, so the sum latch lost its
@@ -309,7 +317,10 @@ those models' figures, not run again here; the V findings are the studies'.
        node, Gn and GBn for Xn, each pair from its own inverters, so no enable
        drives the write devices of more than one node. ``dice_strike`` strikes
        every enable node.
-     - step 5 (``review:dice-split-enables``)
+     - done in DLX_DICE_1 and DLXN_DICE_1, held by ``rolv.writes`` (an enable
+       that serves two nodes, or a pair that shares an inverter, fails
+       ``tests/test_writes.py``); the enable strikes with the strike bench
+       (``review:dice-split-enables``)
    * - U2
      - The ring-1 path from a0 to s7 at minimum widths took 105 to 112 us at
        ss_n40C_0v50, too much of 8.192 kHz's 122 us period for two latches.
@@ -336,7 +347,11 @@ those models' figures, not run again here; the V findings are the studies'.
      - Devices that overpower a keeper are sized from the ss current ratio
        with a stated margin, or the write is made non-ratioed. The supply
        sweep's 500 mV step covers it too.
-     - step 5 (``review:dice-write-margin``)
+     - done: every latch writes without a fight (finding W1), so no device
+       overpowers a keeper. The write of both values at the three corners is
+       in ROLV latch writes, section 2, run ``make write-study``,
+       2026-12-20 12:22 UTC, commit 00cabd2, where every storage node of the
+       three latches reaches its rail and every stored value holds
    * - V1
      - gmin 1e-15 added 0.5 fA per reverse-biased junction against 0.23 to
        0.36 fA of device leakage, most of INV_1's ss leakage.
