@@ -1011,7 +1011,7 @@ def document(figures, currents):
     if latches:
         say("## 6. Latches", *latch_bench_text(figures))
         for pair in latches:
-            say(latch_table(figures, pair), latch_finding(figures, pair))
+            say(latch_table(figures, pair), gate_finding(figures, pair, "latest edge"))
 
     # areas
     say(f"## {area_section}. Area")
@@ -1164,8 +1164,8 @@ def latch_table(figures, pair):
          "Leakage", "Settles"], rows, ["l", "l", "r", "r", "r", "r", "r", "r", "l"])
 
 
-def latch_finding(figures, pair):
-    """A latch pair's latest edges, energy and leakage in one sentence."""
+def gate_finding(figures, pair, what="slowest arc"):
+    """A pair's slowest arcs (a latch's latest edges), energy and leakage in one sentence."""
     corners = figures["corners"]
     labels = listing(entry["process"] for entry in corners.values())
     ratios = [pair_ratios(figures, name, pair) for name in corners]
@@ -1173,21 +1173,7 @@ def latch_finding(figures, pair):
     energy = listing(f"{ratio['energy']:.3g}" for ratio in ratios)
     leakage = listing("n/a" if ratio["leakage"] is None else f"{ratio['leakage']:.3g}"
                       for ratio in ratios)
-    return (f"{pair.ours}'s latest edge is {speed} times faster than {label(pair.kit)}'s at "
-            f"{labels} respectively, for {energy} times the energy of a transition into the "
-            f"same load and {leakage} times the leakage.")
-
-
-def gate_finding(figures, pair):
-    """A gate pair's slowest arcs, energy and leakage in one sentence."""
-    corners = figures["corners"]
-    labels = listing(entry["process"] for entry in corners.values())
-    ratios = [pair_ratios(figures, name, pair) for name in corners]
-    speed = listing(f"{1 / ratio['delay']:.3g}" for ratio in ratios)
-    energy = listing(f"{ratio['energy']:.3g}" for ratio in ratios)
-    leakage = listing("n/a" if ratio["leakage"] is None else f"{ratio['leakage']:.3g}"
-                      for ratio in ratios)
-    return (f"{pair.ours}'s slowest arc is {speed} times faster than {label(pair.kit)}'s at "
+    return (f"{pair.ours}'s {what} is {speed} times faster than {label(pair.kit)}'s at "
             f"{labels} respectively, for {energy} times the energy of a transition into the "
             f"same load and {leakage} times the leakage.")
 
