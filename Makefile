@@ -19,7 +19,7 @@ TYPICAL := lib/rolv_tt_025C_0v50.lib
 
 HD_DOC  ?= doc/hd-comparison.md
 
-.PHONY: all views extract lib signoff test update clean device-study output-capacitance \
+.PHONY: all views extract lib signoff test update clean device-study output-capacitance latch-scan \
         datasheets hd-comparison hd-study readback readme
 
 all: views extract lib
@@ -92,6 +92,10 @@ hd-study:
 # a second simulation for the internal energy tables, run once by hand
 output-capacitance: extract
 	$(PYTHON) -m rolv.study.output_capacitance
+
+# a second simulation for the latch constraints, on the results of make lib
+latch-scan:
+	$(PYTHON) -m rolv.study.latch_scan $(LATCHES)
 
 # sign-off ---------------------------------------------------------------------
 

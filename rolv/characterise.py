@@ -10,10 +10,10 @@ import time
 
 import numpy as np
 
-from rolv import arcs, library, spice
+from rolv import arcs, latch, library, spice
 from rolv.bench import (EXTRACTED, LOAD_MIN, RAMP_PIECES, SUPPLIES, Bench, read_extracted,
                         read_leakage, supply_lines)
-from rolv.library import CELLS
+from rolv.library import RECORDS
 from rolv.sizing import ROOT
 
 # -----------------------------------------------------------------------------
@@ -489,15 +489,23 @@ def summary(result):
     found["halving"] = {"delay_move": max(point["delay_move"] for point in halving),
                         "slew_move": max(point["slew_move"] for point in halving),
                         "points": halving}
+    if "constraints" in result:
+        found["constraints"] = latch.middle(result["constraints"])
     return found
+
+
+def timed(cell):
+    return cell.role == "latch" or bool(arcs.sensitised(cell))
 
 
 def task(job):
     names, entry, out = job
     if len(names) == 1:
-        results = [characterise(CELLS[names[0]], entry, RUNS / names[0] / entry["name"])]
+        cell = RECORDS[names[0]]
+        measure = latch.characterise if cell.role == "latch" else characterise
+        results = [measure(cell, entry, RUNS / names[0] / entry["name"])]
     else:
-        results = static_group([CELLS[name] for name in names], entry,
+        results = static_group([RECORDS[name] for name in names], entry,
                                RUNS / "static" / entry["name"])
     for result in results:
         path = pathlib.Path(out) / f"{result['cell']}.{entry['name']}.json"
@@ -528,9 +536,12 @@ def main():
     checks.unlink(missing_ok=True)
 
     # cells without arcs share one session per corner
-    timed = [[name] for name in args.cells if arcs.sensitised(CELLS[name])]
-    static_cells = [name for name in args.cells if not arcs.sensitised(CELLS[name])]
-    groups = timed + ([static_cells] if static_cells else [])
+    unknown = [name for name in args.cells if name not in RECORDS]
+    if unknown:
+        raise CharacterisationError(f"no record for {' '.join(unknown)}")
+    single = [[name] for name in args.cells if timed(RECORDS[name])]
+    static_cells = [name for name in args.cells if not timed(RECORDS[name])]
+    groups = single + ([static_cells] if static_cells else [])
     jobs = [(names, entry, str(args.out)) for names in groups for entry in spice.corners()]
     total, found = 0.0, []
     for names, corner, cpu, runs, summaries in spice.run_all(task, jobs):
@@ -542,6 +553,9 @@ def main():
             halving = one["halving"]
             print(f"  halving the timing step moves delay {halving['delay_move']:.3%}, "
                   f"slew {halving['slew_move']:.3%}")
+            if "constraints" in one:
+                print("  middle point: " + ", ".join(
+                    f"{name} {value * 1e9:.4g} ns" for name, value in one["constraints"].items()))
         found += summaries
         total += cpu
     checks.write_text(json.dumps({"run": run, "cells": found}, indent=1) + "\n")

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 from rolv import lef, spice
 from rolv.report import finite
-from rolv.library import CELLS
+from rolv.library import RECORDS
 
 # units of the written library, as the kit's own
 TIME = 1e-9                   # ns
@@ -20,6 +20,11 @@ POWER = 1e-9                  # nW, leakage
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+# the senses each kind of arc may have
+SENSES = {"combinational": ("positive_unate", "negative_unate"),
+          "rising_edge": ("non_unate",), "falling_edge": ("non_unate",)}
+LATCH = '"IQ","IQ_N"'
 
 
 class LibertyError(ValueError):
@@ -84,10 +89,10 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
-    def values(self, name, template, index_1, index_2, rows, scale):
+    def values(self, name, template, index_1, index_2, rows, scale, second=CAPACITANCE):
         self.open(f'{name} ("{template}")')
         self.line(f"index_1({quoted(v / TIME for v in index_1)});")
-        self.line(f"index_2({quoted(v / CAPACITANCE for v in index_2)});")
+        self.line(f"index_2({quoted(v / second for v in index_2)});")
         body = [quoted(value / scale for value in row) for row in rows]
         self.line("values(" + body[0] + (", \\" if len(body) > 1 else ");"))
         for position, row in enumerate(body[1:], start=2):
@@ -98,7 +103,7 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
-def header(writer, corner, sizes, limits):
+def header(writer, corner, sizes, limits, constraint_sizes=()):
     name = corner["name"]
     vdd = checked_figure(corner["vdd"], "vdd")
     writer.open(f'library ("rolv_{name}")')
@@ -146,6 +151,13 @@ def header(writer, corner, sizes, limits):
             writer.line(f"index_1({quoted(range(1, rows + 1))});")
             writer.line(f"index_2({quoted(range(1, columns + 1))});")
             writer.close()
+    for rows, columns in sorted(constraint_sizes):
+        writer.open(f'lu_table_template ("constraint_{rows}x{columns}")')
+        writer.attribute("variable_1", "related_pin_transition")
+        writer.attribute("variable_2", "constrained_pin_transition")
+        writer.line(f"index_1({quoted(range(1, rows + 1))});")
+        writer.line(f"index_2({quoted(range(1, columns + 1))});")
+        writer.close()
 
 
 def pg_pins(writer, cell):
@@ -165,9 +177,56 @@ def pg_pins(writer, cell):
 
 def function(text):
     """The library's function strings, in Liberty's form."""
-    if text in ("0", "1"):
+    if text in ("0", "1", "IQ"):
         return f'"{text}"'
     return f'"({text})"'
+
+
+# -----------------------------------------------------------------------------
+# Latch groups
+# -----------------------------------------------------------------------------
+
+def gate_of(cell):
+    """The gate pin of a latch record and whether it opens the latch high."""
+    kind, enable, _ = cell.storage
+    if kind != "latch":
+        raise LibertyError(f"{cell.name} is a {kind}, which has no Liberty writer")
+    return enable.lstrip("!"), not enable.startswith("!")
+
+
+def closing_edge(cell):
+    _, high = gate_of(cell)
+    return "falling" if high else "rising"
+
+
+def constraint_groups(writer, cell, found):
+    """Setup and hold of the data pin against the closing edge of the gate."""
+    gate, _ = gate_of(cell)
+    what = f"{cell.name} constraints"
+    if not isinstance(found, dict) or found.get("related") != gate:
+        raise LibertyError(f"{what} are missing or not against {gate}")
+    gate_slews = index(found.get("gate_slews"), f"{what} gate slews")
+    data_slews = index(found.get("data_slews"), f"{what} data slews")
+    size = f"{len(gate_slews)}x{len(data_slews)}"
+    for kind in ("setup", "hold"):
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{gate}"')
+        writer.attribute("timing_type", f"{kind}_{closing_edge(cell)}")
+        for edge in ("rise", "fall"):
+            rows = checked_table(found.get(f"{kind}_{edge}"), len(gate_slews), len(data_slews),
+                                 f"{what} {kind} {edge}")
+            writer.values(f"{edge}_constraint", f"constraint_{size}", gate_slews, data_slews,
+                          rows, TIME, second=TIME)
+        writer.close()
+
+
+def pulse_width(cell, found):
+    """The pulse width attribute of the gate and its figure in ns."""
+    _, high = gate_of(cell)
+    width = checked_figure((found or {}).get("pulse_width"), f"{cell.name} pulse width")
+    if width <= 0:
+        raise LibertyError(f"{cell.name} pulse width {width:g} s is not positive")
+    return f"min_pulse_width_{'high' if high else 'low'}", width / TIME
 
 
 def write_cell(writer, cell, result, area, limits):
@@ -192,6 +251,12 @@ def write_cell(writer, cell, result, area, limits):
             writer.attribute("when", f'"{entry["when"]}"')
             writer.attribute("related_pg_pin", '"VPWR"')
             writer.close()
+    if cell.role == "latch":
+        gate, high = gate_of(cell)
+        writer.open(f"latch ({LATCH})")
+        writer.attribute("enable", f'"{gate if high else "!" + gate}"')
+        writer.attribute("data_in", f'"{cell.storage[2]}"')
+        writer.close()
     pg_pins(writer, cell)
 
     arcs = result.get("arcs", [])
@@ -204,6 +269,8 @@ def write_cell(writer, cell, result, area, limits):
                       for edge in ("rise", "fall"))
         slews = [max(arc["slews"]) for arc in arcs if arc["related"] == pin]
         writer.open(f'pin ("{pin}")')
+        if cell.role == "latch" and pin == gate_of(cell)[0]:
+            writer.attribute("clock", "true")
         writer.attribute("direction", "input")
         writer.attribute("capacitance", numeral((rise + fall) / 2 / CAPACITANCE))
         writer.attribute("rise_capacitance", numeral(rise / CAPACITANCE))
@@ -212,6 +279,11 @@ def write_cell(writer, cell, result, area, limits):
             writer.attribute("max_transition", numeral(max(slews) / TIME))
         writer.attribute("related_ground_pin", '"VGND"')
         writer.attribute("related_power_pin", '"VPWR"')
+        if cell.role == "latch" and pin == gate_of(cell)[0]:
+            name, width = pulse_width(cell, result.get("constraints"))
+            writer.attribute(name, numeral(width))
+        if cell.role == "latch" and pin == cell.storage[2]:
+            constraint_groups(writer, cell, result.get("constraints"))
         writer.close()
 
     for pin in cell.outputs:
@@ -242,13 +314,14 @@ def write_arc(writer, cell, arc):
     what = f"{cell.name} {arc.get('related')}->{arc.get('pin')}"
     slews = index(arc.get("slews"), f"{what} slews")
     loads = index(arc.get("loads"), f"{what} loads")
-    if arc.get("sense") not in ("positive_unate", "negative_unate"):
-        raise LibertyError(f"{what} has sense {arc.get('sense')!r}")
+    kind = arc.get("timing_type", "combinational")
+    if arc.get("sense") not in SENSES.get(kind, ()):
+        raise LibertyError(f"{what} is a {kind!r} arc with sense {arc.get('sense')!r}")
     size = f"{len(slews)}x{len(loads)}"
     writer.open("timing ()")
     writer.attribute("related_pin", f'"{arc["related"]}"')
     writer.attribute("timing_sense", arc["sense"])
-    writer.attribute("timing_type", "combinational")
+    writer.attribute("timing_type", kind)
     if arc.get("when"):
         writer.attribute("when", f'"{arc["when"]}"')
         writer.attribute("sdf_cond", f'"{arc["when"]}"')
@@ -289,21 +362,25 @@ def limits(results):
 
 def library(corner, results, areas, generator="rolv.liberty"):
     """One corner's Liberty text from the characterisation results, in cell order."""
-    sizes = set()
+    sizes, constraint_sizes = set(), set()
     for result in results:
         for arc in result.get("arcs", []):
             sizes.add((len(arc["slews"]), len(arc["loads"])))
+        found = result.get("constraints")
+        if isinstance(found, dict):
+            constraint_sizes.add((len(found.get("gate_slews") or ()),
+                                  len(found.get("data_slews") or ())))
     bounds = limits(results)
     writer = Writer()
     writer.line(f"/* rolv_{corner['name']}.lib : ROLV cells at {corner['process']}, "
                 f"{numeral(corner['temp'])} C, {numeral(corner['vdd'])} V */")
     writer.line(f"/* Generated by {generator} from ngspice runs on the extracted netlists; "
                 "do not edit. */")
-    header(writer, corner, sizes, bounds)
+    header(writer, corner, sizes, bounds, constraint_sizes)
     for result in results:
         if result.get("corner", {}).get("name") != corner["name"]:
             raise LibertyError(f"{result.get('cell')} result is not for {corner['name']}")
-        cell = CELLS[result["cell"]]
+        cell = RECORDS[result["cell"]]
         write_cell(writer, cell, result, areas[cell.name], bounds)
     writer.close()
     return writer.text()
@@ -326,7 +403,9 @@ KNOWN = {
     "leakage_power": {"value", "when", "related_pg_pin"},
     "pg_pin": {"pg_type", "related_bias_pin", "voltage_name", "physical_connection"},
     "pin": {"direction", "function", "capacitance", "rise_capacitance", "fall_capacitance",
-            "max_transition", "max_capacitance", "related_ground_pin", "related_power_pin"},
+            "max_transition", "max_capacitance", "related_ground_pin", "related_power_pin",
+            "clock", "min_pulse_width_high", "min_pulse_width_low"},
+    "latch": {"enable", "data_in"},
     "timing": {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
     "internal_power": {"related_pin", "when", "related_pg_pin"},
 }
@@ -473,6 +552,11 @@ def read_arcs(pin, what):
         related = unquoted(group.one("related_pin"))
         condition = group.one("when", required=False)
         condition = unquoted(condition) if condition is not None else None
+        if group.kind == "timing":
+            kind = group.one("timing_type", required=False) or "combinational"
+            sense = group.one("timing_sense", required=False)
+            if kind not in SENSES or (sense is not None and sense not in SENSES[kind]):
+                raise LibertyError(f"{what} has a {kind} {sense} arc from {related}")
         kinds = TABLES if group.kind == "timing" else POWERS
         tables = arcs.setdefault((related, condition), {})
         for inner in group.groups:
@@ -488,6 +572,58 @@ def read_arcs(pin, what):
     return arcs
 
 
+def read_constraints(pin, what):
+    """Setup and hold tables of one input pin, by (related pin, timing type)."""
+    found = {}
+    for group in pin.groups:
+        if group.kind != "timing":
+            raise LibertyError(f"unread group {group.where()} in {what}")
+        check_known(group, what)
+        related = unquoted(group.one("related_pin"))
+        kind = group.one("timing_type")
+        if not re.fullmatch(r"(setup|hold)_(rising|falling)", kind) \
+                or group.one("when", required=False) is not None:
+            raise LibertyError(f"{what} has a {kind} timing group, not a setup or hold")
+        if (related, kind) in found:
+            raise LibertyError(f"{what} has two {kind} groups against {related}")
+        tables = found[(related, kind)] = {}
+        for inner in group.groups:
+            if inner.kind not in CONSTRAINTS or inner.kind in tables:
+                raise LibertyError(f"unread or repeated group {inner.where()} in {what}")
+            tables[inner.kind] = read_table(inner, f"{what} {kind}")
+        missing = set(CONSTRAINTS) - set(tables)
+        if missing:
+            raise LibertyError(f"{what} {kind} lacks {', '.join(sorted(missing))}")
+    return found
+
+
+def check_latch(name, cell):
+    """A latch group names its pins, and they carry the constraints it needs."""
+    latch = cell["latch"]
+    functions = [pin["function"] for pin in cell["pins"].values() if pin["function"]]
+    if latch is None:
+        if any(re.search(r"\bIQ\b", text) for text in functions):
+            raise LibertyError(f"{name} has an output of IQ but no latch group")
+        return
+    match = re.fullmatch(r"(!?)(\w+)", latch["enable"])
+    data = latch["data_in"]
+    if not match or match.group(2) not in cell["pins"] or data not in cell["pins"]:
+        raise LibertyError(f"{name} latch names pins it does not have: {latch}")
+    gate = cell["pins"][match.group(2)]
+    high = not match.group(1)
+    if not gate["clock"]:
+        raise LibertyError(f"{name} gate {match.group(2)} is not a clock")
+    if gate["min_pulse_width"].get("high" if high else "low") is None:
+        raise LibertyError(f"{name} gate {match.group(2)} has no pulse width for its "
+                           f"{'high' if high else 'low'} phase")
+    edge = "falling" if high else "rising"
+    for kind in ("setup", "hold"):
+        if (match.group(2), f"{kind}_{edge}") not in cell["pins"][data]["constraints"]:
+            raise LibertyError(f"{name} {data} has no {kind}_{edge} against {match.group(2)}")
+    if "IQ" not in functions:
+        raise LibertyError(f"{name} has a latch group but no output of IQ")
+
+
 def read_cell(group):
     name = group.name
     check_known(group, f"cell {name}")
@@ -495,10 +631,18 @@ def read_cell(group):
     cell = {"area": read_number(group.one("area"), f"{name} area"),
             "leakage": read_number(group.one("cell_leakage_power"), f"{name} leakage"),
             "footprint": unquoted(footprint) if footprint is not None else None,
-            "states": {}, "supplies": {}, "pins": {}}
+            "states": {}, "supplies": {}, "pins": {}, "latch": None}
     for inner in group.groups:
         what = f"{name} {inner.kind} {inner.name}".rstrip()
-        if inner.kind == "leakage_power":
+        if inner.kind == "latch":
+            check_known(inner, what)
+            if cell["latch"] is not None or inner.name.replace(" ", "").replace('"', "") != "IQ,IQ_N":
+                raise LibertyError(f"{name} has a second latch group or one not of IQ, IQ_N")
+            if inner.groups:
+                raise LibertyError(f"unread group in {what}")
+            cell["latch"] = {"enable": unquoted(inner.one("enable")),
+                             "data_in": unquoted(inner.one("data_in"))}
+        elif inner.kind == "leakage_power":
             check_known(inner, what)
             condition = unquoted(inner.one("when"))
             if condition in cell["states"]:
@@ -509,16 +653,26 @@ def read_cell(group):
             cell["supplies"][inner.name] = unquoted(inner.one("pg_type"))
         elif inner.kind == "pin":
             check_known(inner, what)
+            clock = inner.one("clock", required=False)
+            if clock not in (None, "true", "false"):
+                raise LibertyError(f"{what} has clock {clock!r}")
             pin = {"direction": inner.one("direction"), "function": None,
-                   "capacitance": None, "arcs": {}}
+                   "capacitance": None, "arcs": {}, "constraints": {},
+                   "clock": clock == "true", "min_pulse_width": {}}
+            for phase in ("high", "low"):
+                found = inner.one(f"min_pulse_width_{phase}", required=False)
+                if found is not None:
+                    width = read_number(found, f"{what} min_pulse_width_{phase}")
+                    if width <= 0:
+                        raise LibertyError(f"{what} min_pulse_width_{phase} is not positive")
+                    pin["min_pulse_width"][phase] = width
             for limit in ("max_transition", "max_capacitance"):
                 found = inner.one(limit, required=False)
                 pin[limit] = None if found is None else read_number(found, f"{what} {limit}")
             if pin["direction"] not in ("input", "output"):
                 raise LibertyError(f"{what} has direction {pin['direction']!r}")
             if pin["direction"] == "input":
-                if inner.groups:
-                    raise LibertyError(f"unread group in input {what}")
+                pin["constraints"] = read_constraints(inner, what)
                 pin["capacitance"] = {
                     edge: read_number(inner.one(f"{edge}_capacitance"),
                                       f"{what} {edge} capacitance")
@@ -529,6 +683,7 @@ def read_cell(group):
             cell["pins"][inner.name] = pin
         else:
             raise LibertyError(f"unread group {inner.where()} in cell {name}")
+    check_latch(name, cell)
     return cell
 
 

@@ -7,8 +7,8 @@ import pathlib
 import re
 
 from rolv import arcs
-from rolv.library import CELLS
-from rolv.liberty import LibertyError, read_tables
+from rolv.library import RECORDS
+from rolv.liberty import LibertyError, read_cells, read_tables
 
 BEGIN = "    specify"
 END = "    endspecify"
@@ -85,13 +85,63 @@ def block(delays, source):
     return lines
 
 
+def latch_block(found, cell, source):
+    """Specify lines of a latch: its delays, the setup and hold against the closing edge
+    and the width of the open phase, each at the middle of its table."""
+    if found is None or found.get("latch") is None:
+        raise LibertyError(f"{cell.name} has no latch group in {source}")
+    enable, data = found["latch"]["enable"], found["latch"]["data_in"]
+    gate, high = enable.lstrip("!"), not enable.startswith("!")
+    opening, closing = ("posedge", "negedge") if high else ("negedge", "posedge")
+    (output,) = cell.outputs
+    arcs_ = found["pins"][output]["arcs"]
+    lines = []
+    for related in (data, gate):
+        tables = arcs_.get((related, None))
+        if tables is None:
+            raise LibertyError(f"{cell.name} has no {related}->{output} arc in {source}")
+        rise, fall = (mid_grid(tables[kind].values) for kind in ("cell_rise", "cell_fall"))
+        path = f"({related} => {output})" if related == data else \
+            f"({opening} {gate} => ({output} +: {data}))"
+        lines.append(f"        {path} = ({rise:.3f}, {fall:.3f});")
+    edge = "falling" if high else "rising"
+    tables = {kind: found["pins"][data]["constraints"].get((gate, f"{kind}_{edge}"))
+              for kind in ("setup", "hold")}
+    for kind, table in tables.items():
+        if table is None:
+            raise LibertyError(f"{cell.name} has no {kind}_{edge} of {data} in {source}")
+    for data_edge, kind in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        setup, hold = (mid_grid(tables[name][kind].values) for name in ("setup", "hold"))
+        lines.append(f"        $setuphold ({closing} {gate}, {data_edge} {data}, "
+                     f"{setup:.3f}, {hold:.3f});")
+    width = found["pins"][gate]["min_pulse_width"].get("high" if high else "low")
+    if width is None:
+        raise LibertyError(f"{cell.name} {gate} has no pulse width in {source}")
+    lines.append(f"        $width ({opening} {gate}, {width:.3f});")
+    return [BEGIN, NOTE.format(source=source)] + lines + [END]
+
+
+def latch_body(cell):
+    """A level-sensitive latch on the record's enable expression."""
+    kind, enable, data = cell.storage
+    if kind != "latch":
+        raise VerilogError(f"{cell.name} is a {kind}: only latches have a generated model")
+    if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", enable) or data not in cell.inputs \
+            or enable.lstrip("!") not in cell.inputs or len(cell.outputs) != 1:
+        raise VerilogError(f"{cell.name} storage {cell.storage!r} does not fit its pins")
+    (output,) = cell.outputs
+    return ["    reg IQ;", "",
+            f"    always @* if ({expression(enable, cell.inputs)}) IQ = {data};", "",
+            f"    assign {output} = IQ;"]
+
+
 # -----------------------------------------------------------------------------
 # Model
 # -----------------------------------------------------------------------------
 
 def model(cell, specify=()):
-    """The whole model of a combinational, tie, tap or fill cell."""
-    if cell.sequential:
+    """The whole model of a cell; of the sequential ones only latches have one."""
+    if cell.sequential and cell.role != "latch":
         raise VerilogError(f"{cell.name} is sequential: its model is written by hand")
     rule = "// " + "-" * 75
     supplies = [pin for pin in POWER_PINS if pin in cell.supplies]
@@ -108,7 +158,9 @@ def model(cell, specify=()):
     lines.append("`endif")
     lines += [line + ("," if k < len(signals) - 1 else "") for k, line in enumerate(signals)]
     lines.append(");")
-    if cell.outputs:
+    if cell.role == "latch":
+        lines += [""] + latch_body(cell)
+    elif cell.outputs:
         lines.append("")
         lines += [f"    assign {pin} = {expression(cell.function[pin], cell.inputs)};"
                   for pin in cell.outputs]
@@ -126,12 +178,17 @@ def main():
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args()
-    tables = read_tables(args.liberty.read_text())
+    text = args.liberty.read_text()
+    tables, found = read_tables(text), read_cells(text)["cells"]
     args.out.mkdir(parents=True, exist_ok=True)
     source = f"lib/{args.liberty.name}"
     for name in args.cells:
-        cell = CELLS[name]
-        text = model(cell, block(paths(tables, name), source))
+        cell = RECORDS[name]
+        if cell.role == "latch":
+            specify = latch_block(found.get(name), cell, source)
+        else:
+            specify = block(paths(tables, name), source)
+        text = model(cell, specify)
         (args.out / f"{name}.v").write_text(text)
 
 

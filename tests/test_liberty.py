@@ -272,3 +272,138 @@ def test_committed_library_never_lets_a_footprint_unharden_a_cell():
         assert len({(cell.inputs, cell.outputs, tuple(cell.function.items()))
                     for cell in members}) == 1
 
+
+
+# latches -----------------------------------------------------------------------
+
+def latch(name="DLX_1", gate="GATE"):
+    data = {"pin": "Q", "related": "D", "sense": "positive_unate", "when": None,
+            "timing_type": "combinational", "slews": list(SLEWS), "loads": list(LOADS),
+            "cell_rise": grid(50e-9), "cell_fall": grid(40e-9),
+            "rise_transition": grid(30e-9), "fall_transition": grid(20e-9),
+            "rise_power": grid(6e-16), "fall_power": grid(5e-16)}
+    opening = dict(data, related=gate, sense="non_unate",
+                   timing_type="rising_edge" if gate == "GATE" else "falling_edge",
+                   cell_rise=grid(60e-9), cell_fall=grid(70e-9))
+    slews = [1e-9, 2e-9, 4e-9]
+    table = [[1e-9 * (row - column) for column in range(3)] for row in range(3)]
+    constraints = {"related": gate, "gate_slews": slews, "data_slews": slews,
+                   "setup_rise": table, "setup_fall": table,
+                   "hold_rise": [[-value for value in row] for row in table],
+                   "hold_fall": table, "pulse_width": 8e-9}
+    states = ["!D&G&!Q", "D&G&Q", "!D&!G&!Q", "D&!G&!Q", "!D&!G&Q", "D&!G&Q"]
+    return {"cell": name, "corner": CORNER,
+            "leakage": [{"when": state.replace("G", gate), "power": 3e-12} for state in states],
+            "capacitance": {pin: {"rise_capacitance": 7e-16, "fall_capacitance": 7.1e-16}
+                            for pin in ("D", gate)},
+            "arcs": [data, opening], "constraints": constraints}
+
+
+def write_latch(*results):
+    return liberty.library(CORNER, list(results), {"DLX_1": 20.0, "DLXN_DICE_1": 40.0})
+
+
+def test_latch_groups_are_written_and_read_back():
+    text = write_latch(latch(), latch("DLXN_DICE_1", "GATE_N"))
+    assert 'latch ("IQ","IQ_N") {' in text and 'function : "IQ";' in text
+    cells = liberty.read_cells(text)["cells"]
+    plain, inverted = cells["DLX_1"], cells["DLXN_DICE_1"]
+    assert plain["latch"] == {"enable": "GATE", "data_in": "D"}
+    assert inverted["latch"] == {"enable": "!GATE_N", "data_in": "D"}
+    assert plain["pins"]["GATE"]["clock"] and not plain["pins"]["D"]["clock"]
+    assert plain["pins"]["GATE"]["min_pulse_width"] == {"high": pytest.approx(8.0)}
+    assert inverted["pins"]["GATE_N"]["min_pulse_width"] == {"low": pytest.approx(8.0)}
+    assert set(plain["pins"]["D"]["constraints"]) == {("GATE", "setup_falling"),
+                                                     ("GATE", "hold_falling")}
+    assert set(inverted["pins"]["D"]["constraints"]) == {("GATE_N", "setup_rising"),
+                                                        ("GATE_N", "hold_rising")}
+    hold = plain["pins"]["D"]["constraints"][("GATE", "hold_falling")]["rise_constraint"]
+    assert hold.values[2][0] == pytest.approx(-2.0) and hold.index_1[2] == pytest.approx(4.0)
+    assert set(plain["pins"]["Q"]["arcs"]) == {("D", None), ("GATE", None)}
+    assert plain["footprint"] == "rolv_dlx" and inverted["footprint"] == "rolv_dlxn_dice"
+    assert "constraint_3x3" in text and "related_pin_transition" in text
+
+
+@pytest.mark.parametrize("garble", [
+    lambda result: result.pop("constraints"),
+    lambda result: result["constraints"].pop("hold_fall"),
+    lambda result: result["constraints"].__setitem__("related", "D"),
+    lambda result: result["constraints"]["setup_rise"][1].pop(),
+    lambda result: result["constraints"].__setitem__("pulse_width", 0.0),
+    lambda result: result["constraints"].__setitem__("pulse_width", "wide"),
+    lambda result: result["arcs"][1].__setitem__("sense", "positive_unate"),
+    lambda result: result["arcs"][1].__setitem__("timing_type", "clear"),
+])
+def test_garbled_latch_result_fails(garble):
+    result = latch()
+    garble(result)
+    with pytest.raises(LibertyError):
+        write_latch(result)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('        latch ("IQ","IQ_N") {\n            enable : "GATE";\n'
+     '            data_in : "D";\n        }\n', "", "no latch group"),
+    ('enable : "GATE";', "", "no enable"),
+    ('enable : "GATE";', 'enable : "CLK";', "names pins"),
+    ('latch ("IQ","IQ_N")', 'latch ("IQ")', "not of IQ"),
+    ("clock : true;", "", "not a clock"),
+    ("min_pulse_width_high : 8;", "", "no pulse width"),
+    ("min_pulse_width_high : 8;", "min_pulse_width_high : -8;", "not positive"),
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "no hold_falling"),
+    ("timing_type : setup_falling;", "timing_type : recovery_falling;", "not a setup"),
+    ('fall_constraint ("constraint_3x3")', 'fall_power ("constraint_3x3")', "unread"),
+    ("timing_type : rising_edge;", "timing_type : rising;", "rising"),
+])
+def test_reader_refuses_a_garbled_or_missing_latch_group(old, new, reason):
+    text = write_latch(latch())
+    assert old in text
+    with pytest.raises(LibertyError, match=reason):
+        liberty.read_cells(text.replace(old, new, 1))
+
+
+def test_reader_refuses_a_constraint_table_with_a_word():
+    text = write_latch(latch())
+    start = text.index('rise_constraint ("constraint_3x3")')
+    values = text.index("values(", start)
+    garbled = text[:values] + 'values("1, x, 3", \\' + text[text.index("\n", values):]
+    with pytest.raises(LibertyError):
+        liberty.read_cells(garbled)
+
+
+def test_latch_specify_takes_the_middle_of_every_table():
+    from rolv.library import RECORDS
+    found = liberty.read_cells(write_latch(latch()))["cells"]["DLX_1"]
+    lines = verilog.latch_block(found, RECORDS["DLX_1"], "lib/rolv_tt_025C_0v50.lib")
+    assert "        (D => Q) = (105.000, 84.000);" in lines
+    assert "        (posedge GATE => (Q +: D)) = (126.000, 147.000);" in lines
+    assert "        $setuphold (negedge GATE, posedge D, 0.000, -0.000);" in lines
+    assert "        $setuphold (negedge GATE, negedge D, 0.000, 0.000);" in lines
+    assert "        $width (posedge GATE, 8.000);" in lines
+    text = verilog.model(RECORDS["DLX_1"], lines)
+    assert "    always @* if (GATE) IQ = D;" in text and "    assign Q = IQ;" in text
+
+
+def test_inverted_latch_specify_uses_the_other_edges():
+    from rolv.library import RECORDS
+    found = liberty.read_cells(write_latch(latch("DLXN_DICE_1", "GATE_N")))["cells"]
+    lines = verilog.latch_block(found["DLXN_DICE_1"], RECORDS["DLXN_DICE_1"], "lib/x.lib")
+    assert any(line.startswith("        (negedge GATE_N => (Q +: D))") for line in lines)
+    assert any(line.startswith("        $setuphold (posedge GATE_N, posedge D,")
+               for line in lines)
+    assert "        $width (negedge GATE_N, 8.000);" in lines
+    assert "always @* if (~GATE_N) IQ = D;" in verilog.model(RECORDS["DLXN_DICE_1"], lines)
+
+
+@pytest.mark.parametrize("remove", [
+    lambda found: found.__setitem__("latch", None),
+    lambda found: found["pins"]["Q"]["arcs"].pop(("GATE", None)),
+    lambda found: found["pins"]["D"]["constraints"].pop(("GATE", "hold_falling")),
+    lambda found: found["pins"]["GATE"]["min_pulse_width"].clear(),
+])
+def test_latch_specify_without_a_table_fails(remove):
+    from rolv.library import RECORDS
+    found = liberty.read_cells(write_latch(latch()))["cells"]["DLX_1"]
+    remove(found)
+    with pytest.raises(LibertyError):
+        verilog.latch_block(found, RECORDS["DLX_1"], "lib/x.lib")

@@ -180,9 +180,9 @@ def test_committed_model_body_is_generated_from_the_record(name):
     assert verilog.model(CELLS[name], specify) == committed
 
 
-def test_sequential_model_is_refused():
-    with pytest.raises(verilog.VerilogError, match="DLX_1"):
-        verilog.model(RECORDS["DLX_1"])
+def test_flop_model_is_refused():
+    with pytest.raises(verilog.VerilogError, match="DFF_DICE_1"):
+        verilog.model(RECORDS["DFF_DICE_1"])
 
 
 def test_tap_model_has_only_its_rails():

@@ -1,0 +1,590 @@
+# -----------------------------------------------------------------------------
+# rolv/latch.py : latch benches, delay tables and constraints
+# -----------------------------------------------------------------------------
+
+import re
+import time as clock
+from dataclasses import dataclass
+
+import numpy as np
+
+from rolv import characterise as ch
+from rolv import spice
+from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAMP_PIECES,
+                        SETTLE, SLEW_HIGH, SLEW_LOW, STEPS, Bench, BenchError, measure_edge,
+                        measure_timing, rail_errors)
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+GRID = 5                      # delay table points on each axis, before any split
+CONSTRAINT_GRID = 3           # GATE slews by D slews of each constraint table
+HALVINGS = 7                  # bisection steps of every setup, hold and pulse width
+SPAN = 0.75                   # search reach, in D to Q delays plus both ramps
+PRESET = 2                    # own CV/I of each phase that sets the stored value
+COMB = 250                    # fine steps forced at the end of a gate arc's timing run
+PRESET_STEPS = 2000           # least time points of the rest of that run
+LEAKAGE_SETTLE = 16           # own CV/I from the last move to a held state's leakage
+CAPTURE = 12                  # own CV/I from the later edge to the end of a constraint run
+LEVEL = 0.1                   # Q is judged within 10% of its rail
+GLITCH = 0.5                  # a kept Q never moves half its swing
+
+
+# ngspice drops a longer command line without a word
+LINE = 7000
+
+
+class LatchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Record
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Storage:
+    gate: str
+    open: int                 # level of gate that makes the latch transparent
+    data: str
+    output: str
+
+    @property
+    def enable(self):
+        return self.gate if self.open else f"!{self.gate}"
+
+    @property
+    def opening(self):
+        return "rise" if self.open else "fall"
+
+    @property
+    def closing(self):
+        return "fall" if self.open else "rise"
+
+
+def storage(cell):
+    """The gate, its open level, the data pin and the output of a latch record."""
+    if len(cell.storage) != 3 or cell.storage[0] != "latch":
+        raise LatchError(f"{cell.name} has no latch storage: {cell.storage!r}")
+    _, enable, data = cell.storage
+    match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", enable)
+    if not match:
+        raise LatchError(f"{cell.name} enable {enable!r} is not a pin or its inverse")
+    gate = match.group(2)
+    if gate == data or {gate, data} != set(cell.inputs) or len(cell.outputs) != 1:
+        raise LatchError(f"{cell.name} needs one gate, one data input and one output")
+    return Storage(gate, 0 if match.group(1) else 1, data, cell.outputs[0])
+
+
+@dataclass(frozen=True)
+class LatchArc:
+    pin: str
+    related: str
+    sense: str
+    timing_type: str
+    when: str = None
+
+    def output_rises(self, rises):
+        """rises: the data edge, or for the gate arc the value being written."""
+        return rises
+
+
+def latch_arcs(cell):
+    """D to Q while transparent, and the opening edge of the gate to Q."""
+    held = storage(cell)
+    edge = "rising_edge" if held.open else "falling_edge"
+    return [LatchArc(held.output, held.data, "positive_unate", "combinational"),
+            LatchArc(held.output, held.gate, "non_unate", edge)]
+
+
+def leakage_states(cell):
+    """Transparent states with Q equal to D, then every held value under either D."""
+    held = storage(cell)
+    found = [{held.data: d, held.gate: held.open, held.output: d} for d in (0, 1)]
+    found += [{held.data: d, held.gate: 1 - held.open, held.output: q}
+              for q in (0, 1) for d in (0, 1)]
+    return found
+
+
+def when(state, order):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
+
+
+# -----------------------------------------------------------------------------
+# Input waveforms
+# -----------------------------------------------------------------------------
+
+def slew_ramp(slew):
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def wave(start, edges, vdd, step, pieces=RAMP_PIECES):
+    """PWL corners of an input from level start through edges (50% time, slew), each
+    toggling the level. A ramp shorter than pieces steps is drawn in pieces.
+
+    An edge that begins before the last one has ended turns that pair into a
+    triangle with the same 50% crossings, so a pulse narrower than its ramps
+    never reaches the other rail.
+    """
+    level = start
+    corners = [(0.0, vdd * level)]
+    shape = []
+    for middle, slew in edges:
+        ramp = slew_ramp(slew)
+        shape.append((middle - ramp / 2, middle + ramp / 2, ramp))
+    for k, (begin, end, ramp) in enumerate(shape):
+        if begin < 0 or (k and begin <= shape[k - 1][0]):
+            raise BenchError(f"an edge at {begin:g} s begins before the one before it")
+        new = 1 - level
+        stop_at = end
+        if k + 1 < len(shape) and shape[k + 1][0] < end:
+            # the peak where the two ramps meet
+            following = shape[k + 1]
+            slope, back = 1 / ramp, 1 / following[2]
+            stop_at = (begin * slope + following[1] * back) / (slope + back)
+        count = pieces if ramp < pieces * step else 1
+        for j in range(count + 1):
+            t = begin + ramp * j / count
+            if t > stop_at + 1e-9 * ramp:
+                break
+            if t <= corners[-1][0] + 1e-6 * ramp:
+                continue
+            corners.append((t, vdd * (level + (new - level) * j / count)))
+        if stop_at < end:
+            share = (stop_at - begin) / ramp
+            corners.append((stop_at, vdd * (level + (new - level) * share)))
+        level = new
+    if len(corners) == 1:
+        corners.append((1.0, vdd * level))
+    return corners
+
+
+def combed(corners, begin, end, step):
+    """Corners with points on the same line every step from begin to end, so the
+    simulator takes steps that short there and longer ones elsewhere."""
+    times = np.array([t for t, _ in corners])
+    levels = np.array([v for _, v in corners])
+    extra = np.arange(begin, end, step)
+    extra = extra[(extra > times[0]) & (extra < times[-1] if len(times) > 1 else extra > 0)]
+    merged = np.union1d(times, extra)
+    keep = np.concatenate(([True], np.diff(merged) > 1e-6 * step))
+    merged = merged[keep]
+    return list(zip(merged.tolist(), np.interp(merged, times, levels).tolist()))
+
+
+def pwl(corners):
+    return " ".join(f"{t:.8e} {v:.6g}" for t, v in corners)
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+class LatchBench(Bench):
+    """One latch at one corner: state is set through the latch itself, never by .ic."""
+
+    def __init__(self, cell, entry, folder, netlist=None):
+        self.held = storage(cell)
+        super().__init__(cell, entry, folder, netlist)
+        self.unit = None
+
+    def run(self, waves, stop, step, vectors):
+        commands = [f"alter @vi_{pin.lower()}[pwl] = [ {pwl(corners)} ]"
+                    for pin, corners in waves.items()]
+        longest = max(len(command) for command in commands)
+        if longest > LINE:
+            raise BenchError(f"a source of {longest} characters is longer than the "
+                             f"simulator reads in one line ({LINE})")
+        self.session.send(*commands)
+        self.session.analyse(f"tran {step / 2:.6e} {stop:.6e} 0 {step:.6e}")
+        self.runs += 1
+        return self.session.waves(*vectors)
+
+    def load(self, value):
+        self.session.send(f"alter cl_{self.held.output.lower()} = {value:.6e}")
+
+    # static figures ----------------------------------------------------------
+
+    def drive_current(self, arc, output_rises, input_value):
+        """Output current at VDD/2 while transparent with D at the new value."""
+        held = self.held
+        self.set_inputs({held.gate: held.open, held.data: int(output_rises)})
+        pin = held.output.lower()
+        self.session.send(f"alter rf_{pin} = 1")
+        try:
+            self.session.analyse("op")
+            self.runs += 1
+            (current,) = self.session.values(f"i(vf_{pin})")
+        finally:
+            self.session.send(f"alter rf_{pin} = 1e30")
+        current = current if output_rises else -current
+        if current <= 0:
+            raise BenchError(f"{self.cell.name} {held.output} gives {current:g} A "
+                             "towards its new rail")
+        return current
+
+    def preset(self, old, new, slew):
+        """Waves that store old while transparent, close the gate at slew, move D to new,
+        and the time at which the gate may open again."""
+        held = self.held
+        ramp = slew_ramp(slew)
+        fast = slew_ramp(self.fastest)
+        close = ramp / 2
+        data = close + ramp / 2 + PRESET * self.unit + fast / 2
+        ready = data + fast / 2 + PRESET * self.unit
+        gate = [(close, slew)]
+        moves = [(data, self.fastest)] if new != old else []
+        return gate, moves, ready
+
+    def state_leakage(self, state):
+        """Supply power at the end of a run that stores Q and then sets D and the gate."""
+        held = self.held
+        vdd = self.vdd
+        self.load(LOAD_MIN)
+        if state[held.gate] == held.open:
+            if state[held.output] != state[held.data]:
+                raise LatchError(f"{self.cell.name} cannot show {state} while transparent")
+            self.set_inputs({held.gate: held.open, held.data: state[held.data]})
+            self.session.analyse("op")
+            self.runs += 1
+            present = ["vs_vpwr", "vs_vpb"]
+            power = -vdd * sum(self.session.values(*(f"i({name})" for name in present)))
+            (level,) = self.session.values(f"v({held.output.lower()})")
+        else:
+            gate, moves, ready = self.preset(state[held.output], state[held.data],
+                                             self.fastest)
+            stop = ready + LEAKAGE_SETTLE * self.unit
+            step = stop / STEPS
+            waves = self.run({held.gate: wave(held.open, gate, vdd, step),
+                              held.data: wave(state[held.output], moves, vdd, step)},
+                             stop, step, [f"v({held.output.lower()})"] + self.supply_vectors())
+            level = waves[-1, 1]
+
+            # The trapezoidal rule leaves the supply current ringing from step to step
+            # about its settled value, so the last two points are averaged.
+            power = -vdd * float(np.mean(waves[-2:, 2] + waves[-2:, 3]))
+        if abs(level / vdd - state[held.output]) > RAIL:
+            raise BenchError(f"{self.cell.name} {held.output} sits at {level:.4f} V with "
+                             f"{when(state, self.order)}")
+        return power
+
+    @property
+    def order(self):
+        return (self.held.data, self.held.gate, self.held.output)
+
+    # one edge ------------------------------------------------------------------
+
+    def edge(self, arc, rises, slew, load, leakages, currents, rail=RAIL):
+        """Energy, charge and rails from the whole window, delay and slew from a timing run."""
+        ramp = slew_ramp(slew)
+        window = ramp + SETTLE * (load + self.own_c) * self.vdd / currents[(arc, rises)]
+        for extension in range(EXTENSIONS + 1):
+            waves, start = self.transient(arc, rises, slew, load, window, window / STEPS)
+            tail = waves[waves[:, 0] >= start - 1e-9 * window]
+            if rail_errors(tail[:, 2], self.vdd, rises)[1] <= RAIL:
+                break
+            if extension < EXTENSIONS:
+                window *= 2
+        before, after = self.edge_leakages(arc, rises, leakages)
+        shifted = tail.copy()
+        shifted[:, 0] -= start
+        try:
+            result = measure_edge(shifted, self.vdd, 0.0, ramp, rises, load, before, after,
+                                  rail)
+        except BenchError as error:
+            raise BenchError(f"{self.where(arc, rises, slew, load)}: {error}") from None
+        if result["points"] < STEPS // 2:
+            raise BenchError(f"{result['points']} time points in the edge, fewer than "
+                             f"{STEPS // 2}")
+        result["extensions"] = extension
+        if arc.timing_type != "combinational":
+            early = waves[waves[:, 0] <= start + 1e-9 * window]
+            result["close_charge"] = ch_integral(early[:, 0], -early[:, 5])
+        step = result["slew"] / EDGE_STEPS
+        result.update(self.timing(arc, rises, slew, load, step,
+                                  result.pop("end") + result["slew"]))
+        return result
+
+    def edge_leakages(self, arc, rises, leakages):
+        held = self.held
+        new = int(rises)
+        after = {held.data: new, held.gate: held.open, held.output: new}
+        if arc.timing_type == "combinational":
+            before = {held.data: 1 - new, held.gate: held.open, held.output: 1 - new}
+        else:
+            before = {held.data: new, held.gate: 1 - held.open, held.output: 1 - new}
+        return leakages[when(before, self.order)], leakages[when(after, self.order)]
+
+    def transient(self, arc, rises, slew, load, stop, step, supplies=True, pieces=RAMP_PIECES,
+                  fine=False):
+        """One measured edge; the waves and the time its input ramp begins."""
+        held = self.held
+        self.load(load)
+        ramp = slew_ramp(slew)
+        old, new = 1 - int(rises), int(rises)
+        if arc.timing_type == "combinational":
+            start = 0.0
+            waves = {held.gate: wave(held.open, [], self.vdd, step),
+                     held.data: wave(old, [(ramp / 2, slew)], self.vdd, step, pieces)}
+        else:
+            gate, moves, start = self.preset(old, new, slew)
+            gate.append((start + ramp / 2, slew))
+            end = start + stop
+            waves = {held.gate: wave(held.open, gate, self.vdd, step, pieces),
+                     held.data: wave(old, moves, self.vdd, step)}
+            if fine:
+                # A run limit of the output's step would spend most of the run on the
+                # preset, so the fine steps are forced by source corners over the last
+                # COMB of them, which hold the output edge, and the rest of the run
+                # takes the window's step. A command line holds about 8000 characters,
+                # so the corners are shared between the two sources.
+                share = pieces / RAMP_PIECES
+                count = int(COMB * share)
+                begin = max(start, end - count * step)
+                middle = (begin + end) / 2
+                waves[held.gate] = combed(waves[held.gate] + [(end, waves[held.gate][-1][1])],
+                                          begin, middle, step)
+                waves[held.data] = combed(waves[held.data] + [(end, waves[held.data][-1][1])],
+                                          middle, end, step)
+                step = max(step, end / (PRESET_STEPS * share))
+        pin = arc.related.lower()
+        vectors = [f"v({pin})", f"v({held.output.lower()})"]
+        if supplies:
+            vectors += self.supply_vectors() + [f"i(vi_{pin})"]
+        return self.run(waves, start + stop, step, vectors), start
+
+    def timing(self, arc, rises, slew, load, step, stop, pieces=RAMP_PIECES):
+        """Delay and slew alone, from a run to stop past the edge with the step at most step."""
+        ramp = slew_ramp(slew)
+        waves, start = self.transient(arc, rises, slew, load, stop, step, supplies=False,
+                                      pieces=pieces, fine=True)
+        tail = waves[waves[:, 0] >= start - 1e-9 * stop]
+        try:
+            found = measure_timing(tail[:, 0] - start, tail[:, 2], self.vdd,
+                                   DELAY_LEVEL * ramp, rises)
+        except BenchError as error:
+            raise BenchError(f"{self.where(arc, rises, slew, load)}, timing run: "
+                             f"{error}") from None
+        return {"delay": found["delay"], "slew": found["slew"], "step": step, "stop": stop,
+                "timing_points": len(tail)}
+
+    # constraints ---------------------------------------------------------------
+
+    def stored(self, waves, expected, stop, steady=False):
+        """Whether Q lies within LEVEL of expected's rail over the last half of CAPTURE,
+        and for a steady Q whether it stays within GLITCH of that rail throughout."""
+        judged = waves[waves[:, 0] >= stop - CAPTURE * self.unit / 2]
+        if steady and not judge(waves[:, 1], expected, self.vdd, GLITCH):
+            return False
+        return judge(judged[:, 1], expected, self.vdd)
+
+    def setup_run(self, data_rises, gate_slew, data_slew, offset):
+        """D moves offset before the closing edge; passes if the new value is stored."""
+        reach = self.reach(gate_slew, data_slew)
+        data_at = reach + (slew_ramp(gate_slew) + slew_ramp(data_slew)) / 2
+        gate_at = data_at + offset
+        return self.constraint_run(data_rises, [(gate_at, gate_slew)], [(data_at, data_slew)],
+                                   int(data_rises))
+
+    def hold_run(self, data_rises, gate_slew, data_slew, offset):
+        """D moves offset after the closing edge; passes if the old value is kept."""
+        reach = self.reach(gate_slew, data_slew)
+        gate_at = reach + (slew_ramp(gate_slew) + slew_ramp(data_slew)) / 2
+        data_at = gate_at + offset
+        return self.constraint_run(data_rises, [(gate_at, gate_slew)], [(data_at, data_slew)],
+                                   1 - int(data_rises), steady=True)
+
+    def constraint_run(self, data_rises, gate, data, expected, steady=False):
+        held = self.held
+        self.load(LOAD_MIN)
+        latest = max(at + slew_ramp(slew) / 2 for at, slew in gate + data)
+        stop = latest + CAPTURE * self.unit
+        step = stop / STEPS
+        waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
+                          held.data: wave(1 - int(data_rises), data, self.vdd, step)},
+                         stop, step, [f"v({held.output.lower()})"])
+        return self.stored(waves, expected, stop, steady)
+
+    def pulse_run(self, value, slew, width):
+        """A gate pulse of width at 50% writes value over the other stored value."""
+        held = self.held
+        self.load(LOAD_MIN)
+        gate, moves, ready = self.preset(1 - value, value, self.fastest)
+        opening = ready + slew_ramp(slew) / 2
+        gate += [(opening, slew), (opening + width, slew)]
+        stop = opening + width + slew_ramp(slew) / 2 + CAPTURE * self.unit
+        step = stop / STEPS
+        waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
+                          held.data: wave(1 - value, moves, self.vdd, step)},
+                         stop, step, [f"v({held.output.lower()})"])
+        return self.stored(waves, value, stop)
+
+    def reach(self, gate_slew, data_slew):
+        return SPAN * (self.data_delay + slew_ramp(gate_slew) + slew_ramp(data_slew))
+
+
+def ch_integral(time, values):
+    return float(np.trapezoid(values, time))
+
+
+def judge(output, expected, vdd, level=LEVEL):
+    """Whether every sample of output lies within level of expected's rail."""
+    if len(output) == 0:
+        raise BenchError("no sample to judge the stored value by")
+    return bool(np.all(np.abs(np.asarray(output) / vdd - expected) <= level))
+
+
+def boundary(passes, passing, failing, steps=HALVINGS):
+    """The passing end of a bisection between a passing and a failing value.
+
+    Either end left unmoved means the boundary was never seen inside the search.
+    """
+    low, high = ch.bisect(lambda share: passes(passing + share * (failing - passing)),
+                          0.0, 1.0, steps)
+    if low == 0.0 or high == 1.0:
+        raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try "
+                         f"{'failed' if low == 0.0 else 'passed'}")
+    return passing + low * (failing - passing), passing + high * (failing - passing)
+
+
+# -----------------------------------------------------------------------------
+# One latch at one corner
+# -----------------------------------------------------------------------------
+
+def characterise(cell, entry, folder, netlist=None):
+    started = spice.cpu_seconds()
+    wall = clock.time()
+    bench = LatchBench(cell, entry, folder, netlist)
+    held = bench.held
+    try:
+        result = {"cell": cell.name, "corner": entry, "own_capacitance": bench.own_c}
+        cell_arcs = latch_arcs(cell)
+        currents = {(arc, rises): bench.drive_current(arc, rises, int(rises))
+                    for arc in cell_arcs for rises in (True, False)}
+        bench.unit = (LOAD_MIN + bench.own_c) * bench.vdd / min(currents.values())
+        bench.fastest = bench.unit
+
+        leakages = {when(state, bench.order): bench.state_leakage(state)
+                    for state in leakage_states(cell)}
+        result["leakage"] = [{"when": key, "power": value} for key, value in leakages.items()]
+
+        # slew range from the output at the smallest and largest load
+        loads = ch.geometric(LOAD_MIN, ch.LOAD_MAX * ch.library.drive(cell.name), GRID)
+        slews_out = [bench.edge(arc, rises, bench.unit, load, leakages, currents)["slew"]
+                     for arc in cell_arcs for rises in (True, False)
+                     for load in (loads[0], loads[-1])]
+        slews = ch.spaced(*ch.slew_range(slews_out), GRID)
+        bench.fastest = slews[0]
+
+        found, checks, points, charges = [], [], [], {}
+        for arc in cell_arcs:
+            arc_entry, arc_checks, grid = ch.arc_tables(bench, arc, slews, loads, leakages,
+                                                        currents)
+            arc_entry["timing_type"] = arc.timing_type
+            found.append(arc_entry)
+            checks += arc_checks
+            for rises, rows in grid.items():
+                middle = rows[len(arc_entry["slews"]) // 2][len(arc_entry["loads"]) // 2]
+                if arc.timing_type == "combinational":
+                    edge = "rise" if rises else "fall"
+                    charges.setdefault((arc.related, edge), []).append(abs(middle["charge"]))
+                else:
+                    charges.setdefault((arc.related, held.opening), []).append(
+                        abs(middle["charge"]))
+                    charges.setdefault((arc.related, held.closing), []).append(
+                        abs(middle["close_charge"]))
+                points += [{"arc": arc, "input_rises": rises, "slew": slew, "load": load,
+                            "result": rows[i][j]}
+                           for i, slew in enumerate(arc_entry["slews"])
+                           for j, load in enumerate(arc_entry["loads"])]
+        result.update({"arcs": found, "checks": checks,
+                       "halving": halving(bench, points)})
+        result["capacitance"] = {}
+        for (pin, edge), values in charges.items():
+            result["capacitance"].setdefault(pin, {})[f"{edge}_capacitance"] = \
+                ch.largest(values) / bench.vdd
+
+        outside = [check for check in checks if not check["within"]]
+        if outside:
+            raise ch.CharacterisationError(
+                f"{cell.name} at {entry['name']}: {len(outside)} points between the grid "
+                f"miss the tables by more than {ch.INTERPOLATION[0]:.0%}, worst "
+                f"{ch.worst(outside)}")
+        for point in result["halving"]:
+            if max(point["delay_move"], point["slew_move"]) > ch.HALVING:
+                raise ch.CharacterisationError(
+                    f"{cell.name} at {entry['name']}: halving the timing step moves delay "
+                    f"{point['delay_move']:.3%} and slew {point['slew_move']:.3%} at {point}")
+
+        result["constraints"] = constraints(bench, found[0], slews)
+        result["runs"] = bench.runs
+    finally:
+        bench.close()
+    result["cpu_s"] = spice.cpu_seconds() - started
+    result["wall_s"] = clock.time() - wall
+    return result
+
+
+def halving(bench, points):
+    found = []
+    for point in ch.halving_points(points):
+        arc, result = point["arc"], point["result"]
+        half = bench.timing(arc, point["input_rises"], point["slew"], point["load"],
+                            result["step"] / 2, result["stop"], pieces=2 * RAMP_PIECES)
+        found.append({
+            "arc": ch.label(arc), "edge": "rise" if point["input_rises"] else "fall",
+            "slew": point["slew"], "load": point["load"], "step": result["step"],
+            "delay_move": ch.moved(result["delay"], half["delay"]),
+            "slew_move": ch.moved(result["slew"], half["slew"])})
+    return found
+
+
+def constraints(bench, data_arc, slews):
+    """Setup and hold tables against the closing edge and the gate's pulse width."""
+    held = bench.held
+    grid = ch.spaced(slews[0], slews[-1], CONSTRAINT_GRID)
+    found = {"related": held.gate, "closing": held.closing, "gate_slews": grid,
+             "data_slews": grid, "halvings": HALVINGS}
+    for kind, run in (("setup", bench.setup_run), ("hold", bench.hold_run)):
+        for edge, rises in (("rise", True), ("fall", False)):
+            rows, brackets = [], []
+            for gate_slew in grid:
+                row, bracket = [], []
+                for data_slew in grid:
+                    bench.data_delay = ch.interpolate(
+                        data_arc["slews"], data_arc["loads"], data_arc[f"cell_{edge}"],
+                        data_slew, data_arc["loads"][0])
+                    reach = bench.reach(gate_slew, data_slew)
+                    passing, failing = boundary(
+                        lambda offset: run(rises, gate_slew, data_slew, offset), reach, -reach)
+                    row.append(passing)
+                    bracket.append(abs(passing - failing))
+                rows.append(row)
+                brackets.append(bracket)
+            found[f"{kind}_{edge}"] = rows
+            found[f"{kind}_{edge}_bracket"] = brackets
+
+    # pulse width at every gate slew, the widest of both values
+    widths = []
+    for slew in grid:
+        for value in (0, 1):
+            bench.data_delay = ch.interpolate(
+                data_arc["slews"], data_arc["loads"],
+                data_arc["cell_rise" if value else "cell_fall"], slew, data_arc["loads"][0])
+            passing, failing = boundary(lambda width: bench.pulse_run(value, slew, width),
+                                        bench.reach(slew, slew), 0.0)
+            widths.append({"slew": slew, "value": value, "width": passing,
+                           "bracket": passing - failing})
+    found["pulse_widths"] = widths
+    found["pulse_width"] = ch.largest(width["width"] for width in widths)
+    return found
+
+
+def middle(found):
+    """Setup and hold at the middle of their tables, and the pulse width."""
+    centre = len(found["gate_slews"]) // 2, len(found["data_slews"]) // 2
+    figures = {f"{kind} {edge}": found[f"{kind}_{edge}"][centre[0]][centre[1]]
+               for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    figures["pulse width"] = found["pulse_width"]
+    return figures

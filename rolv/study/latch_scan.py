@@ -1,0 +1,172 @@
+# -----------------------------------------------------------------------------
+# rolv/study/latch_scan.py : linear scans of latch setup, hold and pulse width
+# -----------------------------------------------------------------------------
+
+import json
+import sys
+
+from rolv import spice
+from rolv.bench import read_extracted
+from rolv.characterise import interpolate
+from rolv.library import CELLS, RECORDS
+from rolv.sizing import ROOT
+
+DECK = ROOT / "benches" / "latch_scan.sp"
+RESULTS = ROOT / "build" / "char" / "results"
+NETLISTS = ROOT / "build" / "extracted"
+STEPS = 24                    # scan points on each side of zero
+REACH = 2.0                   # scan half-width, in D to Q delays plus both ramps
+TAIL = 20                     # D to Q delays from the later edge to the end of a run
+LEVEL = 0.1                   # Q judged within 10% of its rail
+POINTS = 500                  # least time points of a run
+
+
+class ScanError(RuntimeError):
+    pass
+
+
+def deck(cell, corner, open_level):
+    netlist = NETLISTS / f"{cell.name}.spice"
+    ports, _ = read_extracted(netlist, cell.name)
+    gate = cell.storage[1].lstrip("!")
+    nodes = {gate: "gate", cell.storage[2]: "d", cell.outputs[0]: "q"}
+    instance = "xdut " + " ".join(nodes.get(port, port.lower()) for port in ports) + \
+        f" {cell.name}"
+    vdd = corner["vdd"]
+    text = DECK.read_text().replace("{vdd}", f"{vdd:g}").replace(
+        "{open}", f"{vdd * open_level:g}")
+    title, body = text.split("\n", 1)
+    return "\n".join((title, spice.header(corner), f".include {netlist}", instance, body))
+
+
+def ramp(slew):
+    return slew / 0.6
+
+
+def corners(level, edges, vdd):
+    """PWL text from level through each (50% time, slew) edge in turn."""
+    points = [(0.0, level)]
+    for middle, slew in edges:
+        new = 1 - level
+        points += [(middle - ramp(slew) / 2, level), (middle + ramp(slew) / 2, new)]
+        level = new
+    points = [point for k, point in enumerate(points) if k == 0 or point[0] > points[k - 1][0]]
+    return " ".join(f"{time:.8e} {vdd * value:.6g}" for time, value in points)
+
+
+class Scanner:
+    def __init__(self, cell, corner, folder):
+        self.cell, self.corner = cell, corner
+        self.open = 0 if cell.storage[1].startswith("!") else 1
+        self.vdd = corner["vdd"]
+        self.session = spice.Session(folder)
+        self.session.load(deck(cell, corner, self.open))
+
+    def close(self):
+        self.session.close()
+
+    def stored(self, gate, data, start_data, expected, latest, delay):
+        stop = latest + TAIL * delay
+        self.session.send(
+            f"alter @vgate[pwl] = [ {corners(self.open, gate, self.vdd)} ]",
+            f"alter @vdata[pwl] = [ {corners(start_data, data, self.vdd)} ]")
+        self.session.analyse(f"tran {stop / POINTS:.6e} {stop:.6e} 0 {stop / POINTS:.6e}",
+                             f"meas tran qlate find v(q) at={stop - TAIL * delay / 2:.6e}",
+                             f"meas tran qend find v(q) at={stop * 0.999999:.6e}")
+        late, end = self.session.values("qlate", "qend")
+        return all(abs(value / self.vdd - expected) <= LEVEL for value in (late, end))
+
+    def setup(self, slew, delay, offset, start):
+        data_at = start
+        gate_at = start + offset
+        return self.stored([(gate_at, slew)], [(data_at, slew)], 0, 1,
+                           max(gate_at, data_at) + ramp(slew), delay)
+
+    def hold(self, slew, delay, offset, start):
+        gate_at = start
+        data_at = start + offset
+        return self.stored([(gate_at, slew)], [(data_at, slew)], 0, 0,
+                           max(gate_at, data_at) + ramp(slew), delay)
+
+    def pulse(self, slew, delay, width, start):
+        # store 0, close, move D to 1, then open for width
+        if width < ramp(slew):
+            return None
+        close = ramp(slew) / 2
+        data_at = close + ramp(slew) + 2 * delay
+        opening = data_at + ramp(slew) + 2 * delay
+        gate = [(close, slew), (opening, slew), (opening + width, slew)]
+        return self.stored(gate, [(data_at, slew)], 0, 1, opening + width + ramp(slew), delay)
+
+
+def edge_of(passes):
+    """The least value from which every larger one passes; a run that could not be
+    drawn (None) is left out."""
+    values = sorted(passes)
+    found = None
+    for value in reversed(values):
+        if passes[value] is None:
+            continue
+        if not passes[value]:
+            break
+        found = value
+    if found is None or all(result for result in passes.values() if result is not None):
+        raise ScanError("the scan saw no boundary")
+    return found
+
+
+def scan(cell, corner):
+    result = json.loads((RESULTS / f"{cell.name}.{corner['name']}.json").read_text())
+    found = result["constraints"]
+    middle = len(found["gate_slews"]) // 2
+    slew = found["gate_slews"][middle]
+    if found["data_slews"][middle] != slew:
+        raise ScanError(f"{cell.name} has no middle point with equal slews")
+    data_arc = result["arcs"][0]
+    delay = interpolate(data_arc["slews"], data_arc["loads"], data_arc["cell_rise"], slew,
+                        data_arc["loads"][0])
+    reach = REACH * (delay + 2 * ramp(slew))
+    step = reach / STEPS
+    start = reach + ramp(slew)
+    scanner = Scanner(cell, corner, ROOT / "build" / "study" / "latch_scan" / cell.name /
+                      corner["name"])
+    rows = []
+    try:
+        offsets = [step * k for k in range(-STEPS, STEPS + 1)]
+        setups = {offset: scanner.setup(slew, delay, offset, start) for offset in offsets}
+        holds = {offset: scanner.hold(slew, delay, offset, start) for offset in offsets}
+        widths = {step * k: scanner.pulse(slew, delay, step * k, start)
+                  for k in range(1, 2 * STEPS + 1)}
+    finally:
+        scanner.close()
+    width = [entry for entry in found["pulse_widths"] if entry["slew"] == slew
+             and entry["value"] == 1][0]["width"]
+    for kind, scanned, bisected in (
+            ("setup, D rising", edge_of(setups), found["setup_rise"][middle][middle]),
+            ("hold, D rising", edge_of(holds), found["hold_rise"][middle][middle]),
+            ("pulse width, writing 1", edge_of(widths), width)):
+        rows.append((kind, scanned, bisected, step, abs(scanned - bisected) <= step))
+    return slew, rows
+
+
+def main(argv=None):
+    names = (argv if argv is not None else sys.argv[1:]) or \
+        [name for name, cell in CELLS.items() if cell.role == "latch"]
+    if not names:
+        raise ScanError("no drawn latch to scan, and none named")
+    print(f"run: {spice.run_name('latch-scan')}")
+    failed = False
+    for name in names:
+        cell = RECORDS[name]
+        for corner in spice.corners():
+            slew, rows = scan(cell, corner)
+            for kind, scanned, bisected, step, agrees in rows:
+                failed |= not agrees
+                print(f"{name} {corner['name']} slews {slew * 1e9:.4g} ns: {kind}: scan "
+                      f"{scanned * 1e9:.4g} ns, bisection {bisected * 1e9:.4g} ns, step "
+                      f"{step * 1e9:.4g} ns, {'agrees' if agrees else 'DIFFERS'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

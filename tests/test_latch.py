@@ -1,0 +1,276 @@
+# -----------------------------------------------------------------------------
+# tests/test_latch.py : latch records, waveforms, bisection and judgement
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from rolv import characterise as ch
+from rolv import latch as lt
+from rolv.bench import BenchError
+from rolv.latch import LatchError
+from rolv.library import RECORDS, Cell
+
+VDD = 0.5
+
+
+# records ---------------------------------------------------------------------
+
+def test_storage_of_both_gate_senses():
+    assert lt.storage(RECORDS["DLX_1"]) == lt.Storage("GATE", 1, "D", "Q")
+    held = lt.storage(RECORDS["DLXN_DICE_1"])
+    assert held == lt.Storage("GATE_N", 0, "D", "Q")
+    assert (held.enable, held.opening, held.closing) == ("!GATE_N", "fall", "rise")
+
+
+@pytest.mark.parametrize("storage", [
+    ("flop", "GATE", "D"), ("latch", "GATE & D", "D"), ("latch", "CLK", "D"),
+    ("latch", "D", "D"), ("latch", "GATE"),
+])
+def test_garbled_storage_fails(storage):
+    cell = Cell("DLX_X", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"}, storage=storage)
+    with pytest.raises(LatchError):
+        lt.storage(cell)
+
+
+def test_arcs_are_transparent_and_opening():
+    data, gate = lt.latch_arcs(RECORDS["DLX_DICE_1"])
+    assert (data.related, data.sense, data.timing_type) == ("D", "positive_unate",
+                                                            "combinational")
+    assert (gate.related, gate.sense, gate.timing_type) == ("GATE", "non_unate", "rising_edge")
+    assert lt.latch_arcs(RECORDS["DLXN_DICE_1"])[1].timing_type == "falling_edge"
+    assert gate.output_rises(True) and not gate.output_rises(False)
+
+
+def test_leakage_states_keep_q_equal_to_d_while_transparent():
+    states = lt.leakage_states(RECORDS["DLXN_DICE_1"])
+    assert len(states) == 6
+    keys = {lt.when(state, ("D", "GATE_N", "Q")) for state in states}
+    assert len(keys) == 6 and "D&!GATE_N&Q" in keys and "D&!GATE_N&!Q" not in keys
+    assert "D&GATE_N&!Q" in keys
+
+
+# waveforms -------------------------------------------------------------------
+
+def test_wave_crosses_half_at_each_edge():
+    corners = lt.wave(0, [(1.0, 0.6), (3.0, 0.6)], VDD, 1e-3, pieces=1)
+    times, levels = zip(*corners)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(3.0, times, levels) == pytest.approx(VDD / 2)
+    assert levels[-1] == 0.0 and max(levels) == VDD
+
+
+def test_narrow_pulse_is_a_triangle_with_the_same_crossings():
+    corners = lt.wave(0, [(1.0, 0.6), (1.2, 0.6)], VDD, 1e-3, pieces=1)
+    times, levels = zip(*corners)
+    assert max(levels) == pytest.approx(VDD * 0.6)
+    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(1.2, times, levels) == pytest.approx(VDD / 2)
+
+
+def test_short_ramp_is_drawn_in_pieces():
+    corners = lt.wave(1, [(1.0, 0.6)], VDD, 1.0 / lt.RAMP_PIECES * 1.01)
+    assert len(corners) == lt.RAMP_PIECES + 2
+    corners = lt.wave(1, [(1.0, 0.6)], VDD, 1.0 / lt.RAMP_PIECES * 0.99)
+    assert len(corners) == 3
+
+
+def test_flat_wave_has_two_corners():
+    assert lt.wave(1, [], VDD, 1e-9) == [(0.0, VDD), (1.0, VDD)]
+
+
+@pytest.mark.parametrize("edges", [[(2.0, 0.6), (1.0, 0.6)], [(0.1, 0.6)]])
+def test_edges_out_of_order_or_before_zero_fail(edges):
+    with pytest.raises(BenchError):
+        lt.wave(0, edges, VDD, 1e-3)
+
+
+def test_comb_adds_points_on_the_same_line():
+    corners = lt.combed([(0.0, 0.0), (1.0, 0.0), (2.0, 1.0), (3.0, 1.0)], 0.5, 3.0, 0.5)
+    assert corners == [(0.0, 0.0), (0.5, 0.0), (1.0, 0.0), (1.5, 0.5), (2.0, 1.0),
+                       (2.5, 1.0), (3.0, 1.0)]
+
+
+class Quiet:
+    def __init__(self):
+        self.sent = []
+
+    def send(self, *commands):
+        self.sent += commands
+
+
+def test_source_longer_than_a_command_line_fails():
+    bench = object.__new__(lt.LatchBench)
+    bench.session = Quiet()
+    many = [(k * 1e-9, 0.0) for k in range(lt.LINE // 10)]
+    with pytest.raises(BenchError, match="longer than"):
+        bench.run({"GATE": many}, 1e-6, 1e-9, ["v(q)"])
+    assert bench.session.sent == []
+
+
+# judgement and bisection -----------------------------------------------------
+
+def test_judge_just_inside_and_just_past_the_level():
+    assert lt.judge(np.array([VDD * 0.9001, VDD]), 1, VDD)
+    assert not lt.judge(np.array([VDD * 0.8999, VDD]), 1, VDD)
+    assert lt.judge(np.array([VDD * 0.0999]), 0, VDD)
+    assert not lt.judge(np.array([VDD * 0.1001]), 0, VDD)
+
+
+def test_judge_without_samples_fails():
+    with pytest.raises(BenchError):
+        lt.judge(np.array([]), 1, VDD)
+
+
+class Counted:
+    def __init__(self, threshold, passes_above=True):
+        self.threshold, self.above, self.calls = threshold, passes_above, []
+
+    def __call__(self, value):
+        self.calls.append(value)
+        return value >= self.threshold if self.above else value <= self.threshold
+
+
+@pytest.mark.parametrize("passing, failing, above", [(10.0, -10.0, True),
+                                                     (-10.0, 10.0, False)])
+def test_boundary_takes_its_count_and_keeps_the_passing_end(passing, failing, above):
+    judge = Counted(1.3, above)
+    found, other = lt.boundary(judge, passing, failing, 7)
+    assert len(judge.calls) == 7
+    assert abs(found - other) == pytest.approx(20.0 / 2 ** 7)
+    assert judge(found) and not judge(other)
+    assert abs(found - 1.3) <= 20.0 / 2 ** 7
+
+
+def test_boundary_just_past_the_threshold():
+    # the first try lands on 0: a threshold just below passes it, just above fails it
+    assert lt.boundary(Counted(-1e-12), 1.0, -1.0, 2) == (0.0, -0.5)
+    assert lt.boundary(Counted(1e-12), 1.0, -1.0, 2) == (0.5, 0.0)
+
+
+def test_one_step_never_sees_both_ends():
+    with pytest.raises(LatchError):
+        lt.boundary(Counted(0.3), 1.0, -1.0, 1)
+
+
+@pytest.mark.parametrize("threshold", [20.0, -20.0])
+def test_boundary_outside_the_search_fails(threshold):
+    with pytest.raises(LatchError):
+        lt.boundary(Counted(threshold), 10.0, -10.0, 5)
+
+
+# constraints -----------------------------------------------------------------
+
+class Thresholds:
+    """A latch whose setup, hold and pulse width are set figures."""
+
+    def __init__(self, widths):
+        self.held = lt.Storage("GATE", 1, "D", "Q")
+        self.widths = widths
+        self.data_delay = 1.0
+
+    def reach(self, gate_slew, data_slew):
+        return 10.0
+
+    def setup_run(self, rises, gate_slew, data_slew, offset):
+        return offset >= (0.5 if rises else 0.7)
+
+    def hold_run(self, rises, gate_slew, data_slew, offset):
+        return offset >= (-0.25 if rises else -0.4)
+
+    def pulse_run(self, value, slew, width):
+        return width >= self.widths[value] * slew
+
+
+@pytest.mark.parametrize("widths", [{0: 2.0, 1: 3.0}, {0: 3.0, 1: 2.0}])
+def test_constraints_take_the_widest_pulse_in_both_orders(widths):
+    arc = {"slews": [1.0, 2.0, 3.0], "loads": [1.0, 2.0],
+           "cell_rise": [[1.0, 1.0]] * 3, "cell_fall": [[1.0, 1.0]] * 3}
+    found = lt.constraints(Thresholds(widths), arc, [1.0, 1.5, 2.0])
+    step = 20.0 / 2 ** lt.HALVINGS
+    assert found["closing"] == "fall" and found["related"] == "GATE"
+    assert np.array(found["setup_rise"]) == pytest.approx(np.full((3, 3), 0.5), abs=step)
+    assert np.array(found["hold_fall"]) == pytest.approx(np.full((3, 3), -0.4), abs=step)
+    assert all(0.5 <= value <= 0.5 + step for row in found["setup_rise"] for value in row)
+    assert found["pulse_width"] == pytest.approx(3.0 * 2.0, abs=10.0 / 2 ** lt.HALVINGS)
+    assert len(found["pulse_widths"]) == 6
+
+
+# characterise ----------------------------------------------------------------
+
+def test_latches_are_timed_cells():
+    assert ch.timed(RECORDS["DLX_1"]) and ch.timed(RECORDS["INV_1"])
+    assert not ch.timed(RECORDS["TIEHI"])
+
+
+# verilog body ----------------------------------------------------------------
+
+def test_latch_body_follows_the_enable_expression():
+    from rolv import verilog
+    assert "    always @* if (GATE) IQ = D;" in verilog.latch_body(RECORDS["DLX_DICE_1"])
+    assert "    always @* if (~GATE_N) IQ = D;" in verilog.latch_body(RECORDS["DLXN_DICE_1"])
+
+
+@pytest.mark.parametrize("storage", [("flop", "GATE", "D"), ("latch", "GATE", "E"),
+                                     ("latch", "GATE & ", "D")])
+def test_latch_body_of_a_garbled_storage_fails(storage):
+    from rolv import verilog
+    cell = Cell("DLX_X", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"}, storage=storage)
+    with pytest.raises(verilog.VerilogError):
+        verilog.latch_body(cell)
+
+
+# plain scan ------------------------------------------------------------------
+
+def test_scan_edge_is_the_least_value_from_which_all_pass():
+    from rolv.study import latch_scan
+    passes = {-2.0: False, -1.0: True, 0.0: False, 1.0: True, 2.0: True}
+    assert latch_scan.edge_of(passes) == 1.0
+    assert latch_scan.edge_of({1.0: None, 2.0: False, 3.0: True, 4.0: True}) == 3.0
+
+
+@pytest.mark.parametrize("passes", [{1.0: True, 2.0: True}, {1.0: False, 2.0: False},
+                                    {1.0: None, 2.0: True}])
+def test_scan_without_a_boundary_fails(passes):
+    from rolv.study import latch_scan
+    with pytest.raises(latch_scan.ScanError):
+        latch_scan.edge_of(passes)
+
+
+def test_scan_sources_cross_half_at_each_edge():
+    from rolv.study import latch_scan
+    text = latch_scan.corners(1, [(1.0, 0.6), (3.0, 0.6)], VDD)
+    values = [float(value) for value in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(3.0, times, levels) == pytest.approx(VDD / 2)
+    assert levels[0] == VDD and levels[-1] == VDD and min(levels) == 0.0
+
+
+def stored_bench():
+    bench = object.__new__(lt.LatchBench)
+    bench.vdd, bench.unit = VDD, 1.0
+    return bench
+
+
+def test_a_kept_value_that_glitches_past_half_fails():
+    time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
+    output = np.full_like(time, VDD)
+    output[50] = VDD * 0.5001
+    waves = np.column_stack([time, output])
+    bench = stored_bench()
+    assert bench.stored(waves, 1, time[-1], steady=True)
+    assert bench.stored(waves, 1, time[-1])
+    output[50] = VDD * 0.4999
+    assert not bench.stored(np.column_stack([time, output]), 1, time[-1], steady=True)
+    assert bench.stored(np.column_stack([time, output]), 1, time[-1])
+
+
+def test_stored_value_is_judged_over_the_last_half_of_the_capture():
+    time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
+    output = np.where(time < 1.5 * lt.CAPTURE - 0.01, 0.0, VDD)
+    bench = stored_bench()
+    assert bench.stored(np.column_stack([time, output]), 1, time[-1])
+    output = np.where(time < 1.5 * lt.CAPTURE + 0.5, 0.0, VDD)
+    assert not bench.stored(np.column_stack([time, output]), 1, time[-1])

@@ -58,7 +58,7 @@ Where a checked square misses by more than 2% in delay or 3% in output slew (and
 
 Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost, and a split adds 18 points to its arc for each new point. The count was chosen against maps of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points, made once by scripts that are not part of the repository, so no figure of them is given here. In those maps a fourth square found no worse miss than three.
 
-Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
+The latches start from a smaller grid and add setup, hold and pulse width, as section 8 describes.
 
 ## 4. Limits and footprints
 
@@ -146,3 +146,47 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 ## 7. Cost of the next cells
 
 Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches need setup, hold and pulse width by bisection besides their arcs. Their cost will be measured when they land, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+
+## 8. Latches
+
+DLX_1, DLX_DICE_1 and DLXN_DICE_1 are characterised by `rolv.latch`, with one session per cell and corner and the measurements of section 2 except where this section says otherwise. Each Liberty cell carries a `latch ("IQ","IQ_N")` group whose `enable` and `data_in` come from the record's `storage`, and Q has the function `IQ`. The gate pin is a clock.
+
+### 8.1 Arcs and stored values
+
+The timing groups of a latch are listed below. Each delay arc has a single sensitising side state, so none carries a `when`.
+
+| group | pin | related pin | type | tables |
+|---|---|---|---|---|
+| transparent path | Q | D | combinational, positive_unate, gate open | delay, slew, energy |
+| opening edge | Q | GATE (GATE_N) | rising_edge (falling_edge), non_unate | cell_rise with D = 1, cell_fall with D = 0 |
+| setup | D | GATE (GATE_N) | setup_falling (setup_rising) | rise_constraint for D rising, fall_constraint for D falling |
+| hold | D | GATE (GATE_N) | hold_falling (hold_rising) | as setup |
+| pulse width | GATE (GATE_N) | | `min_pulse_width_high` (`min_pulse_width_low`) | one figure |
+
+No stored value is set by `.ic` or a nodeset, because Magic names the internal nodes of an extracted netlist as its labels fall. Every run starts from the operating point with the gate open, which has one solution, and the latch itself then stores the value: the gate closes, D moves to its next value, and each of these phases lasts 2 units. The unit of every latch window is the cell's own CV/I, (0.5 fF + C_cell) VDD / I, with I the smaller of Q's two drive currents while transparent. The opening edge follows such a preset, and its closing ramp has the same slew as the opening one, so its input charge gives the gate's capacitance on the other edge.
+
+Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A held state is read at the end of a run that settles for 16 units after the last move. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1), so the mean of the last two time points is taken.
+
+A timing run of the opening edge at the output's own step (section 2) would spend most of its steps on the preset, which cost 6 s of CPU an edge for DLX_DICE_1. The fine steps are therefore forced by source corners, one every output slew / 80 over the last 250 steps of the run, which hold the output edge, and the rest of the run has at least 2000 points. The halving check of section 2 covers this run, and halving moved the delay and slew of every latch by less than 0.1%. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
+
+### 8.2 Grids
+
+The delay tables start at 5 loads by 5 slews over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), the first, middle and last of a 3-point grid over the same slew range with the spacing of section 3.
+
+### 8.3 Setup, hold and pulse width
+
+Each figure is the boundary between passing and failing runs, found by bisection with 7 halvings. Q is loaded with 0.5 fF. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 6 units of a run that ends 12 units after the later of its edges. Edge times are 50% crossings. The runs are listed below.
+
+| figure | run | expected Q | search |
+|---|---|---|---|
+| setup | gate open with D at the old value, D moves, then the gate closes an offset later | new value | offset from +R to -R |
+| hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
+| pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from R to 0 |
+
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6). The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (R / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
+
+Setup and hold are given for both D edges at every grid point. Hold may be negative. A latch samples D at one instant near its closing edge, so the setup and hold of one D edge at one grid point add to at most one interval. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary, by the factors given in section 8.4.
+
+### 8.4 Verilog
+
+`rolv.verilog` writes a latch model from the record's `storage`: a register IQ written while the enable expression is true, and Q driven from IQ. Its specify block takes the middle of each table of the typical Liberty: the D to Q and opening-edge delays, a `$setuphold` against the closing edge for each D edge, and `$width` on the open phase with the Liberty pulse width.
