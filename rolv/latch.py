@@ -18,15 +18,20 @@ from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAM
 # Settings
 # -----------------------------------------------------------------------------
 
-GRID = 5                      # delay table points on each axis, before any split
+SLEWS = 5                     # delay table slews, before any split
+LOADS = 3                     # delay table loads, before any split
 CONSTRAINT_GRID = 3           # GATE slews by D slews of each constraint table
 HALVINGS = 7                  # bisection steps of every setup, hold and pulse width
 SPAN = 0.75                   # search reach, in D to Q delays plus both ramps
 PRESET = 2                    # own CV/I of each phase that sets the stored value
-COMB = 250                    # fine steps forced at the end of a gate arc's timing run
-PRESET_STEPS = 2000           # least time points of the rest of that run
+COMB = 200                    # fine steps forced at the end of a gate arc's timing run
+MEDIUM = 150                  # time points from its opening edge to those
+COARSE_STEPS = 300            # least time points of the whole run
+COMB_SOURCES = 6              # sources that only carry those time points
+COMB_CORNERS = 250            # corners of each
 LEAKAGE_SETTLE = 16           # own CV/I from the last move to a held state's leakage
-CAPTURE = 12                  # own CV/I from the later edge to the end of a constraint run
+CAPTURE = 6                   # own CV/I from the later edge to the end of a constraint run
+CONSTRAINT_STEPS = 100        # least time points of a constraint run
 LEVEL = 0.1                   # Q is judged within 10% of its rail
 GLITCH = 0.5                  # a kept Q never moves half its swing
 
@@ -160,19 +165,6 @@ def wave(start, edges, vdd, step, pieces=RAMP_PIECES):
     return corners
 
 
-def combed(corners, begin, end, step):
-    """Corners with points on the same line every step from begin to end, so the
-    simulator takes steps that short there and longer ones elsewhere."""
-    times = np.array([t for t, _ in corners])
-    levels = np.array([v for _, v in corners])
-    extra = np.arange(begin, end, step)
-    extra = extra[(extra > times[0]) & (extra < times[-1] if len(times) > 1 else extra > 0)]
-    merged = np.union1d(times, extra)
-    keep = np.concatenate(([True], np.diff(merged) > 1e-6 * step))
-    merged = merged[keep]
-    return list(zip(merged.tolist(), np.interp(merged, times, levels).tolist()))
-
-
 def pwl(corners):
     return " ".join(f"{t:.8e} {v:.6g}" for t, v in corners)
 
@@ -186,10 +178,35 @@ class LatchBench(Bench):
 
     def __init__(self, cell, entry, folder, netlist=None):
         self.held = storage(cell)
+        self.forced = False
         super().__init__(cell, entry, folder, netlist)
         self.unit = None
 
+    def deck(self):
+        text = super().deck()
+        combs = "".join(f"vi_comb{k} comb{k} 0 pwl(0 0 1 0)\n" for k in range(COMB_SOURCES))
+        return text.replace("\n.end\n", "\n" + combs + ".end\n")
+
+    def combs(self, times):
+        """Comb sources with a corner at each time, flat where there are none. The
+        corners alternate by 1 mV on a node of their own, so each is a breakpoint."""
+        times = [float(time) for time in times]
+        if len(times) > COMB_SOURCES * COMB_CORNERS:
+            raise BenchError(f"{len(times)} forced time points, more than the comb sources "
+                             f"carry ({COMB_SOURCES * COMB_CORNERS})")
+        found = {}
+        for k in range(COMB_SOURCES):
+            part = times[k * COMB_CORNERS:(k + 1) * COMB_CORNERS]
+            corners = [(time, 1e-3 * (j % 2)) for j, time in
+                       enumerate(part) if time > 0]
+            found[f"COMB{k}"] = [(0.0, 0.0)] + corners if corners else [(0.0, 0.0), (1.0, 0.0)]
+        return found
+
     def run(self, waves, stop, step, vectors):
+        forced = any(pin.startswith("COMB") for pin in waves)
+        if self.forced and not forced:
+            waves = dict(waves, **self.combs([]))
+        self.forced = forced
         commands = [f"alter @vi_{pin.lower()}[pwl] = [ {pwl(corners)} ]"
                     for pin, corners in waves.items()]
         longest = max(len(command) for command in commands)
@@ -335,19 +352,16 @@ class LatchBench(Bench):
                      held.data: wave(old, moves, self.vdd, step)}
             if fine:
                 # A run limit of the output's step would spend most of the run on the
-                # preset, so the fine steps are forced by source corners over the last
-                # COMB of them, which hold the output edge, and the rest of the run
-                # takes the window's step. A command line holds about 8000 characters,
-                # so the corners are shared between the two sources.
+                # preset, so the steps are forced by corners of the comb sources instead:
+                # COMB of the output's step at the end of the run, which hold the output
+                # edge, and MEDIUM more from the opening edge to there.
                 share = pieces / RAMP_PIECES
-                count = int(COMB * share)
-                begin = max(start, end - count * step)
-                middle = (begin + end) / 2
-                waves[held.gate] = combed(waves[held.gate] + [(end, waves[held.gate][-1][1])],
-                                          begin, middle, step)
-                waves[held.data] = combed(waves[held.data] + [(end, waves[held.data][-1][1])],
-                                          middle, end, step)
-                step = max(step, end / (PRESET_STEPS * share))
+                begin = max(start, end - int(COMB * share) * step)
+                times = np.concatenate((np.linspace(start, begin, int(MEDIUM * share),
+                                                    endpoint=False),
+                                        np.arange(begin, end, step)))
+                waves.update(self.combs(times))
+                step = max(step, end / (COARSE_STEPS * share))
         pin = arc.related.lower()
         vectors = [f"v({pin})", f"v({held.output.lower()})"]
         if supplies:
@@ -400,7 +414,7 @@ class LatchBench(Bench):
         self.load(LOAD_MIN)
         latest = max(at + slew_ramp(slew) / 2 for at, slew in gate + data)
         stop = latest + CAPTURE * self.unit
-        step = stop / STEPS
+        step = stop / CONSTRAINT_STEPS
         waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
                           held.data: wave(1 - int(data_rises), data, self.vdd, step)},
                          stop, step, [f"v({held.output.lower()})"])
@@ -414,7 +428,7 @@ class LatchBench(Bench):
         opening = ready + slew_ramp(slew) / 2
         gate += [(opening, slew), (opening + width, slew)]
         stop = opening + width + slew_ramp(slew) / 2 + CAPTURE * self.unit
-        step = stop / STEPS
+        step = stop / CONSTRAINT_STEPS
         waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
                           held.data: wave(1 - value, moves, self.vdd, step)},
                          stop, step, [f"v({held.output.lower()})"])
@@ -470,11 +484,11 @@ def characterise(cell, entry, folder, netlist=None):
         result["leakage"] = [{"when": key, "power": value} for key, value in leakages.items()]
 
         # slew range from the output at the smallest and largest load
-        loads = ch.geometric(LOAD_MIN, ch.LOAD_MAX * ch.library.drive(cell.name), GRID)
+        loads = ch.geometric(LOAD_MIN, ch.LOAD_MAX * ch.library.drive(cell.name), LOADS)
         slews_out = [bench.edge(arc, rises, bench.unit, load, leakages, currents)["slew"]
                      for arc in cell_arcs for rises in (True, False)
                      for load in (loads[0], loads[-1])]
-        slews = ch.spaced(*ch.slew_range(slews_out), GRID)
+        slews = ch.spaced(*ch.slew_range(slews_out), SLEWS)
         bench.fastest = slews[0]
 
         found, checks, points, charges = [], [], [], {}

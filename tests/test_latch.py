@@ -86,10 +86,26 @@ def test_edges_out_of_order_or_before_zero_fail(edges):
         lt.wave(0, edges, VDD, 1e-3)
 
 
-def test_comb_adds_points_on_the_same_line():
-    corners = lt.combed([(0.0, 0.0), (1.0, 0.0), (2.0, 1.0), (3.0, 1.0)], 0.5, 3.0, 0.5)
-    assert corners == [(0.0, 0.0), (0.5, 0.0), (1.0, 0.0), (1.5, 0.5), (2.0, 1.0),
-                       (2.5, 1.0), (3.0, 1.0)]
+def comb_bench():
+    bench = object.__new__(lt.LatchBench)
+    bench.vdd, bench.forced = VDD, False
+    return bench
+
+
+def test_comb_sources_carry_every_time_and_alternate():
+    times = np.linspace(1.0, 2.0, lt.COMB_CORNERS + 3)
+    found = comb_bench().combs(times)
+    assert len(found) == lt.COMB_SOURCES
+    carried = [t for corners in found.values() for t, _ in corners[1:] if len(corners) > 2]
+    assert carried == pytest.approx(list(times))
+    levels = [v for _, v in found["COMB0"][1:]]
+    assert levels[:3] == [0.0, 1e-3, 0.0]
+    assert found["COMB2"] == [(0.0, 0.0), (1.0, 0.0)]
+
+
+def test_more_times_than_the_comb_sources_carry_fail():
+    with pytest.raises(BenchError):
+        comb_bench().combs(np.linspace(1.0, 2.0, lt.COMB_SOURCES * lt.COMB_CORNERS + 1))
 
 
 class Quiet:
@@ -101,7 +117,7 @@ class Quiet:
 
 
 def test_source_longer_than_a_command_line_fails():
-    bench = object.__new__(lt.LatchBench)
+    bench = comb_bench()
     bench.session = Quiet()
     many = [(k * 1e-9, 0.0) for k in range(lt.LINE // 10)]
     with pytest.raises(BenchError, match="longer than"):
