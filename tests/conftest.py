@@ -4,12 +4,12 @@
 
 import pytest
 
-from rolv import layout, tech
+from rolv import layout, library, tech
 
 
-# Drawn cells whose Liberty, datasheet and Verilog model come with the latch
-# characteriser. The Liberty test below fails once one of them is characterised.
-UNCHARACTERISED = ("DLX_1",)
+# Drawn cells whose committed Liberty, datasheet and Verilog model come with the
+# lead's next make update. The Liberty test fails once one of them is committed.
+UNCHARACTERISED = tuple(name for name, cell in library.CELLS.items() if cell.sequential)
 
 
 @pytest.fixture(scope="session")

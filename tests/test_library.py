@@ -87,7 +87,10 @@ def test_a_name_without_a_drive_fails():
 def test_layout_draws_exactly_the_drawn_records():
     assert list(layout.CELLS) == list(CELLS)
     assert set(Gate.DRAW) == {name for name, cell in CELLS.items() if cell.role == "logic"}
-    assert set(Latch.DRAW) == {name for name, cell in CELLS.items() if cell.role == "latch"}
+    latches = {name for name, cell in CELLS.items() if cell.role == "latch"}
+    assert set(Latch.DRAW) <= latches
+    assert {name for name, (pcell, _) in layout.CELLS.items()
+            if pcell in ("Latch", "Dice")} == latches
 
 
 def test_layout_refuses_a_record_it_cannot_draw():
@@ -185,6 +188,20 @@ def test_committed_model_body_is_generated_from_the_record(name):
 def test_flop_model_is_refused():
     with pytest.raises(verilog.VerilogError, match="DFF_DICE_1"):
         verilog.model(RECORDS["DFF_DICE_1"])
+
+
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.sequential])
+def test_drawn_latch_has_its_views_or_waits_in_pending(name):
+    """The model and datasheet tests above leave out sequential cells, whose views
+    come with their characterisation; until they are committed, signoff/pending
+    must hold the cell's rows."""
+    views = [ROOT / "verilog" / f"{name}.v", ROOT / "doc" / "cells" / f"{name}.md"]
+    if all(path.exists() for path in views):
+        return
+    keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for check in ("logic", "liberty", "arcs"):
+        assert f"rolv:{check}:{name}/*" in keys, check
 
 
 def test_tap_model_has_only_its_rails():
