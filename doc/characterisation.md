@@ -167,15 +167,15 @@ No stored value is set by `.ic` or a nodeset, because Magic names the internal n
 
 Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A held state is read at the end of a run that settles for 16 units after the last move. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1), so the mean of the last two time points is taken.
 
-A timing run of the opening edge at the output's own step (section 2) would spend most of its steps on the preset, which cost 6 s of CPU an edge for DLX_DICE_1. The fine steps are therefore forced by source corners, one every output slew / 80 over the last 250 steps of the run, which hold the output edge, and the rest of the run has at least 2000 points. The halving check of section 2 covers this run, and halving moved the delay and slew of every latch by less than 0.1%. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
+A timing run of the opening edge with the output's own step (section 2) as its run limit would spend most of its steps on the preset. Its steps are therefore forced by the corners of six comb sources, which drive nodes of their own and carry up to 250 corners each: one every output slew / 80 over the last 200 such steps of the run, which hold the output edge, and 150 more spread from the opening edge to there. The run limit gives the rest of the run at least 300 points. In a trial on code that was never committed, such a run of DLX_DICE_1 at tt_025C_0v50 took 1.5 to 5 s of CPU with the output's step as its limit and 0.6 to 0.9 s with the comb, and the delays and slews of the two agreed within 0.01%. The halving check of section 2 halves every one of these steps. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
 
 ### 8.2 Grids
 
-The delay tables start at 5 loads by 5 slews over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), the first, middle and last of a 3-point grid over the same slew range with the spacing of section 3.
+The delay tables start at 5 slews by 3 loads over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), a 3-point grid over the same slew range with the spacing of section 3.
 
 ### 8.3 Setup, hold and pulse width
 
-Each figure is the boundary between passing and failing runs, found by bisection with 7 halvings. Q is loaded with 0.5 fF. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 6 units of a run that ends 12 units after the later of its edges. Edge times are 50% crossings. The runs are listed below.
+Each figure is the boundary between passing and failing runs, found by bisection with 7 halvings. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever moves half its swing away from the kept rail, because sign-off counts such a glitch as a loss. Edge times are 50% crossings. The runs are listed below.
 
 | figure | run | expected Q | search |
 |---|---|---|---|
