@@ -87,8 +87,11 @@ def block(delays, source):
 
 def latch_block(found, cell, source):
     """Specify lines of a latch: its delays, the setup and hold against the closing edge
-    and the width of the open phase, each at the middle of its table."""
-    if found is None or found.get("latch") is None:
+    and the width of the open phase, each at the middle of its table. A cell that the
+    Liberty does not hold yet gets none, as a new combinational cell does."""
+    if found is None:
+        return []
+    if found.get("latch") is None:
         raise LibertyError(f"{cell.name} has no latch group in {source}")
     enable, data = found["latch"]["enable"], found["latch"]["data_in"]
     gate, high = enable.lstrip("!"), not enable.startswith("!")

@@ -395,6 +395,11 @@ def test_inverted_latch_specify_uses_the_other_edges():
     assert "always @* if (~GATE_N) IQ = D;" in verilog.model(RECORDS["DLXN_DICE_1"], lines)
 
 
+def test_latch_missing_from_the_liberty_gets_no_specify_block():
+    from rolv.library import RECORDS
+    assert verilog.latch_block(None, RECORDS["DLX_1"], "lib/x.lib") == []
+
+
 @pytest.mark.parametrize("remove", [
     lambda found: found.__setitem__("latch", None),
     lambda found: found["pins"]["Q"]["arcs"].pop(("GATE", None)),
