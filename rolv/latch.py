@@ -412,7 +412,7 @@ class LatchBench(Bench):
     def constraint_run(self, data_rises, gate, data, expected, steady=False):
         held = self.held
         self.load(LOAD_MIN)
-        latest = max(at + slew_ramp(slew) / 2 for at, slew in gate + data)
+        latest = last_end(gate + data)
         stop = latest + CAPTURE * self.unit
         step = stop / CONSTRAINT_STEPS
         waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
@@ -436,6 +436,21 @@ class LatchBench(Bench):
 
     def reach(self, gate_slew, data_slew):
         return SPAN * (self.data_delay + slew_ramp(gate_slew) + slew_ramp(data_slew))
+
+
+def own_unit(own_c, vdd, currents):
+    """The cell's own CV/I at the least load, with the weaker of its drive currents."""
+    currents = list(currents)
+    if not currents or min(currents) <= 0:
+        raise LatchError(f"no drive current to set the unit from: {currents}")
+    return (LOAD_MIN + own_c) * vdd / min(currents)
+
+
+def last_end(edges):
+    """When the last of the edges (50% time, slew) reaches its rail."""
+    if not edges:
+        raise LatchError("no edge to end a run after")
+    return max(at + slew_ramp(slew) / 2 for at, slew in edges)
 
 
 def ch_integral(time, values):
@@ -476,7 +491,7 @@ def characterise(cell, entry, folder, netlist=None):
         cell_arcs = latch_arcs(cell)
         currents = {(arc, rises): bench.drive_current(arc, rises, int(rises))
                     for arc in cell_arcs for rises in (True, False)}
-        bench.unit = (LOAD_MIN + bench.own_c) * bench.vdd / min(currents.values())
+        bench.unit = own_unit(bench.own_c, bench.vdd, currents.values())
         bench.fastest = bench.unit
 
         leakages = {when(state, bench.order): bench.state_leakage(state)

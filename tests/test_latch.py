@@ -290,3 +290,27 @@ def test_stored_value_is_judged_over_the_last_half_of_the_capture():
     assert bench.stored(np.column_stack([time, output]), 1, time[-1])
     output = np.where(time < 1.5 * lt.CAPTURE + 0.5, 0.0, VDD)
     assert not bench.stored(np.column_stack([time, output]), 1, time[-1])
+
+
+# units and run ends ------------------------------------------------------------
+
+@pytest.mark.parametrize("currents", [[2e-9, 1e-9], [1e-9, 2e-9]])
+def test_unit_takes_the_weaker_current_in_both_orders(currents):
+    assert lt.own_unit(1.5e-15, VDD, currents) == pytest.approx(
+        (lt.LOAD_MIN + 1.5e-15) * VDD / 1e-9)
+
+
+@pytest.mark.parametrize("currents", [[], [1e-9, 0.0]])
+def test_unit_without_a_drive_current_fails(currents):
+    with pytest.raises(LatchError):
+        lt.own_unit(1e-15, VDD, currents)
+
+
+@pytest.mark.parametrize("edges", [[(1.0, 0.6), (2.0, 1.2)], [(2.0, 1.2), (1.0, 0.6)]])
+def test_run_ends_after_the_later_edge_in_both_orders(edges):
+    assert lt.last_end(edges) == pytest.approx(3.0)
+
+
+def test_run_without_edges_fails():
+    with pytest.raises(LatchError):
+        lt.last_end([])
