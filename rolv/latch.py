@@ -19,10 +19,11 @@ from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAM
 # -----------------------------------------------------------------------------
 
 SLEWS = 5                     # delay table slews, before any split
-LOADS = 3                     # delay table loads, before any split
+LOADS = 5                     # delay table loads, before any split
 CONSTRAINT_GRID = 3           # GATE slews by D slews of each constraint table
 HALVINGS = 7                  # bisection steps of every setup, hold and pulse width
-SPAN = 0.75                   # search reach, in D to Q delays plus both ramps
+SPAN = 0.75                   # setup and hold reach, in D to Q delays plus both ramps
+PULSE_SPAN = 2.5              # pulse width reach, in the same
 PRESET = 2                    # own CV/I of each phase that sets the stored value
 COMB = 200                    # fine steps forced at the end of a gate arc's timing run
 MEDIUM = 150                  # time points from its opening edge to those
@@ -434,8 +435,8 @@ class LatchBench(Bench):
                          stop, step, [f"v({held.output.lower()})"])
         return self.stored(waves, value, stop)
 
-    def reach(self, gate_slew, data_slew):
-        return SPAN * (self.data_delay + slew_ramp(gate_slew) + slew_ramp(data_slew))
+    def reach(self, gate_slew, data_slew, span=SPAN):
+        return span * (self.data_delay + slew_ramp(gate_slew) + slew_ramp(data_slew))
 
 
 def own_unit(own_c, vdd, currents):
@@ -602,7 +603,7 @@ def constraints(bench, data_arc, slews):
                 data_arc["slews"], data_arc["loads"],
                 data_arc["cell_rise" if value else "cell_fall"], slew, data_arc["loads"][0])
             passing, failing = boundary(lambda width: bench.pulse_run(value, slew, width),
-                                        bench.reach(slew, slew), 0.0)
+                                        bench.reach(slew, slew, PULSE_SPAN), 0.0)
             widths.append({"slew": slew, "value": value, "width": passing,
                            "bracket": passing - failing})
     found["pulse_widths"] = widths

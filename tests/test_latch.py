@@ -186,8 +186,8 @@ class Thresholds:
         self.widths = widths
         self.data_delay = 1.0
 
-    def reach(self, gate_slew, data_slew):
-        return 10.0
+    def reach(self, gate_slew, data_slew, span=lt.SPAN):
+        return 10.0 * span / lt.SPAN
 
     def setup_run(self, rises, gate_slew, data_slew, offset):
         return offset >= (0.5 if rises else 0.7)
@@ -209,7 +209,10 @@ def test_constraints_take_the_widest_pulse_in_both_orders(widths):
     assert np.array(found["setup_rise"]) == pytest.approx(np.full((3, 3), 0.5), abs=step)
     assert np.array(found["hold_fall"]) == pytest.approx(np.full((3, 3), -0.4), abs=step)
     assert all(0.5 <= value <= 0.5 + step for row in found["setup_rise"] for value in row)
-    assert found["pulse_width"] == pytest.approx(3.0 * 2.0, abs=10.0 / 2 ** lt.HALVINGS)
+    reach = 10.0 * lt.PULSE_SPAN / lt.SPAN
+    assert found["pulse_width"] == pytest.approx(3.0 * 2.0, abs=reach / 2 ** lt.HALVINGS)
+    assert all(entry["bracket"] <= reach / 2 ** lt.HALVINGS * 1.0001
+               for entry in found["pulse_widths"])
     assert len(found["pulse_widths"]) == 6
 
 

@@ -171,7 +171,7 @@ A timing run of the opening edge with the output's own step (section 2) as its r
 
 ### 8.2 Grids
 
-The delay tables start at 5 slews by 3 loads over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), a 3-point grid over the same slew range with the spacing of section 3.
+The delay tables start at 5 slews by 5 loads over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), a 3-point grid over the same slew range with the spacing of section 3.
 
 ### 8.3 Setup, hold and pulse width
 
@@ -181,12 +181,22 @@ Each figure is the boundary between passing and failing runs, found by bisection
 |---|---|---|---|
 | setup | gate open with D at the old value, D moves, then the gate closes an offset later | new value | offset from +R to -R |
 | hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
-| pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from R to 0 |
+| pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
 
-R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6). The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (R / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
 
-Setup and hold are given for both D edges at every grid point. Hold may be negative. A latch samples D at one instant near its closing edge, so the setup and hold of one D edge at one grid point add to at most one interval. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary, by the factors given in section 8.4.
+Setup and hold are given for both D edges at every grid point. Hold may be negative. A latch samples D at one instant near its closing edge, so the setup and hold of one D edge at one grid point add to about one interval. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
 
 ### 8.4 Verilog
 
 `rolv.verilog` writes a latch model from the record's `storage`: a register IQ written while the enable expression is true, and Q driven from IQ. Its specify block takes the middle of each table of the typical Liberty: the D to Q and opening-edge delays, a `$setuphold` against the closing edge for each D edge, and `$width` on the open phase with the Liberty pulse width.
+
+### 8.5 Results
+
+RESULTS
+
+### 8.6 Second simulation
+
+Sign-off simulates setup and hold again at one grid point, and each figure must work there and fail 30% short of it, so the bisection is checked by sign-off itself at that point. The rest of the constraint tables and the pulse width were compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 24 steps to each side of zero, over twice the D to Q delay plus both ramps, which puts its step at about seven bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later edge, against the same 10% bound. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+
+SCAN
