@@ -30,7 +30,7 @@ MEDIUM = 150                  # time points from its opening edge to those
 COARSE_STEPS = 300            # least time points of the whole run
 COMB_SOURCES = 6              # sources that only carry those time points
 COMB_CORNERS = 250            # corners of each
-LEAKAGE_SETTLE = 16           # own CV/I from the last move to a held state's leakage
+LEAKAGE_SETTLE = 1e6          # own CV/I from the last move to a held state's leakage
 CAPTURE = 6                   # own CV/I from the later edge to the end of a constraint run
 CONSTRAINT_STEPS = 100        # least time points of a constraint run
 LEVEL = 0.1                   # Q is judged within 10% of its rail
@@ -272,6 +272,9 @@ class LatchBench(Bench):
         else:
             gate, moves, ready = self.preset(state[held.output], state[held.data],
                                              self.fastest)
+            # Subthreshold tails at ss_n40C_0v50 leave a held latch drawing 20 times its
+            # leakage 16 units after the last move, so the run ends far later, where
+            # the simulator's own step control has grown its steps to match.
             stop = ready + LEAKAGE_SETTLE * self.unit
             step = stop / STEPS
             waves = self.run({held.gate: wave(held.open, gate, vdd, step),
