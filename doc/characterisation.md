@@ -145,7 +145,7 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches need setup, hold and pulse width by bisection besides their arcs. Their cost will be measured when they land, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches are measured in section 8.5. COST
 
 ## 8. Latches
 
@@ -185,7 +185,7 @@ Each figure is the boundary between passing and failing runs, found by bisection
 
 R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
 
-Setup and hold are given for both D edges at every grid point. Hold may be negative. A latch samples D at one instant near its closing edge, so the setup and hold of one D edge at one grid point add to about one interval. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
+Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the rail that Q must reach. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q half way before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
 
 ### 8.4 Verilog
 
@@ -193,7 +193,47 @@ Setup and hold are given for both D edges at every grid point. Hold may be negat
 
 ### 8.5 Results
 
-RESULTS
+The figures below come from the run `make lib`, 2026-12-20 12:18 UTC, ngspice-45, commit 76189e4, on the netlists that `signoff extract` wrote from the layouts of the branches `dlx-layout` and `dice-layout`. That tree differed from the commit only in the text of this document. The run held 3 cores (`taskset`, `ROLV_JOBS=3`) on a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+
+| cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
+|---|---|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 568 | 72.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.002% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 568 | 69.3 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.007% | 0.002% |
+| DLX_1 | ff_100C_0v50 | 564 | 78.6 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 566 | 232.1 | 5 x 5 | 5 x 5 | 0.60% | 1.65% | 0.007% | 0.009% |
+| DLX_DICE_1 | ss_n40C_0v50 | 562 | 217.5 | 5 x 5 | 5 x 5 | 0.57% | 1.42% | 0.002% | 0.017% |
+| DLX_DICE_1 | ff_100C_0v50 | 560 | 228.5 | 5 x 5 | 5 x 5 | 1.18% | 2.45% | 0.003% | 0.005% |
+| DLXN_DICE_1 | tt_025C_0v50 | 564 | 231.2 | 5 x 5 | 5 x 5 | 0.61% | 1.50% | 0.002% | 0.008% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 562 | 216.5 | 5 x 5 | 5 x 5 | 0.58% | 1.41% | 0.001% | 0.017% |
+| DLXN_DICE_1 | ff_100C_0v50 | 564 | 234.0 | 5 x 5 | 5 x 5 | 1.19% | 2.46% | 0.002% | 0.009% |
+
+No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
+
+| cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | interval | pulse width |
+|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 20.6 ns | 212 ns | 10.3 ns | -201 ns | 11.2 ns | 849 ns |
+| DLX_1 | ss_n40C_0v50 | 0 ps | 26.5 us | 1.19 us | -23.9 us | 1.33 us | 117 us |
+| DLX_1 | ff_100C_0v50 | 4.57 ns | 7.33 ns | -2.49 ns | -6.52 ns | 415 ps | 27.5 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 139 ns | 202 ns | -55.4 ns | -185 ns | 16.8 ns | 832 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 12.4 us | 23.7 us | -3.11 us | -21.7 us | 1.97 us | 114 us |
+| DLX_DICE_1 | ff_100C_0v50 | 8.99 ns | 8.99 ns | -6 ns | -8.39 ns | 600 ps | 27.8 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 185 ns | 224 ns | -171 ns | -189 ns | 17.2 ns | 839 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.8 us | 32.1 us | -17.5 us | -22.1 us | 2.01 us | 119 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.03 ns | 7.46 ns | -7.45 ns | -5.74 ns | 574 ps | 22.2 ns |
+
+The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each row, which is up to 6 times the boundary at the fastest slew.
+
+| cell | corner | gate slews | pulse width, writing 0 | pulse width, writing 1 |
+|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 219 ns, 335 ns, 849 ns | 139 ns, 308 ns, 842 ns |
+| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 25.4 us, 39.8 us, 117 us | 13.8 us, 35.6 us, 108 us |
+| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.34 ns, 13.6 ns, 27.5 ns | 9.73 ns, 12.5 ns, 26.6 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 34.3 ns, 221 ns, 636 ns | 208 ns, 392 ns, 832 ns | 206 ns, 370 ns, 832 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 3.15 us, 24.1 us, 76.5 us | 21.6 us, 42.7 us, 110 us | 22.5 us, 44.1 us, 114 us |
+| DLX_DICE_1 | ff_100C_0v50 | 2 ns, 8.66 ns, 19.9 ns | 11.2 ns, 16 ns, 27.4 ns | 10.8 ns, 16 ns, 27.8 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 37.2 ns, 228 ns, 641 ns | 283 ns, 430 ns, 839 ns | 291 ns, 427 ns, 838 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 3.33 us, 24.7 us, 77.3 us | 38.8 us, 53.5 us, 119 us | 38.2 us, 52.9 us, 116 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 1.65 ns, 8.07 ns, 19.9 ns | 10.7 ns, 14.4 ns, 21.9 ns | 10.7 ns, 14.3 ns, 22.2 ns |
 
 ### 8.6 Second simulation
 
