@@ -317,3 +317,14 @@ def test_run_ends_after_the_later_edge_in_both_orders(edges):
 def test_run_without_edges_fails():
     with pytest.raises(LatchError):
         lt.last_end([])
+
+
+def test_scan_pulse_narrower_than_its_ramps_peaks_short_of_the_rail():
+    from rolv.study import latch_scan
+    values = [float(value) for value in
+              latch_scan.corners(0, [(1.0, 0.6), (1.2, 0.6)], VDD).split()]
+    times, levels = values[0::2], values[1::2]
+    assert max(levels) == pytest.approx(VDD * 0.6)
+    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(1.2, times, levels) == pytest.approx(VDD / 2)
+    assert levels[-1] == 0.0

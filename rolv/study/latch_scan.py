@@ -44,13 +44,25 @@ def ramp(slew):
 
 
 def corners(level, edges, vdd):
-    """PWL text from level through each (50% time, slew) edge in turn."""
+    """PWL text from level through each (50% time, slew) edge in turn. Two edges
+    closer than a ramp meet at a peak short of the rail."""
     points = [(0.0, level)]
-    for middle, slew in edges:
+    for k, (middle, slew) in enumerate(edges):
         new = 1 - level
-        points += [(middle - ramp(slew) / 2, level), (middle + ramp(slew) / 2, new)]
+        begin, end = middle - ramp(slew) / 2, middle + ramp(slew) / 2
+        if begin > points[-1][0]:
+            points.append((begin, level))
+        if k + 1 < len(edges) and edges[k + 1][0] - ramp(edges[k + 1][1]) / 2 < end:
+            following, other = edges[k + 1]
+            # this edge rises from its begin, the next falls from its own begin
+            up, down = 1 / ramp(slew), 1 / ramp(other)
+            start = following - ramp(other) / 2
+            meet = (begin * up + start * down + 1) / (up + down)
+            share = (meet - begin) * up
+            points.append((meet, level + (new - level) * share))
+        else:
+            points.append((end, new))
         level = new
-    points = [point for k, point in enumerate(points) if k == 0 or point[0] > points[k - 1][0]]
     return " ".join(f"{time:.8e} {vdd * value:.6g}" for time, value in points)
 
 
@@ -90,8 +102,6 @@ class Scanner:
 
     def pulse(self, slew, delay, width, start):
         # store 0, close, move D to 1, then open for width
-        if width < ramp(slew):
-            return None
         close = ramp(slew) / 2
         data_at = close + ramp(slew) + 2 * delay
         opening = data_at + ramp(slew) + 2 * delay
