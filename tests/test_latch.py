@@ -246,11 +246,11 @@ def test_scan_edge_is_the_least_value_from_which_all_pass():
     from rolv.study import latch_scan
     passes = {-2.0: False, -1.0: True, 0.0: False, 1.0: True, 2.0: True}
     assert latch_scan.edge_of(passes) == 1.0
-    assert latch_scan.edge_of({1.0: None, 2.0: False, 3.0: True, 4.0: True}) == 3.0
+    assert latch_scan.edge_of({4.0: True, 3.0: True, 2.0: False, 1.0: True}) == 3.0
 
 
 @pytest.mark.parametrize("passes", [{1.0: True, 2.0: True}, {1.0: False, 2.0: False},
-                                    {1.0: None, 2.0: True}])
+                                    {1.0: True, 2.0: False}])
 def test_scan_without_a_boundary_fails(passes):
     from rolv.study import latch_scan
     with pytest.raises(latch_scan.ScanError):

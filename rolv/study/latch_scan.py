@@ -14,10 +14,11 @@ from rolv.sizing import ROOT
 DECK = ROOT / "benches" / "latch_scan.sp"
 RESULTS = ROOT / "build" / "char" / "results"
 NETLISTS = ROOT / "build" / "extracted"
-STEPS = 24                    # scan points on each side of zero
+STEPS = 100                   # scan points on each side of zero
 REACH = 2.0                   # scan half-width, in D to Q delays plus both ramps
 TAIL = 20                     # D to Q delays from the later edge to the end of a run
 LEVEL = 0.1                   # Q judged within 10% of its rail
+GLITCH = 0.5                  # a kept Q never moves half its swing
 POINTS = 500                  # least time points of a run
 
 
@@ -77,15 +78,18 @@ class Scanner:
     def close(self):
         self.session.close()
 
-    def stored(self, gate, data, start_data, expected, latest, delay):
+    def stored(self, gate, data, start_data, expected, latest, delay, steady=False):
         stop = latest + TAIL * delay
         self.session.send(
             f"alter @vgate[pwl] = [ {corners(self.open, gate, self.vdd)} ]",
             f"alter @vdata[pwl] = [ {corners(start_data, data, self.vdd)} ]")
         self.session.analyse(f"tran {stop / POINTS:.6e} {stop:.6e} 0 {stop / POINTS:.6e}",
                              f"meas tran qlate find v(q) at={stop - TAIL * delay / 2:.6e}",
-                             f"meas tran qend find v(q) at={stop * 0.999999:.6e}")
-        late, end = self.session.values("qlate", "qend")
+                             f"meas tran qend find v(q) at={stop * 0.999999:.6e}",
+                             f"meas tran qfar {'min' if expected else 'max'} v(q)")
+        late, end, far = self.session.values("qlate", "qend", "qfar")
+        if steady and abs(far / self.vdd - expected) >= GLITCH:
+            return False
         return all(abs(value / self.vdd - expected) <= LEVEL for value in (late, end))
 
     def setup(self, slew, delay, offset, start):
@@ -98,7 +102,7 @@ class Scanner:
         gate_at = start
         data_at = start + offset
         return self.stored([(gate_at, slew)], [(data_at, slew)], 0, 0,
-                           max(gate_at, data_at) + ramp(slew), delay)
+                           max(gate_at, data_at) + ramp(slew), delay, steady=True)
 
     def pulse(self, slew, delay, width, start):
         # store 0, close, move D to 1, then open for width
@@ -109,19 +113,15 @@ class Scanner:
         return self.stored(gate, [(data_at, slew)], 0, 1, opening + width + ramp(slew), delay)
 
 
-def edge_of(passes):
-    """The least value from which every larger one passes; a run that could not be
-    drawn (None) is left out."""
-    values = sorted(passes)
+def edge_of(passes, what="the scan"):
+    """The least value from which every larger one passes."""
     found = None
-    for value in reversed(values):
-        if passes[value] is None:
-            continue
+    for value in sorted(passes, reverse=True):
         if not passes[value]:
             break
         found = value
-    if found is None or all(result for result in passes.values() if result is not None):
-        raise ScanError("the scan saw no boundary")
+    if found is None or all(passes.values()):
+        raise ScanError(f"{what} saw no boundary")
     return found
 
 
@@ -152,10 +152,11 @@ def scan(cell, corner):
     width = [entry for entry in found["pulse_widths"] if entry["slew"] == slew
              and entry["value"] == 1][0]["width"]
     for kind, scanned, bisected in (
-            ("setup, D rising", edge_of(setups), found["setup_rise"][middle][middle]),
-            ("hold, D rising", edge_of(holds), found["hold_rise"][middle][middle]),
-            ("pulse width, writing 1", edge_of(widths), width)):
-        rows.append((kind, scanned, bisected, step, abs(scanned - bisected) <= step))
+            ("setup, D rising", setups, found["setup_rise"][middle][middle]),
+            ("hold, D rising", holds, found["hold_rise"][middle][middle]),
+            ("pulse width, writing 1", widths, width)):
+        edge = edge_of(scanned, f"{cell.name} {corner['name']} {kind}")
+        rows.append((kind, edge, bisected, step, abs(edge - bisected) <= step))
     return slew, rows
 
 
