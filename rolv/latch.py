@@ -180,7 +180,11 @@ class LatchBench(Bench):
     def __init__(self, cell, entry, folder, netlist=None):
         self.held = storage(cell)
         self.forced = False
-        super().__init__(cell, entry, folder, netlist)
+
+        # KLU, as sign-off's leakage runs use. At ss_n40C_0v50 the default solver
+        # leaves the VPB current of DLX_DICE_1 cancelling all but 1% of VPWR's
+        # 1e-15 A, which made some of its held states' leakage negative.
+        super().__init__(cell, entry, folder, netlist, options="klu")
         self.unit = None
 
     def deck(self):

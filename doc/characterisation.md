@@ -165,7 +165,7 @@ The timing groups of a latch are listed below. Each delay arc has a single sensi
 
 No stored value is set by `.ic` or a nodeset, because Magic names the internal nodes of an extracted netlist as its labels fall. Every run starts from the operating point with the gate open, which has one solution, and the latch itself then stores the value: the gate closes, D moves to its next value, and each of these phases lasts 2 units. The unit of every latch window is the cell's own CV/I, (0.5 fF + C_cell) VDD / I, with I the smaller of Q's two drive currents while transparent. The opening edge follows such a preset, and its closing ramp has the same slew as the opening one, so its input charge gives the gate's capacitance on the other edge.
 
-Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A held state is read at the end of a run that settles for 16 units after the last move. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1), so the mean of the last two time points is taken.
+Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A transparent state is an operating point. A held state is read at the end of a run that stores it and then settles for 10^6 units after the last move, as the mean of its last two time points. Subthreshold tails at ss_n40C_0v50 leave a held DLX_1 drawing 20 times its leakage 16 units after the last move, and the simulator's step control lengthens its steps over so long a quiet tail, so the run costs little. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1 at tt_025C_0v50), hence the mean.
 
 A timing run of the opening edge with the output's own step (section 2) as its run limit would spend most of its steps on the preset. Its steps are therefore forced by the corners of six comb sources, which drive nodes of their own and carry up to 250 corners each: one every output slew / 80 over the last 200 such steps of the run, which hold the output edge, and 150 more spread from the opening edge to there. The run limit gives the rest of the run at least 300 points. In a trial on code that was never committed, such a run of DLX_DICE_1 at tt_025C_0v50 took 1.5 to 5 s of CPU with the output's step as its limit and 0.6 to 0.9 s with the comb, and the delays and slews of the two agreed within 0.01%. The halving check of section 2 halves every one of these steps. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
 
@@ -237,6 +237,6 @@ The pulse width of each written value at each gate slew is listed below. The Lib
 
 ### 8.6 Second simulation
 
-Sign-off simulates setup and hold again at one grid point, and each figure must work there and fail 30% short of it, so the bisection is checked by sign-off itself at that point. The rest of the constraint tables and the pulse width were compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 24 steps to each side of zero, over twice the D to Q delay plus both ramps, which puts its step at about seven bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later edge, against the same 10% bound. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never move half its swing. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
 
 SCAN
