@@ -167,6 +167,8 @@ No stored value is set by `.ic` or a nodeset, because Magic names the internal n
 
 Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A transparent state is an operating point. A held state is read at the end of a run that stores it and then settles for 10^6 units after the last move, as the mean of its last two time points. Subthreshold tails at ss_n40C_0v50 leave a held DLX_1 drawing 20 times its leakage 16 units after the last move, and the simulator's step control lengthens its steps over so long a quiet tail, so the run costs little. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1 at tt_025C_0v50), hence the mean.
 
+Latch sessions solve with KLU (`.option klu`), as sign-off's own leakage runs do. With the default solver, DLX_DICE_1 at ss_n40C_0v50 drew 1.03e-15 A from VPWR while VPB took back all but 1% of it, so several held states read a negative leakage, and sign-off's leakage deck run by hand with the default solver gave the same 1.6e-17 W against 1.2e-15 W with KLU. For DLX_1 at ss_n40C_0v50 the two solvers agree within 1%.
+
 A timing run of the opening edge with the output's own step (section 2) as its run limit would spend most of its steps on the preset. Its steps are therefore forced by the corners of six comb sources, which drive nodes of their own and carry up to 250 corners each: one every output slew / 80 over the last 200 such steps of the run, which hold the output edge, and 150 more spread from the opening edge to there. The run limit gives the rest of the run at least 300 points. In a trial on code that was never committed, such a run of DLX_DICE_1 at tt_025C_0v50 took 1.5 to 5 s of CPU with the output's step as its limit and 0.6 to 0.9 s with the comb, and the delays and slews of the two agreed within 0.01%. The halving check of section 2 halves every one of these steps. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
 
 ### 8.2 Grids
