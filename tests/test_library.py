@@ -194,13 +194,14 @@ def test_flop_model_is_refused():
 def test_drawn_latch_has_its_views_or_waits_in_pending(name):
     """The model and datasheet tests above leave out sequential cells, whose views
     come with their characterisation; until they are committed, signoff/pending
-    must hold the cell's rows."""
+    must hold the cell's logic and liberty rows. The arcs check reads the Liberty
+    that make lib has just built, so it needs no row for a missing view."""
     views = [ROOT / "verilog" / f"{name}.v", ROOT / "doc" / "cells" / f"{name}.md"]
     if all(path.exists() for path in views):
         return
     keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")}
-    for check in ("logic", "liberty", "arcs"):
+    for check in ("logic", "liberty"):
         assert f"rolv:{check}:{name}/*" in keys, check
 
 

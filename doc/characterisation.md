@@ -145,7 +145,7 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches are measured in section 8.5. COST
+Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches, with their setup, hold and pulse width, are measured in section 8.5.
 
 ## 8. Latches
 
@@ -195,19 +195,19 @@ Setup and hold are given for both D edges at every grid point, and hold may be n
 
 ### 8.5 Results
 
-The figures below come from the run `make lib`, 2026-12-20 12:18 UTC, ngspice-45, commit 76189e4, on the netlists that `signoff extract` wrote from the layouts of the branches `dlx-layout` and `dice-layout`. That tree differed from the commit only in the text of this document. The run held 3 cores (`taskset`, `ROLV_JOBS=3`) on a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+The figures below come from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, on the netlists that `signoff extract` wrote from the layouts merged from the branches `dlx-layout` and `dice-layout`. The run held 3 cores (`taskset`, `ROLV_JOBS=3`) on a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
 
 | cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 568 | 72.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.002% | 0.018% |
-| DLX_1 | ss_n40C_0v50 | 568 | 69.3 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.007% | 0.002% |
-| DLX_1 | ff_100C_0v50 | 564 | 78.6 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
-| DLX_DICE_1 | tt_025C_0v50 | 566 | 232.1 | 5 x 5 | 5 x 5 | 0.60% | 1.65% | 0.007% | 0.009% |
-| DLX_DICE_1 | ss_n40C_0v50 | 562 | 217.5 | 5 x 5 | 5 x 5 | 0.57% | 1.42% | 0.002% | 0.017% |
-| DLX_DICE_1 | ff_100C_0v50 | 560 | 228.5 | 5 x 5 | 5 x 5 | 1.18% | 2.45% | 0.003% | 0.005% |
-| DLXN_DICE_1 | tt_025C_0v50 | 564 | 231.2 | 5 x 5 | 5 x 5 | 0.61% | 1.50% | 0.002% | 0.008% |
-| DLXN_DICE_1 | ss_n40C_0v50 | 562 | 216.5 | 5 x 5 | 5 x 5 | 0.58% | 1.41% | 0.001% | 0.017% |
-| DLXN_DICE_1 | ff_100C_0v50 | 564 | 234.0 | 5 x 5 | 5 x 5 | 1.19% | 2.46% | 0.002% | 0.009% |
+| DLX_1 | tt_025C_0v50 | 568 | 64.5 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 570 | 59.2 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
+| DLX_1 | ff_100C_0v50 | 564 | 57.2 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 566 | 149.3 | 5 x 5 | 5 x 5 | 0.60% | 1.65% | 0.007% | 0.009% |
+| DLX_DICE_1 | ss_n40C_0v50 | 562 | 132.6 | 5 x 5 | 5 x 5 | 0.57% | 1.42% | 0.004% | 0.026% |
+| DLX_DICE_1 | ff_100C_0v50 | 560 | 143.6 | 5 x 5 | 5 x 5 | 1.18% | 2.45% | 0.003% | 0.005% |
+| DLXN_DICE_1 | tt_025C_0v50 | 564 | 176.3 | 5 x 5 | 5 x 5 | 0.61% | 1.50% | 0.002% | 0.008% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 562 | 177.6 | 5 x 5 | 5 x 5 | 0.58% | 1.41% | 0.001% | 0.020% |
+| DLXN_DICE_1 | ff_100C_0v50 | 564 | 186.4 | 5 x 5 | 5 x 5 | 1.19% | 2.46% | 0.002% | 0.009% |
 
 No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
 
@@ -217,28 +217,74 @@ No arc was split, and no checked square misses by more than 2% in delay or 3% in
 | DLX_1 | ss_n40C_0v50 | 0 ps | 26.5 us | 1.19 us | -23.9 us | 1.33 us | 117 us |
 | DLX_1 | ff_100C_0v50 | 4.57 ns | 7.33 ns | -2.49 ns | -6.52 ns | 415 ps | 27.5 ns |
 | DLX_DICE_1 | tt_025C_0v50 | 139 ns | 202 ns | -55.4 ns | -185 ns | 16.8 ns | 832 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 12.4 us | 23.7 us | -3.11 us | -21.7 us | 1.97 us | 114 us |
+| DLX_DICE_1 | ss_n40C_0v50 | 12.4 us | 23.7 us | -7.77 us | -21.7 us | 1.97 us | 114 us |
 | DLX_DICE_1 | ff_100C_0v50 | 8.99 ns | 8.99 ns | -6 ns | -8.39 ns | 600 ps | 27.8 ns |
 | DLXN_DICE_1 | tt_025C_0v50 | 185 ns | 224 ns | -171 ns | -189 ns | 17.2 ns | 839 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 23.8 us | 32.1 us | -17.5 us | -22.1 us | 2.01 us | 119 us |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.8 us | 32.1 us | -19.1 us | -22.1 us | 2.01 us | 119 us |
 | DLXN_DICE_1 | ff_100C_0v50 | 8.03 ns | 7.46 ns | -7.45 ns | -5.74 ns | 574 ps | 22.2 ns |
 
-The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each row, which is up to 6 times the boundary at the fastest slew.
+The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.1 to 8.2 times the boundary at the fastest slew.
 
 | cell | corner | gate slews | pulse width, writing 0 | pulse width, writing 1 |
 |---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 219 ns, 335 ns, 849 ns | 139 ns, 308 ns, 842 ns |
-| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 25.4 us, 39.8 us, 117 us | 13.8 us, 35.6 us, 108 us |
+| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 219 ns, 335 ns, 849 ns | 135 ns, 308 ns, 842 ns |
+| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 26.2 us, 39.8 us, 117 us | 14.3 us, 35.6 us, 108 us |
 | DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.34 ns, 13.6 ns, 27.5 ns | 9.73 ns, 12.5 ns, 26.6 ns |
 | DLX_DICE_1 | tt_025C_0v50 | 34.3 ns, 221 ns, 636 ns | 208 ns, 392 ns, 832 ns | 206 ns, 370 ns, 832 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 3.15 us, 24.1 us, 76.5 us | 21.6 us, 42.7 us, 110 us | 22.5 us, 44.1 us, 114 us |
+| DLX_DICE_1 | ss_n40C_0v50 | 3.15 us, 24.1 us, 76.5 us | 24.9 us, 42.7 us, 110 us | 22.5 us, 44.1 us, 114 us |
 | DLX_DICE_1 | ff_100C_0v50 | 2 ns, 8.66 ns, 19.9 ns | 11.2 ns, 16 ns, 27.4 ns | 10.8 ns, 16 ns, 27.8 ns |
 | DLXN_DICE_1 | tt_025C_0v50 | 37.2 ns, 228 ns, 641 ns | 283 ns, 430 ns, 839 ns | 291 ns, 427 ns, 838 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 3.33 us, 24.7 us, 77.3 us | 38.8 us, 53.5 us, 119 us | 38.2 us, 52.9 us, 116 us |
+| DLXN_DICE_1 | ss_n40C_0v50 | 3.33 us, 24.7 us, 77.3 us | 37.1 us, 53.5 us, 119 us | 38.2 us, 52.9 us, 116 us |
 | DLXN_DICE_1 | ff_100C_0v50 | 1.65 ns, 8.07 ns, 19.9 ns | 10.7 ns, 14.4 ns, 21.9 ns | 10.7 ns, 14.3 ns, 22.2 ns |
+
+The nine latch sessions took 19.1 CPU-minutes of the run's 34.05, against 14.9 for the eleven other cells. DLX_1 stays within the aim of 1.5 CPU-minutes a latch and corner, and the DICE latches take 2.2 to 3.1 minutes. A DICE run costs 0.24 to 0.33 s of CPU on average, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, 294 for setup, hold and pulse width, and about 30 for probes, leakage and halving.
 
 ### 8.6 Second simulation
 
 Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never move half its swing. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
 
-SCAN
+The scans come from the run `make latch-scan`, 2026-12-20 13:15 UTC, ngspice-45, commit 9d5907f, on the results of section 8.5. Its command, `python3 -m rolv.study.latch_scan`, was run once for each latch, in three processes. They are listed below, one row for each kind of figure.
+
+| cell | corner | slews | figure | scan | bisection | scan step | within a step |
+|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 20.6 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 17.5 ns | 10.3 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | 0 ns | 2.02 us | yes |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 1.19 us | 2.02 us | no |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | setup, D rising | 4.96 ns | 4.57 ns | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | hold, D rising | -2.13 ns | -2.49 ns | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | setup, D rising | 142 ns | 139 ns | 23.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | hold, D rising | -47.3 ns | -55.4 ns | 23.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | pulse width, writing 1 | 378 ns | 370 ns | 23.7 ns | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | setup, D rising | 13.3 us | 12.4 us | 2.65 us | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | hold, D rising | -5.31 us | -7.77 us | 2.65 us | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | pulse width, writing 1 | 42.5 us | 44 us | 2.65 us | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | setup, D rising | 9.21 ns | 8.99 ns | 1.02 ns | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | hold, D rising | -6.14 ns | -6 ns | 1.02 ns | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | pulse width, writing 1 | 15.4 ns | 16 ns | 1.02 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | setup, D rising | 194 ns | 185 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | hold, D rising | -170 ns | -171 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | pulse width, writing 1 | 437 ns | 427 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | setup, D rising | 24.4 us | 23.8 us | 2.71 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | hold, D rising | -19 us | -19.1 us | 2.71 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | pulse width, writing 1 | 51.5 us | 52.9 us | 2.71 us | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | setup, D rising | 7.83 ns | 8.03 ns | 979 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | hold, D rising | -6.85 ns | -7.45 ns | 979 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | pulse width, writing 1 | 13.7 ns | 14.3 ns | 979 ps | yes |
+
+At DLX_1's hold at ss_n40C_0v50 the two disagree. The bisection tried 0 (failed) and then offsets above 1.19 us, which passed, and took 1.19 us. Run again one at a time, the bisection bench passes at 1.19 us and 3 us but fails at 2 us, while the scan's bench sees Q flip to the new value at 1.19 us and, at 2 us, move 57% of its swing before it settles back. Near this boundary the outcome is not monotonic in the offset, and a small difference between the two benches (the latch bench solves with KLU, the scan with the default solver) can decide a run that Q resolves so slowly. The bisection assumes a single boundary, so its figure there is optimistic by up to about 2 us. No other scanned figure differs by more than one step.
+
+### 8.7 Sign-off
+
+`signoff run signoff/rolv.toml --only logic,liberty,arcs`, run after the `make lib` of section 8.5 with the Verilog models that `rolv.verilog` wrote from that run's typical Liberty copied into `verilog/` for the run and removed after it, judged the latches as listed below.
+
+| check | latch items | passed | not passed |
+|---|---|---|---|
+| logic | 18 | 18 | none |
+| liberty | 48 | 48 | none |
+| arcs | 167 | 165 | leakage of DLX_DICE_1 (!D&!GATE&Q) and DLXN_DICE_1 (!D&GATE_N&!Q) at ss_n40C_0v50 |
+
+Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.23e-3 and 1.17e-3 pW, where the Liberty gives 2.06e-4 and 1.85e-4 pW from the end of the run of section 8.1. The transparent states agree within 1%. A deck that held each state by nodesets for one operating point was tried on code that was never committed: with KLU, two held states of DLX_DICE_1 at ss_n40C_0v50 fell to the other value, and with the default solver the DICE leakages at that corner came out negative, so the end of the transient stands. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
