@@ -20,7 +20,7 @@ TYPICAL := lib/rolv_tt_025C_0v50.lib
 HD_DOC  ?= doc/hd-comparison.md
 
 .PHONY: all views extract lib signoff test update clean device-study output-capacitance \
-        datasheets hd-comparison hd-study readback readme write-study
+        datasheets hd-comparison hd-study latch-scan readback readme write-study
 
 all: views extract lib
 
@@ -97,6 +97,10 @@ write-study: extract
 # a second simulation for the internal energy tables, run once by hand
 output-capacitance: extract
 	$(PYTHON) -m rolv.study.output_capacitance
+
+# a second simulation for the latch constraints, on the results of make lib
+latch-scan:
+	$(PYTHON) -m rolv.study.latch_scan
 
 # sign-off ---------------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from rolv import layout, tech
+from rolv import layout, library, tech
 
 
 # Drawn cells whose Liberty, datasheet and Verilog model come with the latch

@@ -58,7 +58,7 @@ Where a checked square misses by more than 2% in delay or 3% in output slew (and
 
 Three squares a table add at most 6 points to the 81 of each edge, about 7% of the cost, and a split adds 18 points to its arc for each new point. The count was chosen against maps of one arc each of INV_1, BUF_2 and MAJ3_1 at 25 by 25 points, made once by scripts that are not part of the repository, so no figure of them is given here. In those maps a fourth square found no worse miss than three.
 
-Setup, hold and pulse width, which none of the drawn cells has yet, will be found by bisection with a fixed count of steps (`rolv.characterise.bisect`).
+The latches start from a smaller grid and add setup, hold and pulse width, as section 8 describes.
 
 ## 4. Limits and footprints
 
@@ -145,4 +145,146 @@ TAP and the fill cells have no logic, so the `nologic` bench stands in for their
 
 ## 7. Cost of the next cells
 
-Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches need setup, hold and pulse width by bisection besides their arcs. Their cost will be measured when they land, against the 100 CPU-minute budget of the whole CI run. The estimate will be replaced by measured figures as each cell lands.
+Each combinational arc costs about 360 transients, a window run and a timing run for each of the 81 grid points and up to 6 checked squares of both edges, plus 18 for each split point and 4 probes. In the run of section 5 a transient cost about 14 ms of CPU for INV_1, about 29 ms for AOI21_1 and OAI21_1 and about 60 ms for MAJ3_1, after about 5 s of model loading. An arc therefore costs 13 s (AOI21_1) to 22 s (MAJ3_1) a corner. The remaining combinational cells of the plan's first set add 28 arcs (MAJ3N1_1 6, FA_1 18, XOR2_1 4), which at those rates would take 18 to 30 CPU-minutes for the three corners. The three latches, with their setup, hold and pulse width, are measured in section 8.5.
+
+## 8. Latches
+
+DLX_1, DLX_DICE_1 and DLXN_DICE_1 are characterised by `rolv.latch`, with one session per cell and corner and the measurements of section 2 except where this section says otherwise. Each Liberty cell carries a `latch ("IQ","IQ_N")` group whose `enable` and `data_in` come from the record's `storage`, and Q has the function `IQ`. The gate pin is a clock.
+
+### 8.1 Arcs and stored values
+
+The timing groups of a latch are listed below. Each delay arc has a single sensitising side state, so none carries a `when`.
+
+| group | pin | related pin | type | tables |
+|---|---|---|---|---|
+| transparent path | Q | D | combinational, positive_unate, gate open | delay, slew, energy |
+| opening edge | Q | GATE (GATE_N) | rising_edge (falling_edge), non_unate | cell_rise with D = 1, cell_fall with D = 0 |
+| setup | D | GATE (GATE_N) | setup_falling (setup_rising) | rise_constraint for D rising, fall_constraint for D falling |
+| hold | D | GATE (GATE_N) | hold_falling (hold_rising) | as setup |
+| pulse width | GATE (GATE_N) | | `min_pulse_width_high` (`min_pulse_width_low`) | one figure |
+
+No stored value is set by `.ic` or a nodeset, because Magic names the internal nodes of an extracted netlist as its labels fall. Every run starts from the operating point with the gate open, which has one solution, and the latch itself then stores the value: the gate closes, D moves to its next value, and each of these phases lasts 2 units. The unit of every latch window is the cell's own CV/I, (0.5 fF + C_cell) VDD / I, with I the smaller of Q's two drive currents while transparent. The opening edge follows such a preset, and its closing ramp has the same slew as the opening one, so its input charge gives the gate's capacitance on the other edge.
+
+Leakage is read in six states, the two transparent ones with Q equal to D and each held Q under either D, as in the kit's latches. A transparent state is an operating point. A held state is read at the end of a run that stores it and then settles for 10^6 units after the last move, as the mean of its last two time points. Subthreshold tails at ss_n40C_0v50 leave a held DLX_1 drawing 20 times its leakage 16 units after the last move, and the simulator's step control lengthens its steps over so long a quiet tail, so the run costs little. The trapezoidal rule leaves the supply current ringing from step to step about its settled value (±120 pA about 3.5 pA in DLX_1 at tt_025C_0v50), hence the mean.
+
+Latch sessions solve with KLU (`.option klu`), as sign-off's own leakage runs do. With the default solver, DLX_DICE_1 at ss_n40C_0v50 drew 1.03e-15 A from VPWR while VPB took back all but 1% of it, so several held states read a negative leakage, and sign-off's leakage deck run by hand with the default solver gave the same 1.6e-17 W against 1.2e-15 W with KLU. For DLX_1 at ss_n40C_0v50 the two solvers agree within 1%.
+
+A timing run of the opening edge with the output's own step (section 2) as its run limit would spend most of its steps on the preset. Its steps are therefore forced by the corners of six comb sources, which drive nodes of their own and carry up to 250 corners each: one every output slew / 80 over the last 200 such steps of the run, which hold the output edge, and 150 more spread from the opening edge to there. The run limit gives the rest of the run at least 300 points. In a trial on code that was never committed, such a run of DLX_DICE_1 at tt_025C_0v50 took 1.5 to 5 s of CPU with the output's step as its limit and 0.6 to 0.9 s with the comb, and the delays and slews of the two agreed within 0.01%. The halving check of section 2 halves every one of these steps. ngspice drops a command line of more than about 8000 characters without an error, so a source of more than 7000 characters stops the run.
+
+### 8.2 Grids
+
+The delay tables start at 5 slews by 5 loads over the ranges of section 3 and are split by its rules, so every checked square ends within 2% in delay and 3% in output slew. The constraint tables have 3 gate slews (index_1, `related_pin_transition`) by 3 D slews (index_2, `constrained_pin_transition`), a 3-point grid over the same slew range with the spacing of section 3.
+
+### 8.3 Setup, hold and pulse width
+
+Each figure is the boundary between passing and failing runs, found by bisection with 7 halvings. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever moves half its swing away from the kept rail, because sign-off counts such a glitch as a loss. Edge times are 50% crossings. The runs are listed below.
+
+| figure | run | expected Q | search |
+|---|---|---|---|
+| setup | gate open with D at the old value, D moves, then the gate closes an offset later | new value | offset from +R to -R |
+| hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
+| pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
+
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
+
+Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the rail that Q must reach. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q half way before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
+
+### 8.4 Verilog
+
+`rolv.verilog` writes a latch model from the record's `storage`: a register IQ written while the enable expression is true, and Q driven from IQ. Its specify block takes the middle of each table of the typical Liberty: the D to Q and opening-edge delays, a `$setuphold` against the closing edge for each D edge, and `$width` on the open phase with the Liberty pulse width.
+
+### 8.5 Results
+
+The figures below come from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, on the netlists that `signoff extract` wrote from the layouts merged from the branches `dlx-layout` and `dice-layout`. The run held 3 cores (`taskset`, `ROLV_JOBS=3`) on a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+
+| cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
+|---|---|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 568 | 64.5 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 570 | 59.2 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
+| DLX_1 | ff_100C_0v50 | 564 | 57.2 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 566 | 149.3 | 5 x 5 | 5 x 5 | 0.60% | 1.65% | 0.007% | 0.009% |
+| DLX_DICE_1 | ss_n40C_0v50 | 562 | 132.6 | 5 x 5 | 5 x 5 | 0.57% | 1.42% | 0.004% | 0.026% |
+| DLX_DICE_1 | ff_100C_0v50 | 560 | 143.6 | 5 x 5 | 5 x 5 | 1.18% | 2.45% | 0.003% | 0.005% |
+| DLXN_DICE_1 | tt_025C_0v50 | 564 | 176.3 | 5 x 5 | 5 x 5 | 0.61% | 1.50% | 0.002% | 0.008% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 562 | 177.6 | 5 x 5 | 5 x 5 | 0.58% | 1.41% | 0.001% | 0.020% |
+| DLXN_DICE_1 | ff_100C_0v50 | 564 | 186.4 | 5 x 5 | 5 x 5 | 1.19% | 2.46% | 0.002% | 0.009% |
+
+No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
+
+| cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | interval | pulse width |
+|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 20.6 ns | 212 ns | 10.3 ns | -201 ns | 11.2 ns | 849 ns |
+| DLX_1 | ss_n40C_0v50 | 0 ps | 26.5 us | 1.19 us | -23.9 us | 1.33 us | 117 us |
+| DLX_1 | ff_100C_0v50 | 4.57 ns | 7.33 ns | -2.49 ns | -6.52 ns | 415 ps | 27.5 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 139 ns | 202 ns | -55.4 ns | -185 ns | 16.8 ns | 832 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 12.4 us | 23.7 us | -7.77 us | -21.7 us | 1.97 us | 114 us |
+| DLX_DICE_1 | ff_100C_0v50 | 8.99 ns | 8.99 ns | -6 ns | -8.39 ns | 600 ps | 27.8 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 185 ns | 224 ns | -171 ns | -189 ns | 17.2 ns | 839 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.8 us | 32.1 us | -19.1 us | -22.1 us | 2.01 us | 119 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.03 ns | 7.46 ns | -7.45 ns | -5.74 ns | 574 ps | 22.2 ns |
+
+The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.1 to 8.2 times the boundary at the fastest slew.
+
+| cell | corner | gate slews | pulse width, writing 0 | pulse width, writing 1 |
+|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 219 ns, 335 ns, 849 ns | 135 ns, 308 ns, 842 ns |
+| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 26.2 us, 39.8 us, 117 us | 14.3 us, 35.6 us, 108 us |
+| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.34 ns, 13.6 ns, 27.5 ns | 9.73 ns, 12.5 ns, 26.6 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 34.3 ns, 221 ns, 636 ns | 208 ns, 392 ns, 832 ns | 206 ns, 370 ns, 832 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 3.15 us, 24.1 us, 76.5 us | 24.9 us, 42.7 us, 110 us | 22.5 us, 44.1 us, 114 us |
+| DLX_DICE_1 | ff_100C_0v50 | 2 ns, 8.66 ns, 19.9 ns | 11.2 ns, 16 ns, 27.4 ns | 10.8 ns, 16 ns, 27.8 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 37.2 ns, 228 ns, 641 ns | 283 ns, 430 ns, 839 ns | 291 ns, 427 ns, 838 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 3.33 us, 24.7 us, 77.3 us | 37.1 us, 53.5 us, 119 us | 38.2 us, 52.9 us, 116 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 1.65 ns, 8.07 ns, 19.9 ns | 10.7 ns, 14.4 ns, 21.9 ns | 10.7 ns, 14.3 ns, 22.2 ns |
+
+The nine latch sessions took 19.1 CPU-minutes of the run's 34.05, against 14.9 for the eleven other cells. DLX_1 stays within the aim of 1.5 CPU-minutes a latch and corner, and the DICE latches take 2.2 to 3.1 minutes. A DICE run costs 0.24 to 0.33 s of CPU on average, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, 294 for setup, hold and pulse width, and about 30 for probes, leakage and halving.
+
+### 8.6 Second simulation
+
+Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never move half its swing. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+
+The scans come from the run `make latch-scan`, 2026-12-20 13:15 UTC, ngspice-45, commit 9d5907f, on the results of section 8.5. Its command, `python3 -m rolv.study.latch_scan`, was run once for each latch, in three processes. They are listed below, one row for each kind of figure.
+
+| cell | corner | slews | figure | scan | bisection | scan step | within a step |
+|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 20.6 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 17.5 ns | 10.3 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | 0 ns | 2.02 us | yes |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 1.19 us | 2.02 us | no |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | setup, D rising | 4.96 ns | 4.57 ns | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | hold, D rising | -2.13 ns | -2.49 ns | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.71 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | setup, D rising | 142 ns | 139 ns | 23.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | hold, D rising | -47.3 ns | -55.4 ns | 23.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 221 ns | pulse width, writing 1 | 378 ns | 370 ns | 23.7 ns | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | setup, D rising | 13.3 us | 12.4 us | 2.65 us | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | hold, D rising | -5.31 us | -7.77 us | 2.65 us | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | pulse width, writing 1 | 42.5 us | 44 us | 2.65 us | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | setup, D rising | 9.21 ns | 8.99 ns | 1.02 ns | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | hold, D rising | -6.14 ns | -6 ns | 1.02 ns | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | pulse width, writing 1 | 15.4 ns | 16 ns | 1.02 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | setup, D rising | 194 ns | 185 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | hold, D rising | -170 ns | -171 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | pulse width, writing 1 | 437 ns | 427 ns | 24.3 ns | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | setup, D rising | 24.4 us | 23.8 us | 2.71 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | hold, D rising | -19 us | -19.1 us | 2.71 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | pulse width, writing 1 | 51.5 us | 52.9 us | 2.71 us | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | setup, D rising | 7.83 ns | 8.03 ns | 979 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | hold, D rising | -6.85 ns | -7.45 ns | 979 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | pulse width, writing 1 | 13.7 ns | 14.3 ns | 979 ps | yes |
+
+At DLX_1's hold at ss_n40C_0v50 the two disagree. The bisection tried 0 (failed) and then offsets above 1.19 us, which passed, and took 1.19 us. Run again one at a time, the bisection bench passes at 1.19 us and 3 us but fails at 2 us, while the scan's bench sees Q flip to the new value at 1.19 us and, at 2 us, move 57% of its swing before it settles back. Near this boundary the outcome is not monotonic in the offset, and a small difference between the two benches (the latch bench solves with KLU, the scan with the default solver) can decide a run that Q resolves so slowly. The bisection assumes a single boundary, so its figure there is optimistic by up to about 2 us. No other scanned figure differs by more than one step.
+
+### 8.7 Sign-off
+
+`signoff run signoff/rolv.toml --only logic,liberty,arcs`, run after the `make lib` of section 8.5 with the Verilog models that `rolv.verilog` wrote from that run's typical Liberty copied into `verilog/` for the run and removed after it, judged the latches as listed below.
+
+| check | latch items | passed | not passed |
+|---|---|---|---|
+| logic | 18 | 18 | none |
+| liberty | 48 | 48 | none |
+| arcs | 167 | 165 | leakage of DLX_DICE_1 (!D&!GATE&Q) and DLXN_DICE_1 (!D&GATE_N&!Q) at ss_n40C_0v50 |
+
+Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.23e-3 and 1.17e-3 pW, where the Liberty gives 2.06e-4 and 1.85e-4 pW from the end of the run of section 8.1. The transparent states agree within 1%. A deck that held each state by nodesets for one operating point was tried on code that was never committed: with KLU, two held states of DLX_DICE_1 at ss_n40C_0v50 fell to the other value, and with the default solver the DICE leakages at that corner came out negative, so the end of the transient stands. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
