@@ -22,6 +22,8 @@ SLEWS = 5                     # delay table slews, before any split
 LOADS = 5                     # delay table loads, before any split
 CONSTRAINT_GRID = 3           # GATE slews by D slews of each constraint table
 HALVINGS = 7                  # bisection steps of every setup, hold and pulse width
+PROBES = 6                    # checks of the passing side, 2 to 64 final brackets past its end
+ROUNDS = 3                    # bisections started again from a failing probe
 SPAN = 0.75                   # setup and hold reach, in D to Q delays plus both ramps
 PULSE_SPAN = 2.5              # pulse width reach, in the same
 PRESET = 2                    # own CV/I of each phase that sets the stored value
@@ -472,17 +474,41 @@ def judge(output, expected, vdd, level=LEVEL):
     return bool(np.all(np.abs(np.asarray(output) / vdd - expected) <= level))
 
 
-def boundary(passes, passing, failing, steps=HALVINGS):
-    """The passing end of a bisection between a passing and a failing value.
-
-    Either end left unmoved means the boundary was never seen inside the search.
-    """
+def bisected(passes, passing, failing, steps):
     low, high = ch.bisect(lambda share: passes(passing + share * (failing - passing)),
                           0.0, 1.0, steps)
     if low == 0.0 or high == 1.0:
         raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try "
                          f"{'failed' if low == 0.0 else 'passed'}")
     return passing + low * (failing - passing), passing + high * (failing - passing)
+
+
+def probes(found, other, passing, count=PROBES):
+    """Points of the passing side at 2, 4, 8 ... brackets past its end, short of passing."""
+    bracket = found - other
+    points = [found + bracket * 2 ** k for k in range(1, count + 1)]
+    return [point for point in points if (passing - point) * bracket > 0]
+
+
+def boundary(passes, passing, failing, steps=HALVINGS, count=PROBES, rounds=ROUNDS):
+    """The passing end of a bisection between a passing and a failing value.
+
+    Either end left unmoved means the boundary was never seen inside the search.
+    DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, so
+    the passing side is probed after each bisection, and the search starts again
+    from the probe nearest the passing value that fails.
+    """
+    found, other = bisected(passes, passing, failing, steps)
+    for _ in range(rounds):
+        points = probes(found, other, passing, count)
+        failed = [index for index, point in enumerate(points) if not passes(point)]
+        if not failed:
+            return found, other
+        last = failed[-1]
+        start = points[last + 1] if last + 1 < len(points) else passing
+        found, other = bisected(passes, start, points[last], steps)
+    raise LatchError(f"the passing side of {passing:g} to {failing:g} still fails after "
+                     f"{rounds} searches; the outcome is not monotonic there")
 
 
 # -----------------------------------------------------------------------------

@@ -153,7 +153,7 @@ class Counted:
 def test_boundary_takes_its_count_and_keeps_the_passing_end(passing, failing, above):
     judge = Counted(1.3, above)
     found, other = lt.boundary(judge, passing, failing, 7)
-    assert len(judge.calls) == 7
+    assert len(judge.calls) == 7 + len(lt.probes(found, other, passing))
     assert abs(found - other) == pytest.approx(20.0 / 2 ** 7)
     assert judge(found) and not judge(other)
     assert abs(found - 1.3) <= 20.0 / 2 ** 7
@@ -163,6 +163,44 @@ def test_boundary_just_past_the_threshold():
     # the first try lands on 0: a threshold just below passes it, just above fails it
     assert lt.boundary(Counted(-1e-12), 1.0, -1.0, 2) == (0.0, -0.5)
     assert lt.boundary(Counted(1e-12), 1.0, -1.0, 2) == (0.5, 0.0)
+
+
+class Window:
+    """Passes above high, and inside a window below a band of failures."""
+
+    def __init__(self, window, high):
+        self.window, self.high, self.calls = window, high, []
+
+    def __call__(self, value):
+        self.calls.append(value)
+        return value >= self.high or self.window[0] <= value < self.window[1]
+
+
+def test_probes_lie_between_the_end_and_the_passing_value_in_both_directions():
+    assert lt.probes(1.0, 0.5, 10.0, 6) == [2.0, 3.0, 5.0, 9.0]
+    assert lt.probes(-1.0, -0.5, -10.0, 6) == [-2.0, -3.0, -5.0, -9.0]
+
+
+def test_failures_above_a_passing_point_move_the_boundary_past_them():
+    # the bisection from 10 lands in the lower window, whose probes find the band
+    judge = Window((1.0, 1.5), 2.4)
+    found, other = lt.boundary(judge, 10.0, -10.0, 7)
+    assert found >= 2.4 > other
+    assert found - 2.4 <= 20.0 / 2 ** 7
+
+
+def test_failure_just_past_the_probe_reach_is_not_seen():
+    # two probes reach 1.71 from the end at 1.09, short of the band from 1.75
+    judge = Window((1.0, 1.75), 2.4)
+    found, _ = lt.boundary(judge, 10.0, -10.0, 7, count=2)
+    assert 1.0 <= found < 1.75
+    assert lt.boundary(Window((1.0, 1.70), 2.4), 10.0, -10.0, 7, count=2)[0] >= 2.4
+
+
+def test_failures_that_outlast_the_rounds_fail():
+    judge = Window((1.0, 1.5), 2.4)
+    with pytest.raises(LatchError, match="not monotonic"):
+        lt.boundary(judge, 10.0, -10.0, 7, rounds=0)
 
 
 def test_one_step_never_sees_both_ends():

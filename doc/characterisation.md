@@ -185,7 +185,7 @@ Each figure is the boundary between passing and failing runs, found by bisection
 | hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
 | pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
 
-R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops.
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops. Because the outcome need not be monotonic near the boundary (section 8.6), the passing side is then probed at 2, 4, 8, 16, 32 and 64 final intervals past the figure, short of the passing end. If a probe fails, the bisection starts again between the failing probe nearest the passing end and the next passing point, and the probes are repeated. A failure that outlasts three such searches stops `make lib`. A band of failures that no probe lands in is not seen, so the scan of section 8.6 is kept as the second simulation.
 
 Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the rail that Q must reach. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q half way before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
 
