@@ -474,10 +474,11 @@ def judge(output, expected, vdd, level=LEVEL):
     return bool(np.all(np.abs(np.asarray(output) / vdd - expected) <= level))
 
 
-def bisected(passes, passing, failing, steps):
+def bisected(passes, passing, failing, steps, tried=False):
+    """The last interval; an end left unmoved is an error unless both ends were tried."""
     low, high = ch.bisect(lambda share: passes(passing + share * (failing - passing)),
                           0.0, 1.0, steps)
-    if low == 0.0 or high == 1.0:
+    if not tried and (low == 0.0 or high == 1.0):
         raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try "
                          f"{'failed' if low == 0.0 else 'passed'}")
     return passing + low * (failing - passing), passing + high * (failing - passing)
@@ -506,7 +507,7 @@ def boundary(passes, passing, failing, steps=HALVINGS, count=PROBES, rounds=ROUN
             return found, other
         last = failed[-1]
         start = points[last + 1] if last + 1 < len(points) else passing
-        found, other = bisected(passes, start, points[last], steps)
+        found, other = bisected(passes, start, points[last], steps, tried=start != passing)
     raise LatchError(f"the passing side of {passing:g} to {failing:g} still fails after "
                      f"{rounds} searches; the outcome is not monotonic there")
 

@@ -197,6 +197,13 @@ def test_failure_just_past_the_probe_reach_is_not_seen():
     assert lt.boundary(Window((1.0, 1.70), 2.4), 10.0, -10.0, 7, count=2)[0] >= 2.4
 
 
+def test_a_search_from_a_tried_probe_may_end_next_to_it():
+    # every try between a passing probe at 1 and a failing one at 0 fails
+    assert lt.bisected(Counted(1.0), 1.0, 0.0, 4, tried=True) == (1.0, 1.0 - 1 / 16)
+    with pytest.raises(LatchError, match="every try failed"):
+        lt.bisected(Counted(1.0), 1.0, 0.0, 4)
+
+
 def test_failures_that_outlast_the_rounds_fail():
     judge = Window((1.0, 1.5), 2.4)
     with pytest.raises(LatchError, match="not monotonic"):
