@@ -21,9 +21,8 @@ from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAM
 SLEWS = 5                     # delay table slews, before any split
 LOADS = 5                     # delay table loads, before any split
 CONSTRAINT_GRID = 3           # GATE slews by D slews of each constraint table
-HALVINGS = 7                  # bisection steps of every setup, hold and pulse width
-PROBES = 6                    # checks of the passing side, 2 to 64 final brackets past its end
-ROUNDS = 3                    # bisections started again from a failing probe
+MARCH = 16                    # equal steps from the passing end of every constraint search
+HALVINGS = 4                  # bisection steps inside the step that first fails
 SPAN = 0.75                   # setup and hold reach, in D to Q delays plus both ramps
 PULSE_SPAN = 2.5              # pulse width reach, in the same
 PRESET = 2                    # own CV/I of each phase that sets the stored value
@@ -474,42 +473,29 @@ def judge(output, expected, vdd, level=LEVEL):
     return bool(np.all(np.abs(np.asarray(output) / vdd - expected) <= level))
 
 
-def bisected(passes, passing, failing, steps, tried=False):
-    """The last interval; an end left unmoved is an error unless both ends were tried."""
-    low, high = ch.bisect(lambda share: passes(passing + share * (failing - passing)),
-                          0.0, 1.0, steps)
-    if not tried and (low == 0.0 or high == 1.0):
-        raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try "
-                         f"{'failed' if low == 0.0 else 'passed'}")
-    return passing + low * (failing - passing), passing + high * (failing - passing)
+def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH):
+    """The last passing value, walking in equal steps from the passing end, and the
+    interval that bisection then leaves inside the step that first failed.
 
-
-def probes(found, other, passing, count=PROBES):
-    """Points of the passing side at 2, 4, 8 ... brackets past its end, short of passing."""
-    bracket = found - other
-    points = [found + bracket * 2 ** k for k in range(1, count + 1)]
-    return [point for point in points if (passing - point) * bracket > 0]
-
-
-def boundary(passes, passing, failing, steps=HALVINGS, count=PROBES, rounds=ROUNDS):
-    """The passing end of a bisection between a passing and a failing value.
-
-    Either end left unmoved means the boundary was never seen inside the search.
-    DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, so
-    the passing side is probed after each bisection, and the search starts again
-    from the probe nearest the passing value that fails.
+    Near the boundary a slow write can resolve either way, and DLX_DICE_1's setup at
+    ss_n40C_0v50 passed with D 7 us after the closing edge and failed from 4 us
+    after it to 11 us before it. A bisection from the middle of the search can stop
+    in such an island, so the search walks down from the passing end and keeps the
+    failure nearest it.
     """
-    found, other = bisected(passes, passing, failing, steps)
-    for _ in range(rounds):
-        points = probes(found, other, passing, count)
-        failed = [index for index, point in enumerate(points) if not passes(point)]
-        if not failed:
-            return found, other
-        last = failed[-1]
-        start = points[last + 1] if last + 1 < len(points) else passing
-        found, other = bisected(passes, start, points[last], steps, tried=start != passing)
-    raise LatchError(f"the passing side of {passing:g} to {failing:g} still fails after "
-                     f"{rounds} searches; the outcome is not monotonic there")
+    if not passes(passing):
+        raise LatchError(f"no boundary between {passing:g} and {failing:g}: the passing "
+                         f"end fails")
+    step = (failing - passing) / march
+    previous = passing
+    for k in range(1, march + 1):
+        point = passing + k * step
+        if not passes(point):
+            low, high = ch.bisect(lambda share: passes(previous + share * (point - previous)),
+                                  0.0, 1.0, steps)
+            return previous + low * (point - previous), previous + high * (point - previous)
+        previous = point
+    raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try passed")
 
 
 # -----------------------------------------------------------------------------
@@ -609,7 +595,7 @@ def constraints(bench, data_arc, slews):
     held = bench.held
     grid = ch.spaced(slews[0], slews[-1], CONSTRAINT_GRID)
     found = {"related": held.gate, "closing": held.closing, "gate_slews": grid,
-             "data_slews": grid, "halvings": HALVINGS}
+             "data_slews": grid, "march": MARCH, "halvings": HALVINGS}
     for kind, run in (("setup", bench.setup_run), ("hold", bench.hold_run)):
         for edge, rises in (("rise", True), ("fall", False)):
             rows, brackets = [], []

@@ -148,21 +148,22 @@ class Counted:
         return value >= self.threshold if self.above else value <= self.threshold
 
 
-@pytest.mark.parametrize("passing, failing, above", [(10.0, -10.0, True),
-                                                     (-10.0, 10.0, False)])
-def test_boundary_takes_its_count_and_keeps_the_passing_end(passing, failing, above):
+@pytest.mark.parametrize("passing, failing, above, walk", [(10.0, -10.0, True, 7),
+                                                           (-10.0, 10.0, False, 10)])
+def test_boundary_takes_its_count_and_keeps_the_passing_end(passing, failing, above, walk):
     judge = Counted(1.3, above)
-    found, other = lt.boundary(judge, passing, failing, 7)
-    assert len(judge.calls) == 7 + len(lt.probes(found, other, passing))
-    assert abs(found - other) == pytest.approx(20.0 / 2 ** 7)
+    found, other = lt.boundary(judge, passing, failing, 4, 16)
+    # the passing end, the walk to the first failing step (1.25 or 2.5), then 4 halvings
+    assert len(judge.calls) == 1 + walk + 4
+    assert abs(found - other) == pytest.approx(20.0 / 16 / 2 ** 4)
     assert judge(found) and not judge(other)
-    assert abs(found - 1.3) <= 20.0 / 2 ** 7
+    assert abs(found - 1.3) <= 20.0 / 16 / 2 ** 4
 
 
 def test_boundary_just_past_the_threshold():
-    # the first try lands on 0: a threshold just below passes it, just above fails it
-    assert lt.boundary(Counted(-1e-12), 1.0, -1.0, 2) == (0.0, -0.5)
-    assert lt.boundary(Counted(1e-12), 1.0, -1.0, 2) == (0.5, 0.0)
+    # the walk's first step lands on 0: a threshold just below passes it, just above fails it
+    assert lt.boundary(Counted(-1e-12), 1.0, -1.0, 1, 2) == (0.0, -0.5)
+    assert lt.boundary(Counted(1e-12), 1.0, -1.0, 1, 2) == (0.5, 0.0)
 
 
 class Window:
@@ -176,48 +177,29 @@ class Window:
         return value >= self.high or self.window[0] <= value < self.window[1]
 
 
-def test_probes_lie_between_the_end_and_the_passing_value_in_both_directions():
-    assert lt.probes(1.0, 0.5, 10.0, 6) == [2.0, 3.0, 5.0, 9.0]
-    assert lt.probes(-1.0, -0.5, -10.0, 6) == [-2.0, -3.0, -5.0, -9.0]
-
-
-def test_failures_above_a_passing_point_move_the_boundary_past_them():
-    # the bisection from 10 lands in the lower window, whose probes find the band
-    judge = Window((1.0, 1.5), 2.4)
-    found, other = lt.boundary(judge, 10.0, -10.0, 7)
+@pytest.mark.parametrize("window", [(-0.1, 0.3), (-7.3, -7.0)])
+def test_a_passing_island_below_the_failures_is_never_the_boundary(window):
+    judge = Window(window, 2.4)
+    found, other = lt.boundary(judge, 10.0, -10.0, 4, 16)
     assert found >= 2.4 > other
-    assert found - 2.4 <= 20.0 / 2 ** 7
+    assert found - 2.4 <= 20.0 / 16 / 2 ** 4
 
 
-def test_failure_just_past_the_probe_reach_is_not_seen():
-    # two probes reach 1.71 from the end at 1.09, short of the band from 1.75
-    judge = Window((1.0, 1.75), 2.4)
-    found, _ = lt.boundary(judge, 10.0, -10.0, 7, count=2)
-    assert 1.0 <= found < 1.75
-    assert lt.boundary(Window((1.0, 1.70), 2.4), 10.0, -10.0, 7, count=2)[0] >= 2.4
-
-
-def test_a_search_from_a_tried_probe_may_end_next_to_it():
-    # every try between a passing probe at 1 and a failing one at 0 fails
-    assert lt.bisected(Counted(1.0), 1.0, 0.0, 4, tried=True) == (1.0, 1.0 - 1 / 16)
-    with pytest.raises(LatchError, match="every try failed"):
-        lt.bisected(Counted(1.0), 1.0, 0.0, 4)
-
-
-def test_failures_that_outlast_the_rounds_fail():
+def test_a_failing_band_narrower_than_a_step_is_not_seen():
+    # steps of 1.25 from 10 pass at 2.5 and 1.25, over the band from 1.5 to 2.4
     judge = Window((1.0, 1.5), 2.4)
-    with pytest.raises(LatchError, match="not monotonic"):
-        lt.boundary(judge, 10.0, -10.0, 7, rounds=0)
+    found, _ = lt.boundary(judge, 10.0, -10.0, 4, 16)
+    assert 1.0 <= found < 1.5 or found >= 2.4
 
 
-def test_one_step_never_sees_both_ends():
-    with pytest.raises(LatchError):
-        lt.boundary(Counted(0.3), 1.0, -1.0, 1)
+def test_a_failing_passing_end_fails():
+    with pytest.raises(LatchError, match="passing end fails"):
+        lt.boundary(Counted(20.0), 10.0, -10.0, 4, 16)
 
 
-@pytest.mark.parametrize("threshold", [20.0, -20.0])
+@pytest.mark.parametrize("threshold", [-20.0])
 def test_boundary_outside_the_search_fails(threshold):
-    with pytest.raises(LatchError):
+    with pytest.raises(LatchError, match="every try passed"):
         lt.boundary(Counted(threshold), 10.0, -10.0, 5)
 
 
@@ -249,14 +231,14 @@ def test_constraints_take_the_widest_pulse_in_both_orders(widths):
     arc = {"slews": [1.0, 2.0, 3.0], "loads": [1.0, 2.0],
            "cell_rise": [[1.0, 1.0]] * 3, "cell_fall": [[1.0, 1.0]] * 3}
     found = lt.constraints(Thresholds(widths), arc, [1.0, 1.5, 2.0])
-    step = 20.0 / 2 ** lt.HALVINGS
+    step = 20.0 / lt.MARCH / 2 ** lt.HALVINGS
     assert found["closing"] == "fall" and found["related"] == "GATE"
     assert np.array(found["setup_rise"]) == pytest.approx(np.full((3, 3), 0.5), abs=step)
     assert np.array(found["hold_fall"]) == pytest.approx(np.full((3, 3), -0.4), abs=step)
     assert all(0.5 <= value <= 0.5 + step for row in found["setup_rise"] for value in row)
     reach = 10.0 * lt.PULSE_SPAN / lt.SPAN
-    assert found["pulse_width"] == pytest.approx(3.0 * 2.0, abs=reach / 2 ** lt.HALVINGS)
-    assert all(entry["bracket"] <= reach / 2 ** lt.HALVINGS * 1.0001
+    assert found["pulse_width"] == pytest.approx(3.0 * 2.0, abs=reach / lt.MARCH / 2 ** lt.HALVINGS)
+    assert all(entry["bracket"] <= reach / lt.MARCH / 2 ** lt.HALVINGS * 1.0001
                for entry in found["pulse_widths"])
     assert len(found["pulse_widths"]) == 6
 

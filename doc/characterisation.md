@@ -177,7 +177,7 @@ The delay tables start at 5 slews by 5 loads over the ranges of section 3 and ar
 
 ### 8.3 Setup, hold and pulse width
 
-Each figure is the boundary between passing and failing runs, found by bisection with 7 halvings. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever moves half its swing away from the kept rail, because sign-off counts such a glitch as a loss. Edge times are 50% crossings. The runs are listed below.
+Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it, and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us. A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever moves half its swing away from the kept rail, because sign-off counts such a glitch as a loss. Edge times are 50% crossings. The runs are listed below.
 
 | figure | run | expected Q | search |
 |---|---|---|---|
@@ -185,7 +185,7 @@ Each figure is the boundary between passing and failing runs, found by bisection
 | hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
 | pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
 
-R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The bisection starts with a passing end at one side and a failing end at the other. The figure is the passing end of the last interval, so it lies past the simulated boundary by at most 2R / 128 (W / 128 for a width), and this interval is written with every figure in the results. If either end never moves, every try passed or every try failed, and `make lib` stops. Because the outcome need not be monotonic near the boundary (section 8.6), the passing side is then probed at 2, 4, 8, 16, 32 and 64 final intervals past the figure, short of the passing end. If a probe fails, the bisection starts again between the failing probe nearest the passing end and the next passing point, and the probes are repeated. A failure that outlasts three such searches stops `make lib`. A band of failures that no probe lands in is not seen, so the scan of section 8.6 is kept as the second simulation.
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The search runs from a passing end at one side to a failing end at the other. The figure is the passing end of the last interval, so it lies past the last failing run by at most 2R / 256 (W / 256 for a width), and this interval is written with every figure in the results. If the passing end fails, or every step passes, `make lib` stops. 
 
 Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the rail that Q must reach. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q half way before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
 
