@@ -6,7 +6,7 @@
 # FILL_4 filler
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 10:39 UTC, ngspice-45, commit fd4441b.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 13:49 UTC, ngspice-45, commit 791983f.
 <!-- end runs -->
 
 ## 1. Function
