@@ -35,7 +35,10 @@ LEAKAGE_SETTLE = 1e6          # own CV/I from the last move to a held state's le
 CAPTURE = 6                   # own CV/I from the later edge to the end of a constraint run
 CONSTRAINT_STEPS = 100        # least time points of a constraint run
 LEVEL = 0.1                   # Q is judged within 10% of its rail
-GLITCH = 0.5                  # a kept Q never moves half its swing
+# A kept Q must stay within LEVEL of its rail throughout. Sign-off allows half its
+# swing, but near the hold boundary its coarser run moved DLX_DICE_1's Q 78% where
+# this bench saw 31%, so the stricter bar keeps the figure clear of that edge.
+GLITCH = LEVEL
 
 
 # ngspice drops a longer command line without a word

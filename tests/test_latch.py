@@ -300,15 +300,15 @@ def stored_bench():
     return bench
 
 
-def test_a_kept_value_that_glitches_past_half_fails():
+def test_a_kept_value_that_glitches_past_the_level_fails():
     time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
     output = np.full_like(time, VDD)
-    output[50] = VDD * 0.5001
+    output[50] = VDD * 0.9001
     waves = np.column_stack([time, output])
     bench = stored_bench()
     assert bench.stored(waves, 1, time[-1], steady=True)
     assert bench.stored(waves, 1, time[-1])
-    output[50] = VDD * 0.4999
+    output[50] = VDD * 0.8999
     assert not bench.stored(np.column_stack([time, output]), 1, time[-1], steady=True)
     assert bench.stored(np.column_stack([time, output]), 1, time[-1])
 

@@ -18,7 +18,7 @@ STEPS = 100                   # scan points on each side of zero
 REACH = 2.0                   # scan half-width, in D to Q delays plus both ramps
 TAIL = 20                     # D to Q delays from the later edge to the end of a run
 LEVEL = 0.1                   # Q judged within 10% of its rail
-GLITCH = 0.5                  # a kept Q never moves half its swing
+GLITCH = LEVEL                # a kept Q stays within LEVEL of its rail, as in rolv.latch
 POINTS = 500                  # least time points of a run
 
 

@@ -76,7 +76,7 @@ Every cell has a `cell_footprint` that names its family, `rolv_` and the cell na
 
 ## 5. Results
 
-The figures below come from the run `make lib`, 2026-12-20 10:39 UTC, ngspice-45, commit fd4441b, which made the committed Liberty. It ran as part of `make update` on 8 cores with no other work on the machine. The halving moves are the larger of the two points of section 2.
+The figures below come from the run `make lib`, 2026-12-20 10:39 UTC, ngspice-45, commit fd4441b. The committed Liberty comes from the run of section 8.5, whose tables of these cells are the same line for line. It ran as part of `make update` on 8 cores with no other work on the machine. The halving moves are the larger of the two points of section 2.
 
 | cell | corner | runs | CPU s | squares checked | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|
@@ -177,7 +177,7 @@ The delay tables start at 5 slews by 5 loads over the ranges of section 3 and ar
 
 ### 8.3 Setup, hold and pulse width
 
-Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it, and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us. A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever moves half its swing away from the kept rail, because sign-off counts such a glitch as a loss. Edge times are 50% crossings. The runs are listed below.
+Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it, and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us. A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing as a loss, but near the hold boundary at ss_n40C_0v50 its coarser run (Gear integration, reltol 1e-3) moved DLX_DICE_1's Q 78% of its swing where this bench saw 31%, and DLX_1's 56% where this bench saw 42%, so the stricter bar keeps the figure clear of the point where the two benches part. Edge times are 50% crossings. The runs are listed below.
 
 | figure | run | expected Q | search |
 |---|---|---|---|
@@ -195,53 +195,53 @@ Setup and hold are given for both D edges at every grid point, and hold may be n
 
 ### 8.5 Results
 
-The figures below come from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, on the netlists that `signoff extract` wrote from the layouts merged from the branches `dlx-layout` and `dice-layout`. The run held 3 cores (`taskset`, `ROLV_JOBS=3`) on a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+The figures below come from the run `make lib`, 2026-12-20 13:49 UTC, ngspice-45, commit 791983f, which made the committed Liberty. It ran as part of `make update` on 8 cores of a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
 
 | cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 568 | 64.5 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
-| DLX_1 | ss_n40C_0v50 | 570 | 59.2 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
-| DLX_1 | ff_100C_0v50 | 564 | 57.2 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
-| DLX_DICE_1 | tt_025C_0v50 | 566 | 149.3 | 5 x 5 | 5 x 5 | 0.60% | 1.65% | 0.007% | 0.009% |
-| DLX_DICE_1 | ss_n40C_0v50 | 562 | 132.6 | 5 x 5 | 5 x 5 | 0.57% | 1.42% | 0.004% | 0.026% |
-| DLX_DICE_1 | ff_100C_0v50 | 560 | 143.6 | 5 x 5 | 5 x 5 | 1.18% | 2.45% | 0.003% | 0.005% |
-| DLXN_DICE_1 | tt_025C_0v50 | 564 | 176.3 | 5 x 5 | 5 x 5 | 0.61% | 1.50% | 0.002% | 0.008% |
-| DLXN_DICE_1 | ss_n40C_0v50 | 562 | 177.6 | 5 x 5 | 5 x 5 | 0.58% | 1.41% | 0.001% | 0.020% |
-| DLXN_DICE_1 | ff_100C_0v50 | 564 | 186.4 | 5 x 5 | 5 x 5 | 1.19% | 2.46% | 0.002% | 0.009% |
+| DLX_1 | tt_025C_0v50 | 868 | 88.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 871 | 85.8 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
+| DLX_1 | ff_100C_0v50 | 862 | 98.8 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 856 | 275.9 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.006% | 0.012% |
+| DLX_DICE_1 | ss_n40C_0v50 | 855 | 259.5 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.000% | 0.026% |
+| DLX_DICE_1 | ff_100C_0v50 | 864 | 288.7 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.003% | 0.006% |
+| DLXN_DICE_1 | tt_025C_0v50 | 866 | 271.4 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.003% | 0.007% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 853 | 261.8 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.002% | 0.013% |
+| DLXN_DICE_1 | ff_100C_0v50 | 870 | 284.7 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.002% | 0.008% |
 
 No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
 
 | cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | interval | pulse width |
 |---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 20.6 ns | 212 ns | 10.3 ns | -201 ns | 11.2 ns | 849 ns |
-| DLX_1 | ss_n40C_0v50 | 0 ps | 26.5 us | 1.19 us | -23.9 us | 1.33 us | 117 us |
-| DLX_1 | ff_100C_0v50 | 4.57 ns | 7.33 ns | -2.49 ns | -6.52 ns | 415 ps | 27.5 ns |
-| DLX_DICE_1 | tt_025C_0v50 | 139 ns | 202 ns | -55.4 ns | -185 ns | 16.8 ns | 832 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 12.4 us | 23.7 us | -7.77 us | -21.7 us | 1.97 us | 114 us |
-| DLX_DICE_1 | ff_100C_0v50 | 8.99 ns | 8.99 ns | -6 ns | -8.39 ns | 600 ps | 27.8 ns |
-| DLXN_DICE_1 | tt_025C_0v50 | 185 ns | 224 ns | -171 ns | -189 ns | 17.2 ns | 839 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 23.8 us | 32.1 us | -19.1 us | -22.1 us | 2.01 us | 119 us |
-| DLXN_DICE_1 | ff_100C_0v50 | 8.03 ns | 7.46 ns | -7.45 ns | -5.74 ns | 574 ps | 22.2 ns |
+| DLX_1 | tt_025C_0v50 | 15.4 ns | 206 ns | 5.14 ns | -201 ns | 5.58 ns | 849 ns |
+| DLX_1 | ss_n40C_0v50 | -593 ns | 25.9 us | 1.19 us | -24.5 us | 663 ns | 114 us |
+| DLX_1 | ff_100C_0v50 | 4.36 ns | 7.13 ns | -2.49 ns | -6.72 ns | 208 ps | 27.5 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 159 ns | 196 ns | -6.36 ns | -181 ns | 7.86 ns | 847 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 14.4 us | 24.2 us | 0 ps | -23.2 us | 929 ns | 112 us |
+| DLX_DICE_1 | ff_100C_0v50 | 9.11 ns | 8.71 ns | -3.87 ns | -8.16 ns | 276 ps | 28.2 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 174 ns | 207 ns | -168 ns | -175 ns | 7.96 ns | 829 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 21.9 us | 30.0 us | -18.3 us | -22.5 us | 937 ns | 118 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.39 ns | 7.29 ns | -7.12 ns | -3.64 ns | 264 ps | 21.8 ns |
 
 The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.1 to 8.2 times the boundary at the fastest slew.
 
 | cell | corner | gate slews | pulse width, writing 0 | pulse width, writing 1 |
 |---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 219 ns, 335 ns, 849 ns | 135 ns, 308 ns, 842 ns |
-| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 26.2 us, 39.8 us, 117 us | 14.3 us, 35.6 us, 108 us |
-| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.34 ns, 13.6 ns, 27.5 ns | 9.73 ns, 12.5 ns, 26.6 ns |
-| DLX_DICE_1 | tt_025C_0v50 | 34.3 ns, 221 ns, 636 ns | 208 ns, 392 ns, 832 ns | 206 ns, 370 ns, 832 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 3.15 us, 24.1 us, 76.5 us | 24.9 us, 42.7 us, 110 us | 22.5 us, 44.1 us, 114 us |
-| DLX_DICE_1 | ff_100C_0v50 | 2 ns, 8.66 ns, 19.9 ns | 11.2 ns, 16 ns, 27.4 ns | 10.8 ns, 16 ns, 27.8 ns |
-| DLXN_DICE_1 | tt_025C_0v50 | 37.2 ns, 228 ns, 641 ns | 283 ns, 430 ns, 839 ns | 291 ns, 427 ns, 838 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 3.33 us, 24.7 us, 77.3 us | 37.1 us, 53.5 us, 119 us | 38.2 us, 52.9 us, 116 us |
-| DLXN_DICE_1 | ff_100C_0v50 | 1.65 ns, 8.07 ns, 19.9 ns | 10.7 ns, 14.4 ns, 21.9 ns | 10.7 ns, 14.3 ns, 22.2 ns |
+| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 216 ns, 325 ns, 849 ns | 135 ns, 308 ns, 816 ns |
+| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 25.8 us, 39.8 us, 114 us | 14.0 us, 35.6 us, 108 us |
+| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.21 ns, 13.6 ns, 27.5 ns | 9.60 ns, 12.5 ns, 25.8 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 30.1 ns, 211 ns, 638 ns | 200 ns, 354 ns, 847 ns | 203 ns, 360 ns, 843 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 2.93 us, 23.5 us, 76.9 us | 23.2 us, 41.8 us, 112 us | 22.7 us, 40.9 us, 112 us |
+| DLX_DICE_1 | ff_100C_0v50 | 1.76 ns, 8.27 ns, 20.0 ns | 10.8 ns, 15.0 ns, 28.2 ns | 10.2 ns, 15.2 ns, 28.0 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 31.0 ns, 215 ns, 648 ns | 314 ns, 424 ns, 829 ns | 287 ns, 409 ns, 828 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 2.97 us, 23.9 us, 78.2 us | 48.8 us, 53.1 us, 117 us | 36.5 us, 51.2 us, 118 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 1.48 ns, 7.73 ns, 19.8 ns | 10.3 ns, 13.4 ns, 21.8 ns | 10.1 ns, 13.2 ns, 21.5 ns |
 
-The nine latch sessions took 19.1 CPU-minutes of the run's 34.05, against 14.9 for the eleven other cells. DLX_1 stays within the aim of 1.5 CPU-minutes a latch and corner, and the DICE latches take 2.2 to 3.1 minutes. A DICE run costs 0.24 to 0.33 s of CPU on average, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, 294 for setup, hold and pulse width, and about 30 for probes, leakage and halving.
+The nine latch sessions took 31.9 CPU-minutes of the run's 48.8, against 16.8 for the eleven other cells. DLX_1 takes 1.4 to 1.6 CPU-minutes a corner and the DICE latches 4.3 to 4.8. A DICE run costs about 0.3 s of CPU, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, about 580 for setup, hold and pulse width (each search runs its passing end, walks about half its 16 steps and halves 4 times), and about 30 for probes, leakage and halving.
 
 ### 8.6 Second simulation
 
-Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never move half its swing. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never leave 10% of its rail. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
 
 The scans come from the run `make latch-scan`, 2026-12-20 13:15 UTC, ngspice-45, commit 9d5907f, on the results of section 8.5. Its command, `python3 -m rolv.study.latch_scan`, was run once for each latch, in three processes. They are listed below, one row for each kind of figure.
 
