@@ -6,7 +6,7 @@
 # FILL_4 filler
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 13:49 UTC, ngspice-45, commit 791983f.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d.
 <!-- end runs -->
 
 ## 1. Function
