@@ -195,33 +195,33 @@ Setup and hold are given for both D edges at every grid point, and hold may be n
 
 ### 8.5 Results
 
-The figures below come from the run `make lib`, 2026-12-20 13:49 UTC, ngspice-45, commit 791983f, which made the committed Liberty. It ran as part of `make update` on 8 cores of a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+The figures below come from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d, which made the committed Liberty. It ran as part of `make update` on 8 cores of a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
 
 | cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 868 | 88.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
-| DLX_1 | ss_n40C_0v50 | 871 | 85.8 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
-| DLX_1 | ff_100C_0v50 | 862 | 98.8 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
-| DLX_DICE_1 | tt_025C_0v50 | 856 | 275.9 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.006% | 0.012% |
-| DLX_DICE_1 | ss_n40C_0v50 | 855 | 259.5 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.000% | 0.026% |
-| DLX_DICE_1 | ff_100C_0v50 | 864 | 288.7 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.003% | 0.006% |
-| DLXN_DICE_1 | tt_025C_0v50 | 866 | 271.4 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.003% | 0.007% |
-| DLXN_DICE_1 | ss_n40C_0v50 | 853 | 261.8 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.002% | 0.013% |
-| DLXN_DICE_1 | ff_100C_0v50 | 870 | 284.7 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.002% | 0.008% |
+| DLX_1 | tt_025C_0v50 | 864 | 95.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 867 | 85.6 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
+| DLX_1 | ff_100C_0v50 | 854 | 100.4 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 854 | 295.9 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.006% | 0.012% |
+| DLX_DICE_1 | ss_n40C_0v50 | 851 | 269.0 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.000% | 0.026% |
+| DLX_DICE_1 | ff_100C_0v50 | 860 | 293.4 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.003% | 0.006% |
+| DLXN_DICE_1 | tt_025C_0v50 | 862 | 280.6 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.003% | 0.007% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 853 | 259.7 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.002% | 0.013% |
+| DLXN_DICE_1 | ff_100C_0v50 | 863 | 272.3 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.002% | 0.008% |
 
 No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
 
 | cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | interval | pulse width |
 |---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 15.4 ns | 206 ns | 5.14 ns | -201 ns | 5.58 ns | 849 ns |
-| DLX_1 | ss_n40C_0v50 | -593 ns | 25.9 us | 1.19 us | -24.5 us | 663 ns | 114 us |
-| DLX_1 | ff_100C_0v50 | 4.36 ns | 7.13 ns | -2.49 ns | -6.72 ns | 208 ps | 27.5 ns |
-| DLX_DICE_1 | tt_025C_0v50 | 159 ns | 196 ns | -6.36 ns | -181 ns | 7.86 ns | 847 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 14.4 us | 24.2 us | 0 ps | -23.2 us | 929 ns | 112 us |
-| DLX_DICE_1 | ff_100C_0v50 | 9.11 ns | 8.71 ns | -3.87 ns | -8.16 ns | 276 ps | 28.2 ns |
-| DLXN_DICE_1 | tt_025C_0v50 | 174 ns | 207 ns | -168 ns | -175 ns | 7.96 ns | 829 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 21.9 us | 30.0 us | -18.3 us | -22.5 us | 937 ns | 118 us |
-| DLXN_DICE_1 | ff_100C_0v50 | 7.39 ns | 7.29 ns | -7.12 ns | -3.64 ns | 264 ps | 21.8 ns |
+| DLX_1 | tt_025C_0v50 | 15.4 ns | 206 ns | 30.8 ns | -162 ns | 5.58 ns | 849 ns |
+| DLX_1 | ss_n40C_0v50 | -593 ns | 25.9 us | 3.56 us | -22.5 us | 663 ns | 114 us |
+| DLX_1 | ff_100C_0v50 | 4.36 ns | 7.13 ns | -830 ps | -5.30 ns | 208 ps | 27.5 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 159 ns | 196 ns | 19.1 ns | -181 ns | 7.86 ns | 847 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 14.4 us | 24.2 us | 2.17 us | -23.2 us | 929 ns | 112 us |
+| DLX_DICE_1 | ff_100C_0v50 | 9.11 ns | 8.71 ns | -1.66 ns | -8.16 ns | 276 ps | 28.2 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 174 ns | 207 ns | -155 ns | -111 ns | 7.96 ns | 829 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 21.9 us | 30.0 us | -18.3 us | -21.6 us | 937 ns | 118 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.39 ns | 7.29 ns | -6.86 ns | -1.30 ns | 264 ps | 21.8 ns |
 
 The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.1 to 8.2 times the boundary at the fastest slew.
 
@@ -237,7 +237,7 @@ The pulse width of each written value at each gate slew is listed below. The Lib
 | DLXN_DICE_1 | ss_n40C_0v50 | 2.97 us, 23.9 us, 78.2 us | 48.8 us, 53.1 us, 117 us | 36.5 us, 51.2 us, 118 us |
 | DLXN_DICE_1 | ff_100C_0v50 | 1.48 ns, 7.73 ns, 19.8 ns | 10.3 ns, 13.4 ns, 21.8 ns | 10.1 ns, 13.2 ns, 21.5 ns |
 
-The nine latch sessions took 31.9 CPU-minutes of the run's 48.8, against 16.8 for the eleven other cells. DLX_1 takes 1.4 to 1.6 CPU-minutes a corner and the DICE latches 4.3 to 4.8. A DICE run costs about 0.3 s of CPU, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, about 580 for setup, hold and pulse width (each search runs its passing end, walks about half its 16 steps and halves 4 times), and about 30 for probes, leakage and halving.
+The nine latch sessions took 32.5 CPU-minutes of the run's 48.3, against 15.7 for the eleven other cells. DLX_1 takes 1.4 to 1.7 CPU-minutes a corner and the DICE latches 4.3 to 4.9, three times the aim of 1.5. A DICE run costs about 0.3 s of CPU, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, about 580 for setup, hold and pulse width (each search runs its passing end, walks about half its 16 steps and halves 4 times), and about 30 for probes, leakage and halving.
 
 ### 8.6 Second simulation
 
