@@ -9,7 +9,7 @@ from rolv import layout, tech
 
 # Drawn cells whose Liberty, datasheet and Verilog model come with the latch
 # characteriser. The Liberty test below fails once one of them is characterised.
-UNCHARACTERISED = ("DLX_1",)
+UNCHARACTERISED = ("DLX_1", "DLX_DICE_1", "DLXN_DICE_1")
 
 
 @pytest.fixture(scope="session")

@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from rolv import arcs, layout, library, verilog
-from rolv.layout import Gate, Latch
+from rolv.layout import Dice, Gate, Latch
 from rolv.library import CELLS, RECORDS, Cell, LibraryError
 from rolv.sizing import ROOT
 from rolv.study import hd
@@ -87,7 +87,9 @@ def test_a_name_without_a_drive_fails():
 def test_layout_draws_exactly_the_drawn_records():
     assert list(layout.CELLS) == list(CELLS)
     assert set(Gate.DRAW) == {name for name, cell in CELLS.items() if cell.role == "logic"}
-    assert set(Latch.DRAW) == {name for name, cell in CELLS.items() if cell.role == "latch"}
+    latches = {name for name, cell in CELLS.items() if cell.role == "latch"}
+    assert set(Latch.DRAW) | set(Dice.NAMES) == latches
+    assert not set(Latch.DRAW) & set(Dice.NAMES)
 
 
 def test_layout_refuses_a_record_it_cannot_draw():
@@ -172,7 +174,7 @@ def test_verilog_expression_agrees_with_the_function(name):
             assert eval(python) & 1 == arcs.evaluate(cell.function[pin], state), (pin, state)
 
 
-@pytest.mark.parametrize("name", [name for name in CELLS if name not in UNCHARACTERISED])
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if not cell.sequential])
 def test_committed_model_body_is_generated_from_the_record(name):
     committed = (ROOT / "verilog" / f"{name}.v").read_text()
     lines = committed.splitlines()
@@ -180,6 +182,20 @@ def test_committed_model_body_is_generated_from_the_record(name):
     if verilog.BEGIN in lines:
         specify = lines[lines.index(verilog.BEGIN):lines.index(verilog.END) + 1]
     assert verilog.model(CELLS[name], specify) == committed
+
+
+@pytest.mark.parametrize("name", [name for name, cell in CELLS.items() if cell.sequential])
+def test_drawn_latch_has_its_views_or_waits_in_pending(name):
+    """The model and datasheet tests above leave out sequential cells, whose views
+    come with their characterisation; until they are committed, signoff/pending
+    must hold the cell's rows."""
+    views = [ROOT / "verilog" / f"{name}.v", ROOT / "doc" / "cells" / f"{name}.md"]
+    if all(path.exists() for path in views):
+        return
+    keys = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for check in ("logic", "liberty", "arcs"):
+        assert f"rolv:{check}:{name}/*" in keys, check
 
 
 def test_flop_model_is_refused():
