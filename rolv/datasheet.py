@@ -8,8 +8,9 @@ import re
 import sys
 from dataclasses import dataclass
 
-from rolv import arcs, characterise, lef, liberty, report, sizing, spice
-from rolv.library import CELLS
+from rolv import (arcs, characterise, latch, layout, lef, liberty, report, sizing, spacing,
+                  spice, writes)
+from rolv.library import CELLS, DICE_NODES
 from rolv.sizing import DEVICE_MODELS, ROOT
 from rolv.bench import LEAKAGE_FLOOR, SLEW_PASSES
 from rolv.report import corner_label, si, significant, table
@@ -20,6 +21,9 @@ LENGTHS = (0.15, 0.18, 0.25, 0.35)
 
 # the two lengths of the library's sizing rule
 SIZING_LENGTHS = (0.15, 0.18)
+
+# half a unit in the sixth figure, as rolv.liberty writes an area
+AREA_FIGURES = 5e-6
 
 FANOUT = chain.FANOUT
 UNIT_LOAD = ("INV_1", "A")
@@ -141,13 +145,17 @@ class Sources:
     sizes: dict
     site: tuple
     frames: dict              # cell name -> (width, height)
+    spacing: dict = None      # DICE cell name -> rolv.spacing.measure result
 
 
-def load(root=ROOT, names=None):
+def load(root=ROOT, names=None, folder=None):
+    """The sources of the datasheets; folder holds the Liberty files and their run
+    note, the committed lib/ unless given."""
     corners = spice.corners()
+    folder = folder or root / "lib"
     libraries = {}
     for corner in corners:
-        path = root / "lib" / f"rolv_{corner['name']}.lib"
+        path = folder / f"rolv_{corner['name']}.lib"
         try:
             found = liberty.read_cells(path.read_text())
         except FileNotFoundError:
@@ -159,11 +167,12 @@ def load(root=ROOT, names=None):
     return Sources(
         corners=corners,
         libraries=libraries,
-        run=characterise.run_of(root / "lib" / "run.txt"),
+        run=characterise.run_of(folder / "run.txt"),
         currents=device_currents(root / "doc" / "device-currents.json", corners),
         sizes=sizing.load(root / "cells" / "sizing.toml"),
         site=lef.file_size(root / "lef" / "rolv12t_site.lef"),
-        frames={name: lef.file_size(root / "lef" / f"{name}.lef") for name in names})
+        frames={name: lef.file_size(root / "lef" / f"{name}.lef") for name in names},
+        spacing={name: node_spacing(name) for name in names if dice(name)})
 
 
 # -----------------------------------------------------------------------------
@@ -186,13 +195,12 @@ def liberty_cell(cells, name, corner):
         if f'"{found["pins"][pin]["function"]}"' != liberty.function(cell.function[pin]):
             raise DatasheetError(f"{where} {pin} has function {found['pins'][pin]['function']}")
 
-    states = {arcs.when(state) for state in arcs.states(cell.inputs)}
-    states = states if cell.inputs else set()
+    states = set(leakage_states(cell))
     if set(found["states"]) != states:
         raise DatasheetError(f"{where} has leakage for {sorted(found['states'])}, "
                              f"not for every input state {sorted(states)}")
 
-    expected_arcs = {(arc.pin, arc.related, arc.when) for arc in arcs.sensitised(cell)}
+    expected_arcs = set(cell_arcs(cell))
     written = {(pin, related, when) for pin, entry in found["pins"].items()
                for related, when in entry["arcs"]}
     if written != expected_arcs:
@@ -203,7 +211,64 @@ def liberty_cell(cells, name, corner):
         missing = set(liberty.TABLES + liberty.POWERS) - set(tables)
         if missing:
             raise DatasheetError(f"{where} {related}->{pin} lacks {', '.join(sorted(missing))}")
+    if cell.role == "latch":
+        latch_groups(found, cell, where)
     return found
+
+
+def cell_arcs(cell):
+    """(pin, related, when) of every arc the Liberty must hold for a record."""
+    if cell.role == "latch":
+        return [(arc.pin, arc.related, arc.when) for arc in latch.latch_arcs(cell)]
+    return [(arc.pin, arc.related, arc.when) for arc in arcs.sensitised(cell)]
+
+
+def leakage_states(cell):
+    """The Liberty's leakage conditions of a record, in the characteriser's order. A
+    latch's states name the stored value as Q."""
+    if cell.role == "latch":
+        order = cell.inputs + cell.outputs
+        return [latch.when(state, order) for state in latch.leakage_states(cell)]
+    if not cell.inputs:
+        return []
+    return [arcs.when(state) for state in arcs.states(cell.inputs)]
+
+
+def constraint_kinds(cell):
+    """The setup and hold timing types of a latch, both against its closing edge."""
+    held = latch.storage(cell)
+    return {kind: f"{kind}_{'falling' if held.open else 'rising'}" for kind in ("setup", "hold")}
+
+
+def pulse_phase(cell):
+    return "high" if latch.storage(cell).open else "low"
+
+
+def latch_groups(found, cell, where):
+    """The latch group, the clock, the pulse width and the setup and hold tables."""
+    held = latch.storage(cell)
+    if found["latch"] != {"enable": held.enable, "data_in": held.data}:
+        raise DatasheetError(f"{where} has latch group {found['latch']}, not enable "
+                             f"{held.enable} and data_in {held.data}")
+    gate = found["pins"][held.gate]
+    if not gate["clock"]:
+        raise DatasheetError(f"{where} {held.gate} is not marked as a clock")
+    phase = pulse_phase(cell)
+    if phase not in gate["min_pulse_width"]:
+        raise DatasheetError(f"{where} {held.gate} has no min_pulse_width_{phase}")
+    constraints = found["pins"][held.data]["constraints"]
+    expected = {(held.gate, kind) for kind in constraint_kinds(cell).values()}
+    if set(constraints) != expected:
+        raise DatasheetError(f"{where} {held.data} has constraints {sorted(constraints)}, "
+                             f"not {sorted(expected)}")
+    for key in sorted(expected):
+        missing = [kind for kind in liberty.CONSTRAINTS if kind not in constraints[key]]
+        if missing:
+            raise DatasheetError(f"{where} {key[1]} lacks {', '.join(missing)}")
+        grid = constraints[key][liberty.CONSTRAINTS[0]]
+        for kind, table_ in constraints[key].items():
+            if (table_.index_1, table_.index_2) != (grid.index_1, grid.index_2):
+                raise DatasheetError(f"{where} {key[1]} {kind} has a grid of its own")
 
 
 def middle_index(axis):
@@ -347,18 +412,29 @@ def runs_block(name, sources):
 def pins_block(name, sources):
     cell = CELLS[name]
     first = sources.libraries[sources.corners[0]["name"]][name]
+    clocked = cell.role == "latch"
     rows = []
     for pin in cell.inputs + cell.outputs:
         # a bare | would split the Markdown cell
         function = cell.function.get(pin, "n/a").replace("|", "\\|")
-        rows.append([pin, first["pins"][pin]["direction"], function])
+        entry = first["pins"][pin]
+        rows.append([pin, entry["direction"]] + (["yes" if entry["clock"] else "no"]
+                                                 if clocked else []) + [function])
     for pin, kind in first["supplies"].items():
         if kind not in PG_TYPES:
             raise DatasheetError(f"{name} supply {pin} has type {kind}")
-        rows.append([pin, PG_TYPES[kind], "n/a"])
-    out = [f"The pins of {name}, with their direction and function in the Liberty, are as "
-           "follows.", "",
-           table(["Pin", "Direction", "Function"], rows, ["l", "l", "l"]), ""]
+        rows.append([pin, PG_TYPES[kind]] + (["n/a"] if clocked else []) + ["n/a"])
+    if clocked:
+        group = first["latch"]
+        out = [f"The pins of {name}, with their direction, clock attribute and function in "
+               "the Liberty, are as follows. The Liberty's latch group stores "
+               f"{group['data_in']} in IQ while its enable {group['enable']} is true.", "",
+               table(["Pin", "Direction", "Clock", "Function"], rows,
+                     ["l", "l", "l", "l"]), ""]
+    else:
+        out = [f"The pins of {name}, with their direction and function in the Liberty, are "
+               "as follows.", "",
+               table(["Pin", "Direction", "Function"], rows, ["l", "l", "l"]), ""]
 
     if not cell.inputs:
         out.append(f"{name} has no input pin, so the Liberty gives no pin capacitance.")
@@ -383,8 +459,10 @@ def size_block(name, sources):
     if abs(sites - round(sites)) > 1e-6 or abs(height - site_height) > 1e-6:
         raise DatasheetError(f"{name} is {width} x {height} um, not whole rolv12t sites")
     area = width * height
+    # Liberty areas carry six significant figures, so one over 100 um2 keeps three decimals
+    tolerance = max(1e-4, AREA_FIGURES * area)
     for corner, cells in sources.libraries.items():
-        if abs(cells[name]["area"] - area) > 1e-4:
+        if abs(cells[name]["area"] - area) > tolerance:
             raise DatasheetError(f"{name} area is {cells[name]['area']} um2 in the {corner} "
                                  f"Liberty and {area:.4f} um2 in its LEF")
     return "\n".join([
@@ -497,22 +575,35 @@ def length_block(name, sources):
                "On there", "Off there"], rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 
 
-def arc_label(pin, related, when):
+def arc_label(pin, related, when, edge=None):
+    if edge:
+        return f"{related} {edge} to {pin}"
     return f"{related} to {pin}" + (f" when {when}" if when else "")
 
 
 def several(name):
-    return len(arcs.sensitised(CELLS[name])) > 1
+    return len(cell_arcs(CELLS[name])) > 1
+
+
+def opening_edges(name):
+    """The gate of a latch and the edge that opens it, as arc labels name it."""
+    cell = CELLS[name]
+    if cell.role != "latch":
+        return {}
+    held = latch.storage(cell)
+    return {held.gate: "rising" if held.open else "falling"}
 
 
 def arc_tables(name, sources, corner):
     """(label, tables) of every arc at one corner. The tables of an arc share one grid,
-    and a split grid keeps the middle point of the others."""
+    and a split grid keeps the middle point of the others. A latch's two arcs have grids
+    of their own, each taken at its own middle."""
     found = sources.libraries[corner["name"]][name]
+    edges = opening_edges(name)
     listed, middle = [], None
     for pin, entry in found["pins"].items():
         for (related, when), tables in sorted(entry["arcs"].items(), key=str):
-            label = arc_label(pin, related, when)
+            label = arc_label(pin, related, when, edges.get(related))
             missing = [kind for kind in liberty.TABLES + liberty.POWERS if kind not in tables]
             if missing:
                 raise DatasheetError(f"{name} {label} at {corner['name']} lacks "
@@ -524,7 +615,7 @@ def arc_tables(name, sources, corner):
                         f"{name} {label} {kind} at {corner['name']} has a grid of its own")
             centre = (grid.index_1[middle_index(grid.index_1)],
                       grid.index_2[middle_index(grid.index_2)])
-            if middle is None:
+            if middle is None or edges:
                 middle = centre
             elif centre != middle:
                 raise DatasheetError(f"{name} {label} at {corner['name']} has its middle at "
@@ -563,7 +654,14 @@ def timing_block(name, sources):
                             + [time_text(tables[kind].values[slew][load])
                                for kind in ("cell_rise", "cell_fall", "rise_transition",
                                             "fall_transition")])
-    if several(name):
+    if CELLS[name].role == "latch":
+        (gate, edge), = opening_edges(name).items()
+        lead = ("The delays and output transitions of both arcs at the middle input slew and "
+                "the middle load of each arc's own grid at each corner are as follows. D to Q "
+                f"is timed while the latch is transparent, and the {edge} edge of {gate} "
+                "opens it with Q rising for D = 1 and falling for D = 0. Rise and fall name "
+                "the edge of the output.")
+    elif several(name):
         lead = ("The delays and output transitions of every arc at the middle input slew and "
                 "the middle load of each corner's grid are as follows. Rise and fall name the "
                 "edge of the output.")
@@ -596,13 +694,14 @@ def energy_block(name, sources):
 
 def leakage_block(name, sources):
     cell = CELLS[name]
+    if cell.role == "latch":
+        return latch_leakage_block(name, sources)
     rows = []
     for corner in sources.corners:
         found = sources.libraries[corner["name"]][name]
         label = corner_label(corner)
         if cell.inputs:
-            for state in arcs.states(cell.inputs):
-                condition = arcs.when(state)
+            for condition in leakage_states(cell):
                 rows.append([label, condition, power_text(found["states"][condition])])
             rows.append([label, "mean", power_text(found["leakage"])])
         else:
@@ -615,6 +714,26 @@ def leakage_block(name, sources):
     return "\n".join([
         f"The leakage power of {name} at each corner is as follows.", "",
         table(["Corner", "Leakage"], rows, ["l", "r"])])
+
+
+def latch_leakage_block(name, sources):
+    cell = CELLS[name]
+    held = latch.storage(cell)
+    order = cell.inputs + cell.outputs
+    rows = []
+    for corner in sources.corners:
+        found = sources.libraries[corner["name"]][name]
+        label = corner_label(corner)
+        for state in latch.leakage_states(cell):
+            condition = latch.when(state, order)
+            phase = "transparent" if state[held.gate] == held.open else "holding"
+            rows.append([label, condition, phase, power_text(found["states"][condition])])
+        rows.append([label, "mean", "", power_text(found["leakage"])])
+    return "\n".join([
+        f"The leakage power at each corner is given below for the states of the Liberty, "
+        f"in which {held.output} names the stored value, and for their mean (the "
+        "cell_leakage_power of the Liberty).", "",
+        table(["Corner", "State", "Latch", "Leakage"], rows, ["l", "l", "l", "r"])])
 
 
 def unit_load(sources, corner):
@@ -653,7 +772,7 @@ def operation_block(name, sources):
     cell = CELLS[name]
     period = si(chain.PERIOD, "s")
     rows = []
-    if not arcs.sensitised(cell):
+    if not cell_arcs(cell):
         for corner in sources.corners:
             watts = sources.libraries[corner["name"]][name]["leakage"] * liberty.POWER
             bound = watts != 0 and abs(watts) < LEAKAGE_FLOOR
@@ -696,7 +815,7 @@ def operation_block(name, sources):
             "delay is taken at the same point.")
     heading = "Arc"
     if several(name):
-        count = len(arcs.sensitised(cell))
+        count = len(cell_arcs(cell))
         lead += (f" Each corner gives the slowest of the {count} arcs there, the one whose "
                  "slower delay is the greatest, and the energy of one rise and one fall is the "
                  f"mean over the {count} arcs.")
@@ -712,20 +831,27 @@ def summary_block(name, sources):
     rows = []
     for corner in sources.corners:
         leakage = sources.libraries[corner["name"]][name]["leakage"]
-        measured, energies = [], []
+        measured, energies, at = [], [], {}
         for arc, tables, slew, loads in points(name, sources, corner):
             load = loads[len(loads) // 2]
             measured.append((arc, tables["cell_rise"].values[slew][load],
                              tables["cell_fall"].values[slew][load]))
             energies.append(tables["rise_power"].values[slew][load]
                             + tables["fall_power"].values[slew][load])
-            point = (tables["cell_rise"].index_1[slew], tables["cell_rise"].index_2[load])
+            at[arc] = (tables["cell_rise"].index_1[slew], tables["cell_rise"].index_2[load])
         arc, rise, fall = slowest(measured)
-        rows.append([corner_label(corner), arc, time_text(point[0]), load_text(point[1]),
+        rows.append([corner_label(corner), arc, time_text(at[arc][0]), load_text(at[arc][1]),
                      time_text(rise), time_text(fall),
                      femtojoules(sum(energies) / len(energies)), power_text(leakage)])
-    if several(name):
-        count = len(arcs.sensitised(CELLS[name]))
+    count = len(cell_arcs(CELLS[name]))
+    if CELLS[name].role == "latch":
+        lead = ("Delay, energy and leakage are set side by side below for the middle of each "
+                f"arc's grid. Each corner gives the slower of the {count} arcs there, the one "
+                "whose slower delay is the greater, at its own middle point. The energy is "
+                f"that of one rise and one fall of the output, the mean over the {count} arcs, "
+                "and the leakage is the mean over the states of the leakage table.")
+        heading = "Slower arc"
+    elif several(name):
         lead = ("Delay, energy and leakage are set side by side below for the middle of each "
                 f"grid. Each corner gives the slowest of the {count} arcs there, the one whose "
                 "slower delay is the greatest. The energy is that of one rise and one fall of "
@@ -744,24 +870,290 @@ def summary_block(name, sources):
               rows, ["l", "l", "r", "r", "r", "r", "r", "r"])])
 
 
+# -----------------------------------------------------------------------------
+# Latch blocks
+# -----------------------------------------------------------------------------
+
+def latch_stacks(cell):
+    """(node, stack, pull-up, pull-down) for the write and the keeper of every written
+    node, each path as its devices from the rail to the node."""
+    found = writes.devices(cell)
+    data = writes.data_nets(cell, found)
+    nodes = sorted(writes.written_nodes(found, data))
+    if not nodes:
+        raise DatasheetError(f"{cell.name} has no node written from {cell.storage[2]}")
+    rows = []
+    for node in nodes:
+        stacks = [writes.stack_to(found, node, device) for device in found
+                  if device.touches(node)]
+        if None in stacks:
+            raise DatasheetError(f"{cell.name} {node} is reached by a device outside a "
+                                 "two-device stack")
+        for role in ("write", "keeper"):
+            own = [stack for stack in stacks if (stack.far.gate in data) == (role == "write")]
+            ups = [stack for stack in own if stack.kind == "p"]
+            downs = [stack for stack in own if stack.kind == "n"]
+            if len(ups) != 1 or len(downs) != 1:
+                raise DatasheetError(f"{cell.name} {node} needs one {role} stack of each type")
+            up, down = ups[0], downs[0]
+            inputs = list(dict.fromkeys((up.far.gate, down.far.gate)))
+            label = f"{role} from {' and '.join(inputs)}"
+            rows.append((node, label, (up.far.name, up.near.name),
+                         (down.far.name, down.near.name)))
+    return rows
+
+
+def latch_inverters(cell):
+    """(output, input, pfet, nfet) of every plain inverter of a latch, in netlist order."""
+    found = writes.devices(cell)
+    rows = []
+    for output, source in writes.inverters(found).items():
+        pair = {}
+        for device in found:
+            rail = "VPWR" if device.kind == "p" else "VGND"
+            if device.gate == source and device.touches(output) and device.other(output) == rail:
+                pair[device.kind] = device.name
+        rows.append((output, source, pair["p"], pair["n"]))
+    return rows
+
+
+def latch_stages(cell):
+    """The stacks and inverters of a latch, which must hold every device between them."""
+    stacks, inverters = latch_stacks(cell), latch_inverters(cell)
+    covered = {device for _, _, up, down in stacks for device in up + down}
+    covered |= {device for _, _, up, down in inverters for device in (up, down)}
+    left = [device for device, _ in cell.netlist if device not in covered]
+    if left:
+        raise DatasheetError(f"{cell.name} devices {', '.join(left)} are neither in a stack "
+                             "of a written node nor in an inverter")
+    return stacks, inverters
+
+
+def latch_ratio_block(name, sources):
+    sizes = sources.sizes[name]
+    labels = {corner["name"]: corner_label(corner) for corner in sources.corners}
+    stacks, inverters = latch_stages(CELLS[name])
+
+    rows = []
+    for node, label, up, down in stacks:
+        for corner in labels:
+            up_current = path_current(up, sizes, sources.currents, corner)
+            down_current = path_current(down, sizes, sources.currents, corner)
+            rows.append([node, label, labels[corner], ", ".join(up), ", ".join(down),
+                         si(up_current, "A"), si(down_current, "A"),
+                         significant(up_current / down_current)])
+    out = ["Each storage node is driven by a clocked inverter from the data while the latch "
+           "is transparent and by a clocked keeper while it holds, and the enables cut off "
+           "the one that is not in use. The pull-up and pull-down of each stack are named "
+           "by their devices from the rail to the node, and a device carries W x nf times "
+           "the on current per um at its L. " + SERIES, "",
+           table(["Node", "Stack", "Corner", "Pull-up", "Pull-down", "I_p", "I_n",
+                  "I_p / I_n"], rows, ["l", "l", "l", "l", "l", "r", "r", "r"])]
+
+    # inverters of the same sizes share a row
+    alike = {}
+    for output, _, up, down in inverters:
+        key = tuple((sizes[device].device, sizes[device].w, sizes[device].nf, sizes[device].l)
+                    for device in (up, down))
+        alike.setdefault(key, []).append((output, up, down))
+    rows = []
+    for group in alike.values():
+        _, up, down = group[0]
+        for corner in labels:
+            up_current = strength([up], sizes, sources.currents, corner)
+            down_current = strength([down], sizes, sources.currents, corner)
+            rows.append([", ".join(output for output, _, _ in group), labels[corner],
+                         si(up_current, "A"), si(down_current, "A"),
+                         significant(up_current / down_current)])
+    lead = ("The plain inverters balance the on current of their pfet against that of their "
+            "nfet below, W x nf times the on current per um at the device's L.")
+    if any(len(group) > 1 for group in alike.values()):
+        lead += " Inverters of the same sizes share a row, named by their outputs."
+    out += ["", lead, "",
+            table(["Outputs", "Corner", "I_p", "I_n", "I_p / I_n"], rows,
+                  ["l", "l", "r", "r", "r"])]
+    return "\n".join(out)
+
+
+def constraint_point(constraints, key, where):
+    """The middle of a constraint table's grid and the rise and fall figures there."""
+    tables = constraints[key]
+    grid = tables["rise_constraint"]
+    gate, data = middle_index(grid.index_1), middle_index(grid.index_2)
+    return ((grid.index_1[gate], grid.index_2[data]),
+            tables["rise_constraint"].values[gate][data],
+            tables["fall_constraint"].values[gate][data])
+
+
+def constraints_block(name, sources):
+    cell = CELLS[name]
+    held = latch.storage(cell)
+    kinds = constraint_kinds(cell)
+    phase = pulse_phase(cell)
+    rows = []
+    for corner in sources.corners:
+        found = sources.libraries[corner["name"]][name]
+        where = f"{name} at {corner['name']}"
+        constraints = found["pins"][held.data]["constraints"]
+        figures, point = [], None
+        for kind in ("setup", "hold"):
+            key = (held.gate, kinds[kind])
+            if key not in constraints:
+                raise DatasheetError(f"{where} has no {kinds[kind]} against {held.gate}")
+            centre, rise, fall = constraint_point(constraints, key, where)
+            if point is not None and centre != point:
+                raise DatasheetError(f"{where} has setup and hold grids of different middles")
+            point = centre
+            figures += [time_text(rise), time_text(fall)]
+        width = found["pins"][held.gate]["min_pulse_width"].get(phase)
+        if width is None:
+            raise DatasheetError(f"{where} {held.gate} has no min_pulse_width_{phase}")
+        rows.append([corner_label(corner), time_text(point[0]), time_text(point[1]),
+                     *figures, time_text(width)])
+    closing = kinds["setup"].split("_")[1]
+    return "\n".join([
+        f"Setup and hold of {held.data} against the {closing} edge of {held.gate}, which "
+        f"closes the latch, are given below at the middle {held.gate} slew and the middle "
+        f"{held.data} slew of each corner's constraint grid, for a rising and a falling "
+        f"{held.data}. The minimum pulse width is the Liberty's single "
+        f"min_pulse_width_{phase} of {held.gate}, the open phase.", "",
+        table(["Corner", f"{held.gate} slew", f"{held.data} slew", "Setup, rise",
+               "Setup, fall", "Hold, rise", "Hold, fall", "Pulse width"],
+              rows, ["l", "r", "r", "r", "r", "r", "r", "r"])])
+
+
+def latch_operation_block(name, sources):
+    """Energy of one clock of a latch: the gate pin charged once, the data's activity
+    through the output, and a period's leakage."""
+    held = latch.storage(CELLS[name])
+    period = si(chain.PERIOD, "s")
+    rows = []
+    for corner in sources.corners:
+        found = sources.libraries[corner["name"]][name]
+        watts = max(found["leakage"] * liberty.POWER, 0.0)
+        load = unit_load(sources, corner["name"])
+        slew = unit_slew(sources, corner["name"])
+        measured, cycles = [], []
+        for arc, tables, _, _ in points(name, sources, corner):
+            grid = tables["cell_rise"]
+            try:
+                at = {kind: characterise.interpolate(grid.index_1, grid.index_2,
+                                                     tables[kind].values, slew, load)
+                      for kind in ("cell_rise", "cell_fall", "rise_power", "fall_power")}
+            except characterise.CharacterisationError as error:
+                raise DatasheetError(f"{name} {arc} at {corner['name']}: {error}") from None
+            measured.append((arc, at["cell_rise"] * liberty.TIME, at["cell_fall"] * liberty.TIME))
+            cycles.append((at["rise_power"] + at["fall_power"]) * liberty.ENERGY
+                          + load * liberty.CAPACITANCE * corner["vdd"] ** 2)
+        arc, rise, fall = slowest(measured)
+        edge, delay = ("rise", rise) if rise >= fall else ("fall", fall)
+        capacitance = found["pins"][held.gate]["capacitance"]
+        enable = ((capacitance["rise"] + capacitance["fall"]) / 2 * liberty.CAPACITANCE
+                  * corner["vdd"] ** 2)
+        cycle = sum(cycles) / len(cycles)
+        energy = enable + chain.operation_energy(cycle, watts)
+        rows.append([corner_label(corner), arc, time_text(slew), load_text(load),
+                     f"{edge} {si(delay, 's')}", energy_text(enable), energy_text(cycle),
+                     power_text(found["leakage"]), energy_text(energy),
+                     f"{watts * chain.PERIOD / energy:.0%}"])
+    unit, pin = UNIT_LOAD
+    count = len(cell_arcs(CELLS[name]))
+    lead = (f"The energy of one operation at the planning clock of {chain.CLOCK / 1e3:g} kHz "
+            f"is taken as one rise and one fall of {held.gate}, {chain.ACTIVITY:g} times one "
+            "rise and one fall of the output with its load charged, and the leakage over one "
+            f"period of {period}. The enable term is the charge of the {held.gate} pin, its "
+            "mean capacitance times VDD squared. The output's energy is the mean over the "
+            f"{count} arcs, each taken at the corner's load of {FANOUT} {unit} {pin} inputs "
+            f"and at the input slew that {unit} gives into that load when driven by its own "
+            f"output slew, found in {SLEW_PASSES} passes. The slower delay is that of the "
+            "slower arc at the same point.")
+    return "\n".join([
+        lead, "",
+        table(["Corner", "Slower arc", "Input slew", "Load", "Slower delay", "Enable (fJ)",
+               "Output cycle (fJ)", "Leakage", "Energy per op (fJ)", "Leakage share"],
+              rows, ["l", "l", "r", "r", "r", "r", "r", "r", "r", "r"])])
+
+
+def dice(name):
+    """A DICE latch: a latch record holding the four storage nodes."""
+    cell = CELLS[name]
+    nets = {net for _, terminals in cell.netlist for net in terminals.split()}
+    return cell.role == "latch" and set(DICE_NODES) <= nets
+
+
+def node_spacing(name, drawn=None):
+    """Same-type distances of the DICE node pairs on a layout, built in memory unless
+    drawn (layout, top cell) is given."""
+    try:
+        built, top = drawn or layout.build(name)
+        spacing.arrangement(built, top, CELLS[name])
+        return spacing.measure(built, top, CELLS[name])
+    except ValueError as error:
+        raise DatasheetError(f"{name} node spacing: {error}") from None
+
+
+def least_type(found):
+    """The (type, distance, near, far) of the closer type of one node pair, the first of
+    equals."""
+    if not found:
+        raise DatasheetError("no distance to pick the least from")
+    return min(found, key=lambda entry: entry[1])
+
+
+def spacing_block(name, sources):
+    measured = (sources.spacing or {}).get(name)
+    if not measured:
+        raise DatasheetError(f"no node spacing of {name}")
+    rows = []
+    for first, second in spacing.PAIRS:
+        found = []
+        for kind in spacing.TYPES:
+            if (first, second, kind) not in measured:
+                raise DatasheetError(f"{name} node spacing lacks the {kind} sets of {first} "
+                                     f"and {second}")
+            found.append((kind, *measured[first, second, kind]))
+        kind, distance, near, far = least_type(found)
+        rows.append([f"{first}, {second}",
+                     *(f"{finite(entry[1], 'spacing'):.3f}" for entry in found),
+                     f"{distance:.3f}", f"{spacing.LIMIT:g}", f"{near} to {far} ({kind})"])
+    return "\n".join([
+        f"The same-type collection sets of X1 and X3, and of X2 and X4, are measured edge "
+        f"to edge by rolv.spacing on the layout of {name} built in memory by rolv.layout. "
+        "A node's collection set holds its source and drain regions and the midpoints of "
+        "its four stacks. The least distance of each pair is set against the limit below, "
+        "with the closest regions.", "",
+        table(["Nodes", *(f"{kind} diffusion (um)" for kind in spacing.TYPES), "Least (um)",
+               "Limit (um)", "Closest regions"], rows, ["l", "r", "r", "r", "r", "l"])])
+
+
 def blocks(name, sources):
     """Every generated block of one datasheet, by marker name."""
     cell = CELLS[name]
     for corner in sources.corners:
         liberty_cell(sources.libraries[corner["name"]], name, corner["name"])
+    timed = bool(cell_arcs(cell))
     found = {"runs": runs_block(name, sources), "pins": pins_block(name, sources),
              "size": size_block(name, sources)}
     if cell.netlist:
         found["transistors"] = transistors_block(name, sources)
-        found["ratio"] = ratio_block(name, sources)
+        found["ratio"] = (latch_ratio_block if cell.role == "latch" else ratio_block)(
+            name, sources)
         found["length"] = length_block(name, sources)
-    if arcs.sensitised(cell):
+    if timed:
         found["timing"] = timing_block(name, sources)
+    if cell.role == "latch":
+        found["constraints"] = constraints_block(name, sources)
+    if timed:
         found["energy"] = energy_block(name, sources)
     found["leakage"] = leakage_block(name, sources)
-    if arcs.sensitised(cell):
+    if timed:
         found["summary"] = summary_block(name, sources)
-    found["operation"] = operation_block(name, sources)
+    if cell.role == "latch":
+        found["operation"] = latch_operation_block(name, sources)
+    else:
+        found["operation"] = operation_block(name, sources)
+    if dice(name):
+        found["spacing"] = spacing_block(name, sources)
     return found
 
 
@@ -836,12 +1228,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--check", action="store_true",
                         help="rewrite nothing; fail naming every datasheet that differs")
+    parser.add_argument("--lib", type=pathlib.Path,
+                        help="folder of the Liberty files and their run.txt (default: lib)")
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         parser.error(f"unknown cells {', '.join(unknown)}")
 
-    sources = load(names=args.cells)
+    sources = load(names=args.cells, folder=args.lib)
     stale = []
     for name in args.cells:
         path = args.folder / f"{name}.md"

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import dataclasses
 import pathlib
 import shutil
 
@@ -17,9 +18,10 @@ from tests.conftest import UNCHARACTERISED
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
-# A latch gets its datasheet with its Liberty, which the latch characteriser
-# writes; until then its rows stand in signoff/pending (tests/test_library.py).
-DRAWN = tuple(name for name, cell in CELLS.items() if not cell.sequential)
+# A latch's tables come with its Liberty, which the latch characteriser writes;
+# until the committed Liberty holds it, its rows stand in signoff/pending
+# (tests/test_library.py) and its datasheet holds prose and empty blocks.
+DRAWN = tuple(name for name in CELLS if name not in UNCHARACTERISED)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
 
@@ -433,3 +435,279 @@ def test_operation_of_a_cell_without_devices_is_its_leakage():
     cells = {"TAP": {"leakage": 0.0, "pins": {}, "states": {}}}
     text = datasheet.operation_block("TAP", made_up(cells))
     assert "| tt, 25 C |     0 W |                  0 |" in text
+
+
+# latches ---------------------------------------------------------------------
+
+def made_up_latch():
+    cells = liberty.read_cells((CASES / "datasheet_inv_settling.lib").read_text())["cells"]
+    cells |= liberty.read_cells((CASES / "datasheet_dlx.lib").read_text())["cells"]
+    return cells
+
+
+def rows_of(text):
+    return [[cell.strip() for cell in line.split("|")[1:-1]]
+            for line in text.splitlines() if line.startswith("| tt")]
+
+
+def test_made_up_latch_is_read_with_the_stored_value_in_its_states():
+    found = datasheet.liberty_cell(made_up_latch(), "DLX_1", TT["name"])
+    assert set(found["states"]) == {"!D&GATE&!Q", "D&GATE&Q", "!D&!GATE&!Q", "D&!GATE&!Q",
+                                    "!D&!GATE&Q", "D&!GATE&Q"}
+    text = datasheet.leakage_block("DLX_1", made_up(made_up_latch()))
+    assert rows_of(text)[2] == ["tt, 25 C", "!D&!GATE&!Q", "holding", "4.00 pW"]
+    assert rows_of(text)[-1] == ["tt, 25 C", "mean", "", "4.50 pW"]
+
+
+def test_latch_pins_mark_the_gate_as_the_clock():
+    text = datasheet.pins_block("DLX_1", made_up(made_up_latch()))
+    assert "| GATE | input       | yes   | n/a      |" in text
+    assert "| D    | input       | no    | n/a      |" in text
+    assert "| Q    | output      | no    | IQ       |" in text
+    assert "stores D in IQ while its enable GATE is true" in text
+
+
+@pytest.mark.parametrize("old, reason", [
+    ("timing_type : setup_falling;", "no setup_falling"),
+    ("timing_type : hold_falling;", "no hold_falling"),
+    ("min_pulse_width_high : 300;", "no pulse width"),
+])
+def test_latch_liberty_without_its_setup_hold_or_pulse_group_fails(old, reason):
+    text = (CASES / "datasheet_dlx.lib").read_text()
+    assert old in text
+    if old.startswith("timing_type"):
+        # the whole group goes, from its opening line to its closing brace
+        start = text.rindex("timing () {", 0, text.index(old))
+        end = text.index("\n            }\n", text.index("fall_constraint", start)) + 14
+        garbled = text[:start] + text[end:]
+    else:
+        garbled = text.replace(old, "")
+    with pytest.raises(LibertyError, match=reason):
+        liberty.read_cells(garbled)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda cell: cell["pins"]["D"]["constraints"].pop(("GATE", "setup_falling")),
+     "has constraints"),
+    (lambda cell: cell["pins"]["D"]["constraints"].pop(("GATE", "hold_falling")),
+     "has constraints"),
+    (lambda cell: cell["pins"]["D"]["constraints"][("GATE", "hold_falling")]
+     .pop("fall_constraint"), "hold_falling lacks fall_constraint"),
+    (lambda cell: cell["pins"]["GATE"]["min_pulse_width"].clear(), "min_pulse_width_high"),
+    (lambda cell: cell["pins"]["GATE"].__setitem__("clock", False), "not marked as a clock"),
+    (lambda cell: cell.__setitem__("latch", {"enable": "!GATE", "data_in": "D"}),
+     "latch group"),
+    (lambda cell: cell["states"].pop("D&!GATE&Q"), "every input state"),
+    (lambda cell: cell["pins"]["Q"]["arcs"].pop(("GATE", None)), "has arcs"),
+])
+def test_latch_missing_a_group_or_a_table_fails(garble, message):
+    cells = made_up_latch()
+    garble(cells["DLX_1"])
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.liberty_cell(cells, "DLX_1", TT["name"])
+
+
+def test_latch_timing_takes_each_arc_at_its_own_middle():
+    text = datasheet.timing_block("DLX_1", made_up(made_up_latch()))
+    # 100 ns + 0.5 x slew + 10 ns per fF, and 150 ns for the opening edge
+    assert [row[1:6] for row in rows_of(text)] == [
+        ["D to Q", "20.0 ns", "4.00 fF", "150 ns", "160 ns"],
+        ["GATE rising to Q", "30.0 ns", "5.00 fF", "215 ns", "185 ns"]]
+
+
+def test_latch_constraints_at_the_middle_of_their_grid():
+    text = datasheet.constraints_block("DLX_1", made_up(made_up_latch()))
+    assert rows_of(text) == [["tt, 25 C", "20.0 ns", "20.0 ns", "12.0 ns", "112 ns",
+                              "-12.0 ns", "-212 ns", "300 ns"]]
+    assert "falling edge of GATE" in text and "min_pulse_width_high" in text
+
+
+def test_latch_constraints_without_a_hold_group_fail():
+    cells = made_up_latch()
+    del cells["DLX_1"]["pins"]["D"]["constraints"][("GATE", "hold_falling")]
+    with pytest.raises(DatasheetError, match="no hold_falling"):
+        datasheet.constraints_block("DLX_1", made_up(cells))
+
+
+def swapped_arcs(cells):
+    """The cell with the tables of its two arcs exchanged."""
+    cells = copy.deepcopy(cells)
+    found = cells["DLX_1"]["pins"]["Q"]["arcs"]
+    found[("D", None)], found[("GATE", None)] = found[("GATE", None)], found[("D", None)]
+    return cells
+
+
+@pytest.mark.parametrize("swap, slower", [(False, "GATE rising to Q"), (True, "D to Q")])
+def test_latch_summary_gives_the_slower_arc_at_its_own_middle(swap, slower):
+    cells = swapped_arcs(made_up_latch()) if swap else made_up_latch()
+    (row,) = rows_of(datasheet.summary_block("DLX_1", made_up(cells)))
+    assert row[1:6] == [slower, "30.0 ns", "5.00 fF", "215 ns", "185 ns"]
+    # 0.8 + 1.0 fJ and 1.25 + 1.45 fJ at the two middles
+    assert row[6] == "2.25"
+
+
+@pytest.mark.parametrize("swap, slower", [(False, "GATE rising to Q"), (True, "D to Q")])
+def test_latch_operation_counts_the_enable_the_data_and_the_leakage(swap, slower):
+    cells = swapped_arcs(made_up_latch()) if swap else made_up_latch()
+    sources = made_up(cells)
+    load = datasheet.unit_load(sources, TT["name"])
+    slew = datasheet.unit_slew(sources, TT["name"])
+    cycles = []
+    for tables in cells["DLX_1"]["pins"]["Q"]["arcs"].values():
+        grid = tables["cell_rise"]
+        cycles.append(sum(datasheet.characterise.interpolate(
+            grid.index_1, grid.index_2, tables[kind].values, slew, load)
+            for kind in ("rise_power", "fall_power")) * 1e-12 + load * 1e-12 * 0.25)
+    cycle = sum(cycles) / 2
+    enable = (0.75 + 0.77) / 2 * 1e-15 * 0.25
+    energy = enable + 0.25 * cycle + 4.5e-12 / 4096
+    (row,) = rows_of(datasheet.latch_operation_block("DLX_1", sources))
+    assert row[1] == slower and row[4].startswith("rise ")
+    assert row[5:7] == [datasheet.energy_text(enable), datasheet.energy_text(cycle)]
+    assert row[8] == datasheet.energy_text(energy)
+
+
+def test_latch_operation_outside_an_arc_grid_fails():
+    cells = made_up_latch()
+    cells["INV_1"]["pins"]["A"]["capacitance"] = {"rise": 0.01, "fall": 0.01}
+    with pytest.raises(DatasheetError, match="outside the table|leaves its table"):
+        datasheet.latch_operation_block("DLX_1", made_up(cells))
+
+
+# latch stages ------------------------------------------------------------------
+
+def test_plain_latch_has_a_write_a_keeper_and_four_inverters():
+    stacks, inverters = datasheet.latch_stages(CELLS["DLX_1"])
+    assert stacks == [("Q1", "write from D", ("MPW", "MPWE"), ("MNW", "MNWE")),
+                      ("Q1", "keeper from Q2", ("MPK", "MPKE"), ("MNK", "MNKE"))]
+    assert [(output, source) for output, source, _, _ in inverters] == [
+        ("GB", "GATE"), ("G", "GB"), ("Q2", "Q1"), ("Q", "Q1")]
+
+
+@pytest.mark.parametrize("name", ["DLX_DICE_1", "DLXN_DICE_1"])
+def test_dice_nodes_are_written_from_d_or_db_and_kept_by_their_neighbours(name):
+    stacks, inverters = datasheet.latch_stages(CELLS[name])
+    assert [(node, label) for node, label, _, _ in stacks] == [
+        ("X1", "write from D"), ("X1", "keeper from X4 and X2"),
+        ("X2", "write from DB"), ("X2", "keeper from X1 and X3"),
+        ("X3", "write from D"), ("X3", "keeper from X2 and X4"),
+        ("X4", "write from DB"), ("X4", "keeper from X3 and X1")]
+    assert stacks[1][2:] == (("MPK1", "MPKE1"), ("MNK1", "MNKE1"))
+    assert len(inverters) == 10
+
+
+def test_latch_device_outside_every_stage_fails():
+    cell = CELLS["DLX_1"]
+    extra = dataclasses.replace(cell, netlist=cell.netlist + (("MNX", "Q2 Q VGND VNB"),))
+    with pytest.raises(DatasheetError, match="MNX"):
+        datasheet.latch_stages(extra)
+
+
+def test_latch_node_without_its_keeper_pull_down_fails():
+    cell = CELLS["DLX_1"]
+    cut = dataclasses.replace(cell, netlist=tuple(device for device in cell.netlist
+                                                  if device[0] not in ("MNK", "MNKE")))
+    with pytest.raises(DatasheetError, match="Q1 needs one keeper stack of each type"):
+        datasheet.latch_stages(cut)
+
+
+# node spacing ------------------------------------------------------------------
+
+@pytest.mark.parametrize("found, kind", [
+    ([("n", 2.0, "X1WN", "X3WN"), ("p", 1.9, "X1WP", "X3WP")], "p"),
+    ([("p", 1.9, "X1WP", "X3WP"), ("n", 2.0, "X1WN", "X3WN")], "p"),
+    ([("n", 1.6, "X1WN", "X3WN"), ("p", 1.7, "X1WP", "X3WP")], "n"),
+    ([("p", 1.7, "X1WP", "X3WP"), ("n", 1.6, "X1WN", "X3WN")], "n"),
+])
+def test_least_type_of_a_node_pair(found, kind):
+    assert datasheet.least_type(found)[0] == kind
+
+
+def spaced(measured):
+    return datasheet.Sources(corners=[TT], libraries={}, run="", currents=None, sizes=None,
+                             site=None, frames=None, spacing=measured)
+
+
+MEASURED = {("X1", "X3", "n"): (2.0, "X1WN", "X3WN"), ("X1", "X3", "p"): (1.9, "X1WP", "X3WP"),
+            ("X2", "X4", "n"): (1.6, "X2KN", "X4WN"), ("X2", "X4", "p"): (1.7, "X2WP", "X4WP")}
+
+
+def test_spacing_block_gives_the_least_of_each_pair():
+    text = datasheet.spacing_block("DLX_DICE_1", spaced({"DLX_DICE_1": MEASURED}))
+    rows = [[cell.strip() for cell in line.split("|")[1:-1]]
+            for line in text.splitlines() if line.startswith("| X")]
+    assert rows == [["X1, X3", "2.000", "1.900", "1.900", "1.5", "X1WP to X3WP (p)"],
+                    ["X2, X4", "1.600", "1.700", "1.600", "1.5", "X2KN to X4WN (n)"]]
+
+
+@pytest.mark.parametrize("measured, message", [
+    (None, "no node spacing"),
+    ({}, "no node spacing"),
+    ({"DLX_DICE_1": {key: value for key, value in MEASURED.items() if key[2] != "p"}},
+     "lacks the p sets of X1 and X3"),
+])
+def test_missing_spacing_fails(measured, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.spacing_block("DLX_DICE_1", spaced(measured))
+
+
+@pytest.mark.parametrize("name", ["DLX_DICE_1", "DLXN_DICE_1"])
+def test_drawn_dice_spacing_is_measured_in_memory(name):
+    measured = datasheet.node_spacing(name)
+    assert set(measured) == {(first, second, kind) for first, second in (("X1", "X3"),
+                                                                         ("X2", "X4"))
+                             for kind in ("n", "p")}
+    assert all(distance >= 1.5 for distance, _, _ in measured.values())
+
+
+def test_spacing_of_a_layout_without_node_labels_fails():
+    built, top = datasheet.layout.build("DLX_DICE_1")
+    layer = built.layer(*datasheet.layout.tech.LAYERS["diff"])
+    texts = [shape for shape in top.shapes(layer).each() if shape.is_text()]
+    assert texts
+    for shape in texts:
+        top.shapes(layer).erase(shape)
+    with pytest.raises(DatasheetError, match="DLX_DICE_1 node spacing"):
+        datasheet.node_spacing("DLX_DICE_1", (built, top))
+
+
+def test_only_the_dice_latches_get_a_spacing():
+    assert [name for name in CELLS if datasheet.dice(name)] == ["DLX_DICE_1", "DLXN_DICE_1"]
+
+
+# latch datasheets ----------------------------------------------------------------
+
+LATCH_BLOCKS = ["runs", "pins", "size", "transistors", "ratio", "length", "timing",
+                "constraints", "energy", "leakage", "summary", "operation"]
+
+
+@pytest.mark.parametrize("name", UNCHARACTERISED)
+def test_latch_datasheet_holds_the_markers_of_its_blocks(name):
+    text = (SHEETS / f"{name}.md").read_text()
+    assert text.startswith(datasheet.banner(name))
+    begun = [match.group(2) for match in datasheet.MARKER.finditer(text)
+             if match.group(1) == "begin"]
+    assert begun == LATCH_BLOCKS + (["spacing"] if datasheet.dice(name) else [])
+
+
+def test_sources_from_a_folder_without_a_liberty_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="no Liberty"):
+        datasheet.load(names=["INV_1"], folder=tmp_path)
+
+
+@pytest.mark.parametrize("written, fits", [
+    (101.347, True),          # the LEF's 101.3472 um2 at six figures
+    (101.3476, True),
+    (101.348, False),         # just past half a unit in the sixth figure
+    (101.346, False),
+])
+def test_large_area_is_held_to_six_figures(written, fits):
+    cells = {"DLXN_DICE_1": {"area": written}}
+    sources = datasheet.Sources(corners=[TT], libraries={TT["name"]: cells}, run="",
+                                currents=None, sizes=None, site=(0.46, 4.08),
+                                frames={"DLXN_DICE_1": (24.84, 4.08)})
+    if fits:
+        assert "101.3472" in datasheet.size_block("DLXN_DICE_1", sources)
+    else:
+        with pytest.raises(DatasheetError, match="area"):
+            datasheet.size_block("DLXN_DICE_1", sources)
