@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from rolv import datasheet, liberty
+from rolv import datasheet, lef, liberty, sizing
 from rolv.datasheet import DatasheetError
 from rolv.library import CELLS, RECORDS
 from rolv.liberty import LibertyError
@@ -711,3 +711,33 @@ def test_large_area_is_held_to_six_figures(written, fits):
     else:
         with pytest.raises(DatasheetError, match="area"):
             datasheet.size_block("DLXN_DICE_1", sources)
+
+
+def latch_sources():
+    """The made-up latches beside the committed sizes, device currents, LEF and layout."""
+    cells = made_up_latch()
+    frames = {name: lef.file_size(ROOT / "lef" / f"{name}.lef")
+              for name in ("DLX_1", "DLX_DICE_1")}
+    # the LEF sets the area, so a redrawn width does not stale this case
+    for name, (width, height) in frames.items():
+        cells[name]["area"] = width * height
+    return datasheet.Sources(
+        corners=[TT], libraries={TT["name"]: cells}, run="`make lib`, test",
+        currents=datasheet.device_currents(ROOT / "doc" / "device-currents.json", [TT]),
+        sizes=sizing.load(ROOT / "cells" / "sizing.toml"),
+        site=lef.file_size(ROOT / "lef" / "rolv12t_site.lef"), frames=frames,
+        spacing={"DLX_DICE_1": datasheet.node_spacing("DLX_DICE_1")})
+
+
+@pytest.mark.parametrize("name, row", [
+    ("DLX_1", "| Q1   | keeper from Q2 "),
+    ("DLX_DICE_1", "| X1, X3 | "),
+])
+def test_latch_datasheet_is_generated_end_to_end(name, row):
+    old, new = datasheet.datasheet(SHEETS / f"{name}.md", latch_sources())
+    assert new.count("`make lib`, test") == 1
+    assert row in new and "| tt, 25 C | GATE rising to Q |" in new
+    # the prose outside the markers is kept as written
+    strip = [line for line in new.splitlines() if not line.startswith("|")]
+    assert [line for line in old.splitlines() if line in strip] == [
+        line for line in old.splitlines()]
