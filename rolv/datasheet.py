@@ -146,6 +146,7 @@ class Sources:
     site: tuple
     frames: dict              # cell name -> (width, height)
     spacing: dict = None      # DICE cell name -> rolv.spacing.measure result
+    writes: dict = None       # the latch write study
 
 
 def load(root=ROOT, names=None, folder=None):
@@ -172,7 +173,9 @@ def load(root=ROOT, names=None, folder=None):
         sizes=sizing.load(root / "cells" / "sizing.toml"),
         site=lef.file_size(root / "lef" / "rolv12t_site.lef"),
         frames={name: lef.file_size(root / "lef" / f"{name}.lef") for name in names},
-        spacing={name: node_spacing(name) for name in names if dice(name)})
+        spacing={name: node_spacing(name) for name in names if dice(name)},
+        writes=(write_study(root / "doc" / "latch-writes.json")
+                if any(CELLS[name].role == "latch" for name in names) else None))
 
 
 # -----------------------------------------------------------------------------
@@ -1074,6 +1077,66 @@ def latch_operation_block(name, sources):
               rows, ["l", "l", "r", "r", "r", "r", "r", "r", "r", "r"])])
 
 
+# study keys and column heads of the four writes of each value
+WRITE_CASES = (("0 enable", "0 on opening"), ("1 enable", "1 on opening"),
+               ("0 data", "0 from D"), ("1 data", "1 from D"))
+
+
+def write_study(path):
+    """The committed latch write study, which must name a run of a clean commit."""
+    data = load_json(path, "latch write study", DatasheetError)
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+        raise DatasheetError(f"{path} holds no latch write study")
+    spice.from_commit(data.get("run"), f"the write study of {path}", DatasheetError)
+    return data
+
+
+def study_entry(study, corner, name):
+    entry = study["corners"].get(corner)
+    found = entry.get("cells", {}).get(name) if isinstance(entry, dict) else None
+    if not isinstance(found, dict):
+        raise DatasheetError(f"the write study has no {name} at {corner}")
+    return found
+
+
+def writes_block(name, sources):
+    study = sources.writes
+    if not study:
+        raise DatasheetError(f"no write study for {name}")
+    band = finite(study.get("written"), "write study band")
+    rows = []
+    for corner in sources.corners:
+        where = f"{name} at {corner['name']}"
+        entry = study_entry(study, corner["name"], name)
+        cells = []
+        for key, _ in WRITE_CASES:
+            write = (entry.get("writes") or {}).get(key)
+            if not isinstance(write, dict) or not write.get("node"):
+                raise DatasheetError(f"the write study has no {key} write of {where}")
+            cells.append(f"{si(finite(write.get('time'), f'{where} {key} write'), 's')} "
+                         f"({write['node']})")
+        for stored in ("0", "1"):
+            held = (entry.get("holds") or {}).get(stored)
+            if not isinstance(held, dict) or not isinstance(held.get("holds"), bool) \
+                    or not held.get("node"):
+                raise DatasheetError(f"the write study has no hold of {stored} in {where}")
+            stray = finite(held.get("stray"), f"{where} stray")
+            cells.append(f"{'yes' if held['holds'] else 'no'} ({stray:.2%}, {held['node']})")
+        rows.append([corner_label(corner), si(finite(entry.get("cv_i"), f"{where} CV/I"), "s"),
+                     *cells])
+    load = si(finite(study.get("load"), "write study load"), "F")
+    return "\n".join([
+        f"The write study of the run {study['run']} writes {name} through D on its "
+        f"extracted netlist with {load} on Q, and times are set beside the latch's own CV/I. "
+        "A write runs from the 50% point of the opening edge with D already changed, or of "
+        f"D's edge with the latch open, until the last storage node stays within {band:.0%} "
+        "of VDD of its new rail, and that node is named. A stored value holds when no "
+        f"storage node strays by more than {band:.0%} of VDD while D moves with the latch "
+        "closed, and the furthest stray is given with its node.", "",
+        table(["Corner", "CV/I", *(label for _, label in WRITE_CASES), "Holds 0", "Holds 1"],
+              rows, ["l", "r", "r", "r", "r", "r", "l", "l"])])
+
+
 def dice(name):
     """A DICE latch: a latch record holding the four storage nodes."""
     cell = CELLS[name]
@@ -1143,6 +1206,7 @@ def blocks(name, sources):
         found["timing"] = timing_block(name, sources)
     if cell.role == "latch":
         found["constraints"] = constraints_block(name, sources)
+        found["writes"] = writes_block(name, sources)
     if timed:
         found["energy"] = energy_block(name, sources)
     found["leakage"] = leakage_block(name, sources)

@@ -4,6 +4,7 @@
 
 import copy
 import dataclasses
+import json
 import pathlib
 import shutil
 
@@ -20,7 +21,8 @@ CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
 # A latch's tables come with its Liberty, which the latch characteriser writes;
 # until the committed Liberty holds it, its rows stand in signoff/pending
-# (tests/test_library.py) and its datasheet holds prose and empty blocks.
+# (tests/test_library.py) and its datasheet holds its prose and, of its tables,
+# only those of the write study.
 DRAWN = tuple(name for name in CELLS if name not in UNCHARACTERISED)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
@@ -678,7 +680,7 @@ def test_only_the_dice_latches_get_a_spacing():
 # latch datasheets ----------------------------------------------------------------
 
 LATCH_BLOCKS = ["runs", "pins", "size", "transistors", "ratio", "length", "timing",
-                "constraints", "energy", "leakage", "summary", "operation"]
+                "constraints", "writes", "energy", "leakage", "summary", "operation"]
 
 
 @pytest.mark.parametrize("name", UNCHARACTERISED)
@@ -726,7 +728,8 @@ def latch_sources():
         currents=datasheet.device_currents(ROOT / "doc" / "device-currents.json", [TT]),
         sizes=sizing.load(ROOT / "cells" / "sizing.toml"),
         site=lef.file_size(ROOT / "lef" / "rolv12t_site.lef"), frames=frames,
-        spacing={"DLX_DICE_1": datasheet.node_spacing("DLX_DICE_1")})
+        spacing={"DLX_DICE_1": datasheet.node_spacing("DLX_DICE_1")},
+        writes=datasheet.write_study(CASES / "datasheet_writes.json"))
 
 
 @pytest.mark.parametrize("name, row", [
@@ -736,8 +739,92 @@ def latch_sources():
 def test_latch_datasheet_is_generated_end_to_end(name, row):
     old, new = datasheet.datasheet(SHEETS / f"{name}.md", latch_sources())
     assert new.count("`make lib`, test") == 1
+    assert new.count("`make write-study`, test") == 1
     assert row in new and "| tt, 25 C | GATE rising to Q |" in new
-    # the prose outside the markers is kept as written
-    strip = [line for line in new.splitlines() if not line.startswith("|")]
-    assert [line for line in old.splitlines() if line in strip] == [
-        line for line in old.splitlines()]
+    assert prose(new) == prose(old)
+
+
+def prose(text):
+    """The lines outside every generated block, markers included."""
+    kept, inside = [], False
+    for line in text.splitlines():
+        marker = datasheet.MARKER.fullmatch(line.strip())
+        if marker:
+            inside = marker.group(1) == "begin"
+            kept.append(line)
+        elif not inside:
+            kept.append(line)
+    return kept
+
+
+# write study -------------------------------------------------------------------
+
+def written(change=None):
+    study = json.loads((CASES / "datasheet_writes.json").read_text())
+    if change:
+        change(study)
+    return datasheet.Sources(corners=[TT], libraries={}, run="", currents=None, sizes=None,
+                             site=None, frames=None, writes=study)
+
+
+def test_writes_give_each_write_to_its_last_node_and_each_hold():
+    text = datasheet.writes_block("DLX_DICE_1", written())
+    assert "the run `make write-study`, test writes DLX_DICE_1" in text
+    assert rows_of(text) == [["tt, 25 C", "2.50 us", "610 ns (X4)", "600 ns (X4)",
+                              "630 ns (X4)", "620 ns (X4)", "yes (4.66%, X3)",
+                              "yes (1.63%, X1)"]]
+
+
+def study_cell(study):
+    return study["corners"]["tt_025C_0v50"]["cells"]["DLX_DICE_1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda study: study["corners"].pop("tt_025C_0v50"), "no DLX_DICE_1 at tt_025C_0v50"),
+    (lambda study: study["corners"]["tt_025C_0v50"]["cells"].pop("DLX_DICE_1"),
+     "no DLX_DICE_1 at"),
+    (lambda study: study_cell(study)["writes"].pop("0 data"), "no 0 data write"),
+    (lambda study: study_cell(study)["writes"]["1 enable"].__setitem__("time", "slow"),
+     "1 enable write is not a number"),
+    (lambda study: study_cell(study)["holds"]["1"].pop("holds"), "no hold of 1"),
+    (lambda study: study_cell(study)["holds"]["0"].__setitem__("stray", None), "stray"),
+    (lambda study: study.pop("written"), "band"),
+])
+def test_write_study_missing_or_garbled_fails(change, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.writes_block("DLX_DICE_1", written(change))
+
+
+def test_write_study_without_a_clean_run_fails(tmp_path):
+    study = json.loads((CASES / "datasheet_writes.json").read_text())
+    study["run"] = study["run"] + " with local changes"
+    path = tmp_path / "writes.json"
+    path.write_text(json.dumps(study))
+    with pytest.raises(DatasheetError, match="local changes"):
+        datasheet.write_study(path)
+    with pytest.raises(DatasheetError, match="no latch write study"):
+        datasheet.write_study(tmp_path / "none.json")
+    path.write_text("[]")
+    with pytest.raises(DatasheetError, match="holds no latch write study"):
+        datasheet.write_study(path)
+
+
+def test_committed_write_study_names_a_clean_run_and_every_latch():
+    study = datasheet.write_study(ROOT / "doc" / "latch-writes.json")
+    for corner in study["corners"]:
+        for name in UNCHARACTERISED:
+            assert datasheet.study_entry(study, corner, name)
+
+
+def block(text, name):
+    return text.split(f"<!-- begin {name} -->\n")[1].split(f"<!-- end {name} -->")[0]
+
+
+@pytest.mark.parametrize("name", UNCHARACTERISED)
+def test_committed_latch_writes_block_is_up_to_date(name):
+    study = datasheet.write_study(ROOT / "doc" / "latch-writes.json")
+    sources = datasheet.Sources(corners=datasheet.spice.corners(), libraries={}, run="",
+                                currents=None, sizes=None, site=None, frames=None,
+                                writes=study)
+    text = (SHEETS / f"{name}.md").read_text()
+    assert block(text, "writes") == datasheet.writes_block(name, sources) + "\n"

@@ -71,6 +71,18 @@ Setup and hold are taken against the rising edge of GATE_N, which closes the lat
 <!-- begin constraints -->
 <!-- end constraints -->
 
+Q is driven from X1 alone, so the Liberty's delays follow the write of X1, while the value is held by all four nodes only once the last of them is written. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
+
+<!-- begin writes -->
+The write study of the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45, commit 0443896 writes DLXN_DICE_1 through D on its extracted netlist with 10.0 fF on Q, and times are set beside the latch's own CV/I. A write runs from the 50% point of the opening edge with D already changed, or of D's edge with the latch open, until the last storage node stays within 10% of VDD of its new rail, and that node is named. A stored value holds when no storage node strays by more than 10% of VDD while D moves with the latch closed, and the furthest stray is given with its node.
+
+| Corner    |    CV/I | 0 on opening | 1 on opening |     0 from D |     1 from D | Holds 0         | Holds 1         |
+| --------- | ------: | -----------: | -----------: | -----------: | -----------: | --------------- | --------------- |
+| tt, 25 C  | 2.53 us |  893 ns (X1) |  751 ns (X4) |  689 ns (X1) |  630 ns (X4) | yes (4.57%, X3) | yes (1.62%, X3) |
+| ss, -40 C |  304 us |  109 us (X1) | 91.9 us (X4) | 83.6 us (X1) | 75.8 us (X4) | yes (5.11%, X3) | yes (0.80%, X3) |
+| ff, 100 C | 75.2 ns | 30.6 ns (X1) | 28.5 ns (X1) | 23.8 ns (X4) | 25.6 ns (X1) | yes (3.63%, X3) | yes (2.79%, X3) |
+<!-- end writes -->
+
 ## 6. Energy and leakage
 
 <!-- begin energy -->

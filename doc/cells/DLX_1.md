@@ -70,6 +70,18 @@ Setup and hold are taken against the falling edge of GATE, which closes the latc
 <!-- begin constraints -->
 <!-- end constraints -->
 
+Q is driven from Q1, so the Liberty's delays follow the write of Q1, while the value is held by the feedback only once Q2 has followed. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
+
+<!-- begin writes -->
+The write study of the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45, commit 0443896 writes DLX_1 through D on its extracted netlist with 10.0 fF on Q, and times are set beside the latch's own CV/I. A write runs from the 50% point of the opening edge with D already changed, or of D's edge with the latch open, until the last storage node stays within 10% of VDD of its new rail, and that node is named. A stored value holds when no storage node strays by more than 10% of VDD while D moves with the latch closed, and the furthest stray is given with its node.
+
+| Corner    |    CV/I | 0 on opening | 1 on opening |     0 from D |     1 from D | Holds 0         | Holds 1         |
+| --------- | ------: | -----------: | -----------: | -----------: | -----------: | --------------- | --------------- |
+| tt, 25 C  |  821 ns |  358 ns (Q2) |  465 ns (Q2) |  314 ns (Q2) |  341 ns (Q2) | yes (0.22%, Q1) | yes (0.08%, Q1) |
+| ss, -40 C | 98.6 us | 40.8 us (Q2) | 53.1 us (Q2) | 35.9 us (Q2) | 38.6 us (Q2) | yes (0.19%, Q1) | yes (0.03%, Q1) |
+| ff, 100 C | 24.4 ns | 15.4 ns (Q2) | 20.9 ns (Q2) | 12.3 ns (Q2) | 15.7 ns (Q2) | yes (0.36%, Q1) | yes (0.30%, Q1) |
+<!-- end writes -->
+
 ## 6. Energy and leakage
 
 <!-- begin energy -->

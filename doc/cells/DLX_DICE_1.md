@@ -71,6 +71,18 @@ Setup and hold are taken against the falling edge of GATE, which closes the latc
 <!-- begin constraints -->
 <!-- end constraints -->
 
+Q is driven from X1 alone, so the Liberty's delays follow the write of X1, while the value is held by all four nodes only once the last of them is written. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
+
+<!-- begin writes -->
+The write study of the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45, commit 0443896 writes DLX_DICE_1 through D on its extracted netlist with 10.0 fF on Q, and times are set beside the latch's own CV/I. A write runs from the 50% point of the opening edge with D already changed, or of D's edge with the latch open, until the last storage node stays within 10% of VDD of its new rail, and that node is named. A stored value holds when no storage node strays by more than 10% of VDD while D moves with the latch closed, and the furthest stray is given with its node.
+
+| Corner    |    CV/I | 0 on opening | 1 on opening |     0 from D |     1 from D | Holds 0         | Holds 1         |
+| --------- | ------: | -----------: | -----------: | -----------: | -----------: | --------------- | --------------- |
+| tt, 25 C  | 2.51 us |  727 ns (X1) |  590 ns (X1) |  684 ns (X1) |  625 ns (X4) | yes (4.66%, X3) | yes (1.63%, X3) |
+| ss, -40 C |  301 us | 87.7 us (X1) | 71.3 us (X4) | 83.0 us (X1) | 75.2 us (X4) | yes (5.21%, X3) | yes (0.81%, X3) |
+| ff, 100 C | 74.4 ns | 26.1 ns (X1) | 31.5 ns (X1) | 23.7 ns (X4) | 25.5 ns (X1) | yes (3.71%, X3) | yes (2.83%, X3) |
+<!-- end writes -->
+
 ## 6. Energy and leakage
 
 <!-- begin energy -->
