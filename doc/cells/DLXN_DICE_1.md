@@ -66,7 +66,7 @@ DLXN_DICE_1 has two delay arcs, D to Q while the latch is transparent and the fa
 <!-- begin timing -->
 <!-- end timing -->
 
-Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the three gate slews and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 <!-- end constraints -->

@@ -65,7 +65,7 @@ DLX_1 has two delay arcs, D to Q while the latch is transparent and the rising e
 <!-- begin timing -->
 <!-- end timing -->
 
-Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the three gate slews and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 <!-- end constraints -->
