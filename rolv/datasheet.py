@@ -719,6 +719,25 @@ def leakage_block(name, sources):
         table(["Corner", "Leakage"], rows, ["l", "r"])])
 
 
+UNRESOLVED = "unresolved"
+
+
+def state_text(nanowatts):
+    """A latch state's leakage. A held state is read from a ringing supply current, so
+    a reading under the floor, negative ones included, resolves nothing."""
+    if finite(nanowatts, "leakage") * liberty.POWER < LEAKAGE_FLOOR:
+        return UNRESOLVED
+    return power_text(nanowatts)
+
+
+def latch_leakage(found, cell):
+    """The mean leakage of a latch in nW, or None when a state is unresolved."""
+    if any(state_text(found["states"][condition]) == UNRESOLVED
+           for condition in leakage_states(cell)):
+        return None
+    return found["leakage"]
+
+
 def latch_leakage_block(name, sources):
     cell = CELLS[name]
     held = latch.storage(cell)
@@ -730,12 +749,15 @@ def latch_leakage_block(name, sources):
         for state in latch.leakage_states(cell):
             condition = latch.when(state, order)
             phase = "transparent" if state[held.gate] == held.open else "holding"
-            rows.append([label, condition, phase, power_text(found["states"][condition])])
-        rows.append([label, "mean", "", power_text(found["leakage"])])
+            rows.append([label, condition, phase, state_text(found["states"][condition])])
+        mean = latch_leakage(found, cell)
+        rows.append([label, "mean", "", UNRESOLVED if mean is None else power_text(mean)])
     return "\n".join([
         f"The leakage power at each corner is given below for the states of the Liberty, "
         f"in which {held.output} names the stored value, and for their mean (the "
-        "cell_leakage_power of the Liberty).", "",
+        f"cell_leakage_power of the Liberty). A state that reads under {si(LEAKAGE_FLOOR, 'W')}, "
+        "or below zero, is not resolved by its operating point and no figure is given for it "
+        "or for the mean.", "",
         table(["Corner", "State", "Latch", "Leakage"], rows, ["l", "l", "l", "r"])])
 
 
@@ -843,16 +865,22 @@ def summary_block(name, sources):
                             + tables["fall_power"].values[slew][load])
             at[arc] = (tables["cell_rise"].index_1[slew], tables["cell_rise"].index_2[load])
         arc, rise, fall = slowest(measured)
+        if CELLS[name].role == "latch":
+            mean = latch_leakage(sources.libraries[corner["name"]][name], CELLS[name])
+            leakage_text = UNRESOLVED if mean is None else power_text(mean)
+        else:
+            leakage_text = power_text(leakage)
         rows.append([corner_label(corner), arc, time_text(at[arc][0]), load_text(at[arc][1]),
                      time_text(rise), time_text(fall),
-                     femtojoules(sum(energies) / len(energies)), power_text(leakage)])
+                     femtojoules(sum(energies) / len(energies)), leakage_text])
     count = len(cell_arcs(CELLS[name]))
     if CELLS[name].role == "latch":
         lead = ("Delay, energy and leakage are set side by side below for the middle of each "
                 f"arc's grid. Each corner gives the slower of the {count} arcs there, the one "
                 "whose slower delay is the greater, at its own middle point. The energy is "
                 f"that of one rise and one fall of the output, the mean over the {count} arcs, "
-                "and the leakage is the mean over the states of the leakage table.")
+                "and the leakage is the mean over the states of the leakage table, unresolved "
+                "where a state is.")
         heading = "Slower arc"
     elif several(name):
         lead = ("Delay, energy and leakage are set side by side below for the middle of each "
@@ -1033,7 +1061,8 @@ def latch_operation_block(name, sources):
     rows = []
     for corner in sources.corners:
         found = sources.libraries[corner["name"]][name]
-        watts = max(found["leakage"] * liberty.POWER, 0.0)
+        mean = latch_leakage(found, CELLS[name])
+        watts = 0.0 if mean is None else max(mean * liberty.POWER, 0.0)
         load = unit_load(sources, corner["name"])
         slew = unit_slew(sources, corner["name"])
         measured, cycles = [], []
@@ -1055,10 +1084,14 @@ def latch_operation_block(name, sources):
                   * corner["vdd"] ** 2)
         cycle = sum(cycles) / len(cycles)
         energy = enable + chain.operation_energy(cycle, watts)
+        if mean is None:
+            leakage_cells = [UNRESOLVED, f"> {energy_text(energy)}", UNRESOLVED]
+        else:
+            leakage_cells = [power_text(mean), energy_text(energy),
+                             f"{watts * chain.PERIOD / energy:.0%}"]
         rows.append([corner_label(corner), arc, time_text(slew), load_text(load),
                      f"{edge} {si(delay, 's')}", energy_text(enable), energy_text(cycle),
-                     power_text(found["leakage"]), energy_text(energy),
-                     f"{watts * chain.PERIOD / energy:.0%}"])
+                     *leakage_cells])
     unit, pin = UNIT_LOAD
     count = len(cell_arcs(CELLS[name]))
     lead = (f"The energy of one operation at the planning clock of {chain.CLOCK / 1e3:g} kHz "
@@ -1069,7 +1102,8 @@ def latch_operation_block(name, sources):
             f"{count} arcs, each taken at the corner's load of {FANOUT} {unit} {pin} inputs "
             f"and at the input slew that {unit} gives into that load when driven by its own "
             f"output slew, found in {SLEW_PASSES} passes. The slower delay is that of the "
-            "slower arc at the same point.")
+            "slower arc at the same point. Where the leakage is unresolved, the energy per "
+            "operation is bounded below by the enable and output terms alone.")
     return "\n".join([
         lead, "",
         table(["Corner", "Slower arc", "Input slew", "Load", "Slower delay", "Enable (fJ)",

@@ -21,8 +21,8 @@ CASES = pathlib.Path(__file__).parent / "cases"
 SHEETS = ROOT / "doc" / "cells"
 # A latch's tables come with its Liberty, which the latch characteriser writes;
 # until the committed Liberty holds it, its rows stand in signoff/pending
-# (tests/test_library.py) and its datasheet holds its prose and, of its tables,
-# only those of the write study.
+# (tests/test_library.py) and its datasheet's tables come from a Liberty written
+# from the characteriser's results, which make update replaces.
 DRAWN = tuple(name for name in CELLS if name not in UNCHARACTERISED)
 TT = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25}
 SS = {"name": "ss_n40C_0v50", "process": "ss", "vdd": 0.5, "temp": -40}
@@ -828,3 +828,50 @@ def test_committed_latch_writes_block_is_up_to_date(name):
                                 writes=study)
     text = (SHEETS / f"{name}.md").read_text()
     assert block(text, "writes") == datasheet.writes_block(name, sources) + "\n"
+
+
+# unresolved latch leakage ------------------------------------------------------
+
+@pytest.mark.parametrize("nanowatts, text", [
+    (1.0e-8, "10.0 aW"),              # at the floor
+    (0.99e-8, "unresolved"),          # just under it
+    (-1.0e-7, "unresolved"),
+    (3.0e-3, "3.00 pW"),
+])
+def test_latch_state_under_the_floor_is_unresolved(nanowatts, text):
+    assert datasheet.state_text(nanowatts) == text
+
+
+def with_negative_state():
+    cells = made_up_latch()
+    cells["DLX_1"]["states"]["D&!GATE&Q"] = -1.0e-7
+    return cells
+
+
+def test_latch_mean_with_an_unresolved_state_is_unresolved():
+    sources = made_up(with_negative_state())
+    rows = rows_of(datasheet.leakage_block("DLX_1", sources))
+    assert rows[5] == ["tt, 25 C", "D&!GATE&Q", "holding", "unresolved"]
+    assert rows[6] == ["tt, 25 C", "mean", "", "unresolved"]
+    assert rows_of(datasheet.summary_block("DLX_1", sources))[0][-1] == "unresolved"
+
+
+def switching_energy(cells):
+    """The enable and output terms of the made-up latch's energy per operation."""
+    sources = made_up(cells)
+    load = datasheet.unit_load(sources, TT["name"])
+    slew = datasheet.unit_slew(sources, TT["name"])
+    cycles = []
+    for tables in cells["DLX_1"]["pins"]["Q"]["arcs"].values():
+        grid = tables["cell_rise"]
+        cycles.append(sum(datasheet.characterise.interpolate(
+            grid.index_1, grid.index_2, tables[kind].values, slew, load)
+            for kind in ("rise_power", "fall_power")) * 1e-12 + load * 1e-12 * 0.25)
+    return (0.75 + 0.77) / 2 * 1e-15 * 0.25 + 0.25 * sum(cycles) / 2
+
+
+def test_latch_operation_with_unresolved_leakage_is_a_bound():
+    cells = with_negative_state()
+    (row,) = rows_of(datasheet.latch_operation_block("DLX_1", made_up(cells)))
+    assert row[7] == "unresolved" and row[9] == "unresolved"
+    assert row[8] == "> " + datasheet.energy_text(switching_energy(cells))

@@ -6,6 +6,7 @@
 # DLX_1 latch
 
 <!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 12:42 UTC, ngspice-45, commit cba4963, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -24,6 +25,28 @@ Q1 is written without a fight, as in every latch of the library. The feedback st
 ## 2. Pins
 
 <!-- begin pins -->
+The pins of DLX_1, with their direction, clock attribute and function in the Liberty, are as follows. The Liberty's latch group stores D in IQ while its enable GATE is true.
+
+| Pin  | Direction   | Clock | Function |
+| ---- | ----------- | ----- | -------- |
+| D    | input       | no    | n/a      |
+| GATE | input       | yes   | n/a      |
+| Q    | output      | no    | IQ       |
+| VGND | ground      | n/a   | n/a      |
+| VNB  | p-well bias | n/a   | n/a      |
+| VPB  | n-well bias | n/a   | n/a      |
+| VPWR | power       | n/a   | n/a      |
+
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
+
+| Corner    | Pin  | Rise (fF) | Fall (fF) |
+| --------- | ---- | --------: | --------: |
+| tt, 25 C  | D    |      1.26 |      1.25 |
+| tt, 25 C  | GATE |      1.24 |      1.24 |
+| ss, -40 C | D    |      1.18 |      1.16 |
+| ss, -40 C | GATE |      1.17 |      1.17 |
+| ff, 100 C | D    |      1.40 |      1.40 |
+| ff, 100 C | GATE |      1.38 |      1.38 |
 <!-- end pins -->
 
 GATE drives only the first inverter of the enable pair, and D only the data devices of the write stack, so each pin loads its driver with one n and one p gate.
@@ -31,6 +54,11 @@ GATE drives only the first inverter of the enable pair, and D only the data devi
 ## 3. Size
 
 <!-- begin size -->
+The size of DLX_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t site.
+
+| Width (um) | Height (um) | Sites | Area (um2) |
+| ---------: | ----------: | ----: | ---------: |
+|       5.98 |        4.08 |    13 |    24.3984 |
 <!-- end size -->
 
 DLX_1 is drawn by its own PCell (`rolv/layout/latch.py`). Its write and feedback stacks share the Q1 column, so the gate line on each side of that column carries G on one device and GB on the other. Each of the two lines is cut between two poly contacts, one on the poly contact row and one on a second, lower row (rolv12t cell template, section 6). The inner nets Q1, Q2, G and GB and the stack midpoints Q1WN, Q1WP, Q1KN and Q1KP are named by texts on bare diffusion, so the extracted netlist carries them (rolv12t cell template, section 7). The width is that of the LEF abstract, as given above.
@@ -40,6 +68,26 @@ DLX_1 is drawn by its own PCell (`rolv/layout/latch.py`). Its write and feedback
 Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
+The transistors of DLX_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
+
+| Device | Model                         | Nets (d g s b)   | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                    |
+| ------ | ----------------------------- | ---------------- | ----------------: | ------: | -----------: | -----: | --------------------------------------------------------------------------------------------------------- |
+| MNGB   | `sky130_fd_pr__nfet_01v8_lvt` | GB GATE VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; GB drives one write device and one feedback cut-off, and L 0.15 on the clock branch |
+| MPGB   | `sky130_fd_pr__pfet_01v8`     | GB GATE VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MNGB                                                                             |
+| MNG    | `sky130_fd_pr__nfet_01v8_lvt` | G GB VGND VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width; G drives one write device and one feedback cut-off, and L 0.15 on the clock branch  |
+| MPG    | `sky130_fd_pr__pfet_01v8`     | G GB VPWR VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MNG                                                                              |
+| MPW    | `sky130_fd_pr__pfet_01v8`     | Q1WP D VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of Q1 from D never fights the feedback, so its only load is the node      |
+| MPWE   | `sky130_fd_pr__pfet_01v8`     | Q1 GB Q1WP VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MPW; L 0.15 on the D to Q path                                       |
+| MNW    | `sky130_fd_pr__nfet_01v8_lvt` | Q1WN D VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of Q1 from D never fights the feedback                                    |
+| MNWE   | `sky130_fd_pr__nfet_01v8_lvt` | Q1 G Q1WN VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MNW; L 0.15 on the D to Q path                                       |
+| MNS    | `sky130_fd_pr__nfet_01v8_lvt` | Q2 Q1 VGND VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the storage inverter drives only the feedback gates and holds state, so L 0.18      |
+| MPS    | `sky130_fd_pr__pfet_01v8`     | Q2 Q1 VPWR VPB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width, as MNS                                                                              |
+| MPK    | `sky130_fd_pr__pfet_01v8`     | Q1KP Q2 VPWR VPB |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the feedback only holds state, and L 0.18 cuts its ff leakage                       |
+| MPKE   | `sky130_fd_pr__pfet_01v8`     | Q1 G Q1KP VPB    |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the feedback off during the write and only conducts in hold, so L 0.18         |
+| MNK    | `sky130_fd_pr__nfet_01v8_lvt` | Q1KN Q2 VGND VNB |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the feedback only holds state, and L 0.18 cuts its ff leakage                       |
+| MNKE   | `sky130_fd_pr__nfet_01v8_lvt` | Q1 GB Q1KN VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the feedback off during the write and only conducts in hold, so L 0.18         |
+| MNQ    | `sky130_fd_pr__nfet_01v8_lvt` | Q Q1 VGND VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width; Q drives the next stage's gates, about three inputs, and L 0.15 on the D to Q path  |
+| MPQ    | `sky130_fd_pr__pfet_01v8`     | Q Q1 VPWR VPB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MNQ                                                                              |
 <!-- end transistors -->
 
 All sixteen devices take the models' minimum width of 0.42 um in a single finger. The write never fights the feedback, so no device has to be wider than another. The storage inverter and the feedback stacks (MNS, MPS, MPK, MPKE, MNK, MNKE) take L 0.18, because they only hold state and never lie on a timed path. The write stack, the enable inverters and the output inverter take L 0.15, because they lie on the D to Q path or on the clock branch (ROLV device sizing, section 2).
@@ -47,6 +95,27 @@ All sixteen devices take the models' minimum width of 0.42 um in a single finger
 The write and feedback stacks of Q1 and the plain inverters are set out below in place of a single ratio per stage. Only one of the two stacks conducts at a time.
 
 <!-- begin ratio -->
+Each storage node is driven by a clocked inverter from the data while the latch is transparent and by a clocked keeper while it holds, and the enables cut off the one that is not in use. The pull-up and pull-down of each stack are named by their devices from the rail to the node, and a device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
+
+| Node | Stack          | Corner    | Pull-up   | Pull-down |     I_p |     I_n | I_p / I_n |
+| ---- | -------------- | --------- | --------- | --------- | ------: | ------: | --------: |
+| Q1   | write from D   | tt, 25 C  | MPW, MPWE | MNW, MNWE | 9.84 nA | 29.2 nA |     0.337 |
+| Q1   | write from D   | ss, -40 C | MPW, MPWE | MNW, MNWE | 85.0 pA |  598 pA |     0.142 |
+| Q1   | write from D   | ff, 100 C | MPW, MPWE | MNW, MNWE |  397 nA |  387 nA |      1.02 |
+| Q1   | keeper from Q2 | tt, 25 C  | MPK, MPKE | MNK, MNKE | 2.46 nA | 25.6 nA |    0.0961 |
+| Q1   | keeper from Q2 | ss, -40 C | MPK, MPKE | MNK, MNKE | 21.6 pA |  842 pA |    0.0256 |
+| Q1   | keeper from Q2 | ff, 100 C | MPK, MPKE | MNK, MNKE | 98.5 nA |  211 nA |     0.466 |
+
+The plain inverters balance the on current of their pfet against that of their nfet below, W x nf times the on current per um at the device's L. Inverters of the same sizes share a row, named by their outputs.
+
+| Outputs  | Corner    |     I_p |     I_n | I_p / I_n |
+| -------- | --------- | ------: | ------: | --------: |
+| GB, G, Q | tt, 25 C  | 19.7 nA | 58.4 nA |     0.337 |
+| GB, G, Q | ss, -40 C |  170 pA | 1.20 nA |     0.142 |
+| GB, G, Q | ff, 100 C |  794 nA |  775 nA |      1.02 |
+| Q2       | tt, 25 C  | 4.91 nA | 51.1 nA |    0.0961 |
+| Q2       | ss, -40 C | 43.1 pA | 1.68 nA |    0.0256 |
+| Q2       | ff, 100 C |  197 nA |  422 nA |     0.466 |
 <!-- end ratio -->
 
 The write stack and the feedback are never on together, so no ratio between them is needed. The storage inverter at L 0.18 has a row of its own, because its sizes differ from those of the other inverters.
@@ -54,6 +123,22 @@ The write stack and the feedback are never on together, so no ratio between them
 Every L is set against the other of the library's two lengths below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
+
+| Device                    | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ------------------------- | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MNGB, MNG, MNW, MNWE, MNQ | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MNGB, MNG, MNW, MNWE, MNQ | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MNGB, MNG, MNW, MNWE, MNQ | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MPGB, MPG, MPW, MPWE, MPQ | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MPGB, MPG, MPW, MPWE, MPQ | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MPGB, MPG, MPW, MPWE, MPQ | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
+| MNS, MNK, MNKE            | tt, 25 C  |   0.18 | 51.1 nA |      161 fA |         0.15 |     1.14 |      1.37 |
+| MNS, MNK, MNKE            | ss, -40 C |   0.18 | 1.68 nA |     97.7 aA |         0.15 |    0.710 |      1.00 |
+| MNS, MNK, MNKE            | ff, 100 C |   0.18 |  422 nA |     27.1 pA |         0.15 |     1.83 |      2.05 |
+| MPS, MPK, MPKE            | tt, 25 C  |   0.18 | 4.91 nA |      163 fA |         0.15 |     4.00 |      21.7 |
+| MPS, MPK, MPKE            | ss, -40 C |   0.18 | 43.1 pA |     4.15 aA |         0.15 |     3.94 |      36.0 |
+| MPS, MPK, MPKE            | ff, 100 C |   0.18 |  197 nA |      245 pA |         0.15 |     4.03 |      8.54 |
 <!-- end length -->
 
 At L 0.18 the pfets of the storage inverter and the feedback carry less current than at L 0.15 and leak less by a larger factor, as the last two columns show. That lowers the leakage of the latch at ff, 100 C, where the leakage of an L 0.15 pull-up is nearly all of a stage's energy per operation (ROLV device sizing, section 2).
@@ -63,11 +148,28 @@ At L 0.18 the pfets of the storage inverter and the feedback carry less current 
 DLX_1 has two delay arcs, D to Q while the latch is transparent and the rising edge of GATE to Q, and neither carries a `when`. The cell_rise of the opening edge is taken with D = 1 and its cell_fall with D = 0 (ROLV characterisation, section 8.1). On that edge Q1 falls (Q rises) once G has risen, after both inverters of the enable pair, and rises (Q falls) once GB has fallen, after the first. Each arc has a grid of its own, and each is given at its own middle point.
 
 <!-- begin timing -->
+The delays and output transitions of both arcs at the middle input slew and the middle load of each arc's own grid at each corner are as follows. D to Q is timed while the latch is transparent, and the rising edge of GATE opens it with Q rising for D = 1 and falling for D = 0. Rise and fall name the edge of the output.
+
+| Corner    | Arc              | Input slew |    Load | Rise delay | Fall delay | Rise transition | Fall transition |
+| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | --------------: | --------------: |
+| tt, 25 C  | D to Q           |     179 ns | 4.00 fF |     334 ns |     400 ns |          101 ns |         74.0 ns |
+| tt, 25 C  | GATE rising to Q |     179 ns | 4.00 fF |     455 ns |     460 ns |          101 ns |         74.1 ns |
+| ss, -40 C | D to Q           |    20.6 us | 4.00 fF |    38.9 us |    48.9 us |         12.0 us |         7.20 us |
+| ss, -40 C | GATE rising to Q |    20.6 us | 4.00 fF |    52.7 us |    54.5 us |         12.0 us |         7.23 us |
+| ff, 100 C | D to Q           |    6.71 ns | 4.00 fF |    15.4 ns |    14.9 ns |         3.75 ns |         4.19 ns |
+| ff, 100 C | GATE rising to Q |    6.71 ns | 4.00 fF |    20.6 ns |    19.0 ns |         3.76 ns |         4.20 ns |
 <!-- end timing -->
 
 Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
+Setup and hold of D against the falling edge of GATE, which closes the latch, are given below at the middle GATE slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_high of GATE, the open phase.
+
+| Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
+| --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
+| tt, 25 C  |    179 ns |  179 ns |     20.6 ns |      212 ns |    10.3 ns |    -201 ns |      849 ns |
+| ss, -40 C |   20.6 us | 20.6 us |         0 s |     26.5 us |    1.19 us |   -23.9 us |      117 us |
+| ff, 100 C |   6.71 ns | 6.71 ns |     4.57 ns |     7.33 ns |   -2.49 ns |   -6.52 ns |     27.5 ns |
 <!-- end constraints -->
 
 Q is driven from Q1, so the Liberty's delays follow the write of Q1, while the value is held by the feedback only once Q2 has followed. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
@@ -85,16 +187,58 @@ The write study of the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45,
 ## 6. Energy and leakage
 
 <!-- begin energy -->
+The internal energy per output edge at the same points is as follows.
+
+| Corner    | Arc              | Input slew |    Load | Rise energy (fJ) | Fall energy (fJ) |
+| --------- | ---------------- | ---------: | ------: | ---------------: | ---------------: |
+| tt, 25 C  | D to Q           |     179 ns | 4.00 fF |            0.910 |             1.26 |
+| tt, 25 C  | GATE rising to Q |     179 ns | 4.00 fF |             1.80 |             1.88 |
+| ss, -40 C | D to Q           |    20.6 us | 4.00 fF |            0.864 |             1.22 |
+| ss, -40 C | GATE rising to Q |    20.6 us | 4.00 fF |             1.76 |             1.86 |
+| ff, 100 C | D to Q           |    6.71 ns | 4.00 fF |            0.977 |             1.37 |
+| ff, 100 C | GATE rising to Q |    6.71 ns | 4.00 fF |             1.88 |             1.96 |
 <!-- end energy -->
 
 The internal energy of the opening edge includes the switching of the enable pair, which the D to Q arc does not have.
 
 <!-- begin leakage -->
+The leakage power at each corner is given below for the states of the Liberty, in which Q names the stored value, and for their mean (the cell_leakage_power of the Liberty). A state that reads under 10.0 aW, or below zero, is not resolved by its operating point and no figure is given for it or for the mean.
+
+| Corner    | State       | Latch       | Leakage |
+| --------- | ----------- | ----------- | ------: |
+| tt, 25 C  | !D&GATE&!Q  | transparent | 3.30 pW |
+| tt, 25 C  | D&GATE&Q    | transparent | 3.05 pW |
+| tt, 25 C  | !D&!GATE&!Q | holding     | 3.23 pW |
+| tt, 25 C  | D&!GATE&!Q  | holding     | 3.34 pW |
+| tt, 25 C  | !D&!GATE&Q  | holding     | 3.33 pW |
+| tt, 25 C  | D&!GATE&Q   | holding     | 2.40 pW |
+| tt, 25 C  | mean        |             | 3.11 pW |
+| ss, -40 C | !D&GATE&!Q  | transparent |  170 aW |
+| ss, -40 C | D&GATE&Q    | transparent |  172 aW |
+| ss, -40 C | !D&!GATE&!Q | holding     |  142 aW |
+| ss, -40 C | D&!GATE&!Q  | holding     |  169 aW |
+| ss, -40 C | !D&!GATE&Q  | holding     |  169 aW |
+| ss, -40 C | D&!GATE&Q   | holding     |  125 aW |
+| ss, -40 C | mean        |             |  158 aW |
+| ff, 100 C | !D&GATE&!Q  | transparent | 1.90 nW |
+| ff, 100 C | D&GATE&Q    | transparent | 1.72 nW |
+| ff, 100 C | !D&!GATE&!Q | holding     | 1.89 nW |
+| ff, 100 C | D&!GATE&!Q  | holding     | 1.91 nW |
+| ff, 100 C | !D&!GATE&Q  | holding     | 1.89 nW |
+| ff, 100 C | D&!GATE&Q   | holding     | 1.42 nW |
+| ff, 100 C | mean        |             | 1.79 nW |
 <!-- end leakage -->
 
 The six states are those of the Liberty. Two are transparent, with Q equal to D, and four hold either stored value under either D (ROLV characterisation, section 8.1). In a holding state whose D differs from Q, the data device that is on in the write stack pulls against Q1, so the whole supply lies across the write enable that is off. Where D equals Q, that data device agrees with Q1.
 
 <!-- begin summary -->
+Delay, energy and leakage are set side by side below for the middle of each arc's grid. Each corner gives the slower of the 2 arcs there, the one whose slower delay is the greater, at its own middle point. The energy is that of one rise and one fall of the output, the mean over the 2 arcs, and the leakage is the mean over the states of the leakage table, unresolved where a state is.
+
+| Corner    | Slower arc       | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
+| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
+| tt, 25 C  | GATE rising to Q |     179 ns | 4.00 fF |     455 ns |     460 ns |                     2.93 | 3.11 pW |
+| ss, -40 C | GATE rising to Q |    20.6 us | 4.00 fF |    52.7 us |    54.5 us |                     2.85 |  158 aW |
+| ff, 100 C | GATE rising to Q |    6.71 ns | 4.00 fF |    20.6 ns |    19.0 ns |                     3.10 | 1.79 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -108,6 +252,13 @@ In the adder8 block the enable of every latch toggles once in every clock, and i
 The Liberty holds no internal energy for an edge of GATE that leaves Q unchanged, so the energy that the enable pair takes inside the cell on such an edge is not counted. The enable term is only the charge of the pin, and it understates the cost of the clock by the internal energy of the two enable inverters.
 
 <!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is taken as one rise and one fall of GATE, 0.25 times one rise and one fall of the output with its load charged, and the leakage over one period of 244 us. The enable term is the charge of the GATE pin, its mean capacitance times VDD squared. The output's energy is the mean over the 2 arcs, each taken at the corner's load of 3 INV_1 A inputs and at the input slew that INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is that of the slower arc at the same point. Where the leakage is unresolved, the energy per operation is bounded below by the enable and output terms alone.
+
+| Corner    | Slower arc       | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ---------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | GATE rising to Q |    57.0 ns | 3.30 fF |  fall 369 ns |       0.311 |              3.77 | 3.11 pW |               2.01 |           38% |
+| ss, -40 C | GATE rising to Q |    6.12 us | 3.07 fF | fall 43.1 us |       0.292 |              3.63 |  158 aW |               1.20 |            0% |
+| ff, 100 C | GATE rising to Q |    2.50 ns | 3.72 fF | rise 17.8 ns |       0.346 |              4.05 | 1.79 nW |                438 |          100% |
 <!-- end operation -->
 
 ## 8. Upset tolerance

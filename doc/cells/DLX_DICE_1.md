@@ -6,6 +6,7 @@
 # DLX_DICE_1 DICE latch
 
 <!-- begin runs -->
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 12:42 UTC, ngspice-45, commit cba4963, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -25,6 +26,28 @@ Every node is written without a fight. While GATE is high each node is driven fr
 ## 2. Pins
 
 <!-- begin pins -->
+The pins of DLX_DICE_1, with their direction, clock attribute and function in the Liberty, are as follows. The Liberty's latch group stores D in IQ while its enable GATE is true.
+
+| Pin  | Direction   | Clock | Function |
+| ---- | ----------- | ----- | -------- |
+| D    | input       | no    | n/a      |
+| GATE | input       | yes   | n/a      |
+| Q    | output      | no    | IQ       |
+| VGND | ground      | n/a   | n/a      |
+| VNB  | p-well bias | n/a   | n/a      |
+| VPB  | n-well bias | n/a   | n/a      |
+| VPWR | power       | n/a   | n/a      |
+
+The input capacitance of each pin at each corner, for a rising and a falling input, is as follows.
+
+| Corner    | Pin  | Rise (fF) | Fall (fF) |
+| --------- | ---- | --------: | --------: |
+| tt, 25 C  | D    |      5.91 |      5.89 |
+| tt, 25 C  | GATE |      8.63 |      8.78 |
+| ss, -40 C | D    |      5.67 |      5.63 |
+| ss, -40 C | GATE |      8.33 |      8.48 |
+| ff, 100 C | D    |      6.33 |      6.33 |
+| ff, 100 C | GATE |      9.19 |      9.33 |
 <!-- end pins -->
 
 GATE drives the first inverter of each of the four enable pairs, eight gates in all, and D drives the data inverter and the write devices of X1 and X3, six gates. Every latch therefore loads its clock branch with four inverter inputs, and adder8's clock branches are planned with at most six latches each, every branch from its own BUF_2 (ROLV design review table, section 5, finding X1).
@@ -32,6 +55,11 @@ GATE drives the first inverter of each of the four enable pairs, eight gates in 
 ## 3. Size
 
 <!-- begin size -->
+The size of DLX_DICE_1 is taken from its LEF abstract, on the 0.46 x 4.08 um rolv12t site.
+
+| Width (um) | Height (um) | Sites | Area (um2) |
+| ---------: | ----------: | ----: | ---------: |
+|      24.38 |        4.08 |    53 |    99.4704 |
 <!-- end size -->
 
 DLX_DICE_1 is drawn by the DICE PCell (`rolv/layout/dice.py`), which also draws DLXN_DICE_1. Each storage node has its own strip of n and p diffusion, which holds, from one rail to the other, the keeper, the keeper enable, the node, the write enable and the write device. From left to right the cell holds the enable pair and strip of X1, those of X2, the output and data inverters, and then the strip and enable pair of X3 and of X4, with the keeper rails of X3 and X4 on the right (rolv12t cell template, section 10). The width is that of the LEF abstract, as given above. The nets between the blocks run on the ten met1 tracks, which the LEF gives as obstruction.
@@ -41,6 +69,62 @@ DLX_DICE_1 is drawn by the DICE PCell (`rolv/layout/dice.py`), which also draws 
 Every W, L and finger count comes from the sizing table, which also gives the written reason for each device. The sizes follow the library's sizing rule, energy per operation within the timing of the slow corner (ROLV device sizing, section 1).
 
 <!-- begin transistors -->
+The transistors of DLX_DICE_1 are listed below from the sizing table, with their drain, gate, source and bulk nets.
+
+| Device | Model                         | Nets (d g s b)    | W per finger (um) | Fingers | Total W (um) | L (um) | Reason                                                                                                                          |
+| ------ | ----------------------------- | ----------------- | ----------------: | ------: | -----------: | -----: | ------------------------------------------------------------------------------------------------------------------------------- |
+| MND    | `sky130_fd_pr__nfet_01v8_lvt` | DB D VGND VNB     |              0.42 |       1 |         0.42 |   0.15 | smallest model width; DB drives the write gates of X2 and X4 only, and L 0.15 on the D to Q path                                |
+| MPD    | `sky130_fd_pr__pfet_01v8`     | DB D VPWR VPB     |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MND                                                                                                    |
+| MNGB1  | `sky130_fd_pr__nfet_01v8_lvt` | GB1 GATE VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB1 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MPGB1  | `sky130_fd_pr__pfet_01v8`     | GB1 GATE VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB1 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MNG1   | `sky130_fd_pr__nfet_01v8_lvt` | G1 GB1 VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G1 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MPG1   | `sky130_fd_pr__pfet_01v8`     | G1 GB1 VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G1 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MNGB2  | `sky130_fd_pr__nfet_01v8_lvt` | GB2 GATE VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB2 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MPGB2  | `sky130_fd_pr__pfet_01v8`     | GB2 GATE VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB2 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MNG2   | `sky130_fd_pr__nfet_01v8_lvt` | G2 GB2 VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G2 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MPG2   | `sky130_fd_pr__pfet_01v8`     | G2 GB2 VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G2 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MNGB3  | `sky130_fd_pr__nfet_01v8_lvt` | GB3 GATE VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB3 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MPGB3  | `sky130_fd_pr__pfet_01v8`     | GB3 GATE VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB3 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MNG3   | `sky130_fd_pr__nfet_01v8_lvt` | G3 GB3 VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G3 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MPG3   | `sky130_fd_pr__pfet_01v8`     | G3 GB3 VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G3 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MNGB4  | `sky130_fd_pr__nfet_01v8_lvt` | GB4 GATE VGND VNB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB4 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MPGB4  | `sky130_fd_pr__pfet_01v8`     | GB4 GATE VPWR VPB |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of GB4 drives one write device and one keeper cut-off, and L 0.15 on the clock branch |
+| MNG4   | `sky130_fd_pr__nfet_01v8_lvt` | G4 GB4 VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G4 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MPG4   | `sky130_fd_pr__pfet_01v8`     | G4 GB4 VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the enable inverter of G4 drives one write device and one keeper cut-off, and L 0.15 on the clock branch  |
+| MPW1   | `sky130_fd_pr__pfet_01v8`     | X1WP D VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X1 from D never fights its keeper, so its only load is the node                              |
+| MPWE1  | `sky130_fd_pr__pfet_01v8`     | X1 GB1 X1WP VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MPW1; L 0.15 on the D to Q path                                                            |
+| MNW1   | `sky130_fd_pr__nfet_01v8_lvt` | X1WN D VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X1 from D never fights its keeper                                                            |
+| MNWE1  | `sky130_fd_pr__nfet_01v8_lvt` | X1 G1 X1WN VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MNW1; L 0.15 on the D to Q path                                                            |
+| MPK1   | `sky130_fd_pr__pfet_01v8`     | X1KP X4 VPWR VPB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X1 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MPKE1  | `sky130_fd_pr__pfet_01v8`     | X1 G1 X1KP VPB    |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X1 off during the write and only conducts in hold, so L 0.18                           |
+| MNK1   | `sky130_fd_pr__nfet_01v8_lvt` | X1KN X2 VGND VNB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X1 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MNKE1  | `sky130_fd_pr__nfet_01v8_lvt` | X1 GB1 X1KN VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X1 off during the write and only conducts in hold, so L 0.18                           |
+| MPW2   | `sky130_fd_pr__pfet_01v8`     | X2WP DB VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X2 from DB never fights its keeper, so its only load is the node                             |
+| MPWE2  | `sky130_fd_pr__pfet_01v8`     | X2 GB2 X2WP VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MPW2; L 0.15 on the D to Q path                                                            |
+| MNW2   | `sky130_fd_pr__nfet_01v8_lvt` | X2WN DB VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X2 from DB never fights its keeper                                                           |
+| MNWE2  | `sky130_fd_pr__nfet_01v8_lvt` | X2 G2 X2WN VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MNW2; L 0.15 on the D to Q path                                                            |
+| MPK2   | `sky130_fd_pr__pfet_01v8`     | X2KP X1 VPWR VPB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X2 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MPKE2  | `sky130_fd_pr__pfet_01v8`     | X2 G2 X2KP VPB    |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X2 off during the write and only conducts in hold, so L 0.18                           |
+| MNK2   | `sky130_fd_pr__nfet_01v8_lvt` | X2KN X3 VGND VNB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X2 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MNKE2  | `sky130_fd_pr__nfet_01v8_lvt` | X2 GB2 X2KN VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X2 off during the write and only conducts in hold, so L 0.18                           |
+| MPW3   | `sky130_fd_pr__pfet_01v8`     | X3WP D VPWR VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X3 from D never fights its keeper, so its only load is the node                              |
+| MPWE3  | `sky130_fd_pr__pfet_01v8`     | X3 GB3 X3WP VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MPW3; L 0.15 on the D to Q path                                                            |
+| MNW3   | `sky130_fd_pr__nfet_01v8_lvt` | X3WN D VGND VNB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X3 from D never fights its keeper                                                            |
+| MNWE3  | `sky130_fd_pr__nfet_01v8_lvt` | X3 G3 X3WN VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MNW3; L 0.15 on the D to Q path                                                            |
+| MPK3   | `sky130_fd_pr__pfet_01v8`     | X3KP X2 VPWR VPB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X3 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MPKE3  | `sky130_fd_pr__pfet_01v8`     | X3 G3 X3KP VPB    |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X3 off during the write and only conducts in hold, so L 0.18                           |
+| MNK3   | `sky130_fd_pr__nfet_01v8_lvt` | X3KN X4 VGND VNB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X3 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MNKE3  | `sky130_fd_pr__nfet_01v8_lvt` | X3 GB3 X3KN VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X3 off during the write and only conducts in hold, so L 0.18                           |
+| MPW4   | `sky130_fd_pr__pfet_01v8`     | X4WP DB VPWR VPB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X4 from DB never fights its keeper, so its only load is the node                             |
+| MPWE4  | `sky130_fd_pr__pfet_01v8`     | X4 GB4 X4WP VPB   |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MPW4; L 0.15 on the D to Q path                                                            |
+| MNW4   | `sky130_fd_pr__nfet_01v8_lvt` | X4WN DB VGND VNB  |              0.42 |       1 |         0.42 |   0.15 | smallest model width; the write of X4 from DB never fights its keeper                                                           |
+| MNWE4  | `sky130_fd_pr__nfet_01v8_lvt` | X4 G4 X4WN VNB    |              0.42 |       1 |         0.42 |   0.15 | smallest model width, in series with MNW4; L 0.15 on the D to Q path                                                            |
+| MPK4   | `sky130_fd_pr__pfet_01v8`     | X4KP X3 VPWR VPB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X4 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MPKE4  | `sky130_fd_pr__pfet_01v8`     | X4 G4 X4KP VPB    |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X4 off during the write and only conducts in hold, so L 0.18                           |
+| MNK4   | `sky130_fd_pr__nfet_01v8_lvt` | X4KN X1 VGND VNB  |              0.42 |       1 |         0.42 |   0.18 | smallest model width; the keeper of X4 only holds state, and L 0.18 cuts its ff leakage                                         |
+| MNKE4  | `sky130_fd_pr__nfet_01v8_lvt` | X4 GB4 X4KN VNB   |              0.42 |       1 |         0.42 |   0.18 | smallest model width; cuts the keeper of X4 off during the write and only conducts in hold, so L 0.18                           |
+| MNQ    | `sky130_fd_pr__nfet_01v8_lvt` | Q X1 VGND VNB     |              0.42 |       1 |         0.42 |   0.15 | smallest model width; Q drives the next stage's gates, about three inputs, and L 0.15 on the D to Q path                        |
+| MPQ    | `sky130_fd_pr__pfet_01v8`     | Q X1 VPWR VPB     |              0.42 |       1 |         0.42 |   0.15 | smallest model width, as MNQ                                                                                                    |
 <!-- end transistors -->
 
 All fifty-two devices take the models' minimum width of 0.42 um in a single finger. No write fights a keeper, so no device has to be wider than another, and a wider device would only add gate load on D or GATE and leakage at ff, 100 C. The keepers and their enables (MPKn, MPKEn, MNKn, MNKEn) take L 0.18 because they only hold state and never lie on a timed path. The write and enable devices, the enable inverters, the data inverter and the output inverter take L 0.15, because they lie on the D to Q path or on the clock branch (ROLV device sizing, section 2).
@@ -48,6 +132,42 @@ All fifty-two devices take the models' minimum width of 0.42 um in a single fing
 The stacks of each node and the plain inverters are set out below in place of a single ratio per stage. A written node has two stacks of each type, and only one of them conducts at a time.
 
 <!-- begin ratio -->
+Each storage node is driven by a clocked inverter from the data while the latch is transparent and by a clocked keeper while it holds, and the enables cut off the one that is not in use. The pull-up and pull-down of each stack are named by their devices from the rail to the node, and a device carries W x nf times the on current per um at its L. A path of several devices in series is taken to carry 1 / (1 / I_1 + 1 / I_2 + ...), an estimate from the currents of each device at full bias.
+
+| Node | Stack                 | Corner    | Pull-up     | Pull-down   |     I_p |     I_n | I_p / I_n |
+| ---- | --------------------- | --------- | ----------- | ----------- | ------: | ------: | --------: |
+| X1   | write from D          | tt, 25 C  | MPW1, MPWE1 | MNW1, MNWE1 | 9.84 nA | 29.2 nA |     0.337 |
+| X1   | write from D          | ss, -40 C | MPW1, MPWE1 | MNW1, MNWE1 | 85.0 pA |  598 pA |     0.142 |
+| X1   | write from D          | ff, 100 C | MPW1, MPWE1 | MNW1, MNWE1 |  397 nA |  387 nA |      1.02 |
+| X1   | keeper from X4 and X2 | tt, 25 C  | MPK1, MPKE1 | MNK1, MNKE1 | 2.46 nA | 25.6 nA |    0.0961 |
+| X1   | keeper from X4 and X2 | ss, -40 C | MPK1, MPKE1 | MNK1, MNKE1 | 21.6 pA |  842 pA |    0.0256 |
+| X1   | keeper from X4 and X2 | ff, 100 C | MPK1, MPKE1 | MNK1, MNKE1 | 98.5 nA |  211 nA |     0.466 |
+| X2   | write from DB         | tt, 25 C  | MPW2, MPWE2 | MNW2, MNWE2 | 9.84 nA | 29.2 nA |     0.337 |
+| X2   | write from DB         | ss, -40 C | MPW2, MPWE2 | MNW2, MNWE2 | 85.0 pA |  598 pA |     0.142 |
+| X2   | write from DB         | ff, 100 C | MPW2, MPWE2 | MNW2, MNWE2 |  397 nA |  387 nA |      1.02 |
+| X2   | keeper from X1 and X3 | tt, 25 C  | MPK2, MPKE2 | MNK2, MNKE2 | 2.46 nA | 25.6 nA |    0.0961 |
+| X2   | keeper from X1 and X3 | ss, -40 C | MPK2, MPKE2 | MNK2, MNKE2 | 21.6 pA |  842 pA |    0.0256 |
+| X2   | keeper from X1 and X3 | ff, 100 C | MPK2, MPKE2 | MNK2, MNKE2 | 98.5 nA |  211 nA |     0.466 |
+| X3   | write from D          | tt, 25 C  | MPW3, MPWE3 | MNW3, MNWE3 | 9.84 nA | 29.2 nA |     0.337 |
+| X3   | write from D          | ss, -40 C | MPW3, MPWE3 | MNW3, MNWE3 | 85.0 pA |  598 pA |     0.142 |
+| X3   | write from D          | ff, 100 C | MPW3, MPWE3 | MNW3, MNWE3 |  397 nA |  387 nA |      1.02 |
+| X3   | keeper from X2 and X4 | tt, 25 C  | MPK3, MPKE3 | MNK3, MNKE3 | 2.46 nA | 25.6 nA |    0.0961 |
+| X3   | keeper from X2 and X4 | ss, -40 C | MPK3, MPKE3 | MNK3, MNKE3 | 21.6 pA |  842 pA |    0.0256 |
+| X3   | keeper from X2 and X4 | ff, 100 C | MPK3, MPKE3 | MNK3, MNKE3 | 98.5 nA |  211 nA |     0.466 |
+| X4   | write from DB         | tt, 25 C  | MPW4, MPWE4 | MNW4, MNWE4 | 9.84 nA | 29.2 nA |     0.337 |
+| X4   | write from DB         | ss, -40 C | MPW4, MPWE4 | MNW4, MNWE4 | 85.0 pA |  598 pA |     0.142 |
+| X4   | write from DB         | ff, 100 C | MPW4, MPWE4 | MNW4, MNWE4 |  397 nA |  387 nA |      1.02 |
+| X4   | keeper from X3 and X1 | tt, 25 C  | MPK4, MPKE4 | MNK4, MNKE4 | 2.46 nA | 25.6 nA |    0.0961 |
+| X4   | keeper from X3 and X1 | ss, -40 C | MPK4, MPKE4 | MNK4, MNKE4 | 21.6 pA |  842 pA |    0.0256 |
+| X4   | keeper from X3 and X1 | ff, 100 C | MPK4, MPKE4 | MNK4, MNKE4 | 98.5 nA |  211 nA |     0.466 |
+
+The plain inverters balance the on current of their pfet against that of their nfet below, W x nf times the on current per um at the device's L. Inverters of the same sizes share a row, named by their outputs.
+
+| Outputs                                   | Corner    |     I_p |     I_n | I_p / I_n |
+| ----------------------------------------- | --------- | ------: | ------: | --------: |
+| DB, GB1, G1, GB2, G2, GB3, G3, GB4, G4, Q | tt, 25 C  | 19.7 nA | 58.4 nA |     0.337 |
+| DB, GB1, G1, GB2, G2, GB3, G3, GB4, G4, Q | ss, -40 C |  170 pA | 1.20 nA |     0.142 |
+| DB, GB1, G1, GB2, G2, GB3, G3, GB4, G4, Q | ff, 100 C |  794 nA |  775 nA |      1.02 |
 <!-- end ratio -->
 
 The write stacks of the four nodes are alike, and so are the keeper stacks, so each node shows the same ratios. A write stack and its node's keeper are never on together, so no ratio between them is needed, and the currents of the keepers matter only while the latch holds. The length table below shows how much of its current each keeper gives up at L 0.18.
@@ -55,6 +175,22 @@ The write stacks of the four nodes are alike, and so are the keeper stacks, so e
 Every L is set against the other of the library's two lengths below. The off current is taken at the source terminal, where gmin adds nothing (ROLV device study, section 3).
 
 <!-- begin length -->
+Each transistor's on and off current at its drawn L, W x nf times the current per um, is set below against the other of the library's two lengths. The last two columns divide the other length's current by the drawn one's. An off current within 10 numerical floors of zero is given only as a bound, as in the device study, and its ratio is not given. Devices of the same model, W, fingers and L share a row.
+
+| Device                                                                                                           | Corner    | L (um) |      On | Off, source | Other L (um) | On there | Off there |
+| ---------------------------------------------------------------------------------------------------------------- | --------- | -----: | ------: | ----------: | -----------: | -------: | --------: |
+| MND, MNGB1, MNG1, MNGB2, MNG2, MNGB3, MNG3, MNGB4, MNG4, MNW1, MNWE1, MNW2, MNWE2, MNW3, MNWE3, MNW4, MNWE4, MNQ | tt, 25 C  |   0.15 | 58.4 nA |      221 fA |         0.18 |    0.875 |     0.728 |
+| MND, MNGB1, MNG1, MNGB2, MNG2, MNGB3, MNG3, MNGB4, MNG4, MNW1, MNWE1, MNW2, MNWE2, MNW3, MNWE3, MNW4, MNWE4, MNQ | ss, -40 C |   0.15 | 1.20 nA |     98.1 aA |         0.18 |     1.41 |     0.996 |
+| MND, MNGB1, MNG1, MNGB2, MNG2, MNGB3, MNG3, MNGB4, MNG4, MNW1, MNWE1, MNW2, MNWE2, MNW3, MNWE3, MNW4, MNWE4, MNQ | ff, 100 C |   0.15 |  775 nA |     55.7 pA |         0.18 |    0.545 |     0.487 |
+| MPD, MPGB1, MPG1, MPGB2, MPG2, MPGB3, MPG3, MPGB4, MPG4, MPW1, MPWE1, MPW2, MPWE2, MPW3, MPWE3, MPW4, MPWE4, MPQ | tt, 25 C  |   0.15 | 19.7 nA |     3.53 pA |         0.18 |    0.250 |    0.0462 |
+| MPD, MPGB1, MPG1, MPGB2, MPG2, MPGB3, MPG3, MPGB4, MPG4, MPW1, MPWE1, MPW2, MPWE2, MPW3, MPWE3, MPW4, MPWE4, MPQ | ss, -40 C |   0.15 |  170 pA |      149 aA |         0.18 |    0.254 |    0.0278 |
+| MPD, MPGB1, MPG1, MPGB2, MPG2, MPGB3, MPG3, MPGB4, MPG4, MPW1, MPWE1, MPW2, MPWE2, MPW3, MPWE3, MPW4, MPWE4, MPQ | ff, 100 C |   0.15 |  794 nA |     2.09 nA |         0.18 |    0.248 |     0.117 |
+| MPK1, MPKE1, MPK2, MPKE2, MPK3, MPKE3, MPK4, MPKE4                                                               | tt, 25 C  |   0.18 | 4.91 nA |      163 fA |         0.15 |     4.00 |      21.7 |
+| MPK1, MPKE1, MPK2, MPKE2, MPK3, MPKE3, MPK4, MPKE4                                                               | ss, -40 C |   0.18 | 43.1 pA |     4.15 aA |         0.15 |     3.94 |      36.0 |
+| MPK1, MPKE1, MPK2, MPKE2, MPK3, MPKE3, MPK4, MPKE4                                                               | ff, 100 C |   0.18 |  197 nA |      245 pA |         0.15 |     4.03 |      8.54 |
+| MNK1, MNKE1, MNK2, MNKE2, MNK3, MNKE3, MNK4, MNKE4                                                               | tt, 25 C  |   0.18 | 51.1 nA |      161 fA |         0.15 |     1.14 |      1.37 |
+| MNK1, MNKE1, MNK2, MNKE2, MNK3, MNKE3, MNK4, MNKE4                                                               | ss, -40 C |   0.18 | 1.68 nA |     97.7 aA |         0.15 |    0.710 |      1.00 |
+| MNK1, MNKE1, MNK2, MNKE2, MNK3, MNKE3, MNK4, MNKE4                                                               | ff, 100 C |   0.18 |  422 nA |     27.1 pA |         0.15 |     1.83 |      2.05 |
 <!-- end length -->
 
 At L 0.18 the keepers' pfets carry less current than at L 0.15 and leak less by a larger factor, as the last two columns show. That lowers the leakage of the latch at ff, 100 C, where the leakage of an L 0.15 pull-up is nearly all of a stage's energy per operation (ROLV device sizing, section 2). A keeper's only load is its node, which it restores after a disturbance.
@@ -64,11 +200,28 @@ At L 0.18 the keepers' pfets carry less current than at L 0.15 and leak less by 
 DLX_DICE_1 has two delay arcs, D to Q while the latch is transparent and the rising edge of GATE to Q, and neither carries a `when`. The cell_rise of the opening edge is taken with D = 1 and its cell_fall with D = 0 (ROLV characterisation, section 8.1). On that edge X1 falls (Q rises) once G1 has risen, after both inverters of its enable pair, and rises (Q falls) once GB1 has fallen, after the first. Each arc has a grid of its own, and each is given at its own middle point.
 
 <!-- begin timing -->
+The delays and output transitions of both arcs at the middle input slew and the middle load of each arc's own grid at each corner are as follows. D to Q is timed while the latch is transparent, and the rising edge of GATE opens it with Q rising for D = 1 and falling for D = 0. Rise and fall name the edge of the output.
+
+| Corner    | Arc              | Input slew |    Load | Rise delay | Fall delay | Rise transition | Fall transition |
+| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | --------------: | --------------: |
+| tt, 25 C  | D to Q           |     221 ns | 4.00 fF |     525 ns |     762 ns |          126 ns |         95.8 ns |
+| tt, 25 C  | GATE rising to Q |     221 ns | 4.00 fF |     704 ns |     813 ns |          117 ns |         96.2 ns |
+| ss, -40 C | D to Q           |    24.1 us | 4.00 fF |    60.3 us |    93.7 us |         13.9 us |         9.34 us |
+| ss, -40 C | GATE rising to Q |    24.1 us | 4.00 fF |    80.9 us |    98.1 us |         13.1 us |         9.40 us |
+| ff, 100 C | D to Q           |    8.66 ns | 4.00 fF |    26.9 ns |    26.2 ns |         6.41 ns |         5.99 ns |
+| ff, 100 C | GATE rising to Q |    8.66 ns | 4.00 fF |    33.8 ns |    30.3 ns |         5.63 ns |         5.78 ns |
 <!-- end timing -->
 
 Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
+Setup and hold of D against the falling edge of GATE, which closes the latch, are given below at the middle GATE slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_high of GATE, the open phase.
+
+| Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
+| --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
+| tt, 25 C  |    221 ns |  221 ns |      139 ns |      202 ns |   -55.4 ns |    -185 ns |      832 ns |
+| ss, -40 C |   24.1 us | 24.1 us |     12.4 us |     23.7 us |   -3.11 us |   -21.7 us |      114 us |
+| ff, 100 C |   8.66 ns | 8.66 ns |     8.99 ns |     8.99 ns |   -6.00 ns |   -8.39 ns |     27.8 ns |
 <!-- end constraints -->
 
 Q is driven from X1 alone, so the Liberty's delays follow the write of X1, while the value is held by all four nodes only once the last of them is written. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
@@ -86,16 +239,58 @@ The write study of the run `make write-study`, 2026-12-20 12:05 UTC, ngspice-45,
 ## 6. Energy and leakage
 
 <!-- begin energy -->
+The internal energy per output edge at the same points is as follows.
+
+| Corner    | Arc              | Input slew |    Load | Rise energy (fJ) | Fall energy (fJ) |
+| --------- | ---------------- | ---------: | ------: | ---------------: | ---------------: |
+| tt, 25 C  | D to Q           |     221 ns | 4.00 fF |             4.86 |             5.83 |
+| tt, 25 C  | GATE rising to Q |     221 ns | 4.00 fF |             8.26 |             7.73 |
+| ss, -40 C | D to Q           |    24.1 us | 4.00 fF |             4.76 |             5.68 |
+| ss, -40 C | GATE rising to Q |    24.1 us | 4.00 fF |             8.25 |             7.70 |
+| ff, 100 C | D to Q           |    8.66 ns | 4.00 fF |             5.02 |             6.08 |
+| ff, 100 C | GATE rising to Q |    8.66 ns | 4.00 fF |             8.37 |             7.89 |
 <!-- end energy -->
 
 The internal energy of the opening edge includes the switching of the four enable pairs, which the D to Q arc does not have.
 
 <!-- begin leakage -->
+The leakage power at each corner is given below for the states of the Liberty, in which Q names the stored value, and for their mean (the cell_leakage_power of the Liberty). A state that reads under 10.0 aW, or below zero, is not resolved by its operating point and no figure is given for it or for the mean.
+
+| Corner    | State       | Latch       |    Leakage |
+| --------- | ----------- | ----------- | ---------: |
+| tt, 25 C  | !D&GATE&!Q  | transparent |    10.7 pW |
+| tt, 25 C  | D&GATE&Q    | transparent |    10.7 pW |
+| tt, 25 C  | !D&!GATE&!Q | holding     |    9.36 pW |
+| tt, 25 C  | D&!GATE&!Q  | holding     |    12.6 pW |
+| tt, 25 C  | !D&!GATE&Q  | holding     |    9.97 pW |
+| tt, 25 C  | D&!GATE&Q   | holding     |    9.36 pW |
+| tt, 25 C  | mean        |             |    10.4 pW |
+| ss, -40 C | !D&GATE&!Q  | transparent |    16.5 aW |
+| ss, -40 C | D&GATE&Q    | transparent |    15.0 aW |
+| ss, -40 C | !D&!GATE&!Q | holding     | unresolved |
+| ss, -40 C | D&!GATE&!Q  | holding     |    50.9 aW |
+| ss, -40 C | !D&!GATE&Q  | holding     |    60.9 aW |
+| ss, -40 C | D&!GATE&Q   | holding     | unresolved |
+| ss, -40 C | mean        |             | unresolved |
+| ff, 100 C | !D&GATE&!Q  | transparent |    6.00 nW |
+| ff, 100 C | D&GATE&Q    | transparent |    6.00 nW |
+| ff, 100 C | !D&!GATE&!Q | holding     |    5.41 nW |
+| ff, 100 C | D&!GATE&!Q  | holding     |    7.16 nW |
+| ff, 100 C | !D&!GATE&Q  | holding     |    5.58 nW |
+| ff, 100 C | D&!GATE&Q   | holding     |    5.41 nW |
+| ff, 100 C | mean        |             |    5.93 nW |
 <!-- end leakage -->
 
 The six states are those of the Liberty. Two are transparent, with Q equal to D, and four hold either stored value under either D (ROLV characterisation, section 8.1). In a holding state whose D differs from Q, the data device that is on in each write stack pulls against its node, so the whole supply lies across the write enable that is off. Where D equals Q, that data device agrees with its node.
 
 <!-- begin summary -->
+Delay, energy and leakage are set side by side below for the middle of each arc's grid. Each corner gives the slower of the 2 arcs there, the one whose slower delay is the greater, at its own middle point. The energy is that of one rise and one fall of the output, the mean over the 2 arcs, and the leakage is the mean over the states of the leakage table, unresolved where a state is.
+
+| Corner    | Slower arc       | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) |    Leakage |
+| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ---------: |
+| tt, 25 C  | GATE rising to Q |     221 ns | 4.00 fF |     704 ns |     813 ns |                     13.3 |    10.4 pW |
+| ss, -40 C | GATE rising to Q |    24.1 us | 4.00 fF |    80.9 us |    98.1 us |                     13.2 | unresolved |
+| ff, 100 C | GATE rising to Q |    8.66 ns | 4.00 fF |    33.8 ns |    30.3 ns |                     13.7 |    5.93 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -109,6 +304,13 @@ In the adder8 block the enable of every latch toggles once in every clock, and i
 The Liberty holds no internal energy for an edge of GATE that leaves Q unchanged, so the energy that the enable pairs take inside the cell on such an edge is not counted. The enable term is only the charge of the pin, and it understates the cost of the clock by the internal energy of the eight enable inverters.
 
 <!-- begin operation -->
+The energy of one operation at the planning clock of 4.096 kHz is taken as one rise and one fall of GATE, 0.25 times one rise and one fall of the output with its load charged, and the leakage over one period of 244 us. The enable term is the charge of the GATE pin, its mean capacitance times VDD squared. The output's energy is the mean over the 2 arcs, each taken at the corner's load of 3 INV_1 A inputs and at the input slew that INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is that of the slower arc at the same point. Where the leakage is unresolved, the energy per operation is bounded below by the enable and output terms alone.
+
+| Corner    | Slower arc       | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) |    Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ---------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ---------: | -----------------: | ------------: |
+| tt, 25 C  | GATE rising to Q |    57.0 ns | 3.30 fF |  fall 694 ns |        2.18 |              14.4 |    10.4 pW |               8.32 |           31% |
+| ss, -40 C | GATE rising to Q |    6.12 us | 3.07 fF | fall 84.1 us |        2.10 |              14.1 | unresolved |             > 5.64 |    unresolved |
+| ff, 100 C | GATE rising to Q |    2.50 ns | 3.72 fF | rise 29.7 ns |        2.32 |              14.8 |    5.93 nW |               1450 |          100% |
 <!-- end operation -->
 
 ## 8. Node separation
@@ -116,6 +318,12 @@ The Liberty holds no internal energy for an edge of GATE that leaves Q unchanged
 A particle that deposits charge near two nodes of the same value at once can flip a DICE latch, where a strike on one node cannot (ROLV design review table, section 2, finding S3). The storage devices therefore lie in the order X1, X2, X3, X4 along both diffusion rows, so a strip of the other pair lies between the strips of X1 and X3, and between those of X2 and X4. A node's collection set holds every source or drain region on the node and the midpoints of its four stacks (XnKP, XnKN, XnWP, XnWN), because a midpoint conducts to the node while the latch holds (section 5, finding W3). The same-type collection sets of X1 and X3, and of X2 and X4, must be at least 1.5 um apart edge to edge. Every keeper stack faces its rail contact away from the node's partner, so its midpoint lies farther from the partner than the node's own drain. `rolv.spacing` checks the order and the midpoints and measures the distances, and `tests/test_spacing.py` holds both DICE cells to them.
 
 <!-- begin spacing -->
+The same-type collection sets of X1 and X3, and of X2 and X4, are measured edge to edge by rolv.spacing on the layout of DLX_DICE_1 built in memory by rolv.layout. A node's collection set holds its source and drain regions and the midpoints of its four stacks. The least distance of each pair is set against the limit below, with the closest regions.
+
+| Nodes  | n diffusion (um) | p diffusion (um) | Least (um) | Limit (um) | Closest regions  |
+| ------ | ---------------: | ---------------: | ---------: | ---------: | ---------------- |
+| X1, X3 |            9.230 |            9.230 |      9.230 |        1.5 | X1WN to X3WN (n) |
+| X2, X4 |            9.230 |            9.230 |      9.230 |        1.5 | X2WN to X4WN (n) |
 <!-- end spacing -->
 
 ## 9. Upset tolerance
