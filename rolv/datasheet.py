@@ -1006,7 +1006,7 @@ def latch_ratio_block(name, sources):
     return "\n".join(out)
 
 
-def constraint_point(constraints, key, where):
+def constraint_point(constraints, key):
     """The middle of a constraint table's grid and the rise and fall figures there."""
     tables = constraints[key]
     grid = tables["rise_constraint"]
@@ -1031,7 +1031,7 @@ def constraints_block(name, sources):
             key = (held.gate, kinds[kind])
             if key not in constraints:
                 raise DatasheetError(f"{where} has no {kinds[kind]} against {held.gate}")
-            centre, rise, fall = constraint_point(constraints, key, where)
+            centre, rise, fall = constraint_point(constraints, key)
             if point is not None and centre != point:
                 raise DatasheetError(f"{where} has setup and hold grids of different middles")
             point = centre
