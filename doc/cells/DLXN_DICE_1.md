@@ -6,7 +6,7 @@
 # DLXN_DICE_1 DICE latch, open low
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 12:42 UTC, ngspice-45, commit cba4963, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -42,11 +42,11 @@ The input capacitance of each pin at each corner, for a rising and a falling inp
 
 | Corner    | Pin    | Rise (fF) | Fall (fF) |
 | --------- | ------ | --------: | --------: |
-| tt, 25 C  | D      |      5.98 |      5.95 |
+| tt, 25 C  | D      |      5.98 |      5.96 |
 | tt, 25 C  | GATE_N |      10.3 |      10.1 |
 | ss, -40 C | D      |      5.74 |      5.70 |
 | ss, -40 C | GATE_N |      9.95 |      9.80 |
-| ff, 100 C | D      |      6.40 |      6.40 |
+| ff, 100 C | D      |      6.40 |      6.39 |
 | ff, 100 C | GATE_N |      10.8 |      10.7 |
 <!-- end pins -->
 
@@ -220,7 +220,7 @@ Setup and hold of D against the rising edge of GATE_N, which closes the latch, a
 | Corner    | GATE_N slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | ----------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
 | tt, 25 C  |      228 ns |  228 ns |      185 ns |      224 ns |    -171 ns |    -189 ns |      839 ns |
-| ss, -40 C |     24.7 us | 24.7 us |     23.8 us |     32.1 us |   -17.5 us |   -22.1 us |      119 us |
+| ss, -40 C |     24.7 us | 24.7 us |     23.8 us |     32.1 us |   -19.1 us |   -22.1 us |      119 us |
 | ff, 100 C |     8.07 ns | 8.07 ns |     8.03 ns |     7.46 ns |   -7.45 ns |   -5.74 ns |     22.2 ns |
 <!-- end constraints -->
 
@@ -246,7 +246,7 @@ The internal energy per output edge at the same points is as follows.
 | tt, 25 C  | D to Q              |     228 ns | 4.00 fF |             4.88 |             5.87 |
 | tt, 25 C  | GATE_N falling to Q |     228 ns | 4.00 fF |             10.5 |             10.3 |
 | ss, -40 C | D to Q              |    24.7 us | 4.00 fF |             4.79 |             5.72 |
-| ss, -40 C | GATE_N falling to Q |    24.7 us | 4.00 fF |             10.3 |             10.2 |
+| ss, -40 C | GATE_N falling to Q |    24.7 us | 4.00 fF |             10.4 |             10.2 |
 | ff, 100 C | D to Q              |    8.07 ns | 4.00 fF |             5.05 |             6.13 |
 | ff, 100 C | GATE_N falling to Q |    8.07 ns | 4.00 fF |             10.7 |             10.6 |
 <!-- end energy -->
@@ -256,29 +256,29 @@ The internal energy of the opening edge includes the switching of the four enabl
 <!-- begin leakage -->
 The leakage power at each corner is given below for the states of the Liberty, in which Q names the stored value, and for their mean (the cell_leakage_power of the Liberty). A state that reads under 10.0 aW, or below zero, is not resolved by its operating point and no figure is given for it or for the mean.
 
-| Corner    | State         | Latch       |    Leakage |
-| --------- | ------------- | ----------- | ---------: |
-| tt, 25 C  | !D&!GATE_N&!Q | transparent |    10.7 pW |
-| tt, 25 C  | D&!GATE_N&Q   | transparent |    10.7 pW |
-| tt, 25 C  | !D&GATE_N&!Q  | holding     |    9.36 pW |
-| tt, 25 C  | D&GATE_N&!Q   | holding     |    12.6 pW |
-| tt, 25 C  | !D&GATE_N&Q   | holding     |    9.97 pW |
-| tt, 25 C  | D&GATE_N&Q    | holding     |    9.36 pW |
-| tt, 25 C  | mean          |             |    10.4 pW |
-| ss, -40 C | !D&!GATE_N&!Q | transparent |    18.4 aW |
-| ss, -40 C | D&!GATE_N&Q   | transparent |    18.0 aW |
-| ss, -40 C | !D&GATE_N&!Q  | holding     | unresolved |
-| ss, -40 C | D&GATE_N&!Q   | holding     | unresolved |
-| ss, -40 C | !D&GATE_N&Q   | holding     |    61.2 aW |
-| ss, -40 C | D&GATE_N&Q    | holding     | unresolved |
-| ss, -40 C | mean          |             | unresolved |
-| ff, 100 C | !D&!GATE_N&!Q | transparent |    6.00 nW |
-| ff, 100 C | D&!GATE_N&Q   | transparent |    6.00 nW |
-| ff, 100 C | !D&GATE_N&!Q  | holding     |    5.41 nW |
-| ff, 100 C | D&GATE_N&!Q   | holding     |    7.16 nW |
-| ff, 100 C | !D&GATE_N&Q   | holding     |    5.58 nW |
-| ff, 100 C | D&GATE_N&Q    | holding     |    5.41 nW |
-| ff, 100 C | mean          |             |    5.93 nW |
+| Corner    | State         | Latch       | Leakage |
+| --------- | ------------- | ----------- | ------: |
+| tt, 25 C  | !D&!GATE_N&!Q | transparent | 10.7 pW |
+| tt, 25 C  | D&!GATE_N&Q   | transparent | 10.7 pW |
+| tt, 25 C  | !D&GATE_N&!Q  | holding     | 9.36 pW |
+| tt, 25 C  | D&GATE_N&!Q   | holding     | 12.6 pW |
+| tt, 25 C  | !D&GATE_N&Q   | holding     | 9.97 pW |
+| tt, 25 C  | D&GATE_N&Q    | holding     | 9.36 pW |
+| tt, 25 C  | mean          |             | 10.4 pW |
+| ss, -40 C | !D&!GATE_N&!Q | transparent | 1.23 fW |
+| ss, -40 C | D&!GATE_N&Q   | transparent | 1.23 fW |
+| ss, -40 C | !D&GATE_N&!Q  | holding     |  185 aW |
+| ss, -40 C | D&GATE_N&!Q   | holding     |  282 aW |
+| ss, -40 C | !D&GATE_N&Q   | holding     |  246 aW |
+| ss, -40 C | D&GATE_N&Q    | holding     |  195 aW |
+| ss, -40 C | mean          |             |  560 aW |
+| ff, 100 C | !D&!GATE_N&!Q | transparent | 6.00 nW |
+| ff, 100 C | D&!GATE_N&Q   | transparent | 6.00 nW |
+| ff, 100 C | !D&GATE_N&!Q  | holding     | 5.41 nW |
+| ff, 100 C | D&GATE_N&!Q   | holding     | 7.16 nW |
+| ff, 100 C | !D&GATE_N&Q   | holding     | 5.58 nW |
+| ff, 100 C | D&GATE_N&Q    | holding     | 5.41 nW |
+| ff, 100 C | mean          |             | 5.93 nW |
 <!-- end leakage -->
 
 The six states are those of the Liberty. Two are transparent, with Q equal to D, and four hold either stored value under either D (ROLV characterisation, section 8.1). In a holding state whose D differs from Q, the data device that is on in each write stack pulls against its node, so the whole supply lies across the write enable that is off. Where D equals Q, that data device agrees with its node.
@@ -286,11 +286,11 @@ The six states are those of the Liberty. Two are transparent, with Q equal to D,
 <!-- begin summary -->
 Delay, energy and leakage are set side by side below for the middle of each arc's grid. Each corner gives the slower of the 2 arcs there, the one whose slower delay is the greater, at its own middle point. The energy is that of one rise and one fall of the output, the mean over the 2 arcs, and the leakage is the mean over the states of the leakage table, unresolved where a state is.
 
-| Corner    | Slower arc          | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) |    Leakage |
-| --------- | ------------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ---------: |
-| tt, 25 C  | GATE_N falling to Q |     228 ns | 4.00 fF |     643 ns |     970 ns |                     15.8 |    10.4 pW |
-| ss, -40 C | GATE_N falling to Q |    24.7 us | 4.00 fF |    75.6 us |     118 us |                     15.5 | unresolved |
-| ff, 100 C | GATE_N falling to Q |    8.07 ns | 4.00 fF |    29.3 ns |    34.4 ns |                     16.3 |    5.93 nW |
+| Corner    | Slower arc          | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
+| --------- | ------------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
+| tt, 25 C  | GATE_N falling to Q |     228 ns | 4.00 fF |     643 ns |     970 ns |                     15.8 | 10.4 pW |
+| ss, -40 C | GATE_N falling to Q |    24.7 us | 4.00 fF |    75.6 us |     118 us |                     15.6 |  560 aW |
+| ff, 100 C | GATE_N falling to Q |    8.07 ns | 4.00 fF |    29.3 ns |    34.4 ns |                     16.3 | 5.93 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -306,11 +306,11 @@ The Liberty holds no internal energy for an edge of GATE_N that leaves Q unchang
 <!-- begin operation -->
 The energy of one operation at the planning clock of 4.096 kHz is taken as one rise and one fall of GATE_N, 0.25 times one rise and one fall of the output with its load charged, and the leakage over one period of 244 us. The enable term is the charge of the GATE_N pin, its mean capacitance times VDD squared. The output's energy is the mean over the 2 arcs, each taken at the corner's load of 3 INV_1 A inputs and at the input slew that INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is that of the slower arc at the same point. Where the leakage is unresolved, the energy per operation is bounded below by the enable and output terms alone.
 
-| Corner    | Slower arc          | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) |    Leakage | Energy per op (fJ) | Leakage share |
-| --------- | ------------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ---------: | -----------------: | ------------: |
-| tt, 25 C  | GATE_N falling to Q |    57.0 ns | 3.30 fF |  fall 859 ns |        2.54 |              16.7 |    10.4 pW |               9.28 |           27% |
-| ss, -40 C | GATE_N falling to Q |    6.12 us | 3.07 fF |  fall 105 us |        2.47 |              16.4 | unresolved |             > 6.56 |    unresolved |
-| ff, 100 C | GATE_N falling to Q |    2.50 ns | 3.72 fF | fall 31.3 ns |        2.68 |              17.4 |    5.93 nW |               1450 |          100% |
+| Corner    | Slower arc          | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ------------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | GATE_N falling to Q |    57.0 ns | 3.30 fF |  fall 859 ns |        2.54 |              16.7 | 10.4 pW |               9.28 |           27% |
+| ss, -40 C | GATE_N falling to Q |    6.12 us | 3.07 fF |  fall 105 us |        2.47 |              16.4 |  560 aW |               6.56 |            0% |
+| ff, 100 C | GATE_N falling to Q |    2.50 ns | 3.72 fF | fall 31.3 ns |        2.68 |              17.4 | 5.93 nW |               1450 |          100% |
 <!-- end operation -->
 
 ## 8. Node separation

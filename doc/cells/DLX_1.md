@@ -6,7 +6,7 @@
 # DLX_1 latch
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 12:42 UTC, ngspice-45, commit cba4963, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -208,16 +208,16 @@ The leakage power at each corner is given below for the states of the Liberty, i
 | --------- | ----------- | ----------- | ------: |
 | tt, 25 C  | !D&GATE&!Q  | transparent | 3.30 pW |
 | tt, 25 C  | D&GATE&Q    | transparent | 3.05 pW |
-| tt, 25 C  | !D&!GATE&!Q | holding     | 3.23 pW |
+| tt, 25 C  | !D&!GATE&!Q | holding     | 3.25 pW |
 | tt, 25 C  | D&!GATE&!Q  | holding     | 3.34 pW |
 | tt, 25 C  | !D&!GATE&Q  | holding     | 3.33 pW |
-| tt, 25 C  | D&!GATE&Q   | holding     | 2.40 pW |
+| tt, 25 C  | D&!GATE&Q   | holding     | 2.42 pW |
 | tt, 25 C  | mean        |             | 3.11 pW |
 | ss, -40 C | !D&GATE&!Q  | transparent |  170 aW |
-| ss, -40 C | D&GATE&Q    | transparent |  172 aW |
-| ss, -40 C | !D&!GATE&!Q | holding     |  142 aW |
-| ss, -40 C | D&!GATE&!Q  | holding     |  169 aW |
-| ss, -40 C | !D&!GATE&Q  | holding     |  169 aW |
+| ss, -40 C | D&GATE&Q    | transparent |  171 aW |
+| ss, -40 C | !D&!GATE&!Q | holding     |  145 aW |
+| ss, -40 C | D&!GATE&!Q  | holding     |  174 aW |
+| ss, -40 C | !D&!GATE&Q  | holding     |  163 aW |
 | ss, -40 C | D&!GATE&Q   | holding     |  125 aW |
 | ss, -40 C | mean        |             |  158 aW |
 | ff, 100 C | !D&GATE&!Q  | transparent | 1.90 nW |

@@ -6,7 +6,7 @@
 # DLX_DICE_1 DICE latch
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 12:42 UTC, ngspice-45, commit cba4963, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 13:01 UTC, ngspice-45, commit 81c1fea, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -44,7 +44,7 @@ The input capacitance of each pin at each corner, for a rising and a falling inp
 | --------- | ---- | --------: | --------: |
 | tt, 25 C  | D    |      5.91 |      5.89 |
 | tt, 25 C  | GATE |      8.63 |      8.78 |
-| ss, -40 C | D    |      5.67 |      5.63 |
+| ss, -40 C | D    |      5.67 |      5.64 |
 | ss, -40 C | GATE |      8.33 |      8.48 |
 | ff, 100 C | D    |      6.33 |      6.33 |
 | ff, 100 C | GATE |      9.19 |      9.33 |
@@ -220,7 +220,7 @@ Setup and hold of D against the falling edge of GATE, which closes the latch, ar
 | Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
 | tt, 25 C  |    221 ns |  221 ns |      139 ns |      202 ns |   -55.4 ns |    -185 ns |      832 ns |
-| ss, -40 C |   24.1 us | 24.1 us |     12.4 us |     23.7 us |   -3.11 us |   -21.7 us |      114 us |
+| ss, -40 C |   24.1 us | 24.1 us |     12.4 us |     23.7 us |   -7.77 us |   -21.7 us |      114 us |
 | ff, 100 C |   8.66 ns | 8.66 ns |     8.99 ns |     8.99 ns |   -6.00 ns |   -8.39 ns |     27.8 ns |
 <!-- end constraints -->
 
@@ -256,29 +256,29 @@ The internal energy of the opening edge includes the switching of the four enabl
 <!-- begin leakage -->
 The leakage power at each corner is given below for the states of the Liberty, in which Q names the stored value, and for their mean (the cell_leakage_power of the Liberty). A state that reads under 10.0 aW, or below zero, is not resolved by its operating point and no figure is given for it or for the mean.
 
-| Corner    | State       | Latch       |    Leakage |
-| --------- | ----------- | ----------- | ---------: |
-| tt, 25 C  | !D&GATE&!Q  | transparent |    10.7 pW |
-| tt, 25 C  | D&GATE&Q    | transparent |    10.7 pW |
-| tt, 25 C  | !D&!GATE&!Q | holding     |    9.36 pW |
-| tt, 25 C  | D&!GATE&!Q  | holding     |    12.6 pW |
-| tt, 25 C  | !D&!GATE&Q  | holding     |    9.97 pW |
-| tt, 25 C  | D&!GATE&Q   | holding     |    9.36 pW |
-| tt, 25 C  | mean        |             |    10.4 pW |
-| ss, -40 C | !D&GATE&!Q  | transparent |    16.5 aW |
-| ss, -40 C | D&GATE&Q    | transparent |    15.0 aW |
-| ss, -40 C | !D&!GATE&!Q | holding     | unresolved |
-| ss, -40 C | D&!GATE&!Q  | holding     |    50.9 aW |
-| ss, -40 C | !D&!GATE&Q  | holding     |    60.9 aW |
-| ss, -40 C | D&!GATE&Q   | holding     | unresolved |
-| ss, -40 C | mean        |             | unresolved |
-| ff, 100 C | !D&GATE&!Q  | transparent |    6.00 nW |
-| ff, 100 C | D&GATE&Q    | transparent |    6.00 nW |
-| ff, 100 C | !D&!GATE&!Q | holding     |    5.41 nW |
-| ff, 100 C | D&!GATE&!Q  | holding     |    7.16 nW |
-| ff, 100 C | !D&!GATE&Q  | holding     |    5.58 nW |
-| ff, 100 C | D&!GATE&Q   | holding     |    5.41 nW |
-| ff, 100 C | mean        |             |    5.93 nW |
+| Corner    | State       | Latch       | Leakage |
+| --------- | ----------- | ----------- | ------: |
+| tt, 25 C  | !D&GATE&!Q  | transparent | 10.7 pW |
+| tt, 25 C  | D&GATE&Q    | transparent | 10.7 pW |
+| tt, 25 C  | !D&!GATE&!Q | holding     | 9.36 pW |
+| tt, 25 C  | D&!GATE&!Q  | holding     | 12.6 pW |
+| tt, 25 C  | !D&!GATE&Q  | holding     | 9.97 pW |
+| tt, 25 C  | D&!GATE&Q   | holding     | 9.36 pW |
+| tt, 25 C  | mean        |             | 10.4 pW |
+| ss, -40 C | !D&GATE&!Q  | transparent | 1.23 fW |
+| ss, -40 C | D&GATE&Q    | transparent | 1.23 fW |
+| ss, -40 C | !D&!GATE&!Q | holding     |  468 aW |
+| ss, -40 C | D&!GATE&!Q  | holding     |  223 aW |
+| ss, -40 C | !D&!GATE&Q  | holding     |  206 aW |
+| ss, -40 C | D&!GATE&Q   | holding     |  483 aW |
+| ss, -40 C | mean        |             |  639 aW |
+| ff, 100 C | !D&GATE&!Q  | transparent | 6.00 nW |
+| ff, 100 C | D&GATE&Q    | transparent | 6.00 nW |
+| ff, 100 C | !D&!GATE&!Q | holding     | 5.41 nW |
+| ff, 100 C | D&!GATE&!Q  | holding     | 7.16 nW |
+| ff, 100 C | !D&!GATE&Q  | holding     | 5.58 nW |
+| ff, 100 C | D&!GATE&Q   | holding     | 5.41 nW |
+| ff, 100 C | mean        |             | 5.93 nW |
 <!-- end leakage -->
 
 The six states are those of the Liberty. Two are transparent, with Q equal to D, and four hold either stored value under either D (ROLV characterisation, section 8.1). In a holding state whose D differs from Q, the data device that is on in each write stack pulls against its node, so the whole supply lies across the write enable that is off. Where D equals Q, that data device agrees with its node.
@@ -286,11 +286,11 @@ The six states are those of the Liberty. Two are transparent, with Q equal to D,
 <!-- begin summary -->
 Delay, energy and leakage are set side by side below for the middle of each arc's grid. Each corner gives the slower of the 2 arcs there, the one whose slower delay is the greater, at its own middle point. The energy is that of one rise and one fall of the output, the mean over the 2 arcs, and the leakage is the mean over the states of the leakage table, unresolved where a state is.
 
-| Corner    | Slower arc       | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) |    Leakage |
-| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ---------: |
-| tt, 25 C  | GATE rising to Q |     221 ns | 4.00 fF |     704 ns |     813 ns |                     13.3 |    10.4 pW |
-| ss, -40 C | GATE rising to Q |    24.1 us | 4.00 fF |    80.9 us |    98.1 us |                     13.2 | unresolved |
-| ff, 100 C | GATE rising to Q |    8.66 ns | 4.00 fF |    33.8 ns |    30.3 ns |                     13.7 |    5.93 nW |
+| Corner    | Slower arc       | Input slew |    Load | Rise delay | Fall delay | Energy, rise + fall (fJ) | Leakage |
+| --------- | ---------------- | ---------: | ------: | ---------: | ---------: | -----------------------: | ------: |
+| tt, 25 C  | GATE rising to Q |     221 ns | 4.00 fF |     704 ns |     813 ns |                     13.3 | 10.4 pW |
+| ss, -40 C | GATE rising to Q |    24.1 us | 4.00 fF |    80.9 us |    98.1 us |                     13.2 |  639 aW |
+| ff, 100 C | GATE rising to Q |    8.66 ns | 4.00 fF |    33.8 ns |    30.3 ns |                     13.7 | 5.93 nW |
 <!-- end summary -->
 
 ## 7. Energy per operation
@@ -306,11 +306,11 @@ The Liberty holds no internal energy for an edge of GATE that leaves Q unchanged
 <!-- begin operation -->
 The energy of one operation at the planning clock of 4.096 kHz is taken as one rise and one fall of GATE, 0.25 times one rise and one fall of the output with its load charged, and the leakage over one period of 244 us. The enable term is the charge of the GATE pin, its mean capacitance times VDD squared. The output's energy is the mean over the 2 arcs, each taken at the corner's load of 3 INV_1 A inputs and at the input slew that INV_1 gives into that load when driven by its own output slew, found in 3 passes. The slower delay is that of the slower arc at the same point. Where the leakage is unresolved, the energy per operation is bounded below by the enable and output terms alone.
 
-| Corner    | Slower arc       | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) |    Leakage | Energy per op (fJ) | Leakage share |
-| --------- | ---------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ---------: | -----------------: | ------------: |
-| tt, 25 C  | GATE rising to Q |    57.0 ns | 3.30 fF |  fall 694 ns |        2.18 |              14.4 |    10.4 pW |               8.32 |           31% |
-| ss, -40 C | GATE rising to Q |    6.12 us | 3.07 fF | fall 84.1 us |        2.10 |              14.1 | unresolved |             > 5.64 |    unresolved |
-| ff, 100 C | GATE rising to Q |    2.50 ns | 3.72 fF | rise 29.7 ns |        2.32 |              14.8 |    5.93 nW |               1450 |          100% |
+| Corner    | Slower arc       | Input slew |    Load | Slower delay | Enable (fJ) | Output cycle (fJ) | Leakage | Energy per op (fJ) | Leakage share |
+| --------- | ---------------- | ---------: | ------: | -----------: | ----------: | ----------------: | ------: | -----------------: | ------------: |
+| tt, 25 C  | GATE rising to Q |    57.0 ns | 3.30 fF |  fall 694 ns |        2.18 |              14.4 | 10.4 pW |               8.32 |           31% |
+| ss, -40 C | GATE rising to Q |    6.12 us | 3.07 fF | fall 84.1 us |        2.10 |              14.1 |  639 aW |               5.64 |            0% |
+| ff, 100 C | GATE rising to Q |    2.50 ns | 3.72 fF | rise 29.7 ns |        2.32 |              14.8 | 5.93 nW |               1450 |          100% |
 <!-- end operation -->
 
 ## 8. Node separation
