@@ -4,12 +4,7 @@
 
 import pytest
 
-from rolv import layout, library, tech
-
-
-# Drawn cells whose Liberty, datasheet and Verilog model come with the latch
-# characteriser. The Liberty test below fails once one of them is characterised.
-UNCHARACTERISED = ("DLX_1", "DLX_DICE_1", "DLXN_DICE_1")
+from rolv import layout, tech
 
 
 @pytest.fixture(scope="session")

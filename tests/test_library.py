@@ -12,7 +12,6 @@ from rolv.layout import Dice, Gate, Latch
 from rolv.library import CELLS, RECORDS, Cell, LibraryError
 from rolv.sizing import ROOT
 from rolv.study import hd
-from tests.conftest import UNCHARACTERISED
 
 
 def signoff_cells():
