@@ -75,7 +75,7 @@ The machine needs the SKY130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngs
 |---|---|---|
 | pytest | `python3 -m pytest -q` | the tests of the project's own code, which run no flow |
 | readback | `make readback` | reads the committed LEF and Liberty in OpenROAD, OpenSTA and Yosys, and fails on any warning |
-| views | `make views extract` | draws the GDS, runs the project's rule check (`rolv.rules`), writes schematics and LEF, then extracts each cell with `signoff extract` |
+| views | `make views extract` | draws the GDS, runs the project's rule check (`rolv.rules`) and the latches' write rules (`rolv.writes`), writes schematics and LEF, then extracts each cell with `signoff extract` |
 | lib | `make lib` | characterises every drawn cell at the three corners and writes the Liberty and Verilog into `build/` |
 | studies | `make hd-study` | runs the hd side-by-side study into `build/doc/`, where its hand check is judged |
 | signoff | `make signoff` | runs `signoff run signoff/rolv.toml` |
@@ -93,6 +93,7 @@ The other targets are listed below.
 | `make device-study` | `doc/device-study.md` |
 | `make hd-comparison` | `doc/hd-comparison.md` |
 | `make write-study` | `doc/latch-writes.md` and its figures, `doc/latch-writes.json`: write and hold times of the latches' storage nodes |
+| `make latch-scan` | the second simulation of the latches' setup, hold and pulse width, a fixed-step scan at the middle of each constraint grid (`doc/characterisation.md`, section 8.6) |
 | `make output-capacitance` | the second simulation of INV_1's output energy (`doc/characterisation.md`, section 6) |
 
 `make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter. Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry of `signoff/rolv.toml` with the build that its patch needs. Sign-off plants it in a copy of the project and requires a check that passes here to fail there. `aoi21_swap_a1_b1` exchanges A1 and B1 of AOI21_1 in the schematic and the layout alike, so LVS still matches, and the logic check must find the wrong function.

@@ -243,48 +243,50 @@ The nine latch sessions took 32.5 CPU-minutes of the run's 48.3, against 15.7 fo
 
 Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never leave 10% of its rail. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
 
-The scans come from the run `make latch-scan`, 2026-12-20 13:15 UTC, ngspice-45, commit 9d5907f, on the results of section 8.5. Its command, `python3 -m rolv.study.latch_scan`, was run once for each latch, in three processes. They are listed below, one row for each kind of figure.
+The scans come from the runs `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba (DLX_DICE_1), and `python3 -m rolv.study.latch_scan DLX_1` and `python3 -m rolv.study.latch_scan DLXN_DICE_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of section 8.5. The two commits differ only in documents and in the datasheet generator. They are listed below, one row for each kind of figure.
 
 | cell | corner | slews | figure | scan | bisection | scan step | within a step |
 |---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 20.6 ns | 17.5 ns | yes |
-| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 17.5 ns | 10.3 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 15.4 ns | 17.5 ns | yes |
+| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 35.1 ns | 30.8 ns | 17.5 ns | yes |
 | DLX_1 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes |
-| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | 0 ns | 2.02 us | yes |
-| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 1.19 us | 2.02 us | no |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | -593 ns | 2.02 us | yes |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 3.56 us | 2.02 us | yes |
 | DLX_1 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes |
-| DLX_1 | ff_100C_0v50 | 6.71 ns | setup, D rising | 4.96 ns | 4.57 ns | 709 ps | yes |
-| DLX_1 | ff_100C_0v50 | 6.71 ns | hold, D rising | -2.13 ns | -2.49 ns | 709 ps | yes |
-| DLX_1 | ff_100C_0v50 | 6.71 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 221 ns | setup, D rising | 142 ns | 139 ns | 23.7 ns | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 221 ns | hold, D rising | -47.3 ns | -55.4 ns | 23.7 ns | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 221 ns | pulse width, writing 1 | 378 ns | 370 ns | 23.7 ns | yes |
-| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | setup, D rising | 13.3 us | 12.4 us | 2.65 us | yes |
-| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | hold, D rising | -5.31 us | -7.77 us | 2.65 us | yes |
-| DLX_DICE_1 | ss_n40C_0v50 | 24.1 us | pulse width, writing 1 | 42.5 us | 44 us | 2.65 us | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | setup, D rising | 9.21 ns | 8.99 ns | 1.02 ns | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | hold, D rising | -6.14 ns | -6 ns | 1.02 ns | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.66 ns | pulse width, writing 1 | 15.4 ns | 16 ns | 1.02 ns | yes |
-| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | setup, D rising | 194 ns | 185 ns | 24.3 ns | yes |
-| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | hold, D rising | -170 ns | -171 ns | 24.3 ns | yes |
-| DLXN_DICE_1 | tt_025C_0v50 | 228 ns | pulse width, writing 1 | 437 ns | 427 ns | 24.3 ns | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | setup, D rising | 24.4 us | 23.8 us | 2.71 us | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | hold, D rising | -19 us | -19.1 us | 2.71 us | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 24.7 us | pulse width, writing 1 | 51.5 us | 52.9 us | 2.71 us | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | setup, D rising | 7.83 ns | 8.03 ns | 979 ps | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | hold, D rising | -6.85 ns | -7.45 ns | 979 ps | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 8.07 ns | pulse width, writing 1 | 13.7 ns | 14.3 ns | 979 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | setup, D rising | 4.96 ns | 4.36 ns | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | hold, D rising | -709 ps | -830 ps | 709 ps | yes |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | setup, D rising | 174 ns | 159 ns | 21.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | hold, D rising | 21.7 ns | 19.1 ns | 21.7 ns | yes |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | pulse width, writing 1 | 369 ns | 360 ns | 21.7 ns | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | setup, D rising | 17.3 us | 14.5 us | 2.47 us | no |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | hold, D rising | 2.47 us | 2.17 us | 2.47 us | yes |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | pulse width, writing 1 | 41.9 us | 40.9 us | 2.47 us | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | setup, D rising | 9.42 ns | 9.11 ns | 942 ps | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | hold, D rising | -942 ps | -1.66 ns | 942 ps | yes |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | pulse width, writing 1 | 15.1 ns | 15.2 ns | 942 ps | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | setup, D rising | 198 ns | 174 ns | 22.1 ns | no |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | hold, D rising | -154 ns | -155 ns | 22.1 ns | yes |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | pulse width, writing 1 | 419 ns | 409 ns | 22.1 ns | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | setup, D rising | 22.5 us | 21.9 us | 2.50 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | hold, D rising | -17.5 us | -18.3 us | 2.50 us | yes |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | pulse width, writing 1 | 52.4 us | 51.2 us | 2.50 us | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | setup, D rising | 8.11 ns | 7.39 ns | 901 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | hold, D rising | -7.20 ns | -6.86 ns | 901 ps | yes |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | pulse width, writing 1 | 13.5 ns | 13.2 ns | 901 ps | yes |
 
-At DLX_1's hold at ss_n40C_0v50 the two disagree. The bisection tried 0 (failed) and then offsets above 1.19 us, which passed, and took 1.19 us. Run again one at a time, the bisection bench passes at 1.19 us and 3 us but fails at 2 us, while the scan's bench sees Q flip to the new value at 1.19 us and, at 2 us, move 57% of its swing before it settles back. Near this boundary the outcome is not monotonic in the offset, and a small difference between the two benches (the latch bench solves with KLU, the scan with the default solver) can decide a run that Q resolves so slowly. The bisection assumes a single boundary, so its figure there is optimistic by up to about 2 us. No other scanned figure differs by more than one step.
+In the first run of the scan, on the first search (a bisection from the middle of the search, with a hold bar of half the swing), DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, and the bisection had stopped at 1.19 us. The search of section 8.3 walks from the passing end instead, and that figure now agrees with the scan. 2 of 27 figures still differ by more than one scan step, each a setup with D rising that the scan puts later than the search: DLX_DICE_1 at ss_n40C_0v50 and DLXN_DICE_1 at tt_025C_0v50. The scan judges Q at two late times with the default solver, and the search every point of its last 3 units with KLU, so a write that resolves slowly near the boundary can end differently. Sign-off's arcs check finds each cell working at these table values and disturbed 30% short of them. The two figures stand in `signoff/pending` as a miss of the second simulation.
 
 ### 8.7 Sign-off
 
-`signoff run signoff/rolv.toml --only logic,liberty,arcs`, run after the `make lib` of section 8.5 with the Verilog models that `rolv.verilog` wrote from that run's typical Liberty copied into `verilog/` for the run and removed after it, judged the latches as listed below.
+`signoff run signoff/rolv.toml`, run after the `make lib` of section 8.5 with its Liberty and Verilog committed, judged the latches as listed below.
 
 | check | latch items | passed | not passed |
 |---|---|---|---|
 | logic | 18 | 18 | none |
 | liberty | 48 | 48 | none |
-| arcs | 167 | 165 | leakage of DLX_DICE_1 (!D&!GATE&Q) and DLXN_DICE_1 (!D&GATE_N&!Q) at ss_n40C_0v50 |
+| arcs | 167 | 166 | leakage of DLX_DICE_1 (D&!GATE&Q) at ss_n40C_0v50 |
 
-Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.23e-3 and 1.17e-3 pW, where the Liberty gives 2.06e-4 and 1.85e-4 pW from the end of the run of section 8.1. The transparent states agree within 1%. A deck that held each state by nodesets for one operating point was tried on code that was never committed: with KLU, two held states of DLX_DICE_1 at ss_n40C_0v50 fell to the other value, and with the default solver the DICE leakages at that corner came out negative, so the end of the transient stands. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
+Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.17e-3 pW for that state, where the Liberty gives 8.2e-4 pW from the end of the run of section 8.1, 1.42 times apart against the 1.35 allowed. The other held states and every transparent state agree. In an earlier run, sign-off's own leakage deck gave 1.6e-17 W for such a state with ngspice's default solver against 1.2e-15 W with KLU, and a deck that held each state by nodesets for one operating point, tried on code that was never committed, lost two held states of DLX_DICE_1 with KLU and gave negative DICE leakages with the default solver. At about 1 fW neither reading is resolved, so the end of the transient stands, and the item stays in `signoff/pending` as a miss. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
+
+With the first hold bar of half the swing (section 8.3), the arcs check failed the hold of DLX_DICE_1 and DLX_1 with D rising at ss_n40C_0v50: at a point a little past each table value its run moved Q 78% and 56% of the swing. With the 10% bar every hold item passes, and each works a little past its table value and is disturbed 30% short of it.

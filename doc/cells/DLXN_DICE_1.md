@@ -212,7 +212,7 @@ The delays and output transitions of both arcs at the middle input slew and the 
 | ff, 100 C | GATE_N falling to Q |    7.73 ns | 4.00 fF |    26.6 ns |    31.8 ns |         6.41 ns |         4.73 ns |
 <!-- end timing -->
 
-Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 Setup and hold of D against the rising edge of GATE_N, which closes the latch, are given below at the middle GATE_N slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_low of GATE_N, the open phase.
@@ -223,6 +223,22 @@ Setup and hold of D against the rising edge of GATE_N, which closes the latch, a
 | ss, -40 C |     23.9 us | 23.9 us |     21.9 us |     30.0 us |   -18.3 us |   -21.6 us |      118 us |
 | ff, 100 C |     7.73 ns | 7.73 ns |     7.39 ns |     7.29 ns |   -6.86 ns |   -1.30 ns |     21.8 ns |
 <!-- end constraints -->
+
+Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `python3 -m rolv.study.latch_scan DLXN_DICE_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.
+
+| Corner | Slews | Figure | Scan | Search | Scan step | Within a step |
+|---|---|---|---|---|---|---|
+| tt_025C_0v50 | 215 ns | setup, D rising | 198 ns | 174 ns | 22.1 ns | no |
+| tt_025C_0v50 | 215 ns | hold, D rising | -154 ns | -155 ns | 22.1 ns | yes |
+| tt_025C_0v50 | 215 ns | pulse width, writing 1 | 419 ns | 409 ns | 22.1 ns | yes |
+| ss_n40C_0v50 | 23.9 us | setup, D rising | 22.5 us | 21.9 us | 2.50 us | yes |
+| ss_n40C_0v50 | 23.9 us | hold, D rising | -17.5 us | -18.3 us | 2.50 us | yes |
+| ss_n40C_0v50 | 23.9 us | pulse width, writing 1 | 52.4 us | 51.2 us | 2.50 us | yes |
+| ff_100C_0v50 | 7.73 ns | setup, D rising | 8.11 ns | 7.39 ns | 901 ps | yes |
+| ff_100C_0v50 | 7.73 ns | hold, D rising | -7.20 ns | -6.86 ns | 901 ps | yes |
+| ff_100C_0v50 | 7.73 ns | pulse width, writing 1 | 13.5 ns | 13.2 ns | 901 ps | yes |
+
+The setup with D rising differs by more than one step at one corner, where the scan puts it later. Sign-off finds the cell working at the table value there and disturbed 30% short of it, and the difference stands in `signoff/pending`.
 
 Q is driven from X1 alone, so the Liberty's delays follow the write of X1, while the value is held by all four nodes only once the last of them is written. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
 

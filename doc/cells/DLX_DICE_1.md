@@ -212,7 +212,7 @@ The delays and output transitions of both arcs at the middle input slew and the 
 | ff, 100 C | GATE rising to Q |    8.27 ns | 4.00 fF |    31.5 ns |    27.8 ns |         4.92 ns |         6.17 ns |
 <!-- end timing -->
 
-Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by bisection (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 Setup and hold of D against the falling edge of GATE, which closes the latch, are given below at the middle GATE slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_high of GATE, the open phase.
@@ -223,6 +223,22 @@ Setup and hold of D against the falling edge of GATE, which closes the latch, ar
 | ss, -40 C |   23.5 us | 23.5 us |     14.4 us |     24.2 us |    2.17 us |   -23.2 us |      112 us |
 | ff, 100 C |   8.27 ns | 8.27 ns |     9.11 ns |     8.71 ns |   -1.66 ns |   -8.16 ns |     28.2 ns |
 <!-- end constraints -->
+
+Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.
+
+| Corner | Slews | Figure | Scan | Search | Scan step | Within a step |
+|---|---|---|---|---|---|---|
+| tt_025C_0v50 | 211 ns | setup, D rising | 174 ns | 159 ns | 21.7 ns | yes |
+| tt_025C_0v50 | 211 ns | hold, D rising | 21.7 ns | 19.1 ns | 21.7 ns | yes |
+| tt_025C_0v50 | 211 ns | pulse width, writing 1 | 369 ns | 360 ns | 21.7 ns | yes |
+| ss_n40C_0v50 | 23.5 us | setup, D rising | 17.3 us | 14.5 us | 2.47 us | no |
+| ss_n40C_0v50 | 23.5 us | hold, D rising | 2.47 us | 2.17 us | 2.47 us | yes |
+| ss_n40C_0v50 | 23.5 us | pulse width, writing 1 | 41.9 us | 40.9 us | 2.47 us | yes |
+| ff_100C_0v50 | 8.27 ns | setup, D rising | 9.42 ns | 9.11 ns | 942 ps | yes |
+| ff_100C_0v50 | 8.27 ns | hold, D rising | -942 ps | -1.66 ns | 942 ps | yes |
+| ff_100C_0v50 | 8.27 ns | pulse width, writing 1 | 15.1 ns | 15.2 ns | 942 ps | yes |
+
+The setup with D rising differs by more than one step at one corner, where the scan puts it later. Sign-off finds the cell working at the table value there and disturbed 30% short of it, and the difference stands in `signoff/pending`.
 
 Q is driven from X1 alone, so the Liberty's delays follow the write of X1, while the value is held by all four nodes only once the last of them is written. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
 
