@@ -233,20 +233,24 @@ class Bench:
 
     def drive_current(self, arc, output_rises, input_value):
         """Current the output gives at VDD/2 with the arc's final inputs, for CV/I."""
-        pin = arc.pin.lower()
-        self.set_inputs(arc.inputs(input_value))
-        self.session.send(f"alter rf_{pin} = {FORCE_CLOSED:g}")
+        return self.forced_current(arc.pin, arc.inputs(input_value), output_rises)
+
+    def forced_current(self, pin, inputs, output_rises):
+        """Current an output gives towards its new rail while forced to VDD/2."""
+        self.set_inputs(inputs)
+        node = pin.lower()
+        self.session.send(f"alter rf_{node} = {FORCE_CLOSED:g}")
         try:
             self.session.analyse("op")
             self.runs += 1
-            (current,) = self.session.values(f"i(vf_{pin})")
+            (current,) = self.session.values(f"i(vf_{node})")
         finally:
-            self.session.send(f"alter rf_{pin} = {FORCE_OPEN:g}")
+            self.session.send(f"alter rf_{node} = {FORCE_OPEN:g}")
         # a rising output pushes current into the forcing source
         current = current if output_rises else -current
         if current <= 0:
             raise BenchError(
-                f"{self.cell.name} {arc.pin} gives {current:g} A towards its new rail")
+                f"{self.cell.name} {pin} gives {current:g} A towards its new rail")
         return current
 
     # one edge ------------------------------------------------------------------

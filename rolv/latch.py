@@ -235,20 +235,8 @@ class LatchBench(Bench):
     def drive_current(self, arc, output_rises, input_value):
         """Output current at VDD/2 while transparent with D at the new value."""
         held = self.held
-        self.set_inputs({held.gate: held.open, held.data: int(output_rises)})
-        pin = held.output.lower()
-        self.session.send(f"alter rf_{pin} = 1")
-        try:
-            self.session.analyse("op")
-            self.runs += 1
-            (current,) = self.session.values(f"i(vf_{pin})")
-        finally:
-            self.session.send(f"alter rf_{pin} = 1e30")
-        current = current if output_rises else -current
-        if current <= 0:
-            raise BenchError(f"{self.cell.name} {held.output} gives {current:g} A "
-                             "towards its new rail")
-        return current
+        return self.forced_current(held.output, {held.gate: held.open,
+                                                 held.data: int(output_rises)}, output_rises)
 
     def preset(self, old, new, slew):
         """Waves that store old while transparent, close the gate at slew, move D to new,
