@@ -2,17 +2,18 @@
 # rolv/latch.py : latch benches, delay tables and constraints
 # -----------------------------------------------------------------------------
 
-import re
 import time as clock
 from dataclasses import dataclass
 
 import numpy as np
 
+from rolv import arcs
 from rolv import characterise as ch
 from rolv import spice
 from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAMP_PIECES,
                         SETTLE, SLEW_HIGH, SLEW_LOW, STEPS, Bench, BenchError, measure_edge,
                         measure_timing, rail_errors)
+from rolv.library import storage
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -54,40 +55,6 @@ class LatchError(RuntimeError):
 # -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Storage:
-    gate: str
-    open: int                 # level of gate that makes the latch transparent
-    data: str
-    output: str
-
-    @property
-    def enable(self):
-        return self.gate if self.open else f"!{self.gate}"
-
-    @property
-    def opening(self):
-        return "rise" if self.open else "fall"
-
-    @property
-    def closing(self):
-        return "fall" if self.open else "rise"
-
-
-def storage(cell):
-    """The gate, its open level, the data pin and the output of a latch record."""
-    if len(cell.storage) != 3 or cell.storage[0] != "latch":
-        raise LatchError(f"{cell.name} has no latch storage: {cell.storage!r}")
-    _, enable, data = cell.storage
-    match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", enable)
-    if not match:
-        raise LatchError(f"{cell.name} enable {enable!r} is not a pin or its inverse")
-    gate = match.group(2)
-    if gate == data or {gate, data} != set(cell.inputs) or len(cell.outputs) != 1:
-        raise LatchError(f"{cell.name} needs one gate, one data input and one output")
-    return Storage(gate, 0 if match.group(1) else 1, data, cell.outputs[0])
-
-
-@dataclass(frozen=True)
 class LatchArc:
     pin: str
     related: str
@@ -118,7 +85,7 @@ def leakage_states(cell):
 
 
 def when(state, order):
-    return "&".join(pin if state[pin] else f"!{pin}" for pin in order)
+    return arcs.when({pin: state[pin] for pin in order})
 
 
 # -----------------------------------------------------------------------------

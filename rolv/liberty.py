@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 from rolv import lef, spice
 from rolv.report import finite
-from rolv.library import RECORDS
+from rolv.library import RECORDS, LibraryError, storage
 
 # units of the written library, as the kit's own
 TIME = 1e-9                   # ns
@@ -188,10 +188,11 @@ def function(text):
 
 def gate_of(cell):
     """The gate pin of a latch record and whether it opens the latch high."""
-    kind, enable, _ = cell.storage
-    if kind != "latch":
-        raise LibertyError(f"{cell.name} is a {kind}, which has no Liberty writer")
-    return enable.lstrip("!"), not enable.startswith("!")
+    try:
+        held = storage(cell)
+    except LibraryError as error:
+        raise LibertyError(f"{error}, which has no Liberty writer") from None
+    return held.gate, bool(held.open)
 
 
 def closing_edge(cell):
@@ -252,10 +253,10 @@ def write_cell(writer, cell, result, area, limits):
             writer.attribute("related_pg_pin", '"VPWR"')
             writer.close()
     if cell.role == "latch":
-        gate, high = gate_of(cell)
+        held = storage(cell)
         writer.open(f"latch ({LATCH})")
-        writer.attribute("enable", f'"{gate if high else "!" + gate}"')
-        writer.attribute("data_in", f'"{cell.storage[2]}"')
+        writer.attribute("enable", f'"{held.enable}"')
+        writer.attribute("data_in", f'"{held.data}"')
         writer.close()
     pg_pins(writer, cell)
 
@@ -282,7 +283,7 @@ def write_cell(writer, cell, result, area, limits):
         if cell.role == "latch" and pin == gate_of(cell)[0]:
             name, width = pulse_width(cell, result.get("constraints"))
             writer.attribute(name, numeral(width))
-        if cell.role == "latch" and pin == cell.storage[2]:
+        if cell.role == "latch" and pin == storage(cell).data:
             constraint_groups(writer, cell, result.get("constraints"))
         writer.close()
 

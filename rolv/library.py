@@ -57,6 +57,41 @@ class Cell:
         return self.role in ("latch", "flop")
 
 
+@dataclass(frozen=True)
+class Storage:
+    """A latch record's storage: its gate, the gate level that opens it, data and output."""
+    gate: str
+    open: int
+    data: str
+    output: str
+
+    @property
+    def enable(self):
+        return self.gate if self.open else f"!{self.gate}"
+
+    @property
+    def opening(self):
+        return "rise" if self.open else "fall"
+
+    @property
+    def closing(self):
+        return "fall" if self.open else "rise"
+
+
+def storage(cell):
+    """The storage of a latch record, checked against its pins."""
+    if len(cell.storage) != 3 or cell.storage[0] != "latch":
+        raise LibraryError(f"{cell.name} has no latch storage: {cell.storage!r}")
+    _, enable, data = cell.storage
+    match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", enable)
+    if not match:
+        raise LibraryError(f"{cell.name} enable {enable!r} is not a pin or its inverse")
+    gate = match.group(2)
+    if gate == data or {gate, data} != set(cell.inputs) or len(cell.outputs) != 1:
+        raise LibraryError(f"{cell.name} needs one gate, one data input and one output")
+    return Storage(gate, 0 if match.group(1) else 1, data, cell.outputs[0])
+
+
 def drive_less(name):
     """The family of a cell name: the name less its drive, in lower case."""
     return re.sub(r"_\d+$", "", name).lower()

@@ -7,7 +7,7 @@ import pathlib
 import re
 
 from rolv import arcs
-from rolv.library import RECORDS
+from rolv.library import RECORDS, LibraryError, storage
 from rolv.liberty import LibertyError, read_cells, read_tables
 
 BEGIN = "    specify"
@@ -126,16 +126,13 @@ def latch_block(found, cell, source):
 
 def latch_body(cell):
     """A level-sensitive latch on the record's enable expression."""
-    kind, enable, data = cell.storage
-    if kind != "latch":
-        raise VerilogError(f"{cell.name} is a {kind}: only latches have a generated model")
-    if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", enable) or data not in cell.inputs \
-            or enable.lstrip("!") not in cell.inputs or len(cell.outputs) != 1:
-        raise VerilogError(f"{cell.name} storage {cell.storage!r} does not fit its pins")
-    (output,) = cell.outputs
+    try:
+        held = storage(cell)
+    except LibraryError as error:
+        raise VerilogError(str(error)) from None
     return ["    reg IQ;", "",
-            f"    always @* if ({expression(enable, cell.inputs)}) IQ = {data};", "",
-            f"    assign {output} = IQ;"]
+            f"    always @* if ({expression(held.enable, cell.inputs)}) IQ = {held.data};", "",
+            f"    assign {held.output} = IQ;"]
 
 
 # -----------------------------------------------------------------------------

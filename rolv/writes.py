@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from rolv.library import RECORDS
+from rolv.library import RECORDS, storage
 
 RAILS = ("VPWR", "VGND")
 BODIES = ("VPB", "VNB")
@@ -70,7 +70,7 @@ def inverters(found):
 
 def data_nets(cell, found):
     """The data pin and every net inverted from it."""
-    data = cell.storage[2]
+    data = storage(cell).data
     nets = {data}
     for output, source in inverters(found).items():
         if source == data:
@@ -109,7 +109,7 @@ def faults(cell):
     """Every way the latch's writes could fight a keeper or share an enable."""
     found = devices(cell)
     data = data_nets(cell, found)
-    clock = cell.storage[1].lstrip("!")
+    clock = storage(cell).gate
     problems = []
 
     # data nets reach only gates

@@ -9,7 +9,7 @@ from rolv import characterise as ch
 from rolv import latch as lt
 from rolv.bench import BenchError
 from rolv.latch import LatchError
-from rolv.library import RECORDS, Cell
+from rolv.library import RECORDS, Cell, LibraryError, Storage
 
 VDD = 0.5
 
@@ -17,9 +17,9 @@ VDD = 0.5
 # records ---------------------------------------------------------------------
 
 def test_storage_of_both_gate_senses():
-    assert lt.storage(RECORDS["DLX_1"]) == lt.Storage("GATE", 1, "D", "Q")
+    assert lt.storage(RECORDS["DLX_1"]) == Storage("GATE", 1, "D", "Q")
     held = lt.storage(RECORDS["DLXN_DICE_1"])
-    assert held == lt.Storage("GATE_N", 0, "D", "Q")
+    assert held == Storage("GATE_N", 0, "D", "Q")
     assert (held.enable, held.opening, held.closing) == ("!GATE_N", "fall", "rise")
 
 
@@ -29,7 +29,7 @@ def test_storage_of_both_gate_senses():
 ])
 def test_garbled_storage_fails(storage):
     cell = Cell("DLX_X", "latch", ("D", "GATE"), ("Q",), {"Q": "IQ"}, storage=storage)
-    with pytest.raises(LatchError):
+    with pytest.raises(LibraryError):
         lt.storage(cell)
 
 
@@ -209,7 +209,7 @@ class Thresholds:
     """A latch whose setup, hold and pulse width are set figures."""
 
     def __init__(self, widths):
-        self.held = lt.Storage("GATE", 1, "D", "Q")
+        self.held = Storage("GATE", 1, "D", "Q")
         self.widths = widths
         self.data_delay = 1.0
 

@@ -119,7 +119,7 @@ def pcell_of(cell):
     if cell.role == "tie":
         return "Tie", {"level": int(cell.function[cell.outputs[0]])}
     if cell.role == "latch" and cell.name in Dice.NAMES:
-        return "Dice", {"inverted": cell.storage[1].startswith("!")}
+        return "Dice", {"inverted": not library.storage(cell).open}
     if cell.role == "tap":
         return "Tap", {}
     if cell.role == "fill":

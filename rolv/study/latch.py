@@ -5,20 +5,25 @@
 import numpy as np
 
 from rolv import arcs
+from rolv.library import LibraryError, storage
 from rolv.study.figures import StudyError
+
+
+def held(cell):
+    try:
+        return storage(cell)
+    except LibraryError as error:
+        raise StudyError(f"{cell.name} is not a latch: {error}") from None
 
 
 def enable_of(cell):
     """A latch's enable pin and the level that opens it (GATE_N: 0)."""
-    if len(cell.storage) != 3 or cell.storage[0] != "latch":
-        raise StudyError(f"{cell.name} is not a latch")
-    _, enable, _ = cell.storage
-    return enable.lstrip("!"), 0 if enable.startswith("!") else 1
+    found = held(cell)
+    return found.gate, found.open
 
 
 def data_of(cell):
-    enable_of(cell)
-    return cell.storage[2]
+    return held(cell).data
 
 
 def data_arc(cell):

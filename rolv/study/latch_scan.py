@@ -8,7 +8,7 @@ import sys
 from rolv import spice
 from rolv.bench import read_extracted
 from rolv.characterise import interpolate
-from rolv.library import CELLS, RECORDS
+from rolv.library import CELLS, RECORDS, storage
 from rolv.sizing import ROOT
 
 DECK = ROOT / "benches" / "latch_scan.sp"
@@ -29,8 +29,8 @@ class ScanError(RuntimeError):
 def deck(cell, corner, open_level):
     netlist = NETLISTS / f"{cell.name}.spice"
     ports, _ = read_extracted(netlist, cell.name)
-    gate = cell.storage[1].lstrip("!")
-    nodes = {gate: "gate", cell.storage[2]: "d", cell.outputs[0]: "q"}
+    held = storage(cell)
+    nodes = {held.gate: "gate", held.data: "d", held.output: "q"}
     instance = "xdut " + " ".join(nodes.get(port, port.lower()) for port in ports) + \
         f" {cell.name}"
     vdd = corner["vdd"]
@@ -70,7 +70,7 @@ def corners(level, edges, vdd):
 class Scanner:
     def __init__(self, cell, corner, folder):
         self.cell, self.corner = cell, corner
-        self.open = 0 if cell.storage[1].startswith("!") else 1
+        self.open = storage(cell).open
         self.vdd = corner["vdd"]
         self.session = spice.Session(folder)
         self.session.load(deck(cell, corner, self.open))
