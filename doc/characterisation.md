@@ -177,7 +177,7 @@ The delay tables start at 5 slews by 5 loads over the ranges of section 3 and ar
 
 ### 8.3 Setup, hold and pulse width
 
-Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it, and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us. A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing as a loss, but near the hold boundary at ss_n40C_0v50 its coarser run (Gear integration, reltol 1e-3) moved DLX_DICE_1's Q 78% of its swing where this bench saw 31%, and DLX_1's 56% where this bench saw 42%, so the stricter bar keeps the figure clear of the point where the two benches part. Edge times are 50% crossings. The runs are listed below.
+Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it (a scan of this bench's setup runs at the fastest gate and D slews, made by hand on commit ba3de89 and not kept), and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us (single runs of this bench on the results of the run `make lib` of commit 81c1fea). A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing as a loss, but near the hold boundary at ss_n40C_0v50 its coarser run (Gear integration, reltol 1e-3) moved DLX_DICE_1's Q 78% of its swing where this bench saw 31%, and DLX_1's 56% where this bench saw 42% (sign-off's arcs check, 2026-12-20 13:57 UTC, on the views of commit aa031ff, and runs of this bench at the same points made by hand on that commit and not kept), so the stricter bar keeps the figure clear of the point where the two benches part. Edge times are 50% crossings. The runs are listed below.
 
 | figure | run | expected Q | search |
 |---|---|---|---|
@@ -275,11 +275,11 @@ The scans come from the runs `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45
 | DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | hold, D rising | -7.20 ns | -6.86 ns | 901 ps | yes |
 | DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | pulse width, writing 1 | 13.5 ns | 13.2 ns | 901 ps | yes |
 
-In the first run of the scan, on the first search (a bisection from the middle of the search, with a hold bar of half the swing), DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, and the bisection had stopped at 1.19 us. The search of section 8.3 walks from the passing end instead, and that figure now agrees with the scan. 2 of 27 figures still differ by more than one scan step, each a setup with D rising that the scan puts later than the search: DLX_DICE_1 at ss_n40C_0v50 and DLXN_DICE_1 at tt_025C_0v50. The scan judges Q at two late times with the default solver, and the search every point of its last 3 units with KLU, so a write that resolves slowly near the boundary can end differently. Sign-off's arcs check finds each cell working at these table values and disturbed 30% short of them. The two figures stand in `signoff/pending` as a miss of the second simulation.
+In the first run of the scan, `make latch-scan` of commit 9d5907f on the results of the run `make lib` of commit 81c1fea, whose search was a bisection from the middle with a hold bar of half the swing, DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, and the bisection had stopped at 1.19 us. The search of section 8.3 walks from the passing end instead, and that figure now agrees with the scan. 2 of 27 figures still differ by more than one scan step, each a setup with D rising that the scan puts later than the search: DLX_DICE_1 at ss_n40C_0v50 and DLXN_DICE_1 at tt_025C_0v50. The scan judges Q at two late times with the default solver, and the search every point of its last 3 units with KLU, so a write that resolves slowly near the boundary can end differently. Sign-off's arcs check finds each cell working at these table values and disturbed 30% short of them. The two figures stand in `signoff/pending` as a miss of the second simulation.
 
 ### 8.7 Sign-off
 
-`signoff run signoff/rolv.toml`, run after the `make lib` of section 8.5 with its Liberty and Verilog committed, judged the latches as listed below.
+`signoff run signoff/rolv.toml`, 2026-12-20 14:20 UTC, on commit f6fbeba, which holds the Liberty and Verilog of the run of section 8.5, judged the latches as listed below. CI's run on commit f568128 gave the same items.
 
 | check | latch items | passed | not passed |
 |---|---|---|---|
@@ -287,6 +287,6 @@ In the first run of the scan, on the first search (a bisection from the middle o
 | liberty | 48 | 48 | none |
 | arcs | 167 | 166 | leakage of DLX_DICE_1 (D&!GATE&Q) at ss_n40C_0v50 |
 
-Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.17e-3 pW for that state, where the Liberty gives 8.2e-4 pW from the end of the run of section 8.1, 1.42 times apart against the 1.35 allowed. The other held states and every transparent state agree. In an earlier run, sign-off's own leakage deck gave 1.6e-17 W for such a state with ngspice's default solver against 1.2e-15 W with KLU, and a deck that held each state by nodesets for one operating point, tried on code that was never committed, lost two held states of DLX_DICE_1 with KLU and gave negative DICE leakages with the default solver. At about 1 fW neither reading is resolved, so the end of the transient stands, and the item stays in `signoff/pending` as a miss. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
+Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.17e-3 pW for that state, where the Liberty gives 8.2e-4 pW from the end of the run of section 8.1, 1.42 times apart against the 1.35 allowed. The other held states and every transparent state agree. In a run of sign-off's own leakage deck on the latch characteriser's branch, between its commits cba4963 and 81c1fea, it gave 1.6e-17 W for such a state with ngspice's default solver against 1.2e-15 W with KLU, and a deck that held each state by nodesets for one operating point, tried on code that was never committed, lost two held states of DLX_DICE_1 with KLU and gave negative DICE leakages with the default solver. At about 1 fW neither reading is resolved, so the end of the transient stands, and the item stays in `signoff/pending` as a miss. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
 
-With the first hold bar of half the swing (section 8.3), the arcs check failed the hold of DLX_DICE_1 and DLX_1 with D rising at ss_n40C_0v50: at a point a little past each table value its run moved Q 78% and 56% of the swing. With the 10% bar every hold item passes, and each works a little past its table value and is disturbed 30% short of it.
+With the first hold bar of half the swing (section 8.3), the arcs check of the run on commit aa031ff failed the hold of DLX_DICE_1 and DLX_1 with D rising at ss_n40C_0v50: at a point a little past each table value its run moved Q 78% and 56% of the swing. With the 10% bar every hold item passes, and each works a little past its table value and is disturbed 30% short of it.
