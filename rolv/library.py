@@ -116,6 +116,24 @@ def kit(*names):
 
 DICE_NODES = ("X1", "X2", "X3", "X4")
 
+# the storage nodes of each latch and their levels while it stores Q = 1
+STORAGE_NODES = {
+    "DLX_DICE_1": {"X1": 0, "X2": 1, "X3": 0, "X4": 1},
+    "DLXN_DICE_1": {"X1": 0, "X2": 1, "X3": 0, "X4": 1},
+    "DLX_1": {"Q1": 0, "Q2": 1},
+}
+
+
+def storage_nodes(cell):
+    """A latch's storage nodes and their levels while Q = 1."""
+    if cell.name not in STORAGE_NODES:
+        raise LibraryError(f"{cell.name} has no storage nodes listed")
+    nets = {net for _, nodes in cell.netlist for net in nodes.split()}
+    missing = [node for node in STORAGE_NODES[cell.name] if node not in nets]
+    if missing:
+        raise LibraryError(f"{cell.name} has no net {', '.join(missing)}")
+    return STORAGE_NODES[cell.name]
+
 
 def enable_pair(node, clock, inverted):
     """Two inverters from the clock pin to the enables Gn and GBn of one node.

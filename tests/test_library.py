@@ -221,3 +221,44 @@ def test_hd_pairs_put_latches_last_once_drawn():
     assert library.hd_cells(cells) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1",
                                         "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlxtn_1"]
     assert {kit for _, kit, _ in pairs} <= set(hd.KIT)
+
+
+# storage nodes -----------------------------------------------------------------
+
+def node_levels(cell):
+    """Levels while Q = 1, worked out from the netlist: a node written through a
+    clocked inverter from D is low, from D inverted high, and the output of an
+    inverter from a storage node takes the other level."""
+    from rolv import writes
+    found = writes.devices(cell)
+    data = library.storage(cell).data
+    inverted = {output for output, source in writes.inverters(found).items() if source == data}
+    levels = {}
+    for node in writes.written_nodes(found, {data} | inverted):
+        stacks = [writes.stack_to(found, node, device) for device in found
+                  if device.touches(node)]
+        sources = {stack.far.gate for stack in stacks if stack and stack.far.gate in
+                   {data} | inverted}
+        assert len(sources) == 1, (cell.name, node, sources)
+        levels[node] = 0 if sources == {data} else 1
+    for output, source in writes.inverters(found).items():
+        if source in levels and output not in levels and output != "Q":
+            levels[output] = 1 - levels[source]
+    return levels
+
+
+@pytest.mark.parametrize("name", ["DLX_DICE_1", "DLXN_DICE_1", "DLX_1"])
+def test_storage_node_levels_follow_the_netlist(name):
+    cell = RECORDS[name]
+    assert library.storage_nodes(cell) == node_levels(cell)
+    # Q is driven from a node that is low while Q = 1
+    from rolv import writes
+    assert library.storage_nodes(cell)[writes.inverters(writes.devices(cell))["Q"]] == 0
+
+
+def test_a_latch_without_listed_nodes_or_with_a_missing_net_fails(monkeypatch):
+    with pytest.raises(LibraryError):
+        library.storage_nodes(RECORDS["INV_1"])
+    monkeypatch.setitem(library.STORAGE_NODES, "DLX_1", {"Q1": 0, "Q3": 1})
+    with pytest.raises(LibraryError, match="Q3"):
+        library.storage_nodes(RECORDS["DLX_1"])

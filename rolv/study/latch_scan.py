@@ -11,7 +11,7 @@ from rolv.characterise import interpolate
 from rolv.library import CELLS, RECORDS, storage
 from rolv.sizing import ROOT
 
-DECK = ROOT / "benches" / "latch_scan.sp"
+DECK = ROOT / "benches" / "latch_runs.sp"
 RESULTS = ROOT / "build" / "char" / "results"
 NETLISTS = ROOT / "build" / "extracted"
 STEPS = 100                   # scan points on each side of zero

@@ -12,7 +12,7 @@ import numpy as np
 
 from rolv import bench, report, spice
 from rolv.bench import EXTENSIONS, Bench
-from rolv.library import RECORDS
+from rolv.library import RECORDS, STORAGE_NODES
 from rolv.report import corner_label, table
 from rolv.sizing import ROOT
 from rolv.study import latch
@@ -36,11 +36,7 @@ WRITTEN = 0.10         # a node is written within this share of VDD of its new r
 HOLD_TOGGLES = 3       # D edges while a stored value is held, one segment apart
 
 # the storage nodes of each latch and their levels once D = 1 is written
-NODES = {
-    "DLX_DICE_1": {"X1": 0, "X2": 1, "X3": 0, "X4": 1},
-    "DLXN_DICE_1": {"X1": 0, "X2": 1, "X3": 0, "X4": 1},
-    "DLX_1": {"Q1": 0, "Q2": 1},
-}
+NODES = STORAGE_NODES
 
 # DLX_1 writing 0 through D at ss: D falls, Q1 rises through MPW and MPWE, two
 # pfet_01v8 in series, and Q2 falls through MNS. Q2 reaches its band only once

@@ -241,7 +241,7 @@ The nine latch sessions took 32.5 CPU-minutes of the run's 48.3, against 15.7 fo
 
 ### 8.6 Second simulation
 
-Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_scan.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never leave 10% of its rail. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_runs.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never leave 10% of its rail. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
 
 The scans come from the runs `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba (DLX_DICE_1), and `python3 -m rolv.study.latch_scan DLX_1` and `python3 -m rolv.study.latch_scan DLXN_DICE_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of section 8.5. The two commits differ only in documents and in the datasheet generator. They are listed below, one row for each kind of figure.
 
