@@ -491,6 +491,8 @@ def summary(result):
                         "points": halving}
     if "constraints" in result:
         found["constraints"] = latch.middle(result["constraints"])
+        found["constraint_steps"] = {key: result["constraints"][key]
+                                     for key in ("unsettled", "unsteady", "finest_share")}
     return found
 
 
@@ -556,6 +558,10 @@ def main():
             if "constraints" in one:
                 print("  middle point: " + ", ".join(
                     f"{name} {value * 1e9:.4g} ns" for name, value in one["constraints"].items()))
+                steps = one["constraint_steps"]
+                print(f"  constraint runs rerun to settle: {steps['unsettled']}, searches "
+                      f"whose halving changed an outcome: {steps['unsteady']}, finest steps "
+                      f"{steps['finest_share']:g} of the first")
         found += summaries
         total += cpu
     checks.write_text(json.dumps({"run": run, "cells": found}, indent=1) + "\n")

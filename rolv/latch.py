@@ -13,7 +13,7 @@ from rolv import spice
 from rolv.bench import (DELAY_LEVEL, EDGE_STEPS, EXTENSIONS, LOAD_MIN, RAIL, RAMP_PIECES,
                         SETTLE, SLEW_HIGH, SLEW_LOW, STEPS, Bench, BenchError, measure_edge,
                         measure_timing, rail_errors)
-from rolv.library import storage
+from rolv.library import storage, storage_nodes
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -34,8 +34,12 @@ COMB_SOURCES = 6              # sources that only carry those time points
 COMB_CORNERS = 250            # corners of each
 LEAKAGE_SETTLE = 1e6          # own CV/I from the last move to a held state's leakage
 CAPTURE = 6                   # own CV/I from the later edge to the end of a constraint run
+SETTLE_BOUND = 96             # the same, for a run whose nodes were still off their rails
 CONSTRAINT_STEPS = 100        # least time points of a constraint run
-LEVEL = 0.1                   # Q is judged within 10% of its rail
+FINE = 4                      # forced steps across a ramp, or a D to Q delay, near the edges
+AFTER = 2                     # D to Q delays after the last edge that keep those steps
+STEP_HALVINGS = 3             # halvings of a constraint run's steps, until the outcome holds
+LEVEL = 0.1                   # Q and the storage nodes are judged within 10% of a rail
 # A kept Q must stay within LEVEL of its rail throughout. Sign-off allows half its
 # swing, but near the hold boundary its coarser run moved DLX_DICE_1's Q 78% where
 # this bench saw 31%, so the stricter bar keeps the figure clear of that edge.
@@ -157,6 +161,9 @@ class LatchBench(Bench):
         # 1e-15 A, which made some of its held states' leakage negative.
         super().__init__(cell, entry, folder, netlist, options="klu")
         self.unit = None
+        self.share = 1.0
+        self.unsettled = 0
+        self.unsteady = 0
 
     def deck(self):
         text = super().deck()
@@ -352,13 +359,27 @@ class LatchBench(Bench):
 
     # constraints ---------------------------------------------------------------
 
-    def stored(self, waves, expected, stop, steady=False):
-        """Whether Q lies within LEVEL of expected's rail over the last half of CAPTURE,
-        and for a steady Q whether it stays within GLITCH of that rail throughout."""
-        judged = waves[waves[:, 0] >= stop - CAPTURE * self.unit / 2]
+    def outcome(self, waves, expected, stop, steady=False):
+        """True once Q and every storage node lie on the rails of expected over the last
+        half of CAPTURE, False once they lie on other rails or a kept Q has moved past
+        GLITCH, and None while any of them is still off its rails.
+
+        waves columns: time, Q, then the storage nodes in the order of storage_nodes.
+        """
+        levels = [expected] + [level if expected else 1 - level
+                               for level in storage_nodes(self.cell).values()]
+        if waves.shape[1] != len(levels) + 1:
+            raise BenchError(f"{waves.shape[1] - 1} waves for Q and "
+                             f"{len(levels) - 1} storage nodes")
         if steady and not judge(waves[:, 1], expected, self.vdd, GLITCH):
             return False
-        return judge(judged[:, 1], expected, self.vdd)
+        judged = waves[waves[:, 0] >= stop - CAPTURE * self.unit / 2]
+        columns = [judged[:, k + 1] for k in range(len(levels))]
+        if all(judge(column, level, self.vdd) for column, level in zip(columns, levels)):
+            return True
+        if all(judge(column, 0, self.vdd) or judge(column, 1, self.vdd) for column in columns):
+            return False
+        return None
 
     def setup_run(self, data_rises, gate_slew, data_slew, offset):
         """D moves offset before the closing edge; passes if the new value is stored."""
@@ -377,29 +398,35 @@ class LatchBench(Bench):
                                    1 - int(data_rises), steady=True)
 
     def constraint_run(self, data_rises, gate, data, expected, steady=False):
-        held = self.held
-        self.load(LOAD_MIN)
-        latest = last_end(gate + data)
-        stop = latest + CAPTURE * self.unit
-        step = stop / CONSTRAINT_STEPS
-        waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
-                          held.data: wave(1 - int(data_rises), data, self.vdd, step)},
-                         stop, step, [f"v({held.output.lower()})"])
-        return self.stored(waves, expected, stop, steady)
+        return self.settled(self.held.open, gate, 1 - int(data_rises), data, expected, steady)
 
     def pulse_run(self, value, slew, width):
         """A gate pulse of width at 50% writes value over the other stored value."""
-        held = self.held
-        self.load(LOAD_MIN)
         gate, moves, ready = self.preset(1 - value, value, self.fastest)
         opening = ready + slew_ramp(slew) / 2
-        gate += [(opening, slew), (opening + width, slew)]
-        stop = opening + width + slew_ramp(slew) / 2 + CAPTURE * self.unit
-        step = stop / CONSTRAINT_STEPS
-        waves = self.run({held.gate: wave(held.open, gate, self.vdd, step),
-                          held.data: wave(1 - value, moves, self.vdd, step)},
-                         stop, step, [f"v({held.output.lower()})"])
-        return self.stored(waves, value, stop)
+        pulse = [(opening, slew), (opening + width, slew)]
+        return self.settled(self.held.open, gate + pulse, 1 - value, moves, value, near=pulse)
+
+    def settled(self, gate_start, gate, data_start, data, expected, steady=False, near=None):
+        """Runs to CAPTURE after the last edge, and again to SETTLE_BOUND if Q or a
+        storage node is still off its rails; a run that never settles fails. Steps are
+        forced near the edges of near, every edge unless given."""
+        held = self.held
+        self.load(LOAD_MIN)
+        nodes = [f"v(xdut.{node.lower()})" for node in storage_nodes(self.cell)]
+        latest = last_end(gate + data)
+        combs = self.combs(forced_times(near or gate + data, self.data_delay, self.share))
+        for length in (CAPTURE, SETTLE_BOUND):
+            stop = latest + length * self.unit
+            step = stop / CONSTRAINT_STEPS * self.share
+            waves = self.run({held.gate: wave(gate_start, gate, self.vdd, step, 1),
+                              held.data: wave(data_start, data, self.vdd, step, 1), **combs},
+                             stop, step, [f"v({held.output.lower()})"] + nodes)
+            found = self.outcome(waves, expected, stop, steady)
+            if found is not None:
+                return found
+            self.unsettled += 1
+        return False
 
     def reach(self, gate_slew, data_slew, span=SPAN):
         return span * (self.data_delay + slew_ramp(gate_slew) + slew_ramp(data_slew))
@@ -418,6 +445,22 @@ def last_end(edges):
     if not edges:
         raise LatchError("no edge to end a run after")
     return max(at + slew_ramp(slew) / 2 for at, slew in edges)
+
+
+def forced_times(edges, delay, share=1.0):
+    """Time points forced near the edges (50% time, slew): FINE to each ramp, or to a
+    D to Q delay where that is shorter, and FINE to each delay from the first ramp to
+    AFTER delays past the last one; share scales every spacing."""
+    if not edges or not delay > 0 or not share > 0:
+        raise LatchError(f"no forced steps for edges {edges} and delay {delay}")
+    spans = [(at - slew_ramp(slew) / 2, at + slew_ramp(slew) / 2) for at, slew in edges]
+    first, last = min(begin for begin, _ in spans), last_end(edges) + AFTER * delay
+    times = [np.arange(first, last, delay * share / FINE)]
+    for begin, end in spans:
+        times.append(np.arange(begin, end, min(end - begin, delay) * share / FINE))
+    times = np.unique(np.concatenate(times))
+    # a corner this close to the one before it only shortens a step
+    return times[np.concatenate(([True], np.diff(times) > 1e-3 * delay * share / FINE))]
 
 
 def ch_integral(time, values):
@@ -454,6 +497,30 @@ def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH):
             return previous + low * (point - previous), previous + high * (point - previous)
         previous = point
     raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try passed")
+
+
+def search(bench, passes, passing, failing, halvings=STEP_HALVINGS):
+    """boundary() at the bench's steps, checked by running both ends of its last interval
+    again at half of them. Where that changes an outcome the whole search is made again
+    at the halved steps, at most halvings times.
+
+    Returns the passing and failing ends and the share of the steps they were found at.
+    """
+    share = 1.0
+    try:
+        for _ in range(halvings + 1):
+            bench.share = share
+            found = boundary(passes, passing, failing)
+            bench.share = share / 2
+            if passes(found[0]) and not passes(found[1]):
+                return found[0], found[1], share
+            bench.unsteady += 1
+            share /= 2
+    finally:
+        bench.share = 1.0
+    raise ch.CharacterisationError(
+        f"{bench.cell.name} at {bench.corner['name']}: halving the steps of a constraint run "
+        f"still changes its outcome at {found[0]:g} or {found[1]:g} s after {halvings} halvings")
 
 
 # -----------------------------------------------------------------------------
@@ -526,6 +593,8 @@ def characterise(cell, entry, folder, netlist=None):
                     f"{point['delay_move']:.3%} and slew {point['slew_move']:.3%} at {point}")
 
         result["constraints"] = constraints(bench, found[0], slews)
+        result["constraints"]["unsettled"] = bench.unsettled
+        result["constraints"]["unsteady"] = bench.unsteady
         result["runs"] = bench.runs
     finally:
         bench.close()
@@ -554,6 +623,7 @@ def constraints(bench, data_arc, slews):
     grid = ch.spaced(slews[0], slews[-1], CONSTRAINT_GRID)
     found = {"related": held.gate, "closing": held.closing, "gate_slews": grid,
              "data_slews": grid, "march": MARCH, "halvings": HALVINGS}
+    shares = []
     for kind, run in (("setup", bench.setup_run), ("hold", bench.hold_run)):
         for edge, rises in (("rise", True), ("fall", False)):
             rows, brackets = [], []
@@ -564,10 +634,12 @@ def constraints(bench, data_arc, slews):
                         data_arc["slews"], data_arc["loads"], data_arc[f"cell_{edge}"],
                         data_slew, data_arc["loads"][0])
                     reach = bench.reach(gate_slew, data_slew)
-                    passing, failing = boundary(
-                        lambda offset: run(rises, gate_slew, data_slew, offset), reach, -reach)
+                    passing, failing, share = search(
+                        bench, lambda offset: run(rises, gate_slew, data_slew, offset),
+                        reach, -reach)
                     row.append(passing)
                     bracket.append(abs(passing - failing))
+                    shares.append(share)
                 rows.append(row)
                 brackets.append(bracket)
             found[f"{kind}_{edge}"] = rows
@@ -580,11 +652,13 @@ def constraints(bench, data_arc, slews):
             bench.data_delay = ch.interpolate(
                 data_arc["slews"], data_arc["loads"],
                 data_arc["cell_rise" if value else "cell_fall"], slew, data_arc["loads"][0])
-            passing, failing = boundary(lambda width: bench.pulse_run(value, slew, width),
-                                        bench.reach(slew, slew, PULSE_SPAN), 0.0)
+            passing, failing, share = search(
+                bench, lambda width: bench.pulse_run(value, slew, width),
+                bench.reach(slew, slew, PULSE_SPAN), 0.0)
             widths.append({"slew": slew, "value": value, "width": passing,
-                           "bracket": passing - failing})
+                           "bracket": passing - failing, "share": share})
     found["pulse_widths"] = widths
+    found["finest_share"] = min(shares + [width["share"] for width in widths])
     found["pulse_width"] = ch.largest(width["width"] for width in widths)
     return found
 

@@ -284,42 +284,164 @@ def test_scan_without_a_boundary_fails(passes):
         latch_scan.edge_of(passes)
 
 
-def test_scan_sources_cross_half_at_each_edge():
+def test_scan_edge_checks_both_sides_at_halved_steps():
     from rolv.study import latch_scan
-    text = latch_scan.corners(1, [(1.0, 0.6), (3.0, 0.6)], VDD)
-    values = [float(value) for value in text.split()]
-    times, levels = values[0::2], values[1::2]
-    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
-    assert np.interp(3.0, times, levels) == pytest.approx(VDD / 2)
-    assert levels[0] == VDD and levels[-1] == VDD and min(levels) == 0.0
+    calls = []
+
+    def run(value, halved=False):
+        calls.append((value, halved))
+        return value >= (1.5 if halved else 1.0)
+
+    assert latch_scan.scanned(run, [0.0, 1.0, 2.0, 3.0], "x") == (1.0, False)
+    assert calls[-2:] == [(1.0, True), (0.0, True)]
+    assert latch_scan.scanned(lambda value, halved=False: value >= 1.0, [0.0, 1.0, 2.0],
+                              "x") == (1.0, True)
 
 
-def stored_bench():
+def test_scan_pulse_opens_after_d_has_moved():
+    from rolv.study import latch_scan
+    gate, data = latch_scan.pulse(0.6, 2.0, 3.0)
+    assert gate[0][0] == pytest.approx(0.5) and data[0][0] == pytest.approx(5.5)
+    assert gate[2][0] - gate[1][0] == pytest.approx(3.0)
+    assert gate[1][0] - data[0][0] == pytest.approx(1.0 + 4.0)
+
+
+def stored_bench(name="DLX_1"):
     bench = object.__new__(lt.LatchBench)
-    bench.vdd, bench.unit = VDD, 1.0
+    bench.vdd, bench.unit, bench.cell = VDD, 1.0, RECORDS[name]
     return bench
 
 
-def test_a_kept_value_that_glitches_past_the_level_fails():
-    time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
-    output = np.full_like(time, VDD)
-    output[50] = VDD * 0.9001
-    waves = np.column_stack([time, output])
+def latch_waves(q, q1=None, q2=None, count=201):
+    """Q, Q1 and Q2 of DLX_1 over 2 CAPTURE, each a level or an array of shares of VDD;
+    the nodes follow Q unless given."""
+    time = np.linspace(0.0, 2 * lt.CAPTURE, count)
+    columns = []
+    for level, share in ((q, 1), (q1, 0), (q2, 1)):
+        if level is None:
+            level = q if share else 1 - q
+        columns.append(np.broadcast_to(np.asarray(level, dtype=float) * VDD, time.shape))
+    return np.column_stack([time] + columns)
+
+
+def test_settled_on_the_expected_rails_passes():
     bench = stored_bench()
-    assert bench.stored(waves, 1, time[-1], steady=True)
-    assert bench.stored(waves, 1, time[-1])
-    output[50] = VDD * 0.8999
-    assert not bench.stored(np.column_stack([time, output]), 1, time[-1], steady=True)
-    assert bench.stored(np.column_stack([time, output]), 1, time[-1])
+    assert bench.outcome(latch_waves(1), 1, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(0), 0, 2 * lt.CAPTURE) is True
+
+
+def test_settled_on_the_other_value_fails():
+    assert stored_bench().outcome(latch_waves(0), 1, 2 * lt.CAPTURE) is False
+
+
+def test_q_on_its_rail_with_a_node_off_its_rails_is_undecided():
+    # the DICE half-written state: Q still kept while one node sits between the rails
+    assert stored_bench().outcome(latch_waves(1, q1=0.42), 1, 2 * lt.CAPTURE) is None
+
+
+def test_a_node_on_the_wrong_rail_fails_even_with_q_right():
+    assert stored_bench().outcome(latch_waves(1, q2=0.0), 1, 2 * lt.CAPTURE) is False
+
+
+def test_a_node_just_either_side_of_the_level():
+    bench = stored_bench()
+    assert bench.outcome(latch_waves(1, q1=0.0999), 1, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(1, q1=0.1001), 1, 2 * lt.CAPTURE) is None
+
+
+def test_a_dice_latch_is_judged_on_its_four_nodes():
+    time = np.linspace(0.0, 2 * lt.CAPTURE, 11)
+    levels = [1, 0, 1, 0, 1]
+    waves = np.column_stack([time] + [np.full(11, level * VDD) for level in levels])
+    bench = stored_bench("DLX_DICE_1")
+    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is True
+    waves[:, 4] = 0.4 * VDD
+    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is None
+
+
+def test_waves_without_every_node_fail():
+    with pytest.raises(BenchError):
+        stored_bench("DLX_DICE_1").outcome(latch_waves(1), 1, 2 * lt.CAPTURE)
+
+
+def test_a_kept_value_that_glitches_past_the_level_fails():
+    q = np.full(201, 1.0)
+    q[50] = 0.9001
+    bench = stored_bench()
+    assert bench.outcome(latch_waves(q, q1=0.0, q2=1.0), 1, 2 * lt.CAPTURE, steady=True)
+    q[50] = 0.8999
+    waves = latch_waves(q, q1=0.0, q2=1.0)
+    assert bench.outcome(waves, 1, 2 * lt.CAPTURE, steady=True) is False
+    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is True
 
 
 def test_stored_value_is_judged_over_the_last_half_of_the_capture():
     time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
-    output = np.where(time < 1.5 * lt.CAPTURE - 0.01, 0.0, VDD)
     bench = stored_bench()
-    assert bench.stored(np.column_stack([time, output]), 1, time[-1])
-    output = np.where(time < 1.5 * lt.CAPTURE + 0.5, 0.0, VDD)
-    assert not bench.stored(np.column_stack([time, output]), 1, time[-1])
+    late = np.where(time < 1.5 * lt.CAPTURE - 0.01, 0.0, 1.0)
+    assert bench.outcome(latch_waves(late, q1=1 - late, q2=late), 1, 2 * lt.CAPTURE) is True
+    later = np.where(time < 1.5 * lt.CAPTURE + 0.5, 0.0, 1.0)
+    assert bench.outcome(latch_waves(later, q1=1 - later, q2=later), 1,
+                         2 * lt.CAPTURE) is None
+
+
+# forced steps ----------------------------------------------------------------
+
+def test_forced_times_cover_each_ramp_and_the_delays_after_the_last():
+    times = lt.forced_times([(10.0, 0.6), (20.0, 0.06)], 4.0)
+    assert times[0] == pytest.approx(9.5) and times[-1] < 20.05 + lt.AFTER * 4.0
+    assert np.count_nonzero((times >= 19.95) & (times < 20.05)) == lt.FINE
+    assert np.all(np.diff(times) <= 4.0 / lt.FINE + 1e-12)
+
+
+def test_forced_times_halve_with_their_share():
+    edges = [(10.0, 0.6)]
+    assert len(lt.forced_times(edges, 4.0, 0.5)) > 1.9 * len(lt.forced_times(edges, 4.0))
+
+
+@pytest.mark.parametrize("edges, delay, share", [([], 1.0, 1.0), ([(1.0, 0.6)], 0.0, 1.0),
+                                                 ([(1.0, 0.6)], 1.0, 0.0)])
+def test_forced_times_without_edges_delay_or_share_fail(edges, delay, share):
+    with pytest.raises(LatchError):
+        lt.forced_times(edges, delay, share)
+
+
+# searches checked by halving -------------------------------------------------
+
+class Shared:
+    """A bench whose runs pass above a threshold set for each share of the steps."""
+
+    def __init__(self, thresholds):
+        self.thresholds, self.share, self.unsteady, self.calls = thresholds, 1.0, 0, []
+        self.cell, self.corner = RECORDS["DLX_1"], {"name": "tt_025C_0v50"}
+
+    def __call__(self, value):
+        self.calls.append((self.share, value))
+        return value >= self.thresholds[self.share]
+
+
+def test_a_search_that_halving_keeps_is_taken_at_its_steps():
+    bench = Shared({1.0: 1.3, 0.5: 1.31})
+    found, other, share = lt.search(bench, bench, 10.0, -10.0)
+    assert share == 1.0 and bench.unsteady == 0 and bench.share == 1.0
+    assert bench(found) and not bench(other)
+    assert [value for share, value in bench.calls if share == 0.5] == [found, other]
+
+
+@pytest.mark.parametrize("thresholds", [{1.0: 1.2, 0.5: 1.3, 0.25: 1.3},
+                                        {1.0: 1.4, 0.5: 1.3, 0.25: 1.3}])
+def test_a_search_whose_ends_halving_changes_is_made_again_in_both_senses(thresholds):
+    bench = Shared(thresholds)
+    found, other, share = lt.search(bench, bench, 10.0, -10.0)
+    assert share == 0.5 and bench.unsteady == 1
+    assert found >= 1.3 > other
+
+
+def test_a_search_that_never_stops_changing_fails():
+    bench = Shared({1.0 / 2 ** k: 1.0 + 0.2 * (k % 2) for k in range(lt.STEP_HALVINGS + 2)})
+    with pytest.raises(ch.CharacterisationError, match="halving"):
+        lt.search(bench, bench, 10.0, -10.0)
+    assert bench.share == 1.0
 
 
 # units and run ends ------------------------------------------------------------
@@ -346,12 +468,40 @@ def test_run_without_edges_fails():
         lt.last_end([])
 
 
-def test_scan_pulse_narrower_than_its_ramps_peaks_short_of_the_rail():
-    from rolv.study import latch_scan
-    values = [float(value) for value in
-              latch_scan.corners(0, [(1.0, 0.6), (1.2, 0.6)], VDD).split()]
-    times, levels = values[0::2], values[1::2]
-    assert max(levels) == pytest.approx(VDD * 0.6)
-    assert np.interp(1.0, times, levels) == pytest.approx(VDD / 2)
-    assert np.interp(1.2, times, levels) == pytest.approx(VDD / 2)
-    assert levels[-1] == 0.0
+# runs until settled ------------------------------------------------------------
+
+class Settling(lt.LatchBench):
+    """A DLX_1 bench whose runs settle only once they last `settles` units."""
+
+    def __init__(self, settles):
+        self.vdd, self.unit, self.cell = VDD, 1.0, RECORDS["DLX_1"]
+        self.held, self.share, self.data_delay = lt.storage(self.cell), 1.0, 0.5
+        self.unsettled, self.settles, self.stops, self.forced = 0, settles, [], False
+        self.session = Quiet()
+
+    def run(self, waves, stop, step, vectors):
+        assert vectors == ["v(q)", "v(xdut.q1)", "v(xdut.q2)"]
+        self.stops.append(stop)
+        time = np.linspace(0.0, stop, 201)
+        middle = 0.5 if stop < self.settles else 0.0
+        return np.column_stack([time, np.full(201, VDD), np.full(201, middle * VDD),
+                                np.full(201, VDD)])
+
+
+def test_a_run_off_its_rails_is_run_again_to_the_bound():
+    bench = Settling(settles=50.0)
+    assert bench.settled(1, [(2.0, 0.6)], 0, [(1.0, 0.6)], 1) is True
+    assert bench.stops == pytest.approx([2.5 + lt.CAPTURE, 2.5 + lt.SETTLE_BOUND])
+    assert bench.unsettled == 1
+
+
+def test_a_run_settled_at_once_is_not_run_again():
+    bench = Settling(settles=0.0)
+    assert bench.settled(1, [(2.0, 0.6)], 0, [(1.0, 0.6)], 1) is True
+    assert len(bench.stops) == 1 and bench.unsettled == 0
+
+
+def test_a_run_that_never_settles_fails():
+    bench = Settling(settles=1e9)
+    assert bench.settled(1, [(2.0, 0.6)], 0, [(1.0, 0.6)], 1) is False
+    assert len(bench.stops) == 2 and bench.unsettled == 2

@@ -122,12 +122,17 @@ def ramp(slew):
 
 
 def edges_of(point):
-    """The closing edge of the gate and D's edge, each as [(50% time, slew)], the
-    earlier ramp beginning LEAD delays into the run."""
-    gate_at, data_at = 0.0, point.offset if point.kind == "hold" else -point.offset
-    begin = min(gate_at - ramp(point.gate_slew) / 2, data_at - ramp(point.data_slew) / 2)
-    shift = LEAD * point.delay - begin
-    return [(gate_at + shift, point.gate_slew)], [(data_at + shift, point.data_slew)]
+    return placed(point.kind, point.offset, point.gate_slew, point.data_slew, point.delay)
+
+
+def placed(kind, offset, gate_slew, data_slew, delay):
+    """The closing edge of the gate and D's edge, each as [(50% time, slew)], D offset
+    after the gate for a hold and before it for a setup, the earlier ramp beginning LEAD
+    delays into the run."""
+    gate_at, data_at = 0.0, offset if kind == "hold" else -offset
+    begin = min(gate_at - ramp(gate_slew) / 2, data_at - ramp(data_slew) / 2)
+    shift = LEAD * delay - begin
+    return [(gate_at + shift, gate_slew)], [(data_at + shift, data_slew)]
 
 
 def pwl(level, edges, vdd):

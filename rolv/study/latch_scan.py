@@ -6,111 +6,19 @@ import json
 import sys
 
 from rolv import spice
-from rolv.bench import read_extracted
+from rolv.benches.constraints import EDGES, GLITCH, KINDS, Runner, placed, ramp
 from rolv.characterise import interpolate
-from rolv.library import CELLS, RECORDS, storage
+from rolv.library import CELLS, RECORDS
 from rolv.sizing import ROOT
 
-DECK = ROOT / "benches" / "latch_runs.sp"
 RESULTS = ROOT / "build" / "char" / "results"
 NETLISTS = ROOT / "build" / "extracted"
 STEPS = 100                   # scan points on each side of zero
 REACH = 2.0                   # scan half-width, in D to Q delays plus both ramps
-TAIL = 20                     # D to Q delays from the later edge to the end of a run
-LEVEL = 0.1                   # Q judged within 10% of its rail
-GLITCH = LEVEL                # a kept Q stays within LEVEL of its rail, as in rolv.latch
-POINTS = 500                  # least time points of a run
 
 
 class ScanError(RuntimeError):
     pass
-
-
-def deck(cell, corner, open_level):
-    netlist = NETLISTS / f"{cell.name}.spice"
-    ports, _ = read_extracted(netlist, cell.name)
-    held = storage(cell)
-    nodes = {held.gate: "gate", held.data: "d", held.output: "q"}
-    instance = "xdut " + " ".join(nodes.get(port, port.lower()) for port in ports) + \
-        f" {cell.name}"
-    vdd = corner["vdd"]
-    text = DECK.read_text().replace("{vdd}", f"{vdd:g}").replace(
-        "{open}", f"{vdd * open_level:g}")
-    title, body = text.split("\n", 1)
-    return "\n".join((title, spice.header(corner), f".include {netlist}", instance, body))
-
-
-def ramp(slew):
-    return slew / 0.6
-
-
-def corners(level, edges, vdd):
-    """PWL text from level through each (50% time, slew) edge in turn. Two edges
-    closer than a ramp meet at a peak short of the rail."""
-    points = [(0.0, level)]
-    for k, (middle, slew) in enumerate(edges):
-        new = 1 - level
-        begin, end = middle - ramp(slew) / 2, middle + ramp(slew) / 2
-        if begin > points[-1][0]:
-            points.append((begin, level))
-        if k + 1 < len(edges) and edges[k + 1][0] - ramp(edges[k + 1][1]) / 2 < end:
-            following, other = edges[k + 1]
-            # this edge rises from its begin, the next falls from its own begin
-            up, down = 1 / ramp(slew), 1 / ramp(other)
-            start = following - ramp(other) / 2
-            meet = (begin * up + start * down + 1) / (up + down)
-            share = (meet - begin) * up
-            points.append((meet, level + (new - level) * share))
-        else:
-            points.append((end, new))
-        level = new
-    return " ".join(f"{time:.8e} {vdd * value:.6g}" for time, value in points)
-
-
-class Scanner:
-    def __init__(self, cell, corner, folder):
-        self.cell, self.corner = cell, corner
-        self.open = storage(cell).open
-        self.vdd = corner["vdd"]
-        self.session = spice.Session(folder)
-        self.session.load(deck(cell, corner, self.open))
-
-    def close(self):
-        self.session.close()
-
-    def stored(self, gate, data, start_data, expected, latest, delay, steady=False):
-        stop = latest + TAIL * delay
-        self.session.send(
-            f"alter @vgate[pwl] = [ {corners(self.open, gate, self.vdd)} ]",
-            f"alter @vdata[pwl] = [ {corners(start_data, data, self.vdd)} ]")
-        self.session.analyse(f"tran {stop / POINTS:.6e} {stop:.6e} 0 {stop / POINTS:.6e}",
-                             f"meas tran qlate find v(q) at={stop - TAIL * delay / 2:.6e}",
-                             f"meas tran qend find v(q) at={stop * 0.999999:.6e}",
-                             f"meas tran qfar {'min' if expected else 'max'} v(q)")
-        late, end, far = self.session.values("qlate", "qend", "qfar")
-        if steady and abs(far / self.vdd - expected) >= GLITCH:
-            return False
-        return all(abs(value / self.vdd - expected) <= LEVEL for value in (late, end))
-
-    def setup(self, slew, delay, offset, start):
-        data_at = start
-        gate_at = start + offset
-        return self.stored([(gate_at, slew)], [(data_at, slew)], 0, 1,
-                           max(gate_at, data_at) + ramp(slew), delay)
-
-    def hold(self, slew, delay, offset, start):
-        gate_at = start
-        data_at = start + offset
-        return self.stored([(gate_at, slew)], [(data_at, slew)], 0, 0,
-                           max(gate_at, data_at) + ramp(slew), delay, steady=True)
-
-    def pulse(self, slew, delay, width, start):
-        # store 0, close, move D to 1, then open for width
-        close = ramp(slew) / 2
-        data_at = close + ramp(slew) + 2 * delay
-        opening = data_at + ramp(slew) + 2 * delay
-        gate = [(close, slew), (opening, slew), (opening + width, slew)]
-        return self.stored(gate, [(data_at, slew)], 0, 1, opening + width + ramp(slew), delay)
 
 
 def edge_of(passes, what="the scan"):
@@ -125,6 +33,53 @@ def edge_of(passes, what="the scan"):
     return found
 
 
+def pulse(slew, delay, width):
+    """Gate and D edges that store 0, close the latch, move D to 1 and then open the
+    latch for width."""
+    close = ramp(slew) / 2
+    data_at = close + ramp(slew) + 2 * delay
+    opening = data_at + ramp(slew) + 2 * delay
+    return [(close, slew), (opening, slew), (opening + width, slew)], [(data_at, slew)]
+
+
+class Scanner:
+    """Runs at the steps of the constraint bench, each judged as it judges them."""
+
+    def __init__(self, cell, corner, folder):
+        self.runner = Runner(cell, float(corner["vdd"]), spice.header(corner),
+                             NETLISTS / f"{cell.name}.spice", folder)
+
+    def close(self):
+        self.runner.close()
+
+    def works(self, edges, data_start, expected, delay, steady, halved=False):
+        """Whether a run works at the bench's first steps, or, with halved, at steps
+        that halving no longer changes (None when they never stop changing it)."""
+        gate, data = edges
+        if halved:
+            return self.runner.converged(gate, data, data_start, expected, delay, steady)[0]
+        stored, moved = self.runner.run(gate, data, data_start, expected, delay, 1.0)
+        return stored and (not steady or moved <= GLITCH)
+
+    def constraint(self, kind, rises, slew, delay, offset, halved=False):
+        expected = int(rises) if kind == "setup" else 1 - int(rises)
+        return self.works(placed(kind, offset, slew, slew, delay), 1 - int(rises), expected,
+                          delay, kind == "hold", halved)
+
+    def width(self, slew, delay, width, halved=False):
+        return self.works(pulse(slew, delay, width), 0, 1, delay, False, halved)
+
+
+def scanned(run, values, what):
+    """The scan's edge over values, and whether halving the steps keeps the runs on
+    both sides of it."""
+    passes = {value: run(value) for value in values}
+    edge = edge_of(passes, what)
+    below = max(value for value in values if value < edge)
+    above, under = run(edge, True), run(below, True)
+    return edge, above is True and under is False
+
+
 def scan(cell, corner):
     result = json.loads((RESULTS / f"{cell.name}.{corner['name']}.json").read_text())
     found = result["constraints"]
@@ -133,31 +88,37 @@ def scan(cell, corner):
     if found["data_slews"][middle] != slew:
         raise ScanError(f"{cell.name} has no middle point with equal slews")
     data_arc = result["arcs"][0]
-    delay = interpolate(data_arc["slews"], data_arc["loads"], data_arc["cell_rise"], slew,
-                        data_arc["loads"][0])
-    reach = REACH * (delay + 2 * ramp(slew))
-    step = reach / STEPS
-    start = reach + ramp(slew)
     scanner = Scanner(cell, corner, ROOT / "build" / "study" / "latch_scan" / cell.name /
                       corner["name"])
     rows = []
     try:
-        offsets = [step * k for k in range(-STEPS, STEPS + 1)]
-        setups = {offset: scanner.setup(slew, delay, offset, start) for offset in offsets}
-        holds = {offset: scanner.hold(slew, delay, offset, start) for offset in offsets}
-        widths = {step * k: scanner.pulse(slew, delay, step * k, start)
-                  for k in range(1, 2 * STEPS + 1)}
+        for kind in KINDS:
+            for edge, rises in EDGES:
+                delay = interpolate(data_arc["slews"], data_arc["loads"],
+                                    data_arc[f"cell_{edge}"], slew, data_arc["loads"][0])
+                step = REACH * (delay + 2 * ramp(slew)) / STEPS
+                what = f"{cell.name} {corner['name']} {kind}, D {edge}"
+                value, resolved = scanned(
+                    lambda offset, halved=False: scanner.constraint(kind, rises, slew, delay,
+                                                                   offset, halved),
+                    [step * k for k in range(-STEPS, STEPS + 1)], what)
+                rows.append((f"{kind}, D {'rising' if rises else 'falling'}", value,
+                             found[f"{kind}_{edge}"][middle][middle], step, resolved))
+
+        delay = interpolate(data_arc["slews"], data_arc["loads"], data_arc["cell_rise"], slew,
+                            data_arc["loads"][0])
+        step = REACH * (delay + 2 * ramp(slew)) / STEPS
+        value, resolved = scanned(
+            lambda width, halved=False: scanner.width(slew, delay, width, halved),
+            [step * k for k in range(1, 2 * STEPS + 1)],
+            f"{cell.name} {corner['name']} pulse width")
+        width = [entry for entry in found["pulse_widths"] if entry["slew"] == slew
+                 and entry["value"] == 1][0]["width"]
+        rows.append(("pulse width, writing 1", value, width, step, resolved))
     finally:
         scanner.close()
-    width = [entry for entry in found["pulse_widths"] if entry["slew"] == slew
-             and entry["value"] == 1][0]["width"]
-    for kind, scanned, bisected in (
-            ("setup, D rising", setups, found["setup_rise"][middle][middle]),
-            ("hold, D rising", holds, found["hold_rise"][middle][middle]),
-            ("pulse width, writing 1", widths, width)):
-        edge = edge_of(scanned, f"{cell.name} {corner['name']} {kind}")
-        rows.append((kind, edge, bisected, step, abs(edge - bisected) <= step))
-    return slew, rows
+    return slew, [(kind, value, bisected, step, abs(value - bisected) <= step, resolved)
+                  for kind, value, bisected, step, resolved in rows]
 
 
 def main(argv=None):
@@ -166,17 +127,21 @@ def main(argv=None):
     if not names:
         raise ScanError("no drawn latch to scan, and none named")
     print(f"run: {spice.run_name('latch-scan')}")
+    tasks = [(name, corner) for name in names for corner in spice.corners()]
     failed = False
-    for name in names:
-        cell = RECORDS[name]
-        for corner in spice.corners():
-            slew, rows = scan(cell, corner)
-            for kind, scanned, bisected, step, agrees in rows:
-                failed |= not agrees
-                print(f"{name} {corner['name']} slews {slew * 1e9:.4g} ns: {kind}: scan "
-                      f"{scanned * 1e9:.4g} ns, bisection {bisected * 1e9:.4g} ns, step "
-                      f"{step * 1e9:.4g} ns, {'agrees' if agrees else 'DIFFERS'}")
+    for name, corner, slew, rows in spice.run_all(task, tasks):
+        for kind, value, bisected, step, agrees, resolved in rows:
+            failed |= not (agrees and resolved)
+            print(f"{name} {corner['name']} slews {slew * 1e9:.4g} ns: {kind}: scan "
+                  f"{value * 1e9:.4g} ns, bisection {bisected * 1e9:.4g} ns, step "
+                  f"{step * 1e9:.4g} ns, {'agrees' if agrees else 'DIFFERS'}"
+                  f"{'' if resolved else ', UNRESOLVED by halving'}")
     return 1 if failed else 0
+
+
+def task(job):
+    name, corner = job
+    return (name, corner) + scan(RECORDS[name], corner)
 
 
 if __name__ == "__main__":
