@@ -6,7 +6,7 @@
 # DLXN_DICE_1 DICE latch, open low
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:12 UTC, ngspice-45, commit baeb247, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -212,16 +212,16 @@ The delays and output transitions of both arcs at the middle input slew and the 
 | ff, 100 C | GATE_N falling to Q |    7.73 ns | 4.00 fF |    26.6 ns |    31.8 ns |         6.41 ns |         4.73 ns |
 <!-- end timing -->
 
-Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the rising edge of GATE_N, which closes the latch, and the pulse width is that of the low phase of GATE_N. Each is the boundary between runs in which Q and every storage node settle on the expected value and runs in which they do not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE_N rises and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 Setup and hold of D against the rising edge of GATE_N, which closes the latch, are given below at the middle GATE_N slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_low of GATE_N, the open phase.
 
 | Corner    | GATE_N slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | ----------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
-| tt, 25 C  |      215 ns |  215 ns |      174 ns |      207 ns |    -155 ns |    -111 ns |      829 ns |
-| ss, -40 C |     23.9 us | 23.9 us |     21.9 us |     30.0 us |   -18.3 us |   -21.6 us |      118 us |
-| ff, 100 C |     7.73 ns | 7.73 ns |     7.39 ns |     7.29 ns |   -6.86 ns |   -1.30 ns |     21.8 ns |
+| tt, 25 C  |      215 ns |  215 ns |      174 ns |      207 ns |    -149 ns |    -103 ns |      829 ns |
+| ss, -40 C |     23.9 us | 23.9 us |     19.7 us |     25.3 us |   -18.3 us |   -22.5 us |      118 us |
+| ff, 100 C |     7.73 ns | 7.73 ns |     7.65 ns |     7.55 ns |   -7.12 ns |   -1.04 ns |     21.8 ns |
 <!-- end constraints -->
 
 Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `python3 -m rolv.study.latch_scan DLXN_DICE_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.

@@ -6,7 +6,7 @@
 # DLX_DICE_1 DICE latch
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:12 UTC, ngspice-45, commit baeb247, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -212,16 +212,16 @@ The delays and output transitions of both arcs at the middle input slew and the 
 | ff, 100 C | GATE rising to Q |    8.27 ns | 4.00 fF |    31.5 ns |    27.8 ns |         4.92 ns |         6.17 ns |
 <!-- end timing -->
 
-Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q takes the expected value and runs in which it does not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
+Setup and hold are taken against the falling edge of GATE, which closes the latch, and the pulse width is that of the high phase of GATE. Each is the boundary between runs in which Q and every storage node settle on the expected value and runs in which they do not, found by a search that walks from the passing side and bisects the first failing step (ROLV characterisation, section 8.3). A negative hold means that D may already change that long before GATE falls and the latch still keeps the old value. The Liberty gives one pulse width, the widest found over the gate slews of the constraint grid and both written values, so that one figure holds at every slew up to the pin's `max_transition`.
 
 <!-- begin constraints -->
 Setup and hold of D against the falling edge of GATE, which closes the latch, are given below at the middle GATE slew and the middle D slew of each corner's constraint grid, for a rising and a falling D. The minimum pulse width is the Liberty's single min_pulse_width_high of GATE, the open phase.
 
 | Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
-| tt, 25 C  |    211 ns |  211 ns |      159 ns |      196 ns |    19.1 ns |    -181 ns |      847 ns |
-| ss, -40 C |   23.5 us | 23.5 us |     14.4 us |     24.2 us |    2.17 us |   -23.2 us |      112 us |
-| ff, 100 C |   8.27 ns | 8.27 ns |     9.11 ns |     8.71 ns |   -1.66 ns |   -8.16 ns |     28.2 ns |
+| tt, 25 C  |    211 ns |  211 ns |      153 ns |      189 ns |    19.1 ns |    -181 ns |      847 ns |
+| ss, -40 C |   23.5 us | 23.5 us |     15.9 us |     21.4 us |    2.17 us |   -20.4 us |      112 us |
+| ff, 100 C |   8.27 ns | 8.27 ns |     9.11 ns |     8.43 ns |   -1.38 ns |   -8.16 ns |     28.0 ns |
 <!-- end constraints -->
 
 Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.

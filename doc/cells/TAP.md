@@ -6,7 +6,7 @@
 # TAP well tap
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d.
+Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:12 UTC, ngspice-45, commit baeb247.
 <!-- end runs -->
 
 ## 1. Function
