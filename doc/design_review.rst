@@ -452,3 +452,9 @@ of the block's clock load against the committed Liberty added X1.
        ``max_capacitance``.
      - Equal clock branches of at most six latches, each from its own BUF_2.
      - step 6 (``review:clock-branches``)
+   * - Y1
+     - Constraint runs judged Q alone, six units after the last edge, at
+       unchecked steps, passing half-written DICE latches and unresolved hold
+       glitches.
+     - Q and every storage node settle, and halved steps keep each outcome.
+     - done (``rolv.benches.constraints``)

@@ -177,17 +177,21 @@ The delay tables start at 5 slews by 5 loads over the ranges of section 3 and ar
 
 ### 8.3 Setup, hold and pulse width
 
-Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there: at ss_n40C_0v50 DLX_DICE_1's setup passed with D 7 us after the closing edge, failed from 4 us after it to 11 us before it, and passed again from 14 us before it (a scan of this bench's setup runs at the fastest gate and D slews, made by hand on commit ba3de89 and not kept), and DLX_1's hold failed at 2 us between passes at 1.19 and 3 us (single runs of this bench on the results of the run `make lib` of commit 81c1fea). A bisection from the middle of the search can stop in such a passing island, which the walk from the passing end never does. Q is loaded with 0.5 fF, and every run has at least 100 time points. A run passes when Q lies within 10% of VDD of its expected rail at every time point of the last 3 units of a run that ends 6 units after the later of its edges. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing as a loss, but near the hold boundary at ss_n40C_0v50 its coarser run (Gear integration, reltol 1e-3) moved DLX_DICE_1's Q 78% of its swing where this bench saw 31%, and DLX_1's 56% where this bench saw 42% (sign-off's arcs check, 2026-12-20 13:57 UTC, on the views of commit aa031ff, and runs of this bench at the same points made by hand on that commit and not kept), so the stricter bar keeps the figure clear of the point where the two benches part. Edge times are 50% crossings. The runs are listed below.
+Each figure is the boundary between passing and failing runs. The search first runs the passing end, then walks towards the failing end in 16 equal steps until a run fails, and bisects that step with 4 halvings. Near the boundary a write that ends as the enables close can resolve either way, so the outcome is not monotonic there, and a bisection from the middle of the search could stop in a passing island. Every offset that the search tried past the figure passed. Edge times are 50% crossings, and Q is loaded with 0.5 fF. The runs are listed below.
 
-| figure | run | expected Q | search |
+| figure | run | expected value | search |
 |---|---|---|---|
 | setup | gate open with D at the old value, D moves, then the gate closes an offset later | new value | offset from +R to -R |
 | hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
 | pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
 
-R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The search runs from a passing end at one side to a failing end at the other. The figure is the passing end of the last interval, so it lies past the last failing run by at most 2R / 256 (W / 256 for a width), and this interval is written with every figure in the results. If the passing end fails, or every step passes, `make lib` stops. 
+A run passes when Q and every storage node (X1 to X4, or Q1 and Q2) lie within 10% of VDD of the rails of the expected value at every time point of the last 3 units of a run that ends 6 units after the later of its edges. It fails when they all lie within 10% of a rail but not all on those. While any of them still lies between the rails, the run is made again to end 96 units after the later edge, and it fails if they have not settled by then. Q alone does not show the outcome, because a half-written DICE latch, with two nodes at the new value and the other two between the rails, holds Q at the old value for milliseconds at ss_n40C_0v50 before it resolves. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing, but its coarser run sees larger moves near the hold boundary, so the stricter bar keeps the figure clear of it.
 
-Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the rail that Q must reach. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q half way before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
+The steps of a run are forced near its edges by the comb sources of section 8.1: 4 across each ramp, or across the D to Q delay where that is shorter, and 4 in each D to Q delay from the start of the first ramp to 2 delays past the end of the last. The edges of a pulse-width run are those of the pulse. The run limit gives the rest of the run at least 100 points, and the ramps are drawn as straight lines. Every search runs both ends of its last interval again with every step halved, and both outcomes must stay as they were. Where one changes, the whole search is made again at the halved steps, at most 3 times, and `make lib` stops if an outcome still changes. Section 8.5 gives, for each cell and corner, the runs made again to settle, the searches made again at halved steps and the finest steps used.
+
+R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The D to Q delay is also the one that spaces the forced steps. The search runs from a passing end at one side to a failing end at the other. The figure is the passing end of the last interval, so it lies past the last failing run by at most 2R / 256 (W / 256 for a width), and this interval is written with every figure in the results. If the passing end fails, or every step passes, `make lib` stops.
+
+Setup and hold are given for both D edges at every grid point, and hold may be negative. A setup run and a hold run of the same D edge differ only in the value that the latch must end with. Without the glitch rule, setup and hold of one D edge at one grid point would add to about one interval, since a latch samples D at one instant near its closing edge. With it, they add to that interval and the time over which D's edge still drives Q a tenth of the swing before the gate closes it off. Pulse width is found for both written values at each of the 3 gate slews, and `min_pulse_width_*` is the widest of the six, because a single figure must hold at every slew up to the pin's `max_transition`. At the fastest slews it is therefore well above the boundary there, as the table of section 8.5 shows.
 
 ### 8.4 Verilog
 
