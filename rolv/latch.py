@@ -474,9 +474,10 @@ def judge(output, expected, vdd, level=LEVEL):
     return bool(np.all(np.abs(np.asarray(output) / vdd - expected) <= level))
 
 
-def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH):
+def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH, start=0):
     """The last passing value, walking in equal steps from the passing end, and the
-    interval that bisection then leaves inside the step that first failed.
+    interval that bisection then leaves inside the step that first failed. The walk
+    begins start steps in, at a value that must pass.
 
     Near the boundary a slow write can resolve either way, and DLX_DICE_1's setup at
     ss_n40C_0v50 passed with D 7 us after the closing edge and failed from 4 us
@@ -484,12 +485,12 @@ def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH):
     in such an island, so the search walks down from the passing end and keeps the
     failure nearest it.
     """
-    if not passes(passing):
-        raise LatchError(f"no boundary between {passing:g} and {failing:g}: the passing "
-                         f"end fails")
     step = (failing - passing) / march
-    previous = passing
-    for k in range(1, march + 1):
+    previous = passing + start * step
+    if not passes(previous):
+        raise LatchError(f"no boundary between {previous:g} and {failing:g}: the passing "
+                         f"end fails")
+    for k in range(start + 1, march + 1):
         point = passing + k * step
         if not passes(point):
             low, high = ch.bisect(lambda share: passes(previous + share * (point - previous)),
@@ -499,23 +500,35 @@ def boundary(passes, passing, failing, steps=HALVINGS, march=MARCH):
     raise LatchError(f"no boundary between {passing:g} and {failing:g}: every try passed")
 
 
+def walked(found, passing, failing, march=MARCH):
+    """The walk's last passing step before an interval found by boundary()."""
+    return int(np.floor((found - passing) / ((failing - passing) / march) + 1e-9))
+
+
 def search(bench, passes, passing, failing, halvings=STEP_HALVINGS):
     """boundary() at the bench's steps, checked by running both ends of its last interval
-    again at half of them. Where that changes an outcome the whole search is made again
-    at the halved steps, at most halvings times.
+    again at half of them. Where that changes an outcome the search is made again at
+    the halved steps, at most halvings times, walking on from its last passing step
+    where that still passes and from the passing end where it does not.
 
     Returns the passing and failing ends and the share of the steps they were found at.
     """
-    share = 1.0
+    share, start = 1.0, 0
     try:
         for _ in range(halvings + 1):
             bench.share = share
-            found = boundary(passes, passing, failing)
+            try:
+                found = boundary(passes, passing, failing, start=start)
+            except LatchError:
+                if not start:
+                    raise
+                found = boundary(passes, passing, failing)
             bench.share = share / 2
-            if passes(found[0]) and not passes(found[1]):
+            kept, lost = passes(found[0]), not passes(found[1])
+            if kept and lost:
                 return found[0], found[1], share
             bench.unsteady += 1
-            share /= 2
+            share, start = share / 2, walked(found[0], passing, failing)
     finally:
         bench.share = 1.0
     raise ch.CharacterisationError(

@@ -284,18 +284,12 @@ def test_scan_without_a_boundary_fails(passes):
         latch_scan.edge_of(passes)
 
 
-def test_scan_edge_checks_both_sides_at_halved_steps():
+def test_scan_counts_unresolved_runs_as_failing():
     from rolv.study import latch_scan
-    calls = []
-
-    def run(value, halved=False):
-        calls.append((value, halved))
-        return value >= (1.5 if halved else 1.0)
-
-    assert latch_scan.scanned(run, [0.0, 1.0, 2.0, 3.0], "x") == (1.0, False)
-    assert calls[-2:] == [(1.0, True), (0.0, True)]
-    assert latch_scan.scanned(lambda value, halved=False: value >= 1.0, [0.0, 1.0, 2.0],
-                              "x") == (1.0, True)
+    outcomes = {0.0: False, 1.0: None, 2.0: True, 3.0: True}
+    assert latch_scan.scanned(outcomes.get, list(outcomes), "x") == (2.0, 1)
+    outcomes = {0.0: False, 1.0: True, 2.0: True}
+    assert latch_scan.scanned(outcomes.get, list(outcomes), "x") == (1.0, 0)
 
 
 def test_scan_pulse_opens_after_d_has_moved():
@@ -435,6 +429,44 @@ def test_a_search_whose_ends_halving_changes_is_made_again_in_both_senses(thresh
     found, other, share = lt.search(bench, bench, 10.0, -10.0)
     assert share == 0.5 and bench.unsteady == 1
     assert found >= 1.3 > other
+
+
+def test_boundary_walks_on_from_a_later_step():
+    judge = Counted(1.3)
+    found, other = lt.boundary(judge, 10.0, -10.0, 4, 16, start=6)
+    # the start (2.5), one step to 1.25, then 4 halvings
+    assert judge.calls[:2] == [2.5, 1.25] and len(judge.calls) == 6
+    assert found >= 1.3 > other
+
+
+def test_boundary_from_a_later_step_that_fails_fails():
+    with pytest.raises(LatchError, match="passing end fails"):
+        lt.boundary(Counted(3.0), 10.0, -10.0, 4, 16, start=6)
+
+
+@pytest.mark.parametrize("passing, failing, found, step", [(10.0, -10.0, 1.26, 6),
+                                                           (10.0, -10.0, 2.5, 6),
+                                                           (-10.0, 10.0, -1.26, 6),
+                                                           (0.0, 8.0, 7.9, 15)])
+def test_walked_names_the_step_before_the_interval(passing, failing, found, step):
+    assert lt.walked(found, passing, failing, 16) == step
+
+
+def test_a_search_made_again_walks_on_from_its_last_passing_step():
+    bench = Shared({1.0: 1.3, 0.5: 1.2, 0.25: 1.2})
+    found, other, share = lt.search(bench, bench, 10.0, -10.0)
+    assert share == 0.5 and found >= 1.2 > other
+    again = [value for share, value in bench.calls if share == 0.5][2:]
+    # from 2.5, the last passing step at the first steps, on to 0 and 4 halvings
+    assert again[:3] == [2.5, 1.25, 0.0] and len(again) == 7
+
+
+def test_a_search_made_again_walks_from_the_passing_end_when_its_step_fails():
+    bench = Shared({1.0: 1.2, 0.5: 3.0, 0.25: 3.0})
+    found, other, share = lt.search(bench, bench, 10.0, -10.0)
+    assert share == 0.5 and found >= 3.0 > other
+    again = [value for share, value in bench.calls if share == 0.5][2:]
+    assert again[:2] == [1.25, 10.0]
 
 
 def test_a_search_that_never_stops_changing_fails():

@@ -6,7 +6,7 @@ import json
 import sys
 
 from rolv import spice
-from rolv.benches.constraints import EDGES, GLITCH, KINDS, Runner, placed, ramp
+from rolv.benches.constraints import EDGES, KINDS, Runner, placed, ramp
 from rolv.characterise import interpolate
 from rolv.library import CELLS, RECORDS
 from rolv.sizing import ROOT
@@ -43,7 +43,8 @@ def pulse(slew, delay, width):
 
 
 class Scanner:
-    """Runs at the steps of the constraint bench, each judged as it judges them."""
+    """Runs at steps that halving no longer changes, each judged as the constraint bench
+    judges its points."""
 
     def __init__(self, cell, corner, folder):
         self.runner = Runner(cell, float(corner["vdd"]), spice.header(corner),
@@ -52,32 +53,26 @@ class Scanner:
     def close(self):
         self.runner.close()
 
-    def works(self, edges, data_start, expected, delay, steady, halved=False):
-        """Whether a run works at the bench's first steps, or, with halved, at steps
-        that halving no longer changes (None when they never stop changing it)."""
+    def works(self, edges, data_start, expected, delay, steady):
         gate, data = edges
-        if halved:
-            return self.runner.converged(gate, data, data_start, expected, delay, steady)[0]
-        stored, moved = self.runner.run(gate, data, data_start, expected, delay, 1.0)
-        return stored and (not steady or moved <= GLITCH)
+        return self.runner.converged(gate, data, data_start, expected, delay, steady)[0]
 
-    def constraint(self, kind, rises, slew, delay, offset, halved=False):
+    def constraint(self, kind, rises, slew, delay, offset):
         expected = int(rises) if kind == "setup" else 1 - int(rises)
         return self.works(placed(kind, offset, slew, slew, delay), 1 - int(rises), expected,
-                          delay, kind == "hold", halved)
+                          delay, kind == "hold")
 
-    def width(self, slew, delay, width, halved=False):
-        return self.works(pulse(slew, delay, width), 0, 1, delay, False, halved)
+    def width(self, slew, delay, width):
+        return self.works(pulse(slew, delay, width), 0, 1, delay, False)
 
 
 def scanned(run, values, what):
-    """The scan's edge over values, and whether halving the steps keeps the runs on
-    both sides of it."""
-    passes = {value: run(value) for value in values}
-    edge = edge_of(passes, what)
-    below = max(value for value in values if value < edge)
-    above, under = run(edge, True), run(below, True)
-    return edge, above is True and under is False
+    """The scan's edge over values, and how many of its runs halving never stopped
+    changing; such a run counts as failing."""
+    outcomes = {value: run(value) for value in values}
+    unresolved = sum(1 for outcome in outcomes.values() if outcome is None)
+    return edge_of({value: outcome is True for value, outcome in outcomes.items()},
+                   what), unresolved
 
 
 def scan(cell, corner):
@@ -98,27 +93,26 @@ def scan(cell, corner):
                                     data_arc[f"cell_{edge}"], slew, data_arc["loads"][0])
                 step = REACH * (delay + 2 * ramp(slew)) / STEPS
                 what = f"{cell.name} {corner['name']} {kind}, D {edge}"
-                value, resolved = scanned(
-                    lambda offset, halved=False: scanner.constraint(kind, rises, slew, delay,
-                                                                   offset, halved),
+                value, unresolved = scanned(
+                    lambda offset: scanner.constraint(kind, rises, slew, delay, offset),
                     [step * k for k in range(-STEPS, STEPS + 1)], what)
                 rows.append((f"{kind}, D {'rising' if rises else 'falling'}", value,
-                             found[f"{kind}_{edge}"][middle][middle], step, resolved))
+                             found[f"{kind}_{edge}"][middle][middle], step, unresolved))
 
         delay = interpolate(data_arc["slews"], data_arc["loads"], data_arc["cell_rise"], slew,
                             data_arc["loads"][0])
         step = REACH * (delay + 2 * ramp(slew)) / STEPS
-        value, resolved = scanned(
-            lambda width, halved=False: scanner.width(slew, delay, width, halved),
+        value, unresolved = scanned(
+            lambda width: scanner.width(slew, delay, width),
             [step * k for k in range(1, 2 * STEPS + 1)],
             f"{cell.name} {corner['name']} pulse width")
         width = [entry for entry in found["pulse_widths"] if entry["slew"] == slew
                  and entry["value"] == 1][0]["width"]
-        rows.append(("pulse width, writing 1", value, width, step, resolved))
+        rows.append(("pulse width, writing 1", value, width, step, unresolved))
     finally:
         scanner.close()
-    return slew, [(kind, value, bisected, step, abs(value - bisected) <= step, resolved)
-                  for kind, value, bisected, step, resolved in rows]
+    return slew, [(kind, value, bisected, step, abs(value - bisected) <= step, unresolved)
+                  for kind, value, bisected, step, unresolved in rows]
 
 
 def main(argv=None):
@@ -130,12 +124,12 @@ def main(argv=None):
     tasks = [(name, corner) for name in names for corner in spice.corners()]
     failed = False
     for name, corner, slew, rows in spice.run_all(task, tasks):
-        for kind, value, bisected, step, agrees, resolved in rows:
-            failed |= not (agrees and resolved)
+        for kind, value, bisected, step, agrees, unresolved in rows:
+            failed |= not agrees
             print(f"{name} {corner['name']} slews {slew * 1e9:.4g} ns: {kind}: scan "
-                  f"{value * 1e9:.4g} ns, bisection {bisected * 1e9:.4g} ns, step "
-                  f"{step * 1e9:.4g} ns, {'agrees' if agrees else 'DIFFERS'}"
-                  f"{'' if resolved else ', UNRESOLVED by halving'}")
+                  f"{value * 1e9:.4g} ns, search {bisected * 1e9:.4g} ns, step "
+                  f"{step * 1e9:.4g} ns, {'agrees' if agrees else 'DIFFERS'}, "
+                  f"{unresolved} runs unresolved by halving")
     return 1 if failed else 0
 
 
