@@ -359,10 +359,14 @@ class LatchBench(Bench):
 
     # constraints ---------------------------------------------------------------
 
-    def outcome(self, waves, expected, stop, steady=False):
-        """True once Q and every storage node lie on the rails of expected over the last
-        half of CAPTURE, False once they lie on other rails or a kept Q has moved past
-        GLITCH, and None while any of them is still off its rails.
+    def outcome(self, waves, expected, latest, stop, steady=False):
+        """Whether the run from the later edge at latest to stop stored expected.
+
+        False when Q lies off expected's rail in the last half of CAPTURE after the
+        later edge, or a steady Q ever moves past GLITCH. Otherwise True once Q and
+        every storage node lie on the rails of expected over the last half of CAPTURE
+        before stop, False once they all lie on rails but not those, and None while
+        any of them is still between the rails.
 
         waves columns: time, Q, then the storage nodes in the order of storage_nodes.
         """
@@ -373,7 +377,11 @@ class LatchBench(Bench):
                              f"{len(levels) - 1} storage nodes")
         if steady and not judge(waves[:, 1], expected, self.vdd, GLITCH):
             return False
-        judged = waves[waves[:, 0] >= stop - CAPTURE * self.unit / 2]
+        time, half = waves[:, 0], CAPTURE * self.unit / 2
+        captured = (time >= latest + half) & (time <= latest + 2 * half * (1 + 1e-9))
+        if not judge(waves[captured, 1], expected, self.vdd):
+            return False
+        judged = waves[time >= stop - half]
         columns = [judged[:, k + 1] for k in range(len(levels))]
         if all(judge(column, level, self.vdd) for column, level in zip(columns, levels)):
             return True
@@ -408,9 +416,9 @@ class LatchBench(Bench):
         return self.settled(self.held.open, gate + pulse, 1 - value, moves, value, near=pulse)
 
     def settled(self, gate_start, gate, data_start, data, expected, steady=False, near=None):
-        """Runs to CAPTURE after the last edge, and again to SETTLE_BOUND if Q or a
-        storage node is still off its rails; a run that never settles fails. Steps are
-        forced near the edges of near, every edge unless given."""
+        """Runs to CAPTURE after the last edge, and again to SETTLE_BOUND if Q holds
+        expected there but a storage node is still off its rails; a run that never
+        settles fails. Steps are forced near the edges of near, every edge unless given."""
         held = self.held
         self.load(LOAD_MIN)
         nodes = [f"v(xdut.{node.lower()})" for node in storage_nodes(self.cell)]
@@ -422,7 +430,7 @@ class LatchBench(Bench):
             waves = self.run({held.gate: wave(gate_start, gate, self.vdd, step, 1),
                               held.data: wave(data_start, data, self.vdd, step, 1), **combs},
                              stop, step, [f"v({held.output.lower()})"] + nodes)
-            found = self.outcome(waves, expected, stop, steady)
+            found = self.outcome(waves, expected, latest, stop, steady)
             if found is not None:
                 return found
             self.unsettled += 1

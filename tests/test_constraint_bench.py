@@ -151,38 +151,50 @@ def waves(q, *nodes, count=11):
 
 
 def test_settled_on_the_expected_rails_is_true():
-    assert cb.verdict(waves(1, 0, 1), [1, 0, 1], VDD, 0.5) is True
+    assert cb.verdict(waves(1, 0, 1), [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is True
 
 
 def test_settled_on_other_rails_is_false():
-    assert cb.verdict(waves(1, 1, 1), [1, 0, 1], VDD, 0.5) is False
+    assert cb.verdict(waves(1, 1, 1), [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is False
 
 
 def test_a_node_off_its_rails_is_undecided():
     found = waves(1, 0.42, 1)
-    assert cb.verdict(found, [1, 0, 1], VDD, 0.5) is None
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is None
 
 
 def test_a_node_just_either_side_of_the_level():
     found = waves(1, 0, 1)
     found[-1, 2] = 0.0999 * VDD
-    assert cb.verdict(found, [1, 0, 1], VDD, 0.5) is True
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is True
     found[-1, 2] = 0.1001 * VDD
-    assert cb.verdict(found, [1, 0, 1], VDD, 0.5) is None
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is None
 
 
 def test_only_the_judged_part_counts():
     found = waves(1, 0, 1)
     found[2, 2] = 0.5 * VDD
-    assert cb.verdict(found, [1, 0, 1], VDD, 0.5) is True
-    assert cb.verdict(found, [1, 0, 1], VDD, 0.1) is None
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.5, 1.0)) is True
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.1, (0.5, 1.0)) is None
+
+
+def test_q_off_its_rail_in_the_capture_fails_at_once():
+    found = waves(1, 0.42, 1)
+    found[3, 1] = 0.5 * VDD
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.2, 0.4)) is False
+    assert cb.verdict(found, [1, 0, 1], VDD, 0.5, (0.4, 0.6)) is None
+
+
+def test_a_capture_without_samples_fails():
+    with pytest.raises(ConstraintError):
+        cb.verdict(waves(1, 0, 1), [1, 0, 1], VDD, 0.5, (0.31, 0.39))
 
 
 def test_waves_that_miss_a_node_or_hold_no_sample_fail():
     with pytest.raises(ConstraintError):
-        cb.verdict(waves(1, 0), [1, 0, 1], VDD, 0.5)
+        cb.verdict(waves(1, 0), [1, 0, 1], VDD, 0.5, (0.5, 1.0))
     with pytest.raises(ConstraintError):
-        cb.verdict(waves(1, 0, 1), [1, 0, 1], VDD, 2.0)
+        cb.verdict(waves(1, 0, 1), [1, 0, 1], VDD, 2.0, (0.5, 1.0))
 
 
 def test_glitch_is_the_furthest_move_from_the_rail():
@@ -191,6 +203,17 @@ def test_glitch_is_the_furthest_move_from_the_rail():
     found[5, 1] = 0.95 * VDD
     assert cb.glitch(found, 1, VDD) == pytest.approx(0.13)
     assert cb.glitch(found, 0, VDD) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("currents", [[2e-9, 1e-9], [1e-9, 2e-9]])
+def test_unit_takes_the_weaker_drive_in_both_orders(currents):
+    assert cb.own_unit(1.5e-15, VDD, currents) == pytest.approx(2e-15 * VDD / 1e-9)
+
+
+@pytest.mark.parametrize("currents", [[], [1e-9, 0.0], [-1e-9, 1e-9]])
+def test_unit_without_a_drive_towards_the_rail_fails(currents):
+    with pytest.raises(ConstraintError):
+        cb.own_unit(1e-15, VDD, currents)
 
 
 # halving -----------------------------------------------------------------------

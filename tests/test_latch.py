@@ -320,27 +320,29 @@ def latch_waves(q, q1=None, q2=None, count=201):
 
 def test_settled_on_the_expected_rails_passes():
     bench = stored_bench()
-    assert bench.outcome(latch_waves(1), 1, 2 * lt.CAPTURE) is True
-    assert bench.outcome(latch_waves(0), 0, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(1), 1, lt.CAPTURE, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(0), 0, lt.CAPTURE, 2 * lt.CAPTURE) is True
 
 
 def test_settled_on_the_other_value_fails():
-    assert stored_bench().outcome(latch_waves(0), 1, 2 * lt.CAPTURE) is False
+    assert stored_bench().outcome(latch_waves(0), 1, lt.CAPTURE, 2 * lt.CAPTURE) is False
 
 
 def test_q_on_its_rail_with_a_node_off_its_rails_is_undecided():
     # the DICE half-written state: Q still kept while one node sits between the rails
-    assert stored_bench().outcome(latch_waves(1, q1=0.42), 1, 2 * lt.CAPTURE) is None
+    assert stored_bench().outcome(latch_waves(1, q1=0.42), 1, lt.CAPTURE,
+                                  2 * lt.CAPTURE) is None
 
 
 def test_a_node_on_the_wrong_rail_fails_even_with_q_right():
-    assert stored_bench().outcome(latch_waves(1, q2=0.0), 1, 2 * lt.CAPTURE) is False
+    assert stored_bench().outcome(latch_waves(1, q2=0.0), 1, lt.CAPTURE,
+                                  2 * lt.CAPTURE) is False
 
 
 def test_a_node_just_either_side_of_the_level():
     bench = stored_bench()
-    assert bench.outcome(latch_waves(1, q1=0.0999), 1, 2 * lt.CAPTURE) is True
-    assert bench.outcome(latch_waves(1, q1=0.1001), 1, 2 * lt.CAPTURE) is None
+    assert bench.outcome(latch_waves(1, q1=0.0999), 1, lt.CAPTURE, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(1, q1=0.1001), 1, lt.CAPTURE, 2 * lt.CAPTURE) is None
 
 
 def test_a_dice_latch_is_judged_on_its_four_nodes():
@@ -348,34 +350,52 @@ def test_a_dice_latch_is_judged_on_its_four_nodes():
     levels = [1, 0, 1, 0, 1]
     waves = np.column_stack([time] + [np.full(11, level * VDD) for level in levels])
     bench = stored_bench("DLX_DICE_1")
-    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is True
+    assert bench.outcome(waves, 1, lt.CAPTURE, 2 * lt.CAPTURE) is True
     waves[:, 4] = 0.4 * VDD
-    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is None
+    assert bench.outcome(waves, 1, lt.CAPTURE, 2 * lt.CAPTURE) is None
+
+
+def test_q_must_hold_the_value_in_the_capture_after_the_later_edge():
+    # a run made again to the bound: Q late to its rail fails, a late node only waits
+    time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
+    bench = stored_bench()
+    late = np.where(time < lt.CAPTURE * 0.75, 0.0, 1.0)
+    waves = latch_waves(late, q1=1 - late, q2=late)
+    assert bench.outcome(waves, 1, 0.0, 2 * lt.CAPTURE) is False
+    assert bench.outcome(waves, 1, lt.CAPTURE * 0.25, 2 * lt.CAPTURE) is True
+    node = np.where(time < 1.4 * lt.CAPTURE, 0.5, 0.0)
+    assert bench.outcome(latch_waves(1, q1=node), 1, 0.0, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(1, q1=node), 1, 0.0, 1.5 * lt.CAPTURE) is None
 
 
 def test_waves_without_every_node_fail():
     with pytest.raises(BenchError):
-        stored_bench("DLX_DICE_1").outcome(latch_waves(1), 1, 2 * lt.CAPTURE)
+        stored_bench("DLX_DICE_1").outcome(latch_waves(1), 1, lt.CAPTURE, 2 * lt.CAPTURE)
 
 
 def test_a_kept_value_that_glitches_past_the_level_fails():
     q = np.full(201, 1.0)
     q[50] = 0.9001
     bench = stored_bench()
-    assert bench.outcome(latch_waves(q, q1=0.0, q2=1.0), 1, 2 * lt.CAPTURE, steady=True)
+    assert bench.outcome(latch_waves(q, q1=0.0, q2=1.0), 1, lt.CAPTURE, 2 * lt.CAPTURE,
+                         steady=True)
     q[50] = 0.8999
     waves = latch_waves(q, q1=0.0, q2=1.0)
-    assert bench.outcome(waves, 1, 2 * lt.CAPTURE, steady=True) is False
-    assert bench.outcome(waves, 1, 2 * lt.CAPTURE) is True
+    assert bench.outcome(waves, 1, lt.CAPTURE, 2 * lt.CAPTURE, steady=True) is False
+    assert bench.outcome(waves, 1, lt.CAPTURE, 2 * lt.CAPTURE) is True
 
 
 def test_stored_value_is_judged_over_the_last_half_of_the_capture():
     time = np.linspace(0.0, 2 * lt.CAPTURE, 201)
     bench = stored_bench()
     late = np.where(time < 1.5 * lt.CAPTURE - 0.01, 0.0, 1.0)
-    assert bench.outcome(latch_waves(late, q1=1 - late, q2=late), 1, 2 * lt.CAPTURE) is True
+    assert bench.outcome(latch_waves(late, q1=1 - late, q2=late), 1, lt.CAPTURE,
+                         2 * lt.CAPTURE) is True
     later = np.where(time < 1.5 * lt.CAPTURE + 0.5, 0.0, 1.0)
-    assert bench.outcome(latch_waves(later, q1=1 - later, q2=later), 1,
+    # Q late into the capture fails at once, where a late node alone would wait
+    assert bench.outcome(latch_waves(later, q1=1 - later, q2=later), 1, lt.CAPTURE,
+                         2 * lt.CAPTURE) is False
+    assert bench.outcome(latch_waves(1, q1=1 - later, q2=later), 1, lt.CAPTURE,
                          2 * lt.CAPTURE) is None
 
 

@@ -27,8 +27,10 @@ FLOOR = 2e-12                 # s, the least such margin
 LEVEL = 0.10                  # settled: Q and every storage node this share of VDD from a rail
 GLITCH = LEVEL                # a kept Q never moves further than this
 LEAD = 2                      # D to Q delays before the earlier ramp begins
-TAIL = 20                     # D to Q delays from the later ramp's end to the end of a run
+TAIL = 6                      # own CV/I from the later ramp's end to the end of a run
 BOUND = 16                    # TAIL times this: the run of a latch still off its rails
+LOAD = 0.5e-15                # F on Q, which the own CV/I adds to the cell's own
+FORCE = 1.0                   # ohm, Q to VDD/2 while the drive current is read
 POINTS = 200                  # least time points of a run
 TICKS = 8                     # forced time points across each ramp and each D to Q delay
 AFTER = 2                     # D to Q delays after the later ramp that keep them
@@ -204,15 +206,21 @@ def within(values, level, vdd):
     return bool(np.all(np.abs(values / vdd - level) <= LEVEL))
 
 
-def verdict(waves, levels, vdd, judged_from):
-    """True once every column lies on its level's rail from judged_from on, False once
-    they all lie on rails but not those, and None while any lies off the rails.
+def verdict(waves, levels, vdd, judged_from, captured):
+    """False when Q (column 1) lies off its level's rail anywhere in captured, a (start,
+    end) pair. Otherwise True once every column lies on its level's rail from
+    judged_from on, False once they all lie on rails but not those, and None while any
+    lies between the rails.
 
     waves columns: time, Q, then the storage nodes; levels: one for each of these.
     """
     if waves.ndim != 2 or waves.shape[1] != len(levels) + 1:
         raise ConstraintError(f"waves of {waves.shape} for {len(levels)} levels")
-    judged = waves[waves[:, 0] >= judged_from]
+    time = waves[:, 0]
+    start, end = captured
+    if not within(waves[(time >= start) & (time <= end * (1 + 1e-9)), 1], levels[0], vdd):
+        return False
+    judged = waves[time >= judged_from]
     columns = [judged[:, k + 1] for k in range(len(levels))]
     if all(within(column, level, vdd) for column, level in zip(columns, levels)):
         return True
@@ -234,7 +242,7 @@ def glitch(waves, level, vdd):
 
 def deck(cell, header, netlist, vdd):
     """The bench deck around one latch: header lines, its netlist, the sources."""
-    ports, _ = read_extracted(pathlib.Path(netlist), cell.name)
+    ports = read_extracted(pathlib.Path(netlist), cell.name)[0]
     held = storage(cell)
     nets = {held.gate: "gate", held.data: "d", held.output: "q"}
     instance = "xdut " + " ".join(nets.get(port, port.lower()) for port in ports) + \
@@ -243,9 +251,17 @@ def deck(cell, header, netlist, vdd):
         text = DECK.read_text()
     except FileNotFoundError:
         raise ConstraintError(f"no deck {DECK}") from None
-    text = text.replace("{vdd}", f"{vdd:g}").replace("{open}", f"{vdd * held.open:g}")
+    text = text.replace("{vdd}", f"{vdd:g}").replace("{open}", f"{vdd * held.open:g}") \
+        .replace("{half}", f"{vdd / 2:g}").replace("{load}", f"{LOAD:g}")
     title, body = text.split("\n", 1)
     return "\n".join((title, header, f".include {netlist}", instance, body))
+
+
+def own_unit(capacitance, vdd, currents):
+    """(LOAD + C_cell) VDD / I with the weaker of Q's drive currents."""
+    if not currents or min(currents) <= 0:
+        raise ConstraintError(f"Q gives no current towards a rail: {currents}")
+    return (LOAD + capacitance) * vdd / min(currents)
 
 
 class Runner:
@@ -259,6 +275,23 @@ class Runner:
         self.session = spice.Session(folder)
         self.session.load(deck(cell, header, netlist, vdd))
         self.runs = 0
+        self.unit = own_unit(read_extracted(pathlib.Path(netlist), cell.name)[1], vdd,
+                             [self.drive(value) for value in (0, 1)])
+
+    def drive(self, value):
+        """The current that Q gives towards value's rail while forced to VDD/2, with the
+        latch open and D at value."""
+        level = f"{self.vdd * self.held.open:g}"
+        data = f"{self.vdd * value:g}"
+        self.session.send(f"alter @vgate[pwl] = [ 0 {level} 1 {level} ]",
+                          f"alter @vdata[pwl] = [ 0 {data} 1 {data} ]",
+                          f"alter rforce = {FORCE:g}")
+        try:
+            self.session.analyse("op")
+            (current,) = self.session.values("i(vforce)")
+        finally:
+            self.session.send("alter rforce = 1e30")
+        return current if value else -current
 
     def close(self):
         self.session.close()
@@ -268,8 +301,9 @@ class Runner:
 
     def run(self, gate, data, data_start, expected, delay, share):
         """(stored, glitch) at one share of the steps, for lists of gate and D edges:
-        whether Q and the storage nodes settle on expected's rails, False also for a
-        run still off them after BOUND times TAIL, and how far Q moves from expected's
+        whether Q holds expected over the last half of TAIL after the later ramp and Q
+        and the storage nodes then settle on expected's rails, False also for a run
+        still off them after BOUND times TAIL, and how far Q moves from expected's
         rail, as a share of VDD."""
         latest = max(middle + ramp(slew) / 2 for middle, slew in gate + data)
         ticks = tick_sources(forced(gate + data, delay, share))
@@ -278,13 +312,15 @@ class Runner:
         commands += [f"alter @vtick{k}[pwl] = [ {text} ]" for k, text in enumerate(ticks)]
         self.session.send(*commands)
         vectors = ["v(q)"] + [f"v(xdut.{node.lower()})" for node in self.nodes]
+        half = TAIL * self.unit / 2
         for tail in (TAIL, TAIL * BOUND):
-            stop = latest + tail * delay
+            stop = latest + tail * self.unit
             step = stop / POINTS * share
             self.session.analyse(f"tran {step / 2:.6e} {stop:.6e} 0 {step:.6e}")
             self.runs += 1
             waves = self.session.waves(*vectors)
-            stored = verdict(waves, self.levels(expected), self.vdd, stop - TAIL * delay / 2)
+            stored = verdict(waves, self.levels(expected), self.vdd, stop - half,
+                             (latest + half, latest + 2 * half))
             if stored is not None:
                 break
         return bool(stored), glitch(waves, expected, self.vdd)
@@ -342,6 +378,7 @@ def measure(cell, corner, vdd, header, netlist, folder, library=LIBRARY):
         results = [(point,) + runner.point(point) for point in points]
     finally:
         runner.close()
+    print(f"{cell.name} {corner}: own CV/I {runner.unit * 1e9:.4g} ns")
     return results
 
 
