@@ -6,7 +6,7 @@
 # DLXN_DICE_1 DICE latch, open low
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:48 UTC, ngspice-45, commit ded8b4d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -219,8 +219,8 @@ Setup and hold of D against the rising edge of GATE_N, which closes the latch, a
 
 | Corner    | GATE_N slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | ----------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
-| tt, 25 C  |      215 ns |  215 ns |      174 ns |      207 ns |    -149 ns |    -103 ns |      829 ns |
-| ss, -40 C |     23.9 us | 23.9 us |     19.7 us |     25.3 us |   -18.3 us |   -22.5 us |      118 us |
+| tt, 25 C  |      215 ns |  215 ns |      181 ns |      207 ns |    -149 ns |    -103 ns |      829 ns |
+| ss, -40 C |     23.9 us | 23.9 us |     21.9 us |     30.9 us |   -18.3 us |   -22.5 us |      118 us |
 | ff, 100 C |     7.73 ns | 7.73 ns |     7.65 ns |     7.55 ns |   -7.12 ns |   -1.04 ns |     21.8 ns |
 <!-- end constraints -->
 

@@ -6,7 +6,7 @@
 # DLX_1 latch
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:48 UTC, ngspice-45, commit ded8b4d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -168,7 +168,7 @@ Setup and hold of D against the falling edge of GATE, which closes the latch, ar
 | Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
 | tt, 25 C  |    179 ns |  179 ns |     15.4 ns |      206 ns |    30.8 ns |    -162 ns |      849 ns |
-| ss, -40 C |   20.6 us | 20.6 us |    -1.19 us |     25.2 us |    4.15 us |   -21.9 us |      111 us |
+| ss, -40 C |   20.6 us | 20.6 us |    -1.19 us |     25.9 us |    4.15 us |   -21.9 us |      114 us |
 | ff, 100 C |   6.71 ns | 6.71 ns |     4.57 ns |     7.13 ns |    -830 ps |   -5.30 ns |     27.5 ns |
 <!-- end constraints -->
 

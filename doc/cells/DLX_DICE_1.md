@@ -6,7 +6,7 @@
 # DLX_DICE_1 DICE latch
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:48 UTC, ngspice-45, commit ded8b4d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
@@ -219,9 +219,9 @@ Setup and hold of D against the falling edge of GATE, which closes the latch, ar
 
 | Corner    | GATE slew |  D slew | Setup, rise | Setup, fall | Hold, rise | Hold, fall | Pulse width |
 | --------- | --------: | ------: | ----------: | ----------: | ---------: | ---------: | ----------: |
-| tt, 25 C  |    211 ns |  211 ns |      153 ns |      189 ns |    19.1 ns |    -181 ns |      847 ns |
-| ss, -40 C |   23.5 us | 23.5 us |     15.9 us |     21.4 us |    2.17 us |   -20.4 us |      112 us |
-| ff, 100 C |   8.27 ns | 8.27 ns |     9.11 ns |     8.43 ns |   -1.38 ns |   -8.16 ns |     28.0 ns |
+| tt, 25 C  |    211 ns |  211 ns |      159 ns |      212 ns |    19.1 ns |    -181 ns |      847 ns |
+| ss, -40 C |   23.5 us | 23.5 us |     15.9 us |     25.1 us |    2.17 us |   -20.4 us |      112 us |
+| ff, 100 C |   8.27 ns | 8.27 ns |     9.11 ns |     8.98 ns |   -1.38 ns |   -8.16 ns |     28.0 ns |
 <!-- end constraints -->
 
 Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.

@@ -6,7 +6,7 @@
 # FILL_1 filler
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:48 UTC, ngspice-45, commit ded8b4d.
+Every Liberty figure below comes from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848.
 <!-- end runs -->
 
 ## 1. Function

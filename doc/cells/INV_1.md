@@ -6,7 +6,7 @@
 # INV_1 inverter
 
 <!-- begin runs -->
-Every Liberty figure below comes from the run `make lib`, 2026-12-20 23:48 UTC, ngspice-45, commit ded8b4d, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
+Every Liberty figure below comes from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848, and every device current from the run `make device-study`, 2026-12-20 08:02 UTC, ngspice-45, commit f02634e of the ROLV device study.
 <!-- end runs -->
 
 ## 1. Function
