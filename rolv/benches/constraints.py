@@ -352,8 +352,8 @@ class Runner:
 
 def figures(results):
     """results: (point, works, stored, glitch, share). A point that lost its value is
-    one that settled on the other value or never settled; one whose outcome never
-    stopped changing with the steps is unresolved."""
+    one that missed the expected value, in Q's capture or once settled; one whose
+    outcome never stopped changing with the steps is unresolved."""
     if not results:
         raise ConstraintError("no constraint point was run")
     lost = [point for point, _, stored, _, _ in results if not stored]

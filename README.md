@@ -96,7 +96,7 @@ The other targets are listed below.
 | `make latch-scan` | the second simulation of the latches' setup, hold and pulse width, a fixed-step scan at the middle of each constraint grid (`doc/characterisation.md`, section 8.6) |
 | `make output-capacitance` | the second simulation of INV_1's output energy (`doc/characterisation.md`, section 6) |
 
-`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter. Each latch also has a command bench, `python3 -m rolv.benches.constraints CELL` on the deck `latch_runs.sp`, which runs every point of the committed setup and hold tables 5% past the table value, towards the side where the latch must work, until Q and every storage node have settled, with steps that halving no longer changes, and prints the points that end on the wrong value, the largest move of a kept Q and the points whose outcome the steps still change. Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry of `signoff/rolv.toml` with the build that its patch needs. Sign-off plants it in a copy of the project and requires a check that passes here to fail there. `aoi21_swap_a1_b1` exchanges A1 and B1 of AOI21_1 in the schematic and the layout alike, so LVS still matches, and the logic check must find the wrong function.
+`make signoff` runs `signoff run signoff/rolv.toml`. Only its last line decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. The items not met yet stand in `signoff/pending`, each with its reason. `signoff/rolv.limits.toml` is the specification's locked part and is never edited. Its specification rows are judged on the decks in `benches/`, which sign-off runs on the extracted netlists at every corner: `nologic.sp` for the cells without logic, and `voter_upset.sp`, whose figures `python3 -m rolv.benches.voter` reads, for MAJ3_1 as the carry-out voter. Each latch also has a command bench, `python3 -m rolv.benches.constraints CELL` on the deck `latch_runs.sp`, which runs every point of the committed setup and hold tables 5% past the table value, towards the side where the latch must work, until Q and every storage node have settled, with steps that halving no longer changes, and prints the points that miss the expected value, the largest move of a kept Q and the points whose outcome the steps still change. Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry of `signoff/rolv.toml` with the build that its patch needs. Sign-off plants it in a copy of the project and requires a check that passes here to fail there. `aoi21_swap_a1_b1` exchanges A1 and B1 of AOI21_1 in the schematic and the layout alike, so LVS still matches, and the logic check must find the wrong function.
 
 `make lib` extracts the netlists first where they are missing or older than the sources, so it runs on a fresh clone. It characterises every drawn cell with ngspice on the netlist that `signoff extract` writes, at the three 0.5 V corners of the specification, and writes `build/lib/rolv_CORNER.lib`. It keeps one ngspice session per cell and corner, runs as many sessions as the process may use cores (`ROLV_JOBS` lowers that), and prints each session's runs and CPU seconds. The method is described in `doc/characterisation.md`.
 

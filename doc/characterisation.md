@@ -185,9 +185,9 @@ Each figure is the boundary between passing and failing runs. The search first r
 | hold | gate open with D at the kept value, the gate closes, then D moves an offset later | kept value | offset from +R to -R |
 | pulse width | the other value stored and D at the new one, then the gate opens for a width | new value | width from W to 0 |
 
-A run passes when Q and every storage node (X1 to X4, or Q1 and Q2) lie within 10% of VDD of the rails of the expected value at every time point of the last 3 units of a run that ends 6 units after the later of its edges. It fails when they all lie within 10% of a rail but not all on those. While any of them still lies between the rails, the run is made again to end 96 units after the later edge, and it fails if they have not settled by then. Q alone does not show the outcome, because a half-written DICE latch, with two nodes at the new value and the other two between the rails, holds Q at the old value for milliseconds at ss_n40C_0v50 before it resolves. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing, but its coarser run sees larger moves near the hold boundary, so the stricter bar keeps the figure clear of it.
+A run ends 6 units after the later of its edges. It fails when Q leaves 10% of VDD of the expected rail at any time point of its last 3 units. Otherwise it passes when every storage node (X1 to X4, or Q1 and Q2) also lies within 10% of VDD of the expected rails there, and fails when they all lie within 10% of a rail but not all on those. While a storage node still lies between the rails, the run is made again to end 96 units after the later edge. Q must then hold the expected rail over the same 3 units as before, and Q and every storage node over the last 3 units, and the run fails if they have not settled by then. Q alone does not show the outcome, because a half-written DICE latch, with two nodes at the new value and the other two between the rails, holds Q at the old value for milliseconds at ss_n40C_0v50 before it resolves. A hold run also fails if Q ever leaves 10% of VDD of the kept rail. Sign-off counts a move of half the swing, but its coarser run sees larger moves near the hold boundary, so the stricter bar keeps the figure clear of it.
 
-The steps of a run are forced near its edges by the comb sources of section 8.1: 4 across each ramp, or across the D to Q delay where that is shorter, and 4 in each D to Q delay from the start of the first ramp to 2 delays past the end of the last. The edges of a pulse-width run are those of the pulse. The run limit gives the rest of the run at least 100 points, and the ramps are drawn as straight lines. Every search runs both ends of its last interval again with every step halved, and both outcomes must stay as they were. Where one changes, the whole search is made again at the halved steps, at most 3 times, and `make lib` stops if an outcome still changes. Section 8.5 gives, for each cell and corner, the runs made again to settle, the searches made again at halved steps and the finest steps used.
+The steps of a run are forced near its edges by the comb sources of section 8.1: 4 across each ramp, or across the D to Q delay where that is shorter, and 4 in each D to Q delay from the start of the first ramp to 2 delays past the end of the last. The edges of a pulse-width run are those of the pulse. The run limit gives the rest of the run at least 100 points, and the ramps are drawn as straight lines. Every search runs both ends of its last interval again with every step halved, and both outcomes must stay as they were. Where one changes, the search is made again at the halved steps, walking on from its last passing step, or from the passing end if that step fails at the halved steps. This is done at most 3 times, and `make lib` stops if an outcome still changes. Section 8.5 gives, for each cell and corner, the runs made again to settle, the searches made again at halved steps and the finest steps used.
 
 R is 0.75 times the sum of the D to Q delay at the smallest load and both input ramps (slew / 0.6), and W is 2.5 times that sum. The D to Q delay is also the one that spaces the forced steps. The search runs from a passing end at one side to a failing end at the other. The figure is the passing end of the last interval, so it lies past the last failing run by at most 2R / 256 (W / 256 for a width), and this interval is written with every figure in the results. If the passing end fails, or every step passes, `make lib` stops.
 
@@ -199,91 +199,126 @@ Setup and hold are given for both D edges at every grid point, and hold may be n
 
 ### 8.5 Results
 
-The figures below come from the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d, which made the committed Liberty. It ran as part of `make update` on 8 cores of a machine that other work shared. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
+The figures below come from the run `make lib`, 2026-12-21 00:07 UTC, ngspice-45, commit d311848, which made the committed Liberty. It ran as part of `make update` on all 8 cores of the machine, where the eleven other cells took 29.7 CPU-minutes for the same runs that had taken 15.7 in the run `make lib`, 2026-12-20 14:07 UTC, ngspice-45, commit 07b023d, so CPU seconds measured with every core busy read about 1.9 times those of that run. The first table gives the cost, the final delay grids (slews by loads), the worst checked squares and the halving moves of section 2.
 
 | cell | corner | runs | CPU s | D to Q grid | opening grid | worst delay square | worst slew square | halving moves delay | halving moves slew |
 |---|---|---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 864 | 95.6 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
-| DLX_1 | ss_n40C_0v50 | 867 | 85.6 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
-| DLX_1 | ff_100C_0v50 | 854 | 100.4 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
-| DLX_DICE_1 | tt_025C_0v50 | 854 | 295.9 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.006% | 0.012% |
-| DLX_DICE_1 | ss_n40C_0v50 | 851 | 269.0 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.000% | 0.026% |
-| DLX_DICE_1 | ff_100C_0v50 | 860 | 293.4 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.003% | 0.006% |
-| DLXN_DICE_1 | tt_025C_0v50 | 862 | 280.6 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.003% | 0.007% |
-| DLXN_DICE_1 | ss_n40C_0v50 | 853 | 259.7 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.002% | 0.013% |
-| DLXN_DICE_1 | ff_100C_0v50 | 863 | 272.3 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.002% | 0.008% |
+| DLX_1 | tt_025C_0v50 | 1043 | 136.5 | 5 x 5 | 5 x 5 | 0.79% | 1.80% | 0.003% | 0.018% |
+| DLX_1 | ss_n40C_0v50 | 1042 | 132.1 | 5 x 5 | 5 x 5 | 0.60% | 2.69% | 0.009% | 0.001% |
+| DLX_1 | ff_100C_0v50 | 1019 | 133.6 | 5 x 5 | 5 x 5 | 1.14% | 1.10% | 0.005% | 0.010% |
+| DLX_DICE_1 | tt_025C_0v50 | 1168 | 460.7 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.006% | 0.012% |
+| DLX_DICE_1 | ss_n40C_0v50 | 1316 | 503.7 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.000% | 0.026% |
+| DLX_DICE_1 | ff_100C_0v50 | 1061 | 409.0 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.003% | 0.006% |
+| DLXN_DICE_1 | tt_025C_0v50 | 1151 | 445.1 | 5 x 5 | 5 x 5 | 1.08% | 1.37% | 0.003% | 0.007% |
+| DLXN_DICE_1 | ss_n40C_0v50 | 1189 | 427.5 | 5 x 5 | 5 x 5 | 1.12% | 1.23% | 0.002% | 0.013% |
+| DLXN_DICE_1 | ff_100C_0v50 | 1057 | 392.2 | 5 x 5 | 5 x 5 | 1.34% | 2.63% | 0.002% | 0.008% |
 
 No arc was split, and no checked square misses by more than 2% in delay or 3% in output slew. The constraints at the middle point of each table are given below, with the largest of their last bisection intervals and `min_pulse_width_*`.
 
 | cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | interval | pulse width |
 |---|---|---|---|---|---|---|---|
 | DLX_1 | tt_025C_0v50 | 15.4 ns | 206 ns | 30.8 ns | -162 ns | 5.58 ns | 849 ns |
-| DLX_1 | ss_n40C_0v50 | -593 ns | 25.9 us | 3.56 us | -22.5 us | 663 ns | 114 us |
-| DLX_1 | ff_100C_0v50 | 4.36 ns | 7.13 ns | -830 ps | -5.30 ns | 208 ps | 27.5 ns |
-| DLX_DICE_1 | tt_025C_0v50 | 159 ns | 196 ns | 19.1 ns | -181 ns | 7.86 ns | 847 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 14.4 us | 24.2 us | 2.17 us | -23.2 us | 929 ns | 112 us |
-| DLX_DICE_1 | ff_100C_0v50 | 9.11 ns | 8.71 ns | -1.66 ns | -8.16 ns | 276 ps | 28.2 ns |
-| DLXN_DICE_1 | tt_025C_0v50 | 174 ns | 207 ns | -155 ns | -111 ns | 7.96 ns | 829 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 21.9 us | 30.0 us | -18.3 us | -21.6 us | 937 ns | 118 us |
-| DLXN_DICE_1 | ff_100C_0v50 | 7.39 ns | 7.29 ns | -6.86 ns | -1.30 ns | 264 ps | 21.8 ns |
+| DLX_1 | ss_n40C_0v50 | -1.19 us | 25.9 us | 4.15 us | -21.9 us | 663 ns | 114 us |
+| DLX_1 | ff_100C_0v50 | 4.57 ns | 7.13 ns | -830 ps | -5.30 ns | 208 ps | 27.5 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 159 ns | 212 ns | 19.1 ns | -181 ns | 7.86 ns | 847 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 15.9 us | 25.1 us | 2.17 us | -20.4 us | 929 ns | 112 us |
+| DLX_DICE_1 | ff_100C_0v50 | 9.11 ns | 8.98 ns | -1.38 ns | -8.16 ns | 276 ps | 28.0 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 181 ns | 207 ns | -149 ns | -103 ns | 7.96 ns | 829 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 21.9 us | 30.9 us | -18.3 us | -22.5 us | 937 ns | 118 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.65 ns | 7.55 ns | -7.12 ns | -1.04 ns | 264 ps | 21.8 ns |
 
-The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.1 to 8.2 times the boundary at the fastest slew.
+The runs of section 8.3 that were made again to 96 units because a storage node was still between the rails, the searches that were made again at halved steps, and the finest steps of any search, as a share of the first, are listed below. Every search held both outcomes of its last interval at half its final steps.
+
+| cell | corner | runs made again to settle | searches made again at halved steps | finest steps |
+|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 22 | 9 | 0.25 |
+| DLX_1 | ss_n40C_0v50 | 20 | 9 | 0.25 |
+| DLX_1 | ff_100C_0v50 | 25 | 7 | 0.5 |
+| DLX_DICE_1 | tt_025C_0v50 | 79 | 19 | 0.25 |
+| DLX_DICE_1 | ss_n40C_0v50 | 148 | 28 | 0.25 |
+| DLX_DICE_1 | ff_100C_0v50 | 38 | 10 | 0.25 |
+| DLXN_DICE_1 | tt_025C_0v50 | 41 | 18 | 0.125 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 109 | 17 | 0.125 |
+| DLXN_DICE_1 | ff_100C_0v50 | 29 | 10 | 0.25 |
+
+The pulse width of each written value at each gate slew is listed below. The Liberty figure is the widest of each cell and corner, which is 2.0 to 4.5 times the wider boundary of the two values at the fastest slew.
 
 | cell | corner | gate slews | pulse width, writing 0 | pulse width, writing 1 |
 |---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 216 ns, 325 ns, 849 ns | 135 ns, 308 ns, 816 ns |
-| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 25.8 us, 39.8 us, 114 us | 14.0 us, 35.6 us, 108 us |
-| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.21 ns, 13.6 ns, 27.5 ns | 9.60 ns, 12.5 ns, 25.8 ns |
-| DLX_DICE_1 | tt_025C_0v50 | 30.1 ns, 211 ns, 638 ns | 200 ns, 354 ns, 847 ns | 203 ns, 360 ns, 843 ns |
-| DLX_DICE_1 | ss_n40C_0v50 | 2.93 us, 23.5 us, 76.9 us | 23.2 us, 41.8 us, 112 us | 22.7 us, 40.9 us, 112 us |
-| DLX_DICE_1 | ff_100C_0v50 | 1.76 ns, 8.27 ns, 20.0 ns | 10.8 ns, 15.0 ns, 28.2 ns | 10.2 ns, 15.2 ns, 28.0 ns |
-| DLXN_DICE_1 | tt_025C_0v50 | 31.0 ns, 215 ns, 648 ns | 314 ns, 424 ns, 829 ns | 287 ns, 409 ns, 828 ns |
-| DLXN_DICE_1 | ss_n40C_0v50 | 2.97 us, 23.9 us, 78.2 us | 48.8 us, 53.1 us, 117 us | 36.5 us, 51.2 us, 118 us |
-| DLXN_DICE_1 | ff_100C_0v50 | 1.48 ns, 7.73 ns, 19.8 ns | 10.3 ns, 13.4 ns, 21.8 ns | 10.1 ns, 13.2 ns, 21.5 ns |
+| DLX_1 | tt_025C_0v50 | 19.4 ns, 179 ns, 636 ns | 213 ns, 325 ns, 849 ns | 128 ns, 308 ns, 816 ns |
+| DLX_1 | ss_n40C_0v50 | 2.06 us, 20.6 us, 76.3 us | 25.4 us, 39.8 us, 114 us | 13.8 us, 35.6 us, 108 us |
+| DLX_1 | ff_100C_0v50 | 1.03 ns, 6.71 ns, 19.5 ns | 9.21 ns, 13.6 ns, 27.5 ns | 9.34 ns, 12.5 ns, 25.8 ns |
+| DLX_DICE_1 | tt_025C_0v50 | 30.1 ns, 211 ns, 638 ns | 212 ns, 354 ns, 847 ns | 196 ns, 360 ns, 843 ns |
+| DLX_DICE_1 | ss_n40C_0v50 | 2.93 us, 23.5 us, 76.9 us | 25.5 us, 41.8 us, 112 us | 20.7 us, 42.1 us, 112 us |
+| DLX_DICE_1 | ff_100C_0v50 | 1.76 ns, 8.27 ns, 20.0 ns | 11.0 ns, 15.4 ns, 27.3 ns | 10.2 ns, 15.2 ns, 28.0 ns |
+| DLXN_DICE_1 | tt_025C_0v50 | 31.0 ns, 215 ns, 648 ns | 301 ns, 424 ns, 829 ns | 280 ns, 409 ns, 828 ns |
+| DLXN_DICE_1 | ss_n40C_0v50 | 2.97 us, 23.9 us, 78.2 us | 42.0 us, 51.6 us, 117 us | 35.7 us, 51.2 us, 118 us |
+| DLXN_DICE_1 | ff_100C_0v50 | 1.48 ns, 7.73 ns, 19.8 ns | 10.7 ns, 13.4 ns, 21.8 ns | 10.5 ns, 13.6 ns, 21.5 ns |
+latch CPU min 50.674729933333325
 
-The nine latch sessions took 32.5 CPU-minutes of the run's 48.3, against 15.7 for the eleven other cells. DLX_1 takes 1.4 to 1.7 CPU-minutes a corner and the DICE latches 4.3 to 4.9, three times the aim of 1.5. A DICE run costs about 0.3 s of CPU, because 52 devices and about 200 coupling capacitors are evaluated at every time point, so their cost follows the count of runs: 200 for the delay tables, 44 for the checked squares, about 580 for setup, hold and pulse width (each search runs its passing end, walks about half its 16 steps and halves 4 times), and about 30 for probes, leakage and halving.
+The nine latch sessions took 50.7 CPU-minutes of the run's 80.4, against 29.7 for the eleven other cells. A DICE run costs about 0.37 to 0.39 s of CPU and a DLX_1 run about 0.13 s on the loaded machine, because 52 devices and about 200 coupling capacitors of a DICE latch are evaluated at every time point, so the cost follows the count of runs: about 274 for the delay tables, the checked squares, probes, leakage and halving, and 745 to 1,042 for setup, hold and pulse width, 10 to 13 for each of the 78 searches of a cell and corner.
 
 ### 8.6 Second simulation
 
-Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the bisection. `make latch-scan` runs `rolv.study.latch_scan` with its own deck (`benches/latch_runs.sp`), in which the gate and D are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search. The search runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals. Each run is judged by Q at two late times, 10 and 20 D to Q delays after the later ramp ends, against the same 10% bound, and a kept value must never leave 10% of its rail. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the bisection figure.
+Sign-off simulates setup and hold again at one grid point, where each figure must work and fail 30% short of it, but it does not simulate `min_pulse_width_*` (its report lists min_pulse_width among the entry types that are not simulated). The constraint tables and the pulse width were therefore compared once with a second simulation that shares no code with the search. `make latch-scan` runs `rolv.study.latch_scan` on the runner of the constraint bench (`rolv.benches.constraints`, deck `benches/latch_runs.sp`), in which the gate, D and four tick sources are PWL sources that the module redraws for every run. At the middle point of the constraint grid, with both slews equal, it moves D's edge (or, for the pulse width, the closing edge) in fixed steps across the whole search, for setup and hold with D rising and falling and for the pulse width writing 1. The scan runs 100 steps to each side of zero over twice the D to Q delay plus both ramps, so a scan step is about 1.7 bisection intervals.
 
-The scans come from the runs `make latch-scan`, 2026-12-20 14:19 UTC, ngspice-45, commit f6fbeba (DLX_DICE_1), and `python3 -m rolv.study.latch_scan DLX_1` and `python3 -m rolv.study.latch_scan DLXN_DICE_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of section 8.5. The two commits differ only in documents and in the datasheet generator. They are listed below, one row for each kind of figure.
+Each run is judged as the constraint bench judges it, by the rules of section 8.3 in units of the cell's own CV/I, which the bench reads from an operating point with Q forced to VDD/2. A run ends 6 units after the later ramp, or 96 units while a storage node still lies between the rails, with at least 200 time points and 8 more forced across each ramp and each D to Q delay from the first ramp to 2 delays past the last. Every run is made at its steps and at half of them, and halved again while that changes its outcome, at most 3 times, and a run whose outcome never stops changing counts as failing. The scanned figure is the least scanned value from which every larger one passes, and it must lie within one scan step of the search's figure.
 
-| cell | corner | slews | figure | scan | bisection | scan step | within a step |
-|---|---|---|---|---|---|---|---|
-| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 15.4 ns | 17.5 ns | yes |
-| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 35.1 ns | 30.8 ns | 17.5 ns | yes |
-| DLX_1 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes |
-| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | -593 ns | 2.02 us | yes |
-| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 3.56 us | 2.02 us | yes |
-| DLX_1 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes |
-| DLX_1 | ff_100C_0v50 | 6.72 ns | setup, D rising | 4.96 ns | 4.36 ns | 709 ps | yes |
-| DLX_1 | ff_100C_0v50 | 6.72 ns | hold, D rising | -709 ps | -830 ps | 709 ps | yes |
-| DLX_1 | ff_100C_0v50 | 6.72 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 211 ns | setup, D rising | 174 ns | 159 ns | 21.7 ns | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 211 ns | hold, D rising | 21.7 ns | 19.1 ns | 21.7 ns | yes |
-| DLX_DICE_1 | tt_025C_0v50 | 211 ns | pulse width, writing 1 | 369 ns | 360 ns | 21.7 ns | yes |
-| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | setup, D rising | 17.3 us | 14.5 us | 2.47 us | no |
-| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | hold, D rising | 2.47 us | 2.17 us | 2.47 us | yes |
-| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | pulse width, writing 1 | 41.9 us | 40.9 us | 2.47 us | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | setup, D rising | 9.42 ns | 9.11 ns | 942 ps | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | hold, D rising | -942 ps | -1.66 ns | 942 ps | yes |
-| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | pulse width, writing 1 | 15.1 ns | 15.2 ns | 942 ps | yes |
-| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | setup, D rising | 198 ns | 174 ns | 22.1 ns | no |
-| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | hold, D rising | -154 ns | -155 ns | 22.1 ns | yes |
-| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | pulse width, writing 1 | 419 ns | 409 ns | 22.1 ns | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | setup, D rising | 22.5 us | 21.9 us | 2.50 us | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | hold, D rising | -17.5 us | -18.3 us | 2.50 us | yes |
-| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | pulse width, writing 1 | 52.4 us | 51.2 us | 2.50 us | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | setup, D rising | 8.11 ns | 7.39 ns | 901 ps | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | hold, D rising | -7.20 ns | -6.86 ns | 901 ps | yes |
-| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | pulse width, writing 1 | 13.5 ns | 13.2 ns | 901 ps | yes |
+The scans come from the run `make latch-scan`, 2026-12-21 00:21 UTC, ngspice-45, commit 1383ffd, on the results of section 8.5. They are listed below, one row for each kind of figure, with the count of runs whose outcome halving never stopped changing.
 
-In the first run of the scan, `make latch-scan` of commit 9d5907f on the results of the run `make lib` of commit 81c1fea, whose search was a bisection from the middle with a hold bar of half the swing, DLX_1's hold at ss_n40C_0v50 passed at 1.19 us and 3 us but failed at 2 us, and the bisection had stopped at 1.19 us. The search of section 8.3 walks from the passing end instead, and that figure now agrees with the scan. 2 of 27 figures still differ by more than one scan step, each a setup with D rising that the scan puts later than the search: DLX_DICE_1 at ss_n40C_0v50 and DLXN_DICE_1 at tt_025C_0v50. The scan judges Q at two late times with the default solver, and the search every point of its last 3 units with KLU, so a write that resolves slowly near the boundary can end differently. Sign-off's arcs check finds each cell working at these table values and disturbed 30% short of them. The two figures stand in `signoff/pending` as a miss of the second simulation.
+| cell | corner | slews | figure | scan | search | scan step | within a step | runs unresolved |
+|---|---|---|---|---|---|---|---|---|
+| DLX_1 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 15.4 ns | 17.5 ns | yes | 0 |
+| DLX_1 | tt_025C_0v50 | 179 ns | setup, D falling | 209 ns | 206 ns | 19.0 ns | yes | 0 |
+| DLX_1 | tt_025C_0v50 | 179 ns | hold, D rising | 35.1 ns | 30.8 ns | 17.5 ns | yes | 0 |
+| DLX_1 | tt_025C_0v50 | 179 ns | hold, D falling | -152 ns | -162 ns | 19.0 ns | yes | 0 |
+| DLX_1 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes | 0 |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D rising | 0 s | -1.19 us | 2.02 us | yes | 0 |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | setup, D falling | 27.2 us | 25.9 us | 2.26 us | yes | 0 |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D rising | 6.07 us | 4.15 us | 2.02 us | yes | 0 |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | hold, D falling | -20.4 us | -21.9 us | 2.26 us | yes | 0 |
+| DLX_1 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes | 0 |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | setup, D rising | 4.96 ns | 4.57 ns | 709 ps | yes | 0 |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | setup, D falling | 7.65 ns | 7.13 ns | 695 ps | yes | 0 |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | hold, D rising | -709 ps | -830 ps | 709 ps | yes | 0 |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | hold, D falling | -4.87 ns | -5.30 ns | 695 ps | yes | 0 |
+| DLX_1 | ff_100C_0v50 | 6.72 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes | 0 |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | setup, D rising | 174 ns | 159 ns | 21.7 ns | yes | 0 |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | setup, D falling | 215 ns | 212 ns | 26.8 ns | yes | 0 |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | hold, D rising | 21.7 ns | 19.1 ns | 21.7 ns | yes | 0 |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | hold, D falling | -161 ns | -181 ns | 26.8 ns | yes | 0 |
+| DLX_DICE_1 | tt_025C_0v50 | 211 ns | pulse width, writing 1 | 369 ns | 360 ns | 21.7 ns | yes | 0 |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | setup, D rising | 17.3 us | 15.9 us | 2.47 us | yes | 0 |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | setup, D falling | 25.4 us | 25.1 us | 3.17 us | yes | 0 |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | hold, D rising | 2.47 us | 2.17 us | 2.47 us | yes | 0 |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | hold, D falling | -19.0 us | -20.4 us | 3.17 us | yes | 0 |
+| DLX_DICE_1 | ss_n40C_0v50 | 23.5 us | pulse width, writing 1 | 41.9 us | 42.1 us | 2.47 us | yes | 0 |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | setup, D rising | 9.42 ns | 9.11 ns | 942 ps | yes | 0 |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | setup, D falling | 9.29 ns | 8.98 ns | 929 ps | yes | 0 |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | hold, D rising | -942 ps | -1.38 ns | 942 ps | yes | 0 |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | hold, D falling | -7.43 ns | -8.16 ns | 929 ps | yes | 0 |
+| DLX_DICE_1 | ff_100C_0v50 | 8.27 ns | pulse width, writing 1 | 15.1 ns | 15.2 ns | 942 ps | yes | 0 |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | setup, D rising | 176 ns | 181 ns | 22.1 ns | yes | 0 |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | setup, D falling | 217 ns | 207 ns | 27.2 ns | yes | 0 |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | hold, D rising | -154 ns | -149 ns | 22.1 ns | yes | 0 |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | hold, D falling | -81.5 ns | -103 ns | 27.2 ns | yes | 0 |
+| DLXN_DICE_1 | tt_025C_0v50 | 215 ns | pulse width, writing 1 | 419 ns | 409 ns | 22.1 ns | yes | 0 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | setup, D rising | 22.5 us | 21.9 us | 2.50 us | yes | 0 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | setup, D falling | 32.0 us | 30.9 us | 3.20 us | yes | 0 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | hold, D rising | -17.5 us | -18.3 us | 2.50 us | yes | 0 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | hold, D falling | -22.4 us | -22.5 us | 3.20 us | yes | 0 |
+| DLXN_DICE_1 | ss_n40C_0v50 | 23.9 us | pulse width, writing 1 | 52.4 us | 51.2 us | 2.50 us | yes | 0 |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | setup, D rising | 8.11 ns | 7.65 ns | 901 ps | yes | 0 |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | setup, D falling | 7.99 ns | 7.55 ns | 888 ps | yes | 0 |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | hold, D rising | -7.20 ns | -7.12 ns | 901 ps | yes | 0 |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | hold, D falling | -888 ps | -1.04 ns | 888 ps | yes | 0 |
+| DLXN_DICE_1 | ff_100C_0v50 | 7.73 ns | pulse width, writing 1 | 13.5 ns | 13.6 ns | 901 ps | yes | 0 |
+
+Every figure lies within one scan step of the search, and no scan run stayed unresolved. The scan puts 39 of the 45 figures later than the search, since a scanned figure is the first passing point of a grid coarser than the search's last interval.
 
 ### 8.7 Sign-off
 
-`signoff run signoff/rolv.toml`, 2026-12-20 14:20 UTC, on commit f6fbeba, which holds the Liberty and Verilog of the run of section 8.5, judged the latches as listed below. CI's run on commit f568128 gave the same items.
+`signoff run signoff/rolv.toml -j 8`, 2026-12-21 00:19 UTC, on commit 1383ffd, which holds the Liberty and Verilog of the run of section 8.5, judged the latches as listed below.
 
 | check | latch items | passed | not passed |
 |---|---|---|---|
@@ -293,4 +328,6 @@ In the first run of the scan, `make latch-scan` of commit 9d5907f on the results
 
 Sign-off reads a held state's leakage from an operating point with KLU, held by nodesets from its own transient, and found 1.17e-3 pW for that state, where the Liberty gives 8.2e-4 pW from the end of the run of section 8.1, 1.42 times apart against the 1.35 allowed. The other held states and every transparent state agree. In a run of sign-off's own leakage deck on the latch characteriser's branch, between its commits cba4963 and 81c1fea, it gave 1.6e-17 W for such a state with ngspice's default solver against 1.2e-15 W with KLU, and a deck that held each state by nodesets for one operating point, tried on code that was never committed, lost two held states of DLX_DICE_1 with KLU and gave negative DICE leakages with the default solver. At about 1 fW neither reading is resolved, so the end of the transient stands, and the item stays in `signoff/pending` as a miss. The logic check passed with the configuration's 100 us vectors and needed no `[[cell]]` setting in `signoff/rolv.toml`.
 
-With the first hold bar of half the swing (section 8.3), the arcs check of the run on commit aa031ff failed the hold of DLX_DICE_1 and DLX_1 with D rising at ss_n40C_0v50: at a point a little past each table value its run moved Q 78% and 56% of the swing. With the 10% bar every hold item passes, and each works a little past its table value and is disturbed 30% short of it.
+Every setup and hold item of the latches works a little past its table value and is disturbed 30% short of it.
+
+Sign-off also runs the constraint bench of each latch, `python3 -m rolv.benches.constraints CELL`, at every corner, and judges three rows of `signoff/rolv.toml` for each. The bench runs all 36 points of the setup and hold tables 5% past the table value, towards the side where the latch must work, by the rules of section 8.3 on the runner of section 8.6, and every run at steps that halving no longer changes. In the run above no point ended on the wrong value or stayed unresolved, and the largest move of a kept Q was 9.29% of VDD for DLX_DICE_1, 9.28% for DLXN_DICE_1 and 9.43% for DLX_1, against the 10% of section 8.3.

@@ -172,19 +172,27 @@ Setup and hold of D against the falling edge of GATE, which closes the latch, ar
 | ff, 100 C |   6.71 ns | 6.71 ns |     4.57 ns |     7.13 ns |    -830 ps |   -5.30 ns |     27.5 ns |
 <!-- end constraints -->
 
-Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps with a deck of its own at the middle of the constraint grid with both slews equal (ROLV characterisation, section 8.6). The figures below were copied from the run `python3 -m rolv.study.latch_scan DLX_1`, 2026-12-20 14:26 UTC, ngspice-45, commit a798db5, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.
+Sign-off simulates setup and hold again at one point of each table, but not the pulse width. Each kind of constraint was therefore compared once with a second simulation, a scan of the offset in fixed steps at the middle of the constraint grid with both slews equal, on the runs of the constraint bench (ROLV characterisation, section 8.6). The figures below were copied from the run `make latch-scan`, 2026-12-21 00:21 UTC, ngspice-45, commit 1383ffd, on the results of the `make lib` that made the Liberty, and the search must lie within one scan step of the scan.
 
 | Corner | Slews | Figure | Scan | Search | Scan step | Within a step |
 |---|---|---|---|---|---|---|
 | tt_025C_0v50 | 179 ns | setup, D rising | 17.5 ns | 15.4 ns | 17.5 ns | yes |
+| tt_025C_0v50 | 179 ns | setup, D falling | 209 ns | 206 ns | 19.0 ns | yes |
 | tt_025C_0v50 | 179 ns | hold, D rising | 35.1 ns | 30.8 ns | 17.5 ns | yes |
+| tt_025C_0v50 | 179 ns | hold, D falling | -152 ns | -162 ns | 19.0 ns | yes |
 | tt_025C_0v50 | 179 ns | pulse width, writing 1 | 316 ns | 308 ns | 17.5 ns | yes |
-| ss_n40C_0v50 | 20.6 us | setup, D rising | 0 ns | -593 ns | 2.02 us | yes |
-| ss_n40C_0v50 | 20.6 us | hold, D rising | 4.05 us | 3.56 us | 2.02 us | yes |
+| ss_n40C_0v50 | 20.6 us | setup, D rising | 0 s | -1.19 us | 2.02 us | yes |
+| ss_n40C_0v50 | 20.6 us | setup, D falling | 27.2 us | 25.9 us | 2.26 us | yes |
+| ss_n40C_0v50 | 20.6 us | hold, D rising | 6.07 us | 4.15 us | 2.02 us | yes |
+| ss_n40C_0v50 | 20.6 us | hold, D falling | -20.4 us | -21.9 us | 2.26 us | yes |
 | ss_n40C_0v50 | 20.6 us | pulse width, writing 1 | 36.4 us | 35.6 us | 2.02 us | yes |
-| ff_100C_0v50 | 6.72 ns | setup, D rising | 4.96 ns | 4.36 ns | 709 ps | yes |
+| ff_100C_0v50 | 6.72 ns | setup, D rising | 4.96 ns | 4.57 ns | 709 ps | yes |
+| ff_100C_0v50 | 6.72 ns | setup, D falling | 7.65 ns | 7.13 ns | 695 ps | yes |
 | ff_100C_0v50 | 6.72 ns | hold, D rising | -709 ps | -830 ps | 709 ps | yes |
+| ff_100C_0v50 | 6.72 ns | hold, D falling | -4.87 ns | -5.30 ns | 695 ps | yes |
 | ff_100C_0v50 | 6.72 ns | pulse width, writing 1 | 12.8 ns | 12.5 ns | 709 ps | yes |
+
+Every figure lies within one scan step of the scan.
 
 Q is driven from Q1, so the Liberty's delays follow the write of Q1, while the value is held by the feedback only once Q2 has followed. The write study of the latches (`doc/latch-writes.json`, made by `make write-study`) times each write to its last storage node and checks that a stored value holds while D moves with the latch closed.
 
