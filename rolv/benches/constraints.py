@@ -66,13 +66,17 @@ class Point:
 
     @property
     def expected(self):
-        """Q once settled: the new value after a setup, the kept one after a hold."""
-        return int(self.rises) if self.kind == "setup" else 1 - int(self.rises)
+        return expected_value(self.kind, self.rises)
 
     def __str__(self):
         return (f"{self.kind} with D {'rising' if self.rises else 'falling'}, gate slew "
                 f"{self.gate_slew * 1e9:.4g} ns, D slew {self.data_slew * 1e9:.4g} ns, table "
                 f"{self.value * 1e9:.4g} ns, run at {self.offset * 1e9:.4g} ns")
+
+
+def expected_value(kind, rises):
+    """Q once settled: the new value after a setup, the kept one after a hold."""
+    return int(rises) if kind == "setup" else 1 - int(rises)
 
 
 def table_points(cell, cells):

@@ -6,7 +6,7 @@ import json
 import sys
 
 from rolv import spice
-from rolv.benches.constraints import EDGES, KINDS, Runner, placed, ramp
+from rolv.benches.constraints import EDGES, KINDS, Runner, expected_value, placed, ramp
 from rolv.characterise import interpolate
 from rolv.library import CELLS, RECORDS
 from rolv.sizing import ROOT
@@ -58,9 +58,8 @@ class Scanner:
         return self.runner.converged(gate, data, data_start, expected, delay, steady)[0]
 
     def constraint(self, kind, rises, slew, delay, offset):
-        expected = int(rises) if kind == "setup" else 1 - int(rises)
-        return self.works(placed(kind, offset, slew, slew, delay), 1 - int(rises), expected,
-                          delay, kind == "hold")
+        return self.works(placed(kind, offset, slew, slew, delay), 1 - int(rises),
+                          expected_value(kind, rises), delay, kind == "hold")
 
     def width(self, slew, delay, width):
         return self.works(pulse(slew, delay, width), 0, 1, delay, False)
