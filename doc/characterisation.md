@@ -256,7 +256,7 @@ The pulse width of each written value at each gate slew is listed below. The Lib
 | DLXN_DICE_1 | ff_100C_0v50 | 1.48 ns, 7.73 ns, 19.8 ns | 10.7 ns, 13.4 ns, 21.8 ns | 10.5 ns, 13.6 ns, 21.5 ns |
 latch CPU min 50.674729933333325
 
-The nine latch sessions took 50.7 CPU-minutes of the run's 80.4, against 29.7 for the eleven other cells. A DICE run costs about 0.37 to 0.39 s of CPU and a DLX_1 run about 0.13 s on the loaded machine, because 52 devices and about 200 coupling capacitors of a DICE latch are evaluated at every time point, so the cost follows the count of runs: about 274 for the delay tables, the checked squares, probes, leakage and halving, and 745 to 1,042 for setup, hold and pulse width, 10 to 13 for each of the 78 searches of a cell and corner.
+The nine latch sessions took 50.7 CPU-minutes of the run's 80.4, against 29.7 for the eleven other cells. A DICE run costs about 0.36 to 0.39 s of CPU and a DLX_1 run about 0.13 s on the loaded machine, because 52 devices and about 200 coupling capacitors of a DICE latch are evaluated at every time point, so the cost follows the count of runs: about 274 for the delay tables, the checked squares, probes, leakage and halving, and 745 to 1,042 for setup, hold and pulse width, about 10 to 13 for each of the 78 searches of a cell and corner.
 
 ### 8.6 Second simulation
 
